@@ -1,0 +1,164 @@
+//! eisen-loom: the command line. Every command writes the views of one cell into --out; bad input
+//! gets a one-line error naming the argument, exit status 2 and no file.
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use eisen_loom::error::{arg, Result};
+use eisen_loom::geom::nm;
+use eisen_loom::prim::isrc::{isrc_cas, IsrcSize};
+use eisen_loom::{sizing, tech, views};
+
+#[derive(Parser)]
+#[command(name = "eisen-loom", version, about = "Layout compiler for the SKY130 open kit")]
+struct Cli {
+    #[command(subcommand)]
+    cmd: Cmd,
+}
+
+#[derive(Subcommand)]
+enum Cmd {
+    /// Primitives of the library.
+    Prim {
+        #[command(subcommand)]
+        prim: Prim,
+    },
+    /// Pelgrom sizing of the unit current source.
+    Sizing {
+        #[command(subcommand)]
+        cmd: SizingCmd,
+    },
+}
+
+#[derive(clap::Args)]
+struct KitArgs {
+    /// Process kit (only sky130 exists here).
+    #[arg(long, default_value = "sky130")]
+    kit: String,
+    /// Device of the kit.
+    #[arg(long, default_value = "nfet_01v8")]
+    dev: String,
+}
+
+#[derive(clap::Args)]
+struct SizeArgs {
+    /// The measured mismatch fixture (written by sizing/measure_mismatch.sh).
+    #[arg(long, default_value = "sizing/nfet_01v8_mismatch.tsv")]
+    mismatch: PathBuf,
+    /// Target sigma(I)/I of one unit, percent (design-review R2: 0.7).
+    #[arg(long, default_value_t = 0.7)]
+    sigma_pct: f64,
+}
+
+#[derive(Subcommand)]
+enum Prim {
+    /// isrc_cas: cascoded unit current source (ports out vbn vcn vss).
+    Isrc {
+        #[command(flatten)]
+        kit: KitArgs,
+        #[command(flatten)]
+        size: SizeArgs,
+        /// Cascode length, um.
+        #[arg(long, default_value_t = 1.0)]
+        l2: f64,
+        /// Output folder.
+        #[arg(long, default_value = "build/isrc_cas")]
+        out: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum SizingCmd {
+    /// Prints the fitted coefficient and M1's W and L as name = value lines.
+    Unit {
+        #[command(flatten)]
+        size: SizeArgs,
+    },
+    /// Compares a measured sigma/mean (percent) of the unit current with the prediction for a
+    /// bench biased from a replica of --replica units; fails beyond --tol.
+    Compare {
+        #[command(flatten)]
+        size: SizeArgs,
+        #[arg(long)]
+        measured_pct: f64,
+        #[arg(long, default_value_t = 16)]
+        replica: u32,
+        #[arg(long, default_value_t = 0.2)]
+        tol: f64,
+    },
+}
+
+fn check_kit(k: &KitArgs) -> Result<tech::Device> {
+    if !tech::KITS.contains(&k.kit.as_str()) {
+        return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", k.kit, tech::KITS.join(", "))));
+    }
+    tech::device(&k.dev).ok_or_else(|| arg("--dev", format!("unknown device '{}'; allowed: {}", k.dev, tech::device_names())))
+}
+
+fn sized(s: &SizeArgs) -> Result<(sizing::Fit, sizing::Sized)> {
+    let pts = sizing::load_fixture(&s.mismatch)?;
+    let fit = sizing::fit(&pts)?;
+    let z = sizing::size_unit(&fit, s.sigma_pct, &sizing::UNIT_BOUNDS)?;
+    Ok((fit, z))
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.cmd {
+        Cmd::Prim { prim: Prim::Isrc { kit, size, l2, out } } => {
+            let dev = check_kit(&kit)?;
+            if !(l2.is_finite() && l2 > 0.0) {
+                return Err(arg("--l2", format!("{} is not a positive length in um", l2)));
+            }
+            let (_, z) = sized(&size)?;
+            let cell = isrc_cas(dev, IsrcSize { w_nm: z.w_nm, l1_nm: z.l_nm, l2_nm: nm(l2) })?;
+            for f in views::write_views(&cell, &out)? {
+                println!("wrote {}", f.display());
+            }
+            println!("area_um2 = {:.3}", cell.area_um2());
+        }
+        Cmd::Sizing { cmd: SizingCmd::Unit { size } } => {
+            let (fit, z) = sized(&size)?;
+            println!("a_pct_um = {:.4}", fit.a_pct_um);
+            println!("fit_worst_residual = {:.4}", fit.worst_residual);
+            println!("w_um = {}", z.w_nm as f64 / 1000.0);
+            println!("l_um = {}", z.l_nm as f64 / 1000.0);
+            println!("predicted_sigma_pct = {:.4}", z.predicted_pct);
+            println!("predicted_bench_sigma_pct = {:.4}", sizing::with_replica(z.predicted_pct, 16));
+        }
+        Cmd::Sizing { cmd: SizingCmd::Compare { size, measured_pct, replica, tol } } => {
+            let (_, z) = sized(&size)?;
+            let p = sizing::with_replica(z.predicted_pct, replica);
+            let d = sizing::compare(p, measured_pct, tol)?;
+            println!("predicted_bench_sigma_pct = {:.4}", p);
+            println!("measured_sigma_pct = {:.4}", measured_pct);
+            println!("difference_pct = {:+.2}", 100.0 * d);
+        }
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let cli = match Cli::try_parse() {
+        Ok(c) => c,
+        Err(e) => {
+            use clap::error::ErrorKind;
+            if matches!(e.kind(), ErrorKind::DisplayHelp | ErrorKind::DisplayVersion) {
+                let _ = e.print();
+                return ExitCode::SUCCESS;
+            }
+            // One line: clap's first line names the argument and what is wrong.
+            let text = e.render().to_string();
+            eprintln!("{}", text.lines().next().unwrap_or("error: bad arguments"));
+            return ExitCode::from(2);
+        }
+    };
+    match run(cli) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("{}", e);
+            ExitCode::from(2)
+        }
+    }
+}

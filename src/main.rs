@@ -120,7 +120,9 @@ fn run(cli: Cli) -> Result<()> {
         }
         Cmd::Sizing { cmd: SizingCmd::Unit { size } } => {
             let (fit, z) = sized(&size)?;
-            println!("a_pct_um = {:.4}", fit.a_pct_um);
+            for (r, a) in &fit.by_ratio {
+                println!("a_pct_um_at_ratio_{:.3} = {:.4}", r, a);
+            }
             println!("fit_worst_residual = {:.4}", fit.worst_residual);
             println!("w_um = {}", z.w_nm as f64 / 1000.0);
             println!("l_um = {}", z.l_nm as f64 / 1000.0);
@@ -147,6 +149,10 @@ fn main() -> ExitCode {
             if matches!(e.kind(), ErrorKind::DisplayHelp | ErrorKind::DisplayVersion) {
                 let _ = e.print();
                 return ExitCode::SUCCESS;
+            }
+            if e.kind() == ErrorKind::DisplayHelpOnMissingArgumentOrSubcommand {
+                eprintln!("error: a command is required; see eisen-loom --help");
+                return ExitCode::from(2);
             }
             // One line: clap's first line names the argument and what is wrong.
             let text = e.render().to_string();

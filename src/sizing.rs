@@ -2,11 +2,10 @@
 //!
 //! The kit's current-mismatch coefficient at the unit's operating point is measured by
 //! sizing/measure_mismatch.sh, which writes the fixture sizing/nfet_01v8_mismatch.tsv: for each
-//! drawn size, sigma(I)/I over at least 200 mismatch samples at the same drain current. Pelgrom's
-//! law sigma(I)/I = A / sqrt(W L) is fitted through the origin, and M1 is sized for the target:
-//! W L = (A / target)^2, at the least allowed L whose W keeps the aspect ratio W/L inside the
-//! range that the fixture measured (A depends on the inversion level, so it is not used outside
-//! the aspect ratios it was measured at) and under the widest W the array pitch takes.
+//! drawn size, sigma(I)/I over at least 200 mismatch samples at the same drain current (4 uA,
+//! Vds 0.3 V). Pelgrom's law sigma(I)/I = A / sqrt(W L) holds at a fixed aspect ratio; A itself
+//! grows with W/L at a fixed current (see [`Fit`]). M1 is sized as the least-area W x L whose
+//! predicted sigma meets the target, inside the measured W/L range and the array's bounds.
 
 use std::path::Path;
 
@@ -90,38 +89,73 @@ pub fn load_fixture(path: &Path) -> Result<Vec<Measured>> {
     parse_fixture(&text, &path.display().to_string())
 }
 
-/// Pelgrom coefficient and the range it was measured over.
+/// The Pelgrom coefficient A = sigma(I)/I * sqrt(W L), in %*um, as a function of the aspect
+/// ratio W/L. At a fixed drain current the kit's threshold mismatch turns into current mismatch
+/// through gm/Id, which grows with W/L (weak inversion), so one A does not hold for every shape:
+/// the fixture's sizes are grouped by W/L, A is averaged in each group, and A between groups is
+/// interpolated linearly. Outside the measured W/L range A is not known.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Fit {
-    /// A in %*um: sigma(I)/I [%] = A / sqrt(W L [um2]).
-    pub a_pct_um: f64,
+    /// (W/L, A in %*um), ascending in W/L, one entry per distinct W/L.
+    pub by_ratio: Vec<(f64, f64)>,
     /// Least and greatest W/L of the measured sizes.
     pub ratio_min: f64,
     pub ratio_max: f64,
-    /// Largest relative distance of a measured point from the fitted line.
+    /// Largest relative distance of a measured sigma from the fit's prediction for its size.
     pub worst_residual: f64,
 }
 
-/// Least-squares fit of sigma = A x, x = 1/sqrt(WL), through the origin.
+impl Fit {
+    /// A at aspect ratio `r`, or None outside the measured range.
+    pub fn a_at(&self, r: f64) -> Option<f64> {
+        let t = &self.by_ratio;
+        if !(r >= self.ratio_min - 1e-9 && r <= self.ratio_max + 1e-9) {
+            return None;
+        }
+        if t.len() == 1 {
+            return Some(t[0].1);
+        }
+        for k in 0..t.len() - 1 {
+            let ((r0, a0), (r1, a1)) = (t[k], t[k + 1]);
+            if r <= r1 + 1e-9 {
+                let f = ((r - r0) / (r1 - r0)).clamp(0.0, 1.0);
+                return Some(a0 + f * (a1 - a0));
+            }
+        }
+        Some(t[t.len() - 1].1)
+    }
+
+    /// Predicted sigma(I)/I in percent of a W x L um device, or None outside the measured W/L.
+    pub fn sigma_pct(&self, w_um: f64, l_um: f64) -> Option<f64> {
+        self.a_at(w_um / l_um).map(|a| a / (w_um * l_um).sqrt())
+    }
+}
+
+/// Groups the measured sizes by W/L (ratios equal within 1e-6) and averages A in each group.
 pub fn fit(points: &[Measured]) -> Result<Fit> {
     if points.len() < MIN_SIZES {
         return Err(Error::Arg("mismatch fixture".into(), format!("{} sizes, at least {} needed", points.len(), MIN_SIZES)));
     }
-    let (mut sxy, mut sxx) = (0.0, 0.0);
+    let mut groups: Vec<(f64, f64, u32)> = Vec::new(); // (ratio, sum of A, count)
     for p in points {
-        let x = 1.0 / (p.w_um * p.l_um).sqrt();
-        sxy += x * p.sigma_rel_pct;
-        sxx += x * x;
+        let r = p.w_um / p.l_um;
+        let a = p.sigma_rel_pct * (p.w_um * p.l_um).sqrt();
+        match groups.iter_mut().find(|g| (g.0 - r).abs() <= 1e-6 * r) {
+            Some(g) => {
+                g.1 += a;
+                g.2 += 1;
+            }
+            None => groups.push((r, a, 1)),
+        }
     }
-    let a = sxy / sxx;
-    let ratios = points.iter().map(|p| p.w_um / p.l_um);
-    let ratio_min = ratios.clone().fold(f64::INFINITY, f64::min);
-    let ratio_max = ratios.fold(f64::NEG_INFINITY, f64::max);
-    let worst_residual = points
+    groups.sort_by(|x, y| x.0.partial_cmp(&y.0).expect("finite ratios"));
+    let by_ratio: Vec<(f64, f64)> = groups.iter().map(|g| (g.0, g.1 / g.2 as f64)).collect();
+    let mut f = Fit { ratio_min: by_ratio[0].0, ratio_max: by_ratio[by_ratio.len() - 1].0, by_ratio, worst_residual: 0.0 };
+    f.worst_residual = points
         .iter()
-        .map(|p| (p.sigma_rel_pct / (a / (p.w_um * p.l_um).sqrt()) - 1.0).abs())
+        .map(|p| (p.sigma_rel_pct / f.sigma_pct(p.w_um, p.l_um).expect("a measured ratio") - 1.0).abs())
         .fold(0.0, f64::max);
-    Ok(Fit { a_pct_um: a, ratio_min, ratio_max, worst_residual })
+    Ok(f)
 }
 
 /// What the sizing may choose.
@@ -133,12 +167,11 @@ pub struct Bounds {
     pub l_step_nm: i64,
     /// Widest W (one finger; the array's unit pitch), nm.
     pub w_max_nm: i64,
-    /// W is rounded up to this step, nm.
+    /// W is chosen on this step, nm.
     pub w_step_nm: i64,
 }
 
-/// The bounds of the unit source: L from 4 to 8 um in 0.5 um steps, W up to 8 um, W on a 10 nm
-/// step.
+/// The bounds of the unit source: L from 4 to 8 um in 0.5 um steps, W up to 8 um on a 10 nm step.
 pub const UNIT_BOUNDS: Bounds = Bounds { l_min_nm: 4000, l_max_nm: 8000, l_step_nm: 500, w_max_nm: 8000, w_step_nm: 10 };
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -149,37 +182,52 @@ pub struct Sized {
     pub predicted_pct: f64,
 }
 
-/// Sizes M1 for `target_pct` = sigma(I)/I in percent. Fails, naming the area it needed, if no
-/// allowed L reaches the target inside the bounds and the measured aspect ratios.
+/// Sizes M1 for `target_pct` = sigma(I)/I in percent: of every W and L on the bounds' steps whose
+/// W/L lies in the measured range and whose predicted sigma meets the target, the one of least
+/// area W L; of equal areas, the least L. Fails, naming what it searched, if none meets it.
 pub fn size_unit(fit: &Fit, target_pct: f64, b: &Bounds) -> Result<Sized> {
     if !(target_pct.is_finite() && target_pct > 0.0) {
         return Err(Error::Arg("--sigma-pct".into(), format!("{} is not a positive percentage", target_pct)));
     }
-    let wl = (fit.a_pct_um / target_pct).powi(2); // um2
+    let mut best: Option<Sized> = None;
     let mut l = b.l_min_nm;
     while l <= b.l_max_nm {
-        let w_um = wl / (l as f64 / 1000.0);
-        let w = ((w_um * 1000.0 / b.w_step_nm as f64).ceil() as i64) * b.w_step_nm;
-        let ratio = w as f64 / l as f64;
-        if w <= b.w_max_nm && ratio >= fit.ratio_min - 1e-9 && ratio <= fit.ratio_max + 1e-9 {
-            let predicted_pct = fit.a_pct_um / ((w as f64 / 1000.0) * (l as f64 / 1000.0)).sqrt();
-            return Ok(Sized { w_nm: w, l_nm: l, predicted_pct });
+        let lu = l as f64 / 1000.0;
+        let w_lo = ((fit.ratio_min * l as f64 / b.w_step_nm as f64) - 1e-6).ceil() as i64 * b.w_step_nm;
+        let w_hi = (((fit.ratio_max * l as f64).min(b.w_max_nm as f64) / b.w_step_nm as f64) + 1e-6).floor() as i64 * b.w_step_nm;
+        let mut w = w_lo.max(b.w_step_nm);
+        while w <= w_hi {
+            let wu = w as f64 / 1000.0;
+            if let Some(s) = fit.sigma_pct(wu, lu) {
+                if s <= target_pct {
+                    let better = match best {
+                        None => true,
+                        Some(z) => w * l < z.w_nm * z.l_nm || (w * l == z.w_nm * z.l_nm && l < z.l_nm),
+                    };
+                    if better {
+                        best = Some(Sized { w_nm: w, l_nm: l, predicted_pct: s });
+                    }
+                    break; // a wider W at this L only adds area
+                }
+            }
+            w += b.w_step_nm;
         }
         l += b.l_step_nm;
     }
-    Err(Error::Arg(
-        "--sigma-pct".into(),
-        format!(
-            "{} % needs W L = {:.2} um2, which no L from {} to {} um reaches with W up to {} um and W/L from {:.3} to {:.3}",
-            target_pct,
-            wl,
-            b.l_min_nm as f64 / 1000.0,
-            b.l_max_nm as f64 / 1000.0,
-            b.w_max_nm as f64 / 1000.0,
-            fit.ratio_min,
-            fit.ratio_max
-        ),
-    ))
+    best.ok_or_else(|| {
+        Error::Arg(
+            "--sigma-pct".into(),
+            format!(
+                "{} % is reached by no L from {} to {} um with W up to {} um and W/L from {:.3} to {:.3}",
+                target_pct,
+                b.l_min_nm as f64 / 1000.0,
+                b.l_max_nm as f64 / 1000.0,
+                b.w_max_nm as f64 / 1000.0,
+                fit.ratio_min,
+                fit.ratio_max
+            ),
+        )
+    })
 }
 
 /// sigma/mean that a bench biased from a replica of `replica_units` units reads, from the

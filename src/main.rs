@@ -67,6 +67,26 @@ enum Prim {
         #[arg(long, default_value = "build/isrc_cas")]
         out: PathBuf,
     },
+    /// A multi-finger transistor with a tap (ports d g s b).
+    Mos {
+        #[command(flatten)]
+        kit: KitArgs,
+        /// Width of one finger, um.
+        #[arg(long)]
+        w: f64,
+        /// Length, um.
+        #[arg(long)]
+        l: f64,
+        /// Number of fingers.
+        #[arg(long, default_value_t = 1)]
+        nf: u32,
+        /// Cell name.
+        #[arg(long, default_value = "mos")]
+        name: String,
+        /// Output folder (default build/NAME).
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
 }
 
 #[derive(Subcommand)]
@@ -76,13 +96,16 @@ enum SizingCmd {
         #[command(flatten)]
         size: SizeArgs,
     },
-    /// Compares a measured sigma/mean (percent) of the unit current with the prediction for a
-    /// bench biased from a replica of --replica units; fails beyond --tol.
+    /// Compares the sigma/mean of the unit current that signoff measured (row --row of a
+    /// report.json, or of the text of `signoff sim --samples N`) with the prediction for a bench
+    /// biased from a replica of --replica units; fails beyond --tol.
     Compare {
         #[command(flatten)]
         size: SizeArgs,
         #[arg(long)]
-        measured_pct: f64,
+        from: PathBuf,
+        #[arg(long, default_value = "iu_sigma")]
+        row: String,
         #[arg(long, default_value_t = 16)]
         replica: u32,
         #[arg(long, default_value_t = 0.2)]
@@ -118,6 +141,26 @@ fn run(cli: Cli) -> Result<()> {
             }
             println!("area_um2 = {:.3}", cell.area_um2());
         }
+        Cmd::Prim { prim: Prim::Mos { kit, w, l, nf, name, out } } => {
+            let dev = check_kit(&kit)?;
+            for (a, v) in [("--w", w), ("--l", l)] {
+                if !(v.is_finite() && v > 0.0) || nm(v) % eisen_loom::geom::GRID_NM != 0 {
+                    return Err(arg(a, format!("{} is not a positive length on the 0.005 um grid", v)));
+                }
+            }
+            if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                return Err(arg("--name", format!("'{}': letters, digits and _ only", name)));
+            }
+            let cell = eisen_loom::prim::mos::mos_cell(&name, dev, nm(w), nm(l), nf).map_err(|e| match e {
+                eisen_loom::Error::Layout(m) => arg("--w/--l/--nf", m),
+                other => other,
+            })?;
+            let out = out.unwrap_or_else(|| PathBuf::from("build").join(&name));
+            for f in views::write_views(&cell, &out)? {
+                println!("wrote {}", f.display());
+            }
+            println!("area_um2 = {:.3}", cell.area_um2());
+        }
         Cmd::Sizing { cmd: SizingCmd::Unit { size } } => {
             let (fit, z) = sized(&size)?;
             for (r, a) in &fit.by_ratio {
@@ -129,8 +172,9 @@ fn run(cli: Cli) -> Result<()> {
             println!("predicted_sigma_pct = {:.4}", z.predicted_pct);
             println!("predicted_bench_sigma_pct = {:.4}", sizing::with_replica(z.predicted_pct, 16));
         }
-        Cmd::Sizing { cmd: SizingCmd::Compare { size, measured_pct, replica, tol } } => {
+        Cmd::Sizing { cmd: SizingCmd::Compare { size, from, row, replica, tol } } => {
             let (_, z) = sized(&size)?;
+            let measured_pct = sizing::read_sigma_pct(&from, &row)?;
             let p = sizing::with_replica(z.predicted_pct, replica);
             let d = sizing::compare(p, measured_pct, tol)?;
             println!("predicted_bench_sigma_pct = {:.4}", p);

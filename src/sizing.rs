@@ -251,3 +251,34 @@ pub fn compare(predicted_pct: f64, measured_pct: f64, tol: f64) -> Result<f64> {
     }
     Ok(d)
 }
+
+/// Reads the sigma/mean figure of spec row `row` (a fraction, as signoff's statistic
+/// "sigma/mean" gives it) from signoff's output: a report.json of `signoff run` (its top-level
+/// figure `spec.ROW`) or the text that `signoff sim --samples N` printed (its one line
+/// `row ROW, WORD: NUMBER ...`). A missing file, a missing or repeated figure or a value that is
+/// not a positive number is an error. Returns percent.
+pub fn read_sigma_pct(path: &Path, row: &str) -> Result<f64> {
+    let p = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| Error::File(p.clone(), e.to_string()))?;
+    let frac = if p.ends_with(".json") {
+        let v: serde_json::Value = serde_json::from_str(&text).map_err(|e| Error::File(p.clone(), format!("not JSON: {}", e)))?;
+        let key = format!("spec.{}", row);
+        v.get("figures")
+            .and_then(|f| f.get(&key))
+            .and_then(|x| x.as_f64())
+            .ok_or_else(|| Error::File(p.clone(), format!("no number for figure {}", key)))?
+    } else {
+        let head = format!("row {},", row);
+        let lines: Vec<&str> = text.lines().filter(|l| l.trim_start().starts_with(&head)).collect();
+        if lines.len() != 1 {
+            return Err(Error::File(p.clone(), format!("{} lines for row {}, one expected", lines.len(), row)));
+        }
+        let after = lines[0].split_once(':').map(|x| x.1.trim()).unwrap_or("");
+        let num = after.split_whitespace().next().unwrap_or("");
+        num.parse::<f64>().map_err(|_| Error::File(p.clone(), format!("row {}: '{}' is not a number", row, num)))?
+    };
+    if !(frac.is_finite() && frac > 0.0) {
+        return Err(Error::File(p, format!("row {}: sigma/mean {} is not positive", row, frac)));
+    }
+    Ok(100.0 * frac)
+}

@@ -158,3 +158,39 @@ fn garbled_or_missing_fixtures_fail() {
     let p: Vec<Measured> = sizing::parse_fixture(&good, "t").unwrap().into_iter().take(3).collect();
     assert!(sizing::fit(&p).is_err());
 }
+
+fn write_tmp(tag: &str, ext: &str, text: &str) -> std::path::PathBuf {
+    let p = std::env::temp_dir().join(format!("eisen-sigma-{}-{}.{}", tag, std::process::id(), ext));
+    std::fs::write(&p, text).unwrap();
+    p
+}
+
+#[test]
+fn reads_sigma_from_report_json_and_sim_text() {
+    let j = write_tmp("ok", "json", r#"{"figures": {"spec.iu_sigma": 0.0068, "spec.iu_mean": 4.0}}"#);
+    assert!((sizing::read_sigma_pct(&j, "iu_sigma").unwrap() - 0.68).abs() < 1e-12);
+    let t = write_tmp("ok", "txt", "isrc_dc tt: iu_ua=4.0\nrow iu_mean, met: 4.0 uA\nrow iu_sigma, met: 0.002325208 (at most 0.01) at tt, sigma/mean of 5 samples\n");
+    assert!((sizing::read_sigma_pct(&t, "iu_sigma").unwrap() - 0.2325208).abs() < 1e-12);
+    // A missed row is read the same way: the comparison is about the figure, not the verdict.
+    let t = write_tmp("missed", "txt", "row iu_sigma, missed: 0.0123 (at most 0.01)\n");
+    assert!((sizing::read_sigma_pct(&t, "iu_sigma").unwrap() - 1.23).abs() < 1e-12);
+}
+
+#[test]
+fn missing_or_garbled_sigma_sources_fail() {
+    let cases = [
+        ("nofig", "json", r#"{"figures": {"spec.iu_mean": 4.0}}"#),
+        ("notjson", "json", "figures: none"),
+        ("string", "json", r#"{"figures": {"spec.iu_sigma": "0.0068"}}"#),
+        ("zero", "json", r#"{"figures": {"spec.iu_sigma": 0.0}}"#),
+        ("norow", "txt", "row iu_mean, met: 4.0\n"),
+        ("tworows", "txt", "row iu_sigma, met: 0.006\nrow iu_sigma, met: 0.007\n"),
+        ("word", "txt", "row iu_sigma, met: none\n"),
+        ("negative", "txt", "row iu_sigma, met: -0.006\n"),
+    ];
+    for (tag, ext, text) in cases {
+        let p = write_tmp(tag, ext, text);
+        assert!(sizing::read_sigma_pct(&p, "iu_sigma").is_err(), "{} was accepted", tag);
+    }
+    assert!(sizing::read_sigma_pct(std::path::Path::new("no/such/report.json"), "iu_sigma").is_err());
+}

@@ -347,3 +347,29 @@ impl Stack {
         Ok(Drawn { diff, col_met1, pads, tap_met1, straps })
     }
 }
+
+/// A plain transistor of `nf` fingers as a cell with ports d g s b: source and drain columns
+/// alternate (s d s d ...), every gate pad on top, the sources joined on met1 below the strip and
+/// the drains on li1, and a contacted tap on b to the left.
+pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, nf: u32) -> Result<Cell> {
+    use crate::cell::PinUse;
+    if nf == 0 {
+        return Err(Error::Arg("--nf".into(), "at least 1 finger".into()));
+    }
+    let mut cell = Cell::new(name, &["d", "g", "s", "b"], "prim mos");
+    let cols = (0..=nf).map(|i| Col::Contact(if i % 2 == 0 { "s" } else { "d" }.into())).collect();
+    let gates = (0..nf).map(|_| Gate { dev: "M1".into(), l_nm, net: "g".into(), pad: Side::Top }).collect();
+    let st = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), cols, gates, tap: Some(TapSide::Left) };
+    let d = st.draw(&mut cell)?;
+    let strap = |net: &str| d.straps.iter().find(|s| s.0 == net).map(|s| s.1);
+    let s_pin = strap("s").unwrap_or(d.col_met1[0].expect("contacted"));
+    // The drains: one column's met1 carries the pin (with several, they are joined on li1).
+    let d_pin = d.col_met1[1].expect("contacted");
+    cell.pin("s", tech::MET1, s_pin, PinUse::Analog)?;
+    cell.pin("d", tech::MET1, d_pin, PinUse::Analog)?;
+    cell.pin("g", tech::MET1, d.pads[0].2, PinUse::Analog)?;
+    cell.pin("b", tech::MET1, d.tap_met1.expect("a tap"), PinUse::Ground)?;
+    cell.normalize();
+    cell.check()?;
+    Ok(cell)
+}

@@ -18,7 +18,7 @@ N      ?= 40
 
 SRC := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all drc lvs pex bench mc check test signoff sizing-check clean
+.PHONY: all drc lvs pex corners bench mc check test signoff sizing-check clean
 
 all: build/isrc_cas/isrc_cas.gds build/mos_nf4/mos_nf4.gds
 
@@ -37,9 +37,15 @@ drc lvs pex: all
 # A process name stands for its corners; any other word is an error (design-review R5).
 corners = $(strip $(if $(filter $(1),$(CORNERS)),$(1),$(if $(filter $(1),ss ff),$(1)_cold $(1)_hot,)))
 
+corner-list = cs="$(call corners,$(CORNER))"; \
+	if [ -z "$$cs" ] || [ "$$(wc -w <<< "$(CORNER)")" != 1 ]; then echo "error: CORNER=$(CORNER): allowed are $(CORNERS), or ss or ff for both temperatures" >&2; exit 2; fi
+
+# Prints the corners that CORNER stands for (what bench runs), or fails with one line.
+corners:
+	@$(corner-list); echo "$$cs"
+
 bench: all
-	@cs="$(call corners,$(CORNER))"; \
-	if [ -z "$$cs" ]; then echo "error: CORNER=$(CORNER): allowed are $(CORNERS), or ss or ff for both temperatures" >&2; exit 2; fi; \
+	@$(corner-list); \
 	for c in $$cs; do for b in $(BENCHES); do \
 	  echo "== $$b at $$c"; signoff sim $(CONF) $$b --corner $$c; \
 	done; done

@@ -92,73 +92,40 @@ to the schematic's net names, so `xdut.x` is the same probe on the schematic and
 with `parasitics = "rc"` the other pieces of net x are `x__*`, and one piece keeps the name `x`.
 Under a layout fault only nets labelled in the top cell keep their names, so the layout should
 label x on metal. Device probes (`@m...`) would need `--schematic` and are not used.
-This is read from signoff's documentation and rules; it is not yet tried on an extraction, since
-the cell has no layout.
+On the extraction it works: `vx_v` is printed at every corner (Results below). Net x has no metal
+(it is the uncontacted diffusion between the two gates), so no label can hold its name under a
+layout fault; no bench needs it there.
 
 ## Results
 
-All figures: **scratch configuration, schematic netlist, provisional W** (M1 W=5.5 L=4,
-M2 W=5.5 L=1), cell `layout = ""`, the locked corners of `prims.limits.toml`.
+On the extracted isrc_cas (parasitics "rc") as drawn by `eisen-loom prim isrc` at the sized
+M1 W 3 um L 6 um, M2 W 3 um L 1 um. Run: `make bench CORNER=tt`, `CORNER=ss`, `CORNER=ff`
+(`signoff sim signoff/prims.toml BENCH --corner C`), commit 968147c, 2026-12-21. signoff draws
+40 mismatch samples at every corner in `signoff sim`; the row iu_sigma is judged at tt only.
 
-Run A: `signoff sim signoff/prims.toml isrc_dc isrc_rout --schematic`, 2026-12-21 19:22 UTC,
-with the entries at the end of this file.
-
-| corner | iu_ua | vbn_v | vcn_v | vx_v | rout_min_mohm | at (V) |
+| corner | iu_ua | vbn_v | vcn_v | vx_v | sigma/mean, 40 samples | rout_min_mohm (at 0.6 V) |
 |---|---|---|---|---|---|---|
-| tt (27 C, 1.8 V) | 4.0006 | 0.69093 | 1.0409 | 0.33199 | 337.37 | 0.6 |
-| ss_cold (-40 C, 1.62 V) | 4.0005 | 0.73749 | 1.0875 | 0.32277 | 338.58 | 1.8 |
-| ss_hot (125 C, 1.62 V) | 4.0008 | 0.66978 | 1.0198 | 0.34412 | 221.24 | 0.6 |
-| ff_cold (-40 C, 1.98 V) | 4.0006 | 0.70495 | 1.0550 | 0.32348 | 341.77 | 1.8 |
-| ff_hot (125 C, 1.98 V) | 4.0009 | 0.63691 | 0.98691 | 0.34496 | 223.42 | 0.6 |
+| tt | 4.0004 | 0.80036 | 1.1504 | 0.39354 | 0.00682 | 169.78 |
+| ss_cold | 4.0002 | 0.83169 | 1.1817 | 0.37566 | 0.00814 | 287.90 |
+| ss_hot | 4.0007 | 0.80476 | 1.1548 | 0.41600 | 0.00550 | 47.31 |
+| ff_cold | 4.0003 | 0.79516 | 1.1452 | 0.37524 | 0.00830 | 294.06 |
+| ff_hot | 4.0008 | 0.76638 | 1.1164 | 0.41490 | 0.00561 | 53.10 |
 
-| row | limit | figure | run |
-|---|---|---|---|
-| iu_mean | 3.8 to 4.2 uA, every corner | 4.0005 to 4.0009 uA, met | A |
-| iu_sigma | sigma/mean <= 0.01, 40 samples at tt | 0.008545 (0.85 %), met | A (tt, 40 samples: iu_ua 3.934 to 4.079, sigma 0.0342 uA) |
-| rout | >= 20 Mohm, 0.6 to 1.8 V, every corner | 221.24 Mohm at ss_hot, 0.6 V, met | A |
+The least output resistance sits at out = 0.6 V at every corner, where M2 comes nearest to the
+edge of saturation; it is least when hot. vcas = 0.35 V is still the best choice for the sized cell:
+`signoff sim signoff/prims.toml isrc_rout --corner C --at vcas=0.25,0.3,0.35` (commit 033a0f7,
+2026-12-21) gave a worst-corner (ss_hot) rout_min of 35.3, 47.6 and 47.3 Mohm, while at tt 0.35 V
+gave the most (107, 155, 170 Mohm).
 
-`signoff run signoff/prims.toml --only spec -v` (2026-12-21 19:23 UTC) reports the three
-`/schematic` items passed and the rows themselves failed only because isrc_cas has no layout yet.
+### The study on the provisional cell
 
-### The margin of iu_sigma
-
-The 40-sample figure is an estimate with about 11 % (one sigma) spread of its own. With more samples:
-
-| run | cell | samples | sigma/mean |
-|---|---|---|---|
-| B: `signoff sim signoff/prims.toml isrc_dc --schematic --corner tt --samples 300`, 2026-12-21 19:21 UTC | provisional | 300 | 0.00923 |
-| C: `signoff sim signoff/prims_w.toml isrc_dc --schematic --corner tt --samples 300 -D w=4.4`, 2026-12-21 19:18 UTC | M1 and M2 W=4.4 | 300 | 0.00942 |
-| D: as C with `-D w=6.6`, 2026-12-21 19:18 UTC | M1 and M2 W=6.6 | 300 | 0.00905 |
-| E: as C with `-D w=L5`, 2026-12-21 19:18 UTC | M1 W=5.5 L=5 | 300 | 0.00746 |
-| F: as C with `-D w=W44L5`, 2026-12-21 19:18 UTC | M1 W=4.4 L=5 | 300 | 0.00757 |
-
-`signoff/prims_w.toml` is the scratch configuration with the cell's schematic chosen by `w`
-(scratch variants of the schematic; all else as the provisional cell).
-
-The row is met with the provisional sizes, but sigma/mean is about 0.92 %, 8 % under the limit.
-The kit's numbers agree: sigma(Vth) of M1 = 3.356 mV*um / sqrt(5.5 um * 4 um) times the kit's
-small-size factor 1.019 = 0.729 mV; gm/Id of M1 = 12.3 /V (scratch ngspice operating point at tt,
-2026-12-21); so 0.90 % for the unit, and 0.925 % with the replica's 1/4 (times sqrt(1 + 1/16)).
-If the 40 draws change (another seed, or another order of devices in the extracted netlist), a
-40-sample estimate lands above 0.01 about one time in five (a draw of 40 normal samples at
-sigma 0.923 %). With the kit's threshold-only mismatch, sigma(I)/I = (gm/Id) sigma(Vth) goes
-as 1/L in strong inversion and hardly with W (runs C, D: W +/-20 % moves it by 2 %). M1 L = 5 um
-(run E) brings it to 0.75 % (25 % margin; a 40-sample estimate above 1 % about once in 800).
-With M1 L = 5, run `signoff sim signoff/prims_w.toml isrc_dc isrc_rout --schematic -D w=L5`
-(2026-12-21 19:19 UTC) gave iu_ua 4.0004 to 4.0007, vx_v 0.333 to 0.361 V,
-rout_min_mohm 231.02 (ss_hot, 0.6 V) and, at 40 samples, 0.00691.
-
-### W +/-20 %
-
-The benches are indifferent to W. Scratch variants of the schematic (all five corners,
-`signoff sim signoff/prims_w.toml isrc_dc isrc_rout --schematic -D w=4.4` and `-D w=6.6`,
-2026-12-21 19:17 UTC):
-
-| W (um), M1 and M2 | iu_ua | vx_v | rout_min_mohm (corner, V) | sigma/mean, 40 samples |
-|---|---|---|---|---|
-| 4.4 | 4.0005 to 4.0010 | 0.329 to 0.352 | 162.81 (ss_hot, 0.6) | 0.00873 |
-| 5.5 | 4.0005 to 4.0009 | 0.323 to 0.345 | 221.24 (ss_hot, 0.6) | 0.00854 |
-| 6.6 | 4.0005 to 4.0009 | 0.319 to 0.341 | 249.45 (ss_hot, 0.6) | 0.00838 |
+Before the sizing was fixed, the benches were tried on a provisional schematic (M1 and M2 W 5.5,
+M1 L 4; scratch configuration, schematic netlist, 2026-12-21). There sigma/mean was 0.92 % over
+300 samples, 8 % under the row, which showed that the unit's mismatch at 4 uA follows gm/Id (the
+kit's mismatch is a threshold shift only) and hardly W: W +/-20 % moved it by 2 %, M1 L 5 um
+brought it to 0.75 %. That is why the sizing (sizing/README.md) takes A by aspect ratio; the sized
+3/6 cell reads 0.68 % (40 samples) and 0.635 % (300 samples, `signoff sim signoff/prims.toml
+isrc_dc --corner tt --samples 300`, commit 033a0f7, 2026-12-21).
 
 ### Checks of the benches themselves
 
@@ -167,43 +134,3 @@ Scratch runs, 2026-12-21 19:17 to 19:20 UTC, `--schematic --corner tt`:
   row `min = 20` missed.
 - rout deck with a current that never moves: `rout_min_mohm = inf`, row not measured (fails).
 - iu_sigma with `max = 0.005`: missed at 0.008544525, so the limit is read as a fraction.
-
-## The configuration's entries
-
-```toml
-[[bench]]
-name = "isrc_dc"
-deck = "benches/isrc_dc.sp"
-
-[[bench]]
-name = "isrc_rout"
-deck = "benches/isrc_rout.sp"
-
-[[spec]]
-name = "iu_mean"
-figure = "isrc_dc.iu_ua"
-min = 3.8
-max = 4.2
-unit = "uA"
-cell = "isrc_cas"
-about = "unit current into out, out held at 1.0 V, vbn from a 16-unit replica fed 64 uA, vcn = vbn + 0.35 V"
-reason = "isrc_cas has no supply pin: out is held at the switch common node (1.0 V) and the reference is an ideal 64 uA source, so no node of the bench follows vdd"
-
-[[spec]]
-name = "iu_sigma"
-figure = "isrc_dc.iu_ua"
-samples = 40
-statistic = "sigma/mean"
-max = 0.01
-cell = "isrc_cas"
-about = "sigma/mean of the unit current over 40 mismatch samples at tt, as a fraction (0.01 is 1 %); the replica draws mismatch too"
-
-[[spec]]
-name = "rout"
-figure = "isrc_rout.rout_min_mohm"
-min = 20
-unit = "Mohm"
-cell = "isrc_cas"
-about = "least dV/dI at out over 0.6 to 1.8 V (central differences of a 0.5 to 1.9 V sweep)"
-reason = "isrc_cas has no supply pin: out is swept over the row's fixed 0.6 to 1.8 V and the reference is an ideal 64 uA source, so no node of the bench follows vdd"
-```

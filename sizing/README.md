@@ -67,3 +67,17 @@ W/L = 1 to 1.4 and 5.0 %*um at W/L = 2: at a fixed L, widening the device buys
 little (8/4 has four times the area of 2/4 and 15 % less sigma/I), while scaling W and
 L together at a fixed W/L follows 1/sqrt(WL) roughly (2/4, 3/6, 4/8 give A = 2.95, 2.83,
 2.64 %*um; the small-size factor alone makes 2/4 8 % worse than 4/8).
+
+## How the sizing uses it
+
+`eisen-loom sizing unit` (src/sizing.rs) therefore does not use one A. It groups the sizes by
+W/L, averages A in each group (2.808 %*um at 0.5, 3.746 at 1, 3.869 at 1.375, 5.013 at 2) and
+interpolates A linearly in W/L between groups; outside the measured W/L range it predicts nothing.
+Each measured size is then predicted within 6.1 % (`fit_worst_residual = 0.0608`). Of every W and L
+on the bounds' steps (L 4 to 8 um in 0.5 um, W up to 8 um in 10 nm) it takes the least area whose
+predicted sigma meets the target, 0.7 % (design-review R2): W 3 um, L 6 um, predicted 0.662 %, the
+measured 3/6 row being 0.668 %. (`eisen-loom sizing unit`, commit 033a0f7, 2026-12-21.)
+
+The unit's 40-sample mismatch row in signoff/prims.toml, biased from a replica of 16 units, read
+sigma/mean = 0.682 % against the 0.682 % the sizing predicts for that bench (0.662 % times
+sqrt(1 + 1/16)); `make check` fails if the two are more than 20 % apart. See docs/isrc_cas.md.

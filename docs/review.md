@@ -15,7 +15,7 @@ run that covers it, or "open" and the part it lands with. Figures name the run t
 | R6 the 16 x 16 array fails the latch-up tap rule | partly: every unit has its tap | isrc_cas draws a contacted p+ tap on vss inside the cell and passes the kit's DRC (signoff/prims.toml, drc); the 16 x 16 array through DRC with zero LU errors, and the guard_ring_missing fault, land with the tiler |
 | R7 a one-sided calibration loses to the brute force | open | lands with the calibration search and its brute-force check (txdac8_core, bench dc) |
 | R8 wildcard pending rows would hide a regression | covered | `prims:*` was dropped in the commit where isrc_cas got its layout (033a0f7); from then on signoff/pending holds no prims row. The fault isrc_short_m1 (tests/faults/isrc_short_m1.patch, M1 drawn 1 um long) runs on every `signoff run signoff/prims.toml` and must fail the met row spec:iu_sigma; it read 3.60 % against 1 % (`signoff run signoff/prims.toml --only faults`, 2026-12-21, commit 968147c) |
-| R9 CI time was several times the 60 minutes | open, measured per stage | .ci/run prints each stage's time; on this 8-core machine a clean clone took 49 s for `make check` before the fault was added (commit 84c6e04, 2026-12-21); the cost model and the 2-core run land with the txdac8 benches |
+| R9 CI time was several times the 60 minutes | open, measured per stage | .ci/run prints each stage's time. A clean clone of commit 34afa48 (2026-12-21, `bash .ci/run`, empty HOME): 53 s in all on this 8-core machine (cargo test 29 s, signoff run 22 s with its fault), 153 s with `taskset -c 0,1` (cargo test 100 s, signoff run 50 s). The cost model and the budget of the txdac8 benches land with them |
 
 ## Second review of the plan (cases found by reading, nothing simulated)
 

@@ -9,6 +9,14 @@ fn fixed_isrc() -> eisen_loom::cell::Cell {
     isrc_cas(Device::Nfet01v8, IsrcSize { w_nm: 5000, l1_nm: 4000, l2_nm: 1000 }).unwrap()
 }
 
+/// Writes the fixed cell's views into a fresh temporary folder; returns it and the three files.
+fn views_in_tmp(tag: &str) -> (eisen_loom::cell::Cell, std::path::PathBuf, Vec<std::path::PathBuf>) {
+    let cell = fixed_isrc();
+    let dir = std::env::temp_dir().join(format!("eisen-{}-{}", tag, std::process::id()));
+    let files = eisen_loom::views::write_views(&cell, &dir).unwrap();
+    (cell, dir, files)
+}
+
 #[test]
 fn rect_refuses_off_grid_and_empty() {
     assert!(Rect::new(0, 0, 10, 10).is_ok());
@@ -59,9 +67,7 @@ fn isrc_netlist_matches_fixture() {
 
 #[test]
 fn gds_reads_back_with_layers_shapes_and_labels() {
-    let cell = fixed_isrc();
-    let dir = std::env::temp_dir().join(format!("eisen-gds-{}", std::process::id()));
-    let files = eisen_loom::views::write_views(&cell, &dir).unwrap();
+    let (cell, dir, files) = views_in_tmp("gds");
     let lib = eisen_loom::gds::read(&files[1]).unwrap();
     assert_eq!(lib.structs.len(), 1);
     assert_eq!(lib.structs[0].name, "isrc_cas");
@@ -96,9 +102,7 @@ fn gds_reads_back_with_layers_shapes_and_labels() {
 
 #[test]
 fn lef_reads_back_with_size_pins_and_obstructions() {
-    let cell = fixed_isrc();
-    let dir = std::env::temp_dir().join(format!("eisen-lef-{}", std::process::id()));
-    let files = eisen_loom::views::write_views(&cell, &dir).unwrap();
+    let (cell, dir, files) = views_in_tmp("lef");
     let lib = lef21::LefLibrary::open(&files[2]).unwrap();
     assert_eq!(lib.macros.len(), 1);
     let m = &lib.macros[0];

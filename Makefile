@@ -61,8 +61,9 @@ test:
 signoff: all
 	signoff run $(CONF)
 
-# The sizing's predicted sigma against the 40-sample mismatch row that signoff just ran.
-sizing-check: signoff
+# The sizing's predicted sigma against the 40-sample mismatch row of the last signoff run
+# (a missing report fails).
+sizing-check: $(BIN)
 	$(BIN) sizing compare --from build/signoff/prims/report.json --row iu_sigma
 
 # Each stage of check is timed into build/stage-times.txt (printed by .ci/run).
@@ -73,7 +74,7 @@ check:
 	@$(call timed,cargo-test,$(MAKE) --no-print-directory test)
 	@$(call timed,views,$(MAKE) --no-print-directory all)
 	@$(call timed,signoff-prims,$(MAKE) --no-print-directory signoff)
-	@$(call timed,sizing-check,$(BIN) sizing compare --from build/signoff/prims/report.json --row iu_sigma)
+	@$(call timed,sizing-check,$(MAKE) --no-print-directory sizing-check)
 
 clean:
 	rm -rf build

@@ -127,19 +127,25 @@ fn sized(s: &SizeArgs) -> Result<(sizing::Fit, sizing::Sized)> {
     Ok((fit, z))
 }
 
+/// Writes the cell's three views and says what was written.
+fn write(cell: &eisen_loom::cell::Cell, out: &std::path::Path) -> Result<()> {
+    for f in views::write_views(cell, out)? {
+        println!("wrote {}", f.display());
+    }
+    println!("area_um2 = {:.3}", cell.area_um2());
+    Ok(())
+}
+
 fn run(cli: Cli) -> Result<()> {
     match cli.cmd {
         Cmd::Prim { prim: Prim::Isrc { kit, size, l2, out } } => {
             let dev = check_kit(&kit)?;
-            if !(l2.is_finite() && l2 > 0.0) {
-                return Err(arg("--l2", format!("{} is not a positive length in um", l2)));
+            if !(l2.is_finite() && l2 > 0.0) || nm(l2) % eisen_loom::geom::GRID_NM != 0 {
+                return Err(arg("--l2", format!("{} is not a positive length on the 0.005 um grid", l2)));
             }
             let (_, z) = sized(&size)?;
             let cell = isrc_cas(dev, IsrcSize { w_nm: z.w_nm, l1_nm: z.l_nm, l2_nm: nm(l2) })?;
-            for f in views::write_views(&cell, &out)? {
-                println!("wrote {}", f.display());
-            }
-            println!("area_um2 = {:.3}", cell.area_um2());
+            write(&cell, &out)?;
         }
         Cmd::Prim { prim: Prim::Mos { kit, w, l, nf, name, out } } => {
             let dev = check_kit(&kit)?;
@@ -155,11 +161,7 @@ fn run(cli: Cli) -> Result<()> {
                 eisen_loom::Error::Layout(m) => arg("--w/--l/--nf", m),
                 other => other,
             })?;
-            let out = out.unwrap_or_else(|| PathBuf::from("build").join(&name));
-            for f in views::write_views(&cell, &out)? {
-                println!("wrote {}", f.display());
-            }
-            println!("area_um2 = {:.3}", cell.area_um2());
+            write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
         }
         Cmd::Sizing { cmd: SizingCmd::Unit { size } } => {
             let (fit, z) = sized(&size)?;

@@ -93,6 +93,9 @@ pub mod rule {
     pub const MET1_ENC_MCON_END: i64 = 60;
     /// m1.1 / m1.2: met1 width and spacing 0.14 um [KL m1.1, m1.2]; m1.6 area 0.083 um2.
     pub const MET1_MIN: i64 = 140;
+    /// Drawn: width of a met1 strap joining the columns of one net, as wide as a contact column's
+    /// met1 (a 0.17 mcon plus 0.03 um on each side).
+    pub const MET1_STRAP_W: i64 = MCON + 2 * MET1_ENC_MCON;
     pub const MET1_SPACE: i64 = 140;
     /// nsd/psd: implant width and spacing 0.38 um [KL nsd.1, nsd.2]; drawn enclosure of
     /// diffusion or tap 0.125 um.

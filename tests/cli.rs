@@ -97,3 +97,12 @@ fn garbled_or_missing_fixture_and_unreachable_target_fail() {
     assert_eq!(code, 2);
     assert!(err[0].contains("--sigma-pct"), "{}", err[0]);
 }
+
+#[test]
+fn off_grid_cascode_length_names_its_argument() {
+    let out = tmp("l2grid");
+    let (code, err) = fails(&["prim", "isrc", "--l2", "1.0025"], &out);
+    assert_eq!(code, 2);
+    assert_eq!(err.len(), 1);
+    assert!(err[0].contains("--l2"), "{}", err[0]);
+}

@@ -281,8 +281,9 @@ impl Stack {
             cell.add(tech::NPC, *n);
         }
 
-        // Straps for nets that own more than one contacted column: the first column's net on a
-        // met1 bar below the strip, one other net on an li bar above it. Only with every pad on top.
+        // Straps for nets that own more than one contacted column, both below the strip: the first
+        // column's net on a met1 bar, one other net on an li bar between the strip and that met1
+        // bar (the first net's met1 columns cross over it). Only with every pad on top.
         let mut straps = Vec::new();
         let mut nets: Vec<String> = Vec::new();
         for c in &self.cols {
@@ -304,7 +305,7 @@ impl Stack {
             let li_bar_top = li_bottom - rule::LI_MIN;
             let li_bar = (li_bar_top - rule::LI_MIN, li_bar_top);
             let m1_bar_top = m1_bottom - rule::MET1_SPACE - rule::LI_MIN;
-            let m1_bar = (m1_bar_top - 230, m1_bar_top);
+            let m1_bar = (m1_bar_top - rule::MET1_STRAP_W, m1_bar_top);
             for (k, net) in nets.iter().enumerate() {
                 let idx: Vec<usize> = (0..self.cols.len()).filter(|&i| matches!(&self.cols[i], Col::Contact(m) if m == net)).collect();
                 if k == 0 {

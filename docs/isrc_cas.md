@@ -63,10 +63,10 @@ under 1 %.
 
 | figure | value | run |
 |---|---|---|
-| predicted sigma(Iu)/Iu of one unit | 0.662 % | `eisen-loom sizing unit`, commit 968147c, 2026-12-21 |
+| predicted sigma(Iu)/Iu of one unit | 0.662 % | `eisen-loom sizing unit`, commit 8f4476e, 2026-12-21 |
 | predicted for the bench (replica of 16 units: times sqrt(1 + 1/16)) | 0.682 % | same |
 | measured, 40 samples at tt (row iu_sigma) | 0.682 % | `signoff run signoff/prims.toml`, commit 968147c, 2026-12-21 |
-| difference | -0.05 % (limit +/-20 %) | `eisen-loom sizing compare --from build/signoff/prims/report.json`, stage sizing-check of `make check` |
+| difference | -0.05 % (limit +/-20 %) | `make sizing-check` (`eisen-loom sizing compare --from build/signoff/prims/report.json`) after `signoff run signoff/prims.toml`, commit 8f4476e, 2026-12-21 |
 | measured, 300 samples at tt | 0.635 % | `signoff sim signoff/prims.toml isrc_dc --corner tt --samples 300`, commit 033a0f7 (same cell), 2026-12-21 |
 
 The 40-sample figure agrees with the prediction far closer than its own spread (about 11 % one
@@ -76,4 +76,6 @@ check` holds.
 ## Planted fault
 
 `isrc_short_m1` (tests/faults/isrc_short_m1.patch): M1 drawn 1 um long in layout and netlist alike.
-LVS still matches; the row iu_sigma reads 3.60 % and fails, on every `signoff run` (design-review R8).
+LVS still matches; the row iu_sigma reads 3.60 % and fails, on every `signoff run` (design-review R8);
+the same 3.60 % after the patch was regenerated for the current src/main.rs (`signoff run
+signoff/prims.toml`, commit 8f4476e, 2026-12-21).

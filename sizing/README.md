@@ -76,7 +76,7 @@ interpolates A linearly in W/L between groups; outside the measured W/L range it
 Each measured size is then predicted within 6.1 % (`fit_worst_residual = 0.0608`). Of every W and L
 on the bounds' steps (L 4 to 8 um in 0.5 um, W up to 8 um in 10 nm) it takes the least area whose
 predicted sigma meets the target, 0.7 % (design-review R2): W 3 um, L 6 um, predicted 0.662 %, the
-measured 3/6 row being 0.668 %. (`eisen-loom sizing unit`, commit 033a0f7, 2026-12-21.)
+measured 3/6 row being 0.668 %. (`eisen-loom sizing unit`, commit 8f4476e, 2026-12-21.)
 
 The unit's 40-sample mismatch row in signoff/prims.toml, biased from a replica of 16 units, read
 sigma/mean = 0.682 % against the 0.682 % the sizing predicts for that bench (0.662 % times

@@ -1,8 +1,7 @@
-//! A cell: its shapes, its labelled pins and its netlist, built together so that the views
-//! written from it cannot disagree.
+//! Cells: shapes, pins and netlist together
 
 use crate::error::{Error, Result};
-use crate::geom::{bbox, Rect};
+use crate::geom::{bbox, Rect, Transform};
 use crate::netlist::Subckt;
 use crate::tech::Layer;
 
@@ -12,16 +11,15 @@ pub struct Shape {
     pub rect: Rect,
 }
 
-/// A port's pin: a rectangle on a conductor (drawn there too) and its label, in the top cell.
+/// A labelled piece of a port's conductor in the top cell; a port may have several
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pin {
     pub name: String,
     pub layer: Layer,
     pub rect: Rect,
-    pub use_: PinUse,
+    pub usage: PinUse,
 }
 
-/// What a port carries, for the LEF abstract.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum PinUse {
     Analog,
@@ -36,7 +34,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub netlist: Subckt,
-    /// What made the cell, for the headers of the written views (e.g. "prim isrc").
+    /// the command that made the cell, for the headers of its views
     pub generator: String,
 }
 
@@ -49,46 +47,54 @@ impl Cell {
         self.shapes.push(Shape { layer, rect });
     }
 
-    /// A pin of port `name` on `layer`: the rectangle is drawn on the layer and marked as the pin.
-    pub fn pin(&mut self, name: &str, layer: Layer, rect: Rect, use_: PinUse) -> Result<()> {
+    /// Draws `rect` on `layer` and marks it as a pin of port `name`.
+    pub fn pin(&mut self, name: &str, layer: Layer, rect: Rect, usage: PinUse) -> Result<()> {
         if layer.pin.is_none() {
             return Err(Error::Layout(format!("{}: layer {} cannot carry a pin", self.name, layer.name)));
         }
         self.add(layer, rect);
-        self.pins.push(Pin { name: name.to_string(), layer, rect, use_ });
+        self.pins.push(Pin { name: name.to_string(), layer, rect, usage });
         Ok(())
     }
 
-    /// The bounding box of every drawn layer, implants included (what signoff calls the area).
-    pub fn bbox(&self) -> Option<Rect> {
-        bbox(self.shapes.iter().map(|s| &s.rect))
+    /// Copies the shapes and pins of `child` through `transform`, renaming its pins by `rename`.
+    pub fn place(&mut self, child: &Cell, transform: &Transform, rename: impl Fn(&str) -> String) {
+        for shape in &child.shapes {
+            self.add(shape.layer, transform.apply_rect(&shape.rect));
+        }
+        for pin in &child.pins {
+            self.pins.push(Pin { name: rename(&pin.name), layer: pin.layer, rect: transform.apply_rect(&pin.rect), usage: pin.usage });
+        }
     }
 
-    /// Moves every shape so that the bounding box starts at the origin.
+    /// Bounding box of every drawn layer, implants included
+    pub fn bbox(&self) -> Option<Rect> {
+        bbox(self.shapes.iter().map(|shape| &shape.rect))
+    }
+
+    /// Moves the cell so that its bounding box starts at the origin.
     pub fn normalize(&mut self) {
-        if let Some(b) = self.bbox() {
-            for s in &mut self.shapes {
-                s.rect = s.rect.shift(-b.x0, -b.y0);
+        if let Some(bound) = self.bbox() {
+            for shape in &mut self.shapes {
+                shape.rect = shape.rect.shift(-bound.x0, -bound.y0);
             }
-            for p in &mut self.pins {
-                p.rect = p.rect.shift(-b.x0, -b.y0);
+            for pin in &mut self.pins {
+                pin.rect = pin.rect.shift(-bound.x0, -bound.y0);
             }
         }
     }
 
-    /// The checks every cell passes before a view is written: each port has exactly one pin,
-    /// no pin names a net that is not a port, and the netlist is whole.
+    /// Every port has a pin, every pin is a port, and the netlist is whole.
     pub fn check(&self) -> Result<()> {
         self.netlist.check()?;
-        for p in &self.netlist.ports {
-            let n = self.pins.iter().filter(|x| &x.name == p).count();
-            if n != 1 {
-                return Err(Error::Layout(format!("{}: port {} has {} pins, one is needed", self.name, p, n)));
+        for port in &self.netlist.ports {
+            if !self.pins.iter().any(|pin| &pin.name == port) {
+                return Err(Error::Layout(format!("{}: port {} has no pin", self.name, port)));
             }
         }
-        for p in &self.pins {
-            if !self.netlist.ports.contains(&p.name) {
-                return Err(Error::Layout(format!("{}: pin {} is not a port", self.name, p.name)));
+        for pin in &self.pins {
+            if !self.netlist.ports.contains(&pin.name) {
+                return Err(Error::Layout(format!("{}: pin {} is not a port", self.name, pin.name)));
             }
         }
         if self.shapes.is_empty() {
@@ -97,8 +103,7 @@ impl Cell {
         Ok(())
     }
 
-    /// Area of the bounding box in um2.
     pub fn area_um2(&self) -> f64 {
-        self.bbox().map(|b| b.area() as f64 / 1e6).unwrap_or(0.0)
+        self.bbox().map(|bound| bound.area() as f64 / 1e6).unwrap_or(0.0)
     }
 }

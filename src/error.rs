@@ -1,27 +1,38 @@
-//! One error type for the library. Every message is one line that names the argument or the file
-//! at fault and says what is allowed.
+//! Errors
 
 use std::fmt;
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Error {
-    /// A command-line or description argument is wrong: (argument, message).
+    /// a command-line argument and what is wrong with it
     Arg(String, String),
-    /// A geometric or design-rule condition that a generator could not meet.
+    /// a value that a library function cannot take
+    Value(String),
+    /// a layout that a generator cannot draw
     Layout(String),
-    /// A file could not be read, parsed or written: (path, message).
+    /// a file and what is wrong with it
     File(String, String),
-    /// A simulation did not run or its output could not be parsed.
     Sim(String),
+}
+
+impl Error {
+    /// Names the command-line argument that a value or layout error came from.
+    pub fn at_arg(self, name: &str) -> Error {
+        match self {
+            Error::Value(message) | Error::Layout(message) => Error::Arg(name.to_string(), message),
+            other => other,
+        }
+    }
 }
 
 impl fmt::Display for Error {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         match self {
-            Error::Arg(a, m) => write!(f, "error: {}: {}", a, m),
-            Error::Layout(m) => write!(f, "error: layout: {}", m),
-            Error::File(p, m) => write!(f, "error: {}: {}", p, m),
-            Error::Sim(m) => write!(f, "error: simulation: {}", m),
+            Error::Arg(name, message) => write!(f, "error: {}: {}", name, message),
+            Error::Value(message) => write!(f, "error: {}", message),
+            Error::Layout(message) => write!(f, "error: layout: {}", message),
+            Error::File(path, message) => write!(f, "error: {}: {}", path, message),
+            Error::Sim(message) => write!(f, "error: simulation: {}", message),
         }
     }
 }
@@ -30,7 +41,6 @@ impl std::error::Error for Error {}
 
 pub type Result<T> = std::result::Result<T, Error>;
 
-/// Shorthand for an argument error.
-pub fn arg(name: &str, msg: impl Into<String>) -> Error {
-    Error::Arg(name.to_string(), msg.into())
+pub fn arg(name: &str, message: impl Into<String>) -> Error {
+    Error::Arg(name.to_string(), message.into())
 }

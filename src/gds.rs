@@ -1,5 +1,4 @@
-//! The GDS writer, over the crate gds21. Units: 1 nm database unit, 1 um user unit. Dates are
-//! fixed so that the same description gives the same bytes.
+//! GDS writer
 
 use std::path::Path;
 
@@ -9,59 +8,59 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 
+/// Fixed, so that one description always gives the same bytes
 fn fixed_dates() -> GdsDateTimes {
-    let t = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("a valid date");
-    GdsDateTimes { modified: t, accessed: t }
+    let time = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|date| date.and_hms_opt(0, 0, 0)).expect("a valid date");
+    GdsDateTimes { modified: time, accessed: time }
 }
 
-fn gds_i32(v: i64) -> Result<i32> {
-    i32::try_from(v).map_err(|_| Error::Layout(format!("coordinate {} nm does not fit GDS", v)))
+fn gds_i32(value: i64) -> Result<i32> {
+    i32::try_from(value).map_err(|_| Error::Layout(format!("coordinate {} nm does not fit GDS", value)))
 }
 
-fn boundary(layer: (i16, i16), r: &Rect) -> Result<GdsElement> {
+fn boundary(layer: (i16, i16), rect: &Rect) -> Result<GdsElement> {
+    let corners = rect.corners();
     let mut xy = Vec::with_capacity(5);
-    for p in r.corners().iter().chain(std::iter::once(&r.corners()[0])) {
-        xy.push(GdsPoint::new(gds_i32(p.x)?, gds_i32(p.y)?));
+    for point in corners.iter().chain(std::iter::once(&corners[0])) {
+        xy.push(GdsPoint::new(gds_i32(point.x)?, gds_i32(point.y)?));
     }
     Ok(GdsElement::GdsBoundary(GdsBoundary { layer: layer.0, datatype: layer.1, xy, ..Default::default() }))
 }
 
-/// The GDS library holding the cell as its one (top) structure.
+/// One structure, the cell; 1 nm database unit, 1 um user unit
 pub fn library(cell: &Cell) -> Result<GdsLibrary> {
     cell.check()?;
-    let mut st = GdsStruct::new(cell.name.clone());
-    st.dates = fixed_dates();
-    for s in &cell.shapes {
-        st.elems.push(boundary(s.layer.gds, &s.rect)?);
+    let mut structure = GdsStruct::new(cell.name.clone());
+    structure.dates = fixed_dates();
+    for shape in &cell.shapes {
+        structure.elems.push(boundary(shape.layer.gds, &shape.rect)?);
     }
-    for p in &cell.pins {
-        let pl = p.layer.pin.expect("checked when the pin was made");
-        st.elems.push(boundary(pl, &p.rect)?);
-        let c = p.rect.center();
-        st.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: p.name.clone(),
-            layer: pl.0,
-            texttype: pl.1,
-            xy: GdsPoint::new(gds_i32(c.x)?, gds_i32(c.y)?),
+    for pin in &cell.pins {
+        let pin_layer = pin.layer.pin.expect("checked when the pin was made");
+        structure.elems.push(boundary(pin_layer, &pin.rect)?);
+        let at = pin.rect.label_point();
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: pin.name.clone(),
+            layer: pin_layer.0,
+            texttype: pin_layer.1,
+            xy: GdsPoint::new(gds_i32(at.x)?, gds_i32(at.y)?),
             ..Default::default()
         }));
     }
-    let mut lib = GdsLibrary::new(cell.name.clone());
-    lib.dates = fixed_dates();
-    lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs.push(st);
-    Ok(lib)
+    let mut library = GdsLibrary::new(cell.name.clone());
+    library.dates = fixed_dates();
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.structs.push(structure);
+    Ok(library)
 }
 
-/// The GDS stream of the cell.
 pub fn to_bytes(cell: &Cell) -> Result<Vec<u8>> {
-    let lib = library(cell)?;
+    let library = library(cell)?;
     let mut bytes = Vec::new();
-    lib.write(&mut bytes).map_err(|e| Error::Layout(format!("GDS of {}: {:?}", cell.name, e)))?;
+    library.write(&mut bytes).map_err(|e| Error::Layout(format!("GDS of {}: {:?}", cell.name, e)))?;
     Ok(bytes)
 }
 
-/// Reads a GDS file back (for tests and checks).
 pub fn read(path: &Path) -> Result<GdsLibrary> {
     GdsLibrary::load(path).map_err(|e| Error::File(path.display().to_string(), format!("{:?}", e)))
 }

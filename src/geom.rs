@@ -1,31 +1,24 @@
-//! Integer geometry in nanometres on the kit's 5 nm manufacturing grid.
-//!
-//! Coordinates are i64 nanometres. Every shape a writer emits must lie on the grid
-//! ([`GRID_NM`]); [`Rect::new`] refuses one that does not.
+//! Geometry on the 5 nm grid
 
 use crate::error::{Error, Result};
 
-/// The manufacturing grid of sky130 (KLayout deck sky130A_mr.drc, `offgrid` checks at 0.005 um).
+/// offgrid checks of the KLayout deck, at 0.005 um
 pub const GRID_NM: i64 = 5;
 
-/// Microns to nanometres, rounded to the nearest nanometre.
 pub fn nm(um: f64) -> i64 {
     (um * 1000.0).round() as i64
 }
 
-/// Nanometres to microns.
 pub fn um(nm: i64) -> f64 {
     nm as f64 / 1000.0
 }
 
-/// Round down to the grid.
-pub fn snap_down(v: i64) -> i64 {
-    v.div_euclid(GRID_NM) * GRID_NM
+pub fn snap_down(value: i64) -> i64 {
+    value.div_euclid(GRID_NM) * GRID_NM
 }
 
-/// Round up to the grid.
-pub fn snap_up(v: i64) -> i64 {
-    -snap_down(-v)
+pub fn snap_up(value: i64) -> i64 {
+    -snap_down(-value)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -40,7 +33,7 @@ impl Point {
     }
 }
 
-/// An axis-aligned rectangle, x0 < x1 and y0 < y1.
+/// Axis-aligned, with x0 < x1 and y0 < y1
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Rect {
     pub x0: i64,
@@ -50,56 +43,69 @@ pub struct Rect {
 }
 
 impl Rect {
-    /// A rectangle from two corners in any order; fails if it is empty or off the grid.
+    /// From two corners in any order; an empty or off-grid rectangle is an error.
     pub fn new(xa: i64, ya: i64, xb: i64, yb: i64) -> Result<Rect> {
-        let r = Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) };
-        if r.x0 == r.x1 || r.y0 == r.y1 {
-            return Err(Error::Layout(format!("empty rectangle {:?}", r)));
+        let rect = Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) };
+        if rect.x0 == rect.x1 || rect.y0 == rect.y1 {
+            return Err(Error::Layout(format!("empty rectangle {:?}", rect)));
         }
-        for v in [r.x0, r.y0, r.x1, r.y1] {
-            if v.rem_euclid(GRID_NM) != 0 {
-                return Err(Error::Layout(format!("rectangle {:?} is off the {} nm grid", r, GRID_NM)));
+        for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
+            if value.rem_euclid(GRID_NM) != 0 {
+                return Err(Error::Layout(format!("rectangle {:?} is off the {} nm grid", rect, GRID_NM)));
             }
         }
-        Ok(r)
+        Ok(rect)
     }
+
     pub fn width(&self) -> i64 {
         self.x1 - self.x0
     }
+
     pub fn height(&self) -> i64 {
         self.y1 - self.y0
     }
+
     pub fn area(&self) -> i128 {
         self.width() as i128 * self.height() as i128
     }
+
     pub fn center(&self) -> Point {
         Point::new((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
-    /// The smallest rectangle holding both.
-    pub fn union(&self, o: &Rect) -> Rect {
-        Rect { x0: self.x0.min(o.x0), y0: self.y0.min(o.y0), x1: self.x1.max(o.x1), y1: self.y1.max(o.y1) }
+
+    /// The centre snapped down to the grid, still inside the rectangle.
+    pub fn label_point(&self) -> Point {
+        let center = self.center();
+        Point::new(snap_down(center.x), snap_down(center.y))
     }
-    /// Grown by d on every side (d may be negative).
-    pub fn grow(&self, d: i64) -> Rect {
-        Rect { x0: self.x0 - d, y0: self.y0 - d, x1: self.x1 + d, y1: self.y1 + d }
+
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect { x0: self.x0.min(other.x0), y0: self.y0.min(other.y0), x1: self.x1.max(other.x1), y1: self.y1.max(other.y1) }
     }
-    /// Grown by dx left and right, dy below and above.
+
+    pub fn grow(&self, by: i64) -> Rect {
+        Rect { x0: self.x0 - by, y0: self.y0 - by, x1: self.x1 + by, y1: self.y1 + by }
+    }
+
     pub fn grow_xy(&self, dx: i64, dy: i64) -> Rect {
         Rect { x0: self.x0 - dx, y0: self.y0 - dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
-    /// True if `o` lies wholly inside (edges may touch).
-    pub fn contains(&self, o: &Rect) -> bool {
-        o.x0 >= self.x0 && o.x1 <= self.x1 && o.y0 >= self.y0 && o.y1 <= self.y1
+
+    /// Edges may touch.
+    pub fn contains(&self, other: &Rect) -> bool {
+        other.x0 >= self.x0 && other.x1 <= self.x1 && other.y0 >= self.y0 && other.y1 <= self.y1
     }
-    /// True if the two share area (touching edges do not count).
-    pub fn overlaps(&self, o: &Rect) -> bool {
-        self.x0 < o.x1 && o.x0 < self.x1 && self.y0 < o.y1 && o.y0 < self.y1
+
+    /// Touching edges do not count.
+    pub fn overlaps(&self, other: &Rect) -> bool {
+        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
-    /// Moved by (dx, dy).
+
     pub fn shift(&self, dx: i64, dy: i64) -> Rect {
         Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
-    /// Corners counter-clockwise from lower left.
+
+    /// Counter-clockwise from the lower left.
     pub fn corners(&self) -> [Point; 4] {
         [
             Point::new(self.x0, self.y0),
@@ -110,10 +116,8 @@ impl Rect {
     }
 }
 
-/// One of the eight Manhattan orientations followed by a translation:
-/// p' = R(p) + offset, where R mirrors about the x axis first (if `mirror_x`) and then rotates
-/// counter-clockwise by `rot90` quarter turns. This is the order GDS applies a reference's
-/// STRANS (reflection, then rotation, then the reference point).
+/// p' = R(p) + offset, where R mirrors about the x axis first and then turns counter-clockwise by
+/// quarter turns: the order of a GDS reference's STRANS
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Transform {
     pub mirror_x: bool,
@@ -125,38 +129,42 @@ impl Transform {
     pub fn identity() -> Self {
         Transform { mirror_x: false, rot90: 0, offset: Point::new(0, 0) }
     }
+
     pub fn translate(dx: i64, dy: i64) -> Self {
         Transform { mirror_x: false, rot90: 0, offset: Point::new(dx, dy) }
     }
-    pub fn apply(&self, p: Point) -> Point {
-        let (mut x, mut y) = (p.x, p.y);
+
+    pub fn apply(&self, point: Point) -> Point {
+        let (mut x, mut y) = (point.x, point.y);
         if self.mirror_x {
             y = -y;
         }
         for _ in 0..(self.rot90 % 4) {
-            let t = x;
+            let previous_x = x;
             x = -y;
-            y = t;
+            y = previous_x;
         }
         Point::new(x + self.offset.x, y + self.offset.y)
     }
-    pub fn apply_rect(&self, r: &Rect) -> Rect {
-        let a = self.apply(Point::new(r.x0, r.y0));
-        let b = self.apply(Point::new(r.x1, r.y1));
+
+    pub fn apply_rect(&self, rect: &Rect) -> Rect {
+        let a = self.apply(Point::new(rect.x0, rect.y0));
+        let b = self.apply(Point::new(rect.x1, rect.y1));
         Rect { x0: a.x.min(b.x), y0: a.y.min(b.y), x1: a.x.max(b.x), y1: a.y.max(b.y) }
     }
-    /// self after other: first `other`, then `self`.
+
+    /// First `other`, then `self`.
     pub fn compose(&self, other: &Transform) -> Transform {
-        // Work out the orientation by its effect on the unit vectors, the offset by the origin.
-        let o = self.apply(other.apply(Point::new(0, 0)));
+        // orientation from the unit vectors, offset from the origin
+        let origin = self.apply(other.apply(Point::new(0, 0)));
         let ex = self.apply(other.apply(Point::new(1, 0)));
         let ey = self.apply(other.apply(Point::new(0, 1)));
-        let (ex, ey) = (Point::new(ex.x - o.x, ex.y - o.y), Point::new(ey.x - o.x, ey.y - o.y));
-        for m in [false, true] {
-            for r in 0..4u8 {
-                let t = Transform { mirror_x: m, rot90: r, offset: Point::new(0, 0) };
-                if t.apply(Point::new(1, 0)) == ex && t.apply(Point::new(0, 1)) == ey {
-                    return Transform { mirror_x: m, rot90: r, offset: o };
+        let (ex, ey) = (Point::new(ex.x - origin.x, ex.y - origin.y), Point::new(ey.x - origin.x, ey.y - origin.y));
+        for mirror_x in [false, true] {
+            for rot90 in 0..4u8 {
+                let candidate = Transform { mirror_x, rot90, offset: Point::new(0, 0) };
+                if candidate.apply(Point::new(1, 0)) == ex && candidate.apply(Point::new(0, 1)) == ey {
+                    return Transform { mirror_x, rot90, offset: origin };
                 }
             }
         }
@@ -164,10 +172,9 @@ impl Transform {
     }
 }
 
-/// The bounding box of a set of rectangles, or None if there are none.
 pub fn bbox<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
-    rects.into_iter().fold(None, |acc: Option<Rect>, r| Some(match acc {
-        None => *r,
-        Some(a) => a.union(r),
+    rects.into_iter().fold(None, |bound: Option<Rect>, rect| Some(match bound {
+        None => *rect,
+        Some(bound) => bound.union(rect),
     }))
 }

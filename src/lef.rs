@@ -1,6 +1,4 @@
-//! The LEF writer, over the crate lef21: a CLASS BLOCK macro whose size is the cell's bounding
-//! box, one PIN per port on its own metal, and every other shape of a routing layer (li1, met1,
-//! met2) under OBS, so that the abstract covers all metal of the layout.
+//! LEF writer
 
 use std::str::FromStr;
 
@@ -13,79 +11,86 @@ use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 
-fn dec(v_nm: i64) -> LefDecimal {
-    LefDecimal::from_str(&crate::netlist::fmt_um(v_nm)).expect("a decimal")
+fn dec(value_nm: i64) -> LefDecimal {
+    LefDecimal::from_str(&crate::netlist::fmt_um(value_nm)).expect("a decimal")
 }
 
-fn rect(r: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
+fn rect(rect: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(rect.x0), dec(rect.y0)), LefPoint::new(dec(rect.x1), dec(rect.y1))))
 }
 
-/// The LEF library holding the cell as one macro. The cell must start at the origin
-/// (`Cell::normalize`), so that the GDS and the LEF share coordinates.
+/// One CLASS BLOCK macro: a PIN a port, every other routing-layer shape under OBS. The cell must
+/// start at the origin, so that GDS and LEF share coordinates.
 pub fn library(cell: &Cell) -> Result<LefLibrary> {
     cell.check()?;
-    let bb = cell.bbox().ok_or_else(|| Error::Layout(format!("{}: empty", cell.name)))?;
-    if bb.x0 != 0 || bb.y0 != 0 {
+    let bound = cell.bbox().ok_or_else(|| Error::Layout(format!("{}: empty", cell.name)))?;
+    if bound.x0 != 0 || bound.y0 != 0 {
         return Err(Error::Layout(format!("{}: the bounding box must start at the origin for LEF", cell.name)));
     }
-    let mut m = LefMacro::new(cell.name.clone());
-    m.class = Some(LefMacroClass::Block { tp: None });
-    m.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: Default::default() });
-    m.origin = Some(LefPoint::new(dec(0), dec(0)));
-    m.size = Some((dec(bb.width()), dec(bb.height())));
-    // Ports in the netlist's order.
+    let mut lef_macro = LefMacro::new(cell.name.clone());
+    lef_macro.class = Some(LefMacroClass::Block { tp: None });
+    lef_macro.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: Default::default() });
+    lef_macro.origin = Some(LefPoint::new(dec(0), dec(0)));
+    lef_macro.size = Some((dec(bound.width()), dec(bound.height())));
+
+    // pins in port order
     for port in &cell.netlist.ports {
-        let p = cell.pins.iter().find(|p| &p.name == port).expect("checked");
+        let pieces: Vec<_> = cell.pins.iter().filter(|pin| &pin.name == port).collect();
         let mut pin = LefPin::default();
-        pin.name = p.name.clone();
+        pin.name = port.clone();
         pin.direction = Some(LefPinDirection::Inout);
-        pin.use_ = Some(match p.use_ {
+        pin.use_ = Some(match pieces[0].usage {
             PinUse::Analog => LefPinUse::Analog,
             PinUse::Signal => LefPinUse::Signal,
             PinUse::Power => LefPinUse::Power,
             PinUse::Ground => LefPinUse::Ground,
         });
-        let mut lg = LefLayerGeometries::default();
-        lg.layer_name = p.layer.lef.expect("a pin layer has a LEF name").to_string();
-        lg.geometries.push(rect(&p.rect));
-        pin.ports.push(LefPort { class: None, layers: vec![lg] });
-        m.pins.push(pin);
+        let mut layers: Vec<LefLayerGeometries> = Vec::new();
+        for piece in pieces {
+            add_rect(&mut layers, piece.layer.lef.expect("a pin layer has a LEF name"), &piece.rect);
+        }
+        pin.ports.push(LefPort { class: None, layers });
+        lef_macro.pins.push(pin);
     }
-    // Obstructions: every routing-layer shape not equal to a pin rectangle.
-    let mut obs: Vec<LefLayerGeometries> = Vec::new();
-    for s in &cell.shapes {
-        let Some(lname) = s.layer.lef else { continue };
-        if cell.pins.iter().any(|p| p.layer == s.layer && p.rect.contains(&s.rect)) {
+
+    // obstructions
+    let mut obstructions: Vec<LefLayerGeometries> = Vec::new();
+    for shape in &cell.shapes {
+        let Some(layer_name) = shape.layer.lef else { continue };
+        if cell.pins.iter().any(|pin| pin.layer == shape.layer && pin.rect.contains(&shape.rect)) {
             continue;
         }
-        match obs.iter_mut().find(|g| g.layer_name == lname) {
-            Some(g) => g.geometries.push(rect(&s.rect)),
-            None => {
-                let mut g = LefLayerGeometries::default();
-                g.layer_name = lname.to_string();
-                g.geometries.push(rect(&s.rect));
-                obs.push(g);
-            }
-        }
+        add_rect(&mut obstructions, layer_name, &shape.rect);
     }
-    m.obs = obs;
-    let mut lib = LefLibrary::new();
-    lib.version = Some(LefDecimal::from_str("5.8").expect("a decimal"));
-    lib.macros.push(m);
-    Ok(lib)
+    lef_macro.obs = obstructions;
+
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::from_str("5.8").expect("a decimal"));
+    library.macros.push(lef_macro);
+    Ok(library)
 }
 
-/// The LEF text, with a first comment line saying it is generated.
+fn add_rect(layers: &mut Vec<LefLayerGeometries>, layer_name: &str, shape: &Rect) {
+    match layers.iter_mut().find(|layer| layer.layer_name == layer_name) {
+        Some(layer) => layer.geometries.push(rect(shape)),
+        None => {
+            let mut layer = LefLayerGeometries::default();
+            layer.layer_name = layer_name.to_string();
+            layer.geometries.push(rect(shape));
+            layers.push(layer);
+        }
+    }
+}
+
+/// LEF text under a header that says it is generated.
 pub fn to_string(cell: &Cell) -> Result<String> {
-    let lib = library(cell)?;
-    let body = lib.to_string().map_err(|e| Error::Layout(format!("LEF of {}: {:?}", cell.name, e)))?;
-    // lef21 0.2 writes `MACRO name ;`, which LEF 5.8 does not have (the macro statement takes no
-    // semicolon) and which lef21's own reader refuses; the line is written as LEF has it.
+    let library = library(cell)?;
+    let body = library.to_string().map_err(|e| Error::Layout(format!("LEF of {}: {:?}", cell.name, e)))?;
+    // Rewrite lef21 0.2's `MACRO name ;`: LEF 5.8 has no semicolon there and lef21's reader refuses it.
     let bad = format!("MACRO {} ; ", cell.name);
     let body = body
         .lines()
-        .map(|l| if l.trim_end() == bad.trim_end() { format!("MACRO {}", cell.name) } else { l.to_string() })
+        .map(|line| if line.trim_end() == bad.trim_end() { format!("MACRO {}", cell.name) } else { line.to_string() })
         .collect::<Vec<_>>()
         .join("\n")
         + "\n";

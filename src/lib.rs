@@ -1,8 +1,4 @@
-//! eisen-loom: a layout compiler for the SKY130 open kit.
-//!
-//! One description per cell yields its SPICE subcircuit, its GDS layout and its LEF abstract. The
-//! shapes and the devices of a cell are made together by the primitives, so that the views cannot
-//! disagree (architecture, section 3).
+//! eisen-loom layout compiler
 
 pub mod cell;
 pub mod error;

@@ -1,215 +1,254 @@
-//! eisen-loom: the command line. Every command writes the views of one cell into --out; bad input
-//! gets a one-line error naming the argument, exit status 2 and no file.
+//! eisen-loom command line
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use eisen_loom::cell::Cell;
 use eisen_loom::error::{arg, Result};
-use eisen_loom::geom::nm;
-use eisen_loom::prim::isrc::{isrc_cas, IsrcSize};
+use eisen_loom::geom::{nm, um, GRID_NM};
+use eisen_loom::prim::isrc::{self, IsrcSize};
+use eisen_loom::prim::mos;
 use eisen_loom::{sizing, tech, views};
 
 #[derive(Parser)]
 #[command(name = "eisen-loom", version, about = "Layout compiler for the SKY130 open kit")]
 struct Cli {
     #[command(subcommand)]
-    cmd: Cmd,
+    command: Command,
 }
 
 #[derive(Subcommand)]
-enum Cmd {
-    /// Primitives of the library.
+enum Command {
+    /// Primitives of the library
     Prim {
         #[command(subcommand)]
-        prim: Prim,
+        primitive: Primitive,
     },
-    /// Pelgrom sizing of the unit current source.
+    /// Pelgrom sizing of the unit current source
     Sizing {
         #[command(subcommand)]
-        cmd: SizingCmd,
+        command: SizingCommand,
     },
 }
 
 #[derive(clap::Args)]
 struct KitArgs {
-    /// Process kit (only sky130 exists here).
+    /// Process kit
     #[arg(long, default_value = "sky130")]
     kit: String,
-    /// Device of the kit.
+    /// Device of the kit
     #[arg(long, default_value = "nfet_01v8")]
     dev: String,
 }
 
 #[derive(clap::Args)]
 struct SizeArgs {
-    /// The measured mismatch fixture (written by sizing/measure_mismatch.sh).
+    /// Measured mismatch fixture
     #[arg(long, default_value = "sizing/nfet_01v8_mismatch.tsv")]
     mismatch: PathBuf,
-    /// Target sigma(I)/I of one unit, percent (design-review R2: 0.7).
-    #[arg(long, default_value_t = 0.7)]
+    /// Target sigma(I)/I of one unit, percent
+    #[arg(long, default_value_t = 0.7, allow_negative_numbers = true)]
     sigma_pct: f64,
 }
 
 #[derive(Subcommand)]
-enum Prim {
-    /// isrc_cas: cascoded unit current source (ports out vbn vcn vss).
+enum Primitive {
+    /// isrc_cas, the cascoded unit current source (ports out vbn vcn vss)
     Isrc {
         #[command(flatten)]
         kit: KitArgs,
         #[command(flatten)]
         size: SizeArgs,
-        /// Cascode length, um.
-        #[arg(long, default_value_t = 1.0)]
+        /// Cascode length, um
+        #[arg(long, default_value_t = 1.0, allow_negative_numbers = true)]
         l2: f64,
-        /// Output folder.
-        #[arg(long, default_value = "build/isrc_cas")]
-        out: PathBuf,
+        /// Copies abutted in ROWSxCOLUMNS, as the cell isrc_cas_ROWSxCOLUMNS
+        #[arg(long)]
+        tile: Option<String>,
+        /// Output folder (default build/NAME)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
-    /// A multi-finger transistor with a tap (ports d g s b).
+    /// A multi-finger transistor with a tap (ports d g s b)
     Mos {
         #[command(flatten)]
         kit: KitArgs,
-        /// Width of one finger, um.
-        #[arg(long)]
+        /// Width of one finger, um
+        #[arg(long, allow_negative_numbers = true)]
         w: f64,
-        /// Length, um.
-        #[arg(long)]
+        /// Length, um
+        #[arg(long, allow_negative_numbers = true)]
         l: f64,
-        /// Number of fingers.
-        #[arg(long, default_value_t = 1)]
+        /// Fingers
+        #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
         nf: u32,
-        /// Cell name.
+        /// Cell name
         #[arg(long, default_value = "mos")]
         name: String,
-        /// Output folder (default build/NAME).
+        /// Output folder (default build/NAME)
         #[arg(long)]
         out: Option<PathBuf>,
     },
 }
 
 #[derive(Subcommand)]
-enum SizingCmd {
-    /// Prints the fitted coefficient and M1's W and L as name = value lines.
+enum SizingCommand {
+    /// Prints the fitted coefficient and M1's W and L
     Unit {
+        #[command(flatten)]
+        kit: KitArgs,
         #[command(flatten)]
         size: SizeArgs,
     },
-    /// Compares the sigma/mean of the unit current that signoff measured (row --row of a
-    /// report.json, or of the text of `signoff sim --samples N`) with the prediction for a bench
-    /// biased from a replica of --replica units; fails beyond --tol.
+    /// Compares a measured sigma/mean of the unit current with the prediction
     Compare {
         #[command(flatten)]
+        kit: KitArgs,
+        #[command(flatten)]
         size: SizeArgs,
+        /// report.json of signoff run, or the text of signoff sim --samples N
         #[arg(long)]
         from: PathBuf,
+        /// Spec row that holds the figure
         #[arg(long, default_value = "iu_sigma")]
         row: String,
-        #[arg(long, default_value_t = 16)]
+        /// Units of the bench's bias replica
+        #[arg(long, default_value_t = 16, allow_negative_numbers = true)]
         replica: u32,
-        #[arg(long, default_value_t = 0.2)]
+        /// Largest relative difference, a fraction
+        #[arg(long, default_value_t = 0.2, allow_negative_numbers = true)]
         tol: f64,
     },
 }
 
-fn check_kit(k: &KitArgs) -> Result<tech::Device> {
-    if !tech::KITS.contains(&k.kit.as_str()) {
-        return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", k.kit, tech::KITS.join(", "))));
+fn check_kit(kit: &KitArgs) -> Result<tech::Device> {
+    if !tech::KITS.contains(&kit.kit.as_str()) {
+        return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", kit.kit, tech::KITS.join(", "))));
     }
-    tech::device(&k.dev).ok_or_else(|| arg("--dev", format!("unknown device '{}'; allowed: {}", k.dev, tech::device_names())))
+    tech::device(&kit.dev).ok_or_else(|| arg("--dev", format!("unknown device '{}'; allowed: {}", kit.dev, tech::device_names())))
 }
 
-fn sized(s: &SizeArgs) -> Result<(sizing::Fit, sizing::Sized)> {
-    let pts = sizing::load_fixture(&s.mismatch)?;
-    let fit = sizing::fit(&pts)?;
-    let z = sizing::size_unit(&fit, s.sigma_pct, &sizing::UNIT_BOUNDS)?;
-    Ok((fit, z))
+/// A length in um on the grid, from `least_nm` to `most_nm`
+fn length_nm(name: &str, value: f64, least_nm: i64, most_nm: i64) -> Result<i64> {
+    let in_range = value.is_finite() && value * 1000.0 >= least_nm as f64 - 1e-6 && value * 1000.0 <= most_nm as f64 + 1e-6;
+    if !in_range || nm(value) % GRID_NM != 0 || (value * 1000.0 - nm(value) as f64).abs() > 1e-6 {
+        return Err(arg(name, format!("{} is not a length from {} to {} um on the {} um grid", value, um(least_nm), um(most_nm), um(GRID_NM))));
+    }
+    Ok(nm(value))
 }
 
-/// Writes the cell's three views and says what was written.
-fn write(cell: &eisen_loom::cell::Cell, out: &std::path::Path) -> Result<()> {
-    for f in views::write_views(cell, out)? {
-        println!("wrote {}", f.display());
+fn sized(size: &SizeArgs) -> Result<(sizing::Fit, sizing::Sized)> {
+    let points = sizing::load_fixture(&size.mismatch)?;
+    let fit = sizing::fit(&points).map_err(|e| e.at_arg("--mismatch"))?;
+    let unit = sizing::size_unit(&fit, size.sigma_pct, &sizing::UNIT_BOUNDS).map_err(|e| e.at_arg("--sigma-pct"))?;
+    Ok((fit, unit))
+}
+
+/// ROWSxCOLUMNS
+fn parse_tile(text: &str) -> Result<(u32, u32)> {
+    let wrong = || arg("--tile", format!("'{}': ROWSxCOLUMNS, each from 1 to {}", text, isrc::MAX_TILE));
+    let (rows, columns) = text.split_once('x').ok_or_else(wrong)?;
+    let count = |part: &str| part.parse::<u32>().ok().filter(|count| (1..=isrc::MAX_TILE).contains(count)).ok_or_else(wrong);
+    Ok((count(rows)?, count(columns)?))
+}
+
+fn write(cell: &Cell, out: &Path) -> Result<()> {
+    for file in views::write_views(cell, out)? {
+        println!("wrote {}", file.display());
     }
     println!("area_um2 = {:.3}", cell.area_um2());
     Ok(())
 }
 
 fn run(cli: Cli) -> Result<()> {
-    match cli.cmd {
-        Cmd::Prim { prim: Prim::Isrc { kit, size, l2, out } } => {
-            let dev = check_kit(&kit)?;
-            if !(l2.is_finite() && l2 > 0.0) || nm(l2) % eisen_loom::geom::GRID_NM != 0 {
-                return Err(arg("--l2", format!("{} is not a positive length on the 0.005 um grid", l2)));
+    match cli.command {
+        Command::Prim { primitive: Primitive::Isrc { kit, size, l2, tile, out } } => {
+            let device = check_kit(&kit)?;
+            let l2_nm = length_nm("--l2", l2, isrc::L2_MIN_NM, device.max_l_nm())?;
+            let tile = tile.as_deref().map(parse_tile).transpose()?;
+            let (_, unit) = sized(&size)?;
+            let mut cell = isrc::isrc_cas(device, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm })?;
+            if let Some((rows, columns)) = tile {
+                cell = isrc::abutment(&cell, rows, columns).map_err(|e| e.at_arg("--tile"))?;
             }
-            let (_, z) = sized(&size)?;
-            let cell = isrc_cas(dev, IsrcSize { w_nm: z.w_nm, l1_nm: z.l_nm, l2_nm: nm(l2) })?;
+            let out = out.unwrap_or_else(|| PathBuf::from("build").join(&cell.name));
             write(&cell, &out)?;
         }
-        Cmd::Prim { prim: Prim::Mos { kit, w, l, nf, name, out } } => {
-            let dev = check_kit(&kit)?;
-            for (a, v) in [("--w", w), ("--l", l)] {
-                if !(v.is_finite() && v > 0.0) || nm(v) % eisen_loom::geom::GRID_NM != 0 {
-                    return Err(arg(a, format!("{} is not a positive length on the 0.005 um grid", v)));
-                }
+        Command::Prim { primitive: Primitive::Mos { kit, w, l, nf, name, out } } => {
+            let device = check_kit(&kit)?;
+            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
+            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
+            if nf == 0 || nf > mos::MAX_FINGERS {
+                return Err(arg("--nf", format!("{}: from 1 to {} fingers", nf, mos::MAX_FINGERS)));
             }
             if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
                 return Err(arg("--name", format!("'{}': letters, digits and _ only", name)));
             }
-            let cell = eisen_loom::prim::mos::mos_cell(&name, dev, nm(w), nm(l), nf).map_err(|e| match e {
-                eisen_loom::Error::Layout(m) => arg("--w/--l/--nf", m),
-                other => other,
-            })?;
+            let cell = mos::mos_cell(&name, device, w_nm, l_nm, nf).map_err(|e| e.at_arg("--w/--l/--nf"))?;
             write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
         }
-        Cmd::Sizing { cmd: SizingCmd::Unit { size } } => {
-            let (fit, z) = sized(&size)?;
-            for (r, a) in &fit.by_ratio {
-                println!("a_pct_um_at_ratio_{:.3} = {:.4}", r, a);
+        Command::Sizing { command: SizingCommand::Unit { kit, size } } => {
+            check_kit(&kit)?;
+            let (fit, unit) = sized(&size)?;
+            for (ratio, a) in &fit.by_ratio {
+                println!("a_pct_um_at_ratio_{:.3} = {:.4}", ratio, a);
             }
             println!("fit_worst_residual = {:.4}", fit.worst_residual);
-            println!("w_um = {}", z.w_nm as f64 / 1000.0);
-            println!("l_um = {}", z.l_nm as f64 / 1000.0);
-            println!("predicted_sigma_pct = {:.4}", z.predicted_pct);
-            println!("predicted_bench_sigma_pct = {:.4}", sizing::with_replica(z.predicted_pct, 16));
+            println!("w_um = {}", um(unit.w_nm));
+            println!("l_um = {}", um(unit.l_nm));
+            println!("predicted_sigma_pct = {:.4}", unit.predicted_pct);
+            println!("predicted_bench_sigma_pct = {:.4}", sizing::with_replica(unit.predicted_pct, 16)?);
         }
-        Cmd::Sizing { cmd: SizingCmd::Compare { size, from, row, replica, tol } } => {
-            let (_, z) = sized(&size)?;
-            let measured_pct = sizing::read_sigma_pct(&from, &row)?;
-            let p = sizing::with_replica(z.predicted_pct, replica);
-            let d = sizing::compare(p, measured_pct, tol)?;
-            println!("predicted_bench_sigma_pct = {:.4}", p);
-            println!("measured_sigma_pct = {:.4}", measured_pct);
-            println!("difference_pct = {:+.2}", 100.0 * d);
+        Command::Sizing { command: SizingCommand::Compare { kit, size, from, row, replica, tol } } => {
+            check_kit(&kit)?;
+            sizing::check_tolerance(tol).map_err(|e| e.at_arg("--tol"))?;
+            let (_, unit) = sized(&size)?;
+            let predicted = sizing::with_replica(unit.predicted_pct, replica).map_err(|e| e.at_arg("--replica"))?;
+            let measured = sizing::read_sigma_pct(&from, &row)?;
+            println!("predicted_bench_sigma_pct = {:.4}", predicted);
+            println!("measured_sigma_pct = {:.4}", measured);
+            let difference = sizing::compare(predicted, measured, tol)?;
+            println!("difference_pct = {:+.2}", 100.0 * difference);
         }
     }
     Ok(())
 }
 
+/// clap's error as one line that names the argument
+fn one_line(error: &clap::Error) -> String {
+    use clap::error::{ContextKind, ContextValue, ErrorKind};
+    if error.kind() == ErrorKind::MissingRequiredArgument {
+        if let Some(ContextValue::Strings(missing)) = error.get(ContextKind::InvalidArg) {
+            return format!("error: {}: required and not given", missing.join(", "));
+        }
+    }
+    let text = error.render().to_string();
+    text.lines().next().unwrap_or("error: bad arguments").to_string()
+}
+
 fn main() -> ExitCode {
     let cli = match Cli::try_parse() {
-        Ok(c) => c,
-        Err(e) => {
+        Ok(cli) => cli,
+        Err(error) => {
             use clap::error::ErrorKind;
-            if matches!(e.kind(), ErrorKind::DisplayHelp | ErrorKind::DisplayVersion) {
-                let _ = e.print();
+            if matches!(error.kind(), ErrorKind::DisplayHelp | ErrorKind::DisplayVersion) {
+                let _ = error.print();
                 return ExitCode::SUCCESS;
             }
-            if e.kind() == ErrorKind::DisplayHelpOnMissingArgumentOrSubcommand {
+            if error.kind() == ErrorKind::DisplayHelpOnMissingArgumentOrSubcommand {
                 eprintln!("error: a command is required; see eisen-loom --help");
                 return ExitCode::from(2);
             }
-            // One line: clap's first line names the argument and what is wrong.
-            let text = e.render().to_string();
-            eprintln!("{}", text.lines().next().unwrap_or("error: bad arguments"));
+            eprintln!("{}", one_line(&error));
             return ExitCode::from(2);
         }
     };
     match run(cli) {
         Ok(()) => ExitCode::SUCCESS,
-        Err(e) => {
-            eprintln!("{}", e);
+        Err(error) => {
+            eprintln!("{}", error);
             ExitCode::from(2)
         }
     }

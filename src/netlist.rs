@@ -1,9 +1,4 @@
-//! Subcircuits, devices and the SPICE writer (the netlister).
-//!
-//! The netlist of a cell is made by the same primitive calls that draw it (see `cell`), and is
-//! written with the kit's model names and sizes in microns, W being the total over all fingers
-//! and only `m` multiplying (the way signoff's LVS compares sizes; shared notes on sky130 drawing,
-//! section 1).
+//! Netlister
 
 use std::fmt::Write as _;
 
@@ -11,19 +6,24 @@ use crate::error::{Error, Result};
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Device {
-    /// A MOS transistor: terminals drain, gate, source, bulk; W total over `nf` fingers, nm.
-    Mos { name: String, model: String, d: String, g: String, s: String, b: String, w_nm: i64, l_nm: i64, nf: u32, m: u32 },
+    /// A kit transistor; W is the total over `nf` fingers, and `m` multiplies (LVS multiplies it too).
+    Mos { name: String, model: String, drain: String, gate: String, source: String, bulk: String, w_nm: i64, l_nm: i64, nf: u32, m: u32 },
+    /// An instance of a project subcircuit. It has no multiplier: ngspice can drop `m=` on a
+    /// subcircuit instance silently, so a repeated device is a repeated instance.
+    Instance { name: String, subckt: String, nets: Vec<String> },
 }
 
 impl Device {
     pub fn name(&self) -> &str {
         match self {
-            Device::Mos { name, .. } => name,
+            Device::Mos { name, .. } | Device::Instance { name, .. } => name,
         }
     }
+
     pub fn nets(&self) -> Vec<&str> {
         match self {
-            Device::Mos { d, g, s, b, .. } => vec![d, g, s, b],
+            Device::Mos { drain, gate, source, bulk, .. } => vec![drain, gate, source, bulk],
+            Device::Instance { nets, .. } => nets.iter().map(|net| net.as_str()).collect(),
         }
     }
 }
@@ -33,58 +33,83 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    /// definitions of the subcircuits that the instances name, written before this one
+    pub children: Vec<Subckt>,
 }
 
-/// A size in microns as the netlist writes it: nanometres as a decimal with no trailing zeros.
-pub fn fmt_um(v_nm: i64) -> String {
-    let neg = v_nm < 0;
-    let a = v_nm.abs();
-    let (i, f) = (a / 1000, a % 1000);
-    let mut s = if f == 0 { format!("{}", i) } else { format!("{}.{:03}", i, f).trim_end_matches('0').to_string() };
-    if neg {
-        s.insert(0, '-');
+/// Nanometres as microns with no trailing zeros.
+pub fn fmt_um(value_nm: i64) -> String {
+    let magnitude = value_nm.abs();
+    let (whole, fraction) = (magnitude / 1000, magnitude % 1000);
+    let mut text = if fraction == 0 { format!("{}", whole) } else { format!("{}.{:03}", whole, fraction).trim_end_matches('0').to_string() };
+    if value_nm < 0 {
+        text.insert(0, '-');
     }
-    s
+    text
 }
 
 impl Subckt {
     pub fn new(name: &str, ports: &[&str]) -> Subckt {
-        Subckt { name: name.to_string(), ports: ports.iter().map(|s| s.to_string()).collect(), devices: vec![] }
+        Subckt { name: name.to_string(), ports: ports.iter().map(|port| port.to_string()).collect(), devices: vec![], children: vec![] }
     }
 
-    /// Checks that each port is used by a device, device names are unique and no net is empty.
+    /// Unique device names, no blank net, every port used, every instance of a known subcircuit
+    /// with as many nets as it has ports.
     pub fn check(&self) -> Result<()> {
         let mut names = std::collections::BTreeSet::new();
-        for d in &self.devices {
-            if !names.insert(d.name().to_string()) {
-                return Err(Error::Layout(format!("{}: device name {} is used twice", self.name, d.name())));
+        for device in &self.devices {
+            if !names.insert(device.name().to_string()) {
+                return Err(Error::Layout(format!("{}: device name {} is used twice", self.name, device.name())));
             }
-            if d.nets().iter().any(|n| n.is_empty() || n.contains(char::is_whitespace)) {
-                return Err(Error::Layout(format!("{}: device {} has an empty or blank net", self.name, d.name())));
+            if device.nets().iter().any(|net| net.is_empty() || net.contains(char::is_whitespace)) {
+                return Err(Error::Layout(format!("{}: device {} has an empty or blank net", self.name, device.name())));
+            }
+            if let Device::Instance { name, subckt, nets } = device {
+                let child = self
+                    .children
+                    .iter()
+                    .find(|child| &child.name == subckt)
+                    .ok_or_else(|| Error::Layout(format!("{}: instance {} names {}, which is not defined", self.name, name, subckt)))?;
+                if child.ports.len() != nets.len() {
+                    return Err(Error::Layout(format!("{}: instance {} has {} nets for the {} ports of {}", self.name, name, nets.len(), child.ports.len(), subckt)));
+                }
             }
         }
-        for p in &self.ports {
-            if !self.devices.iter().any(|d| d.nets().contains(&p.as_str())) {
-                return Err(Error::Layout(format!("{}: port {} reaches no device", self.name, p)));
+        for port in &self.ports {
+            if !self.devices.iter().any(|device| device.nets().contains(&port.as_str())) {
+                return Err(Error::Layout(format!("{}: port {} reaches no device", self.name, port)));
             }
+        }
+        for child in &self.children {
+            child.check()?;
         }
         Ok(())
     }
 
-    /// The SPICE text of the subcircuit, with a header saying it is generated and by what.
-    pub fn to_spice(&self, generator: &str) -> Result<String> {
-        self.check()?;
-        let mut s = String::new();
-        writeln!(s, "* {} -- generated by eisen-loom {} ({}); do not edit", self.name, env!("CARGO_PKG_VERSION"), generator).unwrap();
-        writeln!(s, ".subckt {} {}", self.name, self.ports.join(" ")).unwrap();
-        for d in &self.devices {
-            match d {
-                Device::Mos { name, model, d, g, s: src, b, w_nm, l_nm, nf, m } => {
-                    writeln!(s, "X{} {} {} {} {} {} W={} L={} nf={} m={}", name, d, g, src, b, model, fmt_um(*w_nm), fmt_um(*l_nm), nf, m).unwrap();
+    fn write_body(&self, text: &mut String) {
+        for child in &self.children {
+            child.write_body(text);
+        }
+        writeln!(text, ".subckt {} {}", self.name, self.ports.join(" ")).unwrap();
+        for device in &self.devices {
+            match device {
+                Device::Mos { name, model, drain, gate, source, bulk, w_nm, l_nm, nf, m } => {
+                    writeln!(text, "X{} {} {} {} {} {} W={} L={} nf={} m={}", name, drain, gate, source, bulk, model, fmt_um(*w_nm), fmt_um(*l_nm), nf, m).unwrap();
+                }
+                Device::Instance { name, subckt, nets } => {
+                    writeln!(text, "X{} {} {}", name, nets.join(" "), subckt).unwrap();
                 }
             }
         }
-        writeln!(s, ".ends {}", self.name).unwrap();
-        Ok(s)
+        writeln!(text, ".ends {}", self.name).unwrap();
+    }
+
+    /// SPICE text, children first, under a header that says it is generated and by what.
+    pub fn to_spice(&self, generator: &str) -> Result<String> {
+        self.check()?;
+        let mut text = String::new();
+        writeln!(text, "* {} -- generated by eisen-loom {} ({}); do not edit", self.name, env!("CARGO_PKG_VERSION"), generator).unwrap();
+        self.write_body(&mut text);
+        Ok(text)
     }
 }

@@ -1,5 +1,4 @@
-//! Running ngspice for the project's own measurements: one process per run, one thread, its own
-//! folder, and strict reading of the `name = value` lines a deck prints.
+//! ngspice runner
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -7,44 +6,41 @@ use std::process::Command;
 
 use crate::error::{Error, Result};
 
-/// Reads `name = value` lines for each of `names` from ngspice's output. Each name must appear
-/// exactly once with a finite number; a line that starts with one of the names but does not
-/// parse, or an ngspice error line, is an error (never a zero or a skip).
+/// The `name = value` line of each of `names`: each once, a finite number. An unparsed value or an
+/// ngspice error line is an error, never a zero or a skip.
 pub fn parse_values(text: &str, names: &[&str]) -> Result<BTreeMap<String, f64>> {
     let mut out = BTreeMap::new();
     for line in text.lines() {
-        let t = line.trim();
-        let low = t.to_ascii_lowercase();
+        let trimmed = line.trim();
+        let low = trimmed.to_ascii_lowercase();
         if low.starts_with("error") || low.contains("fatal") || low.contains("simulation(s) aborted") {
-            return Err(Error::Sim(format!("ngspice reported: {}", t)));
+            return Err(Error::Sim(format!("ngspice reported: {}", trimmed)));
         }
-        let Some((lhs, rhs)) = t.split_once('=') else { continue };
-        let name = lhs.trim();
+        let Some((left, right)) = trimmed.split_once('=') else { continue };
+        let name = left.trim();
         if !names.contains(&name) {
             continue;
         }
-        let v: f64 = rhs
+        let value: f64 = right
             .trim()
             .parse()
-            .map_err(|_| Error::Sim(format!("line '{}': the value of {} is not a number", t, name)))?;
-        if !v.is_finite() {
-            return Err(Error::Sim(format!("{} = {} is not finite", name, v)));
+            .map_err(|_| Error::Sim(format!("line '{}': the value of {} is not a number", trimmed, name)))?;
+        if !value.is_finite() {
+            return Err(Error::Sim(format!("{} = {} is not finite", name, value)));
         }
-        if out.insert(name.to_string(), v).is_some() {
+        if out.insert(name.to_string(), value).is_some() {
             return Err(Error::Sim(format!("{} is printed twice", name)));
         }
     }
-    for n in names {
-        if !out.contains_key(*n) {
-            return Err(Error::Sim(format!("{} was not printed", n)));
+    for name in names {
+        if !out.contains_key(*name) {
+            return Err(Error::Sim(format!("{} was not printed", name)));
         }
     }
     Ok(out)
 }
 
-/// Runs `ngspice -b deck.sp` in `dir` (which must exist and hold the deck) with one thread, and
-/// reads `names` from its standard output. A missing ngspice, a non-zero exit or a missing value
-/// is an error.
+/// Runs `ngspice -b deck` in `dir` on one thread and reads `names` from its output.
 pub fn run(dir: &Path, deck: &str, names: &[&str]) -> Result<BTreeMap<String, f64>> {
     std::fs::write(dir.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         .map_err(|e| Error::File(dir.display().to_string(), e.to_string()))?;

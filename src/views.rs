@@ -1,6 +1,4 @@
-//! Writing a cell's three views into a folder: NAME.spice, NAME.gds and NAME.lef. All three are
-//! made in memory first; a failure leaves no file behind, and the files are renamed into place
-//! only when all three have been written.
+//! Writing a cell's views
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -8,30 +6,46 @@ use std::path::{Path, PathBuf};
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 
+/// Writes NAME.spice, NAME.gds and NAME.lef into `out`: all three, or none of them.
 pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
     let spice = cell.netlist.to_spice(&cell.generator)?;
     let gds = crate::gds::to_bytes(cell)?;
     let lef = crate::lef::to_string(cell)?;
-    let files: [(&str, Vec<u8>); 3] = [("spice", spice.into_bytes()), ("gds", gds), ("lef", lef.into_bytes())];
-    let io = |p: &Path, e: std::io::Error| Error::File(p.display().to_string(), e.to_string());
-    fs::create_dir_all(out).map_err(|e| io(out, e))?;
-    let mut tmp = Vec::new();
-    for (ext, bytes) in &files {
-        let t = out.join(format!(".{}.{}.tmp", cell.name, ext));
-        if let Err(e) = fs::write(&t, bytes) {
-            for x in &tmp {
-                let _ = fs::remove_file(x);
+    let views: [(&str, Vec<u8>); 3] = [("spice", spice.into_bytes()), ("gds", gds), ("lef", lef.into_bytes())];
+    let io_error = |path: &Path, e: std::io::Error| Error::File(path.display().to_string(), e.to_string());
+    let targets: Vec<PathBuf> = views.iter().map(|(extension, _)| out.join(format!("{}.{}", cell.name, extension))).collect();
+    let temporaries: Vec<PathBuf> = views.iter().map(|(extension, _)| out.join(format!(".{}.{}.tmp", cell.name, extension))).collect();
+
+    // targets first, before any file is made
+    if out.exists() && !out.is_dir() {
+        return Err(Error::File(out.display().to_string(), "is not a folder".into()));
+    }
+    for path in targets.iter().chain(&temporaries) {
+        if let Ok(meta) = fs::symlink_metadata(path) {
+            if !meta.is_file() {
+                return Err(Error::File(path.display().to_string(), "is in the way and is not a file".into()));
             }
-            let _ = fs::remove_file(&t);
-            return Err(io(&t, e));
         }
-        tmp.push(t);
     }
-    let mut done = Vec::new();
-    for ((ext, _), t) in files.iter().zip(&tmp) {
-        let f = out.join(format!("{}.{}", cell.name, ext));
-        fs::rename(t, &f).map_err(|e| io(&f, e))?;
-        done.push(f);
+    fs::create_dir_all(out).map_err(|e| io_error(out, e))?;
+
+    let remove_all = |paths: &[PathBuf]| {
+        for path in paths {
+            let _ = fs::remove_file(path);
+        }
+    };
+    for ((_, bytes), temporary) in views.iter().zip(&temporaries) {
+        if let Err(e) = fs::write(temporary, bytes) {
+            remove_all(&temporaries);
+            return Err(io_error(temporary, e));
+        }
     }
-    Ok(done)
+    for (index, (temporary, target)) in temporaries.iter().zip(&targets).enumerate() {
+        if let Err(e) = fs::rename(temporary, target) {
+            remove_all(&temporaries);
+            remove_all(&targets[..index]);
+            return Err(io_error(target, e));
+        }
+    }
+    Ok(targets)
 }

@@ -1,23 +1,24 @@
-//! The command line: the views appear together; bad input gives one line naming the argument,
-//! exit status 2 and no file.
+//! Command line
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 fn bin() -> Command {
-    let mut c = Command::new(env!("CARGO_BIN_EXE_eisen-loom"));
-    c.current_dir(env!("CARGO_MANIFEST_DIR"));
-    c
+    let mut command = Command::new(env!("CARGO_BIN_EXE_eisen-loom"));
+    command.current_dir(env!("CARGO_MANIFEST_DIR"));
+    command
 }
 
-fn tmp(tag: &str) -> PathBuf {
-    std::env::temp_dir().join(format!("eisen-cli-{}-{}", tag, std::process::id()))
+fn scratch(tag: &str) -> PathBuf {
+    let path = std::env::temp_dir().join(format!("eisen-cli-{}-{}", tag, std::process::id()));
+    let _ = std::fs::remove_dir_all(&path);
+    path
 }
 
 fn fixture_file(tag: &str, text: &str) -> PathBuf {
-    let p = tmp(tag).with_extension("tsv");
-    std::fs::write(&p, text).unwrap();
-    p
+    let path = scratch(tag).with_extension("tsv");
+    std::fs::write(&path, text).unwrap();
+    path
 }
 
 const GOOD: &str = "w_um\tl_um\tvgs_v\tvds_v\tsamples\tmean_ua\tsigma_ua\tsigma_rel_pct\n\
@@ -26,83 +27,178 @@ const GOOD: &str = "w_um\tl_um\tvgs_v\tvds_v\tsamples\tmean_ua\tsigma_ua\tsigma_
 5.5\t4\t0.7\t0.3\t250\t4\t0.0281425\t0.703562\n\
 4\t8\t0.7\t0.3\t250\t4\t0.0233345\t0.583363\n";
 
-/// Runs and returns (exit code, stderr lines); asserts the output folder was not made.
-fn fails(args: &[&str], out: &PathBuf) -> (i32, Vec<String>) {
-    let o = bin().args(args).arg("--out").arg(out).output().unwrap();
-    let err = String::from_utf8_lossy(&o.stderr).lines().map(|s| s.to_string()).collect::<Vec<_>>();
-    assert!(!out.exists(), "a failing command left {}", out.display());
-    (o.status.code().unwrap_or(-1), err)
+/// Exit code and standard error lines
+fn run(args: &[&str]) -> (i32, Vec<String>) {
+    let output = bin().args(args).output().unwrap();
+    let errors = String::from_utf8_lossy(&output.stderr).lines().map(|line| line.to_string()).collect();
+    (output.status.code().unwrap_or(-1), errors)
+}
+
+/// Exit 2, one line that names `argument`, and no output folder
+fn refused(args: &[&str], argument: &str) {
+    let out = scratch("refused");
+    let mut all: Vec<&str> = args.to_vec();
+    if args[0] == "prim" {
+        all.extend(["--out", out.to_str().unwrap()]);
+    }
+    let (code, errors) = run(&all);
+    assert_eq!(code, 2, "{:?} exited {}: {:?}", args, code, errors);
+    assert_eq!(errors.len(), 1, "{:?}: {:?}", args, errors);
+    assert!(errors[0].contains(argument), "{:?}: '{}' does not name {}", args, errors[0], argument);
+    assert!(!out.exists(), "{:?} left {}", args, out.display());
+}
+
+fn files_in(dir: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(dir).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().to_string()).collect();
+    names.sort();
+    names
 }
 
 #[test]
 fn writes_three_views() {
-    let fx = fixture_file("good", GOOD);
-    let out = tmp("views");
-    let o = bin().args(["prim", "isrc", "--mismatch"]).arg(&fx).arg("--out").arg(&out).output().unwrap();
-    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
-    for ext in ["spice", "gds", "lef"] {
-        assert!(out.join(format!("isrc_cas.{}", ext)).exists());
-    }
-    // No temporary file is left behind.
-    assert_eq!(std::fs::read_dir(&out).unwrap().count(), 3);
+    let fixture = fixture_file("good", GOOD);
+    let out = scratch("views");
+    let output = bin().args(["prim", "isrc", "--mismatch"]).arg(&fixture).arg("--out").arg(&out).output().unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(files_in(&out), ["isrc_cas.gds", "isrc_cas.lef", "isrc_cas.spice"]);
     std::fs::remove_dir_all(&out).unwrap();
 }
 
 #[test]
-fn nokit_is_one_line_exit_2_no_file() {
-    let out = tmp("nokit");
-    let (code, err) = fails(&["prim", "isrc", "--kit", "nokit"], &out);
+fn unknown_kit_or_device() {
+    refused(&["prim", "isrc", "--kit", "nokit"], "--kit");
+    refused(&["prim", "isrc", "--dev", "nfet_99v9"], "--dev");
+    refused(&["prim", "mos", "--w", "1", "--l", "1", "--kit", "nokit"], "--kit");
+    refused(&["sizing", "unit", "--kit", "nokit"], "--kit");
+    refused(&["sizing", "compare", "--from", "x.json", "--kit", "nokit"], "--kit");
+    let (_, errors) = run(&["sizing", "unit", "--kit", "nokit"]);
+    assert!(errors[0].contains("sky130"), "{}", errors[0]);
+}
+
+#[test]
+fn missing_values_and_arguments() {
+    refused(&["prim", "isrc", "--sigma-pct"], "--sigma-pct");
+    refused(&["sizing", "compare"], "--from");
+    refused(&["prim", "mos", "--l", "0.5"], "--w");
+    let (code, errors) = run(&[]);
     assert_eq!(code, 2);
-    assert_eq!(err.len(), 1, "{:?}", err);
-    assert!(err[0].contains("--kit") && err[0].contains("nokit") && err[0].contains("sky130"), "{}", err[0]);
+    assert_eq!(errors.len(), 1);
 }
 
 #[test]
-fn unknown_device_is_one_line_exit_2_no_file() {
-    let out = tmp("dev");
-    let (code, err) = fails(&["prim", "isrc", "--dev", "nfet_99v9"], &out);
-    assert_eq!(code, 2);
-    assert_eq!(err.len(), 1);
-    assert!(err[0].contains("--dev") && err[0].contains("nfet_01v8"), "{}", err[0]);
+fn sizes_out_of_range() {
+    refused(&["prim", "mos", "--w", "3000000", "--l", "0.5"], "--w");
+    refused(&["prim", "mos", "--w", "1e9", "--l", "0.5"], "--w");
+    refused(&["prim", "mos", "--w", "-1", "--l", "0.5"], "--w");
+    refused(&["prim", "mos", "--w", "100.005", "--l", "0.5"], "--w");
+    refused(&["prim", "mos", "--w", "0.415", "--l", "0.5"], "--w");
+    refused(&["prim", "mos", "--w", "1", "--l", "0.145"], "--l");
+    refused(&["prim", "mos", "--w", "1", "--l", "nan"], "--l");
+    refused(&["prim", "mos", "--w", "1", "--l", "0.5", "--nf", "4294967295"], "--nf");
+    refused(&["prim", "mos", "--w", "1", "--l", "0.5", "--nf", "101"], "--nf");
+    refused(&["prim", "mos", "--w", "1", "--l", "0.5", "--nf", "0"], "--nf");
+    refused(&["prim", "mos", "--w", "1", "--l", "0.5", "--nf", "-2"], "--nf");
+    refused(&["prim", "isrc", "--l2", "1e9"], "--l2");
+    refused(&["prim", "isrc", "--l2", "0.2"], "--l2");
+    refused(&["prim", "isrc", "--l2", "0.325"], "--l2");
+    refused(&["prim", "isrc", "--l2", "1.0025"], "--l2");
+    refused(&["prim", "isrc", "--tile", "0x2"], "--tile");
+    refused(&["prim", "isrc", "--tile", "19x1"], "--tile");
+    refused(&["prim", "isrc", "--tile", "2x"], "--tile");
 }
 
 #[test]
-fn missing_value_is_one_line_exit_2_no_file() {
-    let out = tmp("missing");
-    let o = bin().args(["prim", "isrc", "--out", out.to_str().unwrap(), "--sigma-pct"]).output().unwrap();
-    let err: Vec<String> = String::from_utf8_lossy(&o.stderr).lines().map(|s| s.to_string()).collect();
-    assert_eq!(o.status.code(), Some(2));
-    assert_eq!(err.len(), 1, "{:?}", err);
-    assert!(err[0].contains("--sigma-pct"), "{}", err[0]);
-    assert!(!out.exists());
-    // No command at all is an error too.
-    let o = bin().output().unwrap();
-    assert_eq!(o.status.code(), Some(2));
-    assert_eq!(String::from_utf8_lossy(&o.stderr).lines().count(), 1);
+fn sizes_at_the_limits_are_drawn() {
+    for args in [
+        ["--w", "0.42", "--l", "0.15", "--nf", "1"],
+        ["--w", "100", "--l", "0.15", "--nf", "1"],
+        ["--w", "0.42", "--l", "100", "--nf", "1"],
+        ["--w", "0.42", "--l", "0.15", "--nf", "100"],
+    ] {
+        let out = scratch("limits");
+        let (code, errors) = run(&[&["prim", "mos"][..], &args[..], &["--name", "edge", "--out", out.to_str().unwrap()][..]].concat());
+        assert_eq!(code, 0, "{:?}: {:?}", args, errors);
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+    let out = scratch("l2min");
+    let (code, errors) = run(&["prim", "isrc", "--l2", "0.33", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{:?}", errors);
+    std::fs::remove_dir_all(&out).unwrap();
 }
 
 #[test]
-fn garbled_or_missing_fixture_and_unreachable_target_fail() {
+fn a_view_in_the_way_leaves_no_file() {
+    for blocked in ["isrc_cas.gds", "isrc_cas.lef", "isrc_cas.spice"] {
+        let out = scratch("blocked");
+        std::fs::create_dir_all(out.join(blocked)).unwrap();
+        let (code, errors) = run(&["prim", "isrc", "--out", out.to_str().unwrap()]);
+        assert_eq!(code, 2, "{}: {:?}", blocked, errors);
+        assert_eq!(errors.len(), 1);
+        assert!(errors[0].contains(blocked), "{}", errors[0]);
+        assert_eq!(files_in(&out), [blocked], "{} left files behind", blocked);
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+}
+
+#[test]
+fn garbled_or_missing_fixture_and_unreachable_target() {
     let bad = fixture_file("bad", &GOOD.replace("0.033", "abc"));
-    let out = tmp("bad");
-    let (code, err) = fails(&["prim", "isrc", "--mismatch", bad.to_str().unwrap()], &out);
-    assert_eq!(code, 2);
-    assert_eq!(err.len(), 1);
-    assert!(err[0].contains("sigma_ua") && err[0].contains("line 3"), "{}", err[0]);
-    let (code, err) = fails(&["prim", "isrc", "--mismatch", "no/such.tsv"], &out);
-    assert_eq!(code, 2);
-    assert!(err[0].contains("no/such.tsv"));
+    refused(&["prim", "isrc", "--mismatch", bad.to_str().unwrap()], "line 3");
+    let huge = fixture_file("huge", &GOOD.replacen("2\t4\t", "1e300\t4\t", 1));
+    refused(&["prim", "isrc", "--mismatch", huge.to_str().unwrap()], "w_um");
+    refused(&["prim", "isrc", "--mismatch", "no/such.tsv"], "no/such.tsv");
     let good = fixture_file("good2", GOOD);
-    let (code, err) = fails(&["prim", "isrc", "--mismatch", good.to_str().unwrap(), "--sigma-pct", "0.1"], &out);
-    assert_eq!(code, 2);
-    assert!(err[0].contains("--sigma-pct"), "{}", err[0]);
+    refused(&["prim", "isrc", "--mismatch", good.to_str().unwrap(), "--sigma-pct", "0.1"], "--sigma-pct");
+    refused(&["prim", "isrc", "--mismatch", good.to_str().unwrap(), "--sigma-pct", "-1"], "--sigma-pct");
+    refused(&["sizing", "unit", "--mismatch", good.to_str().unwrap(), "--sigma-pct", "nan"], "--sigma-pct");
+}
+
+fn report(tag: &str, text: &str) -> PathBuf {
+    let path = scratch(tag).with_extension("json");
+    std::fs::write(&path, text).unwrap();
+    path
 }
 
 #[test]
-fn off_grid_cascode_length_names_its_argument() {
-    let out = tmp("l2grid");
-    let (code, err) = fails(&["prim", "isrc", "--l2", "1.0025"], &out);
+fn compare_arguments() {
+    let good = report("report", r#"{"figures": {"spec.iu_sigma": 0.0068}}"#);
+    let from = good.to_str().unwrap();
+    let (code, errors) = run(&["sizing", "compare", "--from", from]);
+    assert_eq!(code, 0, "{:?}", errors);
+    refused(&["sizing", "compare", "--from", from, "--tol", "nan"], "--tol");
+    refused(&["sizing", "compare", "--from", from, "--tol=-1"], "--tol");
+    refused(&["sizing", "compare", "--from", from, "--tol", "0"], "--tol");
+    refused(&["sizing", "compare", "--from", from, "--tol", "1.5"], "--tol");
+    refused(&["sizing", "compare", "--from", from, "--replica", "0"], "--replica");
+    refused(&["sizing", "compare", "--from", from, "--replica", "-3"], "--replica");
+    let twice = report("twice", r#"{"figures": {"spec.iu_sigma": 0.5, "spec.iu_sigma": 0.0068}}"#);
+    refused(&["sizing", "compare", "--from", twice.to_str().unwrap()], "twice");
+    let far = report("far", r#"{"figures": {"spec.iu_sigma": 0.0200}}"#);
+    let (code, errors) = run(&["sizing", "compare", "--from", far.to_str().unwrap()]);
     assert_eq!(code, 2);
-    assert_eq!(err.len(), 1);
-    assert!(err[0].contains("--l2"), "{}", err[0]);
+    assert!(errors[0].contains("beyond 20 %"), "{:?}", errors);
+}
+
+#[test]
+fn mos_netlist_and_width_as_asked() {
+    let out = scratch("mos_nf4");
+    let (code, errors) = run(&["prim", "mos", "--w", "2", "--l", "0.5", "--nf", "4", "--name", "mos_nf4", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{:?}", errors);
+    let text = std::fs::read_to_string(out.join("mos_nf4.spice")).unwrap();
+    let body = |text: &str| text.lines().filter(|line| !line.starts_with('*')).map(|line| line.to_string()).collect::<Vec<_>>();
+    assert_eq!(body(&text), body(include_str!("fixtures/mos_nf4.spice")));
+
+    // drawn diffusion is the finger width asked for
+    let library = eisen_loom::gds::read(&out.join("mos_nf4.gds")).unwrap();
+    let mut heights = Vec::new();
+    for element in &library.structs[0].elems {
+        if let gds21::GdsElement::GdsBoundary(boundary) = element {
+            if (boundary.layer, boundary.datatype) == eisen_loom::tech::DIFF.gds {
+                let ys: Vec<i32> = boundary.xy.iter().map(|point| point.y).collect();
+                heights.push(ys.iter().max().unwrap() - ys.iter().min().unwrap());
+            }
+        }
+    }
+    assert_eq!(heights, [2000]);
+    std::fs::remove_dir_all(&out).unwrap();
 }

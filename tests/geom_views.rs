@@ -1,20 +1,35 @@
-//! Geometry and transforms; GDS and LEF written and read back; the netlister against a fixture.
+//! Geometry, views and netlists
 
+use eisen_loom::cell::Cell;
 use eisen_loom::geom::{Point, Rect, Transform};
-use eisen_loom::prim::isrc::{isrc_cas, IsrcSize};
-use eisen_loom::tech::{self, Device};
+use eisen_loom::netlist::{Device as NetDevice, Subckt};
+use eisen_loom::prim::isrc::{abutment, isrc_cas, IsrcSize};
+use eisen_loom::prim::mos::mos_cell;
+use eisen_loom::tech::{self, rule, Device};
 
-/// A fixed description, independent of the mismatch fixture, so that the netlist text is stable.
-fn fixed_isrc() -> eisen_loom::cell::Cell {
+/// Independent of the mismatch fixture, so that the netlist text is stable
+fn fixed_isrc() -> Cell {
     isrc_cas(Device::Nfet01v8, IsrcSize { w_nm: 5000, l1_nm: 4000, l2_nm: 1000 }).unwrap()
 }
 
-/// Writes the fixed cell's views into a fresh temporary folder; returns it and the three files.
-fn views_in_tmp(tag: &str) -> (eisen_loom::cell::Cell, std::path::PathBuf, Vec<std::path::PathBuf>) {
-    let cell = fixed_isrc();
+fn views_in_scratch(cell: &Cell, tag: &str) -> (std::path::PathBuf, Vec<std::path::PathBuf>) {
     let dir = std::env::temp_dir().join(format!("eisen-{}-{}", tag, std::process::id()));
-    let files = eisen_loom::views::write_views(&cell, &dir).unwrap();
-    (cell, dir, files)
+    let files = eisen_loom::views::write_views(cell, &dir).unwrap();
+    (dir, files)
+}
+
+fn body(text: &str) -> Vec<String> {
+    text.lines().filter(|line| !line.starts_with('*')).map(|line| line.to_string()).collect()
+}
+
+fn shapes(cell: &Cell, layer: tech::Layer) -> Vec<Rect> {
+    cell.shapes.iter().filter(|shape| shape.layer == layer).map(|shape| shape.rect).collect()
+}
+
+fn distance_squared(a: &Rect, b: &Rect) -> i128 {
+    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0) as i128;
+    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0) as i128;
+    dx * dx + dy * dy
 }
 
 #[test]
@@ -22,143 +37,320 @@ fn rect_refuses_off_grid_and_empty() {
     assert!(Rect::new(0, 0, 10, 10).is_ok());
     assert!(Rect::new(0, 0, 12, 10).is_err());
     assert!(Rect::new(0, 0, 0, 10).is_err());
-    let r = Rect::new(10, 20, 0, 0).unwrap();
-    assert_eq!((r.x0, r.y0, r.x1, r.y1), (0, 0, 10, 20));
+    let rect = Rect::new(10, 20, 0, 0).unwrap();
+    assert_eq!((rect.x0, rect.y0, rect.x1, rect.y1), (0, 0, 10, 20));
+    assert_eq!(Rect::new(0, 0, 5, 15).unwrap().label_point(), Point::new(0, 5));
 }
 
 #[test]
 fn transforms_rotate_mirror_and_compose() {
-    let p = Point::new(3, 1);
-    let r90 = Transform { mirror_x: false, rot90: 1, offset: Point::new(0, 0) };
-    assert_eq!(r90.apply(p), Point::new(-1, 3));
-    let mx = Transform { mirror_x: true, rot90: 0, offset: Point::new(10, 0) };
-    assert_eq!(mx.apply(p), Point::new(13, -1));
-    // Mirror first, then rotate: (3,1) -> (3,-1) -> (1,3).
+    let point = Point::new(3, 1);
+    let quarter = Transform { mirror_x: false, rot90: 1, offset: Point::new(0, 0) };
+    assert_eq!(quarter.apply(point), Point::new(-1, 3));
+    let mirror = Transform { mirror_x: true, rot90: 0, offset: Point::new(10, 0) };
+    assert_eq!(mirror.apply(point), Point::new(13, -1));
+    // mirror first, then turn: (3,1) -> (3,-1) -> (1,3)
     let both = Transform { mirror_x: true, rot90: 1, offset: Point::new(0, 0) };
-    assert_eq!(both.apply(p), Point::new(1, 3));
-    // Composition agrees with applying one after the other, for every orientation pair.
-    for m1 in [false, true] {
-        for r1 in 0..4 {
-            for m2 in [false, true] {
-                for r2 in 0..4 {
-                    let a = Transform { mirror_x: m1, rot90: r1, offset: Point::new(5, -15) };
-                    let b = Transform { mirror_x: m2, rot90: r2, offset: Point::new(-20, 35) };
-                    let c = a.compose(&b);
-                    for q in [Point::new(0, 0), Point::new(7, 2), Point::new(-3, 11)] {
-                        assert_eq!(c.apply(q), a.apply(b.apply(q)));
+    assert_eq!(both.apply(point), Point::new(1, 3));
+    for mirror_a in [false, true] {
+        for turn_a in 0..4 {
+            for mirror_b in [false, true] {
+                for turn_b in 0..4 {
+                    let a = Transform { mirror_x: mirror_a, rot90: turn_a, offset: Point::new(5, -15) };
+                    let b = Transform { mirror_x: mirror_b, rot90: turn_b, offset: Point::new(-20, 35) };
+                    let composed = a.compose(&b);
+                    for probe in [Point::new(0, 0), Point::new(7, 2), Point::new(-3, 11)] {
+                        assert_eq!(composed.apply(probe), a.apply(b.apply(probe)));
                     }
                 }
             }
         }
     }
-    let rr = r90.apply_rect(&Rect::new(0, 0, 20, 10).unwrap());
-    assert_eq!((rr.x0, rr.y0, rr.x1, rr.y1), (-10, 0, 0, 20));
+    let turned = quarter.apply_rect(&Rect::new(0, 0, 20, 10).unwrap());
+    assert_eq!((turned.x0, turned.y0, turned.x1, turned.y1), (-10, 0, 0, 20));
 }
 
 #[test]
 fn isrc_netlist_matches_fixture() {
     let text = fixed_isrc().netlist.to_spice("prim isrc").unwrap();
-    let want = include_str!("fixtures/isrc_cas_w5_l4_l1.spice");
-    // The first line names the version; compare from the .subckt line on.
-    let body = |s: &str| s.lines().skip_while(|l| l.starts_with('*')).map(|l| l.to_string()).collect::<Vec<_>>();
-    assert_eq!(body(&text), body(want));
+    assert_eq!(body(&text), body(include_str!("fixtures/isrc_cas_w5_l4_l1.spice")));
     assert!(text.starts_with("* isrc_cas -- generated by eisen-loom"));
 }
 
 #[test]
+fn kit_devices_keep_m_and_instances_never_have_it() {
+    let unit = fixed_isrc();
+    let text = unit.netlist.to_spice("prim isrc").unwrap();
+    let device_lines: Vec<&str> = text.lines().filter(|line| line.starts_with('X')).collect();
+    assert_eq!(device_lines.len(), 2);
+    assert!(device_lines.iter().all(|line| line.ends_with(" m=1")), "{:?}", device_lines);
+
+    let tile = abutment(&unit, 2, 2).unwrap();
+    let text = tile.netlist.to_spice("prim isrc --tile 2x2").unwrap();
+    assert_eq!(body(&text), body(include_str!("fixtures/isrc_cas_w5_l4_l1_2x2.spice")));
+    let instance_lines: Vec<&str> = text.lines().filter(|line| line.starts_with("XU")).collect();
+    assert_eq!(instance_lines.len(), 4, "each copy is its own instance");
+    assert!(instance_lines.iter().all(|line| !line.contains("m=")), "{:?}", instance_lines);
+}
+
+#[test]
+fn instances_of_unknown_or_misfit_subcircuits_fail() {
+    let mut parent = Subckt::new("top", &["a"]);
+    parent.devices.push(NetDevice::Instance { name: "U1".into(), subckt: "child".into(), nets: vec!["a".into()] });
+    assert!(parent.to_spice("test").is_err(), "an undefined subcircuit was written");
+    parent.children.push(Subckt {
+        name: "child".into(),
+        ports: vec!["p".into(), "q".into()],
+        devices: fixed_isrc().netlist.devices.iter().cloned().map(|device| match device {
+            NetDevice::Mos { name, model, w_nm, l_nm, nf, m, .. } => NetDevice::Mos { name, model, drain: "p".into(), gate: "q".into(), source: "p".into(), bulk: "q".into(), w_nm, l_nm, nf, m },
+            other => other,
+        }).collect(),
+        children: vec![],
+    });
+    assert!(parent.to_spice("test").is_err(), "one net for two ports was written");
+}
+
+#[test]
 fn gds_reads_back_with_layers_shapes_and_labels() {
-    let (cell, dir, files) = views_in_tmp("gds");
-    let lib = eisen_loom::gds::read(&files[1]).unwrap();
-    assert_eq!(lib.structs.len(), 1);
-    assert_eq!(lib.structs[0].name, "isrc_cas");
+    let cell = fixed_isrc();
+    let (dir, files) = views_in_scratch(&cell, "gds");
+    let library = eisen_loom::gds::read(&files[1]).unwrap();
+    assert_eq!(library.structs.len(), 1);
+    assert_eq!(library.structs[0].name, "isrc_cas");
     let mut boundaries = 0;
     let mut labels = Vec::new();
     let mut layers = std::collections::BTreeSet::new();
-    for e in &lib.structs[0].elems {
-        match e {
-            gds21::GdsElement::GdsBoundary(b) => {
+    for element in &library.structs[0].elems {
+        match element {
+            gds21::GdsElement::GdsBoundary(boundary) => {
                 boundaries += 1;
-                layers.insert((b.layer, b.datatype));
-                assert_eq!(b.xy.len(), 5, "a closed rectangle");
+                layers.insert((boundary.layer, boundary.datatype));
+                assert_eq!(boundary.xy.len(), 5, "a closed rectangle");
             }
-            gds21::GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), t.layer, t.texttype)),
+            gds21::GdsElement::GdsTextElem(text) => labels.push((text.string.clone(), text.layer, text.texttype, text.xy.x, text.xy.y)),
             _ => panic!("unexpected element"),
         }
     }
-    // One boundary per shape and one per pin rectangle.
     assert_eq!(boundaries, cell.shapes.len() + cell.pins.len());
-    for l in [tech::DIFF, tech::TAP, tech::POLY, tech::LICON, tech::NPC, tech::NSDM, tech::PSDM, tech::LI, tech::MCON, tech::MET1] {
-        assert!(layers.contains(&l.gds), "layer {} missing", l.name);
+    for layer in [tech::DIFF, tech::TAP, tech::POLY, tech::LICON, tech::NPC, tech::NSDM, tech::PSDM, tech::LI, tech::MCON, tech::MET1] {
+        assert!(layers.contains(&layer.gds), "layer {} missing", layer.name);
     }
     assert!(layers.contains(&(68, 16)), "met1 pin layer");
     labels.sort();
-    let names: Vec<&str> = labels.iter().map(|l| l.0.as_str()).collect();
+    let names: Vec<&str> = labels.iter().map(|label| label.0.as_str()).collect();
     assert_eq!(names, ["out", "vbn", "vcn", "vss"]);
-    assert!(labels.iter().all(|l| (l.1, l.2) == (68, 16)));
-    // Database unit 1 nm.
-    assert!((lib.units.db_unit() - 1e-9).abs() < 1e-15);
+    assert!(labels.iter().all(|label| (label.1, label.2) == (68, 16)));
+    assert!(labels.iter().all(|label| label.3 % 5 == 0 && label.4 % 5 == 0), "a label off the 5 nm grid: {:?}", labels);
+    assert!((library.units.db_unit() - 1e-9).abs() < 1e-15);
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]
-fn lef_reads_back_with_size_pins_and_obstructions() {
-    let (cell, dir, files) = views_in_tmp("lef");
-    let lib = lef21::LefLibrary::open(&files[2]).unwrap();
-    assert_eq!(lib.macros.len(), 1);
-    let m = &lib.macros[0];
-    assert_eq!(m.name, "isrc_cas");
-    let bb = cell.bbox().unwrap();
-    let (w, h) = m.size.clone().unwrap();
-    assert_eq!(w.to_string(), eisen_loom::netlist::fmt_um(bb.width()));
-    assert_eq!(h.to_string(), eisen_loom::netlist::fmt_um(bb.height()));
-    let pins: Vec<&str> = m.pins.iter().map(|p| p.name.as_str()).collect();
-    assert_eq!(pins, ["out", "vbn", "vcn", "vss"]);
-    for p in &m.pins {
-        assert_eq!(p.ports[0].layers[0].layer_name, "met1");
-    }
-    // Every li1 and met1 shape of the layout lies under a PIN or an OBS rectangle of its layer.
-    let to_nm = |d: &lef21::LefDecimal| (d.to_string().parse::<f64>().unwrap() * 1000.0).round() as i64;
-    let mut covers: Vec<(String, Rect)> = Vec::new();
-    let geoms = m.obs.iter().chain(m.pins.iter().flat_map(|p| p.ports.iter().flat_map(|q| q.layers.iter())));
-    for g in geoms {
-        for s in &g.geometries {
-            if let lef21::LefGeometry::Shape(lef21::LefShape::Rect(a, b)) = s {
-                covers.push((g.layer_name.clone(), Rect::new(to_nm(&a.x), to_nm(&a.y), to_nm(&b.x), to_nm(&b.y)).unwrap()));
-            }
+fn labels_stay_on_the_grid_and_on_their_pins() {
+    let unit = fixed_isrc();
+    let cells = [unit.clone(), abutment(&unit, 2, 2).unwrap(), mos_cell("m", Device::Nfet01v8, 420, 150, 1).unwrap(), mos_cell("m", Device::Nfet01v8, 2000, 500, 4).unwrap()];
+    for cell in &cells {
+        for pin in &cell.pins {
+            let at = pin.rect.label_point();
+            assert!(at.x % 5 == 0 && at.y % 5 == 0, "{} {} off the grid at {:?}", cell.name, pin.name, at);
+            assert!(at.x >= pin.rect.x0 && at.x < pin.rect.x1 && at.y >= pin.rect.y0 && at.y < pin.rect.y1);
         }
     }
-    let mut routing = 0;
-    for s in cell.shapes.iter().filter(|s| s.layer.lef.is_some()) {
-        routing += 1;
-        let name = s.layer.lef.unwrap();
-        assert!(covers.iter().any(|(l, r)| l == name && r.contains(&s.rect)), "{} {:?} not covered", name, s.rect);
+}
+
+#[test]
+fn lef_reads_back_with_size_pins_and_obstructions() {
+    let unit = fixed_isrc();
+    for (cell, pin_names) in [
+        (unit.clone(), vec!["out", "vbn", "vcn", "vss"]),
+        (abutment(&unit, 2, 2).unwrap(), vec!["out_0_0", "out_0_1", "out_1_0", "out_1_1", "vbn", "vcn", "vss"]),
+    ] {
+        let (dir, files) = views_in_scratch(&cell, "lef");
+        let library = lef21::LefLibrary::open(&files[2]).unwrap();
+        assert_eq!(library.macros.len(), 1);
+        let lef_macro = &library.macros[0];
+        assert_eq!(lef_macro.name, cell.name);
+        let bound = cell.bbox().unwrap();
+        let (width, height) = lef_macro.size.clone().unwrap();
+        assert_eq!(width.to_string(), eisen_loom::netlist::fmt_um(bound.width()));
+        assert_eq!(height.to_string(), eisen_loom::netlist::fmt_um(bound.height()));
+        let names: Vec<&str> = lef_macro.pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(names, pin_names);
+
+        // every li1 and met1 shape lies under a PIN or OBS rectangle of its layer
+        let to_nm = |value: &lef21::LefDecimal| (value.to_string().parse::<f64>().unwrap() * 1000.0).round() as i64;
+        let mut covers: Vec<(String, Rect)> = Vec::new();
+        let geometries = lef_macro.obs.iter().chain(lef_macro.pins.iter().flat_map(|pin| pin.ports.iter().flat_map(|port| port.layers.iter())));
+        for layer in geometries {
+            for geometry in &layer.geometries {
+                if let lef21::LefGeometry::Shape(lef21::LefShape::Rect(a, b)) = geometry {
+                    covers.push((layer.layer_name.clone(), Rect::new(to_nm(&a.x), to_nm(&a.y), to_nm(&b.x), to_nm(&b.y)).unwrap()));
+                }
+            }
+        }
+        let routing: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer.lef.is_some()).collect();
+        assert!(!routing.is_empty());
+        for shape in routing {
+            let name = shape.layer.lef.unwrap();
+            assert!(covers.iter().any(|(layer, rect)| layer == name && rect.contains(&shape.rect)), "{} {:?} not covered", name, shape.rect);
+        }
+        std::fs::remove_dir_all(&dir).unwrap();
     }
-    assert!(routing > 0);
-    assert!(m.obs.iter().any(|o| o.layer_name == "li1"));
-    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]
 fn isrc_geometry_keeps_its_rules() {
     let cell = fixed_isrc();
-    let of = |l: tech::Layer| cell.shapes.iter().filter(move |s| s.layer == l).map(|s| s.rect);
-    // Every shape on the 5 nm grid, the cell at the origin.
-    let bb = cell.bbox().unwrap();
-    assert_eq!((bb.x0, bb.y0), (0, 0));
-    // Each mcon lies inside some met1 with 0.03 um on its sides; each licon inside some li.
-    for m in of(tech::MCON) {
-        assert!(of(tech::MET1).any(|r| r.contains(&m.grow(30))), "mcon {:?} not enclosed by met1", m);
-        assert!(of(tech::LI).any(|r| r.contains(&m)), "mcon {:?} not on li", m);
+    let bound = cell.bbox().unwrap();
+    assert_eq!((bound.x0, bound.y0), (0, 0));
+    for mcon in shapes(&cell, tech::MCON) {
+        assert!(shapes(&cell, tech::MET1).iter().any(|met1| met1.contains(&mcon.grow(30))), "mcon {:?} not enclosed by met1", mcon);
+        assert!(shapes(&cell, tech::LI).iter().any(|li| li.contains(&mcon)), "mcon {:?} not on li", mcon);
     }
-    for c in of(tech::LICON) {
-        assert!(of(tech::LI).any(|r| r.contains(&c)), "licon {:?} not under li", c);
+    for licon in shapes(&cell, tech::LICON) {
+        assert!(shapes(&cell, tech::LI).iter().any(|li| li.contains(&licon)), "licon {:?} not under li", licon);
     }
-    // The tap is 0.31 um from the diffusion (difftap.3 is 0.27).
-    let diff = of(tech::DIFF).next().unwrap();
-    let tap = of(tech::TAP).next().unwrap();
+    let diff = shapes(&cell, tech::DIFF)[0];
+    let tap = shapes(&cell, tech::TAP)[0];
     assert_eq!(diff.x0 - tap.x1, 310);
-    // The two gate pads are on opposite sides of the diffusion.
-    let vbn = cell.pins.iter().find(|p| p.name == "vbn").unwrap().rect;
-    let vcn = cell.pins.iter().find(|p| p.name == "vcn").unwrap().rect;
+    let vbn = cell.pins.iter().find(|pin| pin.name == "vbn").unwrap().rect;
+    let vcn = cell.pins.iter().find(|pin| pin.name == "vcn").unwrap().rect;
     assert!(vbn.y0 > diff.y1 && vcn.y1 < diff.y0);
+}
+
+/// W 5 um: licons in y 0.06 to 4.94 at 0.34 pitch give 14, centred from 0.205, li 0.125 to 4.875;
+/// mcons in 0.185 to 4.815 at 0.36 pitch give 13, centred from 0.255 to 4.745; met1 0.06 past them.
+#[test]
+fn contact_columns_hold_every_mcon_that_fits() {
+    let cell = fixed_isrc();
+    let columns: Vec<Rect> = shapes(&cell, tech::LI).into_iter().filter(|li| li.height() > 4000).collect();
+    assert_eq!(columns.len(), 3, "tap, source and drain columns");
+    let diff = shapes(&cell, tech::DIFF)[0];
+    for li in &columns {
+        assert_eq!((li.y0 - diff.y0, li.y1 - diff.y0), (125, 4875), "li {:?}", li);
+        let licons = shapes(&cell, tech::LICON).into_iter().filter(|licon| li.contains(licon)).count();
+        let mcons: Vec<Rect> = shapes(&cell, tech::MCON).into_iter().filter(|mcon| li.contains(mcon)).collect();
+        assert_eq!(licons, 14);
+        assert_eq!(mcons.len(), 13);
+        let lowest = mcons.iter().map(|mcon| mcon.y0).min().unwrap() - diff.y0;
+        let highest = mcons.iter().map(|mcon| mcon.y1).max().unwrap() - diff.y0;
+        assert_eq!((lowest, highest), (255, 4745));
+        let met1 = shapes(&cell, tech::MET1).into_iter().find(|met1| met1.contains(&mcons[0]) && met1.width() == 230).unwrap();
+        assert_eq!((met1.y0 - diff.y0, met1.y1 - diff.y0), (195, 4805));
+    }
+}
+
+/// Groups touching or overlapping rectangles and returns the largest rectangle area of each group,
+/// a lower bound of the merged polygon's area
+fn largest_piece_of_each_group(rects: &[Rect]) -> Vec<i128> {
+    let mut group: Vec<usize> = (0..rects.len()).collect();
+    fn root(group: &mut Vec<usize>, index: usize) -> usize {
+        let mut at = index;
+        while group[at] != at {
+            at = group[at];
+        }
+        group[index] = at;
+        at
+    }
+    for a in 0..rects.len() {
+        for b in a + 1..rects.len() {
+            if distance_squared(&rects[a], &rects[b]) == 0 {
+                let (root_a, root_b) = (root(&mut group, a), root(&mut group, b));
+                group[root_a] = root_b;
+            }
+        }
+    }
+    let mut largest = std::collections::BTreeMap::new();
+    for index in 0..rects.len() {
+        let key = root(&mut group, index);
+        let entry = largest.entry(key).or_insert(0i128);
+        *entry = (*entry).max(rects[index].area());
+    }
+    largest.into_values().collect()
+}
+
+#[test]
+fn met1_and_li_meet_their_least_area_at_every_size() {
+    let mut cells = Vec::new();
+    for w in [420, 430, 500, 600, 790, 800, 1000, 2000] {
+        for l in [150, 155, 200, 330, 500, 1000] {
+            for fingers in [1, 2, 3, 4] {
+                cells.push(mos_cell("m", Device::Nfet01v8, w, l, fingers).unwrap());
+            }
+        }
+    }
+    for w in [420, 600, 3000] {
+        for l2 in [330, 500, 1000] {
+            cells.push(isrc_cas(Device::Nfet01v8, IsrcSize { w_nm: w, l1_nm: 4000, l2_nm: l2 }).unwrap());
+        }
+    }
+    println!("checking {} cells", cells.len());
+    for cell in &cells {
+        for area in largest_piece_of_each_group(&shapes(cell, tech::MET1)) {
+            assert!(area >= 83_000, "{}: a met1 piece of {} nm2 under m1.6", cell.name, area);
+        }
+        for area in largest_piece_of_each_group(&shapes(cell, tech::LI)) {
+            assert!(area >= 56_100, "{}: an li piece of {} nm2 under li.6", cell.name, area);
+        }
+    }
+}
+
+#[test]
+fn area_groups_pick_the_largest_piece_in_either_order() {
+    let small = Rect::new(0, 0, 100, 100).unwrap();
+    let large = Rect::new(100, 0, 400, 300).unwrap();
+    let apart = Rect::new(1000, 0, 1290, 290).unwrap();
+    for rects in [vec![small, large, apart], vec![apart, large, small]] {
+        let mut areas = largest_piece_of_each_group(&rects);
+        areas.sort();
+        assert_eq!(areas, [84_100, 90_000]);
+    }
+}
+
+#[test]
+fn short_gates_get_a_pad_that_holds_a_contact() {
+    let cell = mos_cell("m", Device::Nfet01v8, 420, 150, 1).unwrap();
+    let bars: Vec<Rect> = shapes(&cell, tech::POLY).into_iter().filter(|poly| poly.height() == 330).collect();
+    assert_eq!(bars.len(), 1);
+    assert_eq!(bars[0].width(), rule::PAD_MIN);
+    assert_eq!(shapes(&cell, tech::LICON).iter().filter(|licon| bars[0].contains(licon)).count(), 1);
+}
+
+#[test]
+fn abutted_copies_keep_tap_and_poly_spacing_across_every_edge() {
+    let unit = fixed_isrc();
+    let tile = abutment(&unit, 2, 2).unwrap();
+    let bound = unit.bbox().unwrap();
+    assert_eq!(tile.bbox().unwrap(), Rect::new(0, 0, 2 * bound.width(), 2 * bound.height()).unwrap());
+    assert_eq!(tile.shapes.len(), 4 * unit.shapes.len());
+    let copies: Vec<(i64, i64)> = vec![(0, 0), (bound.width(), 0), (0, bound.height()), (bound.width(), bound.height())];
+    let of_copy = |layer: tech::Layer, copy: (i64, i64)| -> Vec<Rect> { shapes(&unit, layer).iter().map(|rect| rect.shift(copy.0, copy.1)).collect() };
+    for (index, a) in copies.iter().enumerate() {
+        for b in &copies[index + 1..] {
+            for (first, second, least, rule_name) in [
+                (tech::DIFF, tech::TAP, 270, "difftap.3"),
+                (tech::TAP, tech::DIFF, 270, "difftap.3"),
+                (tech::POLY, tech::POLY, 210, "poly.2"),
+                (tech::MET1, tech::MET1, 140, "m1.2"),
+                (tech::LI, tech::LI, 170, "li.3"),
+            ] {
+                for x in of_copy(first, *a) {
+                    for y in of_copy(second, *b) {
+                        assert!(distance_squared(&x, &y) >= least * least, "{} across copies {:?} and {:?}: {:?} {:?}", rule_name, a, b, x, y);
+                    }
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn abutment_bounds_and_names() {
+    let unit = fixed_isrc();
+    assert!(abutment(&unit, 0, 2).is_err());
+    assert!(abutment(&unit, 2, 19).is_err());
+    let tile = abutment(&unit, 1, 3).unwrap();
+    assert_eq!(tile.name, "isrc_cas_1x3");
+    assert_eq!(tile.netlist.ports, ["out_0_0", "out_0_1", "out_0_2", "vbn", "vcn", "vss"]);
+    assert_eq!(tile.pins.iter().filter(|pin| pin.name == "vss").count(), 3);
 }

@@ -1,20 +1,22 @@
-//! isrc_cas: the cascoded unit current source of txdac8 (architecture, section 2.1).
-//!
-//! Current source M1 (gate vbn, source vss) under cascode M2 (gate vcn); the output is M2's drain.
-//! Both share one diffusion strip of width W: tap | vss column | M1 | shared node x | M2 | out
-//! column. M1's gate pad is on top (vbn), M2's at the bottom (vcn), so the two gate nets never
-//! meet. A contacted p+ tap on vss sits inside the cell (latch-up rule LU.2, design-review R6)
-//! and is joined to the source column on met1. Ports: out vbn vcn vss.
+//! Cascoded unit current source
 
 use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
-use crate::prim::mos::{Col, Gate, Side, Stack, TapSide};
-use crate::tech::{self, Device};
+use crate::geom::Transform;
+use crate::netlist::Device as NetDevice;
+use crate::prim::mos::{Column, Gate, Side, Stack, TapSide};
+use crate::tech::{self, rule, Device};
 
 pub const NAME: &str = "isrc_cas";
 pub const PORTS: [&str; 4] = ["out", "vbn", "vcn", "vss"];
 
-/// Sizes of the unit source, nm. M1 and M2 share W.
+/// Shortest cascode whose pad holds a licon
+pub const L2_MIN_NM: i64 = rule::PAD_MIN;
+
+/// Most rows or columns of an abutment
+pub const MAX_TILE: u32 = 18;
+
+/// M1 and M2 share W
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct IsrcSize {
     pub w_nm: i64,
@@ -22,33 +24,71 @@ pub struct IsrcSize {
     pub l2_nm: i64,
 }
 
-/// The cell with its shapes, pins and netlist.
 pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
+    if size.l2_nm < L2_MIN_NM {
+        return Err(Error::Value(format!("cascode L {} um: at least {} um, so that its pad holds a contact", crate::geom::um(size.l2_nm), crate::geom::um(L2_MIN_NM))));
+    }
     let mut cell = Cell::new(NAME, &PORTS, "prim isrc");
+
+    // tap | vss | M1 | x | M2 | out, vbn pad on top and vcn below
     let stack = Stack {
         device,
         w_nm: size.w_nm,
         bulk: "vss".into(),
-        cols: vec![Col::Contact("vss".into()), Col::Shared("x".into()), Col::Contact("out".into())],
+        columns: vec![Column::Contact("vss".into()), Column::Shared("x".into()), Column::Contact("out".into())],
         gates: vec![
-            Gate { dev: "M1".into(), l_nm: size.l1_nm, net: "vbn".into(), pad: Side::Top },
-            Gate { dev: "M2".into(), l_nm: size.l2_nm, net: "vcn".into(), pad: Side::Bottom },
+            Gate { device: "M1".into(), l_nm: size.l1_nm, net: "vbn".into(), pad: Side::Top },
+            Gate { device: "M2".into(), l_nm: size.l2_nm, net: "vcn".into(), pad: Side::Bottom },
         ],
         tap: Some(TapSide::Left),
     };
-    let d = stack.draw(&mut cell)?;
-    let src = d.col_met1[0].ok_or_else(|| Error::Layout("source column not contacted".into()))?;
-    let drn = d.col_met1[2].ok_or_else(|| Error::Layout("drain column not contacted".into()))?;
-    let tap = d.tap_met1.ok_or_else(|| Error::Layout("no tap".into()))?;
-    // Tap to source on met1: one block over both columns.
-    let vss = tap.union(&src);
+    let drawn = stack.draw(&mut cell)?;
+    let source = drawn.column_met1[0].ok_or_else(|| Error::Layout("source column not contacted".into()))?;
+    let drain = drawn.column_met1[2].ok_or_else(|| Error::Layout("drain column not contacted".into()))?;
+    let tap = drawn.tap_met1.ok_or_else(|| Error::Layout("no tap".into()))?;
+
+    // tap to source
+    let vss = tap.union(&source);
     cell.add(tech::MET1, vss);
-    let pad = |net: &str| d.pads.iter().find(|p| p.0 == net).map(|p| p.2).ok_or_else(|| Error::Layout(format!("no pad for {}", net)));
+
+    // pins
+    let pad = |net: &str| drawn.pads.iter().find(|pad| pad.0 == net).map(|pad| pad.2).ok_or_else(|| Error::Layout(format!("no pad for {}", net)));
     let (vbn, vcn) = (pad("vbn")?, pad("vcn")?);
-    cell.pin("out", tech::MET1, drn, PinUse::Analog)?;
+    cell.pin("out", tech::MET1, drain, PinUse::Analog)?;
     cell.pin("vbn", tech::MET1, vbn, PinUse::Analog)?;
     cell.pin("vcn", tech::MET1, vcn, PinUse::Analog)?;
     cell.pin("vss", tech::MET1, vss, PinUse::Ground)?;
+    cell.normalize();
+    cell.check()?;
+    Ok(cell)
+}
+
+/// Copies of `unit` abutted at its own width and height, `rows` by `columns`, row 0 at the
+/// bottom. Each copy keeps its own out (`out_ROW_COLUMN`); vbn, vcn and vss are labelled on every
+/// copy, and the level above joins them.
+pub fn abutment(unit: &Cell, rows: u32, columns: u32) -> Result<Cell> {
+    for (what, count) in [("rows", rows), ("columns", columns)] {
+        if count == 0 || count > MAX_TILE {
+            return Err(Error::Value(format!("{} {}: from 1 to {}", count, what, MAX_TILE)));
+        }
+    }
+    let bound = unit.bbox().ok_or_else(|| Error::Layout(format!("{}: empty", unit.name)))?;
+    let name = format!("{}_{}x{}", unit.name, rows, columns);
+    let outs: Vec<String> = (0..rows).flat_map(|row| (0..columns).map(move |column| format!("out_{}_{}", row, column))).collect();
+    let mut ports: Vec<&str> = outs.iter().map(|out| out.as_str()).collect();
+    ports.extend(["vbn", "vcn", "vss"]);
+    let mut cell = Cell::new(&name, &ports, &format!("prim isrc --tile {}x{}", rows, columns));
+    cell.netlist.children.push(unit.netlist.clone());
+
+    for row in 0..rows {
+        for column in 0..columns {
+            let out = format!("out_{}_{}", row, column);
+            let shift = Transform::translate(column as i64 * bound.width() - bound.x0, row as i64 * bound.height() - bound.y0);
+            cell.place(unit, &shift, |pin| if pin == "out" { out.clone() } else { pin.to_string() });
+            let nets = unit.netlist.ports.iter().map(|port| if port == "out" { out.clone() } else { port.clone() }).collect();
+            cell.netlist.devices.push(NetDevice::Instance { name: format!("U{}_{}", row, column), subckt: unit.name.clone(), nets });
+        }
+    }
     cell.normalize();
     cell.check()?;
     Ok(cell)

@@ -1,5 +1,4 @@
-//! Primitives: the pieces precision analog cells are made of. Each draws its shapes and adds its
-//! devices to the cell's netlist in the same call.
+//! Primitives
 
 pub mod isrc;
 pub mod mos;

@@ -1,13 +1,8 @@
-//! MOS transistors as one diffusion strip: contacted source/drain columns, gates (each with its
-//! own length, net and pad side), uncontacted shared nodes between series gates, an optional
-//! contacted tap beside the strip, and straps that join the columns of a multi-finger device.
-//!
-//! Coordinates: the diffusion runs from x = 0 to the strip's length and from y = 0 to W; gates
-//! are vertical poly lines (the channel length is along x). Every number comes from `tech::rule`.
+//! MOS strips
 
-use crate::cell::Cell;
+use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
-use crate::geom::{snap_down, Rect};
+use crate::geom::{snap_down, snap_up, Rect};
 use crate::netlist::Device as NetDevice;
 use crate::tech::{self, rule, Device};
 
@@ -23,135 +18,174 @@ pub enum TapSide {
     Right,
 }
 
-/// One gate (finger) of the strip.
+/// One finger; fingers with the same device name form one device
 #[derive(Debug, Clone, PartialEq)]
 pub struct Gate {
-    /// Device name in the netlist; fingers with the same name form one device.
-    pub dev: String,
+    pub device: String,
     pub l_nm: i64,
     pub net: String,
     pub pad: Side,
 }
 
-/// The diffusion between two gates, or at an end of the strip.
+/// The diffusion between two gates, or at an end of the strip
 #[derive(Debug, Clone, PartialEq)]
-pub enum Col {
-    /// Contacted to li1 and met1; allowed anywhere.
+pub enum Column {
+    /// contacted to li1 and met1
     Contact(String),
-    /// Not contacted: the shared node of two series gates, 0.21 um; only between gates.
+    /// the uncontacted node of two series gates, 0.21 um, only between gates
     Shared(String),
 }
 
+/// A diffusion strip along x, W along y, gates as vertical poly lines
 #[derive(Debug, Clone, PartialEq)]
 pub struct Stack {
     pub device: Device,
     pub w_nm: i64,
     pub bulk: String,
-    pub cols: Vec<Col>,
+    pub columns: Vec<Column>,
     pub gates: Vec<Gate>,
-    /// A contacted p+ tap on this side of the strip, on net `bulk`.
+    /// a contacted p+ tap on net `bulk`
     pub tap: Option<TapSide>,
 }
 
-/// Where the strip's conductors ended up, for the caller's wiring and pins.
+/// Where the conductors ended up, for the caller's wiring and pins
 #[derive(Debug, Clone, PartialEq)]
 pub struct Drawn {
     pub diff: Rect,
-    /// met1 of each contacted column (None for shared nodes).
-    pub col_met1: Vec<Option<Rect>>,
-    /// met1 of each gate pad group: (net, side, rect).
+    /// met1 of each column, None for a shared node
+    pub column_met1: Vec<Option<Rect>>,
+    /// met1 of each pad: net, side, rectangle
     pub pads: Vec<(String, Side, Rect)>,
-    /// met1 of the tap column.
     pub tap_met1: Option<Rect>,
-    /// met1 straps joining the columns of one net: (net, rect).
+    /// met1 straps joining the columns of one net
     pub straps: Vec<(String, Rect)>,
 }
 
-fn r(x0: i64, y0: i64, x1: i64, y1: i64) -> Result<Rect> {
-    Rect::new(x0, y0, x1, y1)
-}
-
-/// Positions of `n` cuts of `size` at `pitch` centred in [a, b]; None if not even one fits.
+/// Starts of as many cuts of `size` at `pitch` as fit in [a, b], centred.
 fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
-    let avail = b - a;
-    if avail < size {
+    let room = b - a;
+    if room < size {
         return None;
     }
-    let n = (avail - size) / pitch + 1;
-    let span = size + (n - 1) * pitch;
-    let start = a + snap_down((avail - span) / 2);
-    Some((0..n).map(|i| start + i * pitch).collect())
+    let count = (room - size) / pitch + 1;
+    let span = size + (count - 1) * pitch;
+    let start = a + snap_down((room - span) / 2);
+    Some((0..count).map(|index| start + index * pitch).collect())
 }
 
-/// A contacted column: licons in x0..x0+LICON along y in [ya, yb], li over them, mcons and met1.
-/// Returns (li, met1).
+/// Lengthens met1 along y (or x) until it meets the least area; `outward` picks the side that
+/// grows (0 grows both).
+fn met1_with_area(met1: Rect, along_y: bool, outward: i64) -> Result<Rect> {
+    let (width, length) = if along_y { (met1.width(), met1.height()) } else { (met1.height(), met1.width()) };
+    let needed = snap_up((rule::MET1_MIN_AREA + width - 1) / width);
+    if length >= needed {
+        return Ok(met1);
+    }
+    let extra = needed - length;
+    let (before, after) = match outward.signum() {
+        0 => (extra - snap_up(extra / 2), snap_up(extra / 2)),
+        1 => (0, extra),
+        _ => (extra, 0),
+    };
+    if along_y {
+        Rect::new(met1.x0, met1.y0 - before, met1.x1, met1.y1 + after)
+    } else {
+        Rect::new(met1.x0 - before, met1.y0, met1.x1 + after, met1.y1)
+    }
+}
+
+/// A contacted column at x0 over y in [ya, yb]: licons, li, mcons and met1. Returns li and met1.
 fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rect, Rect)> {
-    let ys = cut_array(ya, yb, rule::LICON, rule::LICON_PITCH)
+    let licons = cut_array(ya, yb, rule::LICON, rule::LICON_PITCH)
         .ok_or_else(|| Error::Layout(format!("no licon fits between y {} and {} nm", ya, yb)))?;
-    for y in &ys {
-        cell.add(tech::LICON, r(x0, *y, x0 + rule::LICON, y + rule::LICON)?);
+    for y in &licons {
+        cell.add(tech::LICON, Rect::new(x0, *y, x0 + rule::LICON, y + rule::LICON)?);
     }
-    let li = r(x0, ys[0] - rule::LI_ENC_LICON, x0 + rule::LICON, ys[ys.len() - 1] + rule::LICON + rule::LI_ENC_LICON)?;
+    let li = Rect::new(x0, licons[0] - rule::LI_ENC_LICON, x0 + rule::LICON, licons[licons.len() - 1] + rule::LICON + rule::LI_ENC_LICON)?;
     cell.add(tech::LI, li);
-    let ms = cut_array(li.y0 + rule::LI_ENC_MCON_END, li.y1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
+
+    let mcons = cut_array(li.y0 + rule::LI_ENC_MCON_END, li.y1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
         .ok_or_else(|| Error::Layout("no mcon fits on a contact column".into()))?;
-    let mx0 = x0 + (rule::LICON - rule::MCON) / 2;
-    for y in &ms {
-        cell.add(tech::MCON, r(mx0, *y, mx0 + rule::MCON, y + rule::MCON)?);
+    let mcon_x0 = x0 + (rule::LICON - rule::MCON) / 2;
+    for y in &mcons {
+        cell.add(tech::MCON, Rect::new(mcon_x0, *y, mcon_x0 + rule::MCON, y + rule::MCON)?);
     }
-    let m1 = r(
-        mx0 - rule::MET1_ENC_MCON,
-        ms[0] - rule::MET1_ENC_MCON_END,
-        mx0 + rule::MCON + rule::MET1_ENC_MCON,
-        ms[ms.len() - 1] + rule::MCON + rule::MET1_ENC_MCON_END,
+    let met1 = Rect::new(
+        mcon_x0 - rule::MET1_ENC_MCON,
+        mcons[0] - rule::MET1_ENC_MCON_END,
+        mcon_x0 + rule::MCON + rule::MET1_ENC_MCON,
+        mcons[mcons.len() - 1] + rule::MCON + rule::MET1_ENC_MCON_END,
     )?;
-    cell.add(tech::MET1, m1);
-    Ok((li, m1))
+    let met1 = met1_with_area(met1, true, 0)?;
+    cell.add(tech::MET1, met1);
+    Ok((li, met1))
 }
 
-/// A contacted row along x in [xa, xb] with its licon row at y0..y0+LICON. Returns (licon span,
-/// li, met1).
-fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64) -> Result<(Rect, Rect, Rect)> {
-    let xs = cut_array(xa, xb, rule::LICON, rule::LICON_PITCH)
-        .ok_or_else(|| Error::Layout(format!("no licon fits on a gate pad {} nm long; a gate pad needs L of at least {} nm", xb - xa, rule::LICON + 2 * rule::POLY_ENC_LICON)))?;
-    for x in &xs {
-        cell.add(tech::LICON, r(*x, y0, x + rule::LICON, y0 + rule::LICON)?);
+/// A contacted row over x in [xa, xb] with its licons at y0; met1 grows `outward` (+1 up, -1 down)
+/// for area. Returns the licon span, li and met1.
+fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> Result<(Rect, Rect, Rect)> {
+    let licons = cut_array(xa, xb, rule::LICON, rule::LICON_PITCH)
+        .ok_or_else(|| Error::Layout(format!("no licon fits on a gate pad {} nm long", xb - xa)))?;
+    for x in &licons {
+        cell.add(tech::LICON, Rect::new(*x, y0, x + rule::LICON, y0 + rule::LICON)?);
     }
-    let span = r(xs[0], y0, xs[xs.len() - 1] + rule::LICON, y0 + rule::LICON)?;
+    let span = Rect::new(licons[0], y0, licons[licons.len() - 1] + rule::LICON, y0 + rule::LICON)?;
     let li = span.grow_xy(rule::LI_ENC_LICON, 0);
     cell.add(tech::LI, li);
-    let ms = cut_array(li.x0 + rule::LI_ENC_MCON_END, li.x1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
+
+    let mcons = cut_array(li.x0 + rule::LI_ENC_MCON_END, li.x1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
         .ok_or_else(|| Error::Layout("no mcon fits on a gate pad".into()))?;
-    for x in &ms {
-        cell.add(tech::MCON, r(*x, y0, x + rule::MCON, y0 + rule::MCON)?);
+    for x in &mcons {
+        cell.add(tech::MCON, Rect::new(*x, y0, x + rule::MCON, y0 + rule::MCON)?);
     }
-    let m1 = r(
-        ms[0] - rule::MET1_ENC_MCON_END,
+    let met1 = Rect::new(
+        mcons[0] - rule::MET1_ENC_MCON_END,
         y0 - rule::MET1_ENC_MCON,
-        ms[ms.len() - 1] + rule::MCON + rule::MET1_ENC_MCON_END,
+        mcons[mcons.len() - 1] + rule::MCON + rule::MET1_ENC_MCON_END,
         y0 + rule::MCON + rule::MET1_ENC_MCON,
     )?;
-    cell.add(tech::MET1, m1);
-    Ok((span, li, m1))
+    let met1 = met1_with_area(met1, true, outward)?;
+    cell.add(tech::MET1, met1);
+    Ok((span, li, met1))
+}
+
+/// Squared Euclidean distance between two rectangles, 0 where they touch or overlap
+fn distance_squared(a: &Rect, b: &Rect) -> i128 {
+    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0) as i128;
+    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0) as i128;
+    dx * dx + dy * dy
 }
 
 impl Stack {
     fn validate(&self) -> Result<()> {
-        let d = self.device;
-        if self.gates.is_empty() || self.cols.len() != self.gates.len() + 1 {
-            return Err(Error::Layout(format!("a strip of {} gates needs {} columns, not {}", self.gates.len(), self.gates.len() + 1, self.cols.len())));
+        let device = self.device;
+        if self.gates.is_empty() || self.columns.len() != self.gates.len() + 1 {
+            return Err(Error::Layout(format!("a strip of {} gates needs {} columns, not {}", self.gates.len(), self.gates.len() + 1, self.columns.len())));
         }
-        if self.w_nm < d.min_w_nm() || self.w_nm % rule::GRID != 0 {
-            return Err(Error::Layout(format!("W {} nm: at least {} nm on the {} nm grid", self.w_nm, d.min_w_nm(), rule::GRID)));
+        if self.w_nm < device.min_w_nm() || self.w_nm > device.max_w_nm() || self.w_nm % rule::GRID != 0 {
+            return Err(Error::Value(format!(
+                "W {} um: from {} to {} um on the {} um grid",
+                crate::geom::um(self.w_nm),
+                crate::geom::um(device.min_w_nm()),
+                crate::geom::um(device.max_w_nm()),
+                crate::geom::um(rule::GRID)
+            )));
         }
-        for g in &self.gates {
-            if g.l_nm < d.min_l_nm() || g.l_nm % rule::GRID != 0 {
-                return Err(Error::Layout(format!("{}: L {} nm: at least {} nm on the grid", g.dev, g.l_nm, d.min_l_nm())));
+        for gate in &self.gates {
+            if gate.l_nm < device.min_l_nm() || gate.l_nm > device.max_l_nm() || gate.l_nm % rule::GRID != 0 {
+                return Err(Error::Value(format!(
+                    "{}: L {} um: from {} to {} um on the {} um grid",
+                    gate.device,
+                    crate::geom::um(gate.l_nm),
+                    crate::geom::um(device.min_l_nm()),
+                    crate::geom::um(device.max_l_nm()),
+                    crate::geom::um(rule::GRID)
+                )));
             }
         }
-        for (i, c) in self.cols.iter().enumerate() {
-            if let Col::Shared(_) = c {
-                if i == 0 || i == self.cols.len() - 1 {
+        for (index, column) in self.columns.iter().enumerate() {
+            if let Column::Shared(_) = column {
+                if index == 0 || index == self.columns.len() - 1 {
                     return Err(Error::Layout("a shared node must lie between two gates".into()));
                 }
             }
@@ -159,217 +193,251 @@ impl Stack {
         Ok(())
     }
 
-    /// The devices of the strip, one per device name, W summed over its fingers.
+    /// One device a device name, W summed over its fingers
     pub fn devices(&self) -> Result<Vec<NetDevice>> {
-        let mut out: Vec<NetDevice> = Vec::new();
-        for (i, g) in self.gates.iter().enumerate() {
-            let net = |c: &Col| match c {
-                Col::Contact(n) | Col::Shared(n) => n.clone(),
-            };
-            let (s, d) = (net(&self.cols[i]), net(&self.cols[i + 1]));
-            match out.iter_mut().find(|x| x.name() == g.dev) {
-                None => out.push(NetDevice::Mos {
-                    name: g.dev.clone(),
+        let mut devices: Vec<NetDevice> = Vec::new();
+        let net_of = |column: &Column| match column {
+            Column::Contact(net) | Column::Shared(net) => net.clone(),
+        };
+        for (index, gate) in self.gates.iter().enumerate() {
+            let (source, drain) = (net_of(&self.columns[index]), net_of(&self.columns[index + 1]));
+            match devices.iter_mut().find(|device| device.name() == gate.device) {
+                None => devices.push(NetDevice::Mos {
+                    name: gate.device.clone(),
                     model: self.device.model().to_string(),
-                    d,
-                    g: g.net.clone(),
-                    s,
-                    b: self.bulk.clone(),
+                    drain,
+                    gate: gate.net.clone(),
+                    source,
+                    bulk: self.bulk.clone(),
                     w_nm: self.w_nm,
-                    l_nm: g.l_nm,
+                    l_nm: gate.l_nm,
                     nf: 1,
                     m: 1,
                 }),
-                Some(NetDevice::Mos { d: d0, g: g0, s: s0, w_nm, l_nm, nf, .. }) => {
-                    let same = (*d0 == d && *s0 == s) || (*d0 == s && *s0 == d);
-                    if !same || *g0 != g.net || *l_nm != g.l_nm {
-                        return Err(Error::Layout(format!("finger {} of {} differs from its first finger in nets or L", i, g.dev)));
+                Some(NetDevice::Mos { drain: first_drain, gate: first_gate, source: first_source, w_nm, l_nm, nf, .. }) => {
+                    let same_nets = (*first_drain == drain && *first_source == source) || (*first_drain == source && *first_source == drain);
+                    if !same_nets || *first_gate != gate.net || *l_nm != gate.l_nm {
+                        return Err(Error::Layout(format!("finger {} of {} differs from its first finger in nets or L", index, gate.device)));
                     }
                     *w_nm += self.w_nm;
                     *nf += 1;
                 }
+                Some(NetDevice::Instance { .. }) => unreachable!("a strip makes transistors only"),
             }
         }
-        Ok(out)
+        Ok(devices)
     }
 
     /// Draws the strip into `cell` and adds its devices to the cell's netlist.
     pub fn draw(&self, cell: &mut Cell) -> Result<Drawn> {
         self.validate()?;
         let w = self.w_nm;
-        let last = self.cols.len() - 1;
-        // Column and gate extents along x.
+        let last = self.columns.len() - 1;
+
+        // extents along x
         let mut x = 0;
-        let mut col_x = Vec::new();
+        let mut column_x = Vec::new();
         let mut gate_x = Vec::new();
-        for (i, c) in self.cols.iter().enumerate() {
-            let width = match c {
-                Col::Contact(_) if i == 0 || i == last => rule::DIFF_END,
-                Col::Contact(_) => rule::COL_INNER,
-                Col::Shared(_) => rule::POLY_SPACE,
+        for (index, column) in self.columns.iter().enumerate() {
+            let width = match column {
+                Column::Contact(_) if index == 0 || index == last => rule::DIFF_END,
+                Column::Contact(_) => rule::COL_INNER,
+                Column::Shared(_) => rule::POLY_SPACE,
             };
-            col_x.push((x, x + width));
+            column_x.push((x, x + width));
             x += width;
-            if i < self.gates.len() {
-                gate_x.push((x, x + self.gates[i].l_nm));
-                x += self.gates[i].l_nm;
+            if index < self.gates.len() {
+                gate_x.push((x, x + self.gates[index].l_nm));
+                x += self.gates[index].l_nm;
             }
         }
-        let diff = r(0, 0, x, w)?;
+
+        // diffusion and implant; an end away from the tap keeps the edge inset
+        let diff = Rect::new(0, 0, x, w)?;
         cell.add(tech::DIFF, diff);
-        cell.add(tech::NSDM, diff.grow(rule::IMPLANT_ENC));
+        let (left, right) = match self.tap {
+            Some(TapSide::Left) => (rule::IMPLANT_ENC, rule::EDGE_INSET),
+            Some(TapSide::Right) => (rule::EDGE_INSET, rule::IMPLANT_ENC),
+            None => (rule::EDGE_INSET, rule::EDGE_INSET),
+        };
+        cell.add(tech::NSDM, Rect::new(diff.x0 - left, diff.y0 - rule::IMPLANT_ENC, diff.x1 + right, diff.y1 + rule::IMPLANT_ENC)?);
 
-        // Contacted columns.
+        // contacted columns
         let (ya, yb) = (rule::DIFF_ENC_LICON_Y, w - rule::DIFF_ENC_LICON_Y);
-        let mut col_met1 = Vec::new();
-        let mut col_li = Vec::new();
-        for (i, c) in self.cols.iter().enumerate() {
-            match c {
-                Col::Contact(_) => {
-                    let lx0 = if i == last { col_x[i].0 + rule::LICON_TO_GATE } else { col_x[i].1 - rule::LICON_TO_GATE - rule::LICON };
-                    let (li, m1) = contact_column(cell, lx0, ya, yb)?;
-                    col_met1.push(Some(m1));
-                    col_li.push(Some(li));
+        let mut column_met1 = Vec::new();
+        let mut column_li = Vec::new();
+        for (index, column) in self.columns.iter().enumerate() {
+            match column {
+                Column::Contact(_) => {
+                    let licon_x0 = if index == last { column_x[index].0 + rule::LICON_TO_GATE } else { column_x[index].1 - rule::LICON_TO_GATE - rule::LICON };
+                    let (li, met1) = contact_column(cell, licon_x0, ya, yb)?;
+                    column_met1.push(Some(met1));
+                    column_li.push(Some(li));
                 }
-                Col::Shared(_) => {
-                    col_met1.push(None);
-                    col_li.push(None);
+                Column::Shared(_) => {
+                    column_met1.push(None);
+                    column_li.push(None);
                 }
             }
         }
 
-        // Gates: poly from the end cap on the far side to the pad bar on the pad side.
-        let pad_bar = (w + rule::PAD_LICON_FROM_DIFF - rule::POLY_ENC_LICON, w + rule::PAD_LICON_FROM_DIFF + rule::LICON + rule::POLY_ENC_LICON);
-        for (i, g) in self.gates.iter().enumerate() {
-            let (y0, y1) = match g.pad {
-                Side::Top => (-rule::POLY_ENDCAP, pad_bar.1),
-                Side::Bottom => (w - pad_bar.1, w + rule::POLY_ENDCAP),
+        // gates, from the end cap to the pad bar
+        let bar_top = w + rule::PAD_LICON_FROM_DIFF + rule::LICON + rule::POLY_ENC_LICON;
+        let mut gate_poly = Vec::new();
+        for (index, gate) in self.gates.iter().enumerate() {
+            let (y0, y1) = match gate.pad {
+                Side::Top => (-rule::POLY_ENDCAP, bar_top),
+                Side::Bottom => (w - bar_top, w + rule::POLY_ENDCAP),
             };
-            cell.add(tech::POLY, r(gate_x[i].0, y0, gate_x[i].1, y1)?);
+            let poly = Rect::new(gate_x[index].0, y0, gate_x[index].1, y1)?;
+            cell.add(tech::POLY, poly);
+            gate_poly.push(poly);
         }
-        // Pads: consecutive gates with the same net and side share one bar.
+
+        // pads: neighbouring gates of one net and side share a bar
         let mut pads = Vec::new();
         let mut npc: [Option<Rect>; 2] = [None, None];
-        let mut i = 0;
-        while i < self.gates.len() {
-            let g = &self.gates[i];
-            let mut j = i;
-            while j + 1 < self.gates.len() && self.gates[j + 1].net == g.net && self.gates[j + 1].pad == g.pad {
-                j += 1;
+        let mut first = 0;
+        while first < self.gates.len() {
+            let gate = &self.gates[first];
+            let mut end = first;
+            while end + 1 < self.gates.len() && self.gates[end + 1].net == gate.net && self.gates[end + 1].pad == gate.pad {
+                end += 1;
             }
-            let (gx0, gx1) = (gate_x[i].0, gate_x[j].1);
-            let licon_y0 = match g.pad {
-                Side::Top => w + rule::PAD_LICON_FROM_DIFF,
-                Side::Bottom => -rule::PAD_LICON_FROM_DIFF - rule::LICON,
+            let (mut bar_x0, mut bar_x1) = (gate_x[first].0, gate_x[end].1);
+            if bar_x1 - bar_x0 < rule::PAD_MIN {
+                // widen a short bar so that it holds a licon
+                let extra = rule::PAD_MIN - (bar_x1 - bar_x0);
+                bar_x0 -= snap_up(extra / 2);
+                bar_x1 = bar_x0 + rule::PAD_MIN;
+            }
+            let (licon_y0, outward, side_index) = match gate.pad {
+                Side::Top => (w + rule::PAD_LICON_FROM_DIFF, 1, 0),
+                Side::Bottom => (-rule::PAD_LICON_FROM_DIFF - rule::LICON, -1, 1),
             };
-            let bar = r(gx0, licon_y0 - rule::POLY_ENC_LICON, gx1, licon_y0 + rule::LICON + rule::POLY_ENC_LICON)?;
+            let bar = Rect::new(bar_x0, licon_y0 - rule::POLY_ENC_LICON, bar_x1, licon_y0 + rule::LICON + rule::POLY_ENC_LICON)?;
+            for (other, poly) in gate_poly.iter().enumerate() {
+                if (other < first || other > end) && distance_squared(&bar, poly) < (rule::POLY_SPACE as i128).pow(2) {
+                    return Err(Error::Layout(format!(
+                        "the pad of {} needs {} um of poly and comes within {} um of the gate of {}",
+                        gate.device,
+                        crate::geom::um(rule::PAD_MIN),
+                        crate::geom::um(rule::POLY_SPACE),
+                        self.gates[other].device
+                    )));
+                }
+            }
             cell.add(tech::POLY, bar);
-            let (span, _li, m1) = contact_row(cell, gx0 + rule::POLY_ENC_LICON, gx1 - rule::POLY_ENC_LICON, licon_y0)?;
-            let k = if g.pad == Side::Top { 0 } else { 1 };
-            let n = span.grow(rule::NPC_ENC_LICON);
-            npc[k] = Some(match npc[k] {
-                None => n,
-                Some(a) => a.union(&n),
+            let (span, _li, met1) = contact_row(cell, bar_x0 + rule::POLY_ENC_LICON, bar_x1 - rule::POLY_ENC_LICON, licon_y0, outward)?;
+            let cover = span.grow(rule::NPC_ENC_LICON);
+            npc[side_index] = Some(match npc[side_index] {
+                None => cover,
+                Some(merged) => merged.union(&cover),
             });
-            pads.push((g.net.clone(), g.pad, m1));
-            i = j + 1;
+            pads.push((gate.net.clone(), gate.pad, met1));
+            first = end + 1;
         }
-        // One npc box a side over every pad on it (npc.2 asks to merge boxes nearer than 0.27 um);
-        // a box is at least a licon plus 0.1 um all round, 0.37 um, above npc.1's 0.27 um.
-        for n in npc.iter().flatten() {
-            debug_assert!(n.width() >= rule::NPC_MIN && n.height() >= rule::NPC_MIN);
-            cell.add(tech::NPC, *n);
+        // one npc box a side over all its pads (npc.2 merges boxes nearer than 0.27)
+        for cover in npc.iter().flatten() {
+            debug_assert!(cover.width() >= rule::NPC_MIN && cover.height() >= rule::NPC_MIN);
+            cell.add(tech::NPC, *cover);
         }
 
-        // Straps for nets that own more than one contacted column, both below the strip: the first
-        // column's net on a met1 bar, one other net on an li bar between the strip and that met1
-        // bar (the first net's met1 columns cross over it). Only with every pad on top.
+        // straps below the strip: the first net on met1, a second on li1 between strip and met1
         let mut straps = Vec::new();
-        let mut nets: Vec<String> = Vec::new();
-        for c in &self.cols {
-            if let Col::Contact(n) = c {
-                if self.cols.iter().filter(|x| matches!(x, Col::Contact(m) if m == n)).count() > 1 && !nets.contains(n) {
-                    nets.push(n.clone());
+        let mut strapped: Vec<String> = Vec::new();
+        for column in &self.columns {
+            if let Column::Contact(net) = column {
+                let owned = self.columns.iter().filter(|other| matches!(other, Column::Contact(name) if name == net)).count();
+                if owned > 1 && !strapped.contains(net) {
+                    strapped.push(net.clone());
                 }
             }
         }
-        if !nets.is_empty() {
-            if self.gates.iter().any(|g| g.pad == Side::Bottom) {
+        if !strapped.is_empty() {
+            if self.gates.iter().any(|gate| gate.pad == Side::Bottom) {
                 return Err(Error::Layout("columns of one net are joined below the strip: every gate pad must be on top".into()));
             }
-            if nets.len() > 2 {
+            if strapped.len() > 2 {
                 return Err(Error::Layout("at most two nets may own several columns".into()));
             }
-            let li_bottom = col_li.iter().flatten().map(|x| x.y0).min().expect("a contacted column");
-            let m1_bottom = col_met1.iter().flatten().map(|x| x.y0).min().expect("a contacted column");
+            let li_bottom = column_li.iter().flatten().map(|li| li.y0).min().expect("a contacted column");
+            let met1_bottom = column_met1.iter().flatten().map(|met1| met1.y0).min().expect("a contacted column");
             let li_bar_top = li_bottom - rule::LI_MIN;
             let li_bar = (li_bar_top - rule::LI_MIN, li_bar_top);
-            let m1_bar_top = m1_bottom - rule::MET1_SPACE - rule::LI_MIN;
-            let m1_bar = (m1_bar_top - rule::MET1_STRAP_W, m1_bar_top);
-            for (k, net) in nets.iter().enumerate() {
-                let idx: Vec<usize> = (0..self.cols.len()).filter(|&i| matches!(&self.cols[i], Col::Contact(m) if m == net)).collect();
-                if k == 0 {
-                    for &i in &idx {
-                        let m = col_met1[i].expect("contacted");
-                        cell.add(tech::MET1, r(m.x0, m1_bar.0, m.x1, m.y0 + rule::MET1_MIN)?);
+            let met1_bar_top = met1_bottom - rule::MET1_SPACE - rule::LI_MIN;
+            let met1_bar = (met1_bar_top - rule::MET1_STRAP_W, met1_bar_top);
+            for (order, net) in strapped.iter().enumerate() {
+                let owned: Vec<usize> = (0..self.columns.len()).filter(|&index| matches!(&self.columns[index], Column::Contact(name) if name == net)).collect();
+                let (first_column, last_column) = (owned[0], owned[owned.len() - 1]);
+                if order == 0 {
+                    for &index in &owned {
+                        let met1 = column_met1[index].expect("contacted");
+                        cell.add(tech::MET1, Rect::new(met1.x0, met1_bar.0, met1.x1, met1.y0 + rule::MET1_MIN)?);
                     }
-                    let (a, b) = (col_met1[idx[0]].unwrap(), col_met1[*idx.last().unwrap()].unwrap());
-                    let bar = r(a.x0, m1_bar.0, b.x1, m1_bar.1)?;
+                    let (a, b) = (column_met1[first_column].expect("contacted"), column_met1[last_column].expect("contacted"));
+                    let bar = Rect::new(a.x0, met1_bar.0, b.x1, met1_bar.1)?;
                     cell.add(tech::MET1, bar);
                     straps.push((net.clone(), bar));
                 } else {
-                    for &i in &idx {
-                        let l = col_li[i].expect("contacted");
-                        cell.add(tech::LI, r(l.x0, li_bar.0, l.x1, l.y0 + rule::LI_MIN)?);
+                    for &index in &owned {
+                        let li = column_li[index].expect("contacted");
+                        cell.add(tech::LI, Rect::new(li.x0, li_bar.0, li.x1, li.y0 + rule::LI_MIN)?);
                     }
-                    let (a, b) = (col_li[idx[0]].unwrap(), col_li[*idx.last().unwrap()].unwrap());
-                    cell.add(tech::LI, r(a.x0, li_bar.0, b.x1, li_bar.1)?);
+                    let (a, b) = (column_li[first_column].expect("contacted"), column_li[last_column].expect("contacted"));
+                    cell.add(tech::LI, Rect::new(a.x0, li_bar.0, b.x1, li_bar.1)?);
                 }
             }
         }
 
-        // Tap: a contacted p+ column beside the strip, with its implant.
+        // tap beside the strip; its outer side keeps the edge inset
         let mut tap_met1 = None;
         if let Some(side) = self.tap {
-            let tx0 = match side {
+            let tap_x0 = match side {
                 TapSide::Left => -rule::TAP_TO_DIFF - rule::TAP_W,
                 TapSide::Right => diff.x1 + rule::TAP_TO_DIFF,
             };
-            let tap = r(tx0, 0, tx0 + rule::TAP_W, w)?;
+            let tap = Rect::new(tap_x0, 0, tap_x0 + rule::TAP_W, w)?;
             cell.add(tech::TAP, tap);
-            cell.add(tech::PSDM, tap.grow(rule::IMPLANT_ENC));
-            let (_li, m1) = contact_column(cell, tx0 + (rule::TAP_W - rule::LICON) / 2, ya, yb)?;
-            tap_met1 = Some(m1);
+            let (outer_left, outer_right) = match side {
+                TapSide::Left => (rule::EDGE_INSET, rule::IMPLANT_ENC),
+                TapSide::Right => (rule::IMPLANT_ENC, rule::EDGE_INSET),
+            };
+            cell.add(tech::PSDM, Rect::new(tap.x0 - outer_left, tap.y0 - rule::IMPLANT_ENC, tap.x1 + outer_right, tap.y1 + rule::IMPLANT_ENC)?);
+            let (_li, met1) = contact_column(cell, tap_x0 + (rule::TAP_W - rule::LICON) / 2, ya, yb)?;
+            tap_met1 = Some(met1);
         }
 
-        for d in self.devices()? {
-            cell.netlist.devices.push(d);
+        for device in self.devices()? {
+            cell.netlist.devices.push(device);
         }
-        Ok(Drawn { diff, col_met1, pads, tap_met1, straps })
+        Ok(Drawn { diff, column_met1, pads, tap_met1, straps })
     }
 }
 
-/// A plain transistor of `nf` fingers as a cell with ports d g s b: source and drain columns
-/// alternate (s d s d ...), every gate pad on top, the sources joined on met1 below the strip and
-/// the drains on li1, and a contacted tap on b to the left.
-pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, nf: u32) -> Result<Cell> {
-    use crate::cell::PinUse;
-    if nf == 0 {
-        return Err(Error::Arg("--nf".into(), "at least 1 finger".into()));
+/// Most fingers that `mos_cell` draws
+pub const MAX_FINGERS: u32 = 100;
+
+/// A transistor of `fingers` fingers with ports d g s b: columns s d s d ..., every pad on top,
+/// sources joined on met1 below the strip, drains on li1, a tap on b to the left.
+pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u32) -> Result<Cell> {
+    if fingers == 0 || fingers > MAX_FINGERS {
+        return Err(Error::Value(format!("{} fingers: from 1 to {}", fingers, MAX_FINGERS)));
     }
     let mut cell = Cell::new(name, &["d", "g", "s", "b"], "prim mos");
-    let cols = (0..=nf).map(|i| Col::Contact(if i % 2 == 0 { "s" } else { "d" }.into())).collect();
-    let gates = (0..nf).map(|_| Gate { dev: "M1".into(), l_nm, net: "g".into(), pad: Side::Top }).collect();
-    let st = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), cols, gates, tap: Some(TapSide::Left) };
-    let d = st.draw(&mut cell)?;
-    let strap = |net: &str| d.straps.iter().find(|s| s.0 == net).map(|s| s.1);
-    let s_pin = strap("s").unwrap_or(d.col_met1[0].expect("contacted"));
-    // The drains: one column's met1 carries the pin (with several, they are joined on li1).
-    let d_pin = d.col_met1[1].expect("contacted");
-    cell.pin("s", tech::MET1, s_pin, PinUse::Analog)?;
-    cell.pin("d", tech::MET1, d_pin, PinUse::Analog)?;
-    cell.pin("g", tech::MET1, d.pads[0].2, PinUse::Analog)?;
-    cell.pin("b", tech::MET1, d.tap_met1.expect("a tap"), PinUse::Ground)?;
+    let columns = (0..=fingers).map(|index| Column::Contact(if index % 2 == 0 { "s" } else { "d" }.into())).collect();
+    let gates = (0..fingers).map(|_| Gate { device: "M1".into(), l_nm, net: "g".into(), pad: Side::Top }).collect();
+    let stack = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), columns, gates, tap: Some(TapSide::Left) };
+    let drawn = stack.draw(&mut cell)?;
+
+    // pins; with several drains, one column's met1 carries the pin and li1 joins the rest
+    let strap = |net: &str| drawn.straps.iter().find(|strap| strap.0 == net).map(|strap| strap.1);
+    let source_pin = strap("s").unwrap_or(drawn.column_met1[0].expect("contacted"));
+    let drain_pin = drawn.column_met1[1].expect("contacted");
+    cell.pin("s", tech::MET1, source_pin, PinUse::Analog)?;
+    cell.pin("d", tech::MET1, drain_pin, PinUse::Analog)?;
+    cell.pin("g", tech::MET1, drawn.pads[0].2, PinUse::Analog)?;
+    cell.pin("b", tech::MET1, drawn.tap_met1.expect("a tap"), PinUse::Ground)?;
     cell.normalize();
     cell.check()?;
     Ok(cell)

@@ -1,18 +1,12 @@
-isrc_rout: isrc_cas output resistance over the switch common node's range, 0.6 to 1.8 V
-* isrc_cas ports: out vbn vcn vss. Bias as in isrc_dc.sp: a 16-unit self-biased replica
-* fed 16 x iu sets vbn, and vcn = vbn + vcas.
-* out is swept from 0.5 to 1.9 V, past both ends of the range, so that the central difference
-* r = (V[k+1] - V[k-1]) / (I[k+1] - I[k-1]) at 0.6 and at 1.8 V has a true neighbour on each side.
-* The least r over 0.6 to 1.8 V is printed as it is: a negative slope prints a negative figure;
-* a current that does not move at all prints inf, which is no number.
-* The range is the row's, at every corner, also above vdd = 1.62 V at ss; isrc_cas has no supply
-* pin and nothing here follows {vdd}. Tight tolerances keep the 10 mV differences clean (checked
-* against .ac at 1 Hz: within 0.1 %).
+isrc_rout: output resistance of isrc_cas
 .param iu = 4u
 .param vcas = 0.35
 .param vsw = 1.0
+* tighten tolerances: each figure is a difference over 20 mV
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
+* bias replica
+* keep 16 instances, never m=16: each copy draws its own mismatch
 IREF 0 vbn {16*iu}
 XREP1 vbn vbn vcn 0 isrc_cas
 XREP2 vbn vbn vcn 0 isrc_cas
@@ -30,12 +24,16 @@ XREP13 vbn vbn vcn 0 isrc_cas
 XREP14 vbn vbn vcn 0 isrc_cas
 XREP15 vbn vbn vcn 0 isrc_cas
 XREP16 vbn vbn vcn 0 isrc_cas
+
+* cascode bias
 EVCN vcn vcs vbn 0 1
 VCAS vcs 0 {vcas}
 
+* output swept
 VSW out 0 {vsw}
 XDUT out vbn vcn 0 isrc_cas
 
+* sweep past 0.6 and 1.8 V: each end needs a neighbour on both sides
 .dc VSW 0.5 1.9 0.01
 
 .control
@@ -46,6 +44,7 @@ let n = length(vo)
 let rmin = 0
 let vmin = 0
 let found = 0
+* least central difference over 0.6 to 1.8 V
 let k = 1
 while k < n - 1
   if abs(vo[k] - 0.6) < 0.0005
@@ -77,6 +76,7 @@ if found eq 1
   let rout_min_at_v = vmin
   print rout_min_mohm rout_min_at_v
 else
+  * print inf, no number, when the current never moves
   echo "rout_min_mohm = inf"
 end
 print iu_0v6_ua iu_1v8_ua

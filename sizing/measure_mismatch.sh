@@ -1,16 +1,8 @@
 #!/usr/bin/env bash
-# measure_mismatch.sh: drain-current mismatch of the kit's nfet_01v8 at the unit
-# current source's operating point (Vds = 0.3 V under a cascode, 4.0 uA, tt, 27 C).
-# Writes sizing/nfet_01v8_mismatch.tsv. Run from the project root:
-#     bash sizing/measure_mismatch.sh
-# 1. solve: MC_MM_SWITCH=0, .dc sweep of Vgs, meas finds the Vgs of 4.0 uA per size
-# 2. check: MC_MM_SWITCH=0, one instance per size at that Vgs must give 4.0 uA
-# 3. mc:    MC_MM_SWITCH=1, .option seed=SEED, SAMPLES instances per size in one
-#           ngspice run; every instance draws its own AGAUSS mismatch
-# The model header is the one signoff writes for a mismatch sample.
+# nfet_01v8 mismatch fixture
 set -euo pipefail
 
-SIZES="2:4 4:4 5.5:4 8:4 3:6 6:6 4:8"   # W:L in um, one nfet_01v8 each (nf=1, mult=1)
+SIZES="2:4 4:4 5.5:4 8:4 3:6 6:6 4:8"   # W:L in um
 CORNER=tt
 TEMP=27
 VDS=0.3
@@ -20,6 +12,9 @@ SAMPLES=250
 SEED=1
 
 die() { echo "measure_mismatch: $*" >&2; exit 1; }
+report() { echo "measure_mismatch: $*"; }
+
+# tools and kit
 command -v ngspice >/dev/null 2>&1 || die "ngspice is not on PATH"
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
 KIT=$PDK_ROOT/sky130A/libs.tech/combined
@@ -27,6 +22,7 @@ KIT=$PDK_ROOT/sky130A/libs.tech/combined
 NGVER=$(ngspice -v 2>&1 | grep -o -m1 'ngspice-[0-9][0-9.]*' || true)
 [ -n "$NGVER" ] || die "cannot read the ngspice version"
 
+# run folder
 HERE=$(cd "$(dirname "$0")" && pwd)
 OUT=$HERE/nfet_01v8_mismatch.tsv
 TMP=$OUT.tmp.$$
@@ -36,7 +32,8 @@ cd "$RUN"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n' > .spiceinit
 START=$SECONDS
 
-models() {  # $1 = MC_MM_SWITCH; the lines signoff writes at the head of a run
+# model header of a signoff mismatch sample
+models() {  # $1: MC_MM_SWITCH
   local p=".param MC_MM_SWITCH=$1
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -55,12 +52,15 @@ models() {  # $1 = MC_MM_SWITCH; the lines signoff writes at the head of a run
   echo "$p"
 }
 
-simulate() {  # $1 = deck; fails on a non-zero exit or an error line
+# run one deck
+simulate() {  # $1: deck
   ngspice -b "$1" > "${1%.sp}.log" 2>&1 || die "ngspice failed on $1 (see $RUN)"
   if grep -qiE '^ *(error|fatal)' "${1%.sp}.log"; then die "ngspice error in ${1%.sp}.log (see $RUN)"; fi
 }
 
-# 1. solve Vgs for ITARGET, mismatch off
+# solve Vgs, mismatch off
+NS=$(echo $SIZES | wc -w)
+report "solving Vgs for $ITARGET_UA uA at Vds $VDS V, $NS sizes, mismatch off"
 {
   echo "* nfet_01v8: Vgs for $ITARGET A at Vds $VDS V, mismatch off"
   models 0
@@ -81,13 +81,12 @@ simulate() {  # $1 = deck; fails on a non-zero exit or an error line
   echo ".end"
 } > solve.sp
 simulate solve.sp
-NS=$(echo $SIZES | wc -w)
 VGS=$(awk -v n="$NS" '$1 ~ /^vgs_[0-9]+$/ && $2 == "=" && $3 + 0 > 0 { v[substr($1, 5)] = $3 }
   END { for (j = 1; j <= n; j++) { if (!(j in v)) exit 1; printf "%s ", v[j] } }' solve.log) \
   || die "cannot parse a Vgs from solve.log (see $RUN)"
 
-# 2. and 3.: the same netlist, N instances per size, each with its own drain source
-mcdeck() {  # $1 = MC_MM_SWITCH, $2 = instances per size
+# deck of the check and the mismatch run
+mcdeck() {  # $1: MC_MM_SWITCH, $2: instances per size
   echo "* nfet_01v8: $2 instances per size at the solved Vgs, MC_MM_SWITCH=$1"
   models "$1"
   local i=0 s k vg
@@ -107,8 +106,8 @@ mcdeck() {  # $1 = MC_MM_SWITCH, $2 = instances per size
   echo ".end"
 }
 
-# parse "i(vd_I_K) = -value" into "I K current_A"; fails unless every one is there
-currents() {  # $1 = log, $2 = instances per size
+# parse "i(vd_I_K) = -value" into "I K current_A"
+currents() {  # $1: log, $2: instances per size
   awk -v n="$NS" -v m="$2" '
     $1 ~ /^i\(vd_[0-9]+_[0-9]+\)$/ && $2 == "=" && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ {
       split(substr($1, 6, length($1) - 6), a, "_"); key = a[1] " " a[2]
@@ -119,17 +118,22 @@ currents() {  # $1 = log, $2 = instances per size
             if (!((j " " k) in id)) exit 1; printf "%d %d %.10e\n", j, k, id[j " " k] } }' "$1"
 }
 
+# nominal current
+report "checking the nominal current at the solved Vgs, mismatch off"
 mcdeck 0 1 > check.sp
 simulate check.sp
 currents check.log 1 > check.tsv || die "cannot parse the currents in check.log (see $RUN)"
 awk -v t="$ITARGET" '{ if ($3 < t * 0.999 || $3 > t * 1.001) exit 1 }' check.tsv \
   || die "nominal current is not $ITARGET A at the solved Vgs (see $RUN/check.tsv)"
 
+# mismatch run
+report "mismatch run, $SAMPLES samples per size, seed $SEED, one ngspice run"
 mcdeck 1 "$SAMPLES" > mc.sp
 simulate mc.sp
 currents mc.log "$SAMPLES" > mc.tsv || die "cannot parse $SAMPLES currents per size in mc.log (see $RUN)"
 
-# statistics: sample standard deviation (n-1); 6 significant digits, plain decimal
+# statistics
+report "statistics over $SAMPLES samples per size"
 TABLE=$(awk -v sizes="$SIZES" -v vgs="$VGS" -v vds="$VDS" '
   function g6(x,  d) { d = (x == 0) ? 5 : 5 - (int(log(x < 0 ? -x : x) / log(10) + 100 + 1e-9) - 100)
                        return sprintf("%.*f", d < 0 ? 0 : d, x) }
@@ -143,6 +147,8 @@ TABLE=$(awk -v sizes="$SIZES" -v vgs="$VGS" -v vds="$VDS" '
       printf "%s\t%s\t%s\t%s\t%d\t%s\t%s\t%s\n", g6(wl[1]), g6(wl[2]), g6(vg[j]), g6(vds),
              n[j], g6(m), g6(sd), g6(100 * sd / m) } }' mc.tsv) \
   || die "all samples of a size are equal: mismatch is off (see $RUN)"
+
+# fixture
 {
   echo "# generated: do not edit; nfet_01v8 drain-current mismatch at the unit current source's operating point"
   echo "# command: bash sizing/measure_mismatch.sh"
@@ -159,8 +165,9 @@ TABLE=$(awk -v sizes="$SIZES" -v vgs="$VGS" -v vds="$VDS" '
 } > "$TMP"
 mv "$TMP" "$OUT"
 
-# for the README: A = sigma_rel_pct * sqrt(W L), and the least-squares A through the origin
+# coefficient A per size
+report "coefficient A per size, A = sigma_rel_pct * sqrt(W L)"
 awk -F'\t' '/^[0-9]/ { x = 1 / sqrt($1 * $2); sxy += x * $8; sxx += x * x
   printf "| %s | %s | %s | %s | %s | %.2f |\n", $1 + 0, $2 + 0, $3, $7, $8, $8 / x }
   END { printf "A (least squares through the origin on 1/sqrt(WL)) = %.3f %%*um\n", sxy / sxx }' "$OUT"
-echo "wrote sizing/$(basename "$OUT") in $((SECONDS - START)) s; run folder $RUN"
+report "wrote sizing/$(basename "$OUT") in $((SECONDS - START)) s, run folder $RUN"

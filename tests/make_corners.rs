@@ -1,16 +1,16 @@
-//! `make bench CORNER=...` expands a process name to its corners and refuses any other word
-//! (design-review R5). The expansion is what `make corners` prints; bench uses the same recipe.
+//! Corner names of make bench
 
 use std::process::Command;
 
-fn corners(arg: &str) -> (i32, String, String) {
-    let o = Command::new("make")
+/// What `make corners` prints, the list that `make bench` runs
+fn corners(corner: &str) -> (i32, String, String) {
+    let output = Command::new("make")
         .args(["-s", "--no-print-directory", "corners"])
-        .arg(format!("CORNER={}", arg))
+        .arg(format!("CORNER={}", corner))
         .current_dir(env!("CARGO_MANIFEST_DIR"))
         .output()
         .expect("make runs");
-    (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).trim().to_string(), String::from_utf8_lossy(&o.stderr).trim().to_string())
+    (output.status.code().unwrap_or(-1), String::from_utf8_lossy(&output.stdout).trim().to_string(), String::from_utf8_lossy(&output.stderr).trim().to_string())
 }
 
 #[test]

@@ -1,12 +1,12 @@
-//! Strict reading of ngspice's name = value lines.
+//! ngspice output reading
 
 use eisen_loom::ngspice::parse_values;
 
 #[test]
 fn reads_each_name_once() {
-    let v = parse_values("Circuit: x\niu_ua = 4.01\nrout_mohm = 1.2e+03\nother = 5\n", &["iu_ua", "rout_mohm"]).unwrap();
-    assert_eq!(v["iu_ua"], 4.01);
-    assert_eq!(v["rout_mohm"], 1200.0);
+    let values = parse_values("Circuit: x\niu_ua = 4.01\nrout_mohm = 1.2e+03\nother = 5\n", &["iu_ua", "rout_mohm"]).unwrap();
+    assert_eq!(values["iu_ua"], 4.01);
+    assert_eq!(values["rout_mohm"], 1200.0);
 }
 
 #[test]
@@ -19,9 +19,8 @@ fn missing_garbled_duplicate_or_error_fails() {
     assert!(parse_values("", &["iu_ua"]).is_err());
 }
 
-/// The runner against the real ngspice, on a circuit worked by hand: 1 V across 1 kohm over
-/// 3 kohm puts 0.75 V on the middle node and 0.25 mA through the source (drawn out of its +
-/// terminal, so ngspice's i(v1) is -0.25 mA).
+/// By hand: 1 V across 1 kohm over 3 kohm puts 0.75 V on the middle node and 0.25 mA out of the
+/// source's + terminal, so ngspice's i(v1) is -0.25 mA.
 #[test]
 fn runner_against_a_hand_calculation() {
     let dir = std::env::temp_dir().join(format!("eisen-ngspice-{}", std::process::id()));
@@ -31,12 +30,12 @@ fn runner_against_a_hand_calculation() {
         "divider\nv1 top 0 1\nr1 top mid 1k\nr2 mid 0 3k\n.control\nop\nlet vmid = v(mid)\nlet i_ma = i(v1)*1e3\nprint vmid i_ma\n.endc\n.end\n",
     )
     .unwrap();
-    let v = eisen_loom::ngspice::run(&dir, "div.sp", &["vmid", "i_ma"]).unwrap();
-    assert!((v["vmid"] - 0.75).abs() < 1e-9, "{}", v["vmid"]);
-    assert!((v["i_ma"] + 0.25).abs() < 1e-9, "{}", v["i_ma"]);
-    // A value the deck does not print is an error, not a zero.
+    let values = eisen_loom::ngspice::run(&dir, "div.sp", &["vmid", "i_ma"]).unwrap();
+    assert!((values["vmid"] - 0.75).abs() < 1e-9, "{}", values["vmid"]);
+    assert!((values["i_ma"] + 0.25).abs() < 1e-9, "{}", values["i_ma"]);
+    // a value the deck does not print is an error, not a zero
     assert!(eisen_loom::ngspice::run(&dir, "div.sp", &["vmid", "vnone"]).is_err());
-    // A deck that does not exist: ngspice fails, and so does the run.
+    // a deck that does not exist
     assert!(eisen_loom::ngspice::run(&dir, "nosuch.sp", &["vmid"]).is_err());
     std::fs::remove_dir_all(&dir).unwrap();
 }

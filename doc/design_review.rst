@@ -1,24 +1,197 @@
-# Review table
+Design review table
+===================
 
-Each finding of the plan's design review (R1 to R9) and of the second review (S1), with the test or
-run that covers it, or "open" and the part it lands with. Figures name the run that made them.
+This is the one review table of eisen-loom. Each review has a short table: the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. A case with no test
+or run yet says open, and with which part it lands. Each figure names the run that made it.
 
-## Design review
+Review of the plan
+------------------
 
-| finding | status | covered by |
-|---|---|---|
-| R1 operating points cannot load a code through the retiming flip-flops | open | lands with txdac8_core and bench dc (the core's gate ports driven at the rails) and the split comparison at txdac8 assembly |
-| R2 the unit source was sized exactly at its 1.0 % rows | covered for isrc_cas | Pelgrom sizing in Rust (src/sizing.rs) from the measured fixture sizing/nfet_01v8_mismatch.tsv targets 0.7 %; the bench biases from a replica of 16 units. Row `iu_sigma` of signoff/prims.toml (40 samples, sigma/mean at most 0.01) read 0.682 % (`signoff run signoff/prims.toml -v`, commit 968147c, 2026-12-21; R2 asks 0.85 % or less). Outside CI, 300 samples read 0.635 %, at or below 0.8 of the row (`signoff sim signoff/prims.toml isrc_dc --corner tt --samples 300`, commit 033a0f7, 2026-12-21). The sizing predicted 0.682 % for the bench (`make sizing-check`, commit 8f4476e, 2026-12-21) |
-| R3 the gain-trim string gave 6.25 % steps | open | lands with the string primitive (string32's rows) and the gain trim (spec rows gtrim_monotonic, fs_after_trim) |
-| R4 the settling meter's reference value used the wrong LSB | open | lands with the settle bench and its ideal 50 ohm / 20 pF check (txdac8 assembly) |
-| R5 `make bench CORNER=ff` failed | covered | the Makefile expands ss and ff to their two corners and refuses any other word in one line; tests/make_corners.rs runs `make corners` (the expansion bench uses) for ff, ss, tt, ss_hot and for xx, ff_warm, sf, an empty word and two words |
-| R6 the 16 x 16 array fails the latch-up tap rule | partly: every unit has its tap | isrc_cas draws a contacted p+ tap on vss inside the cell and passes the kit's DRC (signoff/prims.toml, drc); the 16 x 16 array through DRC with zero LU errors, and the guard_ring_missing fault, land with the tiler |
-| R7 a one-sided calibration loses to the brute force | open | lands with the calibration search and its brute-force check (txdac8_core, bench dc) |
-| R8 wildcard pending rows would hide a regression | covered | `prims:*` was dropped in the commit where isrc_cas got its layout (033a0f7); from then on signoff/pending holds no prims row. The fault isrc_short_m1 (tests/faults/isrc_short_m1.patch, M1 drawn 1 um long) runs on every `signoff run signoff/prims.toml` and must fail the met row spec:iu_sigma; it read 3.60 % against 1 % (`signoff run signoff/prims.toml -v`, commit 968147c, and `signoff run signoff/prims.toml`, commit 8f4476e, both 2026-12-21) |
-| R9 CI time was several times the 60 minutes | open, measured per stage | .ci/run prints each stage's time. A clean clone of commit 34afa48 (2026-12-21, `bash .ci/run`, empty HOME): 53 s in all on this 8-core machine (cargo test 29 s, signoff run 22 s with its fault), 153 s with `taskset -c 0,1` (cargo test 100 s, signoff run 50 s). The cost model and the budget of the txdac8 benches land with them |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
 
-## Second review of the plan (cases found by reading, nothing simulated)
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Operating points cannot load a code through the retiming flip-flops: a held transmission-gate
+       flip-flop lands on a metastable point and every segment splits half and half.
+     - high
+     - txdac8 is drawn as txdac8_core with its switch gates as ports, txdac8_dig and the whole.
+       Static figures come from the core with its gates at the rails.
+     - Open. Lands with txdac8_core, bench dc and the split comparison.
+   * - R2
+     - The unit source was sized exactly at its 1.0 % rows, which fail on one seed set in two to
+       four.
+     - high
+     - The Pelgrom sizing targets 0.7 % from the measured fixture, and the bench biases from a
+       replica of 16 units.
+     - Row iu_sigma read 0.682 % over 40 samples against the 0.85 % asked
+       (``signoff run signoff/prims.toml``, commit 2178aca, 2026-12-21). 300 samples read 0.635 %,
+       at most 0.8 of the row (``signoff sim signoff/prims.toml isrc_dc --corner tt --samples 300``,
+       commit 033a0f7, 2026-12-21). The sizing predicts 0.682 % (``make sizing-check``, commit
+       2178aca).
+   * - R3
+     - The gain-trim string gave 6.25 % steps and turned the DAC off at code 0.
+     - high
+     - A base of 234 units under a 32-tap string, R_set of 250 units.
+     - Open. Lands with the string primitive (string32) and the gain trim.
+   * - R4
+     - The settling meter's reference used the wrong LSB.
+     - medium
+     - 6.23 ns for a full-scale step into 1 ns, 0.69 ns for 1 LSB.
+     - Open. Lands with the settle bench and its ideal 50 ohm and 20 pF check.
+   * - R5
+     - ``make bench CORNER=ff`` failed, since there is no corner ff.
+     - medium
+     - The Makefile expands ss and ff to both temperatures and refuses any other word in one line.
+     - tests/make_corners.rs runs ``make corners`` for ff, ss, tt, ss_hot, and for xx, ff_warm, sf,
+       an empty word and two words.
+   * - R6
+     - The 16 x 16 array fails the kit's latch-up tap rule LU.2.
+     - high
+     - A contacted p+ tap on vss in every unit, the outer ring kept.
+     - Partly covered. isrc_cas holds its tap and passes both DRC decks, and the 2 x 2 abutment
+       isrc_cas_2x2 passes too (``signoff run signoff/prims.toml``, commit 2178aca). The 16 x 16
+       array through DRC with zero LU errors lands with the tiler.
+   * - R7
+     - A one-sided calibration loses to the brute-force sweep.
+     - medium
+     - The search chooses any (p, n) with p + n at most 63.
+     - Open. Lands with the calibration search.
+   * - R8
+     - Wildcard pending rows would hide a regression of a met row.
+     - high
+     - ``NAME:*`` rows go in the commit where NAME first has a layout.
+     - prims:* went in commit 033a0f7. Fault isrc_short_m1 fails the met row iu_sigma at 3.60 % on
+       every run (``signoff run signoff/prims.toml``, commit 2178aca).
+   * - R9
+     - CI time was several times the 60 minutes.
+     - high
+     - One load per dc run, short transients, faults that rerun only their row, stage times printed.
+     - Measured per stage, see the last review. The cost model of the txdac8 benches lands with
+       them.
 
-| case | status | what was done |
-|---|---|---|
-| S1 (case 1) reversed or swapped binary bits between txdac8_dig and txdac8_core pass every binding row | held for the plan; not built yet | The plan never tabulated which sw index carries which weight. docs/txdac8-interface.md now holds the one table (sw0 to sw3 the binary bits 1, 2, 4, 8 Iu from d0 to d3; sw4 to sw18 the unary segments t1 to t15) that both cells and every bench take, and the split comparison's codes 0x01, 0x02, 0x04, 0x08 and 0x10 to 0xF0. The case stands in signoff/pending in the reasons of txdac8:spec:inl and txdac8:spec:dnl until those cells and the comparison exist. No simulation was run: neither cell is built |
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - Reversed or swapped binary bits between txdac8_dig and txdac8_core pass every binding row,
+       since the plan never said which sw index carries which weight.
+     - high
+     - doc/txdac8-interface.md holds the one table, which both cells and every bench take. The
+       split comparison holds 0x01, 0x02, 0x04, 0x08 and 0x10 to 0xF0.
+     - Open. Neither cell is built. The case stands in the reasons of txdac8:spec:inl and
+       txdac8:spec:dnl in signoff/pending. No simulation was run.
+
+Review after the first landing
+------------------------------
+
+Found by a probe that tried the commands as a new user would, by abutting the unit cell, and by a
+random draw of mutations (a score, seed 4471).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - ``prim mos --w 3000000 --l 0.5``, ``--w 1e9``, ``--nf 4294967295`` and ``prim isrc --l2 1e9``
+       abort on a failed 5 GB allocation, exit 134.
+     - high
+     - Every size is bounded before drawing: a finger 0.42 to 100 um wide and 0.15 to 100 um long
+       (the kit's bins), 1 to 100 fingers, a cascode of 0.33 to 100 um.
+     - tests/cli.rs ``sizes_out_of_range`` (each case and one just past each bound) and
+       ``sizes_at_the_limits_are_drawn``.
+   * - L2
+     - An ``--out`` folder where NAME.gds or NAME.lef is a folder leaves NAME.spice and temporary
+       files behind.
+     - medium
+     - The writer checks every target before it makes a file, and removes what it wrote if a
+       write or rename fails.
+     - tests/cli.rs ``a_view_in_the_way_leaves_no_file``, with each of the three views in the way.
+   * - L3
+     - ``prim mos --w 0.42 --l 0.33 --nf 1`` and ``--w 0.42 --l 0.15 --nf 3`` exit 0, and the
+       KLayout deck finds m1.6, met1 under 0.083 um2, on one-mcon pads.
+     - high
+     - met1 of a column or pad grows until it meets 0.083 um2, and a gate pad shorter than a
+       contact widens to 0.33 um, so ``--l 0.15 --nf 1`` is drawn too.
+     - tests/geom_views.rs ``met1_and_li_meet_their_least_area_at_every_size`` over 192 transistors
+       and 9 unit cells. The smallest accepted device, mos_min (W 0.42, L 0.15, one finger), is a
+       cell of signoff/prims.toml, clean in both DRC decks and in LVS (commit 2178aca).
+   * - L4
+     - ``sizing compare --tol nan`` passes any measurement. A missing required argument, ``--w -1``,
+       ``--replica 0``, ``--tol=-1`` and ``--l2 0.2`` give errors that do not name the argument.
+       ``sizing unit --kit nokit`` calls ``--kit`` unknown. A report with ``spec.iu_sigma`` twice
+       takes the last value. Fixture rows with ``w_um=1e300`` are accepted. The vss label of
+       isrc_cas sits off the 5 nm grid.
+     - medium
+     - The tolerance must be a fraction above 0 and at most 1, the replica 1 to 1024 units. Library
+       errors name no flag, and the command line adds it. Every command takes ``--kit`` and
+       ``--dev``. The report is read as JSON in which a repeated key is an error. Each fixture
+       column has a range. Labels sit on the grid point at or below the pin's centre.
+     - tests/cli.rs ``compare_arguments``, ``missing_values_and_arguments``,
+       ``unknown_kit_or_device``, ``garbled_or_missing_fixture_and_unreachable_target``,
+       tests/sizing.rs ``missing_or_garbled_sigma_sources_fail`` (the key twice in both orders) and
+       ``garbled_or_missing_fixtures_fail``, tests/geom_views.rs
+       ``labels_stay_on_the_grid_and_on_their_pins``.
+   * - L5
+     - Two isrc_cas side by side give a Magic diff/tap.3 error along the shared edge: diffusion and
+       the next tap 0.25 um apart.
+     - high
+     - Diffusion and tap stand 0.155 um inside the cell's side edges, half the drawn tap spacing.
+     - Cell isrc_cas_2x2 in signoff/prims.toml, clean in DRC and LVS (commit 2178aca). Drawn with
+       the old 0.125 um inset it gave 2 KLayout difftap.3 and 34 Magic diff/tap.3 errors (scratch
+       configuration, 2026-12-21). tests/geom_views.rs
+       ``abutted_copies_keep_tap_and_poly_spacing_across_every_edge``.
+   * - L6
+     - The netlister writes ``m=`` on every X line, where ngspice can drop it on a subcircuit.
+     - medium
+     - An instance of a project subcircuit has no multiplier field at all. Kit transistors keep
+       ``m=``, which LVS multiplies.
+     - tests/geom_views.rs ``kit_devices_keep_m_and_instances_never_have_it`` and the netlist of
+       isrc_cas_2x2 against its fixture.
+   * - L7
+     - The crossing corners of isrc_cas had no file, no target and no record.
+     - medium
+     - signoff/crossings.toml, the wrapper signoff/prims-crossings.toml, ``make crossings`` and the
+       bench isrc_margin for the cascode's margin.
+     - doc/crossings.md: no crossing misses a row. The least Rout is 50.10 Mohm at x_fs_hot, and
+       M2 keeps 44.8 mV above Vdsat at x_sf_hot (``make crossings``, commit 2178aca,
+       2026-12-21).
+   * - L8
+     - Mutation survivor: dropping the first mcon of each contact column passed every check.
+     - medium
+     - A test counts the licons and mcons of each column and their extents by hand.
+     - tests/geom_views.rs ``contact_columns_hold_every_mcon_that_fits``. The mutant, patched into
+       src/prim/mos.rs and taken out again, fails it (2026-12-21).
+   * - L9
+     - Mutation survivor: a 10 nm wider W in ``prim mos`` was caught only because the fault patch
+       no longer applied.
+     - medium
+     - The command's netlist is compared with a fixture, and the drawn diffusion with the width
+       asked for.
+     - tests/cli.rs ``mos_netlist_and_width_as_asked``.
+   * - L10
+     - The files did not follow the team's style, and the review table was not in doc/.
+     - low
+     - Titles only at the top of each file, bare-label comments, whole-word names, user guides
+       that address the reader, docs/ moved to doc/.
+     - The before-stop hook's style pointers, read on the final change.

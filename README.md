@@ -1,57 +1,75 @@
 # eisen-loom
 
-A layout compiler for the SKY130 open process kit, written in plain Rust. From one description it
-emits each cell's SPICE subcircuit, GDS layout (crate gds21) and LEF abstract (crate lef21): the
-shapes and the devices are made by the same primitive calls, so the three views cannot disagree. Its
-library holds the pieces precision analog blocks are made of (unit current sources, matched pairs,
-ratioed mirrors, unit-source arrays, res_high_po strings, guard rings, MiM decoupling), its own
-netlister and an array tiler. The first product is txdac8, the 8-bit differential current-steering DAC
-that feeds a current-mode up-conversion mixer. The plan is the project's architecture document; the
-locked specification is in signoff/*.limits.toml; what is not met yet is in signoff/pending.
+eisen-loom is a layout compiler for the SKY130 open process kit, written in plain Rust. From one
+description it writes each cell's SPICE subcircuit, GDS layout (crate gds21) and LEF abstract
+(crate lef21). The primitive calls that draw the shapes also add the devices, so the three views
+cannot disagree. The first product it is built for is txdac8, the 8-bit differential
+current-steering DAC that feeds a current-mode up-conversion mixer.
+
+## What exists today
+
+| cell | made by | what it is |
+|---|---|---|
+| isrc_cas | `eisen-loom prim isrc` | the cascoded unit current source of txdac8, 4 uA, sized from the kit's measured mismatch |
+| isrc_cas_2x2 | `eisen-loom prim isrc --tile 2x2` | four isrc_cas abutted at the cell's own pitch, the start of the unit array |
+| mos_nf4 | `eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4` | a four-finger nfet_01v8 with straps and a tap |
+| mos_min | `eisen-loom prim mos --w 0.42 --l 0.15 --nf 1 --name mos_min` | the smallest transistor the generator accepts |
+
+All four pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
+extraction and the LEF check in `signoff run signoff/prims.toml`. The rows of isrc_cas and their
+figures are in its datasheet, doc/isrc_cas.md. Everything that is not built or not met yet stands
+as a row in signoff/pending, which CI prints.
 
 ## Setting up a fresh machine
 
-Two commands, from the project's root:
+You need two commands, from the project's root:
 
-    make all      # builds every cell's SPICE, GDS and LEF from source under build/
+    make all      # every cell's SPICE, GDS and LEF under build/
     make check    # the tests: cargo test, make all, signoff run signoff/prims.toml, the sizing check
 
 `.ci/run` installs what these use and runs `make check` with an empty HOME.
 
 ## Tools the project needs
 
-- `signoff`, the project's sign-off command (kind "analog", kit sky130): DRC (the kit's KLayout deck
-  and Magic's full rules), LVS (Magic and netgen), extraction, LEF, the specification's rows over the
-  locked corners and mismatch samples, and the planted faults. Only a run whose last line is
-  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in signoff/pending.
-- The sky130A kit under `$PDK_ROOT`, ngspice, Magic, netgen and KLayout (on PATH).
-- Rust (cargo). Crates, each for a reason: gds21 (GDS writer), lef21 (LEF writer), chrono (the GDS
-  date type, so that a cell's GDS bytes do not depend on the day it was written), clap (the command line), serde_json (reading
-signoff's report.json for the sizing comparison).
+| tool | for |
+|---|---|
+| `signoff` (kind "analog", kit sky130) | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows over the locked corners and mismatch samples, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending |
+| the sky130A kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout | on PATH, used by signoff and by the mismatch measurement |
+| Rust (cargo) | the compiler |
+
+The crates are gds21 (GDS writer), lef21 (LEF writer), chrono (the GDS date type, so that a
+cell's GDS bytes do not depend on the day it was written), clap (the command line), serde and
+serde_json (reading signoff's report.json strictly, a repeated key being an error).
 
 ## Commands
 
-    eisen-loom prim isrc [--sigma-pct 0.7] [--l2 1.0] [--out build/isrc_cas]
+    eisen-loom prim isrc [--sigma-pct 0.7] [--l2 1.0] [--tile 2x2] [--out build/isrc_cas]
     eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4
-    eisen-loom sizing unit                 # fitted mismatch coefficient, M1's W and L, predicted sigma
+    eisen-loom sizing unit
     eisen-loom sizing compare --from build/signoff/prims/report.json --row iu_sigma
 
-Every command takes `--kit` (only `sky130`) and `--dev` (only `nfet_01v8` so far). Bad input gets a
-one-line error naming the argument and what is allowed, exit status 2, and no file.
+Every command takes `--kit` (only `sky130`) and `--dev` (only `nfet_01v8` so far). Sizes are
+bounded before anything is drawn. A finger is 0.42 to 100 um wide and 0.15 to 100 um long, a
+transistor has 1 to 100 fingers, and the cascode of isrc_cas is 0.33 to 100 um long. Bad input
+gets a one-line error that names the argument and what is allowed, exit status 2, and no file. A
+command writes all three views or none of them.
 
-    make drc lvs pex          # signoff run signoff/prims.toml --only drc (lvs, pex)
-    make bench CORNER=ff      # every bench at ff_cold and ff_hot (tt, ss, ff or a corner's name)
-    make mc N=40              # the unit current over N mismatch samples against the sizing
+| make target | what it runs |
+|---|---|
+| `make drc`, `make lvs`, `make pex` | `signoff run signoff/prims.toml --only` that check |
+| `make bench CORNER=ff` | every bench at ff_cold and ff_hot (tt, ss, ff or one corner's name) |
+| `make mc N=40` | the unit current over N mismatch samples, against the sizing |
+| `make crossings` | the benches of isrc_cas at the eight crossing corners, outside CI (doc/crossings.md) |
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| src/ | the crate: tech (layers, rules, devices, each citing its kit file), geom, cell, netlist, gds, lef, views, prim (mos, isrc), sizing, ngspice |
-| sizing/ | the mismatch measurement script and its fixture, which the Pelgrom sizing reads |
-| benches/ | ngspice decks of the primitives' rows |
-| signoff/ | prims.toml (the primitive library's configuration), the locked limits, the pending list |
-| tests/ | cargo tests and their fixtures |
-| docs/ | the review table, the isrc_cas datasheet and its figures with the runs that made them |
+| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (mos, isrc), sizing, ngspice |
+| sizing/ | the mismatch measurement script and its fixture, which the sizing reads |
+| benches/ | the ngspice decks of the primitives' rows |
+| signoff/ | prims.toml, the crossing corners and their wrapper, the locked limits, the pending list |
+| tests/ | cargo tests, their fixtures and the planted faults |
+| doc/ | the review table (doc/design_review.rst), datasheets, the crossings and the txdac8 switch interface |
 
 Generated views (build/, GDS, extraction output, logs) are never committed.

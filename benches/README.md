@@ -113,6 +113,5 @@ its name under a layout fault, and no bench needs it there.
 `isrc_margin.sp` biases the unit as `isrc_dc.sp` does, holds out at 0.6 V and reads Vds and Vdsat
 of M1 and M2 through device probes (`@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]`). Device probes
 find only the schematic's devices, because extraction renumbers them, so the bench is declared in
-signoff/prims-crossings.toml alone and runs with `--schematic`. BSIM's Vdsat reads 10 to 18 % under
-the square-law estimate 2 Id / gm of the same operating point, so read a margin of 45 mV as about
-30 mV of square-law headroom.
+signoff/prims-crossings.toml alone and runs with `--schematic`. The margins it printed are in the
+isrc_cas datasheet and in doc/crossings.md.

@@ -1,81 +1,111 @@
-# isrc_cas: datasheet
+# isrc_cas datasheet
 
-The cascoded unit current source of txdac8 (architecture 2.1): current source M1 (gate vbn, source
-vss) under cascode M2 (gate vcn), output at M2's drain, a contacted p+ tap on vss inside the cell.
-Drawn by `eisen-loom prim isrc` (src/prim/isrc.rs on the strip primitive src/prim/mos.rs); views in
-build/isrc_cas/ (isrc_cas.spice, .gds, .lef). Ports: `out vbn vcn vss`, all on met1.
+isrc_cas is the cascoded unit current source of txdac8. The current source M1 (gate vbn, source
+vss) sits under the cascode M2 (gate vcn), and the output is M2's drain. Both share one diffusion
+strip, with a contacted p+ tap on vss inside the cell, so that every unit of an array carries its
+own tap. You draw it with `eisen-loom prim isrc`, which writes isrc_cas.spice, .gds and .lef into
+build/isrc_cas/.
 
-Unless a line says otherwise, every figure is from `signoff run signoff/prims.toml -v` (SIGNOFF
-PASS) and `make bench CORNER=tt|ss|ff`, commit 968147c, 2026-12-21, on the extracted netlist with
-parasitics "rc".
+| port | connects to | layer |
+|---|---|---|
+| `out` | drain of M2 | met1 |
+| `vbn` | gate of M1 | met1 |
+| `vcn` | gate of M2 | met1 |
+| `vss` | source and bulk of M1, bulk of M2, the tap | met1 |
+
+Unless a line names another run, each figure here is from `signoff run signoff/prims.toml -v`
+(SIGNOFF PASS), `make bench CORNER=tt`, `CORNER=ss` and `CORNER=ff`, `eisen-loom sizing unit` and
+`make sizing-check`, all at commit 2178aca on 2026-12-21, on the extracted netlist with parasitics
+"rc".
 
 ## Sizes
 
-| device | W (um) | L (um) | from |
+| device | W (um) | L (um) | chosen by |
 |---|---|---|---|
-| M1 | 3 | 6 | Pelgrom sizing for sigma(Iu)/Iu = 0.7 % (design-review R2), least area in L 4 to 8 um |
-| M2 | 3 | 1 | shares M1's diffusion strip; the gap between the gates is the 0.21 um poly spacing, uncontacted |
+| M1 | 3 | 6 | the Pelgrom sizing for sigma(Iu)/Iu = 0.7 %, the least area with L from 4 to 8 um |
+| M2 | 3 | 1 | M1's strip; the 0.21 um between the gates is uncontacted |
 
-The sizing (`eisen-loom sizing unit`) reads the mismatch fixture sizing/nfet_01v8_mismatch.tsv
-(measured by sizing/measure_mismatch.sh: 7 sizes, 250 samples each, 4 uA, Vds 0.3 V, seed 1).
-At a fixed current the kit's threshold-only mismatch gives a coefficient A that grows with W/L
-(2.81 %*um at W/L 0.5, 3.75 at 1, 3.87 at 1.375, 5.01 at 2), so a narrow long M1 costs the least
-area: 18 um2 for a predicted 0.662 % (sizing/README.md).
+The sizing reads the mismatch fixture sizing/nfet_01v8_mismatch.tsv. At a fixed current the kit's
+threshold-only mismatch gives a coefficient A that grows with W/L (2.81 %*um at W/L 0.5, 3.75 at 1,
+3.87 at 1.375, 5.01 at 2), so a narrow, long M1 costs the least area, 18 um2 for a predicted
+0.662 %. sizing/README.md tells how the fixture is measured.
 
 ## Layout
 
 | figure | value |
 |---|---|
-| cell, bounding box of all layers | 8.8 x 4.04 um, 35.552 um2 (isrc_cas.area_um2) |
-| wiring capacitance | 2.803 fF (isrc_cas.wiring_fF), 8 wiring resistors |
-| DRC (KLayout deck and Magic full rules) | no violation |
-| LVS (Magic, netgen) | 2 devices and 4 ports match, port order as configured |
+| cell, bounding box of all layers | 8.86 x 4.04 um, 35.794 um2 |
+| wiring | 2.803 fF and 8 resistors |
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS, Magic and netgen | 2 devices and 4 ports match, in the configured order |
 | LEF | size, 4 pins, no metal outside a PIN or OBS |
 
-Extraction puts about 91 ohm in series with M1's source (from the vss label to the device, through
-the met1, mcon, li and licon of the source column, as Magic lumps them). At 4 uA and gm/Id near
-10 /V that lowers the current by under 0.5 %; the bench's replica is the same extracted cell, so the
-rows see it on both sides. In txdac8 every unit carries the same resistance, so it moves full scale,
-not linearity.
+The diffusion and the tap stand 0.155 um inside the cell's left and right edges, half the drawn
+0.31 um tap spacing, so copies abut at the cell's own width and height. The cell isrc_cas_2x2
+(`eisen-loom prim isrc --tile 2x2`) holds four copies at that pitch, 17.72 x 8.08 um. It is clean
+in both DRC decks, and LVS matches its 8 devices and 7 ports, with out of each copy its own port
+(`out_ROW_COLUMN`) and vbn, vcn and vss joined by the level above. Abutment joins no net, since
+every pin sits inside the cell edge, so the tiler routes every net.
 
-## Rows (signoff/prims.toml; architecture section 6)
+Extraction puts 91 ohm in series with M1's source, from the vss label through the source column.
+At 4 uA and gm/Id near 10 /V that lowers the current by under 0.5 %. The bench's replica is the
+same extracted cell, so the rows see it on both sides. In txdac8 every unit carries the same
+resistance, so it moves full scale and not linearity.
+
+## Rows
+
+The rows are in signoff/prims.toml. The bench holds out at 1.0 V for the current and sweeps it from
+0.6 to 1.8 V for the output resistance. vbn comes from a replica of 16 isrc_cas fed 64 uA, and vcn
+is vbn + 0.35 V (benches/README.md).
 
 | row | limit | worst figure | margin |
 |---|---|---|---|
-| iu_mean: unit current, out at 1.0 V, vbn from a 16-unit replica fed 64 uA, vcn = vbn + 0.35 V | 3.8 to 4.2 uA, every corner (the architecture asks it at tt) | 4.0002 to 4.0008 uA | 0.2 uA |
-| iu_sigma: sigma/mean of the unit current, 40 samples at tt | at most 1.0 % | 0.682 % | 32 % under |
-| rout: least dV/dI at out over 0.6 to 1.8 V, every corner | at least 20 Mohm | 47.31 Mohm at ss_hot (0.6 V) | 2.4 times |
+| iu_mean, the unit current | 3.8 to 4.2 uA at every corner | 4.0008 uA at ff_hot | 0.2 uA |
+| iu_sigma, sigma/mean over 40 samples at tt | at most 1.0 % | 0.682 % | 32 % under |
+| rout, the least dV/dI over 0.6 to 1.8 V | at least 20 Mohm at every corner | 47.31 Mohm at ss_hot, out at 0.6 V | 2.4 times |
 
-Per corner (benches/README.md has the node voltages):
+| corner | Iu (uA) | vbn (V) | vcn (V) | vx (V) | sigma/mean, 40 samples | rout_min (Mohm), at 0.6 V |
+|---|---|---|---|---|---|---|
+| tt | 4.0004 | 0.80036 | 1.1504 | 0.39354 | 0.682 % | 169.78 |
+| ss_cold | 4.0002 | 0.83169 | 1.1817 | 0.37566 | 0.814 % | 287.90 |
+| ss_hot | 4.0007 | 0.80476 | 1.1548 | 0.41600 | 0.550 % | 47.31 |
+| ff_cold | 4.0003 | 0.79516 | 1.1452 | 0.37524 | 0.830 % | 294.06 |
+| ff_hot | 4.0008 | 0.76638 | 1.1164 | 0.41490 | 0.561 % | 53.10 |
 
-| corner | Iu (uA) | sigma/mean, 40 samples | rout_min (Mohm), at 0.6 V |
-|---|---|---|---|
-| tt | 4.0004 | 0.682 % | 169.78 |
-| ss_cold | 4.0002 | 0.814 % | 287.90 |
-| ss_hot | 4.0007 | 0.550 % | 47.31 |
-| ff_cold | 4.0003 | 0.830 % | 294.06 |
-| ff_hot | 4.0008 | 0.561 % | 53.10 |
+iu_sigma is judged at tt. The cold corners read more, since gm/Id rises as the device cools, and
+stay under 1 %. The output resistance is least at out = 0.6 V at every corner, where M2 comes
+nearest the edge of saturation, and least when hot.
 
-The row iu_sigma is judged at tt; the cold corners read more (gm/Id rises as it cools) and stay
-under 1 %.
+## Crossings and cascode margin
+
+At the eight crossing corners (doc/crossings.md, `make crossings`, commit 2178aca, 2026-12-21) no
+row is missed. Iu is 4.0002 to 4.0009 uA, and the least output resistance is 50.10 Mohm at
+x_fs_hot.
+
+With out at 0.6 V the cascode is what runs out of room when hot. M2 keeps 45 to 48 mV of Vds above
+BSIM's Vdsat at the hot crossings, 44.0 mV at ss_hot and 48.1 mV at ff_hot, and M1 keeps 109 to
+113 mV. Cold, M2 keeps 139 to 141 mV. As a second opinion, the square-law estimate 2 Id / gm of
+the same operating points puts Vdsat 10 to 18 % higher than BSIM does, which leaves M2 about 30 mV
+at the hot corners (isrc_margin.sp with ngspice's `show` at tt, x_sf_hot and x_fs_hot, commit
+575de39, 2026-12-21). In the planning study of a unary segment (ngspice facts for the benches,
+"Headroom of a unary segment") the switch common node sat at 0.71 V or more at every corner, about
+0.1 V above the 0.6 V end of the row, so the cascode keeps its resistance at DC. During a
+transition the node falls with the drivers' crossing voltage, and that budget is the drivers'.
 
 ## Sizing against mismatch simulation
 
 | figure | value | run |
 |---|---|---|
-| predicted sigma(Iu)/Iu of one unit | 0.662 % | `eisen-loom sizing unit`, commit 8f4476e, 2026-12-21 |
-| predicted for the bench (replica of 16 units: times sqrt(1 + 1/16)) | 0.682 % | same |
-| measured, 40 samples at tt (row iu_sigma) | 0.682 % | `signoff run signoff/prims.toml`, commit 968147c, 2026-12-21 |
-| difference | -0.05 % (limit +/-20 %) | `make sizing-check` (`eisen-loom sizing compare --from build/signoff/prims/report.json`) after `signoff run signoff/prims.toml`, commit 8f4476e, 2026-12-21 |
-| measured, 300 samples at tt | 0.635 % | `signoff sim signoff/prims.toml isrc_dc --corner tt --samples 300`, commit 033a0f7 (same cell), 2026-12-21 |
+| predicted sigma(Iu)/Iu of one unit | 0.662 % | `eisen-loom sizing unit` |
+| predicted for the bench, times sqrt(1 + 1/16) for the replica | 0.682 % | `eisen-loom sizing unit` |
+| measured over 40 samples at tt, row iu_sigma | 0.682 % | `signoff run signoff/prims.toml` |
+| difference | -0.05 %, against a limit of +/-20 % | `make sizing-check` |
+| measured over 300 samples at tt | 0.635 % | `signoff sim signoff/prims.toml isrc_dc --corner tt --samples 300`, commit 033a0f7, 2026-12-21, the same devices |
 
-The 40-sample figure agrees with the prediction far closer than its own spread (about 11 % one
-sigma); the 300-sample figure is 7 % under the prediction. Both are inside the 20 % that `make
-check` holds.
+The 40-sample figure agrees with the prediction far closer than its own spread, about 11 % one
+sigma. The 300-sample figure is 7 % under the prediction and 0.8 times the row.
 
 ## Planted fault
 
-`isrc_short_m1` (tests/faults/isrc_short_m1.patch): M1 drawn 1 um long in layout and netlist alike.
-LVS still matches; the row iu_sigma reads 3.60 % and fails, on every `signoff run` (design-review R8);
-the same 3.60 % after the patch was regenerated for the current src/main.rs (`signoff run
-signoff/prims.toml`, commit 8f4476e, 2026-12-21).
+isrc_short_m1 (tests/faults/isrc_short_m1.patch) draws M1 1 um long, in layout and netlist alike.
+LVS still matches, and the row iu_sigma reads 3.60 % and fails, on every `signoff run`.

@@ -1,0 +1,141 @@
+# Crossing corners of isrc_cas
+
+isrc_cas is the cascoded unit current source of txdac8, M1 (W 3 um, L 6 um, gate vbn) under the
+cascode M2 (W 3 um, L 1 um, gate vcn), ports `out vbn vcn vss`. It is signed off at the five locked
+corners of signoff/prims.limits.toml, which tie each process to one supply, temperature and rc
+extreme (ss with 1.62 V and high rc, ff with 1.98 V and low rc). The crossings pair them the other
+way round and add the skewed processes sf and fs, hot and cold. You run them to see how isrc_cas
+behaves outside the locked set. They gate nothing, and neither `make check` nor
+`signoff run signoff/prims.toml` runs them.
+
+| corner | process | temp (C) | vdd (V) | res and cap |
+|---|---|---|---|---|
+| x_ff_hot_lowv | ff | 125 | 1.62 | low |
+| x_ss_cold_highv | ss | -40 | 1.98 | high |
+| x_ss_cold_rclow | ss | -40 | 1.62 | low |
+| x_ff_hot_rchigh | ff | 125 | 1.98 | high |
+| x_sf_cold | sf | -40 | 1.62 | high |
+| x_sf_hot | sf | 125 | 1.62 | high |
+| x_fs_cold | fs | -40 | 1.62 | low |
+| x_fs_hot | fs | 125 | 1.62 | low |
+
+The corners are in signoff/crossings.toml. signoff/prims-crossings.toml includes signoff/prims.toml
+and signoff/crossings.toml and declares one more bench, isrc_margin, so it knows all thirteen corners
+and the three benches.
+
+## Running them
+
+    make crossings
+
+This builds the views (`make all`), then runs at each crossing
+
+| bench | netlist | prints |
+|---|---|---|
+| isrc_dc | extracted, parasitics "rc" | `iu_ua`, `vbn_v`, `vcn_v`, `vx_v`, and 40 mismatch samples |
+| isrc_rout | extracted, parasitics "rc" | `rout_min_mohm`, `rout_min_at_v`, `iu_0v6_ua`, `iu_1v8_ua` |
+| isrc_margin | schematic (`--schematic`) | `vds1_v`, `vds2_v`, `vdsat1_v`, `vdsat2_v`, `m1_margin_v`, `m2_margin_v` |
+
+It prints a line `== BENCH at CORNER` before each run and writes all of it to build/crossings.txt.
+signoff sim exits 1 when ngspice fails or a row of isrc_cas is missed. The target runs all 24 and
+then fails if any of them did, naming each. A whole run takes about a minute.
+
+For one bench at one corner, you run for example
+
+    signoff sim signoff/prims-crossings.toml isrc_margin --corner x_fs_hot --schematic
+
+which also works at the locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot).
+
+## The margin bench
+
+benches/isrc_margin.sp biases the unit as isrc_dc.sp does (a 16-unit self-biased replica fed
+64 uA, vcn = vbn + 0.35 V) but holds out at 0.6 V, the low end of the rout row's range, where M2 is
+nearest the edge of saturation. `m1_margin_v` and `m2_margin_v` are each device's Vds less its
+Vdsat, both as BSIM4 computes them for the device. These device probes reach only the schematic,
+since signoff renumbers the devices of the extraction, so the bench is declared in
+signoff/prims-crossings.toml alone and always runs with `--schematic`. It has no row.
+
+## Results
+
+The crossing tables are from one run, `make crossings`, commit 2178aca, 2026-12-21, with M1 W 3 um
+L 6 um and M2 W 3 um L 1 um. The rows of isrc_cas are iu_mean (3.8 to 4.2 uA) and rout (at least
+20 Mohm).
+
+### isrc_dc, extracted
+
+| corner | iu_ua | vbn_v | vcn_v | vx_v | sigma/mean, 40 samples |
+|---|---|---|---|---|---|
+| x_ff_hot_lowv | 4.0008 | 0.76638 | 1.1164 | 0.4149 | 0.00561 |
+| x_ss_cold_highv | 4.0002 | 0.83169 | 1.1817 | 0.37566 | 0.00814 |
+| x_ss_cold_rclow | 4.0002 | 0.83169 | 1.1817 | 0.37566 | 0.00814 |
+| x_ff_hot_rchigh | 4.0008 | 0.76638 | 1.1164 | 0.4149 | 0.00561 |
+| x_sf_cold | 4.0003 | 0.78446 | 1.1345 | 0.37665 | 0.00823 |
+| x_sf_hot | 4.0009 | 0.75663 | 1.1066 | 0.4168 | 0.00556 |
+| x_fs_cold | 4.0002 | 0.84238 | 1.1924 | 0.37422 | 0.00821 |
+| x_fs_hot | 4.0006 | 0.81448 | 1.1645 | 0.41407 | 0.00555 |
+
+iu_ua is the nominal run. sigma/mean is that of `iu_ua` over the 40 mismatch samples that signoff
+sim draws for this bench at every corner, as a fraction.
+
+### isrc_rout, extracted
+
+| corner | rout_min_mohm | rout_min_at_v | iu_0v6_ua | iu_1v8_ua |
+|---|---|---|---|---|
+| x_ff_hot_lowv | 53.096 | 0.6 | 3.9986 | 4.0024 |
+| x_ss_cold_highv | 287.90 | 0.6 | 3.9995 | 4.0011 |
+| x_ss_cold_rclow | 287.90 | 0.6 | 3.9995 | 4.0011 |
+| x_ff_hot_rchigh | 53.096 | 0.6 | 3.9986 | 4.0024 |
+| x_sf_cold | 291.65 | 0.6 | 3.9996 | 4.0012 |
+| x_sf_hot | 50.177 | 0.6 | 3.9986 | 4.0024 |
+| x_fs_cold | 290.60 | 0.6 | 3.9995 | 4.0011 |
+| x_fs_hot | 50.099 | 0.6 | 3.9983 | 4.0022 |
+
+Nominal runs. signoff sim draws no mismatch samples for this bench.
+
+### isrc_margin, schematic, out at 0.6 V
+
+| corner | iu_ua | vds1_v | vdsat1_v | m1_margin_v | vds2_v | vdsat2_v | m2_margin_v |
+|---|---|---|---|---|---|---|---|
+| x_ff_hot_lowv | 3.9986 | 0.40849 | 0.29523 | 0.11326 | 0.19115 | 0.14305 | 0.04810 |
+| x_ss_cold_highv | 3.9995 | 0.37175 | 0.18466 | 0.18708 | 0.22790 | 0.08931 | 0.13859 |
+| x_ss_cold_rclow | 3.9995 | 0.37175 | 0.18466 | 0.18708 | 0.22790 | 0.08931 | 0.13859 |
+| x_ff_hot_rchigh | 3.9986 | 0.40849 | 0.29523 | 0.11326 | 0.19115 | 0.14305 | 0.04810 |
+| x_sf_cold | 3.9996 | 0.37272 | 0.18244 | 0.19028 | 0.22693 | 0.08834 | 0.13859 |
+| x_sf_hot | 3.9986 | 0.41025 | 0.29740 | 0.11285 | 0.18940 | 0.14456 | 0.04484 |
+| x_fs_cold | 3.9995 | 0.37031 | 0.18332 | 0.18699 | 0.22934 | 0.08836 | 0.14098 |
+| x_fs_hot | 3.9983 | 0.40761 | 0.29833 | 0.10928 | 0.19203 | 0.14476 | 0.04727 |
+
+Nominal runs. signoff sim draws no mismatch samples for this bench.
+
+The same bench at the locked corners, run one at a time as
+`signoff sim signoff/prims-crossings.toml isrc_margin --corner C --schematic`, commit 2178aca,
+2026-12-21:
+
+| corner | iu_ua | vds1_v | vdsat1_v | m1_margin_v | vds2_v | vdsat2_v | m2_margin_v |
+|---|---|---|---|---|---|---|---|
+| tt | 3.9993 | 0.38886 | 0.23091 | 0.15795 | 0.21078 | 0.11144 | 0.09935 |
+| ss_cold | 3.9995 | 0.37175 | 0.18466 | 0.18708 | 0.22790 | 0.08931 | 0.13859 |
+| ss_hot | 3.9983 | 0.40940 | 0.30051 | 0.10888 | 0.19025 | 0.14625 | 0.04400 |
+| ff_cold | 3.9996 | 0.37131 | 0.18110 | 0.19021 | 0.22834 | 0.08736 | 0.14097 |
+| ff_hot | 3.9986 | 0.40849 | 0.29523 | 0.11326 | 0.19115 | 0.14305 | 0.04810 |
+
+## What the crossings show
+
+No crossing misses a row of isrc_cas. The unit current is 4.0002 to 4.0009 uA against 3.8 to
+4.2 uA, and the least output resistance is 50.10 Mohm against at least 20 Mohm. iu_sigma, a row
+judged at tt, also stays under its 1 % at every crossing (0.555 % to 0.823 %).
+
+The least Rout of the crossings is at x_fs_hot, 50.10 Mohm at out = 0.6 V, with x_sf_hot close at
+50.18 Mohm. The least cascode margin is at x_sf_hot, where M2 keeps 44.8 mV above Vdsat with out at
+0.6 V. Neither is below the locked ss_hot, which has 47.31 Mohm (`make bench CORNER=ss`, commit
+2178aca, 2026-12-21) and 44.0 mV.
+
+At the hot crossings the cascode M2 keeps 45 to 48 mV above Vdsat (Vds 0.189 to 0.192 V over a
+Vdsat of 0.143 to 0.145 V), and M1 keeps 109 to 113 mV. Cold, M2 keeps 139 to 141 mV. Heat raises
+both Vdsat values while vx rises by only about 37 mV, so out = 0.6 V leaves M2 less room, and Rout drops
+from about 290 Mohm to about 50 Mohm.
+
+Supply and rc corners move no figure. x_ff_hot_lowv and x_ff_hot_rchigh print the same digits
+as the locked ff_hot, and x_ss_cold_highv and x_ss_cold_rclow the same as ss_cold. No node of the
+benches follows vdd, and the extraction's wiring resistors and capacitors are fixed values from
+Magic, not kit devices whose models the res and cap corners change. Only the sf and fs crossings
+give new figures.

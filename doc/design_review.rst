@@ -73,8 +73,10 @@ Review of the plan
      - CI time was several times the 60 minutes.
      - high
      - One load per dc run, short transients, faults that rerun only their row, stage times printed.
-     - Measured per stage, see the last review. The cost model of the txdac8 benches lands with
-       them.
+     - Measured per stage. A clean clone of commit c7fca18 ran ``bash .ci/run`` with an empty HOME
+       in 24 s on 8 cores (cargo test 12 s, signoff run 10 s with its fault) and in 66 s under
+       ``taskset -c 0,1`` (cargo test 41 s, signoff run 23 s), 2026-12-21. The cost model of the
+       txdac8 benches lands with them.
 
 Second review of the plan
 -------------------------

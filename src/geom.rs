@@ -101,6 +101,13 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    /// Squared Euclidean distance, 0 where the two touch or overlap
+    pub fn distance_squared(&self, other: &Rect) -> i128 {
+        let dx = (self.x0 - other.x1).max(other.x0 - self.x1).max(0) as i128;
+        let dy = (self.y0 - other.y1).max(other.y0 - self.y1).max(0) as i128;
+        dx * dx + dy * dy
+    }
+
     pub fn shift(&self, dx: i64, dy: i64) -> Rect {
         Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }

@@ -26,12 +26,6 @@ fn shapes(cell: &Cell, layer: tech::Layer) -> Vec<Rect> {
     cell.shapes.iter().filter(|shape| shape.layer == layer).map(|shape| shape.rect).collect()
 }
 
-fn distance_squared(a: &Rect, b: &Rect) -> i128 {
-    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0) as i128;
-    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0) as i128;
-    dx * dx + dy * dy
-}
-
 #[test]
 fn rect_refuses_off_grid_and_empty() {
     assert!(Rect::new(0, 0, 10, 10).is_ok());
@@ -40,6 +34,10 @@ fn rect_refuses_off_grid_and_empty() {
     let rect = Rect::new(10, 20, 0, 0).unwrap();
     assert_eq!((rect.x0, rect.y0, rect.x1, rect.y1), (0, 0, 10, 20));
     assert_eq!(Rect::new(0, 0, 5, 15).unwrap().label_point(), Point::new(0, 5));
+    // by hand: 30 and 40 apart gives 50 squared, in either order; touching gives 0
+    let (a, b) = (Rect::new(0, 0, 10, 10).unwrap(), Rect::new(40, 50, 60, 60).unwrap());
+    assert_eq!((a.distance_squared(&b), b.distance_squared(&a)), (2500, 2500));
+    assert_eq!(a.distance_squared(&Rect::new(10, 0, 20, 10).unwrap()), 0);
 }
 
 #[test]
@@ -254,7 +252,7 @@ fn largest_piece_of_each_group(rects: &[Rect]) -> Vec<i128> {
     }
     for a in 0..rects.len() {
         for b in a + 1..rects.len() {
-            if distance_squared(&rects[a], &rects[b]) == 0 {
+            if rects[a].distance_squared(&rects[b]) == 0 {
                 let (root_a, root_b) = (root(&mut group, a), root(&mut group, b));
                 group[root_a] = root_b;
             }
@@ -336,7 +334,7 @@ fn abutted_copies_keep_tap_and_poly_spacing_across_every_edge() {
             ] {
                 for x in of_copy(first, *a) {
                     for y in of_copy(second, *b) {
-                        assert!(distance_squared(&x, &y) >= least * least, "{} across copies {:?} and {:?}: {:?} {:?}", rule_name, a, b, x, y);
+                        assert!(x.distance_squared(&y) >= least * least, "{} across copies {:?} and {:?}: {:?} {:?}", rule_name, a, b, x, y);
                     }
                 }
             }

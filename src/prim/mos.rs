@@ -73,25 +73,20 @@ fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
     Some((0..count).map(|index| start + index * pitch).collect())
 }
 
-/// Lengthens met1 along y (or x) until it meets the least area; `outward` picks the side that
-/// grows (0 grows both).
-fn met1_with_area(met1: Rect, along_y: bool, outward: i64) -> Result<Rect> {
-    let (width, length) = if along_y { (met1.width(), met1.height()) } else { (met1.height(), met1.width()) };
-    let needed = snap_up((rule::MET1_MIN_AREA + width - 1) / width);
-    if length >= needed {
+/// Lengthens met1 along y until it meets the least area; `outward` picks the side that grows
+/// (+1 up, -1 down, 0 both).
+fn met1_with_area(met1: Rect, outward: i64) -> Result<Rect> {
+    let needed = snap_up((rule::MET1_MIN_AREA + met1.width() - 1) / met1.width());
+    if met1.height() >= needed {
         return Ok(met1);
     }
-    let extra = needed - length;
-    let (before, after) = match outward.signum() {
+    let extra = needed - met1.height();
+    let (below, above) = match outward.signum() {
         0 => (extra - snap_up(extra / 2), snap_up(extra / 2)),
         1 => (0, extra),
         _ => (extra, 0),
     };
-    if along_y {
-        Rect::new(met1.x0, met1.y0 - before, met1.x1, met1.y1 + after)
-    } else {
-        Rect::new(met1.x0 - before, met1.y0, met1.x1 + after, met1.y1)
-    }
+    Rect::new(met1.x0, met1.y0 - below, met1.x1, met1.y1 + above)
 }
 
 /// A contacted column at x0 over y in [ya, yb]: licons, li, mcons and met1. Returns li and met1.
@@ -116,7 +111,7 @@ fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rect, R
         mcon_x0 + rule::MCON + rule::MET1_ENC_MCON,
         mcons[mcons.len() - 1] + rule::MCON + rule::MET1_ENC_MCON_END,
     )?;
-    let met1 = met1_with_area(met1, true, 0)?;
+    let met1 = met1_with_area(met1, 0)?;
     cell.add(tech::MET1, met1);
     Ok((li, met1))
 }
@@ -144,16 +139,9 @@ fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> Resu
         mcons[mcons.len() - 1] + rule::MCON + rule::MET1_ENC_MCON_END,
         y0 + rule::MCON + rule::MET1_ENC_MCON,
     )?;
-    let met1 = met1_with_area(met1, true, outward)?;
+    let met1 = met1_with_area(met1, outward)?;
     cell.add(tech::MET1, met1);
     Ok((span, li, met1))
-}
-
-/// Squared Euclidean distance between two rectangles, 0 where they touch or overlap
-fn distance_squared(a: &Rect, b: &Rect) -> i128 {
-    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0) as i128;
-    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0) as i128;
-    dx * dx + dy * dy
 }
 
 impl Stack {
@@ -317,7 +305,7 @@ impl Stack {
             };
             let bar = Rect::new(bar_x0, licon_y0 - rule::POLY_ENC_LICON, bar_x1, licon_y0 + rule::LICON + rule::POLY_ENC_LICON)?;
             for (other, poly) in gate_poly.iter().enumerate() {
-                if (other < first || other > end) && distance_squared(&bar, poly) < (rule::POLY_SPACE as i128).pow(2) {
+                if (other < first || other > end) && bar.distance_squared(poly) < (rule::POLY_SPACE as i128).pow(2) {
                     return Err(Error::Layout(format!(
                         "the pad of {} needs {} um of poly and comes within {} um of the gate of {}",
                         gate.device,

@@ -37,7 +37,7 @@ This builds the views (`make all`), then runs at each crossing
 
 It prints a line `== BENCH at CORNER` before each run and writes all of it to build/crossings.txt.
 signoff sim exits 1 when ngspice fails or a row of isrc_cas is missed. The target runs all 24 and
-then fails if any of them did, naming each. A whole run takes about a minute.
+then fails if any of them did, naming each. A whole run took about a minute at commit 2178aca.
 
 For one bench at one corner, you run for example
 

@@ -83,8 +83,9 @@ row is missed. Iu is 4.0002 to 4.0009 uA, and the least output resistance is 50.
 x_fs_hot.
 
 With out at 0.6 V the cascode is what runs out of room when hot. M2 keeps 45 to 48 mV of Vds above
-BSIM's Vdsat at the hot crossings, 44.0 mV at ss_hot and 48.1 mV at ff_hot, and M1 keeps 109 to
-113 mV. Cold, M2 keeps 139 to 141 mV. As a second opinion, the square-law estimate 2 Id / gm of
+BSIM's Vdsat at the hot crossings, 44.0 mV at ss_hot and 48.1 mV at ff_hot (`signoff sim
+signoff/prims-crossings.toml isrc_margin --corner C --schematic`, commit 2178aca, 2026-12-21), and
+M1 keeps 109 to 113 mV. Cold, M2 keeps 139 to 141 mV. As a second opinion, the square-law estimate 2 Id / gm of
 the same operating points puts Vdsat 10 to 18 % higher than BSIM does, which leaves M2 about 30 mV
 at the hot corners (isrc_margin.sp with ngspice's `show` at tt, x_sf_hot and x_fs_hot, commit
 575de39, 2026-12-21). In the planning study of a unary segment (ngspice facts for the benches,

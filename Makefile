@@ -7,16 +7,21 @@ CARGO   ?= cargo
 BIN     := target/release/eisen-loom
 CONF    := signoff/prims.toml
 XCONF   := signoff/prims-crossings.toml
-BENCHES := isrc_dc isrc_rout
+BENCHES := isrc_dc isrc_rout mirror_dc pair_dc
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.toml)
 CORNER  ?= tt
 N       ?= 40
 
 SRC := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
-VIEWS := build/isrc_cas/isrc_cas.gds build/isrc_cas_2x2/isrc_cas_2x2.gds build/mos_nf4/mos_nf4.gds build/mos_min/mos_min.gds
+VIEWS := build/isrc_cas/isrc_cas.gds build/isrc_cas_2x2/isrc_cas_2x2.gds build/mos_nf4/mos_nf4.gds build/mos_min/mos_min.gds \
+	build/ring/ring.gds build/pair/pair.gds build/mirror_1to4/mirror_1to4.gds
 
-.PHONY: all drc lvs pex corners bench crossings mc check test signoff sizing-check clean
+# sizes of the matched cells, shared with the sizing predictions
+MIRROR_SIZE := --ratio 1:4 --w 3 --l 12
+PAIR_SIZE   := --dev pfet_01v8 --units 4 --w 4 --l 2
+
+.PHONY: all drc lvs pex corners bench crossings mc check test signoff sizing-check sizing-compare clean
 
 all: $(VIEWS)
 
@@ -35,6 +40,15 @@ build/mos_nf4/mos_nf4.gds: $(BIN)
 
 build/mos_min/mos_min.gds: $(BIN)
 	$(BIN) prim mos --w 0.42 --l 0.15 --nf 1 --name mos_min --out build/mos_min
+
+build/ring/ring.gds: $(BIN)
+	$(BIN) prim mos --dev pfet_01v8 --w 2 --l 0.5 --nf 2 --ring n --name ring --out build/ring
+
+build/pair/pair.gds: $(BIN)
+	$(BIN) prim pair $(PAIR_SIZE) --pattern cc --dummies 1 --ring n --out build/pair
+
+build/mirror_1to4/mirror_1to4.gds: $(BIN)
+	$(BIN) prim mirror --dev nfet_01v8 $(MIRROR_SIZE) --pattern abba --dummies 1 --ring p --out build/mirror_1to4
 
 drc lvs pex: all
 	signoff run $(CONF) --only $@
@@ -70,8 +84,10 @@ crossings: all
 
 mc: all
 	@case "$(N)" in ''|*[!0-9]*) echo "error: N=$(N): a whole number of samples" >&2; exit 2;; esac
-	signoff sim $(CONF) isrc_dc --corner tt --samples $(N) | tee build/mc_isrc_dc.txt
-	$(BIN) sizing compare --from build/mc_isrc_dc.txt --row iu_sigma
+	@for bench in isrc_dc mirror_dc pair_dc; do \
+	  signoff sim $(CONF) $$bench --corner tt --samples $(N) | tee build/mc_$$bench.txt; \
+	done
+	@$(MAKE) --no-print-directory sizing-compare UNIT_FROM=build/mc_isrc_dc.txt MIRROR_FROM=build/mc_mirror_dc.txt PAIR_FROM=build/mc_pair_dc.txt
 
 test:
 	$(CARGO) test --release --locked
@@ -79,9 +95,29 @@ test:
 signoff: all
 	signoff run $(CONF)
 
-# sizing against the last signoff run's mismatch row; a missing report fails
-sizing-check: $(BIN)
-	$(BIN) sizing compare --from build/signoff/prims/report.json --row iu_sigma
+# sizing against the last signoff run's mismatch rows; a missing report fails
+REPORT := build/signoff/prims/report.json
+UNIT_FROM ?= $(REPORT)
+MIRROR_FROM ?= $(REPORT)
+PAIR_FROM ?= $(REPORT)
+
+# A comparison listed as miss:sizing:NAME in signoff/pending is reported and does not fail;
+# a listed one that now passes fails, so that its row is dropped.
+compared = if $(2); then \
+	  if grep -q '^miss:sizing:$(1) ' signoff/pending; then echo "error: miss:sizing:$(1) passes now: drop its row" >&2; exit 1; fi; \
+	elif grep -q '^miss:sizing:$(1) ' signoff/pending; then echo "listed miss: miss:sizing:$(1)"; \
+	else exit 1; fi
+
+predicted = $$($(BIN) sizing $(1) | sed -n 's/^$(2) = //p')
+
+sizing-check: sizing-compare
+
+sizing-compare: $(BIN)
+	$(BIN) sizing compare --from $(UNIT_FROM) --row iu_sigma
+	@mirror=$(call predicted,mirror $(MIRROR_SIZE),predicted_ratio_sigma_pct); \
+	$(call compared,mirror_ratio_sigma,$(BIN) sizing compare --from $(MIRROR_FROM) --row mirror_ratio_sigma --predicted $$mirror)
+	@pair=$(call predicted,pair $(PAIR_SIZE),predicted_offset_sigma_mv); \
+	$(call compared,pair_offset,$(BIN) sizing compare --from $(PAIR_FROM) --row pair_offset --unit mv --predicted $$pair)
 
 # stage times into build/stage-times.txt
 timed = start=$$(date +%s); $(2); echo "stage $(1): $$(( $$(date +%s) - start )) s" | tee -a build/stage-times.txt

@@ -9,7 +9,12 @@ use eisen_loom::cell::Cell;
 use eisen_loom::error::{arg, Result};
 use eisen_loom::geom::{nm, um, GRID_NM};
 use eisen_loom::prim::isrc::{self, IsrcSize};
+use eisen_loom::prim::matched;
+use eisen_loom::prim::mirror::{self, Mirror};
 use eisen_loom::prim::mos;
+use eisen_loom::prim::pair::{self, Pair};
+use eisen_loom::prim::pattern::{self, Pattern};
+use eisen_loom::prim::ring::RingKind;
 use eisen_loom::{sizing, tech, views};
 
 #[derive(Parser)]
@@ -87,6 +92,67 @@ enum Primitive {
         /// Cell name
         #[arg(long, default_value = "mos")]
         name: String,
+        /// Guard ring on b: p for nfet_01v8, n for pfet_01v8
+        #[arg(long)]
+        ring: Option<String>,
+        /// Output folder (default build/NAME)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// A ratioed current mirror of two-finger units (ports in, out, and vss or vdd)
+    Mirror {
+        #[command(flatten)]
+        kit: KitArgs,
+        /// Units of the input and the output device, M:N
+        #[arg(long)]
+        ratio: String,
+        /// Placement: row, abab, abba or cc
+        #[arg(long, default_value = "abba")]
+        pattern: String,
+        /// Dummy fingers at each row end
+        #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
+        dummies: u32,
+        /// Guard ring on the rail: p for nfet_01v8, n for pfet_01v8
+        #[arg(long)]
+        ring: Option<String>,
+        /// Width of one finger, um
+        #[arg(long, default_value_t = 3.0, allow_negative_numbers = true)]
+        w: f64,
+        /// Length, um
+        #[arg(long, default_value_t = 12.0, allow_negative_numbers = true)]
+        l: f64,
+        /// Cell name (default mirror_MtoN)
+        #[arg(long)]
+        name: Option<String>,
+        /// Output folder (default build/NAME)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// A matched pair of two-finger units (ports da db ga gb s b)
+    Pair {
+        #[command(flatten)]
+        kit: KitArgs,
+        /// Units of each device
+        #[arg(long, default_value_t = 4, allow_negative_numbers = true)]
+        units: u32,
+        /// Placement: cc, abba, row, or abab (interdigitated, not centred)
+        #[arg(long, default_value = "cc")]
+        pattern: String,
+        /// Dummy fingers at each row end
+        #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
+        dummies: u32,
+        /// Guard ring on b: p for nfet_01v8, n for pfet_01v8
+        #[arg(long)]
+        ring: Option<String>,
+        /// Width of one finger, um
+        #[arg(long, default_value_t = 4.0, allow_negative_numbers = true)]
+        w: f64,
+        /// Length, um
+        #[arg(long, default_value_t = 2.0, allow_negative_numbers = true)]
+        l: f64,
+        /// Cell name
+        #[arg(long, default_value = "pair")]
+        name: String,
         /// Output folder (default build/NAME)
         #[arg(long)]
         out: Option<PathBuf>,
@@ -101,6 +167,39 @@ enum SizingCommand {
         kit: KitArgs,
         #[command(flatten)]
         size: SizeArgs,
+    },
+    /// Predicts sigma/mean of a mirror's current ratio from the unit-source fixture
+    Mirror {
+        #[command(flatten)]
+        kit: KitArgs,
+        #[command(flatten)]
+        size: SizeArgs,
+        /// Units of the input and the output device, M:N
+        #[arg(long)]
+        ratio: String,
+        /// Width of one finger, um (a unit is two fingers)
+        #[arg(long, default_value_t = 3.0, allow_negative_numbers = true)]
+        w: f64,
+        /// Length, um
+        #[arg(long, default_value_t = 12.0, allow_negative_numbers = true)]
+        l: f64,
+    },
+    /// Predicts sigma of a pair's input offset from the pair-offset fixture
+    Pair {
+        #[command(flatten)]
+        kit: KitArgs,
+        /// Measured offset fixture (default sizing/DEV_offset.tsv)
+        #[arg(long)]
+        offset: Option<PathBuf>,
+        /// Units of each device
+        #[arg(long, default_value_t = 4, allow_negative_numbers = true)]
+        units: u32,
+        /// Width of one finger, um (a unit is two fingers)
+        #[arg(long, default_value_t = 4.0, allow_negative_numbers = true)]
+        w: f64,
+        /// Length, um
+        #[arg(long, default_value_t = 2.0, allow_negative_numbers = true)]
+        l: f64,
     },
     /// Compares a measured sigma/mean of the unit current with the prediction
     Compare {
@@ -120,6 +219,12 @@ enum SizingCommand {
         /// Largest relative difference, a fraction
         #[arg(long, default_value_t = 0.2, allow_negative_numbers = true)]
         tol: f64,
+        /// A prediction of another block, in place of the unit's
+        #[arg(long, allow_negative_numbers = true)]
+        predicted: Option<f64>,
+        /// Unit of the row's figure: pct for a sigma/mean fraction, mv for a sigma in mV
+        #[arg(long, default_value = "pct")]
+        unit: String,
     },
 }
 
@@ -154,6 +259,36 @@ fn parse_tile(text: &str) -> Result<(u32, u32)> {
     Ok((count(rows)?, count(columns)?))
 }
 
+/// M:N, each a whole number of units
+fn parse_ratio(text: &str) -> Result<(u32, u32)> {
+    let wrong = || arg("--ratio", format!("'{}': M:N, each from 1 to {} units", text, pattern::MAX_UNITS));
+    let (m, n) = text.split_once(':').ok_or_else(wrong)?;
+    let count = |part: &str| part.parse::<u32>().ok().filter(|count| (1..=pattern::MAX_UNITS).contains(count)).ok_or_else(wrong);
+    Ok((count(m)?, count(n)?))
+}
+
+fn parse_pattern(text: &str) -> Result<Pattern> {
+    Pattern::parse(text).ok_or_else(|| arg("--pattern", format!("unknown pattern '{}'; allowed: {}", text, Pattern::names())))
+}
+
+fn parse_ring(text: Option<&str>) -> Result<Option<RingKind>> {
+    text.map(|kind| RingKind::parse(kind).ok_or_else(|| arg("--ring", format!("unknown ring '{}'; allowed: {}", kind, RingKind::NAMES)))).transpose()
+}
+
+fn parse_dummies(count: u32) -> Result<u32> {
+    if count > matched::MAX_DUMMIES {
+        return Err(arg("--dummies", format!("{}: from 0 to {} at each row end", count, matched::MAX_DUMMIES)));
+    }
+    Ok(count)
+}
+
+fn check_name(name: &str) -> Result<()> {
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(arg("--name", format!("'{}': letters, digits and _ only", name)));
+    }
+    Ok(())
+}
+
 fn write(cell: &Cell, out: &Path) -> Result<()> {
     for file in views::write_views(cell, out)? {
         println!("wrote {}", file.display());
@@ -176,17 +311,53 @@ fn run(cli: Cli) -> Result<()> {
             let out = out.unwrap_or_else(|| PathBuf::from("build").join(&cell.name));
             write(&cell, &out)?;
         }
-        Command::Prim { primitive: Primitive::Mos { kit, w, l, nf, name, out } } => {
+        Command::Prim { primitive: Primitive::Mos { kit, w, l, nf, name, ring, out } } => {
             let device = check_kit(&kit)?;
             let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
             let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
             if nf == 0 || nf > mos::MAX_FINGERS {
                 return Err(arg("--nf", format!("{}: from 1 to {} fingers", nf, mos::MAX_FINGERS)));
             }
-            if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-                return Err(arg("--name", format!("'{}': letters, digits and _ only", name)));
+            check_name(&name)?;
+            let ring = parse_ring(ring.as_deref())?;
+            let cell = mos::mos_cell(&name, device, w_nm, l_nm, nf, ring).map_err(|e| e.at_arg("--w/--l/--nf/--ring"))?;
+            write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
+        }
+        Command::Prim { primitive: Primitive::Mirror { kit, ratio, pattern, dummies, ring, w, l, name, out } } => {
+            let device = check_kit(&kit)?;
+            let ratio = parse_ratio(&ratio)?;
+            let pattern = parse_pattern(&pattern)?;
+            let dummies = parse_dummies(dummies)?;
+            let ring = parse_ring(ring.as_deref())?;
+            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
+            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
+            let name = name.unwrap_or_else(|| format!("mirror_{}to{}", ratio.0, ratio.1));
+            check_name(&name)?;
+            let spec = Mirror { device, w_finger_nm: w_nm, l_nm, ratio, pattern, dummies, ring };
+            let placement = spec.placement().map_err(|e| e.at_arg("--ratio/--pattern"))?;
+            let generator = format!("prim mirror --dev {} --ratio {}:{} --pattern {} --dummies {}{}", device.short(), ratio.0, ratio.1, pattern.name(), dummies, ring.map(|kind| format!(" --ring {}", kind.name())).unwrap_or_default());
+            let cell = mirror::mirror(&name, &spec, &generator).map_err(|e| e.at_arg("--ring/--w/--l"))?;
+            println!("placement = {}", placement.text());
+            write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
+        }
+        Command::Prim { primitive: Primitive::Pair { kit, units, pattern, dummies, ring, w, l, name, out } } => {
+            let device = check_kit(&kit)?;
+            if units == 0 || units > pattern::MAX_UNITS {
+                return Err(arg("--units", format!("{}: from 1 to {} units of each device", units, pattern::MAX_UNITS)));
             }
-            let cell = mos::mos_cell(&name, device, w_nm, l_nm, nf).map_err(|e| e.at_arg("--w/--l/--nf"))?;
+            let pattern = parse_pattern(&pattern)?;
+            let dummies = parse_dummies(dummies)?;
+            let ring = parse_ring(ring.as_deref())?;
+            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
+            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
+            check_name(&name)?;
+            let spec = Pair { device, w_finger_nm: w_nm, l_nm, units, pattern, dummies, ring };
+            let placement = spec.placement().map_err(|e| e.at_arg("--units/--pattern"))?;
+            let generator = format!("prim pair --dev {} --units {} --pattern {} --dummies {}{}", device.short(), units, pattern.name(), dummies, ring.map(|kind| format!(" --ring {}", kind.name())).unwrap_or_default());
+            let cell = pair::pair(&name, &spec, &generator).map_err(|e| e.at_arg("--ring/--w/--l"))?;
+            let (dx, dy) = placement.offset();
+            println!("placement = {}", placement.text());
+            println!("centroid_offset_units = {} {}", dx, dy);
             write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
         }
         Command::Sizing { command: SizingCommand::Unit { kit, size } } => {
@@ -201,14 +372,52 @@ fn run(cli: Cli) -> Result<()> {
             println!("predicted_sigma_pct = {:.4}", unit.predicted_pct);
             println!("predicted_bench_sigma_pct = {:.4}", sizing::with_replica(unit.predicted_pct, 16)?);
         }
-        Command::Sizing { command: SizingCommand::Compare { kit, size, from, row, replica, tol } } => {
+        Command::Sizing { command: SizingCommand::Mirror { kit, size, ratio, w, l } } => {
+            let device = check_kit(&kit)?;
+            let (input, output) = parse_ratio(&ratio)?;
+            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
+            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
+            let points = sizing::load_fixture(&size.mismatch)?;
+            let fit = sizing::fit(&points).map_err(|e| e.at_arg("--mismatch"))?;
+            let w_unit = 2.0 * um(w_nm);
+            let unit = fit.sigma_pct(w_unit, um(l_nm)).ok_or_else(|| arg("--w/--l", format!("a unit of W/L {:.3} lies outside the measured {:.3} to {:.3}", w_unit / um(l_nm), fit.ratio_min, fit.ratio_max)))?;
+            let predicted = sizing::mirror_ratio_pct(&fit, w_unit, um(l_nm), input, output).map_err(|e| e.at_arg("--ratio"))?;
+            println!("predicted_unit_sigma_pct = {:.4}", unit);
+            println!("predicted_ratio_sigma_pct = {:.4}", predicted);
+        }
+        Command::Sizing { command: SizingCommand::Pair { kit, offset, units, w, l } } => {
+            let device = check_kit(&kit)?;
+            if units == 0 || units > pattern::MAX_UNITS {
+                return Err(arg("--units", format!("{}: from 1 to {} units of each device", units, pattern::MAX_UNITS)));
+            }
+            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
+            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
+            let path = offset.unwrap_or_else(|| PathBuf::from(format!("sizing/{}_offset.tsv", device.short())));
+            let points = sizing::load_offset_fixture(&path)?;
+            let fit = sizing::fit_offset(&points).map_err(|e| e.at_arg("--offset"))?;
+            let w_device = 2.0 * units as f64 * um(w_nm);
+            let predicted = sizing::pair_offset_mv(&fit, w_device, um(l_nm)).map_err(|e| e.at_arg("--units/--w/--l"))?;
+            println!("device_w_um = {}", w_device);
+            println!("predicted_offset_sigma_mv = {:.4}", predicted);
+        }
+        Command::Sizing { command: SizingCommand::Compare { kit, size, from, row, replica, tol, predicted, unit } } => {
             check_kit(&kit)?;
             sizing::check_tolerance(tol).map_err(|e| e.at_arg("--tol"))?;
-            let (_, unit) = sized(&size)?;
-            let predicted = sizing::with_replica(unit.predicted_pct, replica).map_err(|e| e.at_arg("--replica"))?;
-            let measured = sizing::read_sigma_pct(&from, &row)?;
-            println!("predicted_bench_sigma_pct = {:.4}", predicted);
-            println!("measured_sigma_pct = {:.4}", measured);
+            let scale = match unit.as_str() {
+                "pct" => 100.0,
+                "mv" => 1.0,
+                other => return Err(arg("--unit", format!("unknown unit '{}'; allowed: pct, mv", other))),
+            };
+            let predicted = match predicted {
+                Some(value) => value,
+                None => {
+                    let (_, unit) = sized(&size)?;
+                    sizing::with_replica(unit.predicted_pct, replica).map_err(|e| e.at_arg("--replica"))?
+                }
+            };
+            let measured = scale * sizing::read_row_figure(&from, &row)?;
+            println!("predicted_{} = {:.4}", unit, predicted);
+            println!("measured_{} = {:.4}", unit, measured);
             let difference = sizing::compare(predicted, measured, tol)?;
             println!("difference_pct = {:+.2}", 100.0 * difference);
         }

@@ -23,10 +23,10 @@ pub struct Measured {
 /// Accepted range of each column, in its unit: (least, greatest), the least excluded
 const COLUMN_RANGE: [(f64, f64); 8] = [(0.0, 100.0), (0.0, 100.0), (0.0, 5.0), (0.0, 5.0), (0.0, 1e6), (0.0, 1e4), (0.0, 1e4), (0.0, 100.0)];
 
-/// Parses the fixture strictly: `#` comments, the header of [`COLUMNS`], then a row a size.
-/// Anything else, a value out of its column's range, too few samples, a relative sigma that
-/// disagrees with sigma/mean, or fewer than [`MIN_SIZES`] rows is an error.
-pub fn parse_fixture(text: &str, origin: &str) -> Result<Vec<Measured>> {
+/// Parses a tab-separated table strictly: `#` comments, the header `columns`, then rows whose
+/// values lie in `ranges` (least excluded). An empty line, a wrong header, field count or number,
+/// a value out of range, or no header is an error.
+fn parse_table(text: &str, origin: &str, columns: &[&str], ranges: &[(f64, f64)]) -> Result<Vec<(usize, Vec<f64>)>> {
     let error = |line: usize, message: String| Error::File(origin.to_string(), format!("line {}: {}", line, message));
     let mut header_seen = false;
     let mut rows = Vec::new();
@@ -41,33 +41,25 @@ pub fn parse_fixture(text: &str, origin: &str) -> Result<Vec<Measured>> {
         }
         let fields: Vec<&str> = trimmed.split('\t').map(|field| field.trim()).collect();
         if !header_seen {
-            if fields != COLUMNS {
-                return Err(error(number, format!("header must be the columns {}", COLUMNS.join(" "))));
+            if fields != columns {
+                return Err(error(number, format!("header must be the columns {}", columns.join(" "))));
             }
             header_seen = true;
             continue;
         }
-        if fields.len() != COLUMNS.len() {
-            return Err(error(number, format!("{} fields, {} expected", fields.len(), COLUMNS.len())));
+        if fields.len() != columns.len() {
+            return Err(error(number, format!("{} fields, {} expected", fields.len(), columns.len())));
         }
-        let mut values = [0.0f64; 8];
+        let mut values = Vec::with_capacity(columns.len());
         for (column, field) in fields.iter().enumerate() {
-            let value: f64 = field.parse().map_err(|_| error(number, format!("{} = '{}' is not a number", COLUMNS[column], field)))?;
-            let (least, greatest) = COLUMN_RANGE[column];
+            let value: f64 = field.parse().map_err(|_| error(number, format!("{} = '{}' is not a number", columns[column], field)))?;
+            let (least, greatest) = ranges[column];
             if !(value.is_finite() && value > least && value <= greatest) {
-                return Err(error(number, format!("{} = {}: above {} and at most {}", COLUMNS[column], field, least, greatest)));
+                return Err(error(number, format!("{} = {}: above {} and at most {}", columns[column], field, least, greatest)));
             }
-            values[column] = value;
+            values.push(value);
         }
-        let [w_um, l_um, vgs_v, vds_v, samples, mean_ua, sigma_ua, sigma_rel_pct] = values;
-        if samples.fract() != 0.0 || samples < MIN_SAMPLES as f64 {
-            return Err(error(number, format!("samples = {}: a whole number of at least {}", fields[4], MIN_SAMPLES)));
-        }
-        let relative = 100.0 * sigma_ua / mean_ua;
-        if (relative - sigma_rel_pct).abs() > 1e-3 * sigma_rel_pct + 1e-5 {
-            return Err(error(number, format!("sigma_rel_pct = {} but 100 sigma/mean = {:.6}", fields[7], relative)));
-        }
-        rows.push(Measured { w_um, l_um, vgs_v, vds_v, samples: samples as u32, mean_ua, sigma_ua, sigma_rel_pct });
+        rows.push((number, values));
     }
     if !header_seen {
         return Err(Error::File(origin.to_string(), "no header line".into()));
@@ -76,6 +68,31 @@ pub fn parse_fixture(text: &str, origin: &str) -> Result<Vec<Measured>> {
         return Err(Error::File(origin.to_string(), format!("{} sizes, at least {} needed", rows.len(), MIN_SIZES)));
     }
     Ok(rows)
+}
+
+/// Checks a sample count: whole and at least [`MIN_SAMPLES`].
+fn check_samples(origin: &str, line: usize, samples: f64) -> Result<u32> {
+    if samples.fract() != 0.0 || samples < MIN_SAMPLES as f64 {
+        return Err(Error::File(origin.to_string(), format!("line {}: samples = {}: a whole number of at least {}", line, samples, MIN_SAMPLES)));
+    }
+    Ok(samples as u32)
+}
+
+/// Parses the fixture strictly: `#` comments, the header of [`COLUMNS`], then a row a size.
+/// Anything else, a value out of its column's range, too few samples, a relative sigma that
+/// disagrees with sigma/mean, or fewer than [`MIN_SIZES`] rows is an error.
+pub fn parse_fixture(text: &str, origin: &str) -> Result<Vec<Measured>> {
+    let mut out = Vec::new();
+    for (line, values) in parse_table(text, origin, &COLUMNS, &COLUMN_RANGE)? {
+        let [w_um, l_um, vgs_v, vds_v, samples, mean_ua, sigma_ua, sigma_rel_pct] = values[..] else { unreachable!("eight columns") };
+        let samples = check_samples(origin, line, samples)?;
+        let relative = 100.0 * sigma_ua / mean_ua;
+        if (relative - sigma_rel_pct).abs() > 1e-3 * sigma_rel_pct + 1e-5 {
+            return Err(Error::File(origin.to_string(), format!("line {}: sigma_rel_pct = {} but 100 sigma/mean = {:.6}", line, sigma_rel_pct, relative)));
+        }
+        out.push(Measured { w_um, l_um, vgs_v, vds_v, samples, mean_ua, sigma_ua, sigma_rel_pct });
+    }
+    Ok(out)
 }
 
 pub fn load_fixture(path: &Path) -> Result<Vec<Measured>> {
@@ -125,6 +142,12 @@ impl Fit {
 
 /// Groups the sizes by W/L (equal within 1e-6) and averages A in each group.
 pub fn fit(points: &[Measured]) -> Result<Fit> {
+    let sizes: Vec<(f64, f64, f64)> = points.iter().map(|point| (point.w_um, point.l_um, point.sigma_rel_pct)).collect();
+    fit_sizes(&sizes)
+}
+
+/// A fit of (W, L, sigma) in um and the sigma's unit
+fn fit_sizes(points: &[(f64, f64, f64)]) -> Result<Fit> {
     if points.len() < MIN_SIZES {
         return Err(Error::Value(format!("the mismatch fixture has {} sizes, at least {} needed", points.len(), MIN_SIZES)));
     }
@@ -134,9 +157,9 @@ pub fn fit(points: &[Measured]) -> Result<Fit> {
         count: u32,
     }
     let mut groups: Vec<Group> = Vec::new();
-    for point in points {
-        let ratio = point.w_um / point.l_um;
-        let a = point.sigma_rel_pct * (point.w_um * point.l_um).sqrt();
+    for &(w_um, l_um, sigma) in points {
+        let ratio = w_um / l_um;
+        let a = sigma * (w_um * l_um).sqrt();
         match groups.iter_mut().find(|group| (group.ratio - ratio).abs() <= 1e-6 * ratio) {
             Some(group) => {
                 group.sum_a += a;
@@ -150,7 +173,7 @@ pub fn fit(points: &[Measured]) -> Result<Fit> {
     let mut fit = Fit { ratio_min: by_ratio[0].0, ratio_max: by_ratio[by_ratio.len() - 1].0, by_ratio, worst_residual: 0.0 };
     fit.worst_residual = points
         .iter()
-        .map(|point| (point.sigma_rel_pct / fit.sigma_pct(point.w_um, point.l_um).expect("a measured ratio") - 1.0).abs())
+        .map(|&(w_um, l_um, sigma)| (sigma / fit.sigma_pct(w_um, l_um).expect("a measured ratio") - 1.0).abs())
         .fold(0.0, f64::max);
     Ok(fit)
 }
@@ -250,7 +273,7 @@ pub fn compare(predicted_pct: f64, measured_pct: f64, tolerance: f64) -> Result<
     let difference = measured_pct / predicted_pct - 1.0;
     if difference.abs() > tolerance {
         return Err(Error::Value(format!(
-            "measured {:.4} % is {:+.1} % from the predicted {:.4} %, beyond {:.0} %",
+            "measured {:.4} is {:+.1} % from the predicted {:.4}, beyond {:.0} %",
             measured_pct,
             100.0 * difference,
             predicted_pct,
@@ -258,6 +281,99 @@ pub fn compare(predicted_pct: f64, measured_pct: f64, tolerance: f64) -> Result<
         )));
     }
     Ok(difference)
+}
+
+/// Columns of the pair-offset fixture
+pub const OFFSET_COLUMNS: [&str; 8] = ["w_um", "l_um", "id_ua", "vsg_nom_v", "samples", "mean_vsg_v", "sigma_vsg_mv", "sigma_pair_mv"];
+
+const OFFSET_RANGE: [(f64, f64); 8] = [(0.0, 100.0), (0.0, 100.0), (0.0, 1e4), (0.0, 5.0), (0.0, 1e6), (0.0, 5.0), (0.0, 1e3), (0.0, 1e3)];
+
+/// One size of the pair-offset fixture: sigma of Vsg of one diode-connected device, and of a pair
+#[derive(Debug, Clone, PartialEq)]
+pub struct Offset {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub id_ua: f64,
+    pub samples: u32,
+    pub sigma_vsg_mv: f64,
+    pub sigma_pair_mv: f64,
+}
+
+/// Parses the pair-offset fixture as strictly as [`parse_fixture`]; sigma_pair_mv must be
+/// sqrt(2) sigma_vsg_mv.
+pub fn parse_offset_fixture(text: &str, origin: &str) -> Result<Vec<Offset>> {
+    let mut out = Vec::new();
+    for (line, values) in parse_table(text, origin, &OFFSET_COLUMNS, &OFFSET_RANGE)? {
+        let [w_um, l_um, id_ua, _vsg, samples, _mean, sigma_vsg_mv, sigma_pair_mv] = values[..] else { unreachable!("eight columns") };
+        let samples = check_samples(origin, line, samples)?;
+        let pair = std::f64::consts::SQRT_2 * sigma_vsg_mv;
+        if (pair - sigma_pair_mv).abs() > 1e-4 * sigma_pair_mv + 1e-5 {
+            return Err(Error::File(origin.to_string(), format!("line {}: sigma_pair_mv = {} but sqrt(2) sigma_vsg_mv = {:.6}", line, sigma_pair_mv, pair)));
+        }
+        out.push(Offset { w_um, l_um, id_ua, samples, sigma_vsg_mv, sigma_pair_mv });
+    }
+    Ok(out)
+}
+
+pub fn load_offset_fixture(path: &Path) -> Result<Vec<Offset>> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error::File(path.display().to_string(), e.to_string()))?;
+    parse_offset_fixture(&text, &path.display().to_string())
+}
+
+/// A of the pair's offset in mV*um by W/L
+pub fn fit_offset(points: &[Offset]) -> Result<Fit> {
+    let sizes: Vec<(f64, f64, f64)> = points.iter().map(|point| (point.w_um, point.l_um, point.sigma_pair_mv)).collect();
+    fit_sizes(&sizes)
+}
+
+/// sigma of a pair's input offset in mV, each device W x L um
+pub fn pair_offset_mv(fit: &Fit, w_um: f64, l_um: f64) -> Result<f64> {
+    fit.sigma_pct(w_um, l_um).ok_or_else(|| {
+        Error::Value(format!("W/L {:.3} lies outside the measured {:.3} to {:.3}", w_um / l_um, fit.ratio_min, fit.ratio_max))
+    })
+}
+
+/// sigma of a mirror's current ratio over the ratio, in percent: each device's current error is
+/// the unit's over the square root of its units, and the two add in quadrature.
+pub fn mirror_ratio_pct(fit: &Fit, w_unit_um: f64, l_um: f64, input_units: u32, output_units: u32) -> Result<f64> {
+    if input_units == 0 || output_units == 0 {
+        return Err(Error::Value(format!("{}:{}: each device needs a unit", input_units, output_units)));
+    }
+    let unit = fit.sigma_pct(w_unit_um, l_um).ok_or_else(|| {
+        Error::Value(format!("W/L {:.3} lies outside the measured {:.3} to {:.3}", w_unit_um / l_um, fit.ratio_min, fit.ratio_max))
+    })?;
+    Ok(unit * (1.0 / input_units as f64 + 1.0 / output_units as f64).sqrt())
+}
+
+/// The figure of spec row `row` as written, from a report.json of `signoff run` (figure
+/// `spec.ROW`) or from the text of `signoff sim --samples N` (its one line `row ROW, WORD: NUMBER`).
+/// A missing file, a missing or repeated figure, or a value that is not a positive number is an
+/// error.
+pub fn read_row_figure(path: &Path, row: &str) -> Result<f64> {
+    let origin = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| Error::File(origin.clone(), e.to_string()))?;
+    let value = if origin.ends_with(".json") {
+        let StrictJson(report) = serde_json::from_str(&text).map_err(|e| Error::File(origin.clone(), format!("not JSON: {}", e)))?;
+        let key = format!("spec.{}", row);
+        report
+            .get("figures")
+            .and_then(|figures| figures.get(&key))
+            .and_then(|value| value.as_f64())
+            .ok_or_else(|| Error::File(origin.clone(), format!("no number for figure {}", key)))?
+    } else {
+        let head = format!("row {},", row);
+        let lines: Vec<&str> = text.lines().filter(|line| line.trim_start().starts_with(&head)).collect();
+        if lines.len() != 1 {
+            return Err(Error::File(origin.clone(), format!("{} lines for row {}, one expected", lines.len(), row)));
+        }
+        let after = lines[0].split_once(':').map(|parts| parts.1.trim()).unwrap_or("");
+        let number = after.split_whitespace().next().unwrap_or("");
+        number.parse::<f64>().map_err(|_| Error::File(origin.clone(), format!("row {}: '{}' is not a number", row, number)))?
+    };
+    if !(value.is_finite() && value > 0.0) {
+        return Err(Error::File(origin, format!("row {}: {} is not positive", row, value)));
+    }
+    Ok(value)
 }
 
 /// JSON in which an object that holds a key twice is an error
@@ -322,33 +438,7 @@ impl<'de> serde::de::Visitor<'de> for StrictVisitor {
     }
 }
 
-/// The sigma/mean of spec row `row` in percent, from a report.json of `signoff run` (figure
-/// `spec.ROW`, a fraction) or from the text of `signoff sim --samples N` (its one line
-/// `row ROW, WORD: NUMBER ...`). A missing file, a missing or repeated figure, or a value that
-/// is not a positive number is an error.
+/// The sigma/mean of spec row `row` in percent, read as [`read_row_figure`] reads it
 pub fn read_sigma_pct(path: &Path, row: &str) -> Result<f64> {
-    let origin = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|e| Error::File(origin.clone(), e.to_string()))?;
-    let fraction = if origin.ends_with(".json") {
-        let StrictJson(report) = serde_json::from_str(&text).map_err(|e| Error::File(origin.clone(), format!("not JSON: {}", e)))?;
-        let key = format!("spec.{}", row);
-        report
-            .get("figures")
-            .and_then(|figures| figures.get(&key))
-            .and_then(|value| value.as_f64())
-            .ok_or_else(|| Error::File(origin.clone(), format!("no number for figure {}", key)))?
-    } else {
-        let head = format!("row {},", row);
-        let lines: Vec<&str> = text.lines().filter(|line| line.trim_start().starts_with(&head)).collect();
-        if lines.len() != 1 {
-            return Err(Error::File(origin.clone(), format!("{} lines for row {}, one expected", lines.len(), row)));
-        }
-        let after = lines[0].split_once(':').map(|parts| parts.1.trim()).unwrap_or("");
-        let number = after.split_whitespace().next().unwrap_or("");
-        number.parse::<f64>().map_err(|_| Error::File(origin.clone(), format!("row {}: '{}' is not a number", row, number)))?
-    };
-    if !(fraction.is_finite() && fraction > 0.0) {
-        return Err(Error::File(origin, format!("row {}: sigma/mean {} is not positive", row, fraction)));
-    }
-    Ok(100.0 * fraction)
+    Ok(100.0 * read_row_figure(path, row)?)
 }

@@ -33,6 +33,8 @@ pub const MET2: Layer = Layer { name: "met2", gds: (69, 20), pin: Some((69, 16))
 
 pub const ALL_LAYERS: &[Layer] = &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2];
 
+
+
 pub fn layer_by_gds(layer: i16, datatype: i16) -> Option<Layer> {
     ALL_LAYERS.iter().copied().find(|x| x.gds == (layer, datatype))
 }
@@ -104,6 +106,46 @@ pub mod rule {
     /// Drawn tap width (difftap.1 0.15 [KL]); licon.7 0.12 in one direction [MAG]
     pub const TAP_W: i64 = 450;
 
+    // via1 and met2
+    /// via.1a 0.15 square [KL]
+    pub const VIA1: i64 = 150;
+    /// via.2 spacing [KL]
+    pub const VIA1_SPACE: i64 = 170;
+    /// via.4a met1 enclosure 0.055, via.5a 0.085 on two adjacent edges [KL, MAG]
+    pub const MET1_ENC_VIA1: i64 = 55;
+    pub const MET1_ENC_VIA1_END: i64 = 85;
+    /// m2.4 met2 enclosure 0.055, m2.5 0.085 on two adjacent edges [KL]
+    pub const MET2_ENC_VIA1: i64 = 55;
+    pub const MET2_ENC_VIA1_END: i64 = 85;
+    /// m2.1 width, m2.2 spacing [KL]
+    pub const MET2_MIN: i64 = 140;
+    pub const MET2_SPACE: i64 = 140;
+    /// Drawn: a met2 track as wide as its via's enclosure, tracks at width plus spacing
+    pub const TRACK_W: i64 = VIA1 + 2 * MET2_ENC_VIA1;
+    pub const TRACK_PITCH: i64 = TRACK_W + MET2_SPACE;
+
+    // wells
+    /// diff/tap.8 n-well enclosure of p-diffusion, diff/tap.10 of n-tap [MAG]
+    pub const NWELL_ENC: i64 = 180;
+    /// diff/tap.9 n-diffusion to n-well 0.34 [MAG]; drawn the same
+    pub const NDIFF_TO_NWELL: i64 = 340;
+    /// nwell.2a spacing 1.27 [KL]: wells nearer than this are drawn as one
+    pub const NWELL_SPACE: i64 = 1270;
+
+    /// LU.2 n-diffusion within 15 um of a p-tap, LU.3 p-diffusion of an n-tap [MAG]; drawn 14.5
+    pub const LU_TAP_REACH: i64 = 14_500;
+
+    // guard ring
+    /// Drawn tap ring width; licon.7 0.12 in one direction [MAG] holds along the ring
+    pub const RING_TAP_W: i64 = 290;
+    /// Drawn met1 of the ring, as wide as its tap, so that a via1 lands on it (via.4a)
+    pub const RING_MET1_W: i64 = RING_TAP_W;
+    /// licon.9+psdm.5a p-tap to poly contact 0.235 [MAG]; drawn clearance from any poly
+    pub const RING_TO_POLY: i64 = 250;
+    /// Drawn: cuts of a bar stand this far past the inner corner, so that the cuts of two bars
+    /// keep licon.2 and ct.2 across the corner
+    pub const RING_CUT_FROM_CORNER: i64 = 120;
+
     pub const GRID: i64 = crate::geom::GRID_NM;
 }
 
@@ -111,22 +153,41 @@ pub mod rule {
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Device {
     Nfet01v8,
+    Pfet01v8,
 }
 
 impl Device {
     pub fn short(&self) -> &'static str {
         match self {
             Device::Nfet01v8 => "nfet_01v8",
+            Device::Pfet01v8 => "pfet_01v8",
         }
     }
 
     pub fn model(&self) -> &'static str {
         match self {
             Device::Nfet01v8 => "sky130_fd_pr__nfet_01v8",
+            Device::Pfet01v8 => "sky130_fd_pr__pfet_01v8",
         }
     }
 
-    /// Width and length range of one finger, nm [SPICE bins of sky130_fd_pr__nfet_01v8]
+    /// p-channel devices sit in an n-well with n+ taps
+    pub fn in_nwell(&self) -> bool {
+        matches!(self, Device::Pfet01v8)
+    }
+
+    /// Implant of the source and drain
+    pub fn diff_implant(&self) -> Layer {
+        if self.in_nwell() { PSDM } else { NSDM }
+    }
+
+    /// Implant of the bulk tap
+    pub fn tap_implant(&self) -> Layer {
+        if self.in_nwell() { NSDM } else { PSDM }
+    }
+
+    /// Width and length range of one finger, nm [SPICE bins of sky130_fd_pr__nfet_01v8 and
+    /// sky130_fd_pr__pfet_01v8]
     pub fn min_w_nm(&self) -> i64 {
         420
     }
@@ -144,7 +205,7 @@ impl Device {
     }
 }
 
-pub const DEVICES: &[Device] = &[Device::Nfet01v8];
+pub const DEVICES: &[Device] = &[Device::Nfet01v8, Device::Pfet01v8];
 
 pub fn device_names() -> String {
     DEVICES.iter().map(|device| device.short()).collect::<Vec<_>>().join(", ")

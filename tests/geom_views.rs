@@ -146,7 +146,7 @@ fn gds_reads_back_with_layers_shapes_and_labels() {
 #[test]
 fn labels_stay_on_the_grid_and_on_their_pins() {
     let unit = fixed_isrc();
-    let cells = [unit.clone(), abutment(&unit, 2, 2).unwrap(), mos_cell("m", Device::Nfet01v8, 420, 150, 1).unwrap(), mos_cell("m", Device::Nfet01v8, 2000, 500, 4).unwrap()];
+    let cells = [unit.clone(), abutment(&unit, 2, 2).unwrap(), mos_cell("m", Device::Nfet01v8, 420, 150, 1, None).unwrap(), mos_cell("m", Device::Nfet01v8, 2000, 500, 4, None).unwrap()];
     for cell in &cells {
         for pin in &cell.pins {
             let at = pin.rect.label_point();
@@ -273,7 +273,7 @@ fn met1_and_li_meet_their_least_area_at_every_size() {
     for w in [420, 430, 500, 600, 790, 800, 1000, 2000] {
         for l in [150, 155, 200, 330, 500, 1000] {
             for fingers in [1, 2, 3, 4] {
-                cells.push(mos_cell("m", Device::Nfet01v8, w, l, fingers).unwrap());
+                cells.push(mos_cell("m", Device::Nfet01v8, w, l, fingers, None).unwrap());
             }
         }
     }
@@ -307,7 +307,7 @@ fn area_groups_pick_the_largest_piece_in_either_order() {
 
 #[test]
 fn short_gates_get_a_pad_that_holds_a_contact() {
-    let cell = mos_cell("m", Device::Nfet01v8, 420, 150, 1).unwrap();
+    let cell = mos_cell("m", Device::Nfet01v8, 420, 150, 1, None).unwrap();
     let bars: Vec<Rect> = shapes(&cell, tech::POLY).into_iter().filter(|poly| poly.height() == 330).collect();
     assert_eq!(bars.len(), 1);
     assert_eq!(bars[0].width(), rule::PAD_MIN);

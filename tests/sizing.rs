@@ -217,3 +217,50 @@ fn missing_or_garbled_sigma_sources_fail() {
     }
     assert!(sizing::read_sigma_pct(std::path::Path::new("no/such/report.json"), "iu_sigma").is_err());
 }
+
+const OFFSET: &str = "# test\nw_um\tl_um\tid_ua\tvsg_nom_v\tsamples\tmean_vsg_v\tsigma_vsg_mv\tsigma_pair_mv\n\
+4\t1\t5\t1.17\t250\t1.17\t3\t4.242641\n\
+8\t2\t5\t1.2\t250\t1.2\t1.5\t2.121320\n\
+16\t1\t5\t1.08\t250\t1.08\t1.5\t2.121320\n\
+32\t2\t5\t1.1\t250\t1.1\t0.75\t1.060660\n";
+
+#[test]
+fn pair_offset_by_hand() {
+    // A = sqrt(2) * 3 mV * sqrt(4 um2) = 8.485 at W/L 4 and sqrt(2) * 1.5 * sqrt(16) = 8.485 at 16
+    let fit = sizing::fit_offset(&sizing::parse_offset_fixture(OFFSET, "t").unwrap()).unwrap();
+    let sigma = sizing::pair_offset_mv(&fit, 32.0, 2.0).unwrap();
+    assert!((sigma - 8.485281 / 8.0).abs() < 1e-5, "{}", sigma);
+    assert!(sizing::pair_offset_mv(&fit, 64.0, 2.0).is_err());
+    assert!(sizing::pair_offset_mv(&fit, 3.9, 1.0).is_err());
+}
+
+#[test]
+fn garbled_offset_fixtures_fail() {
+    for (bad, says) in [
+        (OFFSET.replace("4.242641", "4.3"), "sqrt(2)"),
+        (OFFSET.replace("\t250\t1.2\t", "\t199\t1.2\t"), "at least 200"),
+        (OFFSET.replace("sigma_pair_mv", "sigma_mv"), "header"),
+        (OFFSET.replace("1.5\t2.121320\n16", "x\t2.121320\n16"), "not a number"),
+        (OFFSET.replacen("4\t1\t5", "4\t1", 1), "fields"),
+        (OFFSET.lines().take(5).collect::<Vec<_>>().join("\n"), "sizes"),
+        (OFFSET.replace("32\t2\t5", "\n32\t2\t5"), "empty line"),
+    ] {
+        let error = sizing::parse_offset_fixture(&bad, "t").unwrap_err().to_string();
+        assert!(error.contains(says), "{} not in {}", says, error);
+    }
+    assert!(sizing::load_offset_fixture(std::path::Path::new("no/such/offset.tsv")).is_err());
+}
+
+#[test]
+fn mirror_ratio_by_hand_in_both_orders() {
+    // a flat A of 3.3 %*um: a unit of 6 x 12 um is 3.3 / sqrt(72), the ratio sqrt(1 + 1/4) of it
+    let fit = flat33();
+    let expected = 3.3 / 72f64.sqrt() * 1.25f64.sqrt();
+    let one_four = sizing::mirror_ratio_pct(&fit, 6.0, 12.0, 1, 4).unwrap();
+    let four_one = sizing::mirror_ratio_pct(&fit, 6.0, 12.0, 4, 1).unwrap();
+    assert!((one_four - expected).abs() < 1e-9 && (four_one - expected).abs() < 1e-9, "{} {} {}", one_four, four_one, expected);
+    let two_two = sizing::mirror_ratio_pct(&fit, 6.0, 12.0, 2, 2).unwrap();
+    assert!(two_two < one_four);
+    assert!(sizing::mirror_ratio_pct(&fit, 6.0, 12.0, 0, 4).is_err());
+    assert!(sizing::mirror_ratio_pct(&fit, 60.0, 1.0, 1, 4).is_err());
+}

@@ -41,11 +41,12 @@ pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
             Gate { device: "M2".into(), l_nm: size.l2_nm, net: "vcn".into(), pad: Side::Bottom },
         ],
         tap: Some(TapSide::Left),
+        strap: true,
     };
     let drawn = stack.draw(&mut cell)?;
     let source = drawn.column_met1[0].ok_or_else(|| Error::Layout("source column not contacted".into()))?;
     let drain = drawn.column_met1[2].ok_or_else(|| Error::Layout("drain column not contacted".into()))?;
-    let tap = drawn.tap_met1.ok_or_else(|| Error::Layout("no tap".into()))?;
+    let tap = *drawn.tap_met1.first().ok_or_else(|| Error::Layout("no tap".into()))?;
 
     // tap to source
     let vss = tap.union(&source);

@@ -1,4 +1,9 @@
 //! Primitives
 
 pub mod isrc;
+pub mod matched;
+pub mod mirror;
 pub mod mos;
+pub mod pair;
+pub mod pattern;
+pub mod ring;

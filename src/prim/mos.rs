@@ -2,7 +2,8 @@
 
 use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
-use crate::geom::{snap_down, snap_up, Rect};
+use crate::geom::{bbox, snap_down, snap_up, Rect};
+use crate::prim::ring::{self, RingKind};
 use crate::netlist::Device as NetDevice;
 use crate::tech::{self, rule, Device};
 
@@ -16,6 +17,17 @@ pub enum Side {
 pub enum TapSide {
     Left,
     Right,
+    Both,
+}
+
+impl TapSide {
+    fn left(&self) -> bool {
+        matches!(self, TapSide::Left | TapSide::Both)
+    }
+
+    fn right(&self) -> bool {
+        matches!(self, TapSide::Right | TapSide::Both)
+    }
 }
 
 /// One finger; fingers with the same device name form one device
@@ -44,8 +56,10 @@ pub struct Stack {
     pub bulk: String,
     pub columns: Vec<Column>,
     pub gates: Vec<Gate>,
-    /// a contacted p+ tap on net `bulk`
+    /// a contacted tap on net `bulk`, p+ or n+ as the device's bulk wants
     pub tap: Option<TapSide>,
+    /// join the columns of a net that owns several on met1 and li1 below the strip
+    pub strap: bool,
 }
 
 /// Where the conductors ended up, for the caller's wiring and pins
@@ -56,13 +70,14 @@ pub struct Drawn {
     pub column_met1: Vec<Option<Rect>>,
     /// met1 of each pad: net, side, rectangle
     pub pads: Vec<(String, Side, Rect)>,
-    pub tap_met1: Option<Rect>,
+    /// met1 of each tap, left first
+    pub tap_met1: Vec<Rect>,
     /// met1 straps joining the columns of one net
     pub straps: Vec<(String, Rect)>,
 }
 
 /// Starts of as many cuts of `size` at `pitch` as fit in [a, b], centred.
-fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
+pub fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
     let room = b - a;
     if room < size {
         return None;
@@ -243,12 +258,10 @@ impl Stack {
         // diffusion and implant; an end away from the tap keeps the edge inset
         let diff = Rect::new(0, 0, x, w)?;
         cell.add(tech::DIFF, diff);
-        let (left, right) = match self.tap {
-            Some(TapSide::Left) => (rule::IMPLANT_ENC, rule::EDGE_INSET),
-            Some(TapSide::Right) => (rule::EDGE_INSET, rule::IMPLANT_ENC),
-            None => (rule::EDGE_INSET, rule::EDGE_INSET),
-        };
-        cell.add(tech::NSDM, Rect::new(diff.x0 - left, diff.y0 - rule::IMPLANT_ENC, diff.x1 + right, diff.y1 + rule::IMPLANT_ENC)?);
+        let tapped = |left: bool| self.tap.map(|side| if left { side.left() } else { side.right() }).unwrap_or(false);
+        let inset = |tap: bool| if tap { rule::IMPLANT_ENC } else { rule::EDGE_INSET };
+        let (left, right) = (inset(tapped(true)), inset(tapped(false)));
+        cell.add(self.device.diff_implant(), Rect::new(diff.x0 - left, diff.y0 - rule::IMPLANT_ENC, diff.x1 + right, diff.y1 + rule::IMPLANT_ENC)?);
 
         // contacted columns
         let (ya, yb) = (rule::DIFF_ENC_LICON_Y, w - rule::DIFF_ENC_LICON_Y);
@@ -342,7 +355,7 @@ impl Stack {
                 }
             }
         }
-        if !strapped.is_empty() {
+        if self.strap && !strapped.is_empty() {
             if self.gates.iter().any(|gate| gate.pad == Side::Bottom) {
                 return Err(Error::Layout("columns of one net are joined below the strip: every gate pad must be on top".into()));
             }
@@ -378,22 +391,19 @@ impl Stack {
             }
         }
 
-        // tap beside the strip; its outer side keeps the edge inset
-        let mut tap_met1 = None;
-        if let Some(side) = self.tap {
-            let tap_x0 = match side {
-                TapSide::Left => -rule::TAP_TO_DIFF - rule::TAP_W,
-                TapSide::Right => diff.x1 + rule::TAP_TO_DIFF,
-            };
+        // taps beside the strip; their outer sides keep the edge inset
+        let mut tap_met1 = Vec::new();
+        for left in [true, false] {
+            if !tapped(left) {
+                continue;
+            }
+            let tap_x0 = if left { -rule::TAP_TO_DIFF - rule::TAP_W } else { diff.x1 + rule::TAP_TO_DIFF };
             let tap = Rect::new(tap_x0, 0, tap_x0 + rule::TAP_W, w)?;
             cell.add(tech::TAP, tap);
-            let (outer_left, outer_right) = match side {
-                TapSide::Left => (rule::EDGE_INSET, rule::IMPLANT_ENC),
-                TapSide::Right => (rule::IMPLANT_ENC, rule::EDGE_INSET),
-            };
-            cell.add(tech::PSDM, Rect::new(tap.x0 - outer_left, tap.y0 - rule::IMPLANT_ENC, tap.x1 + outer_right, tap.y1 + rule::IMPLANT_ENC)?);
+            let (outer_left, outer_right) = if left { (rule::EDGE_INSET, rule::IMPLANT_ENC) } else { (rule::IMPLANT_ENC, rule::EDGE_INSET) };
+            cell.add(self.device.tap_implant(), Rect::new(tap.x0 - outer_left, tap.y0 - rule::IMPLANT_ENC, tap.x1 + outer_right, tap.y1 + rule::IMPLANT_ENC)?);
             let (_li, met1) = contact_column(cell, tap_x0 + (rule::TAP_W - rule::LICON) / 2, ya, yb)?;
-            tap_met1 = Some(met1);
+            tap_met1.push(met1);
         }
 
         for device in self.devices()? {
@@ -407,15 +417,22 @@ impl Stack {
 pub const MAX_FINGERS: u32 = 100;
 
 /// A transistor of `fingers` fingers with ports d g s b: columns s d s d ..., every pad on top,
-/// sources joined on met1 below the strip, drains on li1, a tap on b to the left.
-pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u32) -> Result<Cell> {
+/// sources joined on met1 below the strip, drains on li1, and on b a tap to the left or a ring.
+pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u32, ring: Option<RingKind>) -> Result<Cell> {
     if fingers == 0 || fingers > MAX_FINGERS {
         return Err(Error::Value(format!("{} fingers: from 1 to {}", fingers, MAX_FINGERS)));
     }
     let mut cell = Cell::new(name, &["d", "g", "s", "b"], "prim mos");
     let columns = (0..=fingers).map(|index| Column::Contact(if index % 2 == 0 { "s" } else { "d" }.into())).collect();
     let gates = (0..fingers).map(|_| Gate { device: "M1".into(), l_nm, net: "g".into(), pad: Side::Top }).collect();
-    let stack = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), columns, gates, tap: Some(TapSide::Left) };
+    if let Some(kind) = ring {
+        let wanted = if device.in_nwell() { RingKind::N } else { RingKind::P };
+        if kind != wanted {
+            return Err(Error::Value(format!("a {} ring on {}: the ring is the tap of b, so {} takes {}", kind.name(), device.short(), device.short(), wanted.name())));
+        }
+    }
+    let tap = if ring.is_some() { None } else { Some(TapSide::Left) };
+    let stack = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), columns, gates, tap, strap: true };
     let drawn = stack.draw(&mut cell)?;
 
     // pins; with several drains, one column's met1 carries the pin and li1 joins the rest
@@ -425,7 +442,20 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
     cell.pin("s", tech::MET1, source_pin, PinUse::Analog)?;
     cell.pin("d", tech::MET1, drain_pin, PinUse::Analog)?;
     cell.pin("g", tech::MET1, drawn.pads[0].2, PinUse::Analog)?;
-    cell.pin("b", tech::MET1, drawn.tap_met1.expect("a tap"), PinUse::Ground)?;
+    let bulk_use = if device.in_nwell() { PinUse::Power } else { PinUse::Ground };
+    match ring {
+        Some(kind) => {
+            let drawn_ring = ring::wrap(&mut cell, kind)?;
+            cell.pin("b", tech::MET1, drawn_ring.met1[0], bulk_use)?;
+        }
+        None => {
+            cell.pin("b", tech::MET1, drawn.tap_met1[0], bulk_use)?;
+            if device.in_nwell() {
+                let active = bbox(cell.shapes.iter().filter(|shape| shape.layer == tech::DIFF || shape.layer == tech::TAP).map(|shape| &shape.rect)).expect("a strip");
+                cell.add(tech::NWELL, active.grow(rule::NWELL_ENC));
+            }
+        }
+    }
     cell.normalize();
     cell.check()?;
     Ok(cell)

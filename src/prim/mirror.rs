@@ -1,0 +1,71 @@
+//! Ratioed current mirrors
+
+use crate::cell::{Cell, PinUse};
+use crate::error::{Error, Result};
+use crate::prim::matched::{Role, Rows};
+use crate::prim::pattern::{self, Pattern, Placement};
+use crate::prim::ring::RingKind;
+use crate::tech::Device;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Mirror {
+    pub device: Device,
+    pub w_finger_nm: i64,
+    pub l_nm: i64,
+    /// units of the input and of the output device
+    pub ratio: (u32, u32),
+    pub pattern: Pattern,
+    pub dummies: u32,
+    pub ring: Option<RingKind>,
+}
+
+impl Mirror {
+    /// The rail that sources and bulk share
+    pub fn rail(&self) -> &'static str {
+        if self.device.in_nwell() { "vdd" } else { "vss" }
+    }
+
+    pub fn placement(&self) -> Result<Placement> {
+        pattern::place_centred(self.pattern, self.ratio.0, self.ratio.1)
+    }
+}
+
+/// A mirror of ports in, out and the rail: M1 the diode on in, M2 the output, every unit two
+/// fingers of one W and L.
+pub fn mirror(name: &str, spec: &Mirror, generator: &str) -> Result<Cell> {
+    let placement = spec.placement()?;
+    let rail = spec.rail();
+    let mut cell = Cell::new(name, &["in", "out", rail], generator);
+    let rows = Rows {
+        device: spec.device,
+        w_finger_nm: spec.w_finger_nm,
+        l_nm: spec.l_nm,
+        source: rail.into(),
+        bulk: rail.into(),
+        dummies: spec.dummies,
+        a: Role { device: "M1".into(), gate: "in".into(), drain: "in".into() },
+        b: Role { device: "M2".into(), gate: "in".into(), drain: "out".into() },
+        ring: spec.ring,
+    };
+    let drawn = rows.draw(&mut cell, &placement)?;
+    for (net, layer, rect) in drawn.pins {
+        let usage = if net == rail { if spec.device.in_nwell() { PinUse::Power } else { PinUse::Ground } } else { PinUse::Analog };
+        cell.pin(&net, layer, rect, usage)?;
+    }
+    if cell.netlist.devices.iter().all(|device| device.name() != "M2") {
+        return Err(Error::Layout("the mirror has no output device".into()));
+    }
+    cell.normalize();
+    cell.check()?;
+    Ok(cell)
+}
+
+/// Ratio error in percent that channel-length modulation alone gives when the output sits at
+/// `vout_v` and the input diode at `vin_v`: the output current moves by (vout - vin) / rout.
+pub fn clm_error_pct(vin_v: f64, vout_v: f64, rout_ohm: f64, iout_a: f64) -> Result<f64> {
+    if !(rout_ohm.is_finite() && rout_ohm > 0.0 && iout_a.is_finite() && iout_a > 0.0 && vin_v.is_finite() && vout_v.is_finite()) {
+        return Err(Error::Value(format!("rout {} ohm and iout {} A must be positive, the voltages finite", rout_ohm, iout_a)));
+    }
+    let delta = (vout_v - vin_v) / rout_ohm;
+    Ok(100.0 * delta / (iout_a - delta))
+}

@@ -1,0 +1,58 @@
+//! Matched pairs
+
+use crate::cell::{Cell, PinUse};
+use crate::error::Result;
+use crate::prim::matched::{Role, Rows};
+use crate::prim::pattern::{self, Pattern, Placement};
+use crate::prim::ring::RingKind;
+use crate::tech::Device;
+
+pub const PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "b"];
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pair {
+    pub device: Device,
+    pub w_finger_nm: i64,
+    pub l_nm: i64,
+    /// two-finger units of each device
+    pub units: u32,
+    pub pattern: Pattern,
+    pub dummies: u32,
+    pub ring: Option<RingKind>,
+}
+
+impl Pair {
+    /// abab is the interdigitated form, whose centroids lie a unit apart; the others must centre.
+    pub fn placement(&self) -> Result<Placement> {
+        if self.pattern == Pattern::Abab {
+            pattern::place(self.pattern, self.units, self.units)
+        } else {
+            pattern::place_centred(self.pattern, self.units, self.units)
+        }
+    }
+}
+
+/// M1 (ga, da) and M2 (gb, db) on the common source s, bulk b.
+pub fn pair(name: &str, spec: &Pair, generator: &str) -> Result<Cell> {
+    let placement = spec.placement()?;
+    let mut cell = Cell::new(name, &PORTS, generator);
+    let rows = Rows {
+        device: spec.device,
+        w_finger_nm: spec.w_finger_nm,
+        l_nm: spec.l_nm,
+        source: "s".into(),
+        bulk: "b".into(),
+        dummies: spec.dummies,
+        a: Role { device: "M1".into(), gate: "ga".into(), drain: "da".into() },
+        b: Role { device: "M2".into(), gate: "gb".into(), drain: "db".into() },
+        ring: spec.ring,
+    };
+    let drawn = rows.draw(&mut cell, &placement)?;
+    for (net, layer, rect) in drawn.pins {
+        let usage = if net == "b" { if spec.device.in_nwell() { PinUse::Power } else { PinUse::Ground } } else { PinUse::Analog };
+        cell.pin(&net, layer, rect, usage)?;
+    }
+    cell.normalize();
+    cell.check()?;
+    Ok(cell)
+}

@@ -1,0 +1,150 @@
+//! Guard rings
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::geom::{bbox, Rect};
+use crate::prim::mos::cut_array;
+use crate::tech::{self, rule, Layer};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum RingKind {
+    /// p+ tap in the substrate, on the ground net
+    P,
+    /// n+ tap in an n-well that covers the ring and all inside it, on the supply net
+    N,
+}
+
+impl RingKind {
+    pub const NAMES: &'static str = "p, n";
+
+    pub fn parse(text: &str) -> Option<RingKind> {
+        match text {
+            "p" => Some(RingKind::P),
+            "n" => Some(RingKind::N),
+            _ => None,
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            RingKind::P => "p",
+            RingKind::N => "n",
+        }
+    }
+
+    fn implant(&self) -> Layer {
+        match self {
+            RingKind::P => tech::PSDM,
+            RingKind::N => tech::NSDM,
+        }
+    }
+}
+
+/// Where a ring was drawn
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Ring {
+    /// inner edge of the tap
+    pub inner: Rect,
+    /// met1 bars: bottom, top, left, right
+    pub met1: [Rect; 4],
+}
+
+/// Clearance of the tap's inner edge from each layer inside
+fn clearance(layer: Layer) -> Option<i64> {
+    let value = match layer.name {
+        "diff" | "tap" => rule::TAP_TO_DIFF,
+        "nsdm" | "psdm" => rule::IMPLANT_ENC,
+        "poly" | "licon" | "npc" => rule::RING_TO_POLY,
+        "li1" => rule::LI_MIN - (rule::RING_TAP_W - rule::LI_MIN) / 2,
+        "mcon" | "met1" => rule::MET1_SPACE,
+        "nwell" => rule::NDIFF_TO_NWELL,
+        _ => return None,
+    };
+    Some(value)
+}
+
+/// Four bars of width `width` around `inner`, the bottom and top ones over the corners
+fn bars(inner: &Rect, width: i64) -> Result<[Rect; 4]> {
+    Ok([
+        Rect::new(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y0)?,
+        Rect::new(inner.x0 - width, inner.y1, inner.x1 + width, inner.y1 + width)?,
+        Rect::new(inner.x0 - width, inner.y0, inner.x0, inner.y1)?,
+        Rect::new(inner.x1, inner.y0, inner.x1 + width, inner.y1)?,
+    ])
+}
+
+/// The inner tap edge that clears every shape of `cell`; an n ring takes in the n-wells inside.
+pub fn inner_edge(cell: &Cell, kind: RingKind) -> Result<Rect> {
+    let mut edges = Vec::new();
+    for shape in &cell.shapes {
+        if kind == RingKind::N && shape.layer == tech::NWELL {
+            continue;
+        }
+        if let Some(by) = clearance(shape.layer) {
+            edges.push(shape.rect.grow(by));
+        }
+    }
+    bbox(edges.iter()).ok_or_else(|| Error::Layout(format!("{}: nothing to put a ring around", cell.name)))
+}
+
+/// Draws a closed ring of `kind` on `net` with its tap's inner edge at `inner`: tap, implant,
+/// licon, li1, mcon and met1, and for an n ring one n-well over all.
+pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
+    let width = rule::RING_TAP_W;
+    for rect in bars(&inner, width)? {
+        cell.add(tech::TAP, rect);
+    }
+    let implant_inner = inner.grow(-rule::IMPLANT_ENC);
+    for rect in bars(&implant_inner, width + 2 * rule::IMPLANT_ENC)? {
+        cell.add(kind.implant(), rect);
+    }
+
+    // cuts along the straight parts, clear of the corners
+    let margin = rule::RING_CUT_FROM_CORNER;
+    let offset = (width - rule::LICON) / 2;
+    let cuts = |cell: &mut Cell, layer: Layer, size: i64, pitch: i64| -> Result<()> {
+        let along_x = cut_array(inner.x0 + margin, inner.x1 - margin, size, pitch).ok_or_else(|| Error::Layout("the ring is too small for a contact".into()))?;
+        let along_y = cut_array(inner.y0 + margin, inner.y1 - margin, size, pitch).ok_or_else(|| Error::Layout("the ring is too small for a contact".into()))?;
+        let inset = offset + (rule::LICON - size) / 2;
+        for x in &along_x {
+            cell.add(layer, Rect::new(*x, inner.y0 - width + inset, x + size, inner.y0 - width + inset + size)?);
+            cell.add(layer, Rect::new(*x, inner.y1 + width - inset - size, x + size, inner.y1 + width - inset)?);
+        }
+        for y in &along_y {
+            cell.add(layer, Rect::new(inner.x0 - width + inset, *y, inner.x0 - width + inset + size, y + size)?);
+            cell.add(layer, Rect::new(inner.x1 + width - inset - size, *y, inner.x1 + width - inset, y + size)?);
+        }
+        Ok(())
+    };
+    cuts(cell, tech::LICON, rule::LICON, rule::LICON_PITCH)?;
+    cuts(cell, tech::MCON, rule::MCON, rule::MCON_PITCH)?;
+
+    // li1 centred on the tap, met1 as wide as the tap
+    let li_inner = inner.grow(offset);
+    for rect in bars(&li_inner, rule::LI_MIN)? {
+        cell.add(tech::LI, rect);
+    }
+    let met1 = bars(&inner, rule::RING_MET1_W)?;
+    for rect in met1 {
+        cell.add(tech::MET1, rect);
+    }
+    if kind == RingKind::N {
+        cell.add(tech::NWELL, inner.grow(width + rule::NWELL_ENC));
+    }
+    Ok(Ring { inner, met1 })
+}
+
+/// A ring around everything already in `cell`.
+pub fn wrap(cell: &mut Cell, kind: RingKind) -> Result<Ring> {
+    if kind == RingKind::N {
+        let n_diffusion = cell.shapes.iter().any(|shape| {
+            shape.layer == tech::DIFF && cell.shapes.iter().any(|other| other.layer == tech::NSDM && other.rect.overlaps(&shape.rect))
+        });
+        if n_diffusion {
+            return Err(Error::Value(format!("{}: an n ring puts all inside it in one n-well, so it can hold p-channel devices only", cell.name)));
+        }
+    }
+    let inner = inner_edge(cell, kind)?;
+    draw(cell, kind, inner)
+}
+

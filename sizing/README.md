@@ -98,3 +98,65 @@ sqrt(1 + 1/16), 0.682 % for this size (same run). The row `iu_sigma` measured 0.
 mismatch samples (`signoff run signoff/prims.toml`, commit 968147c, 2026-12-21). `make check` fails
 if the measured and the predicted figure are more than 20 % apart. The isrc_cas datasheet holds the
 comparison with its runs.
+
+## Offset of a pfet_01v8 pair
+
+The input pair of an op-amp needs the gate-referred mismatch of one `sky130_fd_pr__pfet_01v8`.
+`measure_pair_offset.sh` diode-connects each device, gate tied to drain, with source and bulk at
+1.8 V and an ideal current source pulling 5 uA out of the drain to ground, at tt and 27 C. The
+figure is Vsg = 1.8 V - v(drain). It measures seven sizes (nf=1, mult=1) and writes the fixture
+`pfet_01v8_offset.tsv`, whose `#` lines say how it was made, as in the nfet fixture. Then come one
+header line and one tab-separated row per size.
+
+| column | unit | meaning |
+|---|---|---|
+| `w_um`, `l_um` | um | drawn W and L |
+| `id_ua` | uA | the drain current, 5.0 |
+| `vsg_nom_v` | V | the Vsg with mismatch off |
+| `samples` | | mismatch samples of the size |
+| `mean_vsg_v` | V | mean Vsg of the samples |
+| `sigma_vsg_mv` | mV | sample standard deviation (n-1) of Vsg |
+| `sigma_pair_mv` | mV | sqrt(2) sigma_vsg_mv, the offset sigma of a pair of two such devices |
+
+The script writes two decks into a fresh temporary run folder, which it keeps. `check.sp` runs one
+device of each size with mismatch off and prints its Vsg and |Vsd|, which are equal because the
+gate is tied to the drain. `mc.sp` runs 250 instances of every size, each with its own current
+source, in one ngspice run with `.option seed=1` and `MC_MM_SWITCH=1`. The model header and the
+`.spiceinit` are those of the nfet fixture, and the same seed gives the same file.
+
+### How you run it
+
+From the project root, with ngspice on the path and `$PDK_ROOT` set, you run
+
+    bash sizing/measure_pair_offset.sh
+
+It prints one line as it starts each step, the nominal Vsg and |Vsd| of each size, then the
+coefficient A = sigma_vsg_mv * sqrt(W L) of each size as table rows for this file, the
+least-squares A, and where it wrote the fixture and kept the run folder. It exits non-zero with a
+one-line message and leaves the old fixture in place if ngspice or `$PDK_ROOT` is missing, ngspice
+reports an error, a Vsg or |Vsd| cannot be parsed, a size has other than 250 values, a nominal
+drain lies outside the rails, or a size shows no spread.
+
+### Result
+
+The run of 2026-12-21 on commit 3b6c1ef with ngspice-45 took 19 s, and a rerun wrote the same file.
+
+| W (um) | L (um) | Vsg nominal (V) | sigma Vsg (mV) | sigma pair (mV) | A (mV*um) |
+|---|---|---|---|---|---|
+| 4  | 1 | 1.17465 | 3.23878  | 4.58032 | 6.48 |
+| 8  | 1 | 1.12584 | 2.18041  | 3.08357 | 6.17 |
+| 16 | 1 | 1.07810 | 1.34567  | 1.90306 | 5.38 |
+| 8  | 2 | 1.20915 | 1.53608  | 2.17235 | 6.14 |
+| 16 | 2 | 1.14941 | 1.14564  | 1.62017 | 6.48 |
+| 32 | 2 | 1.10004 | 0.733388 | 1.03717 | 5.87 |
+| 16 | 4 | 1.22102 | 0.771102 | 1.09050 | 6.17 |
+
+One A through the origin on 1/sqrt(W L), fitted by least squares to all seven sizes, is
+6.225 mV*um.
+
+The nominal Vsg lies between 1.08 and 1.22 V, above the 0.6 to 1.0 V you may expect, because the
+kit's `vth0` of this device is about -1.06 V at these lengths. The kit's mismatch of the device is a
+threshold shift alone, `sw_mm_vth0_sky130_fd_pr__pfet_01v8` = 5.856 mV*um divided by sqrt(W L),
+and a diode-connected device at a fixed current passes it to Vsg almost one for one, so A should be
+the same for every size. With 250 samples each sigma is known to about 4.5 % (one standard error),
+and the rows lie from 8 % below to 11 % above 5.856 mV*um.

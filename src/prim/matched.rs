@@ -1,6 +1,6 @@
 //! Matched devices in rows of units
 
-use crate::cell::Cell;
+use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
 use crate::geom::{bbox, snap_down, Point, Rect, Transform};
 use crate::netlist::Device as NetDevice;
@@ -38,10 +38,9 @@ pub const DUMMY: &str = "MD";
 /// Most dummy fingers at a row end
 pub const MAX_DUMMIES: u32 = 4;
 
-/// Where each net can carry its pin
+/// What the rows drew beside the devices
 #[derive(Debug, Clone, PartialEq)]
 pub struct Drawn {
-    pub pins: Vec<(String, Layer, Rect)>,
     pub ring: Option<Ring>,
 }
 
@@ -172,7 +171,8 @@ impl Rows {
         Ok(RowDrawn { cell, down, up, bottom: bound.y0, top: bound.y1 })
     }
 
-    /// Draws the placement into `cell` and adds the devices, merged over rows, to its netlist.
+    /// Draws the placement into `cell`, adds the devices, merged over rows, to its netlist, and
+    /// puts each net's pin on the track of the upper row, the bulk's on the ring if there is one.
     pub fn draw(&self, cell: &mut Cell, placement: &Placement) -> Result<Drawn> {
         self.validate()?;
         if placement.rows.is_empty() || placement.rows.len() > 2 {
@@ -332,7 +332,11 @@ impl Rows {
             pins.push((self.bulk.clone(), tech::MET1, ring.met1[0]));
             drawn_ring = Some(ring);
         }
-        Ok(Drawn { pins, ring: drawn_ring })
+        let bulk_use = if self.device.in_nwell() { PinUse::Power } else { PinUse::Ground };
+        for (net, layer, rect) in &pins {
+            cell.pin(net, *layer, *rect, if net == &self.bulk { bulk_use } else { PinUse::Analog })?;
+        }
+        Ok(Drawn { ring: drawn_ring })
     }
 }
 

@@ -1,6 +1,6 @@
 //! Ratioed current mirrors
 
-use crate::cell::{Cell, PinUse};
+use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::prim::matched::{Role, Rows};
 use crate::prim::pattern::{self, Pattern, Placement};
@@ -47,14 +47,7 @@ pub fn mirror(name: &str, spec: &Mirror, generator: &str) -> Result<Cell> {
         b: Role { device: "M2".into(), gate: "in".into(), drain: "out".into() },
         ring: spec.ring,
     };
-    let drawn = rows.draw(&mut cell, &placement)?;
-    for (net, layer, rect) in drawn.pins {
-        let usage = if net == rail { if spec.device.in_nwell() { PinUse::Power } else { PinUse::Ground } } else { PinUse::Analog };
-        cell.pin(&net, layer, rect, usage)?;
-    }
-    if cell.netlist.devices.iter().all(|device| device.name() != "M2") {
-        return Err(Error::Layout("the mirror has no output device".into()));
-    }
+    rows.draw(&mut cell, &placement)?;
     cell.normalize();
     cell.check()?;
     Ok(cell)

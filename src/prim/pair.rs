@@ -1,6 +1,6 @@
 //! Matched pairs
 
-use crate::cell::{Cell, PinUse};
+use crate::cell::Cell;
 use crate::error::Result;
 use crate::prim::matched::{Role, Rows};
 use crate::prim::pattern::{self, Pattern, Placement};
@@ -47,11 +47,7 @@ pub fn pair(name: &str, spec: &Pair, generator: &str) -> Result<Cell> {
         b: Role { device: "M2".into(), gate: "gb".into(), drain: "db".into() },
         ring: spec.ring,
     };
-    let drawn = rows.draw(&mut cell, &placement)?;
-    for (net, layer, rect) in drawn.pins {
-        let usage = if net == "b" { if spec.device.in_nwell() { PinUse::Power } else { PinUse::Ground } } else { PinUse::Analog };
-        cell.pin(&net, layer, rect, usage)?;
-    }
+    rows.draw(&mut cell, &placement)?;
     cell.normalize();
     cell.check()?;
     Ok(cell)

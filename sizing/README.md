@@ -121,8 +121,9 @@ header line and one tab-separated row per size.
 The script writes two decks into a fresh temporary run folder, which it keeps. `check.sp` runs one
 device of each size with mismatch off and prints its Vsg and |Vsd|, which are equal because the
 gate is tied to the drain. `mc.sp` runs 250 instances of every size, each with its own current
-source, in one ngspice run with `.option seed=1` and `MC_MM_SWITCH=1`. The model header and the
-`.spiceinit` are those of the nfet fixture, and the same seed gives the same file.
+source, in one ngspice run with `.option seed=1` and `MC_MM_SWITCH=1`. The model header, the
+`.spiceinit`, the tool checks and the run folder come from `kit.sh`, which both scripts source, and
+the same seed gives the same file.
 
 ### How you run it
 

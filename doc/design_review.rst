@@ -56,8 +56,10 @@ Review of the plan
      - high
      - A contacted p+ tap on vss in every unit, the outer ring kept.
      - Partly covered. isrc_cas holds its tap and passes both DRC decks, and the 2 x 2 abutment
-       isrc_cas_2x2 passes too (``signoff run signoff/prims.toml``, commit 2178aca). The 16 x 16
-       array through DRC with zero LU errors lands with the tiler.
+       isrc_cas_2x2 passes too (``signoff run signoff/prims.toml``, commit 2178aca). The guard
+       ring primitive closes around ring, pair and mirror_1to4, all clean in both decks, and a
+       matched row too long for its end taps is refused (case M4). The 16 x 16 array through DRC
+       with zero LU errors lands with the tiler.
    * - R7
      - A one-sided calibration loses to the brute-force sweep.
      - medium
@@ -197,3 +199,82 @@ random draw of mutations (a score, seed 4471).
      - Titles only at the top of each file, bare-label comments, whole-word names, user guides
        that address the reader, docs/ moved to doc/.
      - The before-stop hook's style pointers, read on the final change.
+
+Guard ring, matched pair and ratioed mirror
+-------------------------------------------
+
+The cases below were found while the ring, pair and mirror primitives were drawn and signed off.
+Scratch runs are ``signoff run`` on a scratch configuration with ``--only drc,lvs,lef``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - In a two-row cc pair, a column of the upper row and one of the lower row at the same x ran
+       their met1 stubs to a shared channel track each, past each other, and shorted da to db.
+     - high
+     - Each row has its own channel tracks, and the two tracks of a net are joined by met1 at a
+       side of the rows.
+     - LVS of pair: 3 devices and 6 ports match (``signoff run signoff/prims.toml -v``, commit
+       5fe7aae, 2026-12-21). Before the fix the scratch run said "the ports da and db are
+       shorted".
+   * - M2
+     - A dummy's gate pad tied to the column on the side of the next unit came 0.025 um from that
+       unit's gate pad (m1.2, 7 Magic and 1 KLayout errors on a 1:4 mirror).
+     - medium
+     - The tie takes the column beside the pad whose riser and jog keep 0.14 um from every pad of
+       another net.
+     - DRC of mirror_1to4 and pair: no violation (same run).
+   * - M3
+     - The stub ends of the two rows' deepest channel tracks at one x stood 0.08 um apart (m1.2, 8
+       KLayout and 32 Magic errors on a 2:8 cc mirror).
+     - medium
+     - The two sets of tracks are drawn a via landing plus 0.14 um apart.
+     - DRC of pair (two rows) and of a 2:8 cc mirror in a scratch run: no violation (2026-12-21).
+   * - M4
+     - A matched row without a ring, tapped only at its ends, fails latch-up: 18 LU.2 errors on a
+       2:8 cc mirror 140 um long and 5 LU.3 errors on an abab pair 41 um long.
+     - high
+     - A row whose diffusion runs beyond twice 14.5 um is refused with the message that it needs a
+       ring.
+     - tests/matched.rs ``a_long_row_without_a_ring_is_refused``.
+   * - M5
+     - signoff refuses a cell whose schematic holds no device ("the schematic holds no device"), so
+       a bare ring cannot be signed off.
+     - low
+     - The ring cell is a ring around a two-finger pfet_01v8 (``prim mos --ring n``), which checks
+       the ring in DRC, LVS, extraction and LEF. Rings are drawn only around a cell's content.
+     - Cell ring in signoff/prims.toml: clean in DRC, 1 device and 4 ports match (commit
+       5fe7aae).
+   * - M6
+     - pfet_01v8 needs Vsg of 1.08 to 1.22 V at 5 uA and tt (sizing/pfet_01v8_offset.tsv), and the
+       pair's common source sits 1.24 V above its gates at ss_cold. A pfet_01v8 input pair
+       therefore cannot take the gain trim's tap at 0.55 V with a 1.62 V supply.
+     - high
+     - None in this part, since the pair primitive takes any device. The op-amp of the bias block
+       must choose its input device and tap voltage with this in view.
+     - Open. Lands with the bias and gain trim block.
+   * - M7
+     - The sizing predicts 0.994 mV of offset sigma for the pair, and the 40 samples of row
+       pair_offset read 1.282 mV, 29 % more, beyond the 20 % asked.
+     - low
+     - None. 300 samples of the same bench read 1.066 mV, 7 % over the prediction, so the 40
+       samples sit 2.4 standard errors high. The case stays listed.
+     - ``miss:sizing:pair_offset`` in signoff/pending. ``make sizing-check`` reports it, and fails
+       once it passes while still listed.
+   * - M8
+     - The extracted mirror's ratio error at tt is 0.262 %, of which channel-length modulation by
+       hand gives 0.177 %. The rest, 0.083 %, stays with out held at in, and the schematic shows
+       none.
+     - low
+     - None needed against the 1 % row. The remainder is the wiring's resistance: extracted with
+       parasitics "c", the same bench with out held at in reads 0.000 %.
+     - tests/matched.rs ``clm_error_against_a_schematic_run`` (hand 0.177 % against 0.181 % on the
+       schematic). The runs with out held at in, on "rc" and on "c", were a scratch bench and
+       configuration (2026-12-21).

@@ -14,10 +14,14 @@ current-steering DAC that feeds a current-mode up-conversion mixer.
 | isrc_cas_2x2 | `eisen-loom prim isrc --tile 2x2` | four isrc_cas abutted at the cell's own pitch, the start of the unit array |
 | mos_nf4 | `eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4` | a four-finger nfet_01v8 with straps and a tap |
 | mos_min | `eisen-loom prim mos --w 0.42 --l 0.15 --nf 1 --name mos_min` | the smallest transistor the generator accepts |
+| ring | `eisen-loom prim mos --dev pfet_01v8 --w 2 --l 0.5 --nf 2 --ring n --name ring` | a two-finger pfet_01v8 inside an n+ guard ring in one n-well |
+| pair | `eisen-loom prim pair --dev pfet_01v8 --units 4 --pattern cc --dummies 1 --ring n` | a common-centroid pfet_01v8 pair, each device 32 x 2 um |
+| mirror_1to4 | `eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --pattern abba --dummies 1 --ring p` | a 1:4 nfet_01v8 mirror in abba order inside a p+ guard ring |
 
-All four pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
-extraction and the LEF check in `signoff run signoff/prims.toml`. The rows of isrc_cas and their
-figures are in its datasheet, doc/isrc_cas.md. Everything that is not built or not met yet stands
+All seven pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
+extraction and the LEF check in `signoff run signoff/prims.toml`. The rows and their figures are in
+the datasheets of isrc_cas, pair and mirror_1to4 in doc/, and the guide Guard rings, matched pairs
+and ratioed mirrors tells how they are drawn. Everything that is not built or not met yet stands
 as a row in signoff/pending, which CI prints.
 
 ## Setting up a fresh machine
@@ -44,11 +48,16 @@ serde_json (reading signoff's report.json strictly, a repeated key being an erro
 ## Commands
 
     eisen-loom prim isrc [--sigma-pct 0.7] [--l2 1.0] [--tile 2x2] [--out build/isrc_cas]
-    eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4
+    eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4 [--dev pfet_01v8 --ring n]
+    eisen-loom prim mirror --ratio 1:4 [--pattern abba] [--dummies 1] [--ring p] [--w 3 --l 12]
+    eisen-loom prim pair [--units 4] [--pattern cc] [--dummies 1] [--ring n] [--w 4 --l 2]
     eisen-loom sizing unit
+    eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12
+    eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2
     eisen-loom sizing compare --from build/signoff/prims/report.json --row iu_sigma
 
-Every command takes `--kit` (only `sky130`) and `--dev` (only `nfet_01v8` so far). Sizes are
+Every command takes `--kit` (only `sky130`) and `--dev` (`nfet_01v8`, the default, or
+`pfet_01v8`). Sizes are
 bounded before anything is drawn. A finger is 0.42 to 100 um wide and 0.15 to 100 um long, a
 transistor has 1 to 100 fingers, and the cascode of isrc_cas is 0.33 to 100 um long. Bad input
 gets a one-line error that names the argument and what is allowed, exit status 2, and no file. A
@@ -58,15 +67,16 @@ command writes all three views or none of them.
 |---|---|
 | `make drc`, `make lvs`, `make pex` | `signoff run signoff/prims.toml --only` that check |
 | `make bench CORNER=ff` | every bench at ff_cold and ff_hot (tt, ss, ff or one corner's name) |
-| `make mc N=40` | the unit current over N mismatch samples, against the sizing |
-| `make crossings` | the benches of isrc_cas at the eight crossing corners, outside CI (doc/crossings.md) |
+| `make mc N=40` | the unit current, the mirror's ratio and the pair's offset over N mismatch samples, against the sizing |
+| `make crossings` | every bench at the eight crossing corners, outside CI (doc/crossings.md) |
+| `make sizing-check` | the sizing's predictions against the mismatch rows of the last `signoff run` |
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (mos, isrc), sizing, ngspice |
-| sizing/ | the mismatch measurement script and its fixture, which the sizing reads |
+| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (mos, isrc, ring, pattern, matched, mirror, pair), sizing, ngspice |
+| sizing/ | the two mismatch measurement scripts and their fixtures, which the sizing reads |
 | benches/ | the ngspice decks of the primitives' rows |
 | signoff/ | prims.toml, the crossing corners and their wrapper, the locked limits, the pending list |
 | tests/ | cargo tests, their fixtures and the planted faults |

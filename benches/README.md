@@ -115,3 +115,31 @@ of M1 and M2 through device probes (`@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 find only the schematic's devices, because extraction renumbers them, so the bench is declared in
 signoff/prims-crossings.toml alone and runs with `--schematic`. The margins it printed are in the
 isrc_cas datasheet and in doc/crossings.md.
+
+# Benches of mirror_1to4 and pair
+
+| deck | prints | unit | judged by the rows |
+|---|---|---|---|
+| `mirror_dc.sp` | `ratio`, the output current over the 4 uA input | | `mirror_ratio_sigma` over 40 mismatch samples at tt |
+| | `ratio_err_pct`, ratio / 4 - 1 | % | `mirror_ratio_error` at every corner |
+| | `iout_ua`, `vin_v`, `vout_v`, `rout_mohm`, the output current, both drains and the output resistance | uA, V, Mohm | none |
+| `pair_dc.sp` | `vos_mv`, the input offset, v(gb) - v(ga) | mV | `pair_offset`, its sigma over 40 mismatch samples at tt |
+| | `ia_ua`, `ib_ua`, `vs_v`, both drain currents and the common source | uA, V | none |
+
+## mirror_dc
+
+An ideal 4 uA (`IIN 0 in {iin}`) flows into in, so the one input unit of M1 works at the unit
+source's 4 uA, the current of the mismatch fixture. out is held at vdd/2 through `VOUT out step
+{vdd/2}` and `VSTEP step 0 0`, and `.dc VSTEP -0.01 0.01 0.01` runs three points in one plot. The
+middle point gives the ratio, and the outer two give rout = 20 mV over the change of the output
+current. Holding out away from in, as the circuit that the mirror feeds does, lets the ratio error
+show channel-length modulation. The datasheet compares it with (vout - vin) / rout by hand.
+
+## pair_dc
+
+An ideal 10 uA tail (`ITAIL vdd s {itail}`) feeds s, ga sits at vcm = 0.2 V, and both drains are
+held at 0 V by `VDA` and `VDB`, whose currents the loop reads. `BGB gb 0 V = {vcm} -
+{gain}*(i(vda) - i(vdb))` moves gb until both drains carry 5 uA each, with a gain of 1e8 V/A, so
+that the residue of the loop is under 1 uV. vos_mv is then the voltage between the two gates that
+balances the pair, which is the offset of the mismatch sample. At a corner without mismatch it is
+zero, and the row judges only its sigma over the samples.

@@ -1,4 +1,4 @@
-# Crossing corners of isrc_cas
+# Crossing corners of the primitives
 
 isrc_cas is the cascoded unit current source of txdac8, M1 (W 3 um, L 6 um, gate vbn) under the
 cascode M2 (W 3 um, L 1 um, gate vcn), ports `out vbn vcn vss`. It is signed off at the five locked
@@ -34,10 +34,12 @@ This builds the views (`make all`), then runs at each crossing
 | isrc_dc | extracted, parasitics "rc" | `iu_ua`, `vbn_v`, `vcn_v`, `vx_v`, and 40 mismatch samples |
 | isrc_rout | extracted, parasitics "rc" | `rout_min_mohm`, `rout_min_at_v`, `iu_0v6_ua`, `iu_1v8_ua` |
 | isrc_margin | schematic (`--schematic`) | `vds1_v`, `vds2_v`, `vdsat1_v`, `vdsat2_v`, `m1_margin_v`, `m2_margin_v` |
+| mirror_dc | extracted, parasitics "rc" | `ratio`, `ratio_err_pct`, `iout_ua`, `vin_v`, `vout_v`, `rout_mohm`, and 40 mismatch samples |
+| pair_dc | extracted, parasitics "rc" | `vos_mv`, `ia_ua`, `ib_ua`, `vs_v`, over 40 mismatch samples |
 
 It prints a line `== BENCH at CORNER` before each run and writes all of it to build/crossings.txt.
-signoff sim exits 1 when ngspice fails or a row of isrc_cas is missed. The target runs all 24 and
-then fails if any of them did, naming each. A whole run took about a minute at commit 2178aca.
+signoff sim exits 1 when ngspice fails or a row of the cell is missed. The target runs all 40 and
+then fails if any of them did, naming each. A whole run took 1 min 58 s at commit 5fe7aae.
 
 For one bench at one corner, you run for example
 
@@ -139,3 +141,45 @@ as the locked ff_hot, and x_ss_cold_highv and x_ss_cold_rclow the same as ss_col
 benches follows vdd, and the extraction's wiring resistors and capacitors are fixed values from
 Magic, not kit devices whose models the res and cap corners change. Only the sf and fs crossings
 give new figures.
+
+## mirror_1to4 and pair
+
+The crossing tables of the mirror and the pair are from one run, `make crossings`, commit 5fe7aae,
+2026-12-21, which repeated every isrc_cas figure above to the last printed digit. The rows are
+mirror_ratio_error (-1 to 1 %), mirror_ratio_sigma (at most 0.5 %, judged at tt) and pair_offset
+(at most 2 mV, judged at tt). The mirror_1to4 and pair datasheets describe the cells and benches.
+
+### mirror_dc, extracted, out at vdd/2
+
+| corner | ratio | ratio_err_pct | vin_v | vout_v | rout_mohm | sigma/mean of ratio, 40 samples |
+|---|---|---|---|---|---|---|
+| x_ff_hot_lowv | 4.0057 | 0.14269 | 0.76130 | 0.81 | 4.1908 | 0.00289 |
+| x_ss_cold_highv | 4.0173 | 0.43128 | 0.82615 | 0.99 | 3.1106 | 0.00415 |
+| x_ss_cold_rclow | 4.0026 | 0.065099 | 0.82615 | 0.81 | 3.0225 | 0.00416 |
+| x_ff_hot_rchigh | 4.0159 | 0.39818 | 0.76131 | 0.99 | 4.5688 | 0.00288 |
+| x_sf_cold | 4.0066 | 0.16458 | 0.77944 | 0.81 | 2.9592 | 0.00420 |
+| x_sf_hot | 4.0063 | 0.15634 | 0.75154 | 0.81 | 4.2433 | 0.00286 |
+| x_fs_cold | 4.0017 | 0.043012 | 0.83680 | 0.81 | 2.9730 | 0.00419 |
+| x_fs_hot | 4.0028 | 0.069480 | 0.80877 | 0.81 | 4.2533 | 0.00286 |
+
+### pair_dc, extracted, gates at 0.2 V
+
+| corner | sigma of vos_mv, 40 samples | vs_v, mean of the samples |
+|---|---|---|
+| x_ff_hot_lowv | 1.29 | 1.214 |
+| x_ss_cold_highv | 1.28 | 1.504 |
+| x_ss_cold_rclow | 1.28 | 1.441 |
+| x_ff_hot_rchigh | 1.29 | 1.280 |
+| x_sf_cold | 1.28 | 1.464 |
+| x_sf_hot | 1.29 | 1.258 |
+| x_fs_cold | 1.27 | 1.398 |
+| x_fs_hot | 1.29 | 1.191 |
+
+No crossing misses a row of the mirror or the pair. The ratio error is largest at
+x_ss_cold_highv, 0.431 %, below the locked ff_cold's 0.524 %, and follows vout - vin: out sits at
+vdd/2, so the high-supply crossings hold it furthest above the diode. The mirror's sigma/mean
+reaches 0.420 % at x_sf_cold against the 0.5 % that the row asks at tt, since gm/Id rises when cold.
+The pair's offset sigma moves by 0.02 mV over all crossings, as the samples' threshold shifts
+pass to the gates one for one. Its common source stands 1.50 V high at x_ss_cold_highv with the
+gates at 0.2 V, which is the input range that the bias block's op-amp must live with (review case
+M6).

@@ -1,0 +1,88 @@
+# Guard rings, matched pairs and ratioed mirrors
+
+These primitives draw the matched structures of txdac8's bias chain. A pair or a mirror is a row,
+or two rows, of units. A unit is two fingers of one W and L that share a drain column, so every
+unit has a source on both sides, and neighbouring units share those source columns. The pattern
+says which device each unit belongs to. Dummy fingers close each row end, and a guard ring on the
+bulk can go around all of it. The commands write SPICE, GDS and LEF into `--out` (default
+build/NAME), all three or none.
+
+    eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --pattern abba --dummies 1 --ring p
+    eisen-loom prim pair --dev pfet_01v8 --units 4 --pattern cc --dummies 1 --ring n
+    eisen-loom prim mos --dev pfet_01v8 --w 2 --l 0.5 --nf 2 --ring n --name ring
+
+## Ports
+
+| cell | ports | devices |
+|---|---|---|
+| mirror, nfet_01v8 | `in out vss` | M1, the diode on in (gate and drain on in), and M2, the output (gate in, drain out), sources and bulk on vss |
+| mirror, pfet_01v8 | `in out vdd` | as above with sources and bulk on vdd |
+| pair | `da db ga gb s b` | M1 (gate ga, drain da) and M2 (gate gb, drain db) on the common source s, bulk b |
+| mos | `d g s b` | M1 |
+
+Drains and sources leave on met2 tracks, gates on met2 tracks where they are not tied to a drain
+(a mirror's gate is tied to each input drain), and the bulk on the ring's met1, or on a met2 track
+when there is no ring. Each port's pin is on the track of the upper row.
+
+## Patterns
+
+`--ratio M:N` gives the units of M1 and of M2 (1 to 64 each). A pair has `--units` of each.
+
+| pattern | rows | placement | centres M:N when |
+|---|---|---|---|
+| `row` | one | the device with an even count split over both ends, the other in the middle | M or N is even |
+| `abab` | one | the two devices alternate as evenly as their counts allow | the alternation is symmetric, as for 1:2, 2:1, 1:4 or 3:2, never for M = N |
+| `abba` | one | a half that alternates and its mirror image | M or N is even |
+| `cc` | two | the lower row alternates, the upper row is the lower one turned by half a turn | M and N are both even |
+
+A mirror must be centred: its two centroids coincide in x and in y, or the command refuses the
+ratio and names the patterns that do centre it. A pair takes `abab` as its interdigitated form,
+whose centroids lie one unit apart, and prints `centroid_offset_units`. Its other patterns must
+centre. Every command prints `placement`, upper row first, such as `BBABB` for a 1:4 mirror in abba
+or `BABA/ABAB` for a pair of 4 units in cc.
+
+## Dummies and rings
+
+`--dummies D` puts D dummy fingers (0 to 4) at each row end. A dummy has its gate, drain and source
+on the row's source net, so it is off and LVS drops it as shorted. It stays in the netlist as MD.
+
+`--ring p` draws a closed p+ tap ring, and `--ring n` an n+ tap ring in an n-well that covers the
+ring and all inside it. The ring is the bulk's tap, so nfet_01v8 takes p and pfet_01v8 takes n. Its
+tap is 0.29 um wide, contacted to li1 and met1 all round, and it stands clear of what it holds by
+the kit's rules (0.31 um to diffusion, 0.25 um to poly, 0.14 um to met1). The bulk's met2 track
+reaches the ring's left and right sides through via1.
+
+Without a ring each row has a tap at both ends. The kit's latch-up rules LU.2 and LU.3 want every
+diffusion within 15 um of a tap, so a row whose diffusion runs longer than 29 um is refused with a
+message that it needs a ring.
+
+## Limits
+
+| argument | allowed |
+|---|---|
+| `--w`, `--l` | a finger 0.42 to 100 um wide and 0.15 to 100 um long, on the 5 nm grid |
+| `--ratio`, `--units` | 1 to 64 units of each device |
+| `--dummies` | 0 to 4 at each row end |
+| `--pattern` | row, abab, abba, cc |
+| `--ring` | p, n |
+
+A gate shorter than 0.33 um gets a pad widened to hold a contact. Where a dummy's or a neighbour's
+gate of another net then comes within 0.21 um (poly.2), the command stops with a layout error, as
+for a pair at L = 0.15 um with dummies. Every error is one line that names the argument, with exit
+status 2 and no file written.
+
+## Sizing
+
+`eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12` predicts sigma of the mirror's current ratio
+from the unit-source fixture sizing/nfet_01v8_mismatch.tsv. A unit of 2 fingers of 3 x 12 um is a
+6 x 12 um device. Its sigma(I)/I at 4 uA comes from the fitted A at its W/L, and the ratio's sigma
+is that times sqrt(1/M + 1/N). `eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2`
+predicts sigma of the pair's offset from sizing/pfet_01v8_offset.tsv. Mismatch of nfet_01v8 at the
+unit current source tells how both fixtures are measured, the second in its section Offset of a
+pfet_01v8 pair.
+
+`make sizing-check` compares both predictions with the rows of the last `signoff run`, within 20 %.
+A comparison listed as `miss:sizing:NAME` in signoff/pending is printed and does not fail, and a
+listed one that passes does fail, so that its row is dropped.
+
+The figures of the two cells are in the mirror_1to4 datasheet and the pair datasheet.

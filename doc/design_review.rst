@@ -77,8 +77,10 @@ Review of the plan
      - One load per dc run, short transients, faults that rerun only their row, stage times printed.
      - Measured per stage. A clean clone of commit c7fca18 ran ``bash .ci/run`` with an empty HOME
        in 24 s on 8 cores (cargo test 12 s, signoff run 10 s with its fault) and in 66 s under
-       ``taskset -c 0,1`` (cargo test 41 s, signoff run 23 s), 2026-12-21. The cost model of the
-       txdac8 benches lands with them.
+       ``taskset -c 0,1`` (cargo test 41 s, signoff run 23 s), 2026-12-21. With the ring, pair and
+       mirror, commit fec970a ran in 30 s on 8 cores (cargo test 15 s, signoff run 14 s) and in
+       77 s under ``taskset -c 0,1`` (cargo test 42 s, signoff run 33 s), 2026-12-21. The cost
+       model of the txdac8 benches lands with them.
 
 Second review of the plan
 -------------------------

@@ -101,10 +101,14 @@ UNIT_FROM ?= $(REPORT)
 MIRROR_FROM ?= $(REPORT)
 PAIR_FROM ?= $(REPORT)
 
-# A comparison listed as miss:sizing:NAME in signoff/pending is reported and does not fail;
-# a listed one that now passes fails, so that its row is dropped.
+# A comparison listed as miss:sizing:NAME in signoff/pending is reported and does not fail.
+# On the signoff report, a listed one that now passes fails, so that its row is dropped; the
+# listed miss is about the report's 40 samples, so another run that passes only says so.
 compared = if $(2); then \
-	  if grep -q '^miss:sizing:$(1) ' signoff/pending; then echo "error: miss:sizing:$(1) passes now: drop its row" >&2; exit 1; fi; \
+	  if grep -q '^miss:sizing:$(1) ' signoff/pending; then \
+	    if [ "$(3)" = "$(REPORT)" ]; then echo "error: miss:sizing:$(1) passes now: drop its row" >&2; exit 1; fi; \
+	    echo "passes on $(3), listed as miss:sizing:$(1) for the signoff report"; \
+	  fi; \
 	elif grep -q '^miss:sizing:$(1) ' signoff/pending; then echo "listed miss: miss:sizing:$(1)"; \
 	else exit 1; fi
 
@@ -115,9 +119,9 @@ sizing-check: sizing-compare
 sizing-compare: $(BIN)
 	$(BIN) sizing compare --from $(UNIT_FROM) --row iu_sigma
 	@mirror=$(call predicted,mirror $(MIRROR_SIZE),predicted_ratio_sigma_pct); \
-	$(call compared,mirror_ratio_sigma,$(BIN) sizing compare --from $(MIRROR_FROM) --row mirror_ratio_sigma --predicted $$mirror)
+	$(call compared,mirror_ratio_sigma,$(BIN) sizing compare --from $(MIRROR_FROM) --row mirror_ratio_sigma --predicted $$mirror,$(MIRROR_FROM))
 	@pair=$(call predicted,pair $(PAIR_SIZE),predicted_offset_sigma_mv); \
-	$(call compared,pair_offset,$(BIN) sizing compare --from $(PAIR_FROM) --row pair_offset --unit mv --predicted $$pair)
+	$(call compared,pair_offset,$(BIN) sizing compare --from $(PAIR_FROM) --row pair_offset --unit mv --predicted $$pair,$(PAIR_FROM))
 
 # stage times into build/stage-times.txt
 timed = start=$$(date +%s); $(2); echo "stage $(1): $$(( $$(date +%s) - start )) s" | tee -a build/stage-times.txt

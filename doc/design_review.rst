@@ -280,3 +280,14 @@ Scratch runs are ``signoff run`` on a scratch configuration with ``--only drc,lv
      - tests/matched.rs ``clm_error_against_a_schematic_run`` (hand 0.177 % against 0.181 % on the
        schematic). The runs with out held at in, on "rc" and on "c", were a scratch bench and
        configuration (2026-12-21).
+   * - M9
+     - ``prim mos`` drew strips of any length with one tap at the left, so the sizes at its bounds
+       (L 100 um, or 100 fingers) failed LU.2, and they had never been through DRC.
+     - medium
+     - A strip longer than its tap reaches (14.5 um) is refused with the message that it needs a
+       ring, and ``--ring`` draws every size.
+     - tests/cli.rs ``sizes_at_the_limits_are_drawn`` (14 fingers at L 0.8 um refused, 13 drawn,
+       the bounds drawn with a ring). The bounds with a ring (W 0.42 or 100 um, L 0.15 or 100 um,
+       1 or 100 fingers, and a W 100 x L 100 um pfet_01v8 in an n ring) and the 13-finger strip
+       without one are clean in DRC and LVS in a scratch run (2026-12-21).
+

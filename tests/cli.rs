@@ -116,10 +116,16 @@ fn sizes_at_the_limits_are_drawn() {
         ["--w", "0.42", "--l", "0.15", "--nf", "100"],
     ] {
         let out = scratch("limits");
-        let (code, errors) = run(&[&["prim", "mos"][..], &args[..], &["--name", "edge", "--out", out.to_str().unwrap()][..]].concat());
+        let (code, errors) = run(&[&["prim", "mos"][..], &args[..], &["--ring", "p", "--name", "edge", "--out", out.to_str().unwrap()][..]].concat());
         assert_eq!(code, 0, "{:?}: {:?}", args, errors);
         std::fs::remove_dir_all(&out).unwrap();
     }
+    // one tap reaches 14.5 um: 2 x 0.29 + 14 x 0.8 + 13 x 0.28 = 15.42 um is refused, 13 fingers 14.34 um drawn
+    refused(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "14"], "needs a ring");
+    let out = scratch("lu");
+    let (code, errors) = run(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "13", "--name", "lu", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{:?}", errors);
+    std::fs::remove_dir_all(&out).unwrap();
     let out = scratch("l2min");
     let (code, errors) = run(&["prim", "isrc", "--l2", "0.33", "--out", out.to_str().unwrap()]);
     assert_eq!(code, 0, "{:?}", errors);

@@ -432,6 +432,14 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
         }
     }
     let tap = if ring.is_some() { None } else { Some(TapSide::Left) };
+    let length = 2 * rule::DIFF_END + fingers as i64 * l_nm + (fingers as i64 - 1) * rule::COL_INNER;
+    if tap.is_some() && length > rule::LU_TAP_REACH {
+        return Err(Error::Value(format!(
+            "a strip {} um long: its one tap reaches {} um (LU.2), so it needs a ring",
+            crate::geom::um(length),
+            crate::geom::um(rule::LU_TAP_REACH)
+        )));
+    }
     let stack = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), columns, gates, tap, strap: true };
     let drawn = stack.draw(&mut cell)?;
 

@@ -57,9 +57,10 @@ serde_json (reading signoff's report.json strictly, a repeated key being an erro
     eisen-loom sizing compare --from build/signoff/prims/report.json --row iu_sigma
 
 Every command takes `--kit` (only `sky130`) and `--dev` (`nfet_01v8`, the default, or
-`pfet_01v8`). Sizes are
-bounded before anything is drawn. A finger is 0.42 to 100 um wide and 0.15 to 100 um long, a
-transistor has 1 to 100 fingers, and the cascode of isrc_cas is 0.33 to 100 um long. Bad input
+`pfet_01v8`). Sizes are bounded before anything is drawn. A finger is 0.42 to 100 um wide and
+0.15 to 100 um long, a transistor has 1 to 100 fingers, and the cascode of isrc_cas is 0.33 to
+100 um long. A strip or row longer than its end taps reach under the kit's latch-up rule needs
+`--ring`. Bad input
 gets a one-line error that names the argument and what is allowed, exit status 2, and no file. A
 command writes all three views or none of them.
 

@@ -83,6 +83,7 @@ pfet_01v8 pair.
 
 `make sizing-check` compares both predictions with the rows of the last `signoff run`, within 20 %.
 A comparison listed as `miss:sizing:NAME` in signoff/pending is printed and does not fail, and a
-listed one that passes does fail, so that its row is dropped.
+listed one that passes on that report does fail, so that its row is dropped. `make mc N=300`
+compares the same predictions with N samples and only says so when a listed one passes there.
 
 The figures of the two cells are in the mirror_1to4 datasheet and the pair datasheet.

@@ -7,7 +7,7 @@ CARGO   ?= cargo
 BIN     := target/release/eisen-loom
 CONF    := signoff/prims.toml
 XCONF   := signoff/prims-crossings.toml
-BENCHES := isrc_dc isrc_rout mirror_dc pair_dc
+BENCHES := isrc_dc isrc_rout mirror_dc pair_dc array_dc
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.toml)
 CORNER  ?= tt
@@ -15,13 +15,18 @@ N       ?= 40
 
 SRC := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 VIEWS := build/isrc_cas/isrc_cas.gds build/isrc_cas_2x2/isrc_cas_2x2.gds build/mos_nf4/mos_nf4.gds build/mos_min/mos_min.gds \
-	build/ring/ring.gds build/pair/pair.gds build/mirror_1to4/mirror_1to4.gds
+	build/ring/ring.gds build/pair/pair.gds build/mirror_1to4/mirror_1to4.gds \
+	build/array4x4/array4x4.gds build/array16x16/array16x16.gds
+
+# matched arrays that the library's guard-ring rule reads
+RULE_GDS := build/array4x4/array4x4.gds build/array16x16/array16x16.gds
+PYTHON   := $(or $(PYTHON_EXE),python3)
 
 # sizes of the matched cells, shared with the sizing predictions
 MIRROR_SIZE := --ratio 1:4 --w 3 --l 12
 PAIR_SIZE   := --dev pfet_01v8 --units 4 --w 4 --l 2
 
-.PHONY: all drc lvs pex corners bench crossings mc check test signoff sizing-check sizing-compare clean
+.PHONY: all drc lvs pex corners bench crossings mc rules rules-test study check test signoff sizing-check sizing-compare clean
 
 all: $(VIEWS)
 
@@ -49,6 +54,23 @@ build/pair/pair.gds: $(BIN)
 
 build/mirror_1to4/mirror_1to4.gds: $(BIN)
 	$(BIN) prim mirror --dev nfet_01v8 $(MIRROR_SIZE) --pattern abba --dummies 1 --ring p --out build/mirror_1to4
+
+build/array4x4/array4x4.gds: $(BIN) sizing/nfet_01v8_mismatch.tsv
+	$(BIN) array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas --out build/array4x4
+
+build/array16x16/array16x16.gds: $(BIN) sizing/nfet_01v8_mismatch.tsv
+	$(BIN) array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas --out build/array16x16
+
+# the library's own layout rules, on the written GDS
+rules: $(RULE_GDS)
+	$(PYTHON) rules/guard_ring.py $(RULE_GDS)
+
+rules-test:
+	$(PYTHON) rules/test_guard_ring.py
+
+# gradient study of the placement orders
+study: $(BIN)
+	$(BIN) array study --rows 16 --cols 16 --cell isrc_cas
 
 drc lvs pex: all
 	signoff run $(CONF) --only $@
@@ -84,13 +106,14 @@ crossings: all
 
 mc: all
 	@case "$(N)" in ''|*[!0-9]*) echo "error: N=$(N): a whole number of samples" >&2; exit 2;; esac
-	@for bench in isrc_dc mirror_dc pair_dc; do \
+	@for bench in isrc_dc mirror_dc pair_dc array_dc; do \
 	  signoff sim $(CONF) $$bench --corner tt --samples $(N) | tee build/mc_$$bench.txt; \
 	done
-	@$(MAKE) --no-print-directory sizing-compare UNIT_FROM=build/mc_isrc_dc.txt MIRROR_FROM=build/mc_mirror_dc.txt PAIR_FROM=build/mc_pair_dc.txt
+	@$(MAKE) --no-print-directory sizing-compare UNIT_FROM=build/mc_isrc_dc.txt MIRROR_FROM=build/mc_mirror_dc.txt PAIR_FROM=build/mc_pair_dc.txt ARRAY_FROM=build/mc_array_dc.txt
 
 test:
 	$(CARGO) test --release --locked
+	$(MAKE) --no-print-directory rules-test
 
 signoff: all
 	signoff run $(CONF)
@@ -100,6 +123,7 @@ REPORT := build/signoff/prims/report.json
 UNIT_FROM ?= $(REPORT)
 MIRROR_FROM ?= $(REPORT)
 PAIR_FROM ?= $(REPORT)
+ARRAY_FROM ?= $(REPORT)
 
 # A comparison listed as miss:sizing:NAME in signoff/pending is reported and does not fail.
 # On the signoff report, a listed one that now passes fails, so that its row is dropped; the
@@ -118,6 +142,7 @@ sizing-check: sizing-compare
 
 sizing-compare: $(BIN)
 	$(BIN) sizing compare --from $(UNIT_FROM) --row iu_sigma
+	$(BIN) sizing compare --from $(ARRAY_FROM) --row array_iu_sigma
 	@mirror=$(call predicted,mirror $(MIRROR_SIZE),predicted_ratio_sigma_pct); \
 	$(call compared,mirror_ratio_sigma,$(BIN) sizing compare --from $(MIRROR_FROM) --row mirror_ratio_sigma --predicted $$mirror,$(MIRROR_FROM))
 	@pair=$(call predicted,pair $(PAIR_SIZE),predicted_offset_sigma_mv); \
@@ -130,6 +155,7 @@ check:
 	@mkdir -p build; : > build/stage-times.txt
 	@$(call timed,cargo-test,$(MAKE) --no-print-directory test)
 	@$(call timed,views,$(MAKE) --no-print-directory all)
+	@$(call timed,rules,$(MAKE) --no-print-directory rules)
 	@$(call timed,signoff-prims,$(MAKE) --no-print-directory signoff)
 	@$(call timed,sizing-check,$(MAKE) --no-print-directory sizing-check)
 

@@ -1,7 +1,7 @@
 //! Cells: shapes, pins and netlist together
 
 use crate::error::{Error, Result};
-use crate::geom::{bbox, Rect, Transform};
+use crate::geom::{bbox, Point, Rect, Transform};
 use crate::netlist::Subckt;
 use crate::tech::Layer;
 
@@ -28,11 +28,20 @@ pub enum PinUse {
     Ground,
 }
 
+/// A text that is no port, such as the name of a marker
+#[derive(Debug, Clone, PartialEq)]
+pub struct Note {
+    pub layer: Layer,
+    pub at: Point,
+    pub text: String,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    pub notes: Vec<Note>,
     pub netlist: Subckt,
     /// the command that made the cell, for the headers of its views
     pub generator: String,
@@ -40,7 +49,7 @@ pub struct Cell {
 
 impl Cell {
     pub fn new(name: &str, ports: &[&str], generator: &str) -> Cell {
-        Cell { name: name.to_string(), shapes: vec![], pins: vec![], netlist: Subckt::new(name, ports), generator: generator.to_string() }
+        Cell { name: name.to_string(), shapes: vec![], pins: vec![], notes: vec![], netlist: Subckt::new(name, ports), generator: generator.to_string() }
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
@@ -65,6 +74,9 @@ impl Cell {
         for pin in &child.pins {
             self.pins.push(Pin { name: rename(&pin.name), layer: pin.layer, rect: transform.apply_rect(&pin.rect), usage: pin.usage });
         }
+        for note in &child.notes {
+            self.notes.push(Note { layer: note.layer, at: transform.apply(note.at), text: note.text.clone() });
+        }
     }
 
     /// Bounding box of every drawn layer, implants included
@@ -80,6 +92,9 @@ impl Cell {
             }
             for pin in &mut self.pins {
                 pin.rect = pin.rect.shift(-bound.x0, -bound.y0);
+            }
+            for note in &mut self.notes {
+                note.at = Point::new(note.at.x - bound.x0, note.at.y - bound.y0);
             }
         }
     }

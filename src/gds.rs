@@ -47,6 +47,15 @@ pub fn library(cell: &Cell) -> Result<GdsLibrary> {
             ..Default::default()
         }));
     }
+    for note in &cell.notes {
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: note.text.clone(),
+            layer: note.layer.gds.0,
+            texttype: note.layer.gds.1,
+            xy: GdsPoint::new(gds_i32(note.at.x)?, gds_i32(note.at.y)?),
+            ..Default::default()
+        }));
+    }
     let mut library = GdsLibrary::new(cell.name.clone());
     library.dates = fixed_dates();
     library.units = GdsUnits::new(1e-3, 1e-9);

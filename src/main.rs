@@ -15,6 +15,9 @@ use eisen_loom::prim::mos;
 use eisen_loom::prim::pair::{self, Pair};
 use eisen_loom::prim::pattern::{self, Pattern};
 use eisen_loom::prim::ring::RingKind;
+use eisen_loom::tiler::array::unary_array;
+use eisen_loom::tiler::order::{self, Order};
+use eisen_loom::tiler::study::{self, GRADIENTS};
 use eisen_loom::{sizing, tech, views};
 
 #[derive(Parser)]
@@ -30,6 +33,11 @@ enum Command {
     Prim {
         #[command(subcommand)]
         primitive: Primitive,
+    },
+    /// Arrays of unit cells
+    Array {
+        #[command(subcommand)]
+        command: ArrayCommand,
     },
     /// Pelgrom sizing of the unit current source
     Sizing {
@@ -156,6 +164,47 @@ enum Primitive {
         /// Output folder (default build/NAME)
         #[arg(long)]
         out: Option<PathBuf>,
+    },
+}
+
+#[derive(clap::Args)]
+struct ArrayArgs {
+    /// Process kit
+    #[arg(long, default_value = "sky130")]
+    kit: String,
+    /// Active rows: 2, 4, 8 or 16
+    #[arg(long, allow_negative_numbers = true)]
+    rows: u32,
+    /// Active columns: 2, 4, 8 or 16
+    #[arg(long, allow_negative_numbers = true)]
+    cols: u32,
+    /// Unit cell
+    #[arg(long, default_value = "isrc_cas")]
+    cell: String,
+    #[command(flatten)]
+    size: SizeArgs,
+}
+
+#[derive(Subcommand)]
+enum ArrayCommand {
+    /// A segmented unary array of unit sources in a ring of dummies and a p+ guard ring
+    Unary {
+        #[command(flatten)]
+        array: ArrayArgs,
+        /// Placement order: row, abab, abba, cc or q2-walk
+        #[arg(long, default_value = "q2-walk")]
+        order: String,
+        /// Cell name (default arrayROWSxCOLS)
+        #[arg(long)]
+        name: Option<String>,
+        /// Output folder (default build/NAME)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// INL and DNL that linear gradients and a bowl of 1 % leave, for every order
+    Study {
+        #[command(flatten)]
+        array: ArrayArgs,
     },
 }
 
@@ -297,6 +346,31 @@ fn write(cell: &Cell, out: &Path) -> Result<()> {
     Ok(())
 }
 
+/// The unit cell and the checked array size
+fn array_unit(array: &ArrayArgs) -> Result<Cell> {
+    if !tech::KITS.contains(&array.kit.as_str()) {
+        return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", array.kit, tech::KITS.join(", "))));
+    }
+    for (name, count) in [("--rows", array.rows), ("--cols", array.cols)] {
+        if !order::SIZES.contains(&count) {
+            return Err(arg(name, format!("{}: 2, 4, 8 or 16", count)));
+        }
+    }
+    if array.rows * array.cols < 16 {
+        return Err(arg("--rows/--cols", format!("{} x {}: at least 16 places, for the 15 unary segments and the spare", array.rows, array.cols)));
+    }
+    if array.cell != isrc::NAME {
+        return Err(arg("--cell", format!("unknown cell '{}'; allowed: {}", array.cell, isrc::NAME)));
+    }
+    let (_, unit) = sized(&array.size)?;
+    isrc::isrc_cas(tech::Device::Nfet01v8, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm: nm(1.0) })
+}
+
+fn placed(array: &ArrayArgs, unit: &Cell, order: Order) -> Result<order::Placement> {
+    let bound = unit.bbox().ok_or_else(|| arg("--cell", "the unit is empty"))?;
+    order::place(order, array.rows, array.cols, (bound.width(), bound.height())).map_err(|e| e.at_arg("--rows/--cols"))
+}
+
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Prim { primitive: Primitive::Isrc { kit, size, l2, tile, out } } => {
@@ -359,6 +433,30 @@ fn run(cli: Cli) -> Result<()> {
             println!("placement = {}", placement.text());
             println!("centroid_offset_units = {} {}", dx, dy);
             write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
+        }
+        Command::Array { command: ArrayCommand::Unary { array, order, name, out } } => {
+            let order = Order::parse(&order).ok_or_else(|| arg("--order", format!("unknown order '{}'; allowed: {}", order, Order::names())))?;
+            let name = name.unwrap_or_else(|| format!("array{}x{}", array.rows, array.cols));
+            check_name(&name)?;
+            let unit = array_unit(&array)?;
+            let placement = placed(&array, &unit, order)?;
+            let generator = format!("array unary --rows {} --cols {} --order {} --cell {}", array.rows, array.cols, order.name(), array.cell);
+            let cell = unary_array(&name, &unit, &placement, &generator)?;
+            println!("placement, upper row first:\n{}", placement.text());
+            write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
+        }
+        Command::Array { command: ArrayCommand::Study { array } } => {
+            let unit = array_unit(&array)?;
+            println!("| order | gradient | INL (LSB) | at code | DNL (LSB) | at code |");
+            println!("|---|---|---|---|---|---|");
+            for order in order::ORDERS {
+                let placement = placed(&array, &unit, order)?;
+                for gradient in GRADIENTS {
+                    let result = study::linearity_under(&placement, gradient, study::SPAN)?;
+                    let ((inl, inl_code), (dnl, dnl_code)) = (result.inl_max(), result.dnl_max());
+                    println!("| {} | {} | {:.4} | {} | {:.4} | {} |", order.name(), gradient.name(), inl, inl_code, dnl, dnl_code);
+                }
+            }
         }
         Command::Sizing { command: SizingCommand::Unit { kit, size } } => {
             check_kit(&kit)?;

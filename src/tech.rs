@@ -31,9 +31,13 @@ pub const MET1: Layer = Layer { name: "met1", gds: (68, 20), pin: Some((68, 16))
 pub const VIA1: Layer = Layer { name: "via1", gds: (68, 44), pin: None, lef: None };
 pub const MET2: Layer = Layer { name: "met2", gds: (69, 20), pin: Some((69, 16)), lef: Some("met2") };
 
-pub const ALL_LAYERS: &[Layer] = &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2];
+/// areaid.analog, which neither deck reads [KL polygons(81, 79)]; the tiler marks a matched array with it
+pub const AREAID_ANALOG: Layer = Layer { name: "areaid.analog", gds: (81, 79), pin: None, lef: None };
 
+pub const ALL_LAYERS: &[Layer] = &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, AREAID_ANALOG];
 
+/// Text of the marker of a matched array
+pub const MATCHED_ARRAY: &str = "matched_array";
 
 pub fn layer_by_gds(layer: i16, datatype: i16) -> Option<Layer> {
     ALL_LAYERS.iter().copied().find(|x| x.gds == (layer, datatype))

@@ -95,7 +95,25 @@ pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
         cell.add(tech::TAP, rect);
     }
     let implant_inner = inner.grow(-rule::IMPLANT_ENC);
-    for rect in bars(&implant_inner, width + 2 * rule::IMPLANT_ENC)? {
+    let implant_bars = bars(&implant_inner, width + 2 * rule::IMPLANT_ENC)?;
+
+    // bridge a gap under the implant spacing to the same implant inside
+    let mut bridges = Vec::new();
+    for shape in cell.shapes.iter().filter(|shape| shape.layer == kind.implant()) {
+        let (rect, edge) = (shape.rect, implant_inner);
+        let candidates = [
+            (edge.x0, rect.x0, Rect::new(edge.x0, rect.y0, rect.x0, rect.y1)),
+            (rect.x1, edge.x1, Rect::new(rect.x1, rect.y0, edge.x1, rect.y1)),
+            (edge.y0, rect.y0, Rect::new(rect.x0, edge.y0, rect.x1, rect.y0)),
+            (rect.y1, edge.y1, Rect::new(rect.x0, rect.y1, rect.x1, edge.y1)),
+        ];
+        for (from, to, bridge) in candidates {
+            if to > from && to - from < rule::IMPLANT_MIN {
+                bridges.push(bridge?);
+            }
+        }
+    }
+    for rect in implant_bars.into_iter().chain(bridges) {
         cell.add(kind.implant(), rect);
     }
 

@@ -1,0 +1,5 @@
+//! Tiler
+
+pub mod array;
+pub mod order;
+pub mod study;

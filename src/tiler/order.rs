@@ -1,0 +1,280 @@
+//! Placement orders of a unary array
+
+use std::collections::BTreeSet;
+
+use crate::error::{Error, Result};
+use crate::lin::{Segmented, UNARY_SEGMENTS};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Order {
+    /// places in rows, each segment's units one after another
+    Row,
+    /// places in rows, the segments taking a unit each in turn
+    Abab,
+    /// as abab, with the turn reversed on every pass
+    Abba,
+    /// every place followed by its mirror through the centre
+    Cc,
+    /// quadrant-symmetric groups of four, in a sequence that cancels the bowl as it goes
+    Q2Walk,
+}
+
+pub const ORDERS: [Order; 5] = [Order::Row, Order::Abab, Order::Abba, Order::Cc, Order::Q2Walk];
+
+/// Rows or columns of the active array
+pub const SIZES: [u32; 4] = [2, 4, 8, 16];
+
+impl Order {
+    pub fn parse(text: &str) -> Option<Order> {
+        ORDERS.iter().copied().find(|order| order.name() == text)
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            Order::Row => "row",
+            Order::Abab => "abab",
+            Order::Abba => "abba",
+            Order::Cc => "cc",
+            Order::Q2Walk => "q2-walk",
+        }
+    }
+
+    pub fn names() -> String {
+        ORDERS.iter().map(|order| order.name()).collect::<Vec<_>>().join(", ")
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Segment {
+    /// unary segment k, from 1 to 15, on from code k << binary bits
+    Unary(u32),
+    /// binary bit i
+    Binary(u32),
+    /// the one place left over, drawn as a dummy
+    Spare,
+}
+
+impl Segment {
+    pub fn name(&self) -> String {
+        match self {
+            Segment::Unary(k) => format!("u{}", k),
+            Segment::Binary(bit) => format!("b{}", bit),
+            Segment::Spare => "spare".into(),
+        }
+    }
+}
+
+/// Segments and their units in switching order: u1 to u15, the binary bits from the top, the spare
+pub fn segments(dac: &Segmented) -> Vec<(Segment, u32)> {
+    let mut list: Vec<(Segment, u32)> = (1..=UNARY_SEGMENTS as u32).map(|k| (Segment::Unary(k), dac.unary_units())).collect();
+    for bit in (0..dac.binary_bits()).rev() {
+        list.push((Segment::Binary(bit), 1 << bit));
+    }
+    list.push((Segment::Spare, 1));
+    list
+}
+
+/// Output segments in port order: u15 to u1, then the binary bits from the top
+pub fn outputs(dac: &Segmented) -> Vec<Segment> {
+    let mut list: Vec<Segment> = (1..=UNARY_SEGMENTS as u32).rev().map(Segment::Unary).collect();
+    list.extend((0..dac.binary_bits()).rev().map(Segment::Binary));
+    list
+}
+
+/// Segment of every place of the active array, row 0 at the bottom
+#[derive(Debug, Clone, PartialEq)]
+pub struct Placement {
+    pub order: Order,
+    pub rows: u32,
+    pub cols: u32,
+    /// place pitch, nm
+    pub pitch: (i64, i64),
+    pub dac: Segmented,
+    pub grid: Vec<Vec<Segment>>,
+}
+
+type Place = (u32, u32);
+
+impl Placement {
+    pub fn at(&self, row: u32, col: u32) -> Segment {
+        self.grid[row as usize][col as usize]
+    }
+
+    pub fn places(&self, segment: Segment) -> Vec<Place> {
+        let mut found = Vec::new();
+        for row in 0..self.rows {
+            for col in 0..self.cols {
+                if self.at(row, col) == segment {
+                    found.push((row, col));
+                }
+            }
+        }
+        found
+    }
+
+    /// Place centre from the array centre, um
+    pub fn centre(&self, row: u32, col: u32) -> (f64, f64) {
+        let x = (col as f64 + 0.5 - self.cols as f64 / 2.0) * self.pitch.0 as f64 / 1000.0;
+        let y = (row as f64 + 0.5 - self.rows as f64 / 2.0) * self.pitch.1 as f64 / 1000.0;
+        (x, y)
+    }
+
+    /// Segments present in a column, in port order
+    pub fn column_segments(&self, col: u32) -> Vec<Segment> {
+        let present: BTreeSet<Segment> = (0..self.rows).map(|row| self.at(row, col)).filter(|segment| *segment != Segment::Spare).collect();
+        outputs(&self.dac).into_iter().filter(|segment| present.contains(segment)).collect()
+    }
+
+    /// The grid as text, upper row first
+    pub fn text(&self) -> String {
+        let mut lines = Vec::new();
+        for row in (0..self.rows).rev() {
+            let names: Vec<String> = (0..self.cols).map(|col| format!("{:>5}", self.at(row, col).name())).collect();
+            lines.push(names.join(" "));
+        }
+        lines.join("\n")
+    }
+}
+
+/// Places in rows, row 0 first
+fn raster(rows: u32, cols: u32) -> Vec<Place> {
+    (0..rows).flat_map(|row| (0..cols).map(move |col| (row, col))).collect()
+}
+
+fn mirror(rows: u32, cols: u32, place: Place) -> Place {
+    (rows - 1 - place.0, cols - 1 - place.1)
+}
+
+/// The four places of quadrant group (i, j): upper right, lower left, upper left, lower right
+fn group(rows: u32, cols: u32, i: u32, j: u32) -> [Place; 4] {
+    let (r, c) = (rows / 2, cols / 2);
+    [(r + i, c + j), (r - 1 - i, c - 1 - j), (r + i, c - 1 - j), (r - 1 - i, c + j)]
+}
+
+/// Units labelled in runs, segment by segment
+fn blocked(list: &[(Segment, u32)]) -> Vec<Segment> {
+    list.iter().flat_map(|(segment, units)| std::iter::repeat(*segment).take(*units as usize)).collect()
+}
+
+/// Units labelled a segment at a time, over and over, reversing on every pass when `reverse`
+fn turns(list: &[(Segment, u32)], reverse: bool) -> Vec<Segment> {
+    let mut left: Vec<u32> = list.iter().map(|(_, units)| *units).collect();
+    let mut labels = Vec::new();
+    let mut pass = 0;
+    while left.iter().any(|units| *units > 0) {
+        let mut indices: Vec<usize> = (0..list.len()).collect();
+        if reverse && pass % 2 == 1 {
+            indices.reverse();
+        }
+        for index in indices {
+            if left[index] > 0 {
+                left[index] -= 1;
+                labels.push(list[index].0);
+            }
+        }
+        pass += 1;
+    }
+    labels
+}
+
+/// Picks buckets one by one so that the running sum of (value - mean) stays nearest zero;
+/// the lower index wins a tie.
+fn balanced_sequence(values: &[f64]) -> Vec<usize> {
+    let mean = values.iter().sum::<f64>() / values.len() as f64;
+    let mut left: Vec<usize> = (0..values.len()).collect();
+    let mut running = 0.0;
+    let mut sequence = Vec::new();
+    while !left.is_empty() {
+        let mut best = 0;
+        for (position, index) in left.iter().enumerate() {
+            if (running + values[*index] - mean).abs() < (running + values[left[best]] - mean).abs() - 1e-12 {
+                best = position;
+            }
+        }
+        let index = left.remove(best);
+        running += values[index] - mean;
+        sequence.push(index);
+    }
+    sequence
+}
+
+/// Quadrant groups in the q2-walk sequence
+fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Place> {
+    let groups: Vec<(u32, u32)> = (0..rows / 2).flat_map(|i| (0..cols / 2).map(move |j| (i, j))).collect();
+    let bowl: Vec<f64> = groups
+        .iter()
+        .map(|(i, j)| {
+            let dx = (*j as f64 + 0.5) * pitch.0 as f64;
+            let dy = (*i as f64 + 0.5) * pitch.1 as f64;
+            dx * dx + dy * dy
+        })
+        .collect();
+    let units = dac.unary_units() as usize;
+    let order: Vec<usize> = if units < 4 {
+        balanced_sequence(&bowl)
+    } else {
+        // groups nearest the mean bowl go to the binary bits, the rest to the unary segments
+        let mean = bowl.iter().sum::<f64>() / bowl.len() as f64;
+        let per_segment = units / 4;
+        let unary_groups = UNARY_SEGMENTS * per_segment;
+        let mut by_distance: Vec<usize> = (0..groups.len()).collect();
+        by_distance.sort_by(|a, b| (bowl[*a] - mean).abs().total_cmp(&(bowl[*b] - mean).abs()).then(a.cmp(b)));
+        let binary: Vec<usize> = by_distance[..groups.len() - unary_groups].to_vec();
+        let mut unary: Vec<usize> = by_distance[groups.len() - unary_groups..].to_vec();
+        unary.sort_by(|a, b| bowl[*a].total_cmp(&bowl[*b]).then(a.cmp(b)));
+
+        // deal the sorted groups out forwards and backwards in turn
+        let mut buckets: Vec<Vec<usize>> = vec![Vec::new(); UNARY_SEGMENTS];
+        for (rank, group) in unary.iter().enumerate() {
+            let (pass, seat) = (rank / UNARY_SEGMENTS, rank % UNARY_SEGMENTS);
+            let bucket = if pass % 2 == 0 { seat } else { UNARY_SEGMENTS - 1 - seat };
+            buckets[bucket].push(*group);
+        }
+        let sums: Vec<f64> = buckets.iter().map(|bucket| bucket.iter().map(|group| bowl[*group]).sum()).collect();
+        let mut order: Vec<usize> = balanced_sequence(&sums).into_iter().flat_map(|bucket| buckets[bucket].clone()).collect();
+        order.extend(binary);
+        order
+    };
+    order.into_iter().flat_map(|index| group(rows, cols, groups[index].0, groups[index].1)).collect()
+}
+
+/// The placement of a segmented DAC of rows x cols units, spare included, in `order`
+pub fn place(order: Order, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Placement> {
+    for (what, count) in [("rows", rows), ("cols", cols)] {
+        if !SIZES.contains(&count) {
+            return Err(Error::Value(format!("{} {}: 2, 4, 8 or 16", count, what)));
+        }
+    }
+    let places = rows * cols;
+    if places < 16 {
+        return Err(Error::Value(format!("{} x {} holds {} places: at least 16, for the 15 unary segments and the spare", rows, cols, places)));
+    }
+    if pitch.0 <= 0 || pitch.1 <= 0 {
+        return Err(Error::Value(format!("pitch {} x {} nm: both above zero", pitch.0, pitch.1)));
+    }
+    let dac = Segmented::new(places.trailing_zeros())?;
+    let list = segments(&dac);
+    let (walk, labels) = match order {
+        Order::Row => (raster(rows, cols), blocked(&list)),
+        Order::Abab => (raster(rows, cols), turns(&list, false)),
+        Order::Abba => (raster(rows, cols), turns(&list, true)),
+        Order::Cc => {
+            let half = &raster(rows, cols)[..(places / 2) as usize];
+            (half.iter().flat_map(|place| [*place, mirror(rows, cols, *place)]).collect(), blocked(&list))
+        }
+        Order::Q2Walk => (q2_walk(&dac, rows, cols, pitch), blocked(&list)),
+    };
+    debug_assert_eq!(walk.len(), labels.len());
+    let mut grid = vec![vec![Segment::Spare; cols as usize]; rows as usize];
+    let mut seen = BTreeSet::new();
+    for (place, label) in walk.iter().zip(labels) {
+        if !seen.insert(*place) {
+            return Err(Error::Layout(format!("{} visits place {:?} twice", order.name(), place)));
+        }
+        grid[place.0 as usize][place.1 as usize] = label;
+    }
+    if seen.len() != places as usize {
+        return Err(Error::Layout(format!("{} leaves {} places out", order.name(), places as usize - seen.len())));
+    }
+    Ok(Placement { order, rows, cols, pitch, dac, grid })
+}

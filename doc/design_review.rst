@@ -55,11 +55,14 @@ Review of the plan
      - The 16 x 16 array fails the kit's latch-up tap rule LU.2.
      - high
      - A contacted p+ tap on vss in every unit, the outer ring kept.
-     - Partly covered. isrc_cas holds its tap and passes both DRC decks, and the 2 x 2 abutment
-       isrc_cas_2x2 passes too (``signoff run signoff/prims.toml``, commit 2178aca). The guard
-       ring primitive closes around ring, pair and mirror_1to4, all clean in both decks, and a
-       matched row too long for its end taps is refused (case M4). The 16 x 16 array through DRC
-       with zero LU errors lands with the tiler.
+     - array16x16 passes both DRC decks with no LU.2 error, and array4x4 too
+       (``signoff run signoff/prims.toml``, commit 743ce14, 2026-12-21). A scratch copy of the
+       array16x16 GDS with the 324 taps of its units and dummies taken out, the ring kept, gave 630
+       LU.2 errors in Magic's DRC (``signoff run --only drc``, same commit and day), so the rule is
+       live and the outer ring alone does not reach the centre. Fault guard_ring_missing, which
+       leaves the ring out, still fails ``make rules`` with "guard ring" while DRC and LVS stay
+       clean (signoff/prims.toml, every run, and a scratch run of DRC and LVS on the faulted
+       build).
    * - R7
      - A one-sided calibration loses to the brute-force sweep.
      - medium
@@ -69,8 +72,13 @@ Review of the plan
      - Wildcard pending rows would hide a regression of a met row.
      - high
      - ``NAME:*`` rows go in the commit where NAME first has a layout.
-     - prims:* went in commit 033a0f7. Fault isrc_short_m1 fails the met row iu_sigma at 3.60 % on
-       every run (``signoff run signoff/prims.toml``, commit 2178aca).
+     - prims:* went in commit 033a0f7, and array4x4 and array16x16 landed with no pending row of
+       their own. Fault isrc_short_m1 fails the met row iu_sigma at 3.60 % on every run
+       (``signoff run signoff/prims.toml``, commit 743ce14). On a clone of commit 743ce14, a scratch
+       patch of the tiler that makes the spare place a second unit of the segment above it (u4 of
+       array4x4, in layout and netlist alike, so LVS still matches) made ``signoff run
+       signoff/prims.toml`` end in SIGNOFF FAIL, exit 1, on array_deviation at 87.5 %
+       (2026-12-21).
    * - R9
      - CI time was several times the 60 minutes.
      - high
@@ -291,3 +299,55 @@ Scratch runs are ``signoff run`` on a scratch configuration with ``--only drc,lv
        1 or 100 fingers, and a W 100 x L 100 um pfet_01v8 in an n ring) and the 13-finger strip
        without one are clean in DRC and LVS in a scratch run (2026-12-21).
 
+
+Review of the tiler
+-------------------
+
+Found while the unary arrays were drawn, benched and checked by the library's own rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - vss left the array only through the guard ring's 0.29 um met1, to pins at the two top
+       corners. array4x4 read a deviation of 0.05 to 0.07 %, the units on the left carrying the
+       most. For the 1.02 mA of array16x16 the
+       same path is about 550 squares of met1 end to end, some 69 ohm, so tens of millivolts
+       (an estimate from the sheet resistance, not simulated).
+     - high
+     - A 2.8 um met1 vss bus above the array and one below it, a met2 strap over every column's
+       vss bars from one to the other, the ring joined to both bus ends, and the vss pin on the
+       middle strap.
+     - Row array_deviation, 0.0207 % at worst (commit 743ce14). Extracted with "c", the bench
+       reads 1.2e-10 %, so the rest is wiring resistance. array16x16 at every corner: at most
+       0.092 % for a segment (``signoff sim signoff/prims-crossings.toml array16_dc``, commit
+       743ce14, 2026-12-21). The first drawing's figures were scratch runs at tt, ss_cold and
+       ff_hot.
+   * - T2
+     - A 4 um vss bus is wide metal, and Magic and the KLayout deck want 0.28 um from it to other
+       met1 (met1.3b, m1.3ab): 9 and 344 errors in array4x4.
+     - medium
+     - The buses are 2.8 um, under the 3 um where the wider spacing starts.
+     - Both decks clean on array4x4 and array16x16 (commit 743ce14).
+   * - T3
+     - The ring's psdm ended 0.03 um from the psdm of the taps in the array's left column, under
+       the 0.38 um of psdm.1: 6 errors in array4x4.
+     - medium
+     - The ring primitive bridges a gap under the implant spacing to the same implant inside it.
+       The mirror, the pair and the ring cell had no such gap and are drawn as before.
+     - Both decks clean on array4x4, array16x16 and seven scratch arrays of other sizes and
+       orders (2 x 8, 8 x 2, 4 x 8, 16 x 2, 8 x 16, 2 x 16, 16 x 4), 2026-12-21.
+   * - T4
+     - The rule's pass line said "guard ring closed on vss", so the words that the fault
+       guard_ring_missing must print were printed without the fault too, and signoff refused the
+       fault.
+     - medium
+     - A pass prints "closed p+ tap ring on vss". Only a failure prints "guard ring".
+     - rules/test_guard_ring.py checks on every passing case that the output holds no "guard
+       ring". The fault is caught on every run of signoff/prims.toml.

@@ -307,3 +307,21 @@ fn array_refuses_a_placement_of_another_pitch() {
     let placement = place(Order::Row, 4, 4, (8000, 4040)).unwrap();
     assert!(unary_array("array", &unit, &placement, "test").is_err());
 }
+
+#[test]
+fn every_size_and_order_draws() {
+    let unit = unit();
+    for rows in [2u32, 4, 8, 16] {
+        for cols in [2u32, 4, 8, 16] {
+            if rows * cols < 16 {
+                continue;
+            }
+            for order in ORDERS {
+                println!("drawing {} x {} in {}", rows, cols, order.name());
+                let placement = place(order, rows, cols, PITCH).unwrap();
+                let cell = unary_array("array", &unit, &placement, "test").unwrap();
+                assert_eq!(cell.netlist.devices.len(), ((rows + 2) * (cols + 2)) as usize);
+            }
+        }
+    }
+}

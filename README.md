@@ -17,11 +17,14 @@ current-steering DAC that feeds a current-mode up-conversion mixer.
 | ring | `eisen-loom prim mos --dev pfet_01v8 --w 2 --l 0.5 --nf 2 --ring n --name ring` | a two-finger pfet_01v8 inside an n+ guard ring in one n-well |
 | pair | `eisen-loom prim pair --dev pfet_01v8 --units 4 --pattern cc --dummies 1 --ring n` | a common-centroid pfet_01v8 pair, each device 32 x 2 um |
 | mirror_1to4 | `eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --pattern abba --dummies 1 --ring p` | a 1:4 nfet_01v8 mirror in abba order inside a p+ guard ring |
+| array4x4 | `eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas` | 15 unary segments of one isrc_cas in q2-walk order, a ring of dummy units and a p+ guard ring |
+| array16x16 | `eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas` | the unit array of txdac8: 255 units in 15 unary segments of 16 and binary bits of 8, 4, 2 and 1 |
 
-All seven pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
+All nine pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
 extraction and the LEF check in `signoff run signoff/prims.toml`. The rows and their figures are in
-the datasheets of isrc_cas, pair and mirror_1to4 in doc/, and the guide Guard rings, matched pairs
-and ratioed mirrors tells how they are drawn. Everything that is not built or not met yet stands
+the datasheets of isrc_cas, pair, mirror_1to4 and array4x4 in doc/. The guides Guard rings, matched
+pairs and ratioed mirrors and Unary current-source arrays tell how they are drawn, and Gradient
+study of the placement orders compares the orders of the tiler. Everything that is not built or not met yet stands
 as a row in signoff/pending, which CI prints.
 
 ## Setting up a fresh machine
@@ -29,7 +32,8 @@ as a row in signoff/pending, which CI prints.
 You need two commands, from the project's root:
 
     make all      # every cell's SPICE, GDS and LEF under build/
-    make check    # the tests: cargo test, make all, signoff run signoff/prims.toml, the sizing check
+    make check    # the tests: cargo test and the rule's tests, make all, make rules,
+                  # signoff run signoff/prims.toml, the sizing check
 
 `.ci/run` installs what these use and runs `make check` with an empty HOME.
 
@@ -40,6 +44,7 @@ You need two commands, from the project's root:
 | `signoff` (kind "analog", kit sky130) | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows over the locked corners and mismatch samples, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending |
 | the sky130A kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout | on PATH, used by signoff and by the mismatch measurement |
 | Rust (cargo) | the compiler |
+| Python with KLayout's `klayout.db` module, named by `$PYTHON_EXE` (else `python3`) | the library's own layout rule, rules/guard_ring.py, and its tests |
 
 The crates are gds21 (GDS writer), lef21 (LEF writer), chrono (the GDS date type, so that a
 cell's GDS bytes do not depend on the day it was written), clap (the command line), serde and
@@ -51,6 +56,8 @@ serde_json (reading signoff's report.json strictly, a repeated key being an erro
     eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4 [--dev pfet_01v8 --ring n]
     eisen-loom prim mirror --ratio 1:4 [--pattern abba] [--dummies 1] [--ring p] [--w 3 --l 12]
     eisen-loom prim pair [--units 4] [--pattern cc] [--dummies 1] [--ring n] [--w 4 --l 2]
+    eisen-loom array unary --rows 4 --cols 4 [--order q2-walk] [--cell isrc_cas] [--name] [--out]
+    eisen-loom array study --rows 16 --cols 16
     eisen-loom sizing unit
     eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12
     eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2
@@ -68,7 +75,9 @@ command writes all three views or none of them.
 |---|---|
 | `make drc`, `make lvs`, `make pex` | `signoff run signoff/prims.toml --only` that check |
 | `make bench CORNER=ff` | every bench at ff_cold and ff_hot (tt, ss, ff or one corner's name) |
-| `make mc N=40` | the unit current, the mirror's ratio and the pair's offset over N mismatch samples, against the sizing |
+| `make mc N=40` | the unit current, the mirror's ratio, the pair's offset and the array's unit current over N mismatch samples, against the sizing |
+| `make rules` | the library's guard-ring rule on the GDS of array4x4 and array16x16 (`make rules-test` runs its tests) |
+| `make study` | the gradient study of the placement orders on the 16 x 16 array |
 | `make crossings` | every bench at the eight crossing corners, outside CI (doc/crossings.md) |
 | `make sizing-check` | the sizing's predictions against the mismatch rows of the last `signoff run` |
 
@@ -76,7 +85,8 @@ command writes all three views or none of them.
 
 | path | holds |
 |---|---|
-| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (mos, isrc, ring, pattern, matched, mirror, pair), sizing, ngspice |
+| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (mos, isrc, ring, pattern, matched, mirror, pair), tiler (order, array, study), lin, sizing, ngspice |
+| rules/ | the library's own layout rule in KLayout Python, guard_ring.py, and its tests |
 | sizing/ | the two mismatch measurement scripts and their fixtures, which the sizing reads |
 | benches/ | the ngspice decks of the primitives' rows |
 | signoff/ | prims.toml, the crossing corners and their wrapper, the locked limits, the pending list |

@@ -143,3 +143,25 @@ held at 0 V by `VDA` and `VDB`, whose currents the loop reads. `BGB gb 0 V = {vc
 that the residue of the loop is under 1 uV. vos_mv is then the voltage between the two gates that
 balances the pair, which is the offset of the mismatch sample. At a corner without mismatch it is
 zero, and the row judges only its sigma over the samples.
+
+# Benches of the unary arrays
+
+| deck | cell | prints | unit | judged by the rows |
+|---|---|---|---|---|
+| `array_dc.sp` | array4x4 | `dev_max_pct`, the largest \|I / mean - 1\| of the 15 unit currents | % | `array_deviation` at every corner |
+| | | `iu_ua`, the current of u1 | uA | `array_iu_sigma` over 40 mismatch samples at tt |
+| | | `mean_ua`, `i1` ... `i15`, `vbn_v` | uA, V | none |
+| `array16_dc.sp` | array16x16 | `per_unit_ua`, the total over 255; `d_u15` ... `d_b0`, each segment's deviation from its weight times that; `dev_max_pct`, the largest | uA, % | none, it runs only from signoff/prims-crossings.toml, outside CI |
+
+Both bias the array as `isrc_dc.sp` biases one unit: vbn from a self-biased replica of 16 isrc_cas
+fed an ideal 64 uA, and vcn = vbn + 0.35 V from a source referred to vbn. Every output is held at
+1.0 V, the switch common node, by a source of its own, whose current the deck reads. The largest
+deviation is picked with an `if` over the segments in the `.control` block, so that it is a
+magnitude whichever way a segment strays.
+
+You run array16_dc with
+
+    signoff sim signoff/prims-crossings.toml array16_dc --corner tt
+
+It takes about 30 s a corner on the extracted 16 x 16 array with parasitics "rc". The array4x4 and
+array16x16 datasheet holds the figures of both.

@@ -183,3 +183,25 @@ The pair's offset sigma moves by 0.02 mV over all crossings, as the samples' thr
 pass to the gates one for one. Its common source stands 1.50 V high at x_ss_cold_highv with the
 gates at 0.2 V, which is the input range that the bias block's op-amp must live with (review case
 M6).
+
+## array4x4
+
+The array's bench array_dc ran at each crossing as
+`signoff sim signoff/prims-crossings.toml array_dc --corner C`, commit 743ce14, 2026-12-21, and
+`make crossings` now includes it. The rows are array_deviation (at most 0.2 %) and array_iu_sigma
+(at most 1.0 %, judged at tt). The array4x4 datasheet describes the cell and the bench.
+
+| corner | iu_ua of u1 | largest deviation from the mean (%) | sigma/mean of u1, 40 samples (%) |
+|---|---|---|---|
+| x_ff_hot_lowv | 3.9994 | 0.0141 | 0.559 |
+| x_ss_cold_highv | 3.9982 | 0.0203 | 0.813 |
+| x_ss_cold_rclow | 3.9982 | 0.0203 | 0.813 |
+| x_ff_hot_rchigh | 3.9994 | 0.0141 | 0.559 |
+| x_sf_cold | 3.9983 | 0.0206 | 0.822 |
+| x_sf_hot | 3.9995 | 0.0140 | 0.553 |
+| x_fs_cold | 3.9982 | 0.0204 | 0.820 |
+| x_fs_hot | 3.9992 | 0.0139 | 0.553 |
+
+No crossing misses a row of array4x4. The deviation stays at a tenth of its limit or less, and
+the sigma of one unit is that of isrc_cas alone (the isrc_dc table above) at the same crossing
+within 0.002 points.

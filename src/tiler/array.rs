@@ -78,8 +78,9 @@ impl Lanes {
         };
         let track0 = snap_up((vss.x1 + rule::MET2_SPACE + WIRE / 2).max(vss.x1 + rule::MET1_SPACE + VIA_END));
         let last = lanes.width + vss.x0 - rule::MET2_SPACE - WIRE / 2;
-        if last < track0 {
-            return Err(Error::Layout(format!("unit {}: no room for a met2 track beside vss", unit.name)));
+        // the end columns give two tracks to the bias trunks
+        if last < track0 + 2 * PITCH {
+            return Err(Error::Layout(format!("unit {}: room for fewer than 3 met2 tracks beside vss", unit.name)));
         }
         let lanes = Lanes { track0, tracks: ((last - track0) / PITCH + 1) as usize, ..lanes };
 

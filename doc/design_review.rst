@@ -87,8 +87,11 @@ Review of the plan
        in 24 s on 8 cores (cargo test 12 s, signoff run 10 s with its fault) and in 66 s under
        ``taskset -c 0,1`` (cargo test 41 s, signoff run 23 s), 2026-12-21. With the ring, pair and
        mirror, commit fec970a ran in 30 s on 8 cores (cargo test 15 s, signoff run 14 s) and in
-       77 s under ``taskset -c 0,1`` (cargo test 42 s, signoff run 33 s), 2026-12-21. The cost
-       model of the txdac8 benches lands with them.
+       77 s under ``taskset -c 0,1`` (cargo test 42 s, signoff run 33 s), 2026-12-21. With the
+       two arrays, their bench and the guard-ring rule, commit a79c0b1 ran in 52 s on 8 cores
+       (cargo test and the rule's tests 19 s, make rules 0 s, signoff run 31 s) and commit
+       cbe2697 in 117 s under ``taskset -c 0,1`` (49 s, 1 s, 65 s), 2026-12-21. The cost model
+       of the txdac8 benches lands with them.
 
 Second review of the plan
 -------------------------

@@ -189,7 +189,8 @@ M6).
 The array's bench array_dc ran at each crossing as
 `signoff sim signoff/prims-crossings.toml array_dc --corner C`, commit 743ce14, 2026-12-21, and
 `make crossings` now includes it. The rows are array_deviation (at most 0.2 %) and array_iu_sigma
-(at most 1.0 %, judged at tt). The array4x4 datasheet describes the cell and the bench.
+(at most 1.0 %, judged at tt). The array4x4 and array16x16 datasheet describes the cells and the
+bench.
 
 | corner | iu_ua of u1 | largest deviation from the mean (%) | sigma/mean of u1, 40 samples (%) |
 |---|---|---|---|

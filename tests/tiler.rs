@@ -325,3 +325,31 @@ fn every_size_and_order_draws() {
         }
     }
 }
+
+#[test]
+fn ring_bridges_an_implant_gap_under_the_spacing_only() {
+    use eisen_loom::cell::Cell;
+    use eisen_loom::prim::ring::{draw, RingKind};
+    use eisen_loom::tech::rule;
+
+    // a psdm shape inside the ring, its gap to the ring's implant just under and at the spacing
+    for (gap, bridged) in [(rule::IMPLANT_MIN - 5, true), (rule::IMPLANT_MIN, false), (30, true)] {
+        let inner = Rect::new(0, 0, 20_000, 10_000).unwrap();
+        let implant_edge = inner.x0 + rule::IMPLANT_ENC;
+        let mut cell = Cell::new("probe", &[], "test");
+        let inside = Rect::new(implant_edge + gap, 4_000, implant_edge + gap + 1_000, 6_000).unwrap();
+        cell.add(tech::PSDM, inside);
+        draw(&mut cell, RingKind::P, inner).unwrap();
+        let bridge = Rect::new(implant_edge, 4_000, inside.x0, 6_000).unwrap();
+        let found = cell.shapes.iter().any(|shape| shape.layer == tech::PSDM && shape.rect == bridge);
+        assert_eq!(found, bridged, "gap {} nm", gap);
+    }
+
+    // n+ implant as near on the other side is left alone
+    let inner = Rect::new(0, 0, 20_000, 10_000).unwrap();
+    let mut cell = Cell::new("probe", &[], "test");
+    let near = Rect::new(inner.x1 - rule::IMPLANT_ENC - 30 - 1_000, 4_000, inner.x1 - rule::IMPLANT_ENC - 30, 6_000).unwrap();
+    cell.add(tech::NSDM, near);
+    draw(&mut cell, RingKind::P, inner).unwrap();
+    assert!(!cell.shapes.iter().any(|shape| shape.layer == tech::PSDM && shape.rect.y0 == near.y0), "a p ring bridges only to p+ implant");
+}

@@ -163,5 +163,6 @@ You run array16_dc with
 
     signoff sim signoff/prims-crossings.toml array16_dc --corner tt
 
-It takes about 30 s a corner on the extracted 16 x 16 array with parasitics "rc". The array4x4 and
+It took about 30 s a corner on the extracted 16 x 16 array with parasitics "rc" (commit 743ce14,
+2026-12-21). The array4x4 and
 array16x16 datasheet holds the figures of both.

@@ -32,7 +32,7 @@ PASS) at commit 743ce14 on 2026-12-21, on the extracted netlist with parasitics 
 | DRC, KLayout deck and Magic full rules | no violation | no violation, so no LU.2 error |
 | LVS, Magic and netgen | 72 devices and 18 ports match | 648 devices and 22 ports match |
 | LEF | size, 18 pins, no metal outside a PIN or OBS | size, 22 pins, no metal outside a PIN or OBS |
-| `make rules` | closed p+ tap ring on vss, 0.11 to 0.155 um from the array | the same |
+| `make rules`, same commit | closed p+ tap ring on vss, 0.11 to 0.155 um from the array | the same |
 
 The device count holds the dummies. Each is an isrc_cas with every port on vss, two transistors
 in series through its own inner net, so LVS compares it and does not drop it.

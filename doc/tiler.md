@@ -90,9 +90,10 @@ A dummy is an isrc_cas whose gates and drain met1 ties to its vss bar. It stays 
 an instance with every port on vss, and LVS compares it as drawn. The spare place is a dummy too,
 and the rails of its row stop on either side of it.
 
-The guard ring is the ring primitive's p+ tap ring, 0.29 um wide and contacted all round. It
-stands 0.11 to 0.155 um outside the array's marker, a rectangle on the kit's areaid.analog layer
-(81/79) with the text `matched_array` over the units and their routing.
+The guard ring is the ring primitive's p+ tap ring, 0.29 um wide and contacted all round. Its
+inner edge stands 0.11 to 0.155 um outside the array's marker (`make rules` on array4x4 and
+array16x16, commit 743ce14, 2026-12-21). The marker is a rectangle on the kit's areaid.analog
+layer (81/79) with the text `matched_array`, over the units and their routing.
 
 ## The guard-ring rule
 

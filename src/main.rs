@@ -351,14 +351,9 @@ fn array_unit(array: &ArrayArgs) -> Result<Cell> {
     if !tech::KITS.contains(&array.kit.as_str()) {
         return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", array.kit, tech::KITS.join(", "))));
     }
-    for (name, count) in [("--rows", array.rows), ("--cols", array.cols)] {
-        if !order::SIZES.contains(&count) {
-            return Err(arg(name, format!("{}: 2, 4, 8 or 16", count)));
-        }
-    }
-    if array.rows * array.cols < 16 {
-        return Err(arg("--rows/--cols", format!("{} x {}: at least 16 places, for the 15 unary segments and the spare", array.rows, array.cols)));
-    }
+    order::check_count(array.rows).map_err(|e| e.at_arg("--rows"))?;
+    order::check_count(array.cols).map_err(|e| e.at_arg("--cols"))?;
+    order::check_places(array.rows, array.cols).map_err(|e| e.at_arg("--rows/--cols"))?;
     if array.cell != isrc::NAME {
         return Err(arg("--cell", format!("unknown cell '{}'; allowed: {}", array.cell, isrc::NAME)));
     }

@@ -334,13 +334,14 @@ pub fn unary_array(name: &str, unit: &Cell, placement: &Placement, generator: &s
     let lines = [(top, top + WIRE), (top + PITCH, top + PITCH + WIRE)];
     let top_bus = Rect::new(0, lines[1].1 + rule::MET1_SPACE, grid_cols as i64 * w, lines[1].1 + rule::MET1_SPACE + VSS_BUS_W)?;
     cell.add(tech::MET1, top_bus);
-    let mut trunk_tops: Vec<(i64, i64)> = Vec::new();
-    for (trunks, line) in [(&vbn_trunks, lines[0]), (&vcn_trunks, lines[1])] {
+    // (net, x, top of its via on the line), the left trunk of each net first
+    let mut trunk_tops: Vec<(&str, i64, i64)> = Vec::new();
+    for (net, trunks, line) in [("vbn", &vbn_trunks, lines[0]), ("vcn", &vcn_trunks, lines[1])] {
         let y = (line.0 + line.1) / 2;
         cell.add(tech::MET1, Rect::new(trunks[0] - VIA_END, line.0, trunks[1] + VIA_END, line.1)?);
         for x in trunks.iter() {
             via(&mut cell, *x, y)?;
-            trunk_tops.push((*x, y + VIA_END));
+            trunk_tops.push((net, *x, y + VIA_END));
         }
     }
 
@@ -369,12 +370,11 @@ pub fn unary_array(name: &str, unit: &Cell, placement: &Placement, generator: &s
         cell.add(tech::MET2, wire_x(*x, below, *y1)?);
         cell.pin(net, tech::MET2, wire_x(*x, below, below + PIN_REACH)?, PinUse::Analog)?;
     }
-    for (index, (x, y)) in trunk_tops.iter().enumerate() {
-        let left = index % 2 == 0;
-        let (bottom, reach) = (trunk_bottom.get(x).copied().ok_or_else(|| Error::Layout("a bias trunk feeds no rail".into()))? - VIA_END, if left { above } else { *y });
-        cell.add(tech::MET2, wire_x(*x, bottom, reach)?);
+    for (net, x, y) in &trunk_tops {
+        let bottom = trunk_bottom.get(x).copied().ok_or_else(|| Error::Layout(format!("a {} trunk feeds no rail", net)))? - VIA_END;
+        let left = *x == vbn_trunks[0] || *x == vcn_trunks[0];
+        cell.add(tech::MET2, wire_x(*x, bottom, if left { above } else { *y })?);
         if left {
-            let net = if index < 2 { "vbn" } else { "vcn" };
             cell.pin(net, tech::MET2, wire_x(*x, above - PIN_REACH, above)?, PinUse::Analog)?;
         }
     }

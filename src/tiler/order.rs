@@ -238,17 +238,28 @@ fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Plac
     order.into_iter().flat_map(|index| group(rows, cols, groups[index].0, groups[index].1)).collect()
 }
 
+/// A count of active rows or columns
+pub fn check_count(count: u32) -> Result<()> {
+    if !SIZES.contains(&count) {
+        return Err(Error::Value(format!("{}: 2, 4, 8 or 16", count)));
+    }
+    Ok(())
+}
+
+/// Enough places for the 15 unary segments and the spare
+pub fn check_places(rows: u32, cols: u32) -> Result<()> {
+    if rows * cols < 16 {
+        return Err(Error::Value(format!("{} x {}: at least 16 places, for the 15 unary segments and the spare", rows, cols)));
+    }
+    Ok(())
+}
+
 /// The placement of a segmented DAC of rows x cols units, spare included, in `order`
 pub fn place(order: Order, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Placement> {
-    for (what, count) in [("rows", rows), ("cols", cols)] {
-        if !SIZES.contains(&count) {
-            return Err(Error::Value(format!("{} {}: 2, 4, 8 or 16", count, what)));
-        }
-    }
+    check_count(rows)?;
+    check_count(cols)?;
+    check_places(rows, cols)?;
     let places = rows * cols;
-    if places < 16 {
-        return Err(Error::Value(format!("{} x {} holds {} places: at least 16, for the 15 unary segments and the spare", rows, cols, places)));
-    }
     if pitch.0 <= 0 || pitch.1 <= 0 {
         return Err(Error::Value(format!("pitch {} x {} nm: both above zero", pitch.0, pitch.1)));
     }

@@ -1,12 +1,12 @@
 //! eisen-loom command line
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
 use eisen_loom::cell::Cell;
-use eisen_loom::error::{arg, Result};
+use eisen_loom::error::{arg, Error, Result};
 use eisen_loom::geom::{nm, um, GRID_NM};
 use eisen_loom::prim::isrc::{self, IsrcSize};
 use eisen_loom::prim::matched;
@@ -19,6 +19,9 @@ use eisen_loom::tiler::array::unary_array;
 use eisen_loom::tiler::order::{self, Order};
 use eisen_loom::tiler::study::{self, GRADIENTS};
 use eisen_loom::{sizing, tech, views};
+
+// Numbers reach the commands as text, so that each refusal names its argument and range. A tile or
+// ratio may start with a minus, which clap would otherwise take for a flag.
 
 #[derive(Parser)]
 #[command(name = "eisen-loom", version, about = "Layout compiler for the SKY130 open kit")]
@@ -62,8 +65,8 @@ struct SizeArgs {
     #[arg(long, default_value = "sizing/nfet_01v8_mismatch.tsv")]
     mismatch: PathBuf,
     /// Target sigma(I)/I of one unit, percent
-    #[arg(long, default_value_t = 0.7, allow_negative_numbers = true)]
-    sigma_pct: f64,
+    #[arg(long, default_value = "0.7", allow_negative_numbers = true)]
+    sigma_pct: String,
 }
 
 #[derive(Subcommand)]
@@ -75,10 +78,10 @@ enum Primitive {
         #[command(flatten)]
         size: SizeArgs,
         /// Cascode length, um
-        #[arg(long, default_value_t = 1.0, allow_negative_numbers = true)]
-        l2: f64,
+        #[arg(long, default_value = "1.0", allow_negative_numbers = true)]
+        l2: String,
         /// Copies abutted in ROWSxCOLUMNS, as the cell isrc_cas_ROWSxCOLUMNS
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         tile: Option<String>,
         /// Output folder (default build/NAME)
         #[arg(long)]
@@ -90,13 +93,13 @@ enum Primitive {
         kit: KitArgs,
         /// Width of one finger, um
         #[arg(long, allow_negative_numbers = true)]
-        w: f64,
+        w: String,
         /// Length, um
         #[arg(long, allow_negative_numbers = true)]
-        l: f64,
+        l: String,
         /// Fingers
-        #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
-        nf: u32,
+        #[arg(long, default_value = "1", allow_negative_numbers = true)]
+        nf: String,
         /// Cell name
         #[arg(long, default_value = "mos")]
         name: String,
@@ -112,23 +115,16 @@ enum Primitive {
         #[command(flatten)]
         kit: KitArgs,
         /// Units of the input and the output device, M:N
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         ratio: String,
-        /// Placement: row, abab, abba or cc
-        #[arg(long, default_value = "abba")]
-        pattern: String,
-        /// Dummy fingers at each row end
-        #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
-        dummies: u32,
-        /// Guard ring on the rail: p for nfet_01v8, n for pfet_01v8
-        #[arg(long)]
-        ring: Option<String>,
+        #[command(flatten)]
+        rows: RowArgs,
         /// Width of one finger, um
-        #[arg(long, default_value_t = 3.0, allow_negative_numbers = true)]
-        w: f64,
+        #[arg(long, default_value = "3", allow_negative_numbers = true)]
+        w: String,
         /// Length, um
-        #[arg(long, default_value_t = 12.0, allow_negative_numbers = true)]
-        l: f64,
+        #[arg(long, default_value = "12", allow_negative_numbers = true)]
+        l: String,
         /// Cell name (default mirror_MtoN)
         #[arg(long)]
         name: Option<String>,
@@ -141,23 +137,16 @@ enum Primitive {
         #[command(flatten)]
         kit: KitArgs,
         /// Units of each device
-        #[arg(long, default_value_t = 4, allow_negative_numbers = true)]
-        units: u32,
-        /// Placement: cc, abba, row, or abab (interdigitated, not centred)
-        #[arg(long, default_value = "cc")]
-        pattern: String,
-        /// Dummy fingers at each row end
-        #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
-        dummies: u32,
-        /// Guard ring on b: p for nfet_01v8, n for pfet_01v8
-        #[arg(long)]
-        ring: Option<String>,
+        #[arg(long, default_value = "4", allow_negative_numbers = true)]
+        units: String,
+        #[command(flatten)]
+        rows: RowArgs,
         /// Width of one finger, um
-        #[arg(long, default_value_t = 4.0, allow_negative_numbers = true)]
-        w: f64,
+        #[arg(long, default_value = "4", allow_negative_numbers = true)]
+        w: String,
         /// Length, um
-        #[arg(long, default_value_t = 2.0, allow_negative_numbers = true)]
-        l: f64,
+        #[arg(long, default_value = "2", allow_negative_numbers = true)]
+        l: String,
         /// Cell name
         #[arg(long, default_value = "pair")]
         name: String,
@@ -167,17 +156,30 @@ enum Primitive {
     },
 }
 
+/// Placement, dummies and ring of matched rows
+#[derive(clap::Args)]
+struct RowArgs {
+    /// Placement: row, abab, abba or cc
+    #[arg(long, default_value = "abba")]
+    pattern: String,
+    /// Dummy fingers at each row end
+    #[arg(long, default_value = "1", allow_negative_numbers = true)]
+    dummies: String,
+    /// Guard ring on the rail or bulk: p for nfet_01v8, n for pfet_01v8
+    #[arg(long)]
+    ring: Option<String>,
+}
+
 #[derive(clap::Args)]
 struct ArrayArgs {
-    /// Process kit
-    #[arg(long, default_value = "sky130")]
-    kit: String,
+    #[command(flatten)]
+    kit: KitArgs,
     /// Active rows: 2, 4, 8 or 16
     #[arg(long, allow_negative_numbers = true)]
-    rows: u32,
+    rows: String,
     /// Active columns: 2, 4, 8 or 16
     #[arg(long, allow_negative_numbers = true)]
-    cols: u32,
+    cols: String,
     /// Unit cell
     #[arg(long, default_value = "isrc_cas")]
     cell: String,
@@ -224,14 +226,14 @@ enum SizingCommand {
         #[command(flatten)]
         size: SizeArgs,
         /// Units of the input and the output device, M:N
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         ratio: String,
         /// Width of one finger, um (a unit is two fingers)
-        #[arg(long, default_value_t = 3.0, allow_negative_numbers = true)]
-        w: f64,
+        #[arg(long, default_value = "3", allow_negative_numbers = true)]
+        w: String,
         /// Length, um
-        #[arg(long, default_value_t = 12.0, allow_negative_numbers = true)]
-        l: f64,
+        #[arg(long, default_value = "12", allow_negative_numbers = true)]
+        l: String,
     },
     /// Predicts sigma of a pair's input offset from the pair-offset fixture
     Pair {
@@ -241,14 +243,14 @@ enum SizingCommand {
         #[arg(long)]
         offset: Option<PathBuf>,
         /// Units of each device
-        #[arg(long, default_value_t = 4, allow_negative_numbers = true)]
-        units: u32,
+        #[arg(long, default_value = "4", allow_negative_numbers = true)]
+        units: String,
         /// Width of one finger, um (a unit is two fingers)
-        #[arg(long, default_value_t = 4.0, allow_negative_numbers = true)]
-        w: f64,
+        #[arg(long, default_value = "4", allow_negative_numbers = true)]
+        w: String,
         /// Length, um
-        #[arg(long, default_value_t = 2.0, allow_negative_numbers = true)]
-        l: f64,
+        #[arg(long, default_value = "2", allow_negative_numbers = true)]
+        l: String,
     },
     /// Compares a measured sigma/mean of the unit current with the prediction
     Compare {
@@ -263,19 +265,21 @@ enum SizingCommand {
         #[arg(long, default_value = "iu_sigma")]
         row: String,
         /// Units of the bench's bias replica
-        #[arg(long, default_value_t = 16, allow_negative_numbers = true)]
-        replica: u32,
+        #[arg(long, default_value = "16", allow_negative_numbers = true)]
+        replica: String,
         /// Largest relative difference, a fraction
-        #[arg(long, default_value_t = 0.2, allow_negative_numbers = true)]
-        tol: f64,
+        #[arg(long, default_value = "0.2", allow_negative_numbers = true)]
+        tol: String,
         /// A prediction of another block, in place of the unit's
         #[arg(long, allow_negative_numbers = true)]
-        predicted: Option<f64>,
+        predicted: Option<String>,
         /// Unit of the row's figure: pct for a sigma/mean fraction, mv for a sigma in mV
         #[arg(long, default_value = "pct")]
         unit: String,
     },
 }
+
+// argument parsing
 
 fn check_kit(kit: &KitArgs) -> Result<tech::Device> {
     if !tech::KITS.contains(&kit.kit.as_str()) {
@@ -284,36 +288,55 @@ fn check_kit(kit: &KitArgs) -> Result<tech::Device> {
     tech::device(&kit.dev).ok_or_else(|| arg("--dev", format!("unknown device '{}'; allowed: {}", kit.dev, tech::device_names())))
 }
 
+/// The kit and a device that isrc_cas is drawn in
+fn check_unit_kit(kit: &KitArgs) -> Result<tech::Device> {
+    let device = check_kit(kit)?;
+    isrc::check_device(device).map_err(|e| e.at_arg("--dev"))?;
+    Ok(device)
+}
+
+fn whole(name: &str, text: &str, least: u32, most: u32) -> Result<u32> {
+    text.parse::<u32>()
+        .ok()
+        .filter(|value| (least..=most).contains(value))
+        .ok_or_else(|| arg(name, format!("'{}' is not a whole number from {} to {}", text, least, most)))
+}
+
+/// A number that `valid` accepts; `allowed` says which
+fn real(name: &str, text: &str, valid: impl Fn(f64) -> bool, allowed: &str) -> Result<f64> {
+    text.parse::<f64>().ok().filter(|value| value.is_finite() && valid(*value)).ok_or_else(|| arg(name, format!("'{}' is not {}", text, allowed)))
+}
+
 /// A length in um on the grid, from `least_nm` to `most_nm`
-fn length_nm(name: &str, value: f64, least_nm: i64, most_nm: i64) -> Result<i64> {
+fn length_nm(name: &str, text: &str, least_nm: i64, most_nm: i64) -> Result<i64> {
+    let wrong = || arg(name, format!("'{}' is not a length from {} to {} um on the {} um grid", text, um(least_nm), um(most_nm), um(GRID_NM)));
+    let value = text.parse::<f64>().map_err(|_| wrong())?;
     let in_range = value.is_finite() && value * 1000.0 >= least_nm as f64 - 1e-6 && value * 1000.0 <= most_nm as f64 + 1e-6;
     if !in_range || nm(value) % GRID_NM != 0 || (value * 1000.0 - nm(value) as f64).abs() > 1e-6 {
-        return Err(arg(name, format!("{} is not a length from {} to {} um on the {} um grid", value, um(least_nm), um(most_nm), um(GRID_NM))));
+        return Err(wrong());
     }
     Ok(nm(value))
 }
 
+/// W and L of one finger of `device`
+fn finger_nm(device: tech::Device, w: &str, l: &str) -> Result<(i64, i64)> {
+    Ok((length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?, length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?))
+}
+
 fn sized(size: &SizeArgs) -> Result<(sizing::Fit, sizing::Sized)> {
+    let target = real("--sigma-pct", &size.sigma_pct, sizing::target_in_range, &sizing::target_range())?;
     let points = sizing::load_fixture(&size.mismatch)?;
     let fit = sizing::fit(&points).map_err(|e| e.at_arg("--mismatch"))?;
-    let unit = sizing::size_unit(&fit, size.sigma_pct, &sizing::UNIT_BOUNDS).map_err(|e| e.at_arg("--sigma-pct"))?;
+    let unit = sizing::size_unit(&fit, target, &sizing::UNIT_BOUNDS).map_err(|e| e.at_arg("--sigma-pct"))?;
     Ok((fit, unit))
 }
 
-/// ROWSxCOLUMNS
-fn parse_tile(text: &str) -> Result<(u32, u32)> {
-    let wrong = || arg("--tile", format!("'{}': ROWSxCOLUMNS, each from 1 to {}", text, isrc::MAX_TILE));
-    let (rows, columns) = text.split_once('x').ok_or_else(wrong)?;
-    let count = |part: &str| part.parse::<u32>().ok().filter(|count| (1..=isrc::MAX_TILE).contains(count)).ok_or_else(wrong);
-    Ok((count(rows)?, count(columns)?))
-}
-
-/// M:N, each a whole number of units
-fn parse_ratio(text: &str) -> Result<(u32, u32)> {
-    let wrong = || arg("--ratio", format!("'{}': M:N, each from 1 to {} units", text, pattern::MAX_UNITS));
-    let (m, n) = text.split_once(':').ok_or_else(wrong)?;
-    let count = |part: &str| part.parse::<u32>().ok().filter(|count| (1..=pattern::MAX_UNITS).contains(count)).ok_or_else(wrong);
-    Ok((count(m)?, count(n)?))
+/// Two whole numbers joined by `separator`, each from 1 to `most`
+fn two_counts(name: &str, text: &str, separator: char, form: &str, most: u32) -> Result<(u32, u32)> {
+    let wrong = || arg(name, format!("'{}': {}, each from 1 to {}", text, form, most));
+    let (first, second) = text.split_once(separator).ok_or_else(wrong)?;
+    let count = |part: &str| part.parse::<u32>().ok().filter(|count| (1..=most).contains(count)).ok_or_else(wrong);
+    Ok((count(first)?, count(second)?))
 }
 
 fn parse_pattern(text: &str) -> Result<Pattern> {
@@ -324,13 +347,6 @@ fn parse_ring(text: Option<&str>) -> Result<Option<RingKind>> {
     text.map(|kind| RingKind::parse(kind).ok_or_else(|| arg("--ring", format!("unknown ring '{}'; allowed: {}", kind, RingKind::NAMES)))).transpose()
 }
 
-fn parse_dummies(count: u32) -> Result<u32> {
-    if count > matched::MAX_DUMMIES {
-        return Err(arg("--dummies", format!("{}: from 0 to {} at each row end", count, matched::MAX_DUMMIES)));
-    }
-    Ok(count)
-}
-
 fn check_name(name: &str) -> Result<()> {
     if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
         return Err(arg("--name", format!("'{}': letters, digits and _ only", name)));
@@ -338,184 +354,234 @@ fn check_name(name: &str) -> Result<()> {
     Ok(())
 }
 
-fn write(cell: &Cell, out: &Path) -> Result<()> {
-    for file in views::write_views(cell, out)? {
+/// Pattern, dummies and ring of matched rows
+fn parse_rows(rows: &RowArgs) -> Result<(Pattern, u32, Option<RingKind>)> {
+    let pattern = parse_pattern(&rows.pattern)?;
+    let dummies = whole("--dummies", &rows.dummies, 0, matched::MAX_DUMMIES)?;
+    let ring = parse_ring(rows.ring.as_deref())?;
+    Ok((pattern, dummies, ring))
+}
+
+fn ring_flag(ring: Option<RingKind>) -> String {
+    ring.map(|kind| format!(" --ring {}", kind.name())).unwrap_or_default()
+}
+
+// writing
+
+/// Writes the views of `cell` into `out` (default build/NAME), then prints `report`, the files and
+/// the area; nothing is printed when the views cannot be written.
+fn write(cell: &Cell, out: Option<PathBuf>, report: &[String]) -> Result<()> {
+    let out = out.unwrap_or_else(|| PathBuf::from("build").join(&cell.name));
+    let files = views::write_views(cell, &out).map_err(|error| match error {
+        Error::File(path, message) => arg("--out", format!("{}: {}", path, message)),
+        other => other,
+    })?;
+    for line in report {
+        println!("{}", line);
+    }
+    for file in files {
         println!("wrote {}", file.display());
     }
     println!("area_um2 = {:.3}", cell.area_um2());
     Ok(())
 }
 
-/// The unit cell and the checked array size
-fn array_unit(array: &ArrayArgs) -> Result<Cell> {
-    if !tech::KITS.contains(&array.kit.as_str()) {
-        return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", array.kit, tech::KITS.join(", "))));
+// commands
+
+fn prim_isrc(kit: KitArgs, size: SizeArgs, l2: String, tile: Option<String>, out: Option<PathBuf>) -> Result<()> {
+    let device = check_unit_kit(&kit)?;
+    let l2_nm = length_nm("--l2", &l2, isrc::L2_MIN_NM, device.max_l_nm())?;
+    let tile = tile.as_deref().map(|text| two_counts("--tile", text, 'x', "ROWSxCOLUMNS", isrc::MAX_TILE)).transpose()?;
+    let (_, unit) = sized(&size)?;
+    let mut cell = isrc::isrc_cas(device, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm })?;
+    if let Some((rows, columns)) = tile {
+        cell = isrc::abutment(&cell, rows, columns).map_err(|e| e.at_arg("--tile"))?;
     }
-    order::check_count(array.rows).map_err(|e| e.at_arg("--rows"))?;
-    order::check_count(array.cols).map_err(|e| e.at_arg("--cols"))?;
-    order::check_places(array.rows, array.cols).map_err(|e| e.at_arg("--rows/--cols"))?;
+    write(&cell, out, &[])
+}
+
+fn prim_mos(kit: KitArgs, w: String, l: String, nf: String, name: String, ring: Option<String>, out: Option<PathBuf>) -> Result<()> {
+    let device = check_kit(&kit)?;
+    let (w_nm, l_nm) = finger_nm(device, &w, &l)?;
+    let fingers = whole("--nf", &nf, 1, mos::MAX_FINGERS)?;
+    check_name(&name)?;
+    let ring = parse_ring(ring.as_deref())?;
+    let cell = mos::mos_cell(&name, device, w_nm, l_nm, fingers, ring).map_err(|e| e.at_arg("--w/--l/--nf/--ring"))?;
+    write(&cell, out, &[])
+}
+
+fn prim_mirror(kit: KitArgs, ratio: String, rows: RowArgs, w: String, l: String, name: Option<String>, out: Option<PathBuf>) -> Result<()> {
+    let device = check_kit(&kit)?;
+    let ratio = two_counts("--ratio", &ratio, ':', "M:N", pattern::MAX_UNITS)?;
+    let (pattern, dummies, ring) = parse_rows(&rows)?;
+    let (w_nm, l_nm) = finger_nm(device, &w, &l)?;
+    let name = name.unwrap_or_else(|| format!("mirror_{}to{}", ratio.0, ratio.1));
+    check_name(&name)?;
+    let spec = Mirror { device, w_finger_nm: w_nm, l_nm, ratio, pattern, dummies, ring };
+    let placement = spec.placement().map_err(|e| e.at_arg("--ratio/--pattern"))?;
+    let generator = format!("prim mirror --dev {} --ratio {}:{} --pattern {} --dummies {}{}", device.short(), ratio.0, ratio.1, pattern.name(), dummies, ring_flag(ring));
+    let cell = mirror::mirror(&name, &spec, &generator).map_err(|e| e.at_arg("--ring/--w/--l"))?;
+    write(&cell, out, &[format!("placement = {}", placement.text())])
+}
+
+fn prim_pair(kit: KitArgs, units: String, rows: RowArgs, w: String, l: String, name: String, out: Option<PathBuf>) -> Result<()> {
+    let device = check_kit(&kit)?;
+    let units = whole("--units", &units, 1, pattern::MAX_UNITS)?;
+    let (pattern, dummies, ring) = parse_rows(&rows)?;
+    let (w_nm, l_nm) = finger_nm(device, &w, &l)?;
+    check_name(&name)?;
+    let spec = Pair { device, w_finger_nm: w_nm, l_nm, units, pattern, dummies, ring };
+    let placement = spec.placement().map_err(|e| e.at_arg("--units/--pattern"))?;
+    let generator = format!("prim pair --dev {} --units {} --pattern {} --dummies {}{}", device.short(), units, pattern.name(), dummies, ring_flag(ring));
+    let cell = pair::pair(&name, &spec, &generator).map_err(|e| e.at_arg("--ring/--w/--l"))?;
+    let (dx, dy) = placement.offset();
+    write(&cell, out, &[format!("placement = {}", placement.text()), format!("centroid_offset_units = {} {}", dx, dy)])
+}
+
+/// Rows, columns and the unit cell of an array
+fn array_unit(array: &ArrayArgs) -> Result<(u32, u32, Cell)> {
+    let device = check_unit_kit(&array.kit)?;
+    let count = |name: &str, text: &str| -> Result<u32> {
+        let value = text.parse::<u32>().map_err(|_| arg(name, format!("'{}' is not one of {}", text, order::size_names())))?;
+        order::check_count(value).map_err(|e| e.at_arg(name))?;
+        Ok(value)
+    };
+    let (rows, cols) = (count("--rows", &array.rows)?, count("--cols", &array.cols)?);
+    order::check_places(rows, cols).map_err(|e| e.at_arg("--rows/--cols"))?;
     if array.cell != isrc::NAME {
         return Err(arg("--cell", format!("unknown cell '{}'; allowed: {}", array.cell, isrc::NAME)));
     }
     let (_, unit) = sized(&array.size)?;
-    isrc::isrc_cas(tech::Device::Nfet01v8, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm: nm(1.0) })
+    Ok((rows, cols, isrc::isrc_cas(device, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm: nm(1.0) })?))
 }
 
-fn placed(array: &ArrayArgs, unit: &Cell, order: Order) -> Result<order::Placement> {
+fn placed(rows: u32, cols: u32, unit: &Cell, order: Order) -> Result<order::Placement> {
     let bound = unit.bbox().ok_or_else(|| arg("--cell", "the unit is empty"))?;
-    order::place(order, array.rows, array.cols, (bound.width(), bound.height())).map_err(|e| e.at_arg("--rows/--cols"))
+    order::place(order, rows, cols, (bound.width(), bound.height())).map_err(|e| e.at_arg("--rows/--cols"))
+}
+
+fn array_unary(array: ArrayArgs, order: String, name: Option<String>, out: Option<PathBuf>) -> Result<()> {
+    let order = Order::parse(&order).ok_or_else(|| arg("--order", format!("unknown order '{}'; allowed: {}", order, Order::names())))?;
+    let (rows, cols, unit) = array_unit(&array)?;
+    let name = name.unwrap_or_else(|| format!("array{}x{}", rows, cols));
+    check_name(&name)?;
+    let placement = placed(rows, cols, &unit, order)?;
+    let generator = format!("array unary --rows {} --cols {} --order {} --cell {}", rows, cols, order.name(), array.cell);
+    let cell = unary_array(&name, &unit, &placement, &generator)?;
+    write(&cell, out, &[format!("placement, upper row first:\n{}", placement.text())])
+}
+
+fn array_study(array: ArrayArgs) -> Result<()> {
+    let (rows, cols, unit) = array_unit(&array)?;
+    println!("| order | gradient | INL (LSB) | at code | DNL (LSB) | at code |");
+    println!("|---|---|---|---|---|---|");
+    for order in order::ORDERS {
+        let placement = placed(rows, cols, &unit, order)?;
+        for gradient in GRADIENTS {
+            let result = study::linearity_under(&placement, gradient, study::SPAN)?;
+            let ((inl, inl_code), (dnl, dnl_code)) = (result.inl_max(), result.dnl_max());
+            println!("| {} | {} | {:.4} | {} | {:.4} | {} |", order.name(), gradient.name(), inl, inl_code, dnl, dnl_code);
+        }
+    }
+    Ok(())
+}
+
+fn sizing_unit(kit: KitArgs, size: SizeArgs) -> Result<()> {
+    check_unit_kit(&kit)?;
+    let (fit, unit) = sized(&size)?;
+    for (ratio, a) in &fit.by_ratio {
+        println!("a_pct_um_at_ratio_{:.3} = {:.4}", ratio, a);
+    }
+    println!("fit_worst_residual = {:.4}", fit.worst_residual);
+    println!("w_um = {}", um(unit.w_nm));
+    println!("l_um = {}", um(unit.l_nm));
+    println!("predicted_sigma_pct = {:.4}", unit.predicted_pct);
+    println!("predicted_bench_sigma_pct = {:.4}", sizing::with_replica(unit.predicted_pct, 16)?);
+    Ok(())
+}
+
+fn sizing_mirror(kit: KitArgs, size: SizeArgs, ratio: String, w: String, l: String) -> Result<()> {
+    let device = check_kit(&kit)?;
+    let (input, output) = two_counts("--ratio", &ratio, ':', "M:N", pattern::MAX_UNITS)?;
+    let (w_nm, l_nm) = finger_nm(device, &w, &l)?;
+    let points = sizing::load_fixture(&size.mismatch)?;
+    let fit = sizing::fit(&points).map_err(|e| e.at_arg("--mismatch"))?;
+    let w_unit = 2.0 * um(w_nm);
+    let unit = fit.sigma_pct(w_unit, um(l_nm)).ok_or_else(|| arg("--w/--l", format!("a unit of W/L {:.3} lies outside the measured {:.3} to {:.3}", w_unit / um(l_nm), fit.ratio_min, fit.ratio_max)))?;
+    let predicted = sizing::mirror_ratio_pct(&fit, w_unit, um(l_nm), input, output).map_err(|e| e.at_arg("--ratio"))?;
+    println!("predicted_unit_sigma_pct = {:.4}", unit);
+    println!("predicted_ratio_sigma_pct = {:.4}", predicted);
+    Ok(())
+}
+
+fn sizing_pair(kit: KitArgs, offset: Option<PathBuf>, units: String, w: String, l: String) -> Result<()> {
+    let device = check_kit(&kit)?;
+    let units = whole("--units", &units, 1, pattern::MAX_UNITS)?;
+    let (w_nm, l_nm) = finger_nm(device, &w, &l)?;
+    let path = offset.unwrap_or_else(|| PathBuf::from(format!("sizing/{}_offset.tsv", device.short())));
+    let points = sizing::load_offset_fixture(&path)?;
+    let fit = sizing::fit_offset(&points).map_err(|e| e.at_arg("--offset"))?;
+    let w_device = 2.0 * units as f64 * um(w_nm);
+    let predicted = sizing::pair_offset_mv(&fit, w_device, um(l_nm)).map_err(|e| e.at_arg("--units/--w/--l"))?;
+    println!("device_w_um = {}", w_device);
+    println!("predicted_offset_sigma_mv = {:.4}", predicted);
+    Ok(())
+}
+
+struct Comparison {
+    from: PathBuf,
+    row: String,
+    replica: String,
+    tol: String,
+    predicted: Option<String>,
+    unit: String,
+}
+
+fn sizing_compare(kit: KitArgs, size: SizeArgs, asked: Comparison) -> Result<()> {
+    check_kit(&kit)?;
+    let tol = real("--tol", &asked.tol, |value| value > 0.0 && value <= 1.0, "a fraction above 0 and at most 1")?;
+    let scale = match asked.unit.as_str() {
+        "pct" => 100.0,
+        "mv" => 1.0,
+        other => return Err(arg("--unit", format!("unknown unit '{}'; allowed: pct, mv", other))),
+    };
+    let predicted = match &asked.predicted {
+        Some(text) => real("--predicted", text, |value| value > 0.0, "a positive number")?,
+        None => {
+            let replica = whole("--replica", &asked.replica, 1, sizing::MAX_REPLICA)?;
+            let (_, unit) = sized(&size)?;
+            sizing::with_replica(unit.predicted_pct, replica)?
+        }
+    };
+    let measured = scale * sizing::read_row_figure(&asked.from, &asked.row)?;
+    println!("predicted_{} = {:.4}", asked.unit, predicted);
+    println!("measured_{} = {:.4}", asked.unit, measured);
+    let difference = sizing::compare(predicted, measured, tol)?;
+    println!("difference_pct = {:+.2}", 100.0 * difference);
+    Ok(())
 }
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Prim { primitive: Primitive::Isrc { kit, size, l2, tile, out } } => {
-            let device = check_kit(&kit)?;
-            let l2_nm = length_nm("--l2", l2, isrc::L2_MIN_NM, device.max_l_nm())?;
-            let tile = tile.as_deref().map(parse_tile).transpose()?;
-            let (_, unit) = sized(&size)?;
-            let mut cell = isrc::isrc_cas(device, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm })?;
-            if let Some((rows, columns)) = tile {
-                cell = isrc::abutment(&cell, rows, columns).map_err(|e| e.at_arg("--tile"))?;
+        Command::Prim { primitive } => match primitive {
+            Primitive::Isrc { kit, size, l2, tile, out } => prim_isrc(kit, size, l2, tile, out),
+            Primitive::Mos { kit, w, l, nf, name, ring, out } => prim_mos(kit, w, l, nf, name, ring, out),
+            Primitive::Mirror { kit, ratio, rows, w, l, name, out } => prim_mirror(kit, ratio, rows, w, l, name, out),
+            Primitive::Pair { kit, units, rows, w, l, name, out } => prim_pair(kit, units, rows, w, l, name, out),
+        },
+        Command::Array { command } => match command {
+            ArrayCommand::Unary { array, order, name, out } => array_unary(array, order, name, out),
+            ArrayCommand::Study { array } => array_study(array),
+        },
+        Command::Sizing { command } => match command {
+            SizingCommand::Unit { kit, size } => sizing_unit(kit, size),
+            SizingCommand::Mirror { kit, size, ratio, w, l } => sizing_mirror(kit, size, ratio, w, l),
+            SizingCommand::Pair { kit, offset, units, w, l } => sizing_pair(kit, offset, units, w, l),
+            SizingCommand::Compare { kit, size, from, row, replica, tol, predicted, unit } => {
+                sizing_compare(kit, size, Comparison { from, row, replica, tol, predicted, unit })
             }
-            let out = out.unwrap_or_else(|| PathBuf::from("build").join(&cell.name));
-            write(&cell, &out)?;
-        }
-        Command::Prim { primitive: Primitive::Mos { kit, w, l, nf, name, ring, out } } => {
-            let device = check_kit(&kit)?;
-            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
-            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
-            if nf == 0 || nf > mos::MAX_FINGERS {
-                return Err(arg("--nf", format!("{}: from 1 to {} fingers", nf, mos::MAX_FINGERS)));
-            }
-            check_name(&name)?;
-            let ring = parse_ring(ring.as_deref())?;
-            let cell = mos::mos_cell(&name, device, w_nm, l_nm, nf, ring).map_err(|e| e.at_arg("--w/--l/--nf/--ring"))?;
-            write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
-        }
-        Command::Prim { primitive: Primitive::Mirror { kit, ratio, pattern, dummies, ring, w, l, name, out } } => {
-            let device = check_kit(&kit)?;
-            let ratio = parse_ratio(&ratio)?;
-            let pattern = parse_pattern(&pattern)?;
-            let dummies = parse_dummies(dummies)?;
-            let ring = parse_ring(ring.as_deref())?;
-            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
-            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
-            let name = name.unwrap_or_else(|| format!("mirror_{}to{}", ratio.0, ratio.1));
-            check_name(&name)?;
-            let spec = Mirror { device, w_finger_nm: w_nm, l_nm, ratio, pattern, dummies, ring };
-            let placement = spec.placement().map_err(|e| e.at_arg("--ratio/--pattern"))?;
-            let generator = format!("prim mirror --dev {} --ratio {}:{} --pattern {} --dummies {}{}", device.short(), ratio.0, ratio.1, pattern.name(), dummies, ring.map(|kind| format!(" --ring {}", kind.name())).unwrap_or_default());
-            let cell = mirror::mirror(&name, &spec, &generator).map_err(|e| e.at_arg("--ring/--w/--l"))?;
-            println!("placement = {}", placement.text());
-            write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
-        }
-        Command::Prim { primitive: Primitive::Pair { kit, units, pattern, dummies, ring, w, l, name, out } } => {
-            let device = check_kit(&kit)?;
-            if units == 0 || units > pattern::MAX_UNITS {
-                return Err(arg("--units", format!("{}: from 1 to {} units of each device", units, pattern::MAX_UNITS)));
-            }
-            let pattern = parse_pattern(&pattern)?;
-            let dummies = parse_dummies(dummies)?;
-            let ring = parse_ring(ring.as_deref())?;
-            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
-            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
-            check_name(&name)?;
-            let spec = Pair { device, w_finger_nm: w_nm, l_nm, units, pattern, dummies, ring };
-            let placement = spec.placement().map_err(|e| e.at_arg("--units/--pattern"))?;
-            let generator = format!("prim pair --dev {} --units {} --pattern {} --dummies {}{}", device.short(), units, pattern.name(), dummies, ring.map(|kind| format!(" --ring {}", kind.name())).unwrap_or_default());
-            let cell = pair::pair(&name, &spec, &generator).map_err(|e| e.at_arg("--ring/--w/--l"))?;
-            let (dx, dy) = placement.offset();
-            println!("placement = {}", placement.text());
-            println!("centroid_offset_units = {} {}", dx, dy);
-            write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
-        }
-        Command::Array { command: ArrayCommand::Unary { array, order, name, out } } => {
-            let order = Order::parse(&order).ok_or_else(|| arg("--order", format!("unknown order '{}'; allowed: {}", order, Order::names())))?;
-            let name = name.unwrap_or_else(|| format!("array{}x{}", array.rows, array.cols));
-            check_name(&name)?;
-            let unit = array_unit(&array)?;
-            let placement = placed(&array, &unit, order)?;
-            let generator = format!("array unary --rows {} --cols {} --order {} --cell {}", array.rows, array.cols, order.name(), array.cell);
-            let cell = unary_array(&name, &unit, &placement, &generator)?;
-            println!("placement, upper row first:\n{}", placement.text());
-            write(&cell, &out.unwrap_or_else(|| PathBuf::from("build").join(&name)))?;
-        }
-        Command::Array { command: ArrayCommand::Study { array } } => {
-            let unit = array_unit(&array)?;
-            println!("| order | gradient | INL (LSB) | at code | DNL (LSB) | at code |");
-            println!("|---|---|---|---|---|---|");
-            for order in order::ORDERS {
-                let placement = placed(&array, &unit, order)?;
-                for gradient in GRADIENTS {
-                    let result = study::linearity_under(&placement, gradient, study::SPAN)?;
-                    let ((inl, inl_code), (dnl, dnl_code)) = (result.inl_max(), result.dnl_max());
-                    println!("| {} | {} | {:.4} | {} | {:.4} | {} |", order.name(), gradient.name(), inl, inl_code, dnl, dnl_code);
-                }
-            }
-        }
-        Command::Sizing { command: SizingCommand::Unit { kit, size } } => {
-            check_kit(&kit)?;
-            let (fit, unit) = sized(&size)?;
-            for (ratio, a) in &fit.by_ratio {
-                println!("a_pct_um_at_ratio_{:.3} = {:.4}", ratio, a);
-            }
-            println!("fit_worst_residual = {:.4}", fit.worst_residual);
-            println!("w_um = {}", um(unit.w_nm));
-            println!("l_um = {}", um(unit.l_nm));
-            println!("predicted_sigma_pct = {:.4}", unit.predicted_pct);
-            println!("predicted_bench_sigma_pct = {:.4}", sizing::with_replica(unit.predicted_pct, 16)?);
-        }
-        Command::Sizing { command: SizingCommand::Mirror { kit, size, ratio, w, l } } => {
-            let device = check_kit(&kit)?;
-            let (input, output) = parse_ratio(&ratio)?;
-            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
-            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
-            let points = sizing::load_fixture(&size.mismatch)?;
-            let fit = sizing::fit(&points).map_err(|e| e.at_arg("--mismatch"))?;
-            let w_unit = 2.0 * um(w_nm);
-            let unit = fit.sigma_pct(w_unit, um(l_nm)).ok_or_else(|| arg("--w/--l", format!("a unit of W/L {:.3} lies outside the measured {:.3} to {:.3}", w_unit / um(l_nm), fit.ratio_min, fit.ratio_max)))?;
-            let predicted = sizing::mirror_ratio_pct(&fit, w_unit, um(l_nm), input, output).map_err(|e| e.at_arg("--ratio"))?;
-            println!("predicted_unit_sigma_pct = {:.4}", unit);
-            println!("predicted_ratio_sigma_pct = {:.4}", predicted);
-        }
-        Command::Sizing { command: SizingCommand::Pair { kit, offset, units, w, l } } => {
-            let device = check_kit(&kit)?;
-            if units == 0 || units > pattern::MAX_UNITS {
-                return Err(arg("--units", format!("{}: from 1 to {} units of each device", units, pattern::MAX_UNITS)));
-            }
-            let w_nm = length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?;
-            let l_nm = length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?;
-            let path = offset.unwrap_or_else(|| PathBuf::from(format!("sizing/{}_offset.tsv", device.short())));
-            let points = sizing::load_offset_fixture(&path)?;
-            let fit = sizing::fit_offset(&points).map_err(|e| e.at_arg("--offset"))?;
-            let w_device = 2.0 * units as f64 * um(w_nm);
-            let predicted = sizing::pair_offset_mv(&fit, w_device, um(l_nm)).map_err(|e| e.at_arg("--units/--w/--l"))?;
-            println!("device_w_um = {}", w_device);
-            println!("predicted_offset_sigma_mv = {:.4}", predicted);
-        }
-        Command::Sizing { command: SizingCommand::Compare { kit, size, from, row, replica, tol, predicted, unit } } => {
-            check_kit(&kit)?;
-            sizing::check_tolerance(tol).map_err(|e| e.at_arg("--tol"))?;
-            let scale = match unit.as_str() {
-                "pct" => 100.0,
-                "mv" => 1.0,
-                other => return Err(arg("--unit", format!("unknown unit '{}'; allowed: pct, mv", other))),
-            };
-            let predicted = match predicted {
-                Some(value) => value,
-                None => {
-                    let (_, unit) = sized(&size)?;
-                    sizing::with_replica(unit.predicted_pct, replica).map_err(|e| e.at_arg("--replica"))?
-                }
-            };
-            let measured = scale * sizing::read_row_figure(&from, &row)?;
-            println!("predicted_{} = {:.4}", unit, predicted);
-            println!("measured_{} = {:.4}", unit, measured);
-            let difference = sizing::compare(predicted, measured, tol)?;
-            println!("difference_pct = {:+.2}", 100.0 * difference);
-        }
+        },
     }
-    Ok(())
 }
 
 /// clap's error as one line that names the argument
@@ -552,6 +618,32 @@ fn main() -> ExitCode {
         Err(error) => {
             eprintln!("{}", error);
             ExitCode::from(2)
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn whole_numbers_name_their_range() {
+        println!("whole numbers");
+        assert_eq!(whole("--nf", "100", 1, 100), Ok(100));
+        assert_eq!(whole("--nf", "1", 1, 100), Ok(1));
+        for text in ["0", "101", "-1", "1e9", "abc", ""] {
+            let message = whole("--nf", text, 1, 100).unwrap_err().to_string();
+            assert_eq!(message, format!("error: --nf: '{}' is not a whole number from 1 to 100", text));
+        }
+    }
+
+    #[test]
+    fn lengths_name_their_range_and_grid() {
+        println!("lengths");
+        assert_eq!(length_nm("--w", "0.42", 420, 100_000), Ok(420));
+        for text in ["0.415", "100.005", "abc", "nan", "-1", "0.4225"] {
+            let message = length_nm("--w", text, 420, 100_000).unwrap_err().to_string();
+            assert!(message.starts_with(&format!("error: --w: '{}' is not a length from 0.42 to 100 um", text)), "{}", message);
         }
     }
 }

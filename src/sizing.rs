@@ -200,11 +200,22 @@ pub struct Sized {
     pub predicted_pct: f64,
 }
 
+/// Targets that the unit's sizing takes, percent
+pub const TARGET_PCT: (f64, f64) = (0.1, 5.0);
+
+pub fn target_in_range(target_pct: f64) -> bool {
+    target_pct >= TARGET_PCT.0 && target_pct <= TARGET_PCT.1
+}
+
+pub fn target_range() -> String {
+    format!("a percentage from {} to {}", TARGET_PCT.0, TARGET_PCT.1)
+}
+
 /// The least area W x L on the bounds' steps, inside the measured W/L, whose predicted sigma meets
 /// `target_pct`; of equal areas, the least L.
 pub fn size_unit(fit: &Fit, target_pct: f64, bounds: &Bounds) -> Result<Sized> {
-    if !(target_pct.is_finite() && target_pct > 0.0) {
-        return Err(Error::Value(format!("{} is not a positive percentage", target_pct)));
+    if !target_in_range(target_pct) {
+        return Err(Error::Value(format!("{} is not {}", target_pct, target_range())));
     }
     let mut best: Option<Sized> = None;
     let mut l = bounds.l_min_nm;

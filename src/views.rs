@@ -37,7 +37,7 @@ pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
     for ((_, bytes), temporary) in views.iter().zip(&temporaries) {
         if let Err(e) = fs::write(temporary, bytes) {
             remove_all(&temporaries);
-            return Err(io_error(temporary, e));
+            return Err(Error::File(out.display().to_string(), format!("cannot write into it: {}", e)));
         }
     }
     for (index, (temporary, target)) in temporaries.iter().zip(&targets).enumerate() {

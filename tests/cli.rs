@@ -316,3 +316,103 @@ fn array_study_prints_every_order_and_gradient() {
     assert!(rows.iter().any(|row| row.starts_with("| row | y | 0.3371 | 128 | 0.1542 | 16 |")), "{}", text);
     refused(&["array", "study", "--rows", "16", "--cols", "5"], "--cols");
 }
+
+#[test]
+fn numbers_are_refused_with_their_argument_and_range() {
+    println!("numbers out of range or not numbers");
+    let cases: [(&[&str], &str, &str); 12] = [
+        (&["prim", "mos", "--w", "1", "--l", "0.5", "--nf", "-1"], "--nf", "from 1 to 100"),
+        (&["prim", "mos", "--w", "abc", "--l", "0.5"], "--w", "from 0.42 to 100 um"),
+        (&["prim", "mos", "--w", "1", "--l", "1e9"], "--l", "from 0.15 to 100 um"),
+        (&["prim", "pair", "--units", "1e9"], "--units", "from 1 to 64"),
+        (&["prim", "pair", "--w", "abc"], "--w", "from 0.42 to 100 um"),
+        (&["prim", "pair", "--dummies", "-1"], "--dummies", "from 0 to 4"),
+        (&["prim", "isrc", "--tile", "-1x2"], "--tile", "each from 1 to 18"),
+        (&["prim", "mirror", "--ratio", "-1:4"], "--ratio", "each from 1 to 64"),
+        (&["prim", "isrc", "--sigma-pct", "1e9"], "--sigma-pct", "from 0.1 to 5"),
+        (&["prim", "isrc", "--sigma-pct", "5.01"], "--sigma-pct", "from 0.1 to 5"),
+        (&["array", "unary", "--rows", "x", "--cols", "4"], "--rows", "2, 4, 8 or 16"),
+        (&["sizing", "compare", "--from", "x.json", "--replica", "1e3"], "--replica", "from 1 to 1024"),
+    ];
+    for (args, argument, range) in cases {
+        refused(args, argument);
+        let (_, errors) = run(args);
+        assert!(errors[0].contains(range), "{:?}: '{}' does not give the range {}", args, errors[0], range);
+        assert!(!errors[0].contains("invalid digit") && !errors[0].contains("unexpected argument"), "{:?}: {}", args, errors[0]);
+    }
+}
+
+#[test]
+fn sigma_target_at_its_upper_limit_is_drawn() {
+    println!("--sigma-pct 5, the upper limit");
+    let out = scratch("sigma5");
+    let (code, errors) = run(&["prim", "isrc", "--sigma-pct", "5", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{:?}", errors);
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+/// Exit code, standard output and standard error
+fn run_all(args: &[&str]) -> (i32, String, String) {
+    let output = bin().args(args).output().unwrap();
+    (output.status.code().unwrap_or(-1), String::from_utf8_lossy(&output.stdout).to_string(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+#[test]
+fn an_unwritable_out_is_named_and_nothing_is_printed() {
+    println!("--out at a file, at a folder holding a view as a folder, at a folder that cannot be written");
+    let file = fixture_file("plainfile", "not a folder\n");
+    let blocked = scratch("gds-folder");
+    std::fs::create_dir_all(blocked.join("mirror_1to4.gds")).unwrap();
+    std::fs::create_dir_all(blocked.join("pair.gds")).unwrap();
+    std::fs::create_dir_all(blocked.join("array4x4.gds")).unwrap();
+    std::fs::create_dir_all(blocked.join("isrc_cas.gds")).unwrap();
+    let commands: [&[&str]; 4] = [
+        &["prim", "mirror", "--ratio", "1:4", "--ring", "p"],
+        &["prim", "pair", "--ring", "n", "--dev", "pfet_01v8"],
+        &["array", "unary", "--rows", "4", "--cols", "4"],
+        &["prim", "isrc"],
+    ];
+    // /proc takes no new file even for root
+    for out in [file.to_str().unwrap(), blocked.to_str().unwrap(), "/proc"] {
+        for command in commands {
+            let args = [command, &["--out", out]].concat();
+            let (code, stdout, stderr) = run_all(&args);
+            assert_eq!(code, 2, "{:?}", args);
+            assert_eq!(stderr.lines().count(), 1, "{:?}: {}", args, stderr);
+            assert!(stderr.starts_with("error: --out: "), "{:?}: {}", args, stderr);
+            assert!(!stderr.contains(".tmp"), "{:?}: {}", args, stderr);
+            assert!(stdout.is_empty(), "{:?} printed before failing: {}", args, stdout);
+        }
+    }
+    assert_eq!(files_in(&blocked), ["array4x4.gds", "isrc_cas.gds", "mirror_1to4.gds", "pair.gds"]);
+    std::fs::remove_dir_all(&blocked).unwrap();
+}
+
+#[test]
+fn the_unit_source_is_nfet_only() {
+    println!("isrc_cas and its arrays refuse pfet_01v8");
+    refused(&["prim", "isrc", "--dev", "pfet_01v8"], "--dev");
+    refused(&["prim", "isrc", "--dev", "pfet_01v8", "--tile", "2x2"], "--dev");
+    refused(&["array", "unary", "--rows", "4", "--cols", "4", "--dev", "pfet_01v8"], "--dev");
+    refused(&["array", "study", "--rows", "16", "--cols", "16", "--dev", "pfet_01v8"], "--dev");
+    refused(&["sizing", "unit", "--dev", "pfet_01v8"], "--dev");
+    let (_, errors) = run(&["prim", "isrc", "--dev", "pfet_01v8"]);
+    assert!(errors[0].contains("allowed: nfet_01v8"), "{}", errors[0]);
+
+    let out = scratch("array-dev");
+    let (code, errors) = run(&["array", "unary", "--rows", "4", "--cols", "4", "--dev", "nfet_01v8", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{:?}", errors);
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn an_odd_pair_names_the_patterns_that_work() {
+    println!("a pair of odd units");
+    refused(&["prim", "pair", "--units", "51", "--pattern", "row"], "--units/--pattern");
+    let (_, errors) = run(&["prim", "pair", "--units", "51", "--pattern", "row"]);
+    assert!(errors[0].contains("abab") && errors[0].contains("even count"), "{}", errors[0]);
+    assert!(!errors[0].contains("make one count even"), "{}", errors[0]);
+    // a mirror of two odd counts can make one of them even
+    let (_, errors) = run(&["prim", "mirror", "--ratio", "3:5", "--pattern", "cc"]);
+    assert!(errors[0].contains("make one count even") || errors[0].contains("patterns that centre it"), "{}", errors[0]);
+}

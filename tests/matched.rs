@@ -147,7 +147,13 @@ fn interdigitated_pair_is_a_unit_off_centre() {
     assert_eq!(spec.placement().unwrap().offset(), (1.0, 0.0));
     assert!(pair::pair("p", &spec, "test").is_ok());
     let abba = Pair { pattern: Pattern::Abba, units: 3, ..spec.clone() };
-    assert!(abba.placement().unwrap_err().to_string().contains("abba does not centre 3:3"));
+    let message = abba.placement().unwrap_err().to_string();
+    assert!(message.contains("abba does not centre 3 units of each device") && message.contains("even count") && message.contains("abab"), "{}", message);
+    assert!(!message.contains("make one count even"), "{}", message);
+    let row = Pair { pattern: Pattern::Row, units: 51, ..spec.clone() };
+    assert!(row.placement().unwrap_err().to_string().contains("row does not centre 51 units"));
+    let even = Pair { pattern: Pattern::Row, units: 50, ..spec.clone() };
+    assert!(even.placement().unwrap().centred());
 }
 
 #[test]

@@ -107,6 +107,15 @@ fn bad_sizes_are_refused() {
 }
 
 #[test]
+fn a_bad_pitch_is_named_width_first() {
+    println!("pitch errors name width, then height");
+    for (pitch, text) in [((-1, 7), "pitch -1 x 7 nm"), ((7, -1), "pitch 7 x -1 nm"), ((0, 5), "pitch 0 x 5 nm")] {
+        let message = place(Order::Q2Walk, 4, 4, pitch).unwrap_err().to_string();
+        assert!(message.contains(text), "{:?}: {}", pitch, message);
+    }
+}
+
+#[test]
 fn outputs_follow_the_switch_index_order() {
     let dac = Segmented::new(8).unwrap();
     let names: Vec<String> = outputs(&dac).iter().map(|segment| segment.name()).collect();

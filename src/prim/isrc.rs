@@ -24,7 +24,16 @@ pub struct IsrcSize {
     pub l2_nm: i64,
 }
 
+/// isrc_cas is an nfet_01v8 source: its bulk, tap and sizing fixture are those of nfet_01v8
+pub fn check_device(device: Device) -> Result<()> {
+    if device != Device::Nfet01v8 {
+        return Err(Error::Value(format!("{}: isrc_cas is drawn in nfet_01v8 only, with its p+ tap on vss and its size from the nfet_01v8 mismatch fixture; allowed: nfet_01v8", device.short())));
+    }
+    Ok(())
+}
+
 pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
+    check_device(device)?;
     if size.l2_nm < L2_MIN_NM {
         return Err(Error::Value(format!("cascode L {} um: at least {} um, so that its pad holds a contact", crate::geom::um(size.l2_nm), crate::geom::um(L2_MIN_NM))));
     }

@@ -4,6 +4,7 @@ use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
 use crate::geom::{bbox, snap_down, Point, Rect, Transform};
 use crate::netlist::Device as NetDevice;
+use crate::prim::contact::via1;
 use crate::prim::mos::{Column, Gate, Side, Stack, TapSide};
 use crate::prim::pattern::{Placement, Slot};
 use crate::prim::ring::{self, Ring, RingKind};
@@ -57,9 +58,7 @@ struct RowDrawn {
 }
 
 fn via_at(cell: &mut Cell, center: Point) -> Result<Rect> {
-    let half = rule::VIA1 / 2;
-    let via = Rect::new(center.x - half, center.y - half, center.x + half, center.y + half)?;
-    cell.add(tech::VIA1, via);
+    let via = via1(cell, center.x, center.y)?;
     cell.add(tech::MET1, via.grow_xy(rule::MET1_ENC_VIA1, rule::MET1_ENC_VIA1_END));
     Ok(via)
 }

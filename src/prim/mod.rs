@@ -1,5 +1,6 @@
 //! Primitives
 
+pub mod contact;
 pub mod isrc;
 pub mod matched;
 pub mod mirror;

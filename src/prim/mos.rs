@@ -2,9 +2,10 @@
 
 use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
-use crate::geom::{bbox, snap_down, snap_up, Rect};
-use crate::prim::ring::{self, RingKind};
+use crate::geom::{bbox, snap_up, Rect};
 use crate::netlist::Device as NetDevice;
+use crate::prim::contact::{contact_column, contact_row};
+use crate::prim::ring::{self, RingKind};
 use crate::tech::{self, rule, Device};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -74,89 +75,6 @@ pub struct Drawn {
     pub tap_met1: Vec<Rect>,
     /// met1 straps joining the columns of one net
     pub straps: Vec<(String, Rect)>,
-}
-
-/// Starts of as many cuts of `size` at `pitch` as fit in [a, b], centred.
-pub fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
-    let room = b - a;
-    if room < size {
-        return None;
-    }
-    let count = (room - size) / pitch + 1;
-    let span = size + (count - 1) * pitch;
-    let start = a + snap_down((room - span) / 2);
-    Some((0..count).map(|index| start + index * pitch).collect())
-}
-
-/// Lengthens met1 along y until it meets the least area; `outward` picks the side that grows
-/// (+1 up, -1 down, 0 both).
-fn met1_with_area(met1: Rect, outward: i64) -> Result<Rect> {
-    let needed = snap_up((rule::MET1_MIN_AREA + met1.width() - 1) / met1.width());
-    if met1.height() >= needed {
-        return Ok(met1);
-    }
-    let extra = needed - met1.height();
-    let (below, above) = match outward.signum() {
-        0 => (extra - snap_up(extra / 2), snap_up(extra / 2)),
-        1 => (0, extra),
-        _ => (extra, 0),
-    };
-    Rect::new(met1.x0, met1.y0 - below, met1.x1, met1.y1 + above)
-}
-
-/// A contacted column at x0 over y in [ya, yb]: licons, li, mcons and met1. Returns li and met1.
-fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rect, Rect)> {
-    let licons = cut_array(ya, yb, rule::LICON, rule::LICON_PITCH)
-        .ok_or_else(|| Error::Layout(format!("no licon fits between y {} and {} nm", ya, yb)))?;
-    for y in &licons {
-        cell.add(tech::LICON, Rect::new(x0, *y, x0 + rule::LICON, y + rule::LICON)?);
-    }
-    let li = Rect::new(x0, licons[0] - rule::LI_ENC_LICON, x0 + rule::LICON, licons[licons.len() - 1] + rule::LICON + rule::LI_ENC_LICON)?;
-    cell.add(tech::LI, li);
-
-    let mcons = cut_array(li.y0 + rule::LI_ENC_MCON_END, li.y1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
-        .ok_or_else(|| Error::Layout("no mcon fits on a contact column".into()))?;
-    let mcon_x0 = x0 + (rule::LICON - rule::MCON) / 2;
-    for y in &mcons {
-        cell.add(tech::MCON, Rect::new(mcon_x0, *y, mcon_x0 + rule::MCON, y + rule::MCON)?);
-    }
-    let met1 = Rect::new(
-        mcon_x0 - rule::MET1_ENC_MCON,
-        mcons[0] - rule::MET1_ENC_MCON_END,
-        mcon_x0 + rule::MCON + rule::MET1_ENC_MCON,
-        mcons[mcons.len() - 1] + rule::MCON + rule::MET1_ENC_MCON_END,
-    )?;
-    let met1 = met1_with_area(met1, 0)?;
-    cell.add(tech::MET1, met1);
-    Ok((li, met1))
-}
-
-/// A contacted row over x in [xa, xb] with its licons at y0; met1 grows `outward` (+1 up, -1 down)
-/// for area. Returns the licon span, li and met1.
-fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> Result<(Rect, Rect, Rect)> {
-    let licons = cut_array(xa, xb, rule::LICON, rule::LICON_PITCH)
-        .ok_or_else(|| Error::Layout(format!("no licon fits on a gate pad {} nm long", xb - xa)))?;
-    for x in &licons {
-        cell.add(tech::LICON, Rect::new(*x, y0, x + rule::LICON, y0 + rule::LICON)?);
-    }
-    let span = Rect::new(licons[0], y0, licons[licons.len() - 1] + rule::LICON, y0 + rule::LICON)?;
-    let li = span.grow_xy(rule::LI_ENC_LICON, 0);
-    cell.add(tech::LI, li);
-
-    let mcons = cut_array(li.x0 + rule::LI_ENC_MCON_END, li.x1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
-        .ok_or_else(|| Error::Layout("no mcon fits on a gate pad".into()))?;
-    for x in &mcons {
-        cell.add(tech::MCON, Rect::new(*x, y0, x + rule::MCON, y0 + rule::MCON)?);
-    }
-    let met1 = Rect::new(
-        mcons[0] - rule::MET1_ENC_MCON_END,
-        y0 - rule::MET1_ENC_MCON,
-        mcons[mcons.len() - 1] + rule::MCON + rule::MET1_ENC_MCON_END,
-        y0 + rule::MCON + rule::MET1_ENC_MCON,
-    )?;
-    let met1 = met1_with_area(met1, outward)?;
-    cell.add(tech::MET1, met1);
-    Ok((span, li, met1))
 }
 
 impl Stack {

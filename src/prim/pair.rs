@@ -1,7 +1,7 @@
 //! Matched pairs
 
 use crate::cell::Cell;
-use crate::error::Result;
+use crate::error::{Error, Result};
 use crate::prim::matched::{Role, Rows};
 use crate::prim::pattern::{self, Pattern, Placement};
 use crate::prim::ring::RingKind;
@@ -25,10 +25,18 @@ impl Pair {
     /// abab is the interdigitated form, whose centroids lie a unit apart; the others must centre.
     pub fn placement(&self) -> Result<Placement> {
         if self.pattern == Pattern::Abab {
-            pattern::place(self.pattern, self.units, self.units)
-        } else {
-            pattern::place_centred(self.pattern, self.units, self.units)
+            return pattern::place(self.pattern, self.units, self.units);
         }
+        let placement = pattern::place_centred(self.pattern, self.units, self.units);
+        if placement.is_err() && self.units % 2 == 1 && pattern::centring(self.units, self.units).is_empty() {
+            // both devices have the same count, so making one count even is no way out
+            return Err(Error::Value(format!(
+                "{} does not centre {} units of each device, nor does any pattern; take an even count of units, or abab, which interdigitates them a unit apart",
+                self.pattern.name(),
+                self.units
+            )));
+        }
+        placement
     }
 }
 

@@ -3,7 +3,7 @@
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::{bbox, Rect};
-use crate::prim::mos::cut_array;
+use crate::prim::contact::cut_array;
 use crate::tech::{self, rule, Layer};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

@@ -6,7 +6,7 @@ use crate::cell::{Cell, Note, PinUse};
 use crate::error::{Error, Result};
 use crate::geom::{snap_down, snap_up, Rect};
 use crate::netlist::Device as NetDevice;
-use crate::prim::mos::cut_array;
+use crate::prim::contact::{via1, via1_over};
 use crate::prim::ring::{self, RingKind};
 use crate::tech::{self, rule};
 use crate::tiler::order::{outputs, Placement, Segment};
@@ -17,7 +17,6 @@ const PITCH: i64 = rule::TRACK_PITCH;
 const HALF_VIA: i64 = rule::VIA1 / 2;
 /// via1 centre to the end of its met1 or met2
 const VIA_END: i64 = HALF_VIA + rule::MET1_ENC_VIA1_END;
-const VIA_PITCH: i64 = rule::VIA1 + rule::VIA1_SPACE;
 /// met2 past the ring's outer edge, carrying the pins
 const PIN_REACH: i64 = 500;
 /// Drawn: the vss buses above and below the array, as wide as they go under m1.3ab's 3 um [KL]
@@ -125,24 +124,6 @@ impl Lanes {
     }
 }
 
-fn via(cell: &mut Cell, x: i64, y: i64) -> Result<()> {
-    cell.add(tech::VIA1, Rect::new(x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)?);
-    Ok(())
-}
-
-/// via1 over the whole of `rect`, kept `VIA_END` from its edges
-fn vias_over(cell: &mut Cell, rect: &Rect) -> Result<()> {
-    let margin = VIA_END - HALF_VIA;
-    let xs = cut_array(rect.x0 + margin, rect.x1 - margin, rule::VIA1, VIA_PITCH).ok_or_else(|| Error::Layout(format!("no room for via1 in {:?}", rect)))?;
-    let ys = cut_array(rect.y0 + margin, rect.y1 - margin, rule::VIA1, VIA_PITCH).ok_or_else(|| Error::Layout(format!("no room for via1 in {:?}", rect)))?;
-    for x in &xs {
-        for y in &ys {
-            cell.add(tech::VIA1, Rect::new(*x, *y, x + rule::VIA1, y + rule::VIA1)?);
-        }
-    }
-    Ok(())
-}
-
 fn wire_x(x: i64, y0: i64, y1: i64) -> Result<Rect> {
     Rect::new(x - WIRE / 2, y0, x + WIRE / 2, y1)
 }
@@ -161,229 +142,327 @@ fn guard_ring(cell: &mut Cell, inner: Rect, buses: &[Rect]) -> Result<()> {
 /// An array of `unit` in `placement`, with a ring of dummy units, each segment's output routed to a
 /// pin at the bottom edge, vbn and vcn to every unit, vss straps, and a p+ guard ring on vss
 pub fn unary_array(name: &str, unit: &Cell, placement: &Placement, generator: &str) -> Result<Cell> {
-    for port in ["out", "vbn", "vcn", "vss"] {
-        if !unit.netlist.ports.iter().any(|name| name == port) {
-            return Err(Error::Layout(format!("unit {} has no port {}", unit.name, port)));
-        }
-    }
-    if unit.netlist.ports.len() != 4 {
-        return Err(Error::Layout(format!("unit {}: ports out vbn vcn vss only", unit.name)));
-    }
-    let lanes = Lanes::of(unit)?;
-    if (lanes.width, lanes.height) != placement.pitch {
-        return Err(Error::Layout(format!("the placement's pitch {:?} is not the unit's {} x {}", placement.pitch, lanes.width, lanes.height)));
-    }
-    let (w, h) = (lanes.width, lanes.height);
-    let (grid_rows, grid_cols) = (placement.rows + 2, placement.cols + 2);
-    let outs = outputs(&placement.dac);
-    let mut ports: Vec<String> = outs.iter().map(|segment| segment.name()).collect();
-    ports.extend(["vbn", "vcn", "vss"].map(String::from));
-    let port_names: Vec<&str> = ports.iter().map(|port| port.as_str()).collect();
-    let mut cell = Cell::new(name, &port_names, generator);
-    cell.netlist.children.push(unit.netlist.clone());
-    let order_of = |port: &str| unit.netlist.ports.iter().position(|name| name == port).expect("checked above");
-    let nets_of = |out: &str, vbn: &str, vcn: &str| {
-        let mut nets = vec![String::new(); 4];
-        nets[order_of("out")] = out.into();
-        nets[order_of("vbn")] = vbn.into();
-        nets[order_of("vcn")] = vcn.into();
-        nets[order_of("vss")] = "vss".into();
-        nets
-    };
-    let active = |grid_row: u32, grid_col: u32| -> Option<Segment> {
-        let inside = (1..=placement.rows).contains(&grid_row) && (1..=placement.cols).contains(&grid_col);
-        inside.then(|| placement.at(grid_row - 1, grid_col - 1)).filter(|segment| *segment != Segment::Spare)
-    };
-
-    // tracks of each active column: the outputs present, and the bias trunks in the end columns
-    let mut track_of: BTreeMap<(u32, Segment), usize> = BTreeMap::new();
-    for col in 0..placement.cols {
-        let present = placement.column_segments(col);
-        let room = if col == 0 || col == placement.cols - 1 { lanes.tracks - 2 } else { lanes.tracks };
-        if present.len() > room {
-            return Err(Error::Layout(format!("column {} holds {} segments and has {} met2 tracks", col, present.len(), room)));
-        }
-        for (track, segment) in present.into_iter().enumerate() {
-            track_of.insert((col, segment), track);
-        }
-    }
-    let trunk_columns = [1, placement.cols];
-    let vbn_trunks: Vec<i64> = trunk_columns.iter().map(|gc| lanes.track_x(*gc as i64 * w, lanes.tracks - 1)).collect();
-    let vcn_trunks: Vec<i64> = trunk_columns.iter().map(|gc| lanes.track_x(*gc as i64 * w, lanes.tracks - 2)).collect();
-
-    // units, dummies and their vss vias
-    let ties = lanes.ties()?;
-    let mut track_top: BTreeMap<(u32, Segment), i64> = BTreeMap::new();
-    for grid_row in 0..grid_rows {
-        for grid_col in 0..grid_cols {
-            let (ox, oy) = (grid_col as i64 * w, grid_row as i64 * h);
-            for shape in &unit.shapes {
-                cell.add(shape.layer, shape.rect.shift(ox, oy));
-            }
-            vias_over(&mut cell, &lanes.vss.shift(ox, oy))?;
-            match active(grid_row, grid_col) {
-                None => {
-                    for tie in &ties {
-                        cell.add(tech::MET1, tie.shift(ox, oy));
-                    }
-                    cell.netlist.devices.push(NetDevice::Instance { name: format!("D{}_{}", grid_row, grid_col), subckt: unit.name.clone(), nets: nets_of("vss", "vss", "vss") });
-                }
-                Some(segment) => {
-                    let col = grid_col - 1;
-                    let x = lanes.track_x(ox, track_of[&(col, segment)]);
-                    let y = oy + (lanes.stub.0 + lanes.stub.1) / 2;
-                    let out = lanes.out.shift(ox, oy);
-                    cell.add(tech::MET1, Rect::new((x - VIA_END).min(out.x0), oy + lanes.stub.0, (x + VIA_END).max(out.x1), oy + lanes.stub.1)?);
-                    via(&mut cell, x, y)?;
-                    let top = track_top.entry((col, segment)).or_insert(y);
-                    *top = (*top).max(y);
-                    let net = segment.name();
-                    cell.netlist.devices.push(NetDevice::Instance { name: format!("U{}_{}", grid_row - 1, col), subckt: unit.name.clone(), nets: nets_of(&net, "vbn", "vcn") });
-                }
-            }
-        }
-    }
-
-    // vbn and vcn rails over each run of active places, fed by the trunks inside the run
-    let mut trunk_bottom: BTreeMap<i64, i64> = BTreeMap::new();
-    for row in 0..placement.rows {
-        let oy = (row as i64 + 1) * h;
-        let mut col = 0;
-        while col < placement.cols {
-            if placement.at(row, col) == Segment::Spare {
-                col += 1;
-                continue;
-            }
-            let start = col;
-            while col < placement.cols && placement.at(row, col) != Segment::Spare {
-                col += 1;
-            }
-            let (x0, x1) = ((start as i64 + 1) * w, (col as i64 + 1) * w);
-            for (rail, trunks) in [(lanes.vbn_rail, &vbn_trunks), (lanes.vcn_rail, &vcn_trunks)] {
-                cell.add(tech::MET1, Rect::new(x0, oy + rail.0, x1, oy + rail.1)?);
-                let fed: Vec<i64> = trunks.iter().copied().filter(|x| *x > x0 && *x < x1).collect();
-                if fed.is_empty() {
-                    return Err(Error::Layout(format!("row {}: the rail over columns {} to {} reaches no bias trunk", row, start, col - 1)));
-                }
-                let y = oy + (rail.0 + rail.1) / 2;
-                for x in fed {
-                    via(&mut cell, x, y)?;
-                    let bottom = trunk_bottom.entry(x).or_insert(y);
-                    *bottom = (*bottom).min(y);
-                }
-            }
-        }
-    }
-
-    // bottom channel: a vss bus, then one bus per output
-    let vss_bus_y1 = lanes.lowest_met1 - rule::MET1_SPACE;
-    let vss_bus = Rect::new(0, vss_bus_y1 - VSS_BUS_W, grid_cols as i64 * w, vss_bus_y1)?;
-    cell.add(tech::MET1, vss_bus);
-    let first_bus_y1 = vss_bus.y0 - 2 * (rule::MET2_ENC_VIA1_END - rule::MET2_ENC_VIA1) - rule::MET2_SPACE;
-    let bus_y = |index: usize| -> (i64, i64) {
-        let y1 = first_bus_y1 - index as i64 * PITCH;
-        (y1 - WIRE, y1)
-    };
-
-    // exits: free met2 places below the array, spread along the bottom edge in port order
-    let vss_middle = snap_down((lanes.vss.x0 + lanes.vss.x1) / 2);
-    let mut slots: Vec<i64> = Vec::new();
-    for grid_col in 0..grid_cols {
-        let ox = grid_col as i64 * w;
-        slots.extend([ox + vss_middle - PITCH / 2, ox + vss_middle + PITCH / 2]);
-        if grid_col == 0 || grid_col == grid_cols - 1 {
-            slots.extend((0..lanes.tracks).map(|track| lanes.track_x(ox, track)));
-        }
-    }
-    slots.sort();
-    if slots.len() < outs.len() {
-        return Err(Error::Layout(format!("{} outputs and {} exits below the array", outs.len(), slots.len())));
-    }
-    let (left, span) = (slots[0], slots[slots.len() - 1] - slots[0]);
-    let mut exits: Vec<i64> = Vec::new();
-    for index in 0..outs.len() {
-        let target = left + span * (2 * index as i64 + 1) / (2 * outs.len() as i64);
-        let nearest = slots.iter().copied().filter(|slot| exits.last().map_or(true, |last| slot > last)).min_by_key(|slot| (slot - target).abs());
-        exits.push(nearest.ok_or_else(|| Error::Layout(format!("no exit left for output {}", index)))?);
-    }
-
-    let mut exit_stubs: Vec<(String, i64, i64)> = Vec::new();
-    for (index, segment) in outs.iter().enumerate() {
-        let (y0, y1) = bus_y(index);
-        let y = (y0 + y1) / 2;
-        let mut xs = vec![exits[index]];
-        for col in 0..placement.cols {
-            if let (Some(track), Some(top)) = (track_of.get(&(col, *segment)), track_top.get(&(col, *segment))) {
-                let x = lanes.track_x((col as i64 + 1) * w, *track);
-                cell.add(tech::MET2, wire_x(x, y - VIA_END, top + VIA_END)?);
-                via(&mut cell, x, y)?;
-                xs.push(x);
-            }
-        }
-        if xs.len() == 1 {
-            return Err(Error::Layout(format!("segment {} has no unit", segment.name())));
-        }
-        let (low, high) = (*xs.iter().min().expect("one exit"), *xs.iter().max().expect("one exit"));
-        cell.add(tech::MET1, Rect::new(low - VIA_END, y0, high + VIA_END, y1)?);
-        via(&mut cell, exits[index], y)?;
-        exit_stubs.push((segment.name(), exits[index], y + VIA_END));
-    }
-
-    // top channel: one line each joins the two vbn and the two vcn trunks, then a vss bus
-    let top = grid_rows as i64 * h + (lanes.highest_met1 - h) + rule::MET1_SPACE;
-    let lines = [(top, top + WIRE), (top + PITCH, top + PITCH + WIRE)];
-    let top_bus = Rect::new(0, lines[1].1 + rule::MET1_SPACE, grid_cols as i64 * w, lines[1].1 + rule::MET1_SPACE + VSS_BUS_W)?;
-    cell.add(tech::MET1, top_bus);
-    // (net, x, top of its via on the line), the left trunk of each net first
-    let mut trunk_tops: Vec<(&str, i64, i64)> = Vec::new();
-    for (net, trunks, line) in [("vbn", &vbn_trunks, lines[0]), ("vcn", &vcn_trunks, lines[1])] {
-        let y = (line.0 + line.1) / 2;
-        cell.add(tech::MET1, Rect::new(trunks[0] - VIA_END, line.0, trunks[1] + VIA_END, line.1)?);
-        for x in trunks.iter() {
-            via(&mut cell, *x, y)?;
-            trunk_tops.push((net, *x, y + VIA_END));
-        }
-    }
-
-    // vss straps over every column's vss bars, from bus to bus
-    let mut straps = Vec::new();
-    for grid_col in 0..grid_cols {
-        let bar = lanes.vss.shift(grid_col as i64 * w, 0);
-        let strap = Rect::new(bar.x0, vss_bus.y0, bar.x1, top_bus.y1)?;
-        cell.add(tech::MET2, strap);
-        for bus in [vss_bus, top_bus] {
-            vias_over(&mut cell, &Rect::new(bar.x0, bus.y0, bar.x1, bus.y1)?)?;
-        }
-        straps.push(strap);
-    }
-
-    // marker over the array and its routing, then the ring around it
-    let marker = cell.bbox().ok_or_else(|| Error::Layout("empty array".into()))?;
-    cell.add(tech::AREAID_ANALOG, marker);
-    cell.notes.push(Note { layer: tech::AREAID_ANALOG, at: marker.label_point(), text: tech::MATCHED_ARRAY.into() });
-    let inner = ring::inner_edge(&cell, RingKind::P)?;
-    guard_ring(&mut cell, inner, &[vss_bus, top_bus])?;
-
-    // met2 over the ring to the pins: outputs below, bias and vss above
-    let (below, above) = (inner.y0 - rule::RING_TAP_W - PIN_REACH, inner.y1 + rule::RING_TAP_W + PIN_REACH);
-    for (net, x, y1) in &exit_stubs {
-        cell.add(tech::MET2, wire_x(*x, below, *y1)?);
-        cell.pin(net, tech::MET2, wire_x(*x, below, below + PIN_REACH)?, PinUse::Analog)?;
-    }
-    for (net, x, y) in &trunk_tops {
-        let bottom = trunk_bottom.get(x).copied().ok_or_else(|| Error::Layout(format!("a {} trunk feeds no rail", net)))? - VIA_END;
-        let left = *x == vbn_trunks[0] || *x == vcn_trunks[0];
-        cell.add(tech::MET2, wire_x(*x, bottom, if left { above } else { *y })?);
-        if left {
-            cell.pin(net, tech::MET2, wire_x(*x, above - PIN_REACH, above)?, PinUse::Analog)?;
-        }
-    }
-    let middle = straps[straps.len() / 2];
-    cell.add(tech::MET2, Rect::new(middle.x0, middle.y1 - WIRE, middle.x1, above)?);
-    cell.pin("vss", tech::MET2, Rect::new(middle.x0, above - PIN_REACH, middle.x1, above)?, PinUse::Ground)?;
+    let mut array = Tiling::new(name, unit, placement, generator)?;
+    array.place_units()?;
+    array.bias_rails()?;
+    array.output_buses()?;
+    array.top_channel()?;
+    array.vss_straps()?;
+    array.ring_and_pins()?;
+    let mut cell = array.cell;
     cell.normalize();
     cell.check()?;
     Ok(cell)
+}
+
+/// An array being drawn, with what one step leaves for the next
+struct Tiling<'a> {
+    unit: &'a Cell,
+    placement: &'a Placement,
+    lanes: Lanes,
+    cell: Cell,
+    outs: Vec<Segment>,
+    /// met2 track of each segment present in an active column
+    track_of: BTreeMap<(u32, Segment), usize>,
+    vbn_trunks: Vec<i64>,
+    vcn_trunks: Vec<i64>,
+    /// highest output via of each segment's track in a column
+    track_top: BTreeMap<(u32, Segment), i64>,
+    /// lowest rail via of each trunk
+    trunk_bottom: BTreeMap<i64, i64>,
+    vss_bus: Option<Rect>,
+    top_bus: Option<Rect>,
+    /// (net, x, top of its via on the bus)
+    exit_stubs: Vec<(String, i64, i64)>,
+    /// (net, x, top of its via on the line), the left trunk of each net first
+    trunk_tops: Vec<(&'static str, i64, i64)>,
+    straps: Vec<Rect>,
+}
+
+impl<'a> Tiling<'a> {
+    fn new(name: &str, unit: &'a Cell, placement: &'a Placement, generator: &str) -> Result<Tiling<'a>> {
+        for port in ["out", "vbn", "vcn", "vss"] {
+            if !unit.netlist.ports.iter().any(|name| name == port) {
+                return Err(Error::Layout(format!("unit {} has no port {}", unit.name, port)));
+            }
+        }
+        if unit.netlist.ports.len() != 4 {
+            return Err(Error::Layout(format!("unit {}: ports out vbn vcn vss only", unit.name)));
+        }
+        let lanes = Lanes::of(unit)?;
+        if (lanes.width, lanes.height) != placement.pitch {
+            return Err(Error::Layout(format!("the placement's pitch {:?} is not the unit's {} x {}", placement.pitch, lanes.width, lanes.height)));
+        }
+        let outs = outputs(&placement.dac);
+        let mut ports: Vec<String> = outs.iter().map(|segment| segment.name()).collect();
+        ports.extend(["vbn", "vcn", "vss"].map(String::from));
+        let port_names: Vec<&str> = ports.iter().map(|port| port.as_str()).collect();
+        let mut cell = Cell::new(name, &port_names, generator);
+        cell.netlist.children.push(unit.netlist.clone());
+
+        // tracks of each active column: the outputs present, and the bias trunks in the end columns
+        let mut track_of: BTreeMap<(u32, Segment), usize> = BTreeMap::new();
+        for col in 0..placement.cols {
+            let present = placement.column_segments(col);
+            let room = if col == 0 || col == placement.cols - 1 { lanes.tracks - 2 } else { lanes.tracks };
+            if present.len() > room {
+                return Err(Error::Layout(format!("column {} holds {} segments and has {} met2 tracks", col, present.len(), room)));
+            }
+            for (track, segment) in present.into_iter().enumerate() {
+                track_of.insert((col, segment), track);
+            }
+        }
+        let trunk_columns = [1, placement.cols];
+        let trunks = |track: usize| -> Vec<i64> { trunk_columns.iter().map(|gc| lanes.track_x(*gc as i64 * lanes.width, track)).collect() };
+        let (vbn_trunks, vcn_trunks) = (trunks(lanes.tracks - 1), trunks(lanes.tracks - 2));
+        Ok(Tiling {
+            unit,
+            placement,
+            lanes,
+            cell,
+            outs,
+            track_of,
+            vbn_trunks,
+            vcn_trunks,
+            track_top: BTreeMap::new(),
+            trunk_bottom: BTreeMap::new(),
+            vss_bus: None,
+            top_bus: None,
+            exit_stubs: Vec::new(),
+            trunk_tops: Vec::new(),
+            straps: Vec::new(),
+        })
+    }
+
+    fn grid(&self) -> (u32, u32) {
+        (self.placement.rows + 2, self.placement.cols + 2)
+    }
+
+    /// The segment at a place of the grid, None for a dummy
+    fn active(&self, grid_row: u32, grid_col: u32) -> Option<Segment> {
+        let placement = self.placement;
+        let inside = (1..=placement.rows).contains(&grid_row) && (1..=placement.cols).contains(&grid_col);
+        inside.then(|| placement.at(grid_row - 1, grid_col - 1)).filter(|segment| *segment != Segment::Spare)
+    }
+
+    /// The unit's nets in its port order
+    fn nets_of(&self, out: &str, vbn: &str, vcn: &str) -> Vec<String> {
+        self.unit
+            .netlist
+            .ports
+            .iter()
+            .map(|port| match port.as_str() {
+                "out" => out,
+                "vbn" => vbn,
+                "vcn" => vcn,
+                _ => "vss",
+            })
+            .map(String::from)
+            .collect()
+    }
+
+    /// Units, dummies and their vss vias; each active unit's output to its column track
+    fn place_units(&mut self) -> Result<()> {
+        let (w, h) = (self.lanes.width, self.lanes.height);
+        let (grid_rows, grid_cols) = self.grid();
+        let ties = self.lanes.ties()?;
+        for grid_row in 0..grid_rows {
+            for grid_col in 0..grid_cols {
+                let (ox, oy) = (grid_col as i64 * w, grid_row as i64 * h);
+                for shape in &self.unit.shapes {
+                    self.cell.add(shape.layer, shape.rect.shift(ox, oy));
+                }
+                via1_over(&mut self.cell, &self.lanes.vss.shift(ox, oy), rule::MET1_ENC_VIA1_END)?;
+                match self.active(grid_row, grid_col) {
+                    None => {
+                        for tie in &ties {
+                            self.cell.add(tech::MET1, tie.shift(ox, oy));
+                        }
+                        let nets = self.nets_of("vss", "vss", "vss");
+                        self.cell.netlist.devices.push(NetDevice::Instance { name: format!("D{}_{}", grid_row, grid_col), subckt: self.unit.name.clone(), nets });
+                    }
+                    Some(segment) => {
+                        let col = grid_col - 1;
+                        let lanes = &self.lanes;
+                        let x = lanes.track_x(ox, self.track_of[&(col, segment)]);
+                        let y = oy + (lanes.stub.0 + lanes.stub.1) / 2;
+                        let out = lanes.out.shift(ox, oy);
+                        let stub = Rect::new((x - VIA_END).min(out.x0), oy + lanes.stub.0, (x + VIA_END).max(out.x1), oy + lanes.stub.1)?;
+                        self.cell.add(tech::MET1, stub);
+                        via1(&mut self.cell, x, y)?;
+                        let top = self.track_top.entry((col, segment)).or_insert(y);
+                        *top = (*top).max(y);
+                        let nets = self.nets_of(&segment.name(), "vbn", "vcn");
+                        self.cell.netlist.devices.push(NetDevice::Instance { name: format!("U{}_{}", grid_row - 1, col), subckt: self.unit.name.clone(), nets });
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// vbn and vcn rails over each run of active places, fed by the trunks inside the run
+    fn bias_rails(&mut self) -> Result<()> {
+        let (w, h) = (self.lanes.width, self.lanes.height);
+        let placement = self.placement;
+        for row in 0..placement.rows {
+            let oy = (row as i64 + 1) * h;
+            let mut col = 0;
+            while col < placement.cols {
+                if placement.at(row, col) == Segment::Spare {
+                    col += 1;
+                    continue;
+                }
+                let start = col;
+                while col < placement.cols && placement.at(row, col) != Segment::Spare {
+                    col += 1;
+                }
+                let (x0, x1) = ((start as i64 + 1) * w, (col as i64 + 1) * w);
+                for (rail, trunks) in [(self.lanes.vbn_rail, &self.vbn_trunks), (self.lanes.vcn_rail, &self.vcn_trunks)] {
+                    self.cell.add(tech::MET1, Rect::new(x0, oy + rail.0, x1, oy + rail.1)?);
+                    let fed: Vec<i64> = trunks.iter().copied().filter(|x| *x > x0 && *x < x1).collect();
+                    if fed.is_empty() {
+                        return Err(Error::Layout(format!("row {}: the rail over columns {} to {} reaches no bias trunk", row, start, col - 1)));
+                    }
+                    let y = oy + (rail.0 + rail.1) / 2;
+                    for x in fed {
+                        via1(&mut self.cell, x, y)?;
+                        let bottom = self.trunk_bottom.entry(x).or_insert(y);
+                        *bottom = (*bottom).min(y);
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Free met2 places below the array, spread along the bottom edge in port order
+    fn exits(&self) -> Result<Vec<i64>> {
+        let lanes = &self.lanes;
+        let (_, grid_cols) = self.grid();
+        let vss_middle = snap_down((lanes.vss.x0 + lanes.vss.x1) / 2);
+        let mut slots: Vec<i64> = Vec::new();
+        for grid_col in 0..grid_cols {
+            let ox = grid_col as i64 * lanes.width;
+            slots.extend([ox + vss_middle - PITCH / 2, ox + vss_middle + PITCH / 2]);
+            if grid_col == 0 || grid_col == grid_cols - 1 {
+                slots.extend((0..lanes.tracks).map(|track| lanes.track_x(ox, track)));
+            }
+        }
+        slots.sort();
+        let count = self.outs.len();
+        if slots.len() < count {
+            return Err(Error::Layout(format!("{} outputs and {} exits below the array", count, slots.len())));
+        }
+        let (left, span) = (slots[0], slots[slots.len() - 1] - slots[0]);
+        let mut exits: Vec<i64> = Vec::new();
+        for index in 0..count {
+            let target = left + span * (2 * index as i64 + 1) / (2 * count as i64);
+            let nearest = slots.iter().copied().filter(|slot| exits.last().map_or(true, |last| slot > last)).min_by_key(|slot| (slot - target).abs());
+            exits.push(nearest.ok_or_else(|| Error::Layout(format!("no exit left for output {}", index)))?);
+        }
+        Ok(exits)
+    }
+
+    /// Bottom channel: a vss bus, then one met1 bus per output that joins its column tracks
+    fn output_buses(&mut self) -> Result<()> {
+        let (w, (_, grid_cols)) = (self.lanes.width, self.grid());
+        let vss_bus_y1 = self.lanes.lowest_met1 - rule::MET1_SPACE;
+        let vss_bus = Rect::new(0, vss_bus_y1 - VSS_BUS_W, grid_cols as i64 * w, vss_bus_y1)?;
+        self.cell.add(tech::MET1, vss_bus);
+        self.vss_bus = Some(vss_bus);
+        let first_bus_y1 = vss_bus.y0 - 2 * (rule::MET2_ENC_VIA1_END - rule::MET2_ENC_VIA1) - rule::MET2_SPACE;
+
+        let exits = self.exits()?;
+        for (index, segment) in self.outs.clone().iter().enumerate() {
+            let y1 = first_bus_y1 - index as i64 * PITCH;
+            let y0 = y1 - WIRE;
+            let y = (y0 + y1) / 2;
+            let mut xs = vec![exits[index]];
+            for col in 0..self.placement.cols {
+                if let (Some(track), Some(top)) = (self.track_of.get(&(col, *segment)), self.track_top.get(&(col, *segment))) {
+                    let x = self.lanes.track_x((col as i64 + 1) * w, *track);
+                    self.cell.add(tech::MET2, wire_x(x, y - VIA_END, top + VIA_END)?);
+                    via1(&mut self.cell, x, y)?;
+                    xs.push(x);
+                }
+            }
+            if xs.len() == 1 {
+                return Err(Error::Layout(format!("segment {} has no unit", segment.name())));
+            }
+            let (low, high) = (*xs.iter().min().expect("one exit"), *xs.iter().max().expect("one exit"));
+            self.cell.add(tech::MET1, Rect::new(low - VIA_END, y0, high + VIA_END, y1)?);
+            via1(&mut self.cell, exits[index], y)?;
+            self.exit_stubs.push((segment.name(), exits[index], y + VIA_END));
+        }
+        Ok(())
+    }
+
+    /// Top channel: one line each joins the two vbn and the two vcn trunks, then a vss bus
+    fn top_channel(&mut self) -> Result<()> {
+        let lanes = &self.lanes;
+        let (grid_rows, grid_cols) = self.grid();
+        let top = grid_rows as i64 * lanes.height + (lanes.highest_met1 - lanes.height) + rule::MET1_SPACE;
+        let lines = [(top, top + WIRE), (top + PITCH, top + PITCH + WIRE)];
+        let top_bus = Rect::new(0, lines[1].1 + rule::MET1_SPACE, grid_cols as i64 * lanes.width, lines[1].1 + rule::MET1_SPACE + VSS_BUS_W)?;
+        self.cell.add(tech::MET1, top_bus);
+        self.top_bus = Some(top_bus);
+        for (net, line) in [("vbn", lines[0]), ("vcn", lines[1])] {
+            let trunks = if net == "vbn" { self.vbn_trunks.clone() } else { self.vcn_trunks.clone() };
+            let y = (line.0 + line.1) / 2;
+            self.cell.add(tech::MET1, Rect::new(trunks[0] - VIA_END, line.0, trunks[1] + VIA_END, line.1)?);
+            for x in trunks.iter() {
+                via1(&mut self.cell, *x, y)?;
+                self.trunk_tops.push((net, *x, y + VIA_END));
+            }
+        }
+        Ok(())
+    }
+
+    /// vss straps over every column's vss bars, from bus to bus
+    fn vss_straps(&mut self) -> Result<()> {
+        let (vss_bus, top_bus) = (self.vss_bus.expect("bottom channel drawn"), self.top_bus.expect("top channel drawn"));
+        let (_, grid_cols) = self.grid();
+        for grid_col in 0..grid_cols {
+            let bar = self.lanes.vss.shift(grid_col as i64 * self.lanes.width, 0);
+            let strap = Rect::new(bar.x0, vss_bus.y0, bar.x1, top_bus.y1)?;
+            self.cell.add(tech::MET2, strap);
+            for bus in [vss_bus, top_bus] {
+                via1_over(&mut self.cell, &Rect::new(bar.x0, bus.y0, bar.x1, bus.y1)?, rule::MET1_ENC_VIA1_END)?;
+            }
+            self.straps.push(strap);
+        }
+        Ok(())
+    }
+
+    /// Marker over the array and its routing, the ring around it, then met2 over the ring to the
+    /// pins: outputs below, bias and vss above
+    fn ring_and_pins(&mut self) -> Result<()> {
+        let cell = &mut self.cell;
+        let marker = cell.bbox().ok_or_else(|| Error::Layout("empty array".into()))?;
+        cell.add(tech::AREAID_ANALOG, marker);
+        cell.notes.push(Note { layer: tech::AREAID_ANALOG, at: marker.label_point(), text: tech::MATCHED_ARRAY.into() });
+        let inner = ring::inner_edge(cell, RingKind::P)?;
+        guard_ring(cell, inner, &[self.vss_bus.expect("bottom channel drawn"), self.top_bus.expect("top channel drawn")])?;
+
+        let (below, above) = (inner.y0 - rule::RING_TAP_W - PIN_REACH, inner.y1 + rule::RING_TAP_W + PIN_REACH);
+        for (net, x, y1) in &self.exit_stubs {
+            cell.add(tech::MET2, wire_x(*x, below, *y1)?);
+            cell.pin(net, tech::MET2, wire_x(*x, below, below + PIN_REACH)?, PinUse::Analog)?;
+        }
+        for (net, x, y) in &self.trunk_tops {
+            let bottom = self.trunk_bottom.get(x).copied().ok_or_else(|| Error::Layout(format!("a {} trunk feeds no rail", net)))? - VIA_END;
+            let left = *x == self.vbn_trunks[0] || *x == self.vcn_trunks[0];
+            cell.add(tech::MET2, wire_x(*x, bottom, if left { above } else { *y })?);
+            if left {
+                cell.pin(net, tech::MET2, wire_x(*x, above - PIN_REACH, above)?, PinUse::Analog)?;
+            }
+        }
+        let middle = self.straps[self.straps.len() / 2];
+        cell.add(tech::MET2, Rect::new(middle.x0, middle.y1 - WIRE, middle.x1, above)?);
+        cell.pin("vss", tech::MET2, Rect::new(middle.x0, above - PIN_REACH, middle.x1, above)?, PinUse::Ground)?;
+        Ok(())
+    }
 }
 
 /// The array's marker, for tests: the areaid.analog rectangle

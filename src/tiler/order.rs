@@ -241,9 +241,14 @@ fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Plac
 /// A count of active rows or columns
 pub fn check_count(count: u32) -> Result<()> {
     if !SIZES.contains(&count) {
-        return Err(Error::Value(format!("{}: 2, 4, 8 or 16", count)));
+        return Err(Error::Value(format!("{} is not one of {}", count, size_names())));
     }
     Ok(())
+}
+
+pub fn size_names() -> String {
+    let names: Vec<String> = SIZES.iter().map(|size| size.to_string()).collect();
+    format!("{} or {}", names[..names.len() - 1].join(", "), names[names.len() - 1])
 }
 
 /// Enough places for the 15 unary segments and the spare

@@ -5,26 +5,26 @@ import sys
 
 import klayout.db as db
 
-# marker
+# array marker
 MARKER_LAYER = (81, 79)
 MARKER_TEXT = "matched_array"
 
 # ring net
 RING_NET = "vss"
 
-# longest stretch without a cut, um
+# longest uncut stretch, um
 CUT_STRETCH_MAX = 1.0
 
-# farthest inner edge from the array, um
+# inner edge distance limit, um
 RING_DISTANCE_MAX = 2.0
 
-# gap search beyond that distance, um
+# gap search margin, um
 SEARCH_MARGIN = 1.0
 
-# frame width for gap places, um
+# gap frame width, um
 FRAME_WIDTH = 0.1
 
-# conductors
+# conductor layers
 TAP = (65, 44)
 PSDM = (94, 20)
 LICON = (66, 44)
@@ -34,7 +34,7 @@ MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 
-# label layers
+# label layers per conductor
 TEXT_LAYERS = {
     "li1": [(67, 5)],
     "met1": [(68, 5), (68, 16), (68, 20)],
@@ -129,7 +129,7 @@ def find_markers(layout):
     return found
 
 
-# loops
+# closed loops
 def find_loops(region, box):
     target = db.Region(box)
     loops = []
@@ -182,7 +182,7 @@ def locate_gaps(array, name, region, window):
     outer_line = db.Region(frame) - db.Region(frame.enlarged(-1, -1))
     inner_line = db.Region(inner.enlarged(1, 1)) - db.Region(inner)
 
-    # keep pieces that cut across the whole band
+    # keep gaps across the band
     missing = (band - region).merged()
     gaps = missing.interacting(outer_line).interacting(inner_line)
     for gap in sorted(gaps.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
@@ -361,7 +361,7 @@ def check_array(array):
     return distances, breaches
 
 
-# files
+# file checks
 def check_file(path):
     if not os.path.exists(path):
         raise FileError("no such file")

@@ -11,7 +11,7 @@ import klayout.db as db
 
 RULE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "guard_ring.py")
 
-# layers
+# drawing layers
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -29,7 +29,7 @@ MARKER = (81, 79)
 # array marker, nm
 ARRAY = db.Box(0, 0, 6000, 4000)
 
-# ring, nm
+# ring geometry, nm
 TAP_WIDTH = 290
 IMPLANT_ENCLOSURE = 125
 CUT = 170
@@ -91,7 +91,7 @@ class Drawing:
         self.unit = unit
         return unit
 
-    # marked array of three nfet-like units
+    # marked array of three units
     def array(self, name, marked=True):
         cell = self.layout.create_cell(name)
         unit = self.nfet_unit()
@@ -133,7 +133,7 @@ class Drawing:
         for layer, region in layers.items():
             self.shapes(cell, layer).insert(region)
 
-        # source of the first unit to the ring
+        # strap first source to ring
         if source_strap:
             self.add(cell, LI1, db.Box(690, inner.bottom - CUT_INSET - LI1_WIDTH, 960, 1200))
         if label:
@@ -187,6 +187,28 @@ class GuardRingTest(unittest.TestCase):
     def breaches(self, output):
         return [line for line in output.splitlines() if "guard ring breach" in line]
 
+    def assert_one_breach(self, path, breach):
+        status, output = self.run_rule(path)
+        self.assertEqual(status, 1, output)
+        self.assertEqual(self.breaches(output), [f"{path}: array: guard ring breach: {breach}"], output)
+
+    def side_box(self, side, low, high, depth=2000):
+        inner = ARRAY.enlarged(NEAR, NEAR)
+        return {
+            "left": db.Box(inner.left - depth, low, inner.left, high),
+            "right": db.Box(inner.right, low, inner.right + depth, high),
+            "bottom": db.Box(low, inner.bottom - depth, high, inner.bottom),
+            "top": db.Box(low, inner.top, high, inner.top + depth),
+        }[side]
+
+    def without_tap(self, name, side, low, high):
+        box = self.side_box(side, low, high)
+        return drawn(self.path(name), cut={TAP: [box], PSDM: [box]})
+
+    # Keep each window edge between two cuts, or a clipped cut is left behind.
+    def without_licon(self, name, side, low, high):
+        return drawn(self.path(name), cut={LICON: [self.side_box(side, low, high)]})
+
     def gap_place(self, output):
         lines = self.breaches(output)
         self.assertEqual(len(lines), 1, output)
@@ -200,7 +222,7 @@ class GuardRingTest(unittest.TestCase):
         output = self.assert_passes(path)
         self.assertIn("array: closed p+ tap ring on vss, inner edge 0.50 to 0.50 um from the array", output)
 
-    # gaps
+    # loop gaps
     def test_tap_gap_fails_at_the_gap(self):
         gap = db.Box(-1500, 1500, ARRAY.left - NEAR + IMPLANT_ENCLOSURE, 2000)
         path = drawn(self.path("tap_gap.gds"), cut={TAP: [gap], PSDM: [gap]})
@@ -227,6 +249,59 @@ class GuardRingTest(unittest.TestCase):
         self.assertAlmostEqual(x, 2.25, places=3)
         self.assertGreaterEqual(y, (ARRAY.top + NEAR + CUT_INSET) / 1000)
         self.assertLessEqual(y, (ARRAY.top + NEAR + CUT_INSET + LI1_WIDTH) / 1000)
+
+    # gap place on each side
+    def test_left_tap_gap_is_placed(self):
+        path = self.without_tap("left_gap.gds", "left", 1500, 2000)
+
+        # Expect the gap in the outer 0.1 um band of the ring, not on the centre line of the bar.
+        self.assert_one_breach(path, "p+ tap loop open, 0.50 um gap at (-0.74, 1.75) um")
+
+    def test_right_tap_gap_is_placed(self):
+        path = self.without_tap("right_gap.gds", "right", 2500, 3000)
+        self.assert_one_breach(path, "p+ tap loop open, 0.50 um gap at (6.74, 2.75) um")
+
+    def test_bottom_tap_gap_is_placed(self):
+        path = self.without_tap("bottom_gap.gds", "bottom", 1000, 1500)
+        self.assert_one_breach(path, "p+ tap loop open, 0.50 um gap at (1.25, -0.74) um")
+
+    def test_top_tap_gap_is_placed(self):
+        path = self.without_tap("top_gap.gds", "top", 4000, 4500)
+        self.assert_one_breach(path, "p+ tap loop open, 0.50 um gap at (4.25, 4.74) um")
+
+    # missing side named
+    def test_missing_left_side_is_named(self):
+        path = self.without_tap("no_left.gds", "left", -3000, 10000)
+        self.assert_one_breach(path, "p+ tap loop open, no p+ tap on the left side of the array, at (0.00, 2.00) um")
+
+    def test_missing_right_side_is_named(self):
+        path = self.without_tap("no_right.gds", "right", -3000, 10000)
+        self.assert_one_breach(path, "p+ tap loop open, no p+ tap on the right side of the array, at (6.00, 2.00) um")
+
+    def test_missing_bottom_side_is_named(self):
+        path = self.without_tap("no_bottom.gds", "bottom", -3000, 10000)
+        self.assert_one_breach(path, "p+ tap loop open, no p+ tap on the bottom side of the array, at (3.00, 0.00) um")
+
+    def test_missing_top_side_is_named(self):
+        path = self.without_tap("no_top.gds", "top", -3000, 10000)
+        self.assert_one_breach(path, "p+ tap loop open, no p+ tap on the top side of the array, at (3.00, 4.00) um")
+
+    # licon stretch place
+    def test_left_licon_stretch_is_placed(self):
+        path = self.without_licon("left_stretch.gds", "left", 900, 2000)
+        self.assert_one_breach(path, "licon leaves 1.19 um without a cut on the left side of the p+ tap loop, over 1.00 um, at (-0.645, 1.49) um")
+
+    def test_right_licon_stretch_is_placed(self):
+        path = self.without_licon("right_stretch.gds", "right", 2300, 3700)
+        self.assert_one_breach(path, "licon leaves 1.53 um without a cut on the right side of the p+ tap loop, over 1.00 um, at (6.645, 3.02) um")
+
+    def test_bottom_licon_stretch_is_placed(self):
+        path = self.without_licon("bottom_stretch.gds", "bottom", 900, 2300)
+        self.assert_one_breach(path, "licon leaves 1.53 um without a cut on the bottom side of the p+ tap loop, over 1.00 um, at (1.64, -0.645) um")
+
+    def test_top_licon_stretch_is_placed(self):
+        path = self.without_licon("top_stretch.gds", "top", 3650, 5000)
+        self.assert_one_breach(path, "licon leaves 1.53 um without a cut on the top side of the p+ tap loop, over 1.00 um, at (4.36, 4.645) um")
 
     # licon along a side
     def left_licon(self, gap):
@@ -319,7 +394,7 @@ class GuardRingTest(unittest.TestCase):
         drawing.array("array")
         self.assert_fails(drawing.write(self.path("no_ring.gds")), words=["no p+ tap loop around the array"])
 
-    # files
+    # input files
     def test_missing_file_fails(self):
         self.assert_fails(self.path("absent.gds"), words=["no such file"])
 

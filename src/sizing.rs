@@ -370,7 +370,7 @@ pub fn read_row_figure(path: &Path, row: &str) -> Result<f64> {
             .get("figures")
             .and_then(|figures| figures.get(&key))
             .and_then(|value| value.as_f64())
-            .ok_or_else(|| Error::File(origin.clone(), format!("no number for figure {}", key)))?
+            .ok_or_else(|| Error::File(origin.clone(), format!("no number for figure {}: the run left the row out (signoff run --only, or a bench that failed); make signoff writes a whole report", key)))?
     } else {
         let head = format!("row {},", row);
         let lines: Vec<&str> = text.lines().filter(|line| line.trim_start().starts_with(&head)).collect();

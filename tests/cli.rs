@@ -179,6 +179,8 @@ fn compare_arguments() {
     refused(&["sizing", "compare", "--from", from, "--replica", "-3"], "--replica");
     let twice = report("twice", r#"{"figures": {"spec.iu_sigma": 0.5, "spec.iu_sigma": 0.0068}}"#);
     refused(&["sizing", "compare", "--from", twice.to_str().unwrap()], "twice");
+    let partial = report("partial", r#"{"verdict": "PARTIAL", "figures": {}}"#);
+    refused(&["sizing", "compare", "--from", partial.to_str().unwrap()], "make signoff");
     let far = report("far", r#"{"figures": {"spec.iu_sigma": 0.0200}}"#);
     let (code, errors) = run(&["sizing", "compare", "--from", far.to_str().unwrap()]);
     assert_eq!(code, 2);

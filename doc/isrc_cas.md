@@ -28,7 +28,7 @@ Unless a line names another run, each figure here is from `signoff run signoff/p
 The sizing reads the mismatch fixture sizing/nfet_01v8_mismatch.tsv. At a fixed current the kit's
 threshold-only mismatch gives a coefficient A that grows with W/L (2.81 %*um at W/L 0.5, 3.75 at 1,
 3.87 at 1.375, 5.01 at 2), so a narrow, long M1 costs the least area, 18 um2 for a predicted
-0.662 %. sizing/README.md tells how the fixture is measured.
+0.662 %. The sizing guide (doc/sizing.md) tells how the fixture is measured.
 
 ## Layout
 
@@ -56,7 +56,7 @@ resistance, so it moves full scale and not linearity.
 
 The rows are in signoff/prims.toml. The bench holds out at 1.0 V for the current and sweeps it from
 0.6 to 1.8 V for the output resistance. vbn comes from a replica of 16 isrc_cas fed 64 uA, and vcn
-is vbn + 0.35 V (benches/README.md).
+is vbn + 0.35 V (the benches guide, doc/benches.md).
 
 | row | limit | worst figure | margin |
 |---|---|---|---|

@@ -4,12 +4,14 @@ These primitives draw the matched structures of txdac8's bias chain. A pair or a
 or two rows, of units. A unit is two fingers of one W and L that share a drain column, so every
 unit has a source on both sides, and neighbouring units share those source columns. The pattern
 says which device each unit belongs to. Dummy fingers close each row end, and a guard ring on the
-bulk can go around all of it. The commands write SPICE, GDS and LEF into `--out` (default
-build/NAME), all three or none.
+bulk can go around all of it.
 
-    eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --pattern abba --dummies 1 --ring p
-    eisen-loom prim pair --dev pfet_01v8 --units 4 --pattern cc --dummies 1 --ring n
-    eisen-loom prim mos --dev pfet_01v8 --w 2 --l 0.5 --nf 2 --ring n --name ring
+You draw mirror_1to4, pair and ring with the lines below. Each command writes SPICE, GDS and LEF
+into the folder you give with `--out` (default build/NAME), all three or none.
+
+    target/release/eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --pattern abba --dummies 1 --ring p
+    target/release/eisen-loom prim pair --dev pfet_01v8 --units 4 --pattern cc --dummies 1 --ring n
+    target/release/eisen-loom prim mos --dev pfet_01v8 --w 2 --l 0.5 --nf 2 --ring n --name ring
 
 ## Ports
 
@@ -22,11 +24,12 @@ build/NAME), all three or none.
 
 Drains and sources leave on met2 tracks, gates on met2 tracks where they are not tied to a drain
 (a mirror's gate is tied to each input drain), and the bulk on the ring's met1, or on a met2 track
-when there is no ring. Each port's pin is on the track of the upper row.
+when there is no ring. You find each port's pin on the track of the upper row.
 
 ## Patterns
 
-`--ratio M:N` gives the units of M1 and of M2 (1 to 64 each). A pair has `--units` of each.
+You give the units of M1 and of M2 of a mirror with `--ratio M:N`, and the units of each device of
+a pair with `--units`.
 
 | pattern | rows | placement | centres M:N when |
 |---|---|---|---|
@@ -35,16 +38,16 @@ when there is no ring. Each port's pin is on the track of the upper row.
 | `abba` | one | a half that alternates and its mirror image | M or N is even |
 | `cc` | two | the lower row alternates, the upper row is the lower one turned by half a turn | M and N are both even |
 
-A mirror must be centred: its two centroids coincide in x and in y, or the command refuses the
-ratio and names the patterns that do centre it. A pair takes `abab` as its interdigitated form,
-whose centroids lie one unit apart, and prints `centroid_offset_units`. Its other patterns must
-centre. Every command prints `placement`, upper row first, such as `BBABB` for a 1:4 mirror in abba
-or `BABA/ABAB` for a pair of 4 units in cc.
+A mirror must be centred, with its two centroids coinciding in x and in y. Otherwise the command
+refuses the ratio and names the patterns that do centre it. A pair takes `abab` as its
+interdigitated form, whose centroids lie one unit apart, and prints `centroid_offset_units`. Its
+other patterns must centre. The mirror and pair commands print `placement`, upper row first, such
+as `BBABB` for a 1:4 mirror in abba or `BABA/ABAB` for a pair of 4 units in cc.
 
 ## Dummies and rings
 
-`--dummies D` puts D dummy fingers (0 to 4) at each row end. A dummy has its gate, drain and source
-on the row's source net, so it is off and LVS drops it as shorted. It stays in the netlist as MD.
+`--dummies D` puts D dummy fingers at each row end. A dummy has its gate, drain and source on the
+row's source net, so it is off and LVS drops it as shorted. It stays in the netlist as MD.
 
 `--ring p` draws a closed p+ tap ring, and `--ring n` an n+ tap ring in an n-well that covers the
 ring and all inside it. The ring is the bulk's tap, so nfet_01v8 takes p and pfet_01v8 takes n. Its
@@ -55,6 +58,30 @@ reaches the ring's left and right sides through via1.
 Without a ring each row has a tap at both ends. The kit's latch-up rules LU.2 and LU.3 want every
 diffusion within 15 um of a tap, so a row whose diffusion runs longer than 29 um is refused with a
 message that it needs a ring.
+
+## Sizing
+
+You predict the mismatch of the two cells with
+
+    target/release/eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12
+    target/release/eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2
+
+| command | predicts | from the fixture | prints |
+|---|---|---|---|
+| sizing mirror | sigma of the mirror's current ratio | the unit-source fixture sizing/nfet_01v8_mismatch.tsv | `predicted_ratio_sigma_pct` |
+| sizing pair | sigma of the pair's offset | sizing/pfet_01v8_offset.tsv | `predicted_offset_sigma_mv` |
+
+A mirror unit of 2 fingers of 3 x 12 um is a 6 x 12 um device. Its sigma(I)/I at 4 uA comes from
+the fitted A at its W/L, and the ratio's sigma is that times sqrt(1/M + 1/N). The guide Mismatch of
+nfet_01v8 at the unit current source tells you how both fixtures are measured, the second in its
+section Offset of a pfet_01v8 pair.
+
+`make sizing-check` compares both predictions with the rows of the last `signoff run`, within 20 %.
+A comparison listed as `miss:sizing:NAME` in signoff/pending is printed and does not fail, and a
+listed one that passes on that report does fail, so that you drop its row. `make mc N=300` compares
+the same predictions with N samples and only says so when a listed one passes there.
+
+You find the figures of the two cells in the mirror_1to4 datasheet and the pair datasheet.
 
 ## Limits
 
@@ -70,20 +97,3 @@ A gate shorter than 0.33 um gets a pad widened to hold a contact. Where a dummy'
 gate of another net then comes within 0.21 um (poly.2), the command stops with a layout error, as
 for a pair at L = 0.15 um with dummies. Every error is one line that names the argument, with exit
 status 2 and no file written.
-
-## Sizing
-
-`eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12` predicts sigma of the mirror's current ratio
-from the unit-source fixture sizing/nfet_01v8_mismatch.tsv. A unit of 2 fingers of 3 x 12 um is a
-6 x 12 um device. Its sigma(I)/I at 4 uA comes from the fitted A at its W/L, and the ratio's sigma
-is that times sqrt(1/M + 1/N). `eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2`
-predicts sigma of the pair's offset from sizing/pfet_01v8_offset.tsv. Mismatch of nfet_01v8 at the
-unit current source tells how both fixtures are measured, the second in its section Offset of a
-pfet_01v8 pair.
-
-`make sizing-check` compares both predictions with the rows of the last `signoff run`, within 20 %.
-A comparison listed as `miss:sizing:NAME` in signoff/pending is printed and does not fail, and a
-listed one that passes on that report does fail, so that its row is dropped. `make mc N=300`
-compares the same predictions with N samples and only says so when a listed one passes there.
-
-The figures of the two cells are in the mirror_1to4 datasheet and the pair datasheet.

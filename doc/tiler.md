@@ -1,15 +1,18 @@
 # Unary current-source arrays
 
-`eisen-loom array unary` draws the unit sources of a segmented current-steering DAC as one cell.
-The active array holds ROWS x COLS places of isrc_cas. A ring of dummy units surrounds it, and a
-p+ guard ring on vss surrounds all of it. The places hold the 2^b - 1 units of a b-bit DAC and one
-spare place. The top four bits switch 15 equal unary segments, and each lower bit switches a binary
-segment of its own weight. The command writes SPICE, GDS and LEF into `--out` (default build/NAME),
-all three or none.
+The tiler draws the unit sources of a segmented current-steering DAC as one cell. The active array
+holds ROWS x COLS places of isrc_cas. A ring of dummy units surrounds it, and a p+ guard ring on vss
+surrounds all of it. The places hold the 2^b - 1 units of a b-bit DAC and one spare place. The top
+four bits switch 15 equal unary segments, and each lower bit switches a binary segment of its own
+weight.
 
-    eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas
-    eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas
-    eisen-loom array study --rows 16 --cols 16
+You draw the two arrays of the library with the first two lines below and compare the placement
+orders with the third. Each array unary command writes SPICE, GDS and LEF into the folder you give
+with `--out` (default build/NAME), all three or none.
+
+    target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas
+    target/release/eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas
+    target/release/eisen-loom array study --rows 16 --cols 16
 
 | array | segments | cell |
 |---|---|---|
@@ -22,12 +25,12 @@ all three or none.
 |---|---|---|
 | `--rows`, `--cols` | 2, 4, 8 or 16, with at least 16 places | required |
 | `--order` | `row`, `abab`, `abba`, `cc`, `q2-walk` | `q2-walk` |
-| `--cell` | `isrc_cas`, sized as `prim isrc` sizes it (`--mismatch`, `--sigma-pct`) | `isrc_cas` |
+| `--cell` | `isrc_cas`, sized as the prim isrc command sizes it (`--mismatch`, `--sigma-pct`) | `isrc_cas` |
 | `--name` | letters, digits and `_` | `arrayROWSxCOLS` |
 | `--kit` | `sky130` | `sky130` |
 
-Any other value gets a one-line error that names the argument, exit status 2, and no file. The
-command prints the placement, upper row first, before it writes the views.
+The command prints the placement, upper row first, before it writes the views. If you give any
+other value, you get a one-line error that names the argument, exit status 2, and no file.
 
 ## Ports
 
@@ -38,9 +41,10 @@ command prints the placement, upper row first, before it writes the views.
 | `vbn`, `vcn` | the gates of every unit's current source and cascode |
 | `vss` | sources, taps, dummies and guard ring |
 
-The outputs come in the order of the switch interface of txdac8 (the guide txdac8 switch interface, first table),
-so that `u15 ... u1 b3 ... b0` of array16x16 meet `sw18 ... sw0`. Their pins are on met2 along the
-bottom edge, left to right in port order. vbn, vcn and vss have their pins on met2 at the top edge.
+The outputs come in the order of the switch interface of txdac8 (the guide txdac8 switch interface,
+first table), so that `u15 ... u1 b3 ... b0` of array16x16 meet `sw18 ... sw0`. You find their pins
+on met2 along the bottom edge, left to right in port order, and the pins of vbn, vcn and vss on met2
+at the top edge.
 
 ## Placement orders
 
@@ -49,21 +53,22 @@ switching order (u1 to u15, the binary bits from the top, the spare last).
 
 | order | walk | hand-out | what it cancels |
 |---|---|---|---|
-| `row` | rows from the bottom, left to right | each segment's units one after another | nothing; a unary segment of 16 is a whole row |
-| `abab` | rows | one unit to each segment in turn | little; the turn runs across rows |
+| `row` | rows from the bottom, left to right | each segment's units one after another | nothing, since a unary segment of 16 is a whole row |
+| `abab` | rows | one unit to each segment in turn | little, since the turn runs across rows |
 | `abba` | rows | as abab, the turn reversed on every pass | first-order trends along the walk |
 | `cc` | each place followed by its mirror through the centre | one after another | every linear gradient |
 | `q2-walk` | groups of four places mirrored in x and in y | one after another | every linear gradient and most of a bowl |
 
-In q2-walk each group holds one place in each quadrant, taken upper right, lower left, upper
-left, lower right. So a segment that holds whole groups has its centroid at the centre in x and y,
-and every linear gradient cancels inside it. Under a bowl centred on the array the four places of
-a group carry the same error. The groups nearest the mean bowl go to the binary bits. The rest
-are sorted by their bowl and dealt out to the 15 unary segments forwards and backwards in turn,
-and the segments switch in the order that keeps the running bowl error nearest zero. In the 4 x 4
-array each segment is one place, so u1 and u2 sit opposite each other, and so do u3 and u4.
+In q2-walk each group holds one place in each quadrant, taken upper right, lower left, upper left,
+lower right. So a segment that holds whole groups has its centroid at the centre in x and y, and
+every linear gradient cancels inside it. Under a bowl centred on the array the four places of a
+group carry the same error. The groups nearest the mean bowl go to the binary bits. The rest are
+sorted by their bowl and dealt out to the 15 unary segments forwards and backwards in turn, and the
+segments switch in the order that keeps the running bowl error nearest zero. In the 4 x 4 array
+each segment is one place, so u1 and u2 sit opposite each other, and so do u3 and u4, as the
+placement that this command prints shows.
 
-    eisen-loom array unary --rows 4 --cols 4 --order q2-walk
+    target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk
       u15    u7    u5   u13
        u3   u11    u9    u1
        u2   u10   u12    u4
@@ -75,7 +80,7 @@ The guide Gradient study of the placement orders gives the INL and DNL that each
 
 The places sit at the unit's own pitch, 8.86 x 4.04 um for isrc_cas as sized. Every unit and dummy
 keeps its own contacted p+ tap, so each n-diffusion lies within reach of a tap under the kit's
-latch-up rule LU.2, however large the array.
+latch-up rule LU.2, however large you make the array.
 
 | net | how it is routed |
 |---|---|
@@ -84,23 +89,23 @@ latch-up rule LU.2, however large the array.
 | vss | a met2 strap over every column's vss bars, from a 2.8 um met1 bus under the array to one above it. The guard ring joins both buses at their ends, and the middle strap carries the pin |
 
 Over each unit column there is room for 19 met2 tracks, 17 in the two end columns, which also
-carry the trunks. A column that holds more segments than that is a layout error.
+carry the trunks. If a column holds more segments than that, the command stops with a layout error.
 
 A dummy is an isrc_cas whose gates and drain met1 ties to its vss bar. It stays in the netlist as
 an instance with every port on vss, and LVS compares it as drawn. The spare place is a dummy too,
 and the rails of its row stop on either side of it.
 
-The guard ring is the ring primitive's p+ tap ring, 0.29 um wide and contacted all round. Its
-inner edge stands 0.11 to 0.155 um outside the array's marker (`make rules` on array4x4 and
-array16x16, commit 743ce14, 2026-12-21). The marker is a rectangle on the kit's areaid.analog
-layer (81/79) with the text `matched_array`, over the units and their routing.
+The guard ring is the p+ tap ring of the ring primitive (the guide Guard rings, matched pairs and
+ratioed mirrors, section Dummies and rings), 0.29 um wide and contacted all round. Its inner edge
+stands 0.11 to 0.155 um outside the array's marker (`make rules` on array4x4 and array16x16, commit
+743ce14, 2026-12-21). The marker is a rectangle on the kit's areaid.analog layer (81/79) with the
+text `matched_array`, over the units and their routing.
 
 ## The guard-ring rule
 
-The kit's DRC cannot tell whether the guard ring is there, since the taps in the units already
-meet LU.2. `make rules` therefore runs the library's own rule, rules/guard_ring.py in KLayout
-Python, on the written GDS of array4x4 and array16x16. For every cell that holds the marker it
-asks for
+The kit's DRC cannot tell whether the guard ring is there, since the taps in the units already meet
+LU.2. So `make rules` runs the library's own rule, rules/guard_ring.py in KLayout Python, on the
+written GDS of array4x4 and array16x16. For every cell that holds the marker it asks for
 
 | what | limit |
 |---|---|
@@ -110,11 +115,11 @@ asks for
 | the loop's inner edge | at most 2.0 um from the marker on each side |
 | the labels on the ring's net | `vss` and nothing else |
 
-Each breach is a line with the words "guard ring", the file, the cell and the place in um. A
-missing or unreadable file, a file with no marked cell and a crash fail as well. A pass prints
-"closed p+ tap ring on vss". `make rules-test`, which `make test` runs, draws small layouts and
-checks each limit just inside and just past it, and each kind of failure.
+A pass prints "closed p+ tap ring on vss". Each breach is a line with the words "guard ring", the
+file, the cell and the place in um. A missing or unreadable file, a file with no marked cell and a
+crash fail as well. `make rules-test`, which `make test` runs, draws small layouts and checks each
+limit just inside and just past it, and each kind of failure.
 
-The planted fault guard_ring_missing leaves the ring out of the tiler. The units' taps stay, so
-DRC and LVS stay clean, and `make rules` must fail saying "guard ring". signoff plants it on
-every run of signoff/prims.toml.
+The planted fault guard_ring_missing leaves the ring out of the tiler. The units' taps stay, so DRC
+and LVS stay clean, and `make rules` must fail saying "guard ring". signoff plants it on every run
+of signoff/prims.toml.

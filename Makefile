@@ -3,6 +3,12 @@ SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 
+# tools of this machine, found from a plain shell with an empty HOME
+export RUSTUP_HOME ?= /root/.rustup
+export CARGO_HOME ?= $(CURDIR)/.cargo-home
+export PDK_ROOT ?= /opt/pdk
+export PATH := /root/.cargo/bin:/usr/local/bin:$(PATH)
+
 CARGO   ?= cargo
 BIN     := target/release/eisen-loom
 CONF    := signoff/prims.toml
@@ -26,11 +32,23 @@ PYTHON   := $(or $(PYTHON_EXE),python3)
 MIRROR_SIZE := --ratio 1:4 --w 3 --l 12
 PAIR_SIZE   := --dev pfet_01v8 --units 4 --w 4 --l 2
 
-.PHONY: all drc lvs pex corners bench crossings mc rules rules-test study check test signoff sizing-check sizing-compare clean
+.PHONY: all setup drc lvs pex corners bench crossings mc rules rules-test study check test signoff sizing-check sizing-compare clean
 
 all: $(VIEWS)
 
-$(BIN): $(SRC)
+# Rust from Debian where the machine has none; the flow tools and the kit come with the machine
+setup:
+	@if ! command -v $(CARGO) >/dev/null; then \
+	  echo "setup: installing cargo and rustc"; \
+	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q cargo rustc; \
+	fi
+	@for tool in signoff ngspice magic netgen klayout; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH or in /usr/local/bin" >&2; exit 1; }; \
+	done
+	@[ -d "$(PDK_ROOT)/sky130A" ] || { echo "error: $(PDK_ROOT)/sky130A is missing; set PDK_ROOT" >&2; exit 1; }
+	@$(PYTHON) -c 'import klayout.db' || { echo "error: $(PYTHON) has no klayout module; set PYTHON_EXE" >&2; exit 1; }
+
+$(BIN): $(SRC) | setup
 	$(CARGO) build --release --locked
 
 # views
@@ -92,17 +110,18 @@ bench: all
 	done; done
 
 # crossing corners, outside check
-# Run every crossing before failing, so that one missed row hides none of the others.
+# Run every crossing before judging, so that one missed row hides none of the others.
 crossings: all
 	@mkdir -p build
-	@{ failed=; \
+	@start=$$(date +%s); \
 	for corner in $(CROSSINGS); do for bench in $(BENCHES) isrc_margin; do \
 	  netlist=; if [ $$bench = isrc_margin ]; then netlist=--schematic; fi; \
 	  echo "== $$bench at $$corner$${netlist:+, schematic}"; \
-	  signoff sim $(XCONF) $$bench --corner $$corner $$netlist || failed="$$failed $$bench@$$corner"; \
-	done; done; \
-	if [ -n "$$failed" ]; then echo "error: failed:$$failed" >&2; exit 1; fi; \
-	} 2>&1 | tee build/crossings.txt
+	  status=0; signoff sim $(XCONF) $$bench --corner $$corner $$netlist || status=$$?; \
+	  echo "== exit $$status"; \
+	done; done 2>&1 | tee build/crossings.txt; \
+	echo "== time $$(( $$(date +%s) - start )) s" >> build/crossings.txt; \
+	awk -f signoff/crossings-summary.awk build/crossings.txt | tee build/crossings-summary.txt
 
 mc: all
 	@case "$(N)" in ''|*[!0-9]*) echo "error: N=$(N): a whole number of samples" >&2; exit 2;; esac
@@ -128,13 +147,15 @@ ARRAY_FROM ?= $(REPORT)
 # A comparison listed as miss:sizing:NAME in signoff/pending is reported and does not fail.
 # On the signoff report, a listed one that now passes fails, so that its row is dropped; the
 # listed miss is about the report's 40 samples, so another run that passes only says so.
-compared = if $(2); then \
+compared = if output=$$($(2) 2>&1); then \
+	  echo "$$output"; \
 	  if grep -q '^miss:sizing:$(1) ' signoff/pending; then \
 	    if [ "$(3)" = "$(REPORT)" ]; then echo "error: miss:sizing:$(1) passes now: drop its row" >&2; exit 1; fi; \
 	    echo "passes on $(3), listed as miss:sizing:$(1) for the signoff report"; \
 	  fi; \
-	elif grep -q '^miss:sizing:$(1) ' signoff/pending; then echo "listed miss: miss:sizing:$(1)"; \
-	else exit 1; fi
+	elif grep -q '^miss:sizing:$(1) ' signoff/pending && ! grep -q '^error: .*: no number for figure' <<< "$$output"; then \
+	  sed 's/^error: /listed miss miss:sizing:$(1): /' <<< "$$output"; \
+	else echo "$$output" >&2; exit 1; fi
 
 predicted = $$($(BIN) sizing $(1) | sed -n 's/^$(2) = //p')
 

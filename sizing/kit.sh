@@ -5,7 +5,8 @@ report() { echo "$SCRIPT: $*"; }
 
 # tools and kit
 command -v ngspice >/dev/null 2>&1 || die "ngspice is not on PATH"
-[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
+# the kit's place on these machines, as signoff assumes it
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 KIT=$PDK_ROOT/sky130A/libs.tech/combined
 [ -f "$KIT/sky130.lib.spice" ] || die "no \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 NGVER=$(ngspice -v 2>&1 | grep -o -m1 'ngspice-[0-9][0-9.]*' || true)
@@ -21,6 +22,17 @@ open_run() {
   cd "$RUN"
   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n' > .spiceinit
   START=$SECONDS
+}
+
+# fixture: replaced only when its bytes change, so that make rebuilds nothing after a rerun
+keep_fixture() {
+  if cmp -s "$TMP" "$OUT"; then
+    rm -f "$TMP"
+    report "sizing/$(basename "$OUT") is unchanged, byte for byte"
+  else
+    mv "$TMP" "$OUT"
+    report "sizing/$(basename "$OUT") changed"
+  fi
 }
 
 # model header of a signoff mismatch sample

@@ -109,7 +109,6 @@ TABLE=$(awk -v sizes="$SIZES" -v vgs="$VGS" -v vds="$VDS" '
 {
   echo "# generated: do not edit; nfet_01v8 drain-current mismatch at the unit current source's operating point"
   echo "# command: bash sizing/measure_mismatch.sh"
-  echo "# date: $(date -u +%Y-%m-%d)"
   echo "# simulator: $NGVER, one thread (set num_threads=1), ngbehavior=hsa"
   echo "# models: \$PDK_ROOT/sky130A/libs.tech/combined, $CORNER files, MC_MM_SWITCH=1 (as a signoff mismatch sample)"
   echo "# corner: $CORNER"
@@ -120,11 +119,11 @@ TABLE=$(awk -v sizes="$SIZES" -v vgs="$VGS" -v vds="$VDS" '
   printf 'w_um\tl_um\tvgs_v\tvds_v\tsamples\tmean_ua\tsigma_ua\tsigma_rel_pct\n'
   echo "$TABLE"
 } > "$TMP"
-mv "$TMP" "$OUT"
+keep_fixture
 
 # coefficient A per size
 report "coefficient A per size, A = sigma_rel_pct * sqrt(W L)"
 awk -F'\t' '/^[0-9]/ { x = 1 / sqrt($1 * $2); sxy += x * $8; sxx += x * x
   printf "| %s | %s | %s | %s | %s | %.2f |\n", $1 + 0, $2 + 0, $3, $7, $8, $8 / x }
   END { printf "A (least squares through the origin on 1/sqrt(WL)) = %.3f %%*um\n", sxy / sxx }' "$OUT"
-report "wrote sizing/$(basename "$OUT") in $((SECONDS - START)) s, run folder $RUN"
+report "done in $((SECONDS - START)) s, run folder $RUN"

@@ -97,7 +97,6 @@ TABLE=$(awk -v sizes="$SIZES" -v vsg="$VSG" -v id="$ID_UA" '
 {
   echo "# generated: do not edit; pfet_01v8 gate-referred mismatch of a diode-connected op-amp input-pair device"
   echo "# command: bash sizing/measure_pair_offset.sh"
-  echo "# date: $(date -u +%Y-%m-%d)"
   echo "# simulator: $NGVER, one thread (set num_threads=1), ngbehavior=hsa"
   echo "# models: \$PDK_ROOT/sky130A/libs.tech/combined, $CORNER files, MC_MM_SWITCH=1 (as a signoff mismatch sample)"
   echo "# corner: $CORNER"
@@ -107,11 +106,11 @@ TABLE=$(awk -v sizes="$SIZES" -v vsg="$VSG" -v id="$ID_UA" '
   printf 'w_um\tl_um\tid_ua\tvsg_nom_v\tsamples\tmean_vsg_v\tsigma_vsg_mv\tsigma_pair_mv\n'
   echo "$TABLE"
 } > "$TMP"
-mv "$TMP" "$OUT"
+keep_fixture
 
 # coefficient A per size
 report "coefficient A per size, A = sigma_vsg_mv * sqrt(W L)"
 awk -F'\t' '/^[0-9]/ { x = 1 / sqrt($1 * $2); sxy += x * $7; sxx += x * x
   printf "| %s | %s | %s | %s | %s | %.2f |\n", $1 + 0, $2 + 0, $4, $7, $8, $7 / x }
   END { printf "A (least squares through the origin on 1/sqrt(WL)) = %.3f mV*um\n", sxy / sxx }' "$OUT"
-report "wrote sizing/$(basename "$OUT") in $((SECONDS - START)) s, run folder $RUN"
+report "done in $((SECONDS - START)) s, run folder $RUN"

@@ -41,16 +41,20 @@ with `.param MC_MM_SWITCH=1`, `MC_PR_SWITCH=0`, `corner_factor=1`, `process_mc_f
 
 ## How you run it
 
-From the project root, with ngspice on the path and `$PDK_ROOT` set, you run
+From the project root, with ngspice on the path, you run
 
     bash sizing/measure_mismatch.sh
+
+`$PDK_ROOT` defaults to /opt/pdk, the place where signoff also looks for the kit.
 
 It prints one line as it starts each step (solving Vgs, checking the nominal current, the mismatch
 run with its sample count, the statistics), then the coefficient A of each size as table rows for
 this file, the least-squares A, and where it wrote the fixture and kept the run folder. The run of
 2026-12-21 on commit 575de39 took 8 s.
 
-The fixture is written to a temporary file and moved into place at the end. The script exits
+The fixture is written to a temporary file. It replaces the old one only when their bytes differ,
+so a rerun that gives the same figures leaves the file and its time alone, and `make` rebuilds
+nothing. The last lines say which it was. The script exits
 non-zero with a one-line message and leaves the old fixture in place if ngspice or `$PDK_ROOT` is
 missing, ngspice reports an error, a Vgs or a current cannot be parsed, a size has other than 250
 currents, the nominal current misses 4.0 uA, or a size shows no spread at all, as when mismatch is
@@ -127,7 +131,7 @@ the same seed gives the same file.
 
 ### How you run it
 
-From the project root, with ngspice on the path and `$PDK_ROOT` set, you run
+From the project root, with ngspice on the path, you run
 
     bash sizing/measure_pair_offset.sh
 

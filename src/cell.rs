@@ -1,4 +1,4 @@
-//! Cells: shapes, pins and netlist together
+//! Cells
 
 use crate::error::{Error, Result};
 use crate::geom::{bbox, Point, Rect, Transform};
@@ -11,7 +11,7 @@ pub struct Shape {
     pub rect: Rect,
 }
 
-/// A labelled piece of a port's conductor in the top cell; a port may have several
+/// Labelled piece of a port
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pin {
     pub name: String,
@@ -28,7 +28,7 @@ pub enum PinUse {
     Ground,
 }
 
-/// A text that is no port, such as the name of a marker
+/// Text that is no port
 #[derive(Debug, Clone, PartialEq)]
 pub struct Note {
     pub layer: Layer,
@@ -43,7 +43,7 @@ pub struct Cell {
     pub pins: Vec<Pin>,
     pub notes: Vec<Note>,
     pub netlist: Subckt,
-    /// the command that made the cell, for the headers of its views
+    /// Command shown in view headers
     pub generator: String,
 }
 
@@ -56,7 +56,7 @@ impl Cell {
         self.shapes.push(Shape { layer, rect });
     }
 
-    /// Draws `rect` on `layer` and marks it as a pin of port `name`.
+    /// Pin shape of port `name`
     pub fn pin(&mut self, name: &str, layer: Layer, rect: Rect, usage: PinUse) -> Result<()> {
         if layer.pin.is_none() {
             return Err(Error::Layout(format!("{}: layer {} cannot carry a pin", self.name, layer.name)));
@@ -66,7 +66,7 @@ impl Cell {
         Ok(())
     }
 
-    /// Copies the shapes and pins of `child` through `transform`, renaming its pins by `rename`.
+    /// Child shapes, pins and notes
     pub fn place(&mut self, child: &Cell, transform: &Transform, rename: impl Fn(&str) -> String) {
         for shape in &child.shapes {
             self.add(shape.layer, transform.apply_rect(&shape.rect));
@@ -79,12 +79,12 @@ impl Cell {
         }
     }
 
-    /// Bounding box of every drawn layer, implants included
+    /// Bounding box, implants included
     pub fn bbox(&self) -> Option<Rect> {
         bbox(self.shapes.iter().map(|shape| &shape.rect))
     }
 
-    /// Moves the cell so that its bounding box starts at the origin.
+    /// Bounding box to the origin
     pub fn normalize(&mut self) {
         if let Some(bound) = self.bbox() {
             for shape in &mut self.shapes {
@@ -99,7 +99,7 @@ impl Cell {
         }
     }
 
-    /// Every port has a pin, every pin is a port, and the netlist is whole.
+    /// Ports, pins, netlist and shapes
     pub fn check(&self) -> Result<()> {
         self.netlist.check()?;
         for port in &self.netlist.ports {

@@ -4,19 +4,19 @@ use std::fmt;
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Error {
-    /// a command-line argument and what is wrong with it
+    /// Argument name and message
     Arg(String, String),
-    /// a value that a library function cannot take
+    /// Value a library function refuses
     Value(String),
-    /// a layout that a generator cannot draw
+    /// Layout a generator cannot draw
     Layout(String),
-    /// a file and what is wrong with it
+    /// File path and message
     File(String, String),
     Sim(String),
 }
 
 impl Error {
-    /// Names the command-line argument that a value or layout error came from.
+    /// Error blamed on an argument
     pub fn at_arg(self, name: &str) -> Error {
         match self {
             Error::Value(message) | Error::Layout(message) => Error::Arg(name.to_string(), message),

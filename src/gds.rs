@@ -8,7 +8,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 
-/// Fixed, so that one description always gives the same bytes
+/// Fixed dates for repeatable bytes
 fn fixed_dates() -> GdsDateTimes {
     let time = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|date| date.and_hms_opt(0, 0, 0)).expect("a valid date");
     GdsDateTimes { modified: time, accessed: time }
@@ -27,7 +27,7 @@ fn boundary(layer: (i16, i16), rect: &Rect) -> Result<GdsElement> {
     Ok(GdsElement::GdsBoundary(GdsBoundary { layer: layer.0, datatype: layer.1, xy, ..Default::default() }))
 }
 
-/// One structure, the cell; 1 nm database unit, 1 um user unit
+/// Library of one structure
 pub fn library(cell: &Cell) -> Result<GdsLibrary> {
     cell.check()?;
     let mut structure = GdsStruct::new(cell.name.clone());
@@ -58,6 +58,7 @@ pub fn library(cell: &Cell) -> Result<GdsLibrary> {
     }
     let mut library = GdsLibrary::new(cell.name.clone());
     library.dates = fixed_dates();
+    // 1 nm database unit, 1 um user unit
     library.units = GdsUnits::new(1e-3, 1e-9);
     library.structs.push(structure);
     Ok(library)

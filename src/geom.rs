@@ -2,7 +2,7 @@
 
 use crate::error::{Error, Result};
 
-/// offgrid checks of the KLayout deck, at 0.005 um
+/// Grid of KLayout's offgrid checks
 pub const GRID_NM: i64 = 5;
 
 pub fn nm(um: f64) -> i64 {
@@ -43,7 +43,7 @@ pub struct Rect {
 }
 
 impl Rect {
-    /// From two corners in any order; an empty or off-grid rectangle is an error.
+    /// Corners in any order
     pub fn new(xa: i64, ya: i64, xb: i64, yb: i64) -> Result<Rect> {
         let rect = Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) };
         if rect.x0 == rect.x1 || rect.y0 == rect.y1 {
@@ -73,7 +73,7 @@ impl Rect {
         Point::new((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
 
-    /// The centre snapped down to the grid, still inside the rectangle.
+    /// Centre snapped down to grid
     pub fn label_point(&self) -> Point {
         let center = self.center();
         Point::new(snap_down(center.x), snap_down(center.y))
@@ -91,17 +91,17 @@ impl Rect {
         Rect { x0: self.x0 - dx, y0: self.y0 - dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
 
-    /// Edges may touch.
+    /// Edges may touch
     pub fn contains(&self, other: &Rect) -> bool {
         other.x0 >= self.x0 && other.x1 <= self.x1 && other.y0 >= self.y0 && other.y1 <= self.y1
     }
 
-    /// Touching edges do not count.
+    /// Touching edges do not count
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
-    /// Squared Euclidean distance, 0 where the two touch or overlap
+    /// Squared distance, 0 when touching
     pub fn distance_squared(&self, other: &Rect) -> i128 {
         let dx = (self.x0 - other.x1).max(other.x0 - self.x1).max(0) as i128;
         let dy = (self.y0 - other.y1).max(other.y0 - self.y1).max(0) as i128;
@@ -112,7 +112,7 @@ impl Rect {
         Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
 
-    /// Counter-clockwise from the lower left.
+    /// Counter-clockwise from lower left
     pub fn corners(&self) -> [Point; 4] {
         [
             Point::new(self.x0, self.y0),
@@ -123,8 +123,7 @@ impl Rect {
     }
 }
 
-/// p' = R(p) + offset, where R mirrors about the x axis first and then turns counter-clockwise by
-/// quarter turns: the order of a GDS reference's STRANS
+/// Mirror about x first, then quarter turns counter-clockwise, then offset, as in a GDS STRANS
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Transform {
     pub mirror_x: bool,
@@ -160,9 +159,9 @@ impl Transform {
         Rect { x0: a.x.min(b.x), y0: a.y.min(b.y), x1: a.x.max(b.x), y1: a.y.max(b.y) }
     }
 
-    /// First `other`, then `self`.
+    /// First `other`, then `self`
     pub fn compose(&self, other: &Transform) -> Transform {
-        // orientation from the unit vectors, offset from the origin
+        // Orientation from unit vectors
         let origin = self.apply(other.apply(Point::new(0, 0)));
         let ex = self.apply(other.apply(Point::new(1, 0)));
         let ey = self.apply(other.apply(Point::new(0, 1)));

@@ -19,21 +19,24 @@ fn rect(rect: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(rect.x0), dec(rect.y0)), LefPoint::new(dec(rect.x1), dec(rect.y1))))
 }
 
-/// One CLASS BLOCK macro: a PIN a port, every other routing-layer shape under OBS. The cell must
-/// start at the origin, so that GDS and LEF share coordinates.
+/// One CLASS BLOCK macro
 pub fn library(cell: &Cell) -> Result<LefLibrary> {
     cell.check()?;
+
+    // Shared GDS and LEF origin
     let bound = cell.bbox().ok_or_else(|| Error::Layout(format!("{}: empty", cell.name)))?;
     if bound.x0 != 0 || bound.y0 != 0 {
         return Err(Error::Layout(format!("{}: the bounding box must start at the origin for LEF", cell.name)));
     }
+
+    // Macro header
     let mut lef_macro = LefMacro::new(cell.name.clone());
     lef_macro.class = Some(LefMacroClass::Block { tp: None });
     lef_macro.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: Default::default() });
     lef_macro.origin = Some(LefPoint::new(dec(0), dec(0)));
     lef_macro.size = Some((dec(bound.width()), dec(bound.height())));
 
-    // pins in port order
+    // Pins in port order
     for port in &cell.netlist.ports {
         let pieces: Vec<_> = cell.pins.iter().filter(|pin| &pin.name == port).collect();
         let mut pin = LefPin::default();
@@ -53,7 +56,7 @@ pub fn library(cell: &Cell) -> Result<LefLibrary> {
         lef_macro.pins.push(pin);
     }
 
-    // obstructions
+    // Obstructions outside the pins
     let mut obstructions: Vec<LefLayerGeometries> = Vec::new();
     for shape in &cell.shapes {
         let Some(layer_name) = shape.layer.lef else { continue };
@@ -64,6 +67,7 @@ pub fn library(cell: &Cell) -> Result<LefLibrary> {
     }
     lef_macro.obs = obstructions;
 
+    // LEF 5.8 library
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::from_str("5.8").expect("a decimal"));
     library.macros.push(lef_macro);
@@ -82,11 +86,11 @@ fn add_rect(layers: &mut Vec<LefLayerGeometries>, layer_name: &str, shape: &Rect
     }
 }
 
-/// LEF text under a header that says it is generated.
+/// LEF text under a header
 pub fn to_string(cell: &Cell) -> Result<String> {
     let library = library(cell)?;
     let body = library.to_string().map_err(|e| Error::Layout(format!("LEF of {}: {:?}", cell.name, e)))?;
-    // Rewrite lef21 0.2's `MACRO name ;`: LEF 5.8 has no semicolon there and lef21's reader refuses it.
+    // Drop lef21 0.2's semicolon after `MACRO name`: LEF 5.8 has none and lef21's reader refuses it
     let bad = format!("MACRO {} ; ", cell.name);
     let body = body
         .lines()

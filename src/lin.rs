@@ -2,8 +2,7 @@
 
 use crate::error::{Error, Result};
 
-/// A segmented DAC of `bits` bits: the top four bits turn on 15 equal unary segments in turn,
-/// and each lower bit its own binary segment.
+/// DAC, top 4 bits unary
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Segmented {
     pub bits: u32,
@@ -33,8 +32,7 @@ impl Segmented {
         1 << self.bits
     }
 
-    /// Output of every code from the currents of the unary segments (u1 first) and the
-    /// binary ones (bit 0 first)
+    /// Level of each code, u1 and bit 0 first
     pub fn levels(&self, unary: &[f64], binary: &[f64]) -> Result<Vec<f64>> {
         if unary.len() != UNARY_SEGMENTS || binary.len() != self.binary_bits() as usize {
             return Err(Error::Value(format!(
@@ -63,22 +61,22 @@ impl Segmented {
     }
 }
 
-/// Integral and differential nonlinearity in LSB, end-point fit
+/// End-point INL and DNL, LSB
 #[derive(Debug, Clone, PartialEq)]
 pub struct Linearity {
     pub inl: Vec<f64>,
-    /// dnl[k] is the step from code k to k + 1
+    /// Step from code k to k + 1
     pub dnl: Vec<f64>,
     pub lsb: f64,
 }
 
 impl Linearity {
-    /// Largest |INL| and its code; the lower code wins a tie
+    /// Largest |INL| and its code, lower on a tie
     pub fn inl_max(&self) -> (f64, usize) {
         worst(&self.inl)
     }
 
-    /// Largest |DNL| and the code that the step reaches
+    /// Largest |DNL| and the code reached
     pub fn dnl_max(&self) -> (f64, usize) {
         let (value, index) = worst(&self.dnl);
         (value, index + 1)

@@ -20,8 +20,8 @@ use eisen_loom::tiler::order::{self, Order};
 use eisen_loom::tiler::study::{self, GRADIENTS};
 use eisen_loom::{sizing, tech, views};
 
-// Numbers reach the commands as text, so that each refusal names its argument and range. A tile or
-// ratio may start with a minus, which clap would otherwise take for a flag.
+// Takes numbers as text, so that each refusal names its argument and range, and lets a tile or
+// ratio start with a minus, which clap would otherwise take for a flag.
 
 #[derive(Parser)]
 #[command(name = "eisen-loom", version, about = "Layout compiler for the SKY130 open kit")]
@@ -279,7 +279,7 @@ enum SizingCommand {
     },
 }
 
-// argument parsing
+// Argument parsing
 
 fn check_kit(kit: &KitArgs) -> Result<tech::Device> {
     if !tech::KITS.contains(&kit.kit.as_str()) {
@@ -288,7 +288,7 @@ fn check_kit(kit: &KitArgs) -> Result<tech::Device> {
     tech::device(&kit.dev).ok_or_else(|| arg("--dev", format!("unknown device '{}'; allowed: {}", kit.dev, tech::device_names())))
 }
 
-/// The kit and a device that isrc_cas is drawn in
+/// Kit and isrc_cas device
 fn check_unit_kit(kit: &KitArgs) -> Result<tech::Device> {
     let device = check_kit(kit)?;
     isrc::check_device(device).map_err(|e| e.at_arg("--dev"))?;
@@ -302,12 +302,12 @@ fn whole(name: &str, text: &str, least: u32, most: u32) -> Result<u32> {
         .ok_or_else(|| arg(name, format!("'{}' is not a whole number from {} to {}", text, least, most)))
 }
 
-/// A number that `valid` accepts; `allowed` says which
+/// Number that `valid` accepts
 fn real(name: &str, text: &str, valid: impl Fn(f64) -> bool, allowed: &str) -> Result<f64> {
     text.parse::<f64>().ok().filter(|value| value.is_finite() && valid(*value)).ok_or_else(|| arg(name, format!("'{}' is not {}", text, allowed)))
 }
 
-/// A length in um on the grid, from `least_nm` to `most_nm`
+/// Grid length given in um
 fn length_nm(name: &str, text: &str, least_nm: i64, most_nm: i64) -> Result<i64> {
     let wrong = || arg(name, format!("'{}' is not a length from {} to {} um on the {} um grid", text, um(least_nm), um(most_nm), um(GRID_NM)));
     let value = text.parse::<f64>().map_err(|_| wrong())?;
@@ -318,7 +318,7 @@ fn length_nm(name: &str, text: &str, least_nm: i64, most_nm: i64) -> Result<i64>
     Ok(nm(value))
 }
 
-/// W and L of one finger of `device`
+/// Finger W and L
 fn finger_nm(device: tech::Device, w: &str, l: &str) -> Result<(i64, i64)> {
     Ok((length_nm("--w", w, device.min_w_nm(), device.max_w_nm())?, length_nm("--l", l, device.min_l_nm(), device.max_l_nm())?))
 }
@@ -331,7 +331,7 @@ fn sized(size: &SizeArgs) -> Result<(sizing::Fit, sizing::Sized)> {
     Ok((fit, unit))
 }
 
-/// Two whole numbers joined by `separator`, each from 1 to `most`
+/// Two counts joined by `separator`
 fn two_counts(name: &str, text: &str, separator: char, form: &str, most: u32) -> Result<(u32, u32)> {
     let wrong = || arg(name, format!("'{}': {}, each from 1 to {}", text, form, most));
     let (first, second) = text.split_once(separator).ok_or_else(wrong)?;
@@ -354,7 +354,7 @@ fn check_name(name: &str) -> Result<()> {
     Ok(())
 }
 
-/// Pattern, dummies and ring of matched rows
+/// Matched-row arguments
 fn parse_rows(rows: &RowArgs) -> Result<(Pattern, u32, Option<RingKind>)> {
     let pattern = parse_pattern(&rows.pattern)?;
     let dummies = whole("--dummies", &rows.dummies, 0, matched::MAX_DUMMIES)?;
@@ -366,10 +366,9 @@ fn ring_flag(ring: Option<RingKind>) -> String {
     ring.map(|kind| format!(" --ring {}", kind.name())).unwrap_or_default()
 }
 
-// writing
+// View writing
 
-/// Writes the views of `cell` into `out` (default build/NAME), then prints `report`, the files and
-/// the area; nothing is printed when the views cannot be written.
+/// Views, then the printed report
 fn write(cell: &Cell, out: Option<PathBuf>, report: &[String]) -> Result<()> {
     let out = out.unwrap_or_else(|| PathBuf::from("build").join(&cell.name));
     let files = views::write_views(cell, &out).map_err(|error| match error {
@@ -386,7 +385,7 @@ fn write(cell: &Cell, out: Option<PathBuf>, report: &[String]) -> Result<()> {
     Ok(())
 }
 
-// commands
+// Command handlers
 
 fn prim_isrc(kit: KitArgs, size: SizeArgs, l2: String, tile: Option<String>, out: Option<PathBuf>) -> Result<()> {
     let device = check_unit_kit(&kit)?;
@@ -438,7 +437,7 @@ fn prim_pair(kit: KitArgs, units: String, rows: RowArgs, w: String, l: String, n
     write(&cell, out, &[format!("placement = {}", placement.text()), format!("centroid_offset_units = {} {}", dx, dy)])
 }
 
-/// Rows, columns and the unit cell of an array
+/// Array rows, columns and unit
 fn array_unit(array: &ArrayArgs) -> Result<(u32, u32, Cell)> {
     let device = check_unit_kit(&array.kit)?;
     let count = |name: &str, text: &str| -> Result<u32> {
@@ -547,6 +546,7 @@ fn sizing_compare(kit: KitArgs, size: SizeArgs, asked: Comparison) -> Result<()>
     };
     let predicted = match &asked.predicted {
         Some(text) => real("--predicted", text, |value| value > 0.0, "a positive number")?,
+        None if scale != 100.0 => return Err(arg("--predicted", format!("required with --unit {}: the unit's own prediction is a percentage", asked.unit))),
         None => {
             let replica = whole("--replica", &asked.replica, 1, sizing::MAX_REPLICA)?;
             let (_, unit) = sized(&size)?;
@@ -584,7 +584,7 @@ fn run(cli: Cli) -> Result<()> {
     }
 }
 
-/// clap's error as one line that names the argument
+/// One-line clap error
 fn one_line(error: &clap::Error) -> String {
     use clap::error::{ContextKind, ContextValue, ErrorKind};
     if error.kind() == ErrorKind::MissingRequiredArgument {

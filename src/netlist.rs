@@ -6,10 +6,10 @@ use crate::error::{Error, Result};
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Device {
-    /// A kit transistor; W is the total over `nf` fingers, and `m` multiplies (LVS multiplies it too).
+    /// Kit transistor, W summed over `nf` fingers, `m` counted by LVS too
     Mos { name: String, model: String, drain: String, gate: String, source: String, bulk: String, w_nm: i64, l_nm: i64, nf: u32, m: u32 },
-    /// An instance of a project subcircuit. It has no multiplier: ngspice can drop `m=` on a
-    /// subcircuit instance silently, so a repeated device is a repeated instance.
+    /// Project subcircuit instance
+    /// Repeat the instance rather than use `m=`, which ngspice can drop silently on a subcircuit.
     Instance { name: String, subckt: String, nets: Vec<String> },
 }
 
@@ -33,11 +33,11 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
-    /// definitions of the subcircuits that the instances name, written before this one
+    /// Subcircuits the instances name
     pub children: Vec<Subckt>,
 }
 
-/// Nanometres as microns with no trailing zeros.
+/// Microns without trailing zeros
 pub fn fmt_um(value_nm: i64) -> String {
     let magnitude = value_nm.abs();
     let (whole, fraction) = (magnitude / 1000, magnitude % 1000);
@@ -53,8 +53,7 @@ impl Subckt {
         Subckt { name: name.to_string(), ports: ports.iter().map(|port| port.to_string()).collect(), devices: vec![], children: vec![] }
     }
 
-    /// Unique device names, no blank net, every port used, every instance of a known subcircuit
-    /// with as many nets as it has ports.
+    /// Names, nets, ports and instances
     pub fn check(&self) -> Result<()> {
         let mut names = std::collections::BTreeSet::new();
         for device in &self.devices {
@@ -104,7 +103,7 @@ impl Subckt {
         writeln!(text, ".ends {}", self.name).unwrap();
     }
 
-    /// SPICE text, children first, under a header that says it is generated and by what.
+    /// SPICE text, children first
     pub fn to_spice(&self, generator: &str) -> Result<String> {
         self.check()?;
         let mut text = String::new();

@@ -6,8 +6,7 @@ use std::process::Command;
 
 use crate::error::{Error, Result};
 
-/// The `name = value` line of each of `names`: each once, a finite number. An unparsed value or an
-/// ngspice error line is an error, never a zero or a skip.
+/// Printed values of `names`
 pub fn parse_values(text: &str, names: &[&str]) -> Result<BTreeMap<String, f64>> {
     let mut out = BTreeMap::new();
     for line in text.lines() {
@@ -40,7 +39,7 @@ pub fn parse_values(text: &str, names: &[&str]) -> Result<BTreeMap<String, f64>>
     Ok(out)
 }
 
-/// Runs `ngspice -b deck` in `dir` on one thread and reads `names` from its output.
+/// Batch run on one thread
 pub fn run(dir: &Path, deck: &str, names: &[&str]) -> Result<BTreeMap<String, f64>> {
     std::fs::write(dir.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         .map_err(|e| Error::File(dir.display().to_string(), e.to_string()))?;

@@ -1,4 +1,4 @@
-//! Pelgrom sizing of the unit source
+//! Pelgrom sizing
 
 use std::path::Path;
 
@@ -20,12 +20,10 @@ pub struct Measured {
     pub sigma_rel_pct: f64,
 }
 
-/// Accepted range of each column, in its unit: (least, greatest), the least excluded
+/// Column ranges, least excluded
 const COLUMN_RANGE: [(f64, f64); 8] = [(0.0, 100.0), (0.0, 100.0), (0.0, 5.0), (0.0, 5.0), (0.0, 1e6), (0.0, 1e4), (0.0, 1e4), (0.0, 100.0)];
 
-/// Parses a tab-separated table strictly: `#` comments, the header `columns`, then rows whose
-/// values lie in `ranges` (least excluded). An empty line, a wrong header, field count or number,
-/// a value out of range, or no header is an error.
+/// Strict tab-separated table
 fn parse_table(text: &str, origin: &str, columns: &[&str], ranges: &[(f64, f64)]) -> Result<Vec<(usize, Vec<f64>)>> {
     let error = |line: usize, message: String| Error::File(origin.to_string(), format!("line {}: {}", line, message));
     let mut header_seen = false;
@@ -70,7 +68,6 @@ fn parse_table(text: &str, origin: &str, columns: &[&str], ranges: &[(f64, f64)]
     Ok(rows)
 }
 
-/// Checks a sample count: whole and at least [`MIN_SAMPLES`].
 fn check_samples(origin: &str, line: usize, samples: f64) -> Result<u32> {
     if samples.fract() != 0.0 || samples < MIN_SAMPLES as f64 {
         return Err(Error::File(origin.to_string(), format!("line {}: samples = {}: a whole number of at least {}", line, samples, MIN_SAMPLES)));
@@ -78,9 +75,7 @@ fn check_samples(origin: &str, line: usize, samples: f64) -> Result<u32> {
     Ok(samples as u32)
 }
 
-/// Parses the fixture strictly: `#` comments, the header of [`COLUMNS`], then a row a size.
-/// Anything else, a value out of its column's range, too few samples, a relative sigma that
-/// disagrees with sigma/mean, or fewer than [`MIN_SIZES`] rows is an error.
+/// Strict mismatch fixture
 pub fn parse_fixture(text: &str, origin: &str) -> Result<Vec<Measured>> {
     let mut out = Vec::new();
     for (line, values) in parse_table(text, origin, &COLUMNS, &COLUMN_RANGE)? {
@@ -100,18 +95,18 @@ pub fn load_fixture(path: &Path) -> Result<Vec<Measured>> {
     parse_fixture(&text, &path.display().to_string())
 }
 
-/// Pelgrom's A = sigma(I)/I * sqrt(W L) in %*um, by aspect ratio
+/// Pelgrom A = sigma(I)/I * sqrt(W L) in %*um, by W/L
 ///
-/// At a fixed current the kit's threshold-only mismatch reaches the current through gm/Id, which
-/// grows with W/L, so A is averaged for each measured W/L and interpolated linearly between them.
-/// Outside the measured W/L range it is unknown.
+/// Averages A for each measured W/L and interpolates linearly between them, with no value outside:
+/// at a fixed current the kit's threshold-only mismatch reaches the current through gm/Id, which
+/// grows with W/L.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Fit {
     /// (W/L, A), ascending in W/L
     pub by_ratio: Vec<(f64, f64)>,
     pub ratio_min: f64,
     pub ratio_max: f64,
-    /// largest relative distance of a measured sigma from its prediction
+    /// Worst relative residual
     pub worst_residual: f64,
 }
 
@@ -134,19 +129,19 @@ impl Fit {
         Some(table[table.len() - 1].1)
     }
 
-    /// Predicted sigma(I)/I in percent of a W x L um device
+    /// Predicted sigma(I)/I, percent
     pub fn sigma_pct(&self, w_um: f64, l_um: f64) -> Option<f64> {
         self.a_at(w_um / l_um).map(|a| a / (w_um * l_um).sqrt())
     }
 }
 
-/// Groups the sizes by W/L (equal within 1e-6) and averages A in each group.
+/// A averaged per W/L
 pub fn fit(points: &[Measured]) -> Result<Fit> {
     let sizes: Vec<(f64, f64, f64)> = points.iter().map(|point| (point.w_um, point.l_um, point.sigma_rel_pct)).collect();
     fit_sizes(&sizes)
 }
 
-/// A fit of (W, L, sigma) in um and the sigma's unit
+/// Fit of (W um, L um, sigma)
 fn fit_sizes(points: &[(f64, f64, f64)]) -> Result<Fit> {
     if points.len() < MIN_SIZES {
         return Err(Error::Value(format!("the mismatch fixture has {} sizes, at least {} needed", points.len(), MIN_SIZES)));
@@ -178,29 +173,28 @@ fn fit_sizes(points: &[(f64, f64, f64)]) -> Result<Fit> {
     Ok(fit)
 }
 
-/// What the sizing may choose, nm
+/// Sizing bounds, nm
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Bounds {
     pub l_min_nm: i64,
     pub l_max_nm: i64,
     pub l_step_nm: i64,
-    /// one finger, within the array's unit pitch
+    /// One finger within the unit pitch
     pub w_max_nm: i64,
     pub w_step_nm: i64,
 }
 
-/// L from 4 to 8 um in 0.5 um steps, W up to 8 um in 10 nm steps
 pub const UNIT_BOUNDS: Bounds = Bounds { l_min_nm: 4000, l_max_nm: 8000, l_step_nm: 500, w_max_nm: 8000, w_step_nm: 10 };
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Sized {
     pub w_nm: i64,
     pub l_nm: i64,
-    /// sigma(I)/I of one unit in percent at the drawn W and L
+    /// Unit sigma(I)/I, percent
     pub predicted_pct: f64,
 }
 
-/// Targets that the unit's sizing takes, percent
+/// Target range, percent
 pub const TARGET_PCT: (f64, f64) = (0.1, 5.0);
 
 pub fn target_in_range(target_pct: f64) -> bool {
@@ -211,8 +205,7 @@ pub fn target_range() -> String {
     format!("a percentage from {} to {}", TARGET_PCT.0, TARGET_PCT.1)
 }
 
-/// The least area W x L on the bounds' steps, inside the measured W/L, whose predicted sigma meets
-/// `target_pct`; of equal areas, the least L.
+/// Least area meeting `target_pct`, then least L
 pub fn size_unit(fit: &Fit, target_pct: f64, bounds: &Bounds) -> Result<Sized> {
     if !target_in_range(target_pct) {
         return Err(Error::Value(format!("{} is not {}", target_pct, target_range())));
@@ -234,7 +227,7 @@ pub fn size_unit(fit: &Fit, target_pct: f64, bounds: &Bounds) -> Result<Sized> {
                     if better {
                         best = Some(Sized { w_nm: w, l_nm: l, predicted_pct: sigma });
                     }
-                    // a wider W at this L only adds area
+                    // A wider W at this L only adds area
                     break;
                 }
             }
@@ -255,11 +248,10 @@ pub fn size_unit(fit: &Fit, target_pct: f64, bounds: &Bounds) -> Result<Sized> {
     })
 }
 
-/// Most units of a bias replica
+/// Most bias replica units
 pub const MAX_REPLICA: u32 = 1024;
 
-/// sigma/mean that a bench biased from a replica of `replica_units` units reads: the replica's
-/// error, the unit's over sqrt(units), adds in quadrature.
+/// Unit sigma with a replica's error in quadrature
 pub fn with_replica(unit_pct: f64, replica_units: u32) -> Result<f64> {
     if replica_units == 0 || replica_units > MAX_REPLICA {
         return Err(Error::Value(format!("{} units: from 1 to {}", replica_units, MAX_REPLICA)));
@@ -267,7 +259,6 @@ pub fn with_replica(unit_pct: f64, replica_units: u32) -> Result<f64> {
     Ok(unit_pct * (1.0 + 1.0 / replica_units as f64).sqrt())
 }
 
-/// Checks a tolerance: a fraction above 0 and at most 1.
 pub fn check_tolerance(tolerance: f64) -> Result<f64> {
     if !(tolerance.is_finite() && tolerance > 0.0 && tolerance <= 1.0) {
         return Err(Error::Value(format!("{} is not a fraction above 0 and at most 1", tolerance)));
@@ -275,7 +266,7 @@ pub fn check_tolerance(tolerance: f64) -> Result<f64> {
     Ok(tolerance)
 }
 
-/// The relative difference of a measured sigma from the prediction, or an error beyond `tolerance`.
+/// Relative difference, measured to predicted
 pub fn compare(predicted_pct: f64, measured_pct: f64, tolerance: f64) -> Result<f64> {
     check_tolerance(tolerance)?;
     if !(predicted_pct.is_finite() && predicted_pct > 0.0 && measured_pct.is_finite() && measured_pct > 0.0) {
@@ -299,7 +290,7 @@ pub const OFFSET_COLUMNS: [&str; 8] = ["w_um", "l_um", "id_ua", "vsg_nom_v", "sa
 
 const OFFSET_RANGE: [(f64, f64); 8] = [(0.0, 100.0), (0.0, 100.0), (0.0, 1e4), (0.0, 5.0), (0.0, 1e6), (0.0, 5.0), (0.0, 1e3), (0.0, 1e3)];
 
-/// One size of the pair-offset fixture: sigma of Vsg of one diode-connected device, and of a pair
+/// One pair-offset size, diode and pair sigma
 #[derive(Debug, Clone, PartialEq)]
 pub struct Offset {
     pub w_um: f64,
@@ -310,8 +301,7 @@ pub struct Offset {
     pub sigma_pair_mv: f64,
 }
 
-/// Parses the pair-offset fixture as strictly as [`parse_fixture`]; sigma_pair_mv must be
-/// sqrt(2) sigma_vsg_mv.
+/// Strict pair-offset fixture
 pub fn parse_offset_fixture(text: &str, origin: &str) -> Result<Vec<Offset>> {
     let mut out = Vec::new();
     for (line, values) in parse_table(text, origin, &OFFSET_COLUMNS, &OFFSET_RANGE)? {
@@ -331,21 +321,20 @@ pub fn load_offset_fixture(path: &Path) -> Result<Vec<Offset>> {
     parse_offset_fixture(&text, &path.display().to_string())
 }
 
-/// A of the pair's offset in mV*um by W/L
+/// Pair offset A in mV*um
 pub fn fit_offset(points: &[Offset]) -> Result<Fit> {
     let sizes: Vec<(f64, f64, f64)> = points.iter().map(|point| (point.w_um, point.l_um, point.sigma_pair_mv)).collect();
     fit_sizes(&sizes)
 }
 
-/// sigma of a pair's input offset in mV, each device W x L um
+/// Pair offset sigma, mV
 pub fn pair_offset_mv(fit: &Fit, w_um: f64, l_um: f64) -> Result<f64> {
     fit.sigma_pct(w_um, l_um).ok_or_else(|| {
         Error::Value(format!("W/L {:.3} lies outside the measured {:.3} to {:.3}", w_um / l_um, fit.ratio_min, fit.ratio_max))
     })
 }
 
-/// sigma of a mirror's current ratio over the ratio, in percent: each device's current error is
-/// the unit's over the square root of its units, and the two add in quadrature.
+/// Mirror ratio sigma, percent
 pub fn mirror_ratio_pct(fit: &Fit, w_unit_um: f64, l_um: f64, input_units: u32, output_units: u32) -> Result<f64> {
     if input_units == 0 || output_units == 0 {
         return Err(Error::Value(format!("{}:{}: each device needs a unit", input_units, output_units)));
@@ -356,10 +345,7 @@ pub fn mirror_ratio_pct(fit: &Fit, w_unit_um: f64, l_um: f64, input_units: u32, 
     Ok(unit * (1.0 / input_units as f64 + 1.0 / output_units as f64).sqrt())
 }
 
-/// The figure of spec row `row` as written, from a report.json of `signoff run` (figure
-/// `spec.ROW`) or from the text of `signoff sim --samples N` (its one line `row ROW, WORD: NUMBER`).
-/// A missing file, a missing or repeated figure, or a value that is not a positive number is an
-/// error.
+/// Row figure from a `signoff run` report.json or `signoff sim` text
 pub fn read_row_figure(path: &Path, row: &str) -> Result<f64> {
     let origin = path.display().to_string();
     let text = std::fs::read_to_string(path).map_err(|e| Error::File(origin.clone(), e.to_string()))?;
@@ -387,7 +373,7 @@ pub fn read_row_figure(path: &Path, row: &str) -> Result<f64> {
     Ok(value)
 }
 
-/// JSON in which an object that holds a key twice is an error
+/// JSON refusing repeated keys
 struct StrictJson(serde_json::Value);
 
 impl<'de> serde::Deserialize<'de> for StrictJson {
@@ -449,7 +435,7 @@ impl<'de> serde::de::Visitor<'de> for StrictVisitor {
     }
 }
 
-/// The sigma/mean of spec row `row` in percent, read as [`read_row_figure`] reads it
+/// Row sigma/mean in percent
 pub fn read_sigma_pct(path: &Path, row: &str) -> Result<f64> {
     Ok(100.0 * read_row_figure(path, row)?)
 }

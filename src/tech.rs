@@ -4,19 +4,19 @@
 pub struct Layer {
     pub name: &'static str,
     pub gds: (i16, i16),
-    /// GDS layer and datatype of pin shapes and port labels
+    /// Pin and label layer
     pub pin: Option<(i16, i16)>,
-    /// routing layer name in LEF [LEF]
+    /// LEF routing layer [LEF]
     pub lef: Option<&'static str>,
 }
 
-// kit files under $PDK_ROOT/sky130A, cited by tag
+// Kit sources under $PDK_ROOT/sky130A
 // [MAG] libs.tech/magic/sky130A.tech, cifinput style sky130 and drc section
 // [KL] libs.tech/klayout/drc/sky130A_mr.drc
 // [LEF] libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 // [SPICE] libs.ref/sky130_fd_pr/spice, device names and bins
 
-// GDS numbers [MAG calma lines, KL polygons]
+// GDS numbers [MAG calma, KL polygons]
 pub const NWELL: Layer = Layer { name: "nwell", gds: (64, 20), pin: None, lef: None };
 pub const DIFF: Layer = Layer { name: "diff", gds: (65, 20), pin: None, lef: None };
 pub const TAP: Layer = Layer { name: "tap", gds: (65, 44), pin: None, lef: None };
@@ -31,51 +31,52 @@ pub const MET1: Layer = Layer { name: "met1", gds: (68, 20), pin: Some((68, 16))
 pub const VIA1: Layer = Layer { name: "via1", gds: (68, 44), pin: None, lef: None };
 pub const MET2: Layer = Layer { name: "met2", gds: (69, 20), pin: Some((69, 16)), lef: Some("met2") };
 
-/// areaid.analog, which neither deck reads [KL polygons(81, 79)]; the tiler marks a matched array with it
+/// Matched-array marker of the tiler, read by neither deck [KL polygons(81, 79)]
 pub const AREAID_ANALOG: Layer = Layer { name: "areaid.analog", gds: (81, 79), pin: None, lef: None };
 
 pub const ALL_LAYERS: &[Layer] = &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, AREAID_ANALOG];
 
-/// Text of the marker of a matched array
+/// Matched-array marker text
 pub const MATCHED_ARRAY: &str = "matched_array";
 
 pub fn layer_by_gds(layer: i16, datatype: i16) -> Option<Layer> {
     ALL_LAYERS.iter().copied().find(|x| x.gds == (layer, datatype))
 }
 
-/// Design rules in nanometres; "drawn" marks a value kept above the rule on purpose
+/// Design rules in nm
+/// "Drawn" marks a value kept above the rule on purpose.
 pub mod rule {
-    // contacts
+    // Diffusion contacts
     /// licon.1 [KL, MAG]
     pub const LICON: i64 = 170;
     /// licon.1 plus licon.2 spacing 0.17 [KL]
     pub const LICON_PITCH: i64 = 340;
-    /// licon.11 diffusion contact to gate [MAG]
+    /// licon.11 contact to gate [MAG]
     pub const LICON_TO_GATE: i64 = 55;
     /// licon.5a 0.04 and licon.5c 0.06 in one direction [MAG]; drawn 0.065 along the channel
     pub const DIFF_ENC_LICON_X: i64 = 65;
     pub const DIFF_ENC_LICON_Y: i64 = 60;
-    /// diffusion past the gate on an end column
+    /// Diffusion past an end gate
     pub const DIFF_END: i64 = LICON_TO_GATE + LICON + DIFF_ENC_LICON_X;
-    /// contacted column between two gates
+    /// Contacted column between gates
     pub const COL_INNER: i64 = LICON_TO_GATE + LICON + LICON_TO_GATE;
 
-    // poly
-    /// poly.2 [KL]; also the width of an uncontacted shared node
+    // Poly and gate pads
+    /// poly.2 [KL], also an uncontacted shared node's width
     pub const POLY_SPACE: i64 = 210;
-    /// poly.8 poly overhang of transistor [MAG]
+    /// poly.8 endcap [MAG]
     pub const POLY_ENDCAP: i64 = 130;
     /// Drawn gate pad: licon row 0.25 from the diffusion (licon.14 0.19 [MAG]), poly enclosure
     /// 0.08 (licon.8a [KL]), npc enclosure 0.10 (licon.15 [KL])
     pub const PAD_LICON_FROM_DIFF: i64 = 250;
     pub const POLY_ENC_LICON: i64 = 80;
     pub const NPC_ENC_LICON: i64 = 100;
-    /// shortest pad bar that holds one licon
+    /// Shortest pad holding a licon
     pub const PAD_MIN: i64 = LICON + 2 * POLY_ENC_LICON;
     /// npc.1 [KL]
     pub const NPC_MIN: i64 = 270;
 
-    // li1
+    // Local interconnect li1
     /// li.5 enclosure of licon on two adjacent edges [KL, MAG]
     pub const LI_ENC_LICON: i64 = 80;
     /// li.1 width, li.3 spacing [KL]
@@ -83,7 +84,7 @@ pub mod rule {
     /// Drawn: mcons stand 0.06 inside the ends of their li strip, so met1 spacing follows li spacing
     pub const LI_ENC_MCON_END: i64 = 60;
 
-    // met1
+    // Mcon and met1
     /// ct.1 size, ct.1 plus ct.2 spacing 0.19 [KL]
     pub const MCON: i64 = 170;
     pub const MCON_PITCH: i64 = 360;
@@ -95,22 +96,21 @@ pub mod rule {
     pub const MET1_SPACE: i64 = 140;
     /// m1.6 least area 0.083 um2 [KL], in nm2
     pub const MET1_MIN_AREA: i64 = 83_000;
-    /// Drawn: a strap as wide as a contact column's met1
+    /// Drawn: column met1 width
     pub const MET1_STRAP_W: i64 = MCON + 2 * MET1_ENC_MCON;
 
-    // implants and taps
+    // Implants and taps
     /// nsd.1, nsd.2 width and spacing [KL]; drawn enclosure of diffusion or tap 0.125
     pub const IMPLANT_MIN: i64 = 380;
     pub const IMPLANT_ENC: i64 = 125;
     /// difftap.3 0.27 [KL, MAG diff/tap.3]; drawn 0.31
     pub const TAP_TO_DIFF: i64 = 310;
-    /// Drawn: diffusion and tap stand half the drawn tap spacing inside the cell edge, so that
-    /// copies abut at the cell's own width
+    /// Drawn: half the tap spacing inside the cell edge, so copies abut at the cell width
     pub const EDGE_INSET: i64 = TAP_TO_DIFF / 2;
     /// Drawn tap width (difftap.1 0.15 [KL]); licon.7 0.12 in one direction [MAG]
     pub const TAP_W: i64 = 450;
 
-    // via1 and met2
+    // Via1 and met2
     /// via.1a 0.15 square [KL]
     pub const VIA1: i64 = 150;
     /// via.2 spacing [KL]
@@ -124,11 +124,11 @@ pub mod rule {
     /// m2.1 width, m2.2 spacing [KL]
     pub const MET2_MIN: i64 = 140;
     pub const MET2_SPACE: i64 = 140;
-    /// Drawn: a met2 track as wide as its via's enclosure, tracks at width plus spacing
+    /// Drawn: track as wide as a via1's met2 enclosure
     pub const TRACK_W: i64 = VIA1 + 2 * MET2_ENC_VIA1;
     pub const TRACK_PITCH: i64 = TRACK_W + MET2_SPACE;
 
-    // wells
+    // Wells and latch-up
     /// diff/tap.8 n-well enclosure of p-diffusion, diff/tap.10 of n-tap [MAG]
     pub const NWELL_ENC: i64 = 180;
     /// diff/tap.9 n-diffusion to n-well 0.34 [MAG]; drawn the same
@@ -139,7 +139,7 @@ pub mod rule {
     /// LU.2 n-diffusion within 15 um of a p-tap, LU.3 p-diffusion of an n-tap [MAG]; drawn 14.5
     pub const LU_TAP_REACH: i64 = 14_500;
 
-    // guard ring
+    // Guard ring
     /// Drawn tap ring width; licon.7 0.12 in one direction [MAG] holds along the ring
     pub const RING_TAP_W: i64 = 290;
     /// Drawn met1 of the ring, as wide as its tap, so that a via1 lands on it (via.4a)
@@ -153,7 +153,7 @@ pub mod rule {
     pub const GRID: i64 = crate::geom::GRID_NM;
 }
 
-/// Devices of the kit that the generators draw; any other name is refused
+/// Kit devices the generators draw
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Device {
     Nfet01v8,
@@ -175,23 +175,22 @@ impl Device {
         }
     }
 
-    /// p-channel devices sit in an n-well with n+ taps
+    /// p-channel, in an n-well
     pub fn in_nwell(&self) -> bool {
         matches!(self, Device::Pfet01v8)
     }
 
-    /// Implant of the source and drain
+    /// Source and drain implant
     pub fn diff_implant(&self) -> Layer {
         if self.in_nwell() { PSDM } else { NSDM }
     }
 
-    /// Implant of the bulk tap
+    /// Bulk tap implant
     pub fn tap_implant(&self) -> Layer {
         if self.in_nwell() { NSDM } else { PSDM }
     }
 
-    /// Width and length range of one finger, nm [SPICE bins of sky130_fd_pr__nfet_01v8 and
-    /// sky130_fd_pr__pfet_01v8]
+    /// Finger W and L range, nm [SPICE bins of nfet_01v8 and pfet_01v8]
     pub fn min_w_nm(&self) -> i64 {
         420
     }
@@ -219,5 +218,5 @@ pub fn device(name: &str) -> Option<Device> {
     DEVICES.iter().copied().find(|device| device.short() == name)
 }
 
-/// Kits the compiler knows; sky130 is the sky130A variant under $PDK_ROOT
+/// Known kits; sky130 is $PDK_ROOT/sky130A
 pub const KITS: &[&str] = &["sky130"];

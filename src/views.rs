@@ -6,8 +6,9 @@ use std::path::{Path, PathBuf};
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 
-/// Writes NAME.spice, NAME.gds and NAME.lef into `out`: all three, or none of them.
+/// Writes the SPICE, GDS and LEF views, all three or none
 pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
+    // Views and file names
     let spice = cell.netlist.to_spice(&cell.generator)?;
     let gds = crate::gds::to_bytes(cell)?;
     let lef = crate::lef::to_string(cell)?;
@@ -16,7 +17,7 @@ pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
     let targets: Vec<PathBuf> = views.iter().map(|(extension, _)| out.join(format!("{}.{}", cell.name, extension))).collect();
     let temporaries: Vec<PathBuf> = views.iter().map(|(extension, _)| out.join(format!(".{}.{}.tmp", cell.name, extension))).collect();
 
-    // targets first, before any file is made
+    // Target checks
     if out.exists() && !out.is_dir() {
         return Err(Error::File(out.display().to_string(), "is not a folder".into()));
     }
@@ -29,6 +30,7 @@ pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
     }
     fs::create_dir_all(out).map_err(|e| io_error(out, e))?;
 
+    // Temporary files
     let remove_all = |paths: &[PathBuf]| {
         for path in paths {
             let _ = fs::remove_file(path);
@@ -40,6 +42,8 @@ pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
             return Err(Error::File(out.display().to_string(), format!("cannot write into it: {}", e)));
         }
     }
+
+    // Move into place
     for (index, (temporary, target)) in temporaries.iter().zip(&targets).enumerate() {
         if let Err(e) = fs::rename(temporary, target) {
             remove_all(&temporaries);

@@ -27,14 +27,14 @@ const GOOD: &str = "w_um\tl_um\tvgs_v\tvds_v\tsamples\tmean_ua\tsigma_ua\tsigma_
 5.5\t4\t0.7\t0.3\t250\t4\t0.0281425\t0.703562\n\
 4\t8\t0.7\t0.3\t250\t4\t0.0233345\t0.583363\n";
 
-/// Exit code and standard error lines
+/// Exit code and stderr lines
 fn run(args: &[&str]) -> (i32, Vec<String>) {
     let output = bin().args(args).output().unwrap();
     let errors = String::from_utf8_lossy(&output.stderr).lines().map(|line| line.to_string()).collect();
     (output.status.code().unwrap_or(-1), errors)
 }
 
-/// Exit 2, one line that names `argument`, and no output folder
+/// Refusal naming `argument`
 fn refused(args: &[&str], argument: &str) {
     let out = scratch("refused");
     let mut all: Vec<&str> = args.to_vec();
@@ -120,7 +120,7 @@ fn sizes_at_the_limits_are_drawn() {
         assert_eq!(code, 0, "{:?}: {:?}", args, errors);
         std::fs::remove_dir_all(&out).unwrap();
     }
-    // one tap reaches 14.5 um: 2 x 0.29 + 14 x 0.8 + 13 x 0.28 = 15.42 um is refused, 13 fingers 14.34 um drawn
+    // One tap reaches 14.5 um: 2 x 0.29 + 14 x 0.8 + 13 x 0.28 = 15.42 um refused, 13 fingers 14.34 um drawn
     refused(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "14"], "needs a ring");
     let out = scratch("lu");
     let (code, errors) = run(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "13", "--name", "lu", "--out", out.to_str().unwrap()]);
@@ -196,7 +196,7 @@ fn mos_netlist_and_width_as_asked() {
     let body = |text: &str| text.lines().filter(|line| !line.starts_with('*')).map(|line| line.to_string()).collect::<Vec<_>>();
     assert_eq!(body(&text), body(include_str!("fixtures/mos_nf4.spice")));
 
-    // drawn diffusion is the finger width asked for
+    // Drawn finger width
     let library = eisen_loom::gds::read(&out.join("mos_nf4.gds")).unwrap();
     let mut heights = Vec::new();
     for element in &library.structs[0].elems {
@@ -276,6 +276,7 @@ fn compare_in_millivolts() {
     let (code, _) = run(&["sizing", "compare", "--from", from, "--row", "pair_offset", "--unit", "mv", "--predicted", "0.92"]);
     assert_eq!(code, 0);
     refused(&["sizing", "compare", "--from", from, "--row", "pair_offset", "--unit", "volt", "--predicted", "1"], "--unit");
+    refused(&["sizing", "compare", "--from", from, "--row", "pair_offset", "--unit", "mv"], "--predicted");
     refused(&["sizing", "compare", "--from", from, "--row", "other", "--unit", "mv", "--predicted", "1"], "spec.other");
     refused(&["sizing", "pair", "--dev", "nfet_01v8"], "nfet_01v8_offset.tsv");
     refused(&["sizing", "mirror", "--ratio", "0:1"], "--ratio");
@@ -353,7 +354,7 @@ fn sigma_target_at_its_upper_limit_is_drawn() {
     std::fs::remove_dir_all(&out).unwrap();
 }
 
-/// Exit code, standard output and standard error
+/// Exit code, stdout and stderr
 fn run_all(args: &[&str]) -> (i32, String, String) {
     let output = bin().args(args).output().unwrap();
     (output.status.code().unwrap_or(-1), String::from_utf8_lossy(&output.stdout).to_string(), String::from_utf8_lossy(&output.stderr).to_string())
@@ -374,7 +375,7 @@ fn an_unwritable_out_is_named_and_nothing_is_printed() {
         &["array", "unary", "--rows", "4", "--cols", "4"],
         &["prim", "isrc"],
     ];
-    // /proc takes no new file even for root
+    // /proc takes no new file, even for root
     for out in [file.to_str().unwrap(), blocked.to_str().unwrap(), "/proc"] {
         for command in commands {
             let args = [command, &["--out", out]].concat();
@@ -414,7 +415,7 @@ fn an_odd_pair_names_the_patterns_that_work() {
     let (_, errors) = run(&["prim", "pair", "--units", "51", "--pattern", "row"]);
     assert!(errors[0].contains("abab") && errors[0].contains("even count"), "{}", errors[0]);
     assert!(!errors[0].contains("make one count even"), "{}", errors[0]);
-    // a mirror of two odd counts can make one of them even
+    // A mirror of two odd counts can make one even
     let (_, errors) = run(&["prim", "mirror", "--ratio", "3:5", "--pattern", "cc"]);
     assert!(errors[0].contains("make one count even") || errors[0].contains("patterns that centre it"), "{}", errors[0]);
 }

@@ -3,7 +3,7 @@
 use std::io::Write;
 use std::process::{Command, Stdio};
 
-/// Exit code, standard output and standard error of the summary over `log`
+/// Summary exit code and output
 fn summary(log: &str) -> (i32, String, String) {
     let mut child = Command::new("awk")
         .args(["-f", "signoff/crossings-summary.awk"])
@@ -49,7 +49,7 @@ fn a_missed_row_is_named_and_fails() {
 #[test]
 fn a_failed_run_without_rows_fails() {
     println!("a run that printed no row");
-    let log = MET.replace("== exit 0\n== isrc", "== exit 0\n== isrc").replace("m2_margin_v=0.05\n== exit 0", "ngspice failed\n== exit 1");
+    let log = MET.replace("m2_margin_v=0.05\n== exit 0", "ngspice failed\n== exit 1");
     let (code, out, _) = summary(&log);
     assert_eq!(code, 1, "{}", out);
     assert!(out.contains("failed run: isrc_margin at x_ff_hot_lowv, schematic"), "{}", out);

@@ -7,7 +7,7 @@ use eisen_loom::prim::isrc::{abutment, isrc_cas, IsrcSize};
 use eisen_loom::prim::mos::mos_cell;
 use eisen_loom::tech::{self, rule, Device};
 
-/// Independent of the mismatch fixture, so that the netlist text is stable
+/// Fixed size for a stable netlist
 fn fixed_isrc() -> Cell {
     isrc_cas(Device::Nfet01v8, IsrcSize { w_nm: 5000, l1_nm: 4000, l2_nm: 1000 }).unwrap()
 }
@@ -34,7 +34,7 @@ fn rect_refuses_off_grid_and_empty() {
     let rect = Rect::new(10, 20, 0, 0).unwrap();
     assert_eq!((rect.x0, rect.y0, rect.x1, rect.y1), (0, 0, 10, 20));
     assert_eq!(Rect::new(0, 0, 5, 15).unwrap().label_point(), Point::new(0, 5));
-    // by hand: 30 and 40 apart gives 50 squared, in either order; touching gives 0
+    // 30 and 40 apart give 50 squared in either order, touching gives 0
     let (a, b) = (Rect::new(0, 0, 10, 10).unwrap(), Rect::new(40, 50, 60, 60).unwrap());
     assert_eq!((a.distance_squared(&b), b.distance_squared(&a)), (2500, 2500));
     assert_eq!(a.distance_squared(&Rect::new(10, 0, 20, 10).unwrap()), 0);
@@ -47,7 +47,7 @@ fn transforms_rotate_mirror_and_compose() {
     assert_eq!(quarter.apply(point), Point::new(-1, 3));
     let mirror = Transform { mirror_x: true, rot90: 0, offset: Point::new(10, 0) };
     assert_eq!(mirror.apply(point), Point::new(13, -1));
-    // mirror first, then turn: (3,1) -> (3,-1) -> (1,3)
+    // Mirror first, then turn: (3,1) -> (3,-1) -> (1,3)
     let both = Transform { mirror_x: true, rot90: 1, offset: Point::new(0, 0) };
     assert_eq!(both.apply(point), Point::new(1, 3));
     for mirror_a in [false, true] {
@@ -175,7 +175,7 @@ fn lef_reads_back_with_size_pins_and_obstructions() {
         let names: Vec<&str> = lef_macro.pins.iter().map(|pin| pin.name.as_str()).collect();
         assert_eq!(names, pin_names);
 
-        // every li1 and met1 shape lies under a PIN or OBS rectangle of its layer
+        // Routing shapes covered
         let to_nm = |value: &lef21::LefDecimal| (value.to_string().parse::<f64>().unwrap() * 1000.0).round() as i64;
         let mut covers: Vec<(String, Rect)> = Vec::new();
         let geometries = lef_macro.obs.iter().chain(lef_macro.pins.iter().flat_map(|pin| pin.ports.iter().flat_map(|port| port.layers.iter())));
@@ -238,8 +238,7 @@ fn contact_columns_hold_every_mcon_that_fits() {
     }
 }
 
-/// Groups touching or overlapping rectangles and returns the largest rectangle area of each group,
-/// a lower bound of the merged polygon's area
+/// Largest piece of each touching group, a lower bound of its area
 fn largest_piece_of_each_group(rects: &[Rect]) -> Vec<i128> {
     let mut group: Vec<usize> = (0..rects.len()).collect();
     fn root(group: &mut Vec<usize>, index: usize) -> usize {

@@ -2,7 +2,7 @@
 
 use std::process::Command;
 
-/// What `make corners` prints, the list that `make bench` runs
+/// `make corners` output
 fn corners(corner: &str) -> (i32, String, String) {
     let output = Command::new("make")
         .args(["-s", "--no-print-directory", "corners"])

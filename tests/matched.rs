@@ -60,7 +60,7 @@ fn known_placements() {
     assert_eq!(pattern::place(Pattern::Abab, 2, 2).unwrap().text(), "ABAB");
     assert_eq!(pattern::place(Pattern::Row, 2, 4).unwrap().text(), "BBAABB");
     assert_eq!(pattern::place(Pattern::Row, 4, 1).unwrap().text(), "AABAA");
-    // upper row first
+    // Upper row first
     assert_eq!(pattern::place(Pattern::Cc, 4, 4).unwrap().text(), "BABA/ABAB");
 }
 
@@ -77,7 +77,7 @@ fn unequal_counts_in_both_orders_centre_alike() {
 
 #[test]
 fn a_unit_one_place_off_is_not_centred() {
-    // ABBA centred; AB BA with A moved one place is not, in x; two rows unequal in y are not
+    // ABBA centres; BABA, an A one place off, does not in x; rows unequal in y do not
     let centred = Placement { rows: vec![vec![Slot::A, Slot::B, Slot::B, Slot::A]] };
     assert!(centred.centred());
     let moved = Placement { rows: vec![vec![Slot::B, Slot::A, Slot::B, Slot::A]] };
@@ -134,7 +134,7 @@ fn dummies_are_shorted_to_the_source() {
     match cell.netlist.devices.iter().find(|device| device.name() == "MD") {
         Some(NetDevice::Mos { drain, gate, source, bulk, nf, .. }) => {
             assert_eq!((drain.as_str(), gate.as_str(), source.as_str(), bulk.as_str()), ("s", "s", "s", "b"));
-            // two rows, two ends, two fingers
+            // Two rows, two ends, two fingers
             assert_eq!(*nf, 8);
         }
         other => panic!("{:?}", other),
@@ -168,7 +168,7 @@ fn ring_kind_follows_the_bulk() {
 
 #[test]
 fn a_long_row_without_a_ring_is_refused() {
-    // 2 x 2 units of two 10 um fingers and a dummy at each end is about 63 um of diffusion
+    // 2 x 2 units of two 10 um fingers and a dummy at each end is about 103 um of diffusion
     let long = Mirror { ring: None, l_nm: 10_000, ..mirror_spec(Pattern::Abba, (2, 2)) };
     let error = mirror::mirror("m", &long, "test").unwrap_err().to_string();
     assert!(error.contains("needs a ring") && error.contains("LU.2"), "{}", error);
@@ -178,7 +178,7 @@ fn a_long_row_without_a_ring_is_refused() {
     assert!(mirror::mirror("m", &many, "test").unwrap_err().to_string().contains("from 0 to 4"));
 }
 
-/// The tap ring: four bars that meet at the corners, and every layer inside clear of it
+/// Closed tap ring, clear inside
 fn check_ring(cell: &Cell, kind: RingKind) {
     let taps = shapes(cell, tech::TAP);
     let met1 = shapes(cell, tech::MET1);
@@ -186,16 +186,18 @@ fn check_ring(cell: &Cell, kind: RingKind) {
     let outer: Vec<&Rect> = taps.iter().filter(|tap| tap.x0 == bound.x0 || tap.x1 == bound.x1 || tap.y0 == bound.y0 || tap.y1 == bound.y1).collect();
     assert!(outer.len() >= 4, "{} ring bars", outer.len());
     let inner = bound.grow(-rule::RING_TAP_W);
-    // closed: the bars cover every point of the band at a few places along each side
+    // Probes at corners and mid-sides
     for point in [(bound.x0 + 10, bound.y0 + 10), (bound.x1 - 10, bound.y1 - 10), (bound.x0 + 10, bound.y1 - 10), (bound.x1 - 10, bound.y0 + 10), ((bound.x0 + bound.x1) / 2, bound.y0 + 10), (bound.x0 + 10, (bound.y0 + bound.y1) / 2)] {
         let probe = Rect::new(point.0 / 5 * 5, point.1 / 5 * 5, point.0 / 5 * 5 + 5, point.1 / 5 * 5 + 5).unwrap();
         assert!(taps.iter().any(|tap| tap.contains(&probe)), "tap gap at {:?}", point);
         assert!(met1.iter().any(|rect| rect.contains(&probe)), "met1 gap at {:?}", point);
     }
-    // inside: diffusion 0.27 (difftap.3), met1 0.14 away from the ring
+    // Diffusion clear of the ring
     for diff in shapes(cell, tech::DIFF) {
         assert!(inner.grow(-rule::TAP_TO_DIFF).contains(&diff), "{:?} in {:?}", diff, inner);
     }
+
+    // N-well only on n rings
     let well = shapes(cell, tech::NWELL);
     match kind {
         RingKind::N => assert!(well.iter().any(|rect| rect.contains(&bound.grow(rule::NWELL_ENC)))),
@@ -225,7 +227,7 @@ fn an_n_ring_refuses_n_diffusion() {
 
 #[test]
 fn clm_error_against_a_schematic_run() {
-    // signoff sim signoff/prims.toml mirror_dc --corner tt --schematic, its run.log
+    // run.log of signoff sim signoff/prims.toml mirror_dc --corner tt --schematic
     let text = include_str!("fixtures/mirror_dc_tt_schematic.txt");
     let names = ["ratio_err_pct", "iout_ua", "vin_v", "vout_v", "rout_mohm"];
     let values = eisen_loom::ngspice::parse_values(text, &names).unwrap();
@@ -234,9 +236,13 @@ fn clm_error_against_a_schematic_run() {
     println!("hand {:.4} %, bench {:.4} %", hand, bench);
     assert!((hand / bench - 1.0).abs() < 0.05, "hand {} against bench {}", hand, bench);
 
-    // the sense: out above in raises the output current
+    // Out above in raises the output current
     assert!(mirror::clm_error_pct(0.8, 0.9, 1e6, 1e-5).unwrap() > 0.0);
     assert!(mirror::clm_error_pct(0.9, 0.8, 1e6, 1e-5).unwrap() < 0.0);
     assert!(mirror::clm_error_pct(0.8, 0.9, 0.0, 1e-5).is_err());
     assert!(mirror::clm_error_pct(0.8, f64::NAN, 1e6, 1e-5).is_err());
+
+    // a drop that takes the whole current, and one just short of it
+    assert!(mirror::clm_error_pct(0.8, 10.8, 1e6, 1e-5).is_err());
+    assert!(mirror::clm_error_pct(0.8, 10.79, 1e6, 1e-5).unwrap() > 1e4);
 }

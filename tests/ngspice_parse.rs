@@ -19,8 +19,7 @@ fn missing_garbled_duplicate_or_error_fails() {
     assert!(parse_values("", &["iu_ua"]).is_err());
 }
 
-/// By hand: 1 V across 1 kohm over 3 kohm puts 0.75 V on the middle node and 0.25 mA out of the
-/// source's + terminal, so ngspice's i(v1) is -0.25 mA.
+/// 1 V over 1 kohm and 3 kohm: 0.75 V at mid, 0.25 mA out of the + terminal, so i(v1) is -0.25 mA
 #[test]
 fn runner_against_a_hand_calculation() {
     let dir = std::env::temp_dir().join(format!("eisen-ngspice-{}", std::process::id()));
@@ -33,9 +32,9 @@ fn runner_against_a_hand_calculation() {
     let values = eisen_loom::ngspice::run(&dir, "div.sp", &["vmid", "i_ma"]).unwrap();
     assert!((values["vmid"] - 0.75).abs() < 1e-9, "{}", values["vmid"]);
     assert!((values["i_ma"] + 0.25).abs() < 1e-9, "{}", values["i_ma"]);
-    // a value the deck does not print is an error, not a zero
+    // Unprinted value fails, not zero
     assert!(eisen_loom::ngspice::run(&dir, "div.sp", &["vmid", "vnone"]).is_err());
-    // a deck that does not exist
+    // Missing deck
     assert!(eisen_loom::ngspice::run(&dir, "nosuch.sp", &["vmid"]).is_err());
     std::fs::remove_dir_all(&dir).unwrap();
 }

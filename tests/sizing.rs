@@ -21,7 +21,7 @@ const SIZES: [(f64, f64); 4] = [(2.0, 4.0), (4.0, 4.0), (5.5, 4.0), (4.0, 8.0)];
 
 #[test]
 fn fit_averages_each_ratio_and_interpolates_by_hand() {
-    // ratio 0.5: A = 2.7 (2 x 4) and 2.9 (4 x 8), mean 2.8; ratio 1: A = 3.8 (4 x 4 and 6 x 6)
+    // Ratio 0.5: A = 2.7 (2 x 4) and 2.9 (4 x 8), mean 2.8; ratio 1: A = 3.8 (4 x 4 and 6 x 6)
     let mut text = String::from("# synthetic\n") + HEADER;
     text += &row(2.0, 4.0, 2.7 / 8f64.sqrt());
     text += &row(4.0, 8.0, 2.9 / 32f64.sqrt());
@@ -30,10 +30,10 @@ fn fit_averages_each_ratio_and_interpolates_by_hand() {
     let fit = sizing::fit(&sizing::parse_fixture(&text, "t").unwrap()).unwrap();
     assert_eq!(fit.by_ratio.len(), 2);
     assert!((fit.by_ratio[0].1 - 2.8).abs() < 1e-4 && (fit.by_ratio[1].1 - 3.8).abs() < 1e-4);
-    // by hand: A(0.75) = 2.8 + 0.5 * (3.8 - 2.8) = 3.3; sigma of 3 x 4 = 3.3 / sqrt(12) = 0.952628.
+    // A(0.75) = 2.8 + 0.5 * (3.8 - 2.8) = 3.3; sigma of 3 x 4 = 3.3 / sqrt(12) = 0.952628
     assert!((fit.a_at(0.75).unwrap() - 3.3).abs() < 1e-4);
     assert!((fit.sigma_pct(3.0, 4.0).unwrap() - 0.952628).abs() < 1e-4);
-    // unknown outside the measured ratios
+    // Unknown outside measured ratios
     assert!(fit.a_at(0.49).is_none() && fit.a_at(1.01).is_none());
     // 2 x 4 is 2.7/2.8 - 1 = -3.57 % off, 4 x 8 +3.57 %: worst 3.57 %
     assert!((fit.worst_residual - 0.1 / 2.8).abs() < 1e-4, "{}", fit.worst_residual);
@@ -53,20 +53,20 @@ fn ratio_table_and_range_are_the_same_in_either_row_order() {
     }
 }
 
-/// A = 3.3 %*um at every W/L from 0.5 to 1.5
+/// Flat A of 3.3 %*um
 fn flat33() -> Fit {
     Fit { by_ratio: vec![(0.5, 3.3), (1.5, 3.3)], ratio_min: 0.5, ratio_max: 1.5, worst_residual: 0.0 }
 }
 
 #[test]
 fn least_area_wins_and_equal_areas_go_to_the_least_l() {
-    // by hand, 0.7 % needs W L >= (3.3/0.7)^2 = 22.2245 um2. On a 10 nm W step the least areas per
-    // L are: 4: 5.56 (22.24), 4.5: 4.94 (22.23), 5: 4.45 (22.25), 6.5: 3.42 (22.23), 8: 2.78
-    // (22.24), the others larger. 4.5 and 6.5 tie at 22.23: the least L is taken.
+    // 0.7 % needs W L >= (3.3/0.7)^2 = 22.2245 um2. On a 10 nm W step the least areas per L are
+    // 4: 5.56 (22.24), 4.5: 4.94 (22.23), 5: 4.45 (22.25), 6.5: 3.42 (22.23), the others larger (from
+    // 7 um the W/L floor of 0.5 sets W). 4.5 and 6.5 tie at 22.23, and the least L is taken.
     let unit = sizing::size_unit(&flat33(), 0.7, &sizing::UNIT_BOUNDS).unwrap();
     assert_eq!((unit.w_nm, unit.l_nm), (4940, 4500));
     assert!(unit.predicted_pct <= 0.7 && unit.predicted_pct > 0.6999);
-    // with A rising with W/L the narrow shape costs less area, and no smaller area meets the target
+    // A rising with W/L favours the narrow shape, and no smaller area meets the target
     let fit = Fit { by_ratio: vec![(0.5, 2.8), (1.0, 3.8)], ratio_min: 0.5, ratio_max: 1.0, worst_residual: 0.0 };
     let unit = sizing::size_unit(&fit, 0.7, &sizing::UNIT_BOUNDS).unwrap();
     let area = unit.w_nm * unit.l_nm;
@@ -84,18 +84,18 @@ fn least_area_wins_and_equal_areas_go_to_the_least_l() {
 
 #[test]
 fn a_target_just_past_reach_fails_and_just_inside_passes() {
-    // reach with A = 3.3: the largest allowed area is W = L = 8 um (ratio 1), sigma 3.3/8
+    // Largest area W = L = 8 um (ratio 1), sigma 3.3/8
     let b = sizing::UNIT_BOUNDS;
     let edge = 3.3 / 8.0;
     assert!(sizing::size_unit(&flat33(), edge * 1.001, &b).is_ok());
     let error = sizing::size_unit(&flat33(), edge * 0.999, &b).unwrap_err();
     assert!(error.to_string().contains("no L from 4 to 8 um"), "{}", error);
-    // with L at most 4 um, W is at most 6 um (ratio 1.5): W L = 24, sigma 3.3/sqrt(24)
+    // L at most 4 um: W at most 6 um (ratio 1.5), W L = 24, sigma 3.3/sqrt(24)
     let b4 = Bounds { l_max_nm: 4000, ..b };
     let edge4 = 3.3 / 24f64.sqrt();
     assert!(sizing::size_unit(&flat33(), edge4 * 1.001, &b4).is_ok());
     assert!(sizing::size_unit(&flat33(), edge4 * 0.999, &b4).is_err());
-    // a target that is not a positive number
+    // Zero or NaN target
     assert!(sizing::size_unit(&flat33(), 0.0, &b).is_err());
     assert!(sizing::size_unit(&flat33(), f64::NAN, &b).is_err());
 }
@@ -107,15 +107,15 @@ fn the_committed_fixture_sizes_a_long_unit_under_the_target() {
     let unit = sizing::size_unit(&fit, 0.7, &sizing::UNIT_BOUNDS).unwrap();
     assert!(unit.l_nm >= 4000, "L of at least 4 um");
     assert!(unit.predicted_pct <= 0.7);
-    // each measured size within 10 % of its ratio's mean A
+    // Each size within 10 % of its ratio's mean A
     assert!(fit.worst_residual < 0.10, "{}", fit.worst_residual);
 }
 
 #[test]
 fn replica_adds_in_quadrature() {
-    // by hand: 0.7 % * sqrt(1 + 1/16) = 0.7 * 1.030776 = 0.721543 %
+    // 0.7 % * sqrt(1 + 1/16) = 0.7 * 1.030776 = 0.721543 %
     assert!((sizing::with_replica(0.7, 16).unwrap() - 0.721543).abs() < 1e-6);
-    // one unit: sqrt(2)
+    // One unit: sqrt(2)
     assert!((sizing::with_replica(0.7, 1).unwrap() - 0.989949).abs() < 1e-6);
     assert!(sizing::with_replica(0.7, 0).is_err());
     assert!(sizing::with_replica(0.7, sizing::MAX_REPLICA).is_ok());
@@ -130,12 +130,12 @@ fn compare_passes_inside_twenty_percent_and_fails_just_past_either_side() {
     assert!(sizing::compare(0.7, 0.7 * 0.799, 0.2).is_err());
     assert!(sizing::compare(0.7, 0.0, 0.2).is_err());
     assert!(sizing::compare(0.7, f64::NAN, 0.2).is_err());
-    // the tolerance itself
+    // Tolerance range
     for tolerance in [f64::NAN, 0.0, -1.0, 1.001, f64::INFINITY] {
         assert!(sizing::compare(0.7, 0.7, tolerance).is_err(), "tolerance {} was taken", tolerance);
     }
     assert!(sizing::compare(0.7, 1.4, 1.0).is_ok());
-    // the library names no command-line flag
+    // No command-line flag named
     let message = sizing::compare(0.7, 0.7, f64::NAN).unwrap_err().to_string();
     assert!(!message.contains("--"), "{}", message);
     let message = sizing::size_unit(&flat33(), 0.0, &sizing::UNIT_BOUNDS).unwrap_err().to_string();
@@ -174,7 +174,7 @@ fn garbled_or_missing_fixtures_fail() {
     let missing = std::path::Path::new("no/such/fixture.tsv");
     let error = sizing::load_fixture(missing).unwrap_err();
     assert!(error.to_string().contains("no/such/fixture.tsv"));
-    // fewer than four points fail in the fit too
+    // Three points fail the fit
     let points: Vec<Measured> = sizing::parse_fixture(&good, "t").unwrap().into_iter().take(3).collect();
     assert!(sizing::fit(&points).is_err());
 }
@@ -191,7 +191,7 @@ fn reads_sigma_from_report_json_and_sim_text() {
     assert!((sizing::read_sigma_pct(&json, "iu_sigma").unwrap() - 0.68).abs() < 1e-12);
     let text = write_scratch("ok", "txt", "isrc_dc tt: iu_ua=4.0\nrow iu_mean, met: 4.0 uA\nrow iu_sigma, met: 0.002325208 (at most 0.01) at tt, sigma/mean of 5 samples\n");
     assert!((sizing::read_sigma_pct(&text, "iu_sigma").unwrap() - 0.2325208).abs() < 1e-12);
-    // a missed row is read the same way: the comparison is about the figure, not the verdict
+    // Reads a missed row too: the figure counts, not the verdict
     let text = write_scratch("missed", "txt", "row iu_sigma, missed: 0.0123 (at most 0.01)\n");
     assert!((sizing::read_sigma_pct(&text, "iu_sigma").unwrap() - 1.23).abs() < 1e-12);
 }
@@ -253,7 +253,7 @@ fn garbled_offset_fixtures_fail() {
 
 #[test]
 fn mirror_ratio_by_hand_in_both_orders() {
-    // a flat A of 3.3 %*um: a unit of 6 x 12 um is 3.3 / sqrt(72), the ratio sqrt(1 + 1/4) of it
+    // Flat A of 3.3 %*um: a unit of 6 x 12 um is 3.3 / sqrt(72), the ratio sqrt(1 + 1/4) of it
     let fit = flat33();
     let expected = 3.3 / 72f64.sqrt() * 1.25f64.sqrt();
     let one_four = sizing::mirror_ratio_pct(&fit, 6.0, 12.0, 1, 4).unwrap();

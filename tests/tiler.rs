@@ -1,4 +1,4 @@
-//! Tiler: orders, gradient study and array
+//! Tiler
 
 use std::collections::BTreeMap;
 
@@ -123,7 +123,7 @@ fn outputs_follow_the_switch_index_order() {
     assert_eq!(names[14..].join(" "), "u1 b3 b2 b1 b0");
 }
 
-// linearity
+// Linearity checks
 
 #[test]
 fn ideal_levels_have_no_error() {
@@ -135,7 +135,7 @@ fn ideal_levels_have_no_error() {
 
 #[test]
 fn worst_errors_are_found_in_both_orders() {
-    // one step 0.3 LSB long and another 0.2 LSB short, then swapped
+    // One step 0.3 LSB long and another 0.2 LSB short, then swapped
     for (first, second, worst_code) in [(1.3, 0.8, 3), (0.8, 1.3, 6)] {
         let mut levels = vec![0.0];
         for code in 1..=8 {
@@ -174,7 +174,7 @@ fn levels_add_the_unary_and_binary_segments() {
     assert!((levels[0x23] - (16.01 + 16.02 + 1.001 + 2.002)).abs() < 1e-12);
 }
 
-// gradient study
+// Gradient study
 
 /// Row order under a y gradient of 1 %: unary segment k fills row k - 1, whose units carry
 /// 1 + 0.01 (k - 1) / 15; the binary bits fill row 15, at 1.01.
@@ -198,7 +198,7 @@ fn row_order_under_a_y_gradient_matches_the_hand_calculation() {
     let (inl, at) = result.inl_max();
     assert_eq!(at, 128);
     assert!((inl - 0.3371).abs() < 2e-4, "{}", inl);
-    // the first unary step, 16 - 15 x 1.01 = 0.85 in units of about 1.005
+    // First unary step: 16 - 15 x 1.01 = 0.85 in units of about 1.005
     let (dnl, at) = result.dnl_max();
     assert_eq!(at, 16);
     assert!((dnl - 0.1542).abs() < 2e-4, "{}", dnl);
@@ -234,7 +234,7 @@ fn centred_orders_cancel_linear_gradients_and_q2_walk_the_bowl() {
     assert!(inl(Order::Q2Walk, Gradient::Bowl) < inl(Order::Cc, Gradient::Bowl) / 5.0);
 }
 
-// array
+// Array checks
 
 fn instances(cell: &eisen_loom::cell::Cell) -> Vec<(String, Vec<String>)> {
     cell.netlist
@@ -285,7 +285,7 @@ fn array_pins_marker_and_ring() {
     let mark = marker(&cell).expect("a marker");
     assert!(cell.notes.iter().any(|note| note.text == tech::MATCHED_ARRAY && mark.contains(&Rect { x0: note.at.x, y0: note.at.y, x1: note.at.x, y1: note.at.y })));
 
-    // outputs at the bottom edge left to right in port order, bias and vss at the top
+    // Pin edges and order
     let mut last_x = i64::MIN;
     for port in &ports[..15] {
         let pin = cell.pins.iter().find(|pin| pin.name == *port).unwrap();
@@ -298,7 +298,7 @@ fn array_pins_marker_and_ring() {
         assert_eq!(pin.rect.y1, bound.y1, "{}", port);
     }
 
-    // a p+ tap ring outside the marker on every side
+    // Ring taps outside the marker
     let taps: Vec<Rect> = cell.shapes.iter().filter(|shape| shape.layer == tech::TAP && !mark.overlaps(&shape.rect)).map(|shape| shape.rect).collect();
     for (side, found) in [
         ("left", taps.iter().any(|tap| tap.x1 <= mark.x0 && tap.y0 < mark.y0 && tap.y1 > mark.y1)),
@@ -341,7 +341,7 @@ fn ring_bridges_an_implant_gap_under_the_spacing_only() {
     use eisen_loom::prim::ring::{draw, RingKind};
     use eisen_loom::tech::rule;
 
-    // a psdm shape inside the ring, its gap to the ring's implant just under and at the spacing
+    // Psdm gaps under and at the implant spacing
     for (gap, bridged) in [(rule::IMPLANT_MIN - 5, true), (rule::IMPLANT_MIN, false), (30, true)] {
         let inner = Rect::new(0, 0, 20_000, 10_000).unwrap();
         let implant_edge = inner.x0 + rule::IMPLANT_ENC;
@@ -354,7 +354,7 @@ fn ring_bridges_an_implant_gap_under_the_spacing_only() {
         assert_eq!(found, bridged, "gap {} nm", gap);
     }
 
-    // n+ implant as near on the other side is left alone
+    // N+ implant left unbridged
     let inner = Rect::new(0, 0, 20_000, 10_000).unwrap();
     let mut cell = Cell::new("probe", &[], "test");
     let near = Rect::new(inner.x1 - rule::IMPLANT_ENC - 30 - 1_000, 4_000, inner.x1 - rule::IMPLANT_ENC - 30, 6_000).unwrap();

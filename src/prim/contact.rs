@@ -5,7 +5,7 @@ use crate::error::{Error, Result};
 use crate::geom::{snap_down, snap_up, Rect};
 use crate::tech::{self, rule};
 
-/// Starts of as many cuts of `size` at `pitch` as fit in [a, b], centred.
+/// Centred cut starts in [a, b]
 pub fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
     let room = b - a;
     if room < size {
@@ -17,8 +17,7 @@ pub fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
     Some((0..count).map(|index| start + index * pitch).collect())
 }
 
-/// Lengthens met1 along y until it meets the least area; `outward` picks the side that grows
-/// (+1 up, -1 down, 0 both).
+/// Met1 lengthened in y to least area; `outward` +1 grows up, -1 down, 0 both
 pub fn met1_with_area(met1: Rect, outward: i64) -> Result<Rect> {
     let needed = snap_up((rule::MET1_MIN_AREA + met1.width() - 1) / met1.width());
     if met1.height() >= needed {
@@ -33,8 +32,9 @@ pub fn met1_with_area(met1: Rect, outward: i64) -> Result<Rect> {
     Rect::new(met1.x0, met1.y0 - below, met1.x1, met1.y1 + above)
 }
 
-/// A contacted column at x0 over y in [ya, yb]: licons, li, mcons and met1. Returns li and met1.
+/// Contact column, returning li and met1
 pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rect, Rect)> {
+    // Licons and li
     let licons = cut_array(ya, yb, rule::LICON, rule::LICON_PITCH)
         .ok_or_else(|| Error::Layout(format!("no licon fits between y {} and {} nm", ya, yb)))?;
     for y in &licons {
@@ -43,6 +43,7 @@ pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rec
     let li = Rect::new(x0, licons[0] - rule::LI_ENC_LICON, x0 + rule::LICON, licons[licons.len() - 1] + rule::LICON + rule::LI_ENC_LICON)?;
     cell.add(tech::LI, li);
 
+    // Mcons and met1
     let mcons = cut_array(li.y0 + rule::LI_ENC_MCON_END, li.y1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
         .ok_or_else(|| Error::Layout("no mcon fits on a contact column".into()))?;
     let mcon_x0 = x0 + (rule::LICON - rule::MCON) / 2;
@@ -60,9 +61,9 @@ pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rec
     Ok((li, met1))
 }
 
-/// A contacted row over x in [xa, xb] with its licons at y0; met1 grows `outward` (+1 up, -1 down)
-/// for area. Returns the licon span, li and met1.
+/// Contact row, returning licon span, li and met1
 pub fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> Result<(Rect, Rect, Rect)> {
+    // Licons and li
     let licons = cut_array(xa, xb, rule::LICON, rule::LICON_PITCH)
         .ok_or_else(|| Error::Layout(format!("no licon fits on a gate pad {} nm long", xb - xa)))?;
     for x in &licons {
@@ -72,6 +73,7 @@ pub fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> 
     let li = span.grow_xy(rule::LI_ENC_LICON, 0);
     cell.add(tech::LI, li);
 
+    // Mcons and met1
     let mcons = cut_array(li.x0 + rule::LI_ENC_MCON_END, li.x1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
         .ok_or_else(|| Error::Layout("no mcon fits on a gate pad".into()))?;
     for x in &mcons {
@@ -88,7 +90,7 @@ pub fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> 
     Ok((span, li, met1))
 }
 
-/// via1 centred on (x, y)
+/// Via1 centred on (x, y)
 pub fn via1(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
     let half = rule::VIA1 / 2;
     let via = Rect::new(x - half, y - half, x + half, y + half)?;
@@ -96,7 +98,7 @@ pub fn via1(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
     Ok(via)
 }
 
-/// via1 over the whole of `rect`, kept `margin` inside its edges
+/// Via1 array `margin` inside `rect`
 pub fn via1_over(cell: &mut Cell, rect: &Rect, margin: i64) -> Result<()> {
     let pitch = rule::VIA1 + rule::VIA1_SPACE;
     let room = || Error::Layout(format!("no room for via1 in {:?}", rect));

@@ -10,10 +10,10 @@ use crate::tech::{self, rule, Device};
 pub const NAME: &str = "isrc_cas";
 pub const PORTS: [&str; 4] = ["out", "vbn", "vcn", "vss"];
 
-/// Shortest cascode whose pad holds a licon
+/// Shortest L2 holding a licon
 pub const L2_MIN_NM: i64 = rule::PAD_MIN;
 
-/// Most rows or columns of an abutment
+/// Most abutment rows or columns
 pub const MAX_TILE: u32 = 18;
 
 /// M1 and M2 share W
@@ -24,7 +24,7 @@ pub struct IsrcSize {
     pub l2_nm: i64,
 }
 
-/// isrc_cas is an nfet_01v8 source: its bulk, tap and sizing fixture are those of nfet_01v8
+/// nfet_01v8 only
 pub fn check_device(device: Device) -> Result<()> {
     if device != Device::Nfet01v8 {
         return Err(Error::Value(format!("{}: isrc_cas is drawn in nfet_01v8 only, with its p+ tap on vss and its size from the nfet_01v8 mismatch fixture; allowed: nfet_01v8", device.short())));
@@ -39,7 +39,7 @@ pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
     }
     let mut cell = Cell::new(NAME, &PORTS, "prim isrc");
 
-    // tap | vss | M1 | x | M2 | out, vbn pad on top and vcn below
+    // tap | vss | M1 | x | M2 | out
     let stack = Stack {
         device,
         w_nm: size.w_nm,
@@ -57,11 +57,11 @@ pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
     let drain = drawn.column_met1[2].ok_or_else(|| Error::Layout("drain column not contacted".into()))?;
     let tap = *drawn.tap_met1.first().ok_or_else(|| Error::Layout("no tap".into()))?;
 
-    // tap to source
+    // Tap to source
     let vss = tap.union(&source);
     cell.add(tech::MET1, vss);
 
-    // pins
+    // Met1 pins
     let pad = |net: &str| drawn.pads.iter().find(|pad| pad.0 == net).map(|pad| pad.2).ok_or_else(|| Error::Layout(format!("no pad for {}", net)));
     let (vbn, vcn) = (pad("vbn")?, pad("vcn")?);
     cell.pin("out", tech::MET1, drain, PinUse::Analog)?;
@@ -73,9 +73,8 @@ pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
     Ok(cell)
 }
 
-/// Copies of `unit` abutted at its own width and height, `rows` by `columns`, row 0 at the
-/// bottom. Each copy keeps its own out (`out_ROW_COLUMN`); vbn, vcn and vss are labelled on every
-/// copy, and the level above joins them.
+/// Abutted copies of `unit`, row 0 at the bottom
+/// Labels vbn, vcn and vss on every copy and leaves joining them to the level above.
 pub fn abutment(unit: &Cell, rows: u32, columns: u32) -> Result<Cell> {
     for (what, count) in [("rows", rows), ("columns", columns)] {
         if count == 0 || count > MAX_TILE {
@@ -90,6 +89,7 @@ pub fn abutment(unit: &Cell, rows: u32, columns: u32) -> Result<Cell> {
     let mut cell = Cell::new(&name, &ports, &format!("prim isrc --tile {}x{}", rows, columns));
     cell.netlist.children.push(unit.netlist.clone());
 
+    // Copies and instances
     for row in 0..rows {
         for column in 0..columns {
             let out = format!("out_{}_{}", row, column);

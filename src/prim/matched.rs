@@ -1,4 +1,4 @@
-//! Matched devices in rows of units
+//! Matched device rows
 
 use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
@@ -10,7 +10,7 @@ use crate::prim::pattern::{Placement, Slot};
 use crate::prim::ring::{self, Ring, RingKind};
 use crate::tech::{self, rule, Device, Layer};
 
-/// The device that a unit of the placement belongs to
+/// Device of a unit
 #[derive(Debug, Clone, PartialEq)]
 pub struct Role {
     pub device: String,
@@ -18,7 +18,7 @@ pub struct Role {
     pub drain: String,
 }
 
-/// Two-finger units with a shared drain, in the rows of a placement; sources on `source`
+/// Two-finger units sharing a drain
 #[derive(Debug, Clone, PartialEq)]
 pub struct Rows {
     pub device: Device,
@@ -26,33 +26,33 @@ pub struct Rows {
     pub l_nm: i64,
     pub source: String,
     pub bulk: String,
-    /// dummy fingers at each end of a row, all their nets on `source`
+    /// Dummy fingers per row end
     pub dummies: u32,
     pub a: Role,
     pub b: Role,
-    /// a guard ring on the bulk; without one, each row has a tap at both ends
+    /// Bulk ring, else row-end taps
     pub ring: Option<RingKind>,
 }
 
 pub const DUMMY: &str = "MD";
 
-/// Most dummy fingers at a row end
+/// Most dummies per row end
 pub const MAX_DUMMIES: u32 = 4;
 
-/// What the rows drew beside the devices
+/// Extras beside the devices
 #[derive(Debug, Clone, PartialEq)]
 pub struct Drawn {
     pub ring: Option<Ring>,
 }
 
-/// One row drawn at the origin, with what the level above wires
+/// One row at the origin
 struct RowDrawn {
     cell: Cell,
-    /// met1 of each column or tap that goes to a track below, with its net
+    /// Met1 to a track below
     down: Vec<(String, Rect)>,
-    /// met1 of each gate pad that goes to a track above, with its net
+    /// Pads to a track above
     up: Vec<(String, Rect)>,
-    /// lowest and highest met1
+    /// Lowest and highest met1
     bottom: i64,
     top: i64,
 }
@@ -63,7 +63,7 @@ fn via_at(cell: &mut Cell, center: Point) -> Result<Rect> {
     Ok(via)
 }
 
-/// x of a via on a met1 stripe, on the grid
+/// Via x, on the grid
 fn middle(rect: &Rect) -> i64 {
     snap_down((rect.x0 + rect.x1) / 2)
 }
@@ -91,6 +91,8 @@ impl Rows {
 
     fn draw_row(&self, slots: &[Slot]) -> Result<RowDrawn> {
         let mut cell = Cell::new("row", &[], "");
+
+        // Fingers of the row
         let source = || Column::Contact(self.source.clone());
         let dummy = || Gate { device: DUMMY.into(), l_nm: self.l_nm, net: self.source.clone(), pad: Side::Top };
         let mut columns = vec![source()];
@@ -110,6 +112,8 @@ impl Rows {
             gates.push(dummy());
             columns.push(source());
         }
+
+        // Strip of the row
         let stack = Stack {
             device: self.device,
             w_nm: self.w_finger_nm,
@@ -125,7 +129,7 @@ impl Rows {
         }).collect();
         let column_met1: Vec<Rect> = drawn.column_met1.iter().map(|met1| met1.ok_or_else(|| Error::Layout("an uncontacted column in a matched row".into()))).collect::<Result<_>>()?;
 
-        // ties from a column to the gate pad of its own net, over it or beside it
+        // Column-to-pad ties
         let mut up = Vec::new();
         for (net, _side, pad) in &drawn.pads {
             let mut tied = false;
@@ -136,7 +140,7 @@ impl Rows {
                 }
             }
             if !tied {
-                // beside the pad, on the side that keeps clear of the other pads
+                // Tie beside the pad
                 let others: Vec<Rect> = drawn.pads.iter().filter(|other| &other.0 != net).map(|other| other.2).collect();
                 let mut beside: Vec<usize> = (0..column_met1.len()).filter(|&index| &nets[index] == net).collect();
                 beside.sort_by_key(|&index| pad.distance_squared(&column_met1[index]));
@@ -161,6 +165,7 @@ impl Rows {
             }
         }
 
+        // Met1 to the tracks below
         let mut down: Vec<(String, Rect)> = nets.iter().cloned().zip(column_met1.iter().copied()).collect();
         for tap in &drawn.tap_met1 {
             down.push((self.bulk.clone(), *tap));
@@ -170,13 +175,14 @@ impl Rows {
         Ok(RowDrawn { cell, down, up, bottom: bound.y0, top: bound.y1 })
     }
 
-    /// Draws the placement into `cell`, adds the devices, merged over rows, to its netlist, and
-    /// puts each net's pin on the track of the upper row, the bulk's on the ring if there is one.
+    /// Placement, tracks and pins
     pub fn draw(&self, cell: &mut Cell, placement: &Placement) -> Result<Drawn> {
         self.validate()?;
         if placement.rows.is_empty() || placement.rows.len() > 2 {
             return Err(Error::Layout(format!("{} rows: a matched placement takes one or two", placement.rows.len())));
         }
+
+        // Row cells, LU.2 check
         let rows: Vec<RowDrawn> = placement.rows.iter().map(|slots| self.draw_row(slots)).collect::<Result<_>>()?;
         if self.ring.is_none() {
             let length = rows[0].cell.shapes.iter().filter(|shape| shape.layer == tech::DIFF).map(|shape| shape.rect.width()).max().unwrap_or(0);
@@ -189,7 +195,7 @@ impl Rows {
             }
         }
 
-        // channel tracks: drains first, then the source, then the bulk if it is tapped
+        // Channel tracks, drains first
         let mut channel: Vec<String> = Vec::new();
         for net in [&self.a.drain, &self.b.drain, &self.source] {
             if !channel.contains(net) {
@@ -199,6 +205,8 @@ impl Rows {
         if self.ring.is_none() && !channel.contains(&self.bulk) {
             channel.push(self.bulk.clone());
         }
+
+        // Gate tracks above
         let mut above: Vec<String> = Vec::new();
         for row in &rows {
             for (net, _) in &row.up {
@@ -211,7 +219,7 @@ impl Rows {
             return Err(Error::Layout(format!("{} gate nets above two rows: at most two can be joined at the sides", above.len())));
         }
 
-        // rows: the upper one as drawn, the lower one mirrored, each with its own channel tracks
+        // Row placement, lower mirrored
         let count = channel.len() as i64;
         let track_center = |bottom: i64, depth: i64| bottom - rule::MET1_SPACE - rule::TRACK_W / 2 - depth * rule::TRACK_PITCH;
         let gate_center = |top: i64, depth: i64| top + rule::MET1_SPACE + rule::TRACK_W / 2 + depth * rule::TRACK_PITCH;
@@ -220,14 +228,14 @@ impl Rows {
             placed.push((Transform::identity(), 0));
         } else {
             let bottom = rows[1].bottom;
-            // the deepest tracks of the two rows meet the ends of stubs at one x: keep their landings apart
+            // Keep the via landings of both rows' deepest tracks apart: their stubs end at one x
             let landing = rule::VIA1 + 2 * rule::MET1_ENC_VIA1_END + rule::MET1_SPACE;
             let shift = 2 * (rule::MET1_SPACE + rule::TRACK_W / 2 - bottom) + 2 * (count - 1) * rule::TRACK_PITCH + landing.max(rule::TRACK_PITCH);
             placed.push((Transform { mirror_x: true, rot90: 0, offset: Point::new(0, 0) }, 0));
             placed.push((Transform::translate(0, shift), 1));
         }
 
-        // stubs and vias of each row, in the row's own frame
+        // Stubs and vias, row frame
         let mut vias: Vec<(usize, String, Rect)> = Vec::new();
         for (order, (transform, index)) in placed.iter().enumerate() {
             let row = &rows[*index];
@@ -256,7 +264,7 @@ impl Rows {
 
         cell.netlist.devices.sort_by(|a, b| a.name().cmp(b.name()));
 
-        // tracks: a row's vias of one net on one line
+        // Tracks per row and net
         let mut tracks: Vec<(usize, String, Rect)> = Vec::new();
         for net in channel.iter().chain(above.iter()) {
             for order in 0..placed.len() {
@@ -274,7 +282,7 @@ impl Rows {
             }
         }
 
-        // two rows: each net's tracks joined by met1 at a side, alternately left and right
+        // Side joins of two rows
         if placed.len() == 2 {
             let met1_bound = bbox(cell.shapes.iter().filter(|shape| shape.layer == tech::MET1).map(|shape| &shape.rect)).expect("rows have met1");
             let side_width = rule::VIA1 + 2 * rule::MET1_ENC_VIA1;
@@ -299,6 +307,7 @@ impl Rows {
             }
         }
 
+        // Met2 tracks and pins
         let mut pins: Vec<(String, Layer, Rect)> = Vec::new();
         let mut drawn_tracks: Vec<(String, Rect)> = Vec::new();
         for (order, net, reach) in &tracks {
@@ -310,13 +319,13 @@ impl Rows {
             }
         }
 
-        // one n-well over the p-channel rows
+        // N-well over p-channel rows
         if self.device.in_nwell() && self.ring.is_none() {
             let active = bbox(cell.shapes.iter().filter(|shape| shape.layer == tech::DIFF || shape.layer == tech::TAP).map(|shape| &shape.rect)).expect("rows have diffusion");
             cell.add(tech::NWELL, active.grow(rule::NWELL_ENC));
         }
 
-        // ring, joined to the bulk's track at both sides
+        // Ring on the bulk track
         let mut drawn_ring = None;
         if let Some(kind) = self.ring {
             let ring = ring::wrap(cell, kind)?;
@@ -331,6 +340,8 @@ impl Rows {
             pins.push((self.bulk.clone(), tech::MET1, ring.met1[0]));
             drawn_ring = Some(ring);
         }
+
+        // Pins with their use
         let bulk_use = if self.device.in_nwell() { PinUse::Power } else { PinUse::Ground };
         for (net, layer, rect) in &pins {
             cell.pin(net, *layer, *rect, if net == &self.bulk { bulk_use } else { PinUse::Analog })?;
@@ -339,7 +350,7 @@ impl Rows {
     }
 }
 
-/// Adds `device` to the cell's netlist, or its W and fingers to the device of the same name.
+/// Device merged by name
 fn merge(cell: &mut Cell, device: &NetDevice) -> Result<()> {
     let NetDevice::Mos { name, drain, gate, source, l_nm, w_nm, nf, .. } = device else {
         return Err(Error::Layout("a matched row holds transistors only".into()));

@@ -12,7 +12,7 @@ pub struct Mirror {
     pub device: Device,
     pub w_finger_nm: i64,
     pub l_nm: i64,
-    /// units of the input and of the output device
+    /// Input and output units
     pub ratio: (u32, u32),
     pub pattern: Pattern,
     pub dummies: u32,
@@ -20,7 +20,7 @@ pub struct Mirror {
 }
 
 impl Mirror {
-    /// The rail that sources and bulk share
+    /// Shared source and bulk rail
     pub fn rail(&self) -> &'static str {
         if self.device.in_nwell() { "vdd" } else { "vss" }
     }
@@ -30,8 +30,7 @@ impl Mirror {
     }
 }
 
-/// A mirror of ports in, out and the rail: M1 the diode on in, M2 the output, every unit two
-/// fingers of one W and L.
+/// M1 diode on in, M2 on out, two-finger units
 pub fn mirror(name: &str, spec: &Mirror, generator: &str) -> Result<Cell> {
     let placement = spec.placement()?;
     let rail = spec.rail();
@@ -53,12 +52,14 @@ pub fn mirror(name: &str, spec: &Mirror, generator: &str) -> Result<Cell> {
     Ok(cell)
 }
 
-/// Ratio error in percent that channel-length modulation alone gives when the output sits at
-/// `vout_v` and the input diode at `vin_v`: the output current moves by (vout - vin) / rout.
+/// CLM ratio error in percent
 pub fn clm_error_pct(vin_v: f64, vout_v: f64, rout_ohm: f64, iout_a: f64) -> Result<f64> {
     if !(rout_ohm.is_finite() && rout_ohm > 0.0 && iout_a.is_finite() && iout_a > 0.0 && vin_v.is_finite() && vout_v.is_finite()) {
         return Err(Error::Value(format!("rout {} ohm and iout {} A must be positive, the voltages finite", rout_ohm, iout_a)));
     }
     let delta = (vout_v - vin_v) / rout_ohm;
+    if delta >= iout_a {
+        return Err(Error::Value(format!("a drop of {} V over {} ohm takes all of {} A", vout_v - vin_v, rout_ohm, iout_a)));
+    }
     Ok(100.0 * delta / (iout_a - delta))
 }

@@ -31,7 +31,7 @@ impl TapSide {
     }
 }
 
-/// One finger; fingers with the same device name form one device
+/// Finger of a named device
 #[derive(Debug, Clone, PartialEq)]
 pub struct Gate {
     pub device: String,
@@ -40,16 +40,16 @@ pub struct Gate {
     pub pad: Side,
 }
 
-/// The diffusion between two gates, or at an end of the strip
+/// Diffusion beside a gate
 #[derive(Debug, Clone, PartialEq)]
 pub enum Column {
-    /// contacted to li1 and met1
+    /// Contacted to li1 and met1
     Contact(String),
-    /// the uncontacted node of two series gates, 0.21 um, only between gates
+    /// Uncontacted series node, 0.21 um
     Shared(String),
 }
 
-/// A diffusion strip along x, W along y, gates as vertical poly lines
+/// Diffusion strip, W along y
 #[derive(Debug, Clone, PartialEq)]
 pub struct Stack {
     pub device: Device,
@@ -57,23 +57,23 @@ pub struct Stack {
     pub bulk: String,
     pub columns: Vec<Column>,
     pub gates: Vec<Gate>,
-    /// a contacted tap on net `bulk`, p+ or n+ as the device's bulk wants
+    /// Contacted tap on `bulk`
     pub tap: Option<TapSide>,
-    /// join the columns of a net that owns several on met1 and li1 below the strip
+    /// Same-net columns joined below
     pub strap: bool,
 }
 
-/// Where the conductors ended up, for the caller's wiring and pins
+/// Conductors for the caller's wiring
 #[derive(Debug, Clone, PartialEq)]
 pub struct Drawn {
     pub diff: Rect,
-    /// met1 of each column, None for a shared node
+    /// Column met1, None if shared
     pub column_met1: Vec<Option<Rect>>,
-    /// met1 of each pad: net, side, rectangle
+    /// Pad net, side and met1
     pub pads: Vec<(String, Side, Rect)>,
-    /// met1 of each tap, left first
+    /// Tap met1, left first
     pub tap_met1: Vec<Rect>,
-    /// met1 straps joining the columns of one net
+    /// Met1 straps by net
     pub straps: Vec<(String, Rect)>,
 }
 
@@ -114,7 +114,7 @@ impl Stack {
         Ok(())
     }
 
-    /// One device a device name, W summed over its fingers
+    /// Devices, W summed over fingers
     pub fn devices(&self) -> Result<Vec<NetDevice>> {
         let mut devices: Vec<NetDevice> = Vec::new();
         let net_of = |column: &Column| match column {
@@ -149,13 +149,13 @@ impl Stack {
         Ok(devices)
     }
 
-    /// Draws the strip into `cell` and adds its devices to the cell's netlist.
+    /// Strip and its netlist devices
     pub fn draw(&self, cell: &mut Cell) -> Result<Drawn> {
         self.validate()?;
         let w = self.w_nm;
         let last = self.columns.len() - 1;
 
-        // extents along x
+        // Extents along x
         let mut x = 0;
         let mut column_x = Vec::new();
         let mut gate_x = Vec::new();
@@ -173,7 +173,7 @@ impl Stack {
             }
         }
 
-        // diffusion and implant; an end away from the tap keeps the edge inset
+        // Diffusion and implant
         let diff = Rect::new(0, 0, x, w)?;
         cell.add(tech::DIFF, diff);
         let tapped = |left: bool| self.tap.map(|side| if left { side.left() } else { side.right() }).unwrap_or(false);
@@ -181,7 +181,7 @@ impl Stack {
         let (left, right) = (inset(tapped(true)), inset(tapped(false)));
         cell.add(self.device.diff_implant(), Rect::new(diff.x0 - left, diff.y0 - rule::IMPLANT_ENC, diff.x1 + right, diff.y1 + rule::IMPLANT_ENC)?);
 
-        // contacted columns
+        // Contacted columns
         let (ya, yb) = (rule::DIFF_ENC_LICON_Y, w - rule::DIFF_ENC_LICON_Y);
         let mut column_met1 = Vec::new();
         let mut column_li = Vec::new();
@@ -200,7 +200,7 @@ impl Stack {
             }
         }
 
-        // gates, from the end cap to the pad bar
+        // Gate poly
         let bar_top = w + rule::PAD_LICON_FROM_DIFF + rule::LICON + rule::POLY_ENC_LICON;
         let mut gate_poly = Vec::new();
         for (index, gate) in self.gates.iter().enumerate() {
@@ -213,7 +213,7 @@ impl Stack {
             gate_poly.push(poly);
         }
 
-        // pads: neighbouring gates of one net and side share a bar
+        // Pads shared by neighbouring gates
         let mut pads = Vec::new();
         let mut npc: [Option<Rect>; 2] = [None, None];
         let mut first = 0;
@@ -225,7 +225,7 @@ impl Stack {
             }
             let (mut bar_x0, mut bar_x1) = (gate_x[first].0, gate_x[end].1);
             if bar_x1 - bar_x0 < rule::PAD_MIN {
-                // widen a short bar so that it holds a licon
+                // Widen to hold a licon
                 let extra = rule::PAD_MIN - (bar_x1 - bar_x0);
                 bar_x0 -= snap_up(extra / 2);
                 bar_x1 = bar_x0 + rule::PAD_MIN;
@@ -256,13 +256,14 @@ impl Stack {
             pads.push((gate.net.clone(), gate.pad, met1));
             first = end + 1;
         }
-        // one npc box a side over all its pads (npc.2 merges boxes nearer than 0.27)
+
+        // One npc box a side (npc.2 spacing 0.27)
         for cover in npc.iter().flatten() {
             debug_assert!(cover.width() >= rule::NPC_MIN && cover.height() >= rule::NPC_MIN);
             cell.add(tech::NPC, *cover);
         }
 
-        // straps below the strip: the first net on met1, a second on li1 between strip and met1
+        // Straps below the strip
         let mut straps = Vec::new();
         let mut strapped: Vec<String> = Vec::new();
         for column in &self.columns {
@@ -309,7 +310,7 @@ impl Stack {
             }
         }
 
-        // taps beside the strip; their outer sides keep the edge inset
+        // Taps beside the strip
         let mut tap_met1 = Vec::new();
         for left in [true, false] {
             if !tapped(left) {
@@ -324,6 +325,7 @@ impl Stack {
             tap_met1.push(met1);
         }
 
+        // Netlist devices
         for device in self.devices()? {
             cell.netlist.devices.push(device);
         }
@@ -334,8 +336,7 @@ impl Stack {
 /// Most fingers that `mos_cell` draws
 pub const MAX_FINGERS: u32 = 100;
 
-/// A transistor of `fingers` fingers with ports d g s b: columns s d s d ..., every pad on top,
-/// sources joined on met1 below the strip, drains on li1, and on b a tap to the left or a ring.
+/// Multi-finger transistor
 pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u32, ring: Option<RingKind>) -> Result<Cell> {
     if fingers == 0 || fingers > MAX_FINGERS {
         return Err(Error::Value(format!("{} fingers: from 1 to {}", fingers, MAX_FINGERS)));
@@ -343,6 +344,8 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
     let mut cell = Cell::new(name, &["d", "g", "s", "b"], "prim mos");
     let columns = (0..=fingers).map(|index| Column::Contact(if index % 2 == 0 { "s" } else { "d" }.into())).collect();
     let gates = (0..fingers).map(|_| Gate { device: "M1".into(), l_nm, net: "g".into(), pad: Side::Top }).collect();
+
+    // Ring or one tap
     if let Some(kind) = ring {
         let wanted = if device.in_nwell() { RingKind::N } else { RingKind::P };
         if kind != wanted {
@@ -358,16 +361,20 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
             crate::geom::um(rule::LU_TAP_REACH)
         )));
     }
+
+    // Strip and devices
     let stack = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), columns, gates, tap, strap: true };
     let drawn = stack.draw(&mut cell)?;
 
-    // pins; with several drains, one column's met1 carries the pin and li1 joins the rest
+    // Pins; li1 joins the other drain columns
     let strap = |net: &str| drawn.straps.iter().find(|strap| strap.0 == net).map(|strap| strap.1);
     let source_pin = strap("s").unwrap_or(drawn.column_met1[0].expect("contacted"));
     let drain_pin = drawn.column_met1[1].expect("contacted");
     cell.pin("s", tech::MET1, source_pin, PinUse::Analog)?;
     cell.pin("d", tech::MET1, drain_pin, PinUse::Analog)?;
     cell.pin("g", tech::MET1, drawn.pads[0].2, PinUse::Analog)?;
+
+    // Bulk on ring or tap
     let bulk_use = if device.in_nwell() { PinUse::Power } else { PinUse::Ground };
     match ring {
         Some(kind) => {

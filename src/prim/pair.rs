@@ -14,7 +14,7 @@ pub struct Pair {
     pub device: Device,
     pub w_finger_nm: i64,
     pub l_nm: i64,
-    /// two-finger units of each device
+    /// Two-finger units per device
     pub units: u32,
     pub pattern: Pattern,
     pub dummies: u32,
@@ -22,14 +22,14 @@ pub struct Pair {
 }
 
 impl Pair {
-    /// abab is the interdigitated form, whose centroids lie a unit apart; the others must centre.
+    /// abab a unit off centre, the others centred
     pub fn placement(&self) -> Result<Placement> {
         if self.pattern == Pattern::Abab {
             return pattern::place(self.pattern, self.units, self.units);
         }
         let placement = pattern::place_centred(self.pattern, self.units, self.units);
         if placement.is_err() && self.units % 2 == 1 && pattern::centring(self.units, self.units).is_empty() {
-            // both devices have the same count, so making one count even is no way out
+            // Equal counts, so one even count cannot help
             return Err(Error::Value(format!(
                 "{} does not centre {} units of each device, nor does any pattern; take an even count of units, or abab, which interdigitates them a unit apart",
                 self.pattern.name(),
@@ -40,7 +40,7 @@ impl Pair {
     }
 }
 
-/// M1 (ga, da) and M2 (gb, db) on the common source s, bulk b.
+/// Pair on common source s
 pub fn pair(name: &str, spec: &Pair, generator: &str) -> Result<Cell> {
     let placement = spec.placement()?;
     let mut cell = Cell::new(name, &PORTS, generator);

@@ -1,4 +1,4 @@
-//! Placement patterns of two matched devices
+//! Matched placement patterns
 
 use crate::error::{Error, Result};
 
@@ -10,13 +10,13 @@ pub enum Slot {
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Pattern {
-    /// one row, the device with an even count split over both ends
+    /// Even-count device at both ends
     Row,
-    /// one row, the two devices alternating as evenly as their counts allow
+    /// One row, alternating
     Abab,
-    /// one row, a half that alternates and its mirror image
+    /// Alternating half and its mirror
     Abba,
-    /// two rows, the second the first turned by half a turn
+    /// Two rows, second half-turned
     Cc,
 }
 
@@ -44,14 +44,13 @@ impl Pattern {
     }
 }
 
-/// Units of A and B by row, row 0 at the bottom, every row as long
+/// Equal rows, row 0 lowest
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Placement {
     pub rows: Vec<Vec<Slot>>,
 }
 
-/// `first` and `second` alternating: equal counts start with `first`; otherwise the smaller
-/// group sits at the centres of equal shares of the row, which is symmetric where it can be.
+/// Smaller group at the centres of equal shares of the row
 fn spread(first: Slot, second: Slot, first_count: u32, second_count: u32) -> Vec<Slot> {
     let total = (first_count + second_count) as u64;
     if first_count == second_count {
@@ -70,7 +69,7 @@ fn repeat(slot: Slot, count: u32) -> Vec<Slot> {
     vec![slot; count as usize]
 }
 
-/// The placement of `a` units of A and `b` of B in `pattern`, centred or not.
+/// Placement, centred or not
 pub fn place(pattern: Pattern, a: u32, b: u32) -> Result<Placement> {
     if a == 0 || b == 0 || a > MAX_UNITS || b > MAX_UNITS {
         return Err(Error::Value(format!("{}:{}: each device from 1 to {} units", a, b, MAX_UNITS)));
@@ -118,7 +117,7 @@ impl Placement {
         self.rows.iter().flatten().filter(|&&other| other == slot).count() as u32
     }
 
-    /// Sums of the column and row indices of `slot`'s units
+    /// Column and row index sums
     fn sums(&self, slot: Slot) -> (u64, u64) {
         let mut sums = (0, 0);
         for (row, slots) in self.rows.iter().enumerate() {
@@ -132,21 +131,21 @@ impl Placement {
         sums
     }
 
-    /// Centroid of `slot`'s units in unit pitches: (column, row)
+    /// (column, row) in unit pitches
     pub fn centroid(&self, slot: Slot) -> (f64, f64) {
         let count = self.count(slot) as f64;
         let (x, y) = self.sums(slot);
         (x as f64 / count, y as f64 / count)
     }
 
-    /// The centroids of A and B coincide exactly, in x and in y.
+    /// Exactly common centroid
     pub fn centred(&self) -> bool {
         let (a, b) = (self.count(Slot::A) as u64, self.count(Slot::B) as u64);
         let (sa, sb) = (self.sums(Slot::A), self.sums(Slot::B));
         sa.0 * b == sb.0 * a && sa.1 * b == sb.1 * a
     }
 
-    /// Distance between the two centroids in unit pitches, (x, y), B minus A
+    /// B minus A, unit pitches
     pub fn offset(&self) -> (f64, f64) {
         let (a, b) = (self.centroid(Slot::A), self.centroid(Slot::B));
         (b.0 - a.0, b.1 - a.1)
@@ -162,12 +161,12 @@ impl Placement {
     }
 }
 
-/// The patterns that centre `a`:`b`
+/// Patterns that centre `a`:`b`
 pub fn centring(a: u32, b: u32) -> Vec<Pattern> {
     PATTERNS.iter().copied().filter(|&pattern| place(pattern, a, b).map(|placement| placement.centred()).unwrap_or(false)).collect()
 }
 
-/// The placement of `a`:`b` in `pattern`, which must centre it.
+/// Placement that must centre
 pub fn place_centred(pattern: Pattern, a: u32, b: u32) -> Result<Placement> {
     let placement = place(pattern, a, b);
     if let Ok(placement) = &placement {

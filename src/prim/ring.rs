@@ -8,9 +8,9 @@ use crate::tech::{self, rule, Layer};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum RingKind {
-    /// p+ tap in the substrate, on the ground net
+    /// p+ tap on ground
     P,
-    /// n+ tap in an n-well that covers the ring and all inside it, on the supply net
+    /// n+ tap on supply, one n-well over the ring and all inside
     N,
 }
 
@@ -43,13 +43,13 @@ impl RingKind {
 /// Where a ring was drawn
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Ring {
-    /// inner edge of the tap
+    /// Inner edge of the tap
     pub inner: Rect,
-    /// met1 bars: bottom, top, left, right
+    /// Met1 bottom, top, left, right
     pub met1: [Rect; 4],
 }
 
-/// Clearance of the tap's inner edge from each layer inside
+/// Inner-edge clearance by layer
 fn clearance(layer: Layer) -> Option<i64> {
     let value = match layer.name {
         "diff" | "tap" => rule::TAP_TO_DIFF,
@@ -63,7 +63,7 @@ fn clearance(layer: Layer) -> Option<i64> {
     Some(value)
 }
 
-/// Four bars of width `width` around `inner`, the bottom and top ones over the corners
+/// Four bars around `inner`
 fn bars(inner: &Rect, width: i64) -> Result<[Rect; 4]> {
     Ok([
         Rect::new(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y0)?,
@@ -73,7 +73,7 @@ fn bars(inner: &Rect, width: i64) -> Result<[Rect; 4]> {
     ])
 }
 
-/// The inner tap edge that clears every shape of `cell`; an n ring takes in the n-wells inside.
+/// Inner tap edge clearing `cell`
 pub fn inner_edge(cell: &Cell, kind: RingKind) -> Result<Rect> {
     let mut edges = Vec::new();
     for shape in &cell.shapes {
@@ -87,17 +87,17 @@ pub fn inner_edge(cell: &Cell, kind: RingKind) -> Result<Rect> {
     bbox(edges.iter()).ok_or_else(|| Error::Layout(format!("{}: nothing to put a ring around", cell.name)))
 }
 
-/// Draws a closed ring of `kind` on `net` with its tap's inner edge at `inner`: tap, implant,
-/// licon, li1, mcon and met1, and for an n ring one n-well over all.
+/// Closed ring at `inner`
 pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
+    // Tap bars
     let width = rule::RING_TAP_W;
     for rect in bars(&inner, width)? {
         cell.add(tech::TAP, rect);
     }
+
+    // Implant, narrow gaps bridged
     let implant_inner = inner.grow(-rule::IMPLANT_ENC);
     let implant_bars = bars(&implant_inner, width + 2 * rule::IMPLANT_ENC)?;
-
-    // bridge a gap under the implant spacing to the same implant inside
     let mut bridges = Vec::new();
     for shape in cell.shapes.iter().filter(|shape| shape.layer == kind.implant()) {
         let (rect, edge) = (shape.rect, implant_inner);
@@ -117,7 +117,7 @@ pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
         cell.add(kind.implant(), rect);
     }
 
-    // cuts along the straight parts, clear of the corners
+    // Cuts clear of the corners
     let margin = rule::RING_CUT_FROM_CORNER;
     let offset = (width - rule::LICON) / 2;
     let cuts = |cell: &mut Cell, layer: Layer, size: i64, pitch: i64| -> Result<()> {
@@ -137,7 +137,7 @@ pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
     cuts(cell, tech::LICON, rule::LICON, rule::LICON_PITCH)?;
     cuts(cell, tech::MCON, rule::MCON, rule::MCON_PITCH)?;
 
-    // li1 centred on the tap, met1 as wide as the tap
+    // Li1 and met1 bars
     let li_inner = inner.grow(offset);
     for rect in bars(&li_inner, rule::LI_MIN)? {
         cell.add(tech::LI, rect);
@@ -146,13 +146,15 @@ pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
     for rect in met1 {
         cell.add(tech::MET1, rect);
     }
+
+    // N-well over all
     if kind == RingKind::N {
         cell.add(tech::NWELL, inner.grow(width + rule::NWELL_ENC));
     }
     Ok(Ring { inner, met1 })
 }
 
-/// A ring around everything already in `cell`.
+/// Ring around all of `cell`
 pub fn wrap(cell: &mut Cell, kind: RingKind) -> Result<Ring> {
     if kind == RingKind::N {
         let n_diffusion = cell.shapes.iter().any(|shape| {

@@ -11,18 +11,18 @@ use crate::prim::ring::{self, RingKind};
 use crate::tech::{self, rule};
 use crate::tiler::order::{outputs, Placement, Segment};
 
-/// met1 and met2 wires that carry a via1
+/// Width of via-carrying wires
 const WIRE: i64 = rule::TRACK_W;
 const PITCH: i64 = rule::TRACK_PITCH;
 const HALF_VIA: i64 = rule::VIA1 / 2;
-/// via1 centre to the end of its met1 or met2
+/// Via1 centre to wire end
 const VIA_END: i64 = HALF_VIA + rule::MET1_ENC_VIA1_END;
-/// met2 past the ring's outer edge, carrying the pins
+/// Pin met2 past the ring
 const PIN_REACH: i64 = 500;
-/// Drawn: the vss buses above and below the array, as wide as they go under m1.3ab's 3 um [KL]
+/// Drawn: vss bus width, kept under m1.3ab's 3 um [KL]
 const VSS_BUS_W: i64 = 2800;
 
-/// The unit's met1 that the tiler routes to, and the lanes it routes on, in unit coordinates
+/// Routing lanes in unit coordinates
 #[derive(Debug, Clone)]
 struct Lanes {
     width: i64,
@@ -36,7 +36,7 @@ struct Lanes {
     stub: (i64, i64),
     lowest_met1: i64,
     highest_met1: i64,
-    /// x of the first met2 track and how many fit
+    /// First track x, track count
     track0: i64,
     tracks: usize,
 }
@@ -77,13 +77,13 @@ impl Lanes {
         };
         let track0 = snap_up((vss.x1 + rule::MET2_SPACE + WIRE / 2).max(vss.x1 + rule::MET1_SPACE + VIA_END));
         let last = lanes.width + vss.x0 - rule::MET2_SPACE - WIRE / 2;
-        // the end columns give two tracks to the bias trunks
+        // End columns give two tracks to the bias trunks
         if last < track0 + 2 * PITCH {
             return Err(Error::Layout(format!("unit {}: room for fewer than 3 met2 tracks beside vss", unit.name)));
         }
         let lanes = Lanes { track0, tracks: ((last - track0) / PITCH + 1) as usize, ..lanes };
 
-        // every lane clears the unit's other met1
+        // Lane clearance
         let rail = |y: (i64, i64)| Rect::new(0, y.0, lanes.width, y.1);
         lanes.clear(&met1, &rail(lanes.vbn_rail)?, &vbn, "the vbn rail")?;
         lanes.clear(&met1, &rail(lanes.vcn_rail)?, &vcn, "the vcn rail")?;
@@ -95,7 +95,7 @@ impl Lanes {
         Ok(lanes)
     }
 
-    /// Shapes that touch `lane` lie inside `own`; the rest keep the met1 spacing.
+    /// Touching met1 inside `own`, the rest spaced
     fn clear(&self, met1: &[Rect], lane: &Rect, own: &Rect, what: &str) -> Result<()> {
         for rect in met1 {
             let touches = lane.distance_squared(rect) == 0;
@@ -111,7 +111,7 @@ impl Lanes {
         column_origin + self.track0 + track as i64 * PITCH
     }
 
-    /// met1 that ties a dummy's gates and drain to vss
+    /// Dummy gate and drain ties
     fn ties(&self) -> Result<Vec<Rect>> {
         let (out, vbn, vcn, vss) = (self.out, self.vbn, self.vcn, self.vss);
         Ok(vec![
@@ -128,7 +128,7 @@ fn wire_x(x: i64, y0: i64, y1: i64) -> Result<Rect> {
     Rect::new(x - WIRE / 2, y0, x + WIRE / 2, y1)
 }
 
-/// A closed p+ ring on vss around the array, joined to the ends of its vss buses
+/// Ring on the vss buses
 fn guard_ring(cell: &mut Cell, inner: Rect, buses: &[Rect]) -> Result<()> {
     let ring = ring::draw(cell, RingKind::P, inner)?;
     let (left, right) = (ring.met1[2], ring.met1[3]);
@@ -139,8 +139,7 @@ fn guard_ring(cell: &mut Cell, inner: Rect, buses: &[Rect]) -> Result<()> {
     Ok(())
 }
 
-/// An array of `unit` in `placement`, with a ring of dummy units, each segment's output routed to a
-/// pin at the bottom edge, vbn and vcn to every unit, vss straps, and a p+ guard ring on vss
+/// Routed unary array
 pub fn unary_array(name: &str, unit: &Cell, placement: &Placement, generator: &str) -> Result<Cell> {
     let mut array = Tiling::new(name, unit, placement, generator)?;
     array.place_units()?;
@@ -155,26 +154,26 @@ pub fn unary_array(name: &str, unit: &Cell, placement: &Placement, generator: &s
     Ok(cell)
 }
 
-/// An array being drawn, with what one step leaves for the next
+/// Array state between steps
 struct Tiling<'a> {
     unit: &'a Cell,
     placement: &'a Placement,
     lanes: Lanes,
     cell: Cell,
     outs: Vec<Segment>,
-    /// met2 track of each segment present in an active column
+    /// Track by column and segment
     track_of: BTreeMap<(u32, Segment), usize>,
     vbn_trunks: Vec<i64>,
     vcn_trunks: Vec<i64>,
-    /// highest output via of each segment's track in a column
+    /// Highest output via per track
     track_top: BTreeMap<(u32, Segment), i64>,
-    /// lowest rail via of each trunk
+    /// Lowest rail via per trunk
     trunk_bottom: BTreeMap<i64, i64>,
     vss_bus: Option<Rect>,
     top_bus: Option<Rect>,
-    /// (net, x, top of its via on the bus)
+    /// (net, x, via top)
     exit_stubs: Vec<(String, i64, i64)>,
-    /// (net, x, top of its via on the line), the left trunk of each net first
+    /// (net, x, via top), left trunk first
     trunk_tops: Vec<(&'static str, i64, i64)>,
     straps: Vec<Rect>,
 }
@@ -193,6 +192,8 @@ impl<'a> Tiling<'a> {
         if (lanes.width, lanes.height) != placement.pitch {
             return Err(Error::Layout(format!("the placement's pitch {:?} is not the unit's {} x {}", placement.pitch, lanes.width, lanes.height)));
         }
+
+        // Array ports
         let outs = outputs(&placement.dac);
         let mut ports: Vec<String> = outs.iter().map(|segment| segment.name()).collect();
         ports.extend(["vbn", "vcn", "vss"].map(String::from));
@@ -200,7 +201,7 @@ impl<'a> Tiling<'a> {
         let mut cell = Cell::new(name, &port_names, generator);
         cell.netlist.children.push(unit.netlist.clone());
 
-        // tracks of each active column: the outputs present, and the bias trunks in the end columns
+        // Tracks of each active column
         let mut track_of: BTreeMap<(u32, Segment), usize> = BTreeMap::new();
         for col in 0..placement.cols {
             let present = placement.column_segments(col);
@@ -212,6 +213,8 @@ impl<'a> Tiling<'a> {
                 track_of.insert((col, segment), track);
             }
         }
+
+        // Bias trunks
         let trunk_columns = [1, placement.cols];
         let trunks = |track: usize| -> Vec<i64> { trunk_columns.iter().map(|gc| lanes.track_x(*gc as i64 * lanes.width, track)).collect() };
         let (vbn_trunks, vcn_trunks) = (trunks(lanes.tracks - 1), trunks(lanes.tracks - 2));
@@ -238,14 +241,14 @@ impl<'a> Tiling<'a> {
         (self.placement.rows + 2, self.placement.cols + 2)
     }
 
-    /// The segment at a place of the grid, None for a dummy
+    /// Grid segment, None if dummy
     fn active(&self, grid_row: u32, grid_col: u32) -> Option<Segment> {
         let placement = self.placement;
         let inside = (1..=placement.rows).contains(&grid_row) && (1..=placement.cols).contains(&grid_col);
         inside.then(|| placement.at(grid_row - 1, grid_col - 1)).filter(|segment| *segment != Segment::Spare)
     }
 
-    /// The unit's nets in its port order
+    /// Unit nets in port order
     fn nets_of(&self, out: &str, vbn: &str, vcn: &str) -> Vec<String> {
         self.unit
             .netlist
@@ -261,7 +264,7 @@ impl<'a> Tiling<'a> {
             .collect()
     }
 
-    /// Units, dummies and their vss vias; each active unit's output to its column track
+    /// Units, dummies and output stubs
     fn place_units(&mut self) -> Result<()> {
         let (w, h) = (self.lanes.width, self.lanes.height);
         let (grid_rows, grid_cols) = self.grid();
@@ -301,7 +304,7 @@ impl<'a> Tiling<'a> {
         Ok(())
     }
 
-    /// vbn and vcn rails over each run of active places, fed by the trunks inside the run
+    /// Bias rails over active runs
     fn bias_rails(&mut self) -> Result<()> {
         let (w, h) = (self.lanes.width, self.lanes.height);
         let placement = self.placement;
@@ -336,7 +339,7 @@ impl<'a> Tiling<'a> {
         Ok(())
     }
 
-    /// Free met2 places below the array, spread along the bottom edge in port order
+    /// Output exits along the bottom
     fn exits(&self) -> Result<Vec<i64>> {
         let lanes = &self.lanes;
         let (_, grid_cols) = self.grid();
@@ -364,15 +367,18 @@ impl<'a> Tiling<'a> {
         Ok(exits)
     }
 
-    /// Bottom channel: a vss bus, then one met1 bus per output that joins its column tracks
+    /// Bottom vss and output buses
     fn output_buses(&mut self) -> Result<()> {
         let (w, (_, grid_cols)) = (self.lanes.width, self.grid());
+
+        // Vss bus
         let vss_bus_y1 = self.lanes.lowest_met1 - rule::MET1_SPACE;
         let vss_bus = Rect::new(0, vss_bus_y1 - VSS_BUS_W, grid_cols as i64 * w, vss_bus_y1)?;
         self.cell.add(tech::MET1, vss_bus);
         self.vss_bus = Some(vss_bus);
         let first_bus_y1 = vss_bus.y0 - 2 * (rule::MET2_ENC_VIA1_END - rule::MET2_ENC_VIA1) - rule::MET2_SPACE;
 
+        // One bus per output
         let exits = self.exits()?;
         for (index, segment) in self.outs.clone().iter().enumerate() {
             let y1 = first_bus_y1 - index as i64 * PITCH;
@@ -398,7 +404,7 @@ impl<'a> Tiling<'a> {
         Ok(())
     }
 
-    /// Top channel: one line each joins the two vbn and the two vcn trunks, then a vss bus
+    /// Bias lines, top vss bus
     fn top_channel(&mut self) -> Result<()> {
         let lanes = &self.lanes;
         let (grid_rows, grid_cols) = self.grid();
@@ -419,7 +425,7 @@ impl<'a> Tiling<'a> {
         Ok(())
     }
 
-    /// vss straps over every column's vss bars, from bus to bus
+    /// Vss straps between the buses
     fn vss_straps(&mut self) -> Result<()> {
         let (vss_bus, top_bus) = (self.vss_bus.expect("bottom channel drawn"), self.top_bus.expect("top channel drawn"));
         let (_, grid_cols) = self.grid();
@@ -435,9 +441,9 @@ impl<'a> Tiling<'a> {
         Ok(())
     }
 
-    /// Marker over the array and its routing, the ring around it, then met2 over the ring to the
-    /// pins: outputs below, bias and vss above
+    /// Marker, ring and pins
     fn ring_and_pins(&mut self) -> Result<()> {
+        // Marker and ring
         let cell = &mut self.cell;
         let marker = cell.bbox().ok_or_else(|| Error::Layout("empty array".into()))?;
         cell.add(tech::AREAID_ANALOG, marker);
@@ -445,11 +451,14 @@ impl<'a> Tiling<'a> {
         let inner = ring::inner_edge(cell, RingKind::P)?;
         guard_ring(cell, inner, &[self.vss_bus.expect("bottom channel drawn"), self.top_bus.expect("top channel drawn")])?;
 
+        // Output pins below
         let (below, above) = (inner.y0 - rule::RING_TAP_W - PIN_REACH, inner.y1 + rule::RING_TAP_W + PIN_REACH);
         for (net, x, y1) in &self.exit_stubs {
             cell.add(tech::MET2, wire_x(*x, below, *y1)?);
             cell.pin(net, tech::MET2, wire_x(*x, below, below + PIN_REACH)?, PinUse::Analog)?;
         }
+
+        // Bias pins above
         for (net, x, y) in &self.trunk_tops {
             let bottom = self.trunk_bottom.get(x).copied().ok_or_else(|| Error::Layout(format!("a {} trunk feeds no rail", net)))? - VIA_END;
             let left = *x == self.vbn_trunks[0] || *x == self.vcn_trunks[0];
@@ -458,6 +467,8 @@ impl<'a> Tiling<'a> {
                 cell.pin(net, tech::MET2, wire_x(*x, above - PIN_REACH, above)?, PinUse::Analog)?;
             }
         }
+
+        // Vss pin above
         let middle = self.straps[self.straps.len() / 2];
         cell.add(tech::MET2, Rect::new(middle.x0, middle.y1 - WIRE, middle.x1, above)?);
         cell.pin("vss", tech::MET2, Rect::new(middle.x0, above - PIN_REACH, middle.x1, above)?, PinUse::Ground)?;
@@ -465,7 +476,7 @@ impl<'a> Tiling<'a> {
     }
 }
 
-/// The array's marker, for tests: the areaid.analog rectangle
+/// Areaid.analog marker rectangle
 pub fn marker(cell: &Cell) -> Option<Rect> {
     cell.shapes.iter().find(|shape| shape.layer == tech::AREAID_ANALOG).map(|shape| shape.rect)
 }

@@ -1,4 +1,4 @@
-//! Placement orders of a unary array
+//! Placement orders
 
 use std::collections::BTreeSet;
 
@@ -7,21 +7,21 @@ use crate::lin::{Segmented, UNARY_SEGMENTS};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Order {
-    /// places in rows, each segment's units one after another
+    /// Rows, segment after segment
     Row,
-    /// places in rows, the segments taking a unit each in turn
+    /// Rows, segments taking turns
     Abab,
-    /// as abab, with the turn reversed on every pass
+    /// Abab, reversed every pass
     Abba,
-    /// every place followed by its mirror through the centre
+    /// Each place, then its mirror
     Cc,
-    /// quadrant-symmetric groups of four, in a sequence that cancels the bowl as it goes
+    /// Quadrant groups of four, ordered to cancel the bowl
     Q2Walk,
 }
 
 pub const ORDERS: [Order; 5] = [Order::Row, Order::Abab, Order::Abba, Order::Cc, Order::Q2Walk];
 
-/// Rows or columns of the active array
+/// Active rows or columns
 pub const SIZES: [u32; 4] = [2, 4, 8, 16];
 
 impl Order {
@@ -46,11 +46,11 @@ impl Order {
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Segment {
-    /// unary segment k, from 1 to 15, on from code k << binary bits
+    /// u1 to u15, on from code k << binary bits
     Unary(u32),
-    /// binary bit i
+    /// Binary bit i
     Binary(u32),
-    /// the one place left over, drawn as a dummy
+    /// Leftover place, a dummy
     Spare,
 }
 
@@ -64,7 +64,7 @@ impl Segment {
     }
 }
 
-/// Segments and their units in switching order: u1 to u15, the binary bits from the top, the spare
+/// Segment units in switching order
 pub fn segments(dac: &Segmented) -> Vec<(Segment, u32)> {
     let mut list: Vec<(Segment, u32)> = (1..=UNARY_SEGMENTS as u32).map(|k| (Segment::Unary(k), dac.unary_units())).collect();
     for bit in (0..dac.binary_bits()).rev() {
@@ -74,20 +74,20 @@ pub fn segments(dac: &Segmented) -> Vec<(Segment, u32)> {
     list
 }
 
-/// Output segments in port order: u15 to u1, then the binary bits from the top
+/// Outputs in port order
 pub fn outputs(dac: &Segmented) -> Vec<Segment> {
     let mut list: Vec<Segment> = (1..=UNARY_SEGMENTS as u32).rev().map(Segment::Unary).collect();
     list.extend((0..dac.binary_bits()).rev().map(Segment::Binary));
     list
 }
 
-/// Segment of every place of the active array, row 0 at the bottom
+/// Segment grid, row 0 lowest
 #[derive(Debug, Clone, PartialEq)]
 pub struct Placement {
     pub order: Order,
     pub rows: u32,
     pub cols: u32,
-    /// place pitch, nm
+    /// Place pitch, nm
     pub pitch: (i64, i64),
     pub dac: Segmented,
     pub grid: Vec<Vec<Segment>>,
@@ -112,20 +112,20 @@ impl Placement {
         found
     }
 
-    /// Place centre from the array centre, um
+    /// Centred place position, um
     pub fn centre(&self, row: u32, col: u32) -> (f64, f64) {
         let x = (col as f64 + 0.5 - self.cols as f64 / 2.0) * self.pitch.0 as f64 / 1000.0;
         let y = (row as f64 + 0.5 - self.rows as f64 / 2.0) * self.pitch.1 as f64 / 1000.0;
         (x, y)
     }
 
-    /// Segments present in a column, in port order
+    /// Column segments in port order
     pub fn column_segments(&self, col: u32) -> Vec<Segment> {
         let present: BTreeSet<Segment> = (0..self.rows).map(|row| self.at(row, col)).filter(|segment| *segment != Segment::Spare).collect();
         outputs(&self.dac).into_iter().filter(|segment| present.contains(segment)).collect()
     }
 
-    /// The grid as text, upper row first
+    /// Grid text, upper row first
     pub fn text(&self) -> String {
         let mut lines = Vec::new();
         for row in (0..self.rows).rev() {
@@ -136,7 +136,7 @@ impl Placement {
     }
 }
 
-/// Places in rows, row 0 first
+/// Row-by-row places
 fn raster(rows: u32, cols: u32) -> Vec<Place> {
     (0..rows).flat_map(|row| (0..cols).map(move |col| (row, col))).collect()
 }
@@ -145,18 +145,18 @@ fn mirror(rows: u32, cols: u32, place: Place) -> Place {
     (rows - 1 - place.0, cols - 1 - place.1)
 }
 
-/// The four places of quadrant group (i, j): upper right, lower left, upper left, lower right
+/// Quadrant group (i, j)
 fn group(rows: u32, cols: u32, i: u32, j: u32) -> [Place; 4] {
     let (r, c) = (rows / 2, cols / 2);
     [(r + i, c + j), (r - 1 - i, c - 1 - j), (r + i, c - 1 - j), (r - 1 - i, c + j)]
 }
 
-/// Units labelled in runs, segment by segment
+/// Labels in runs
 fn blocked(list: &[(Segment, u32)]) -> Vec<Segment> {
     list.iter().flat_map(|(segment, units)| std::iter::repeat(*segment).take(*units as usize)).collect()
 }
 
-/// Units labelled a segment at a time, over and over, reversing on every pass when `reverse`
+/// Labels in turns
 fn turns(list: &[(Segment, u32)], reverse: bool) -> Vec<Segment> {
     let mut left: Vec<u32> = list.iter().map(|(_, units)| *units).collect();
     let mut labels = Vec::new();
@@ -177,8 +177,7 @@ fn turns(list: &[(Segment, u32)], reverse: bool) -> Vec<Segment> {
     labels
 }
 
-/// Picks buckets one by one so that the running sum of (value - mean) stays nearest zero;
-/// the lower index wins a tie.
+/// Order keeping the running deviation near zero
 fn balanced_sequence(values: &[f64]) -> Vec<usize> {
     let mean = values.iter().sum::<f64>() / values.len() as f64;
     let mut left: Vec<usize> = (0..values.len()).collect();
@@ -198,7 +197,7 @@ fn balanced_sequence(values: &[f64]) -> Vec<usize> {
     sequence
 }
 
-/// Quadrant groups in the q2-walk sequence
+/// Q2-walk group sequence
 fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Place> {
     let groups: Vec<(u32, u32)> = (0..rows / 2).flat_map(|i| (0..cols / 2).map(move |j| (i, j))).collect();
     let bowl: Vec<f64> = groups
@@ -213,7 +212,7 @@ fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Plac
     let order: Vec<usize> = if units < 4 {
         balanced_sequence(&bowl)
     } else {
-        // groups nearest the mean bowl go to the binary bits, the rest to the unary segments
+        // Binary bits on mid-bowl groups
         let mean = bowl.iter().sum::<f64>() / bowl.len() as f64;
         let per_segment = units / 4;
         let unary_groups = UNARY_SEGMENTS * per_segment;
@@ -223,7 +222,7 @@ fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Plac
         let mut unary: Vec<usize> = by_distance[groups.len() - unary_groups..].to_vec();
         unary.sort_by(|a, b| bowl[*a].total_cmp(&bowl[*b]).then(a.cmp(b)));
 
-        // deal the sorted groups out forwards and backwards in turn
+        // Deal groups back and forth
         let mut buckets: Vec<Vec<usize>> = vec![Vec::new(); UNARY_SEGMENTS];
         for (rank, group) in unary.iter().enumerate() {
             let (pass, seat) = (rank / UNARY_SEGMENTS, rank % UNARY_SEGMENTS);
@@ -238,7 +237,7 @@ fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Plac
     order.into_iter().flat_map(|index| group(rows, cols, groups[index].0, groups[index].1)).collect()
 }
 
-/// A count of active rows or columns
+/// Active row or column count
 pub fn check_count(count: u32) -> Result<()> {
     if !SIZES.contains(&count) {
         return Err(Error::Value(format!("{} is not one of {}", count, size_names())));
@@ -251,7 +250,7 @@ pub fn size_names() -> String {
     format!("{} or {}", names[..names.len() - 1].join(", "), names[names.len() - 1])
 }
 
-/// Enough places for the 15 unary segments and the spare
+/// 15 unary segments plus spare
 pub fn check_places(rows: u32, cols: u32) -> Result<()> {
     if rows * cols < 16 {
         return Err(Error::Value(format!("{} x {}: at least 16 places, for the 15 unary segments and the spare", rows, cols)));
@@ -259,7 +258,7 @@ pub fn check_places(rows: u32, cols: u32) -> Result<()> {
     Ok(())
 }
 
-/// The placement of a segmented DAC of rows x cols units, spare included, in `order`
+/// DAC placement, spare included
 pub fn place(order: Order, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Placement> {
     check_count(rows)?;
     check_count(cols)?;
@@ -268,6 +267,8 @@ pub fn place(order: Order, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Pl
     if pitch.0 <= 0 || pitch.1 <= 0 {
         return Err(Error::Value(format!("pitch {} x {} nm: both above zero", pitch.0, pitch.1)));
     }
+
+    // Walk and labels
     let dac = Segmented::new(places.trailing_zeros())?;
     let list = segments(&dac);
     let (walk, labels) = match order {
@@ -281,6 +282,8 @@ pub fn place(order: Order, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Pl
         Order::Q2Walk => (q2_walk(&dac, rows, cols, pitch), blocked(&list)),
     };
     debug_assert_eq!(walk.len(), labels.len());
+
+    // Grid, each place once
     let mut grid = vec![vec![Segment::Spare; cols as usize]; rows as usize];
     let mut seen = BTreeSet::new();
     for (place, label) in walk.iter().zip(labels) {

@@ -1,4 +1,4 @@
-//! Gradient study of the placement orders
+//! Gradient study
 
 use crate::error::{Error, Result};
 use crate::lin::{linearity, Linearity, UNARY_SEGMENTS};
@@ -6,19 +6,19 @@ use crate::tiler::order::{Placement, Segment};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Gradient {
-    /// linear, left to right
+    /// Linear, left to right
     X,
-    /// linear, bottom to top
+    /// Linear, bottom to top
     Y,
-    /// linear, from the lower left corner to the upper right one
+    /// Linear, lower left to upper right
     Diagonal,
-    /// quadratic, lowest at the centre
+    /// Quadratic, lowest at centre
     Bowl,
 }
 
 pub const GRADIENTS: [Gradient; 4] = [Gradient::X, Gradient::Y, Gradient::Diagonal, Gradient::Bowl];
 
-/// Spread of every gradient from its lowest place to its highest, a fraction of the unit current
+/// Spread, fraction of unit current
 pub const SPAN: f64 = 0.01;
 
 impl Gradient {
@@ -45,7 +45,7 @@ impl Gradient {
     }
 }
 
-/// Unit current of every place, 1 plus a gradient that spreads `span` over the active places
+/// Place currents, 1 plus gradient
 pub fn unit_currents(placement: &Placement, gradient: Gradient, span: f64) -> Result<Vec<Vec<f64>>> {
     if !span.is_finite() || span < 0.0 {
         return Err(Error::Value(format!("span {}: zero or above", span)));
@@ -68,7 +68,7 @@ pub fn unit_currents(placement: &Placement, gradient: Gradient, span: f64) -> Re
     Ok(raw.iter().map(|row| row.iter().map(|value| 1.0 + span * (value - low) / (high - low)).collect()).collect())
 }
 
-/// Currents of the unary segments (u1 first) and the binary bits (bit 0 first)
+/// Segment currents, u1 and bit 0 first
 pub fn segment_currents(placement: &Placement, units: &[Vec<f64>]) -> (Vec<f64>, Vec<f64>) {
     let sum = |segment: Segment| placement.places(segment).iter().map(|(row, col)| units[*row as usize][*col as usize]).sum::<f64>();
     let unary = (1..=UNARY_SEGMENTS as u32).map(|k| sum(Segment::Unary(k))).collect();

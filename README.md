@@ -10,41 +10,62 @@ current-steering DAC that feeds a current-mode up-conversion mixer.
 
 | cell | made by | what it is |
 |---|---|---|
-| isrc_cas | `eisen-loom prim isrc` | the cascoded unit current source of txdac8, 4 uA, sized from the kit's measured mismatch |
-| isrc_cas_2x2 | `eisen-loom prim isrc --tile 2x2` | four isrc_cas abutted at the cell's own pitch, the start of the unit array |
-| mos_nf4 | `eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4` | a four-finger nfet_01v8 with straps and a tap |
-| mos_min | `eisen-loom prim mos --w 0.42 --l 0.15 --nf 1 --name mos_min` | the smallest transistor the generator accepts |
-| ring | `eisen-loom prim mos --dev pfet_01v8 --w 2 --l 0.5 --nf 2 --ring n --name ring` | a two-finger pfet_01v8 inside an n+ guard ring in one n-well |
-| pair | `eisen-loom prim pair --dev pfet_01v8 --units 4 --pattern cc --dummies 1 --ring n` | a common-centroid pfet_01v8 pair, each device 32 x 2 um |
-| mirror_1to4 | `eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --pattern abba --dummies 1 --ring p` | a 1:4 nfet_01v8 mirror in abba order inside a p+ guard ring |
-| array4x4 | `eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas` | 15 unary segments of one isrc_cas in q2-walk order, a ring of dummy units and a p+ guard ring |
-| array16x16 | `eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas` | the unit array of txdac8: 255 units in 15 unary segments of 16 and binary bits of 8, 4, 2 and 1 |
+| isrc_cas | `target/release/eisen-loom prim isrc` | the cascoded unit current source of txdac8, 4 uA, sized from the kit's measured mismatch |
+| isrc_cas_2x2 | `target/release/eisen-loom prim isrc --tile 2x2` | four isrc_cas abutted at the cell's own pitch, the start of the unit array |
+| mos_nf4 | `target/release/eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4` | a four-finger nfet_01v8 with straps and a tap |
+| mos_min | `target/release/eisen-loom prim mos --w 0.42 --l 0.15 --nf 1 --name mos_min` | the smallest transistor the generator accepts |
+| ring | `target/release/eisen-loom prim mos --dev pfet_01v8 --w 2 --l 0.5 --nf 2 --ring n --name ring` | a two-finger pfet_01v8 inside an n+ guard ring in one n-well |
+| pair | `target/release/eisen-loom prim pair --dev pfet_01v8 --units 4 --pattern cc --dummies 1 --ring n` | a common-centroid pfet_01v8 pair, each device 32 x 2 um |
+| mirror_1to4 | `target/release/eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --pattern abba --dummies 1 --ring p` | a 1:4 nfet_01v8 mirror in abba order inside a p+ guard ring |
+| array4x4 | `target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas` | 15 unary segments of one isrc_cas in q2-walk order, a ring of dummy units and a p+ guard ring |
+| array16x16 | `target/release/eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas` | the unit array of txdac8: 255 units in 15 unary segments of 16 and binary bits of 8, 4, 2 and 1 |
 
 All nine pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
-extraction and the LEF check in `signoff run signoff/prims.toml`. The rows and their figures are in
-the datasheets of isrc_cas, pair, mirror_1to4 and array4x4 in doc/. The guides Guard rings, matched
-pairs and ratioed mirrors and Unary current-source arrays tell how they are drawn, and Gradient
-study of the placement orders compares the orders of the tiler. Everything that is not built or not met yet stands
-as a row in signoff/pending, which CI prints.
+extraction and the LEF check in `make signoff`. The rows and their figures are in the datasheets of
+isrc_cas, pair, mirror_1to4 and array4x4 in doc/. The guides Guard rings, matched pairs and
+ratioed mirrors and Unary current-source arrays tell how they are drawn, and Gradient study of the
+placement orders compares the orders of the tiler. Everything that is not built or not met yet
+stands as a row in signoff/pending, which CI prints.
 
 ## Setting up a fresh machine
 
-You need two commands, from the project's root:
+You need two commands, from the project's root, in any shell, even one with `PATH=/usr/bin:/bin`
+and an empty HOME:
 
-    make all      # every cell's SPICE, GDS and LEF under build/
-    make check    # the tests: cargo test and the rule's tests, make all, make rules,
-                  # signoff run signoff/prims.toml, the sizing check
+    make all
+    make check
 
-`.ci/run` installs what these use and runs `make check` with an empty HOME.
+`make all` builds the compiler and writes every cell's SPICE, GDS and LEF under build/. `make
+check` runs the tests (cargo test and the rule's tests), `make all`, `make rules`, `make signoff`
+and the sizing check. `.ci/run` runs `make check` with an empty HOME.
+
+The Makefile finds what it needs on this kind of machine by itself.
+
+| what | where the Makefile takes it from |
+|---|---|
+| cargo and rustc | /root/.cargo/bin with `RUSTUP_HOME=/root/.rustup`; where there is none, `make setup` installs Debian's cargo and rustc |
+| the crates | `CARGO_HOME`, by default .cargo-home inside the project (ignored by git), filled from crates.io on the first build |
+| signoff, ngspice, Magic, netgen, KLayout | your PATH, then /usr/local/bin |
+| the kit | `$PDK_ROOT/sky130A`, with `PDK_ROOT` at /opt/pdk unless you set it, as signoff does |
+| Python with `klayout.db` | `$PYTHON_EXE`, else `python3` |
+
+`make setup`, which the build runs first, stops with a one-line error that names whatever is
+missing.
+
+The compiler is target/release/eisen-loom. This README and the guides in doc/ call it by that
+path, so every command line in them runs as written from the project's root after `make all`. A
+test (tests/docs.rs) runs each of them into a scratch folder and fails on a non-zero exit. The
+lines that call `signoff` or `ngspice` directly need the flow tools on your PATH, as they are in a
+login shell here. The make targets need nothing of your PATH.
 
 ## Tools the project needs
 
 | tool | for |
 |---|---|
 | `signoff` (kind "analog", kit sky130) | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows over the locked corners and mismatch samples, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending |
-| the sky130A kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout | on PATH, used by signoff and by the mismatch measurement |
+| the sky130A kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout | used by signoff and by the mismatch measurement |
 | Rust (cargo) | the compiler |
-| Python with KLayout's `klayout.db` module, named by `$PYTHON_EXE` (else `python3`) | the library's own layout rule, rules/guard_ring.py, and its tests |
+| Python with KLayout's `klayout.db` module | the library's own layout rule, rules/guard_ring.py, and its tests |
 
 The crates are gds21 (GDS writer), lef21 (LEF writer), chrono (the GDS date type, so that a
 cell's GDS bytes do not depend on the day it was written), clap (the command line), serde and
@@ -52,45 +73,66 @@ serde_json (reading signoff's report.json strictly, a repeated key being an erro
 
 ## Commands
 
-    eisen-loom prim isrc [--sigma-pct 0.7] [--l2 1.0] [--tile 2x2] [--out build/isrc_cas]
-    eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4 [--dev pfet_01v8 --ring n]
-    eisen-loom prim mirror --ratio 1:4 [--pattern abba] [--dummies 1] [--ring p] [--w 3 --l 12]
-    eisen-loom prim pair [--units 4] [--pattern cc] [--dummies 1] [--ring n] [--w 4 --l 2]
-    eisen-loom array unary --rows 4 --cols 4 [--order q2-walk] [--cell isrc_cas] [--name] [--out]
-    eisen-loom array study --rows 16 --cols 16
-    eisen-loom sizing unit
-    eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12
-    eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2
-    eisen-loom sizing compare --from build/signoff/prims/report.json --row iu_sigma
+    target/release/eisen-loom prim isrc --sigma-pct 0.7 --l2 1.0
+    target/release/eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4
+    target/release/eisen-loom prim mirror --ratio 1:4 --pattern abba --dummies 1 --ring p --w 3 --l 12
+    target/release/eisen-loom prim pair --units 4 --pattern cc --dummies 1 --ring p --w 4 --l 2
+    target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas
+    target/release/eisen-loom array study --rows 16 --cols 16
+    target/release/eisen-loom sizing unit
+    target/release/eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12
+    target/release/eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2
+    target/release/eisen-loom sizing compare --from build/signoff/prims/report.json --row iu_sigma
 
-Every command takes `--kit` (only `sky130`) and `--dev` (`nfet_01v8`, the default, or
-`pfet_01v8`). Sizes are bounded before anything is drawn. A finger is 0.42 to 100 um wide and
-0.15 to 100 um long, a transistor has 1 to 100 fingers, and the cascode of isrc_cas is 0.33 to
-100 um long. A strip or row longer than its end taps reach under the kit's latch-up rule needs
-`--ring`. Bad input
-gets a one-line error that names the argument and what is allowed, exit status 2, and no file. A
-command writes all three views or none of them.
+The last line reads the report of a whole `make signoff` run. `target/release/eisen-loom --help`
+and the same after a command list every option with its default.
+
+| option | commands | default | allowed |
+|---|---|---|---|
+| `--kit` | all | sky130 | sky130 |
+| `--dev` | all | nfet_01v8 | nfet_01v8 or pfet_01v8; isrc_cas and its arrays take nfet_01v8 only |
+| `--out` | prim, array unary | build/NAME | a folder that can be written |
+| `--name` | prim mos, pair, mirror, array unary | mos, pair, mirror_MtoN, arrayROWSxCOLS | letters, digits and _ |
+| `--w`, `--l` | prim mos, pair, mirror | pair 4 and 2, mirror 3 and 12 um | W 0.42 to 100 um, L 0.15 to 100 um, on the 0.005 um grid |
+| `--nf` | prim mos | 1 | 1 to 100 fingers |
+| `--l2` | prim isrc | 1.0 um | 0.33 to 100 um, the cascode |
+| `--tile` | prim isrc | none | ROWSxCOLUMNS, each 1 to 18 |
+| `--sigma-pct` | prim isrc, array, sizing | 0.7 | a target from 0.1 to 5 % that the sizing can reach |
+| `--ratio` | prim mirror, sizing mirror | none | M:N, each 1 to 64 units |
+| `--units` | prim pair, sizing pair | 4 | 1 to 64 units of each device |
+| `--pattern` | prim pair, mirror | cc, abba | row, abab, abba or cc, one that centres the devices |
+| `--dummies` | prim pair, mirror | 1 | 0 to 4 at each row end |
+| `--ring` | prim mos, pair, mirror | none | p for nfet_01v8, n for pfet_01v8 |
+| `--rows`, `--cols` | array | none | 2, 4, 8 or 16, with at least 16 places |
+| `--order` | array unary | q2-walk | row, abab, abba, cc or q2-walk |
+
+A strip or row longer than its end taps reach under the kit's latch-up rule needs `--ring`. Bad
+input gets a one-line error that names the argument and what is allowed, exit status 2, and no
+file. A command writes all three views or none of them, and prints nothing when it cannot write
+them.
 
 | make target | what it runs |
 |---|---|
+| `make signoff` | `signoff run signoff/prims.toml`, every check, row and fault of the primitives |
 | `make drc`, `make lvs`, `make pex` | `signoff run signoff/prims.toml --only` that check |
 | `make bench CORNER=ff` | every bench at ff_cold and ff_hot (tt, ss, ff or one corner's name) |
 | `make mc N=40` | the unit current, the mirror's ratio, the pair's offset and the array's unit current over N mismatch samples, against the sizing |
 | `make rules` | the library's guard-ring rule on the GDS of array4x4 and array16x16 (`make rules-test` runs its tests) |
 | `make study` | the gradient study of the placement orders on the 16 x 16 array |
-| `make crossings` | every bench at the eight crossing corners, outside CI (doc/crossings.md) |
-| `make sizing-check` | the sizing's predictions against the mismatch rows of the last `signoff run` |
+| `make crossings` | every bench at the eight crossing corners, outside CI, with a summary of the rows met and missed (doc/crossings.md) |
+| `make sizing-check` | the sizing's predictions against the mismatch rows of the last `make signoff` |
+| `make setup` | the checks and the install of cargo described above |
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (mos, isrc, ring, pattern, matched, mirror, pair), tiler (order, array, study), lin, sizing, ngspice |
+| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (contact, mos, isrc, ring, pattern, matched, mirror, pair), tiler (order, array, study), lin, sizing, ngspice |
 | rules/ | the library's own layout rule in KLayout Python, guard_ring.py, and its tests |
 | sizing/ | the two mismatch measurement scripts and their fixtures, which the sizing reads |
 | benches/ | the ngspice decks of the primitives' rows |
-| signoff/ | prims.toml, the crossing corners and their wrapper, the locked limits, the pending list |
+| signoff/ | prims.toml, the crossing corners, their wrapper and the summary of their runs, the locked limits, the pending list |
 | tests/ | cargo tests, their fixtures and the planted faults |
-| doc/ | the review table (doc/design_review.rst), datasheets, the crossings and the txdac8 switch interface |
+| doc/ | the review table (doc/design_review.rst), the guides, the datasheets, the crossings and the txdac8 switch interface |
 
 Generated views (build/, GDS, extraction output, logs) are never committed.

@@ -6,8 +6,8 @@ guard ring on vss. array16x16 is the same drawing at txdac8's size: 255 units in
 of 16 and the binary bits of 8, 4, 2 and 1 units, one spare, 68 dummies around them. You draw them
 with
 
-    eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas
-    eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas
+    target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas
+    target/release/eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas
 
 which write the views into build/array4x4/ and build/array16x16/. The guide Unary current-source
 arrays tells how the orders, the routing and the guard ring are drawn.
@@ -69,7 +69,7 @@ and ff_cold runs. It agrees with `dev_max_pct` to 1e-8 and picks the same unit, 
 
 ## Mismatch against the prediction
 
-The sizing predicts 0.682 % for one unit under a replica of 16 (`eisen-loom sizing unit`), and the
+The sizing predicts 0.682 % for one unit under a replica of 16 (`target/release/eisen-loom sizing unit`), and the
 row reads 0.681 %, -0.26 % from it (`make sizing-check`). isrc_cas alone reads 0.682 % in its row
 iu_sigma. Wiring the unit into the array moves its mismatch by nothing that 40 samples can see.
 
@@ -87,8 +87,8 @@ LEF. benches/array16_dc.sp, declared in signoff/prims-crossings.toml and run out
 | ff_cold | 3.9571 | 0.092 % (b0) | 0.059 % |
 | ff_hot | 3.9713 | 0.063 % (b0) | 0.040 % |
 
-`signoff sim signoff/prims-crossings.toml array16_dc --corner C` at each corner, commit 743ce14,
-2026-12-21, outside CI.
+`signoff sim signoff/prims-crossings.toml array16_dc --corner tt`, and the same with each other
+corner of the table, commit 743ce14, 2026-12-21, outside CI.
 
 The mean unit current lies 0.7 to 1.1 % under the replica's 4 uA, because 1.02 mA returns through
 the vss wiring to the one pin, and the sources sit about a millivolt above the bench's ground.
@@ -102,5 +102,5 @@ and at most 0.020 and 0.015 LSB at ff_cold (a scratch calculation from the print
 Every unit and dummy holds its own contacted p+ tap, so array16x16 has no LU.2 error. In a scratch
 copy of its GDS with the 324 taps of the units and dummies taken out (KLayout Python, the ring
 kept), Magic's DRC found 630 LU.2 errors, "N-diff distance to P-tap must be < 15.0um", from
-the centre units outwards (`signoff run --only drc` on that copy, commit 743ce14, 2026-12-21). The
+the centre units outwards (`signoff run signoff/prims.toml --only drc` on that copy, commit 743ce14, 2026-12-21). The
 outer ring alone does not reach the centre.

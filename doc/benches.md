@@ -49,8 +49,8 @@ that tracks. The real bias generator must hold vcn - vbn near 0.35 V over the co
 benches of that block judge it.
 
 vcas is 0.35 V. You can sweep it with `--at`, as the run that kept 0.35 V for the sized cell did,
-`signoff sim signoff/prims.toml isrc_rout --corner C --at vcas=0.25,0.3,0.35` at every corner C,
-commit 033a0f7, 2026-12-21.
+`signoff sim signoff/prims.toml isrc_rout --corner tt --at vcas=0.25,0.3,0.35`, and the same at
+each other locked corner, commit 033a0f7, 2026-12-21.
 
 | vcas (V) | rout_min_mohm at ss_hot, the worst corner | rout_min_mohm at tt |
 |---|---|---|
@@ -72,7 +72,7 @@ carry that reason.
 
 You run each bench at the corners of a process with `make bench CORNER=tt`, `CORNER=ss` or
 `CORNER=ff` (ss stands for ss_cold and ss_hot, ff for ff_cold and ff_hot). For each bench and
-corner it calls `signoff sim signoff/prims.toml BENCH --corner C`. `make mc N=40` runs `isrc_dc`
+corner it calls signoff sim, for example `signoff sim signoff/prims.toml isrc_dc --corner ss_cold`. `make mc N=40` runs `isrc_dc`
 over N mismatch samples at tt and compares sigma/mean with the sizing's prediction. The rows are
 judged by the whole sign-off, `signoff run signoff/prims.toml`.
 

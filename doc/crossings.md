@@ -36,10 +36,19 @@ This builds the views (`make all`), then runs at each crossing
 | isrc_margin | schematic (`--schematic`) | `vds1_v`, `vds2_v`, `vdsat1_v`, `vdsat2_v`, `m1_margin_v`, `m2_margin_v` |
 | mirror_dc | extracted, parasitics "rc" | `ratio`, `ratio_err_pct`, `iout_ua`, `vin_v`, `vout_v`, `rout_mohm`, and 40 mismatch samples |
 | pair_dc | extracted, parasitics "rc" | `vos_mv`, `ia_ua`, `ib_ua`, `vs_v`, over 40 mismatch samples |
+| array_dc | extracted, parasitics "rc" | `iu_ua`, `mean_ua`, `dev_max_pct`, `vbn_v`, `i1` to `i15`, and 40 mismatch samples |
 
-It prints a line `== BENCH at CORNER` before each run and writes all of it to build/crossings.txt.
-signoff sim exits 1 when ngspice fails or a row of the cell is missed. The target runs all 40 and
-then fails if any of them did, naming each. A whole run took 1 min 58 s at commit 5fe7aae.
+It prints a line `== BENCH at CORNER` before each run and `== exit N` after it, and writes all of
+it to build/crossings.txt. signoff sim exits 1 when ngspice fails or a row of the cell is missed.
+The target runs all 48, then prints a summary (signoff/crossings-summary.awk, also kept in
+build/crossings-summary.txt) that counts the runs and the rows met, names every failed run and
+every missed row, and fails if there is one.
+
+| run | summary |
+|---|---|
+| `make crossings`, commit 1638928, 2026-12-22, 8 cores shared with other work | crossings: 48 runs in 202 s, 0 failed; 64 rows, 64 met, 0 missed |
+
+That run repeated every figure of the tables below to the digits printed there.
 
 For one bench at one corner, you run for example
 
@@ -109,8 +118,8 @@ Nominal runs. signoff sim draws no mismatch samples for this bench.
 Nominal runs. signoff sim draws no mismatch samples for this bench.
 
 The same bench at the locked corners, run one at a time as
-`signoff sim signoff/prims-crossings.toml isrc_margin --corner C --schematic`, commit 2178aca,
-2026-12-21:
+`signoff sim signoff/prims-crossings.toml isrc_margin --corner tt --schematic` and the same at each
+other corner of the table, commit 2178aca, 2026-12-21:
 
 | corner | iu_ua | vds1_v | vdsat1_v | m1_margin_v | vds2_v | vdsat2_v | m2_margin_v |
 |---|---|---|---|---|---|---|---|
@@ -187,7 +196,8 @@ M6).
 ## array4x4
 
 The array's bench array_dc ran at each crossing as
-`signoff sim signoff/prims-crossings.toml array_dc --corner C`, commit 743ce14, 2026-12-21, and
+`signoff sim signoff/prims-crossings.toml array_dc --corner x_ff_hot_lowv` and the same at each
+other crossing, commit 743ce14, 2026-12-21, and
 `make crossings` now includes it. The rows are array_deviation (at most 0.2 %) and array_iu_sigma
 (at most 1.0 %, judged at tt). The array4x4 and array16x16 datasheet describes the cells and the
 bench.

@@ -1,13 +1,17 @@
 # Gradient study of the placement orders
 
 This study shows which placement order cancels which gradient in the 16 x 16 array of txdac8. For
-each order, `eisen-loom array study` places the 255 units and the spare as `array unary` does, at
-the pitch of isrc_cas (8.86 x 4.04 um). It gives every unit a current of 1 plus a gradient and
+each order, the array study command places the 255 units and the spare as the array unary command
+does, at the pitch of isrc_cas (8.86 x 4.04 um). It gives every unit a current of 1 plus a gradient and
 adds the units of each segment. From the 256 output levels it then computes INL and DNL in LSB,
 with the LSB taken between codes 0 and 255 (end-point fit). No transistor is simulated. The study
 isolates the placement.
 
-    make study        # eisen-loom array study --rows 16 --cols 16 --cell isrc_cas
+    make study
+
+which runs
+
+    target/release/eisen-loom array study --rows 16 --cols 16 --cell isrc_cas
 
 | gradient | unit current, from the place centre (x, y) taken from the array centre |
 |---|---|

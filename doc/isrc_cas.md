@@ -3,7 +3,7 @@
 isrc_cas is the cascoded unit current source of txdac8. The current source M1 (gate vbn, source
 vss) sits under the cascode M2 (gate vcn), and the output is M2's drain. Both share one diffusion
 strip, with a contacted p+ tap on vss inside the cell, so that every unit of an array carries its
-own tap. You draw it with `eisen-loom prim isrc`, which writes isrc_cas.spice, .gds and .lef into
+own tap. You draw it with `target/release/eisen-loom prim isrc`, which writes isrc_cas.spice, .gds and .lef into
 build/isrc_cas/.
 
 | port | connects to | layer |
@@ -14,7 +14,7 @@ build/isrc_cas/.
 | `vss` | source and bulk of M1, bulk of M2, the tap | met1 |
 
 Unless a line names another run, each figure here is from `signoff run signoff/prims.toml -v`
-(SIGNOFF PASS), `make bench CORNER=tt`, `CORNER=ss` and `CORNER=ff`, `eisen-loom sizing unit` and
+(SIGNOFF PASS), `make bench CORNER=tt`, `CORNER=ss` and `CORNER=ff`, `target/release/eisen-loom sizing unit` and
 `make sizing-check`, all at commit 2178aca on 2026-12-21, on the extracted netlist with parasitics
 "rc".
 
@@ -42,7 +42,7 @@ threshold-only mismatch gives a coefficient A that grows with W/L (2.81 %*um at 
 
 The diffusion and the tap stand 0.155 um inside the cell's left and right edges, half the drawn
 0.31 um tap spacing, so copies abut at the cell's own width and height. The cell isrc_cas_2x2
-(`eisen-loom prim isrc --tile 2x2`) holds four copies at that pitch, 17.72 x 8.08 um. It is clean
+(`target/release/eisen-loom prim isrc --tile 2x2`) holds four copies at that pitch, 17.72 x 8.08 um. It is clean
 in both DRC decks, and LVS matches its 8 devices and 7 ports, with out of each copy its own port
 (`out_ROW_COLUMN`) and vbn, vcn and vss joined by the level above. Abutment joins no net, since
 every pin sits inside the cell edge, so the tiler routes every net.
@@ -84,7 +84,8 @@ x_fs_hot.
 
 With out at 0.6 V the cascode is what runs out of room when hot. M2 keeps 45 to 48 mV of Vds above
 BSIM's Vdsat at the hot crossings, 44.0 mV at ss_hot and 48.1 mV at ff_hot (`signoff sim
-signoff/prims-crossings.toml isrc_margin --corner C --schematic`, commit 2178aca, 2026-12-21), and
+signoff/prims-crossings.toml isrc_margin --corner ss_hot --schematic` and the same at each corner,
+commit 2178aca, 2026-12-21), and
 M1 keeps 109 to 113 mV. Cold, M2 keeps 139 to 141 mV. As a second opinion, the square-law estimate 2 Id / gm of
 the same operating points puts Vdsat 10 to 18 % higher than BSIM does, which leaves M2 about 30 mV
 at the hot corners (isrc_margin.sp with ngspice's `show` at tt, x_sf_hot and x_fs_hot, commit
@@ -97,8 +98,8 @@ transition the node falls with the drivers' crossing voltage, and that budget is
 
 | figure | value | run |
 |---|---|---|
-| predicted sigma(Iu)/Iu of one unit | 0.662 % | `eisen-loom sizing unit` |
-| predicted for the bench, times sqrt(1 + 1/16) for the replica | 0.682 % | `eisen-loom sizing unit` |
+| predicted sigma(Iu)/Iu of one unit | 0.662 % | `target/release/eisen-loom sizing unit` |
+| predicted for the bench, times sqrt(1 + 1/16) for the replica | 0.682 % | `target/release/eisen-loom sizing unit` |
 | measured over 40 samples at tt, row iu_sigma | 0.682 % | `signoff run signoff/prims.toml` |
 | difference | -0.05 %, against a limit of +/-20 % | `make sizing-check` |
 | measured over 300 samples at tt | 0.635 % | `signoff sim signoff/prims.toml isrc_dc --corner tt --samples 300`, commit 033a0f7, 2026-12-21, the same devices |

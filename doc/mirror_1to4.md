@@ -5,7 +5,7 @@ one unit, and M2 the output, four units. A unit is two fingers of W 3 um and L 1
 drain, so M1 is W 6 um and M2 W 24 um, both L 12 um. The units lie in one row in abba order,
 `BBABB`, with one dummy finger at each end, inside a p+ guard ring on vss. You draw it with
 
-    eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --w 3 --l 12 --pattern abba --dummies 1 --ring p
+    target/release/eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --w 3 --l 12 --pattern abba --dummies 1 --ring p
 
 which writes mirror_1to4.spice, .gds and .lef into build/mirror_1to4/. Guard rings, matched pairs
 and ratioed mirrors tells how the patterns, dummies and rings are drawn.
@@ -25,7 +25,7 @@ the extracted netlist with parasitics "rc".
 The unit works at 4 uA, the unit source's current, where the mismatch fixture
 sizing/nfet_01v8_mismatch.tsv was measured. A unit of 6 x 12 um has W/L 0.5, where the fitted A is
 2.81 %*um, so one unit's sigma(I)/I is 2.81 / sqrt(72) = 0.331 %. The ratio's sigma is that times
-sqrt(1/1 + 1/4), 0.370 % (`eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12`). A smaller unit
+sqrt(1/1 + 1/4), 0.370 % (`target/release/eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12`). A smaller unit
 would leave too little margin under the 0.5 % row, which 40 samples judge to about 11 %.
 
 ## Layout

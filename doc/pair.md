@@ -6,7 +6,7 @@ fingers of W 4 um and L 2 um, so W 32 um and L 2 um. The units lie in two rows i
 `BABA` over `ABAB`, with one dummy finger at each row end, inside an n+ guard ring in one n-well
 on b. You draw it with
 
-    eisen-loom prim pair --dev pfet_01v8 --units 4 --w 4 --l 2 --pattern cc --dummies 1 --ring n
+    target/release/eisen-loom prim pair --dev pfet_01v8 --units 4 --w 4 --l 2 --pattern cc --dummies 1 --ring n
 
 which writes pair.spice, .gds and .lef into build/pair/. Guard rings, matched pairs and ratioed
 mirrors tells how the patterns, dummies and rings are drawn.
@@ -28,7 +28,7 @@ The offset fixture sizing/pfet_01v8_offset.tsv holds sigma of Vsg at 5 uA for se
 Mismatch of nfet_01v8 at the unit current source, section Offset of a pfet_01v8 pair, tells how it is
 measured. At W/L 16 its fitted A of the pair's offset is
 7.95 mV*um, so a pair of 32 x 2 um devices is predicted at 7.95 / sqrt(64) = 0.994 mV
-(`eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2`), half the 2 mV row.
+(`target/release/eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2`), half the 2 mV row.
 
 ## Layout
 

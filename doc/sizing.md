@@ -3,7 +3,7 @@
 The sizing of the unit current source needs the current mismatch of one `sky130_fd_pr__nfet_01v8`
 where M1 of the unit works, at Vds = 0.3 V under the cascode, source and bulk at 0, 4.0 uA, tt and
 27 C. `measure_mismatch.sh` measures sigma(Id)/Id of seven sizes there (nf=1, mult=1) and writes
-the fixture `nfet_01v8_mismatch.tsv`, which `eisen-loom sizing unit` reads.
+the fixture `nfet_01v8_mismatch.tsv`, which `target/release/eisen-loom sizing unit` reads.
 
 The fixture's lines that start with `#` say how it was made. Then come one header line and one
 tab-separated row per size.
@@ -33,7 +33,7 @@ The script writes three decks into a fresh temporary run folder, which it keeps.
 | `mc.sp` | on | runs 250 instances of every size, each with its own drain source, all in one ngspice run with `.option seed=1` |
 
 Every X instance draws its own `AGAUSS` term in the kit's subcircuit, so the 250 currents of a size
-are 250 samples. The model header is the one `signoff sim --samples` writes for a mismatch sample.
+are 250 samples. The model header is the one that signoff sim writes for a mismatch sample.
 It includes the files of the kit's `tt` section of `libs.tech/combined/sky130.lib.spice` one by one,
 with `.param MC_MM_SWITCH=1`, `MC_PR_SWITCH=0`, `corner_factor=1`, `process_mc_factor=1` and
 `mismatch_factor=1` before and after them, and `.option seed=1`. The run folder's `.spiceinit` sets
@@ -89,13 +89,13 @@ the area of 2/4 and 15 % less sigma/I. Scaling W and L together at a fixed W/L f
 
 ## How the sizing uses it
 
-`eisen-loom sizing unit` groups the sizes by W/L and averages A in each group, to 2.808 %*um at
+`target/release/eisen-loom sizing unit` groups the sizes by W/L and averages A in each group, to 2.808 %*um at
 0.5, 3.746 at 1, 3.869 at 1.375 and 5.013 at 2. It interpolates A linearly in W/L between the
 groups and predicts nothing outside the measured W/L range. Each measured size is then predicted
 within 6.1 % (`fit_worst_residual = 0.0608`). Of every W and L on the bounds' steps, L from 4 to
 8 um in 0.5 um and W up to 8 um in 10 nm, it takes the least area whose predicted sigma meets the
 unit's target of 0.7 %. That is W 3 um and L 6 um, predicted 0.662 %, where the measured 3/6 row
-reads 0.668 % (`eisen-loom sizing unit`, commit 8f4476e, 2026-12-21).
+reads 0.668 % (`target/release/eisen-loom sizing unit`, commit 8f4476e, 2026-12-21).
 
 The bench of the unit draws its bias from a replica of 16 units, so it reads the unit's sigma times
 sqrt(1 + 1/16), 0.682 % for this size (same run). The row `iu_sigma` measured 0.682 % over 40

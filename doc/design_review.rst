@@ -354,3 +354,129 @@ Found while the unary arrays were drawn, benched and checked by the library's ow
      - A pass prints "closed p+ tap ring on vss". Only a failure prints "guard ring".
      - rules/test_guard_ring.py checks on every passing case that the output holds no "guard
        ring". The fault is caught on every run of signoff/prims.toml.
+
+Review of landed main 9a340fc
+-----------------------------
+
+Found by a reader who tried the README and the guides in a fresh shell
+(``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) bash``), by 214 bad-input runs, by a
+random draw of accepted cells (seed 5521) and by a random draw of mutations of the guard-ring rule
+(a score, seed 7193). The V cases after V8 came up while V1 to V8 were mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - In a plain shell ``make all`` and ``make check`` stopped with ``cargo: command not found``,
+       every compiler line of the guides exited 127, and ``signoff run signoff/prims.toml -v``
+       ended in SIGNOFF FAIL, since its fault builds call cargo.
+     - high
+     - The Makefile exports ``RUSTUP_HOME`` (/root/.rustup), ``CARGO_HOME`` (.cargo-home in the
+       project) and ``PDK_ROOT`` (/opt/pdk) where they are unset and puts /root/.cargo/bin and
+       /usr/local/bin on its PATH. ``make setup`` names a missing tool and installs Debian's cargo
+       where there is none. The guides call the compiler as target/release/eisen-loom.
+     - tests/docs.rs runs every compiler line of README.md and doc/ in a scratch folder and
+       checks that every ``make`` line names a target and every ``signoff`` line a configuration,
+       bench and corner that exist. ``bash .ci/run`` on a clean clone in
+       ``env -i PATH=/usr/bin:/bin`` with an empty HOME: SIGNOFF PASS, both faults caught, 50 s
+       (commit 1638928, 2026-12-22).
+   * - V2
+     - ``prim isrc --dev pfet_01v8`` exited 0 with pfet_01v8 devices, their bulk on vss and no
+       n-well. Magic gave diff/tap.11, diff/tap.10, nwell.4 and poly.5, and LVS shorted out to vss.
+     - high
+     - Refused, with ``--tile`` too. isrc_cas is an nfet_01v8 source: its p+ tap, its bulk on vss
+       and its sizing fixture are those of nfet_01v8. ``array unary``, ``array study`` and
+       ``sizing unit`` refuse it the same way.
+     - tests/cli.rs, the_unit_source_is_nfet_only.
+   * - V3
+     - Six pending rows said that working things do not run (the netlister, ``make drc lvs pex``,
+       ``make bench``, ``make mc``, the bench corners, the views). A sizing comparison that is a
+       listed miss printed ``error:`` and then exited 0.
+     - medium
+     - brief:netlister is dropped as met: netgen matches the netlister's output against Magic's
+       extraction on nine cells in every run of signoff/prims.toml. The other five rows say what
+       runs and what txdac8 still lacks. A listed miss prints ``listed miss
+       miss:sizing:pair_offset:`` and its figures, and a report without the figure still fails.
+     - ``signoff lock``: LOCK PASS. The CI log of commit 1638928 shows the listed-miss line.
+   * - V4
+     - Argument messages: ``--nf -1`` said "-1 is not in 0..=4294967295", ``--units 1e9`` and
+       ``--w abc`` gave the parser's words without the range, ``--tile -1x2`` and
+       ``--ratio -1:4`` gave "unexpected argument '-1'", ``--out`` at a file, at a folder holding
+       NAME.gds as a folder or at a folder that takes no file did not name ``--out`` (the last
+       named ``.NAME.spice.tmp``), three commands printed their placement before failing on
+       ``--out``, ``--sigma-pct 1e9`` drew a cell, ``array unary --dev`` was unknown, and
+       ``prim pair --units 51 --pattern row`` said "make one count even".
+     - medium
+     - Numbers reach the commands as text and are refused with their argument and range. A tile
+       or ratio may start with a minus. A failed write is an ``--out`` error on the folder, and a
+       command prints only after its views are written. ``--sigma-pct`` takes 0.1 to 5 %. Every
+       command takes ``--dev``. An odd pair names abab and an even count of units.
+     - tests/cli.rs: numbers_are_refused_with_their_argument_and_range (a case just past each
+       limit), sigma_target_at_its_upper_limit_is_drawn, an_unwritable_out_is_named_and_nothing_is_printed,
+       the_unit_source_is_nfet_only, an_odd_pair_names_the_patterns_that_work.
+   * - V5
+     - Three mutants survived: x and y of a breach point swapped on the top and bottom sides of
+       rules/guard_ring.py, the arguments of ``side_slabs`` swapped (a missing top side reported
+       as a 7 um gap), and width and height swapped in the pitch error of the tiler.
+     - medium
+     - Tests that place a breach on each of the four sides and name a whole missing side. The
+       point of the first survivor comes from ``check_cuts``, so its places, those of
+       ``side_centre`` and those of ``locate_gaps`` are all held.
+     - rules/test_guard_ring.py, 12 new cases, 37 in all. Each mutant applied to a scratch copy
+       failed them (2026-12-22). tests/tiler.rs, a_bad_pitch_is_named_width_first, failed with
+       the pitch mutant applied.
+   * - V6
+     - The mismatch scripts rewrote their fixtures (the date line alone), so ``make`` then rebuilt
+       four cells. After ``make drc``, ``make sizing-check`` said "no number for figure
+       spec.iu_sigma" and nothing more. ``make crossings`` ended with no summary.
+     - low
+     - No date line, and a fixture is replaced only when its bytes change. The missing figure
+       names ``make signoff``. ``make crossings`` ends with runs, rows met and every miss
+       (signoff/crossings-summary.awk).
+     - Both scripts rerun at commit d988a92, 2026-12-22: "unchanged, byte for byte". tests/cli.rs
+       compare_arguments. tests/crossings_summary.rs. ``make crossings`` at commit 1638928: 48
+       runs, 64 rows, 64 met, 0 missed, every figure of the crossings guide repeated.
+   * - V7
+     - src/prim/mos.rs and src/prim/ring.rs imported each other, the tiler reached into mos.rs for
+       contact arrays, ``run`` in src/main.rs was 151 lines and ``unary_array`` 225.
+     - low
+     - Contact and via arrays live in src/prim/contact.rs, which mos, ring, the matched rows and
+       the tiler use. One function per command. The array is drawn by one method per step:
+       units, bias rails, output buses, top channel, vss straps, ring and pins.
+     - ``cmp`` of the SPICE, GDS and LEF of 22 cells (the nine signed-off ones, the five orders of
+       a 4 x 4 array, 8 x 2 and 2 x 8 arrays, and other sizes of mos, pair and mirror) drawn by
+       the binary of commit 9a340fc and by that of commit 7131680: all 66 files identical,
+       2026-12-22.
+   * - V8
+     - 41 of 171 comments in six files were bare labels. The tiler and matched-row guides never
+       addressed the reader.
+     - low
+     - Comments restyled. Both guides rewritten for you. The bench and sizing guides moved into
+       doc/.
+     - Bare labels of two to five words are 352 of 494 comments in src/ and tests/ (71 %), and
+       324 of 435 (74 %) without the clap help texts, which ``--help`` prints, 2026-12-22.
+   * - V9
+     - ``sizing compare --unit mv`` without ``--predicted`` compared the unit's predicted
+       percentage with a figure in mV.
+     - medium
+     - Refused: ``--predicted`` is required with ``--unit mv``.
+     - tests/cli.rs, compare_in_millivolts.
+   * - V10
+     - The mirror's channel-length error divided by zero, or flipped sign, when the drop took the
+       whole output current.
+     - low
+     - An error.
+     - tests/matched.rs, a case at the limit and one just short of it.
+   * - V11
+     - If a rename fails after another view was already renamed, the views that it replaced are
+       gone, so "all three or none" does not hold against the old files.
+     - low
+     - Open. Every check that can fail runs before the first rename, and no test can make a rename
+       fail between them.
+     - Open.

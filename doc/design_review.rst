@@ -278,7 +278,8 @@ Scratch runs are ``signoff run`` on a scratch configuration with ``--only drc,lv
        pair_offset read 1.282 mV, 29 % more, beyond the 20 % asked.
      - low
      - None. 300 samples of the same bench read 1.066 mV, 7 % over the prediction, so the 40
-       samples sit 2.4 standard errors high. The case stays listed.
+       samples sit 1.8 standard errors high (11 % standard error of a 40-sample sigma; this row read 2.4
+       until the review of 9a340fc, case V12). The case stays listed.
      - ``miss:sizing:pair_offset`` in signoff/pending. ``make sizing-check`` reports it, and fails
        once it passes while still listed.
    * - M8
@@ -480,3 +481,15 @@ random draw of accepted cells (seed 5521) and by a random draw of mutations of t
      - Open. Every check that can fail runs before the first rename, and no test can make a rename
        fail between them.
      - Open.
+   * - V12
+     - Three figures of the guides that the views and runs do not bear out. The pair's dummies
+       were "8 fingers of 4 um", and its netlist holds MD with W 16 um in 4 fingers. The pair's 40
+       samples were "2.4 standard errors" above the 300, and with the 11 % standard error of a
+       40-sample sigma (1 / sqrt(78)) they are 1.8. isrc_cas's 300-sample sigma was "0.8 times
+       the row", and 0.635 % is 0.64 of the 1 % row.
+     - low
+     - The pair and isrc_cas datasheets and case M7 corrected. The 2:8 cc mirror of the
+       mirror_1to4 datasheet, which read as a way to a shorter row, now says that its rows are as
+       long (five units each at L 12 um).
+     - build/pair/pair.spice of commit 7131680 (``XMD s s s b ... W=16 L=2 nf=4``), and the hand
+       calculations in the pair datasheet.

@@ -2,15 +2,16 @@
 
 array4x4 is a 4 x 4 unary array of isrc_cas, the unit source of txdac8, in q2-walk order. It holds
 15 unary segments of one unit each and one spare place, inside a ring of 20 dummy units and a p+
-guard ring on vss. array16x16 is the same drawing at txdac8's size: 255 units in 15 unary segments
-of 16 and the binary bits of 8, 4, 2 and 1 units, one spare, 68 dummies around them. You draw them
-with
+guard ring on vss. array16x16 is the same drawing at txdac8's size, with 255 units in 15 unary
+segments of 16 and the binary bits of 8, 4, 2 and 1 units, one spare and 68 dummies around them. You
+draw them with
 
     target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas
     target/release/eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas
 
 which write the views into build/array4x4/ and build/array16x16/. The guide Unary current-source
-arrays tells how the orders, the routing and the guard ring are drawn.
+arrays (doc/tiler.md), sections Placement orders and Layout, tells you how the orders, the routing
+and the guard ring are drawn.
 
 | port | connects to | layer |
 |---|---|---|
@@ -18,6 +19,9 @@ arrays tells how the orders, the routing and the guard ring are drawn.
 | `b3` ... `b0` (array16x16) | the drains of the units of each binary bit | met2, bottom edge |
 | `vbn`, `vcn` | the gates of every unit's M1 and M2 | met2, top edge |
 | `vss` | sources, taps, the dummies and the guard ring | met2, top edge |
+
+You connect the outputs in the order of the guide txdac8 switch interface
+(doc/txdac8-interface.md), so that `u15 ... u1 b3 ... b0` of array16x16 meet `sw18 ... sw0`.
 
 Unless a line names another run, each figure is from `signoff run signoff/prims.toml -v` (SIGNOFF
 PASS) at commit 743ce14 on 2026-12-21, on the extracted netlist with parasitics "rc".
@@ -39,10 +43,10 @@ in series through its own inner net, so LVS compares it and does not drop it.
 
 ## Rows
 
-benches/array_dc.sp biases the array as the unit's bench does: vbn from a replica of 16 isrc_cas
-fed an ideal 64 uA, vcn = vbn + 0.35 V. It holds every output at 1.0 V, the switch common node,
-and prints each unit current, their mean, the largest deviation of a unit from the mean, and
-`iu_ua`, the current of u1.
+benches/array_dc.sp biases the array as the unit's bench does, with vbn from a replica of 16
+isrc_cas fed an ideal 64 uA and vcn = vbn + 0.35 V. It holds every output at 1.0 V, the switch
+common node, and prints each unit current, their mean, the largest deviation of a unit from the
+mean, and `iu_ua`, the current of u1.
 
 | row | limit | worst figure | margin |
 |---|---|---|---|
@@ -61,17 +65,18 @@ What is left comes from the resistance of the vss wiring. Extracted with parasit
 keeps the wiring's capacitance and drops its resistance, the same bench reads a deviation of
 1.2e-10 % at tt (scratch configuration, 2026-12-21). A first drawing that took vss out through the
 guard ring's 0.29 um met1 alone, to pins at the two top corners, read 0.05 to 0.07 %, the units
-on the left carrying the most, and the two 2.8 um buses brought it to about a quarter (scratch runs at tt, ss_cold and ff_hot,
-2026-12-21).
+on the left carrying the most, and the two 2.8 um buses brought it to about a quarter (scratch
+runs at tt, ss_cold and ff_hot, 2026-12-21).
 
 The largest deviation was also worked out by hand from the 15 printed currents of the tt, ss_cold
 and ff_cold runs. It agrees with `dev_max_pct` to 1e-8 and picks the same unit, u5.
 
 ## Mismatch against the prediction
 
-The sizing predicts 0.682 % for one unit under a replica of 16 (`target/release/eisen-loom sizing unit`), and the
-row reads 0.681 %, -0.26 % from it (`make sizing-check`). isrc_cas alone reads 0.682 % in its row
-iu_sigma. Wiring the unit into the array moves its mismatch by nothing that 40 samples can see.
+The sizing predicts 0.682 % for one unit under a replica of 16
+(`target/release/eisen-loom sizing unit`), and the row reads 0.681 %, -0.26 % from it
+(`make sizing-check`). isrc_cas alone reads 0.682 % in its row iu_sigma. Wiring the unit into
+the array moves its mismatch by nothing that 40 samples can see.
 
 ## array16x16
 
@@ -102,5 +107,5 @@ and at most 0.020 and 0.015 LSB at ff_cold (a scratch calculation from the print
 Every unit and dummy holds its own contacted p+ tap, so array16x16 has no LU.2 error. In a scratch
 copy of its GDS with the 324 taps of the units and dummies taken out (KLayout Python, the ring
 kept), Magic's DRC found 630 LU.2 errors, "N-diff distance to P-tap must be < 15.0um", from
-the centre units outwards (`signoff run signoff/prims.toml --only drc` on that copy, commit 743ce14, 2026-12-21). The
-outer ring alone does not reach the centre.
+the centre units outwards (`signoff run signoff/prims.toml --only drc` on that copy, commit
+743ce14, 2026-12-21). The outer ring alone does not reach the centre.

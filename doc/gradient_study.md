@@ -1,11 +1,11 @@
 # Gradient study of the placement orders
 
-This study shows which placement order cancels which gradient in the 16 x 16 array of txdac8. For
-each order, the array study command places the 255 units and the spare as the array unary command
-does, at the pitch of isrc_cas (8.86 x 4.04 um). It gives every unit a current of 1 plus a gradient and
-adds the units of each segment. From the 256 output levels it then computes INL and DNL in LSB,
-with the LSB taken between codes 0 and 255 (end-point fit). No transistor is simulated. The study
-isolates the placement.
+This study shows you which placement order cancels which gradient in the 16 x 16 array of txdac8.
+For each order, the array study command places the 255 units and the spare as the array unary
+command does, at the pitch of isrc_cas (8.86 x 4.04 um). It gives every unit a current of 1 plus a
+gradient and adds the units of each segment. From the 256 output levels it then computes INL and
+DNL in LSB, with the LSB taken between codes 0 and 255 (end-point fit). No transistor is simulated,
+so the study isolates the placement. You rerun it with
 
     make study
 
@@ -13,14 +13,18 @@ which runs
 
     target/release/eisen-loom array study --rows 16 --cols 16 --cell isrc_cas
 
-| gradient | unit current, from the place centre (x, y) taken from the array centre |
+It applies four gradients, each a function of the place centre (x, y) taken from the array centre.
+
+| gradient | unit current |
 |---|---|
 | x | linear in x |
 | y | linear in y |
 | diagonal | linear along the line from the lower left place to the upper right one |
 | bowl | x^2 + y^2, lowest at the centre |
 
-Each gradient spreads 1 % of the unit current from its lowest place to its highest.
+Each gradient spreads 1 % of the unit current from its lowest place to its highest. The guide Unary
+current-source arrays (doc/tiler.md), section Placement orders, tells you how each order walks the
+places.
 
 ## Results
 
@@ -50,7 +54,7 @@ codes, and "at code" is where it occurs (for DNL, the code that the step reaches
 | q2-walk | diagonal | 0.0021 | 1 | 0.0021 | 74 |
 | q2-walk | bowl | 0.0045 | 224 | 0.0051 | 224 |
 
-How to read it:
+You read the table order by order.
 
 - row puts each unary segment in one row. A gradient along y then grows from segment to segment,
   and the INL bows to a third of an LSB at mid-scale. Along x every row has the same sum, and only
@@ -65,18 +69,19 @@ How to read it:
   its bowl INL is 17 times smaller than that of cc.
 
 The 1 % of these gradients is a test size, not a measured figure of the kit. The INL scales with
-it, so a gradient of 0.1 % leaves a tenth of each figure.
+it, so if you expect a gradient of 0.1 %, you take a tenth of each figure.
 
 ## Check against a hand calculation
 
-In row order under the y gradient, unary segment k fills row k - 1, and the binary bits fill row
-15. The units of row r carry 1 + 0.01 r / 15. With m unary segments on and the binary code j, the
-output is
+You can check the row order under the y gradient by hand. Unary segment k fills row k - 1, and the
+binary bits fill row 15. The units of row r carry 1 + 0.01 r / 15. With m unary segments on and the
+binary code j, the output is
 
     I(16 m + j) = 16 m + a m (m - 1) / 2 + 1.01 j,   a = 16 x 0.01 / 15
 
 Full scale I(255) = 240 + 105 a + 15.15 = 256.27, so the LSB is 256.27 / 255 = 1.00498. At mid-scale
 I(128) = 128 + 28 a = 128.2987, which is 127.6629 LSB, an INL of -0.3371 LSB. The first unary step
 is I(16) - I(15) = 16 - 15.15 = 0.85, a DNL of 0.85 / 1.00498 - 1 = -0.1542 LSB. Both agree with
-the table to every printed digit. tests/tiler.rs `row_order_under_a_y_gradient_matches_the_hand_calculation`
-holds the study to this formula at all 256 codes within 1e-9 LSB.
+the table to every printed digit. The test
+`row_order_under_a_y_gradient_matches_the_hand_calculation` in tests/tiler.rs holds the study to
+this formula at all 256 codes within 1e-9 LSB.

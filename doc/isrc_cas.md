@@ -3,8 +3,8 @@
 isrc_cas is the cascoded unit current source of txdac8. The current source M1 (gate vbn, source
 vss) sits under the cascode M2 (gate vcn), and the output is M2's drain. Both share one diffusion
 strip, with a contacted p+ tap on vss inside the cell, so that every unit of an array carries its
-own tap. You draw it with `target/release/eisen-loom prim isrc`, which writes isrc_cas.spice, .gds and .lef into
-build/isrc_cas/.
+own tap. You draw it with `target/release/eisen-loom prim isrc`, which writes isrc_cas.spice, .gds
+and .lef into build/isrc_cas/.
 
 | port | connects to | layer |
 |---|---|---|
@@ -23,12 +23,13 @@ Unless a line names another run, each figure here is from `signoff run signoff/p
 | device | W (um) | L (um) | chosen by |
 |---|---|---|---|
 | M1 | 3 | 6 | the Pelgrom sizing for sigma(Iu)/Iu = 0.7 %, the least area with L from 4 to 8 um |
-| M2 | 3 | 1 | M1's strip; the 0.21 um between the gates is uncontacted |
+| M2 | 3 | 1 | M1's strip, with the 0.21 um between the gates uncontacted |
 
 The sizing reads the mismatch fixture sizing/nfet_01v8_mismatch.tsv. At a fixed current the kit's
 threshold-only mismatch gives a coefficient A that grows with W/L (2.81 %*um at W/L 0.5, 3.75 at 1,
 3.87 at 1.375, 5.01 at 2), so a narrow, long M1 costs the least area, 18 um2 for a predicted
-0.662 %. The sizing guide (doc/sizing.md) tells how the fixture is measured.
+0.662 %. The guide Mismatch of nfet_01v8 at the unit current source (doc/sizing.md), section How
+it is measured, tells you how the fixture is measured.
 
 ## Layout
 
@@ -41,11 +42,11 @@ threshold-only mismatch gives a coefficient A that grows with W/L (2.81 %*um at 
 | LEF | size, 4 pins, no metal outside a PIN or OBS |
 
 The diffusion and the tap stand 0.155 um inside the cell's left and right edges, half the drawn
-0.31 um tap spacing, so copies abut at the cell's own width and height. The cell isrc_cas_2x2
-(`target/release/eisen-loom prim isrc --tile 2x2`) holds four copies at that pitch, 17.72 x 8.08 um. It is clean
-in both DRC decks, and LVS matches its 8 devices and 7 ports, with out of each copy its own port
-(`out_ROW_COLUMN`) and vbn, vcn and vss joined by the level above. Abutment joins no net, since
-every pin sits inside the cell edge, so the tiler routes every net.
+0.31 um tap spacing, so copies abut at the cell's own width and height. You draw the cell
+isrc_cas_2x2 with `target/release/eisen-loom prim isrc --tile 2x2`. It holds four copies at that
+pitch, 17.72 x 8.08 um, is clean in both DRC decks, and LVS matches its 8 devices and 7 ports, with
+out of each copy its own port (`out_ROW_COLUMN`) and vbn, vcn and vss joined by the level above.
+Abutment joins no net, since every pin sits inside the cell edge, so the tiler routes every net.
 
 Extraction puts 91 ohm in series with M1's source, from the vss label through the source column.
 At 4 uA and gm/Id near 10 /V that lowers the current by under 0.5 %. The bench's replica is the
@@ -56,7 +57,7 @@ resistance, so it moves full scale and not linearity.
 
 The rows are in signoff/prims.toml. The bench holds out at 1.0 V for the current and sweeps it from
 0.6 to 1.8 V for the output resistance. vbn comes from a replica of 16 isrc_cas fed 64 uA, and vcn
-is vbn + 0.35 V (the benches guide, doc/benches.md).
+is vbn + 0.35 V (the guide Benches of isrc_cas, doc/benches.md, section Bias).
 
 | row | limit | worst figure | margin |
 |---|---|---|---|
@@ -78,21 +79,21 @@ nearest the edge of saturation, and least when hot.
 
 ## Crossings and cascode margin
 
-At the eight crossing corners (doc/crossings.md, `make crossings`, commit 2178aca, 2026-12-21) no
-row is missed. Iu is 4.0002 to 4.0009 uA, and the least output resistance is 50.10 Mohm at
-x_fs_hot.
+At the eight crossing corners of the guide Crossing corners of the primitives (doc/crossings.md,
+`make crossings`, commit 2178aca, 2026-12-21) no row is missed. Iu is 4.0002 to 4.0009 uA, and the
+least output resistance is 50.10 Mohm at x_fs_hot.
 
 With out at 0.6 V the cascode is what runs out of room when hot. M2 keeps 45 to 48 mV of Vds above
 BSIM's Vdsat at the hot crossings, 44.0 mV at ss_hot and 48.1 mV at ff_hot (`signoff sim
 signoff/prims-crossings.toml isrc_margin --corner ss_hot --schematic` and the same at each corner,
-commit 2178aca, 2026-12-21), and
-M1 keeps 109 to 113 mV. Cold, M2 keeps 139 to 141 mV. As a second opinion, the square-law estimate 2 Id / gm of
-the same operating points puts Vdsat 10 to 18 % higher than BSIM does, which leaves M2 about 30 mV
-at the hot corners (isrc_margin.sp with ngspice's `show` at tt, x_sf_hot and x_fs_hot, commit
-575de39, 2026-12-21). In the planning study of a unary segment (ngspice facts for the benches,
-"Headroom of a unary segment") the switch common node sat at 0.71 V or more at every corner, about
-0.1 V above the 0.6 V end of the row, so the cascode keeps its resistance at DC. During a
-transition the node falls with the drivers' crossing voltage, and that budget is the drivers'.
+commit 2178aca, 2026-12-21), and M1 keeps 109 to 113 mV. Cold, M2 keeps 139 to 141 mV. As a second
+opinion, the square-law estimate 2 Id / gm of the same operating points puts Vdsat 10 to 18 % higher
+than BSIM does, which leaves M2 about 30 mV at the hot corners (isrc_margin.sp with ngspice's `show`
+at tt, x_sf_hot and x_fs_hot, commit 575de39, 2026-12-21). In the planning study of a unary segment
+(ngspice facts for the benches, "Headroom of a unary segment") the switch common node sat at 0.71 V
+or more at every corner, about 0.1 V above the 0.6 V end of the row, so the cascode keeps its
+resistance at DC. During a transition the node falls with the drivers' crossing voltage, and that
+budget is the drivers'.
 
 ## Sizing against mismatch simulation
 
@@ -105,7 +106,7 @@ transition the node falls with the drivers' crossing voltage, and that budget is
 | measured over 300 samples at tt | 0.635 % | `signoff sim signoff/prims.toml isrc_dc --corner tt --samples 300`, commit 033a0f7, 2026-12-21, the same devices |
 
 The 40-sample figure agrees with the prediction far closer than its own spread, about 11 % one
-sigma. The 300-sample figure is 7 % under the prediction and 0.8 times the row.
+sigma. The 300-sample figure is 7 % under the prediction and 0.64 times the 1 % row.
 
 ## Planted fault
 

@@ -7,8 +7,10 @@ drain, so M1 is W 6 um and M2 W 24 um, both L 12 um. The units lie in one row in
 
     target/release/eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --w 3 --l 12 --pattern abba --dummies 1 --ring p
 
-which writes mirror_1to4.spice, .gds and .lef into build/mirror_1to4/. Guard rings, matched pairs
-and ratioed mirrors tells how the patterns, dummies and rings are drawn.
+which writes mirror_1to4.spice, .gds and .lef into build/mirror_1to4/. The guide Guard rings,
+matched pairs and ratioed mirrors (doc/matched.md), sections Patterns and Dummies and rings, tells
+you how the patterns, dummies and rings are drawn. You feed the reference current into `in` and
+take four times it from `out`.
 
 | port | connects to | layer |
 |---|---|---|
@@ -25,8 +27,9 @@ the extracted netlist with parasitics "rc".
 The unit works at 4 uA, the unit source's current, where the mismatch fixture
 sizing/nfet_01v8_mismatch.tsv was measured. A unit of 6 x 12 um has W/L 0.5, where the fitted A is
 2.81 %*um, so one unit's sigma(I)/I is 2.81 / sqrt(72) = 0.331 %. The ratio's sigma is that times
-sqrt(1/1 + 1/4), 0.370 % (`target/release/eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12`). A smaller unit
-would leave too little margin under the 0.5 % row, which 40 samples judge to about 11 %.
+sqrt(1/1 + 1/4), 0.370 % (`target/release/eisen-loom sizing mirror --ratio 1:4 --w 3 --l 12`). A
+smaller unit would leave too little margin under the 0.5 % row, which 40 samples judge to about
+11 %.
 
 ## Layout
 
@@ -39,8 +42,8 @@ would leave too little margin under the 0.5 % row, which 40 samples judge to abo
 | LEF | size, 3 pins, no metal outside a PIN or OBS |
 
 The dummies (MD, W 6 um in two fingers) have gate, drain and source on vss and stay in the netlist.
-The long row comes from L = 12 um. A 2:8 mirror in cc (`--ratio 2:8 --pattern cc`) folds the same
-ratio into two rows.
+The long row comes from L = 12 um. A 2:8 mirror in cc (`--ratio 2:8 --pattern cc`) puts the same
+ratio in two rows of five units, each as long as this one, so at this L it shortens nothing.
 
 ## Rows
 
@@ -70,7 +73,7 @@ With out above in, M2's current rises by (vout - vin) / rout over M1's. At tt on
 test `clm_error_against_a_schematic_run` in tests/matched.rs holds the two within 5 %.
 
 On the extraction the bench reads 0.262 %. The other 0.083 % stays when out is held at in, and
-vanishes when the cell is extracted with parasitics "c": it comes from the resistance of the vss
+vanishes when the cell is extracted with parasitics "c". It comes from the resistance of the vss
 wiring (scratch runs, 2026-12-21). At ff_cold the hand figure is (0.99 - 0.7901) V / 2.9918 Mohm on
 16.08 uA, 0.415 %. With the 0.083 % of wiring found at tt it comes to 0.498 %, 0.026 % under the
 bench's 0.524 %.
@@ -86,4 +89,5 @@ bench's 0.524 %.
 
 At the eight crossing corners (`make crossings`, commit 5fe7aae, 2026-12-21) the ratio error lies
 from 0.043 % (x_fs_cold) to 0.431 % (x_ss_cold_highv), and sigma/mean over 40 samples from 0.286 %
-to 0.420 % (x_sf_cold). No crossing misses a row. Crossing corners of the primitives holds every figure.
+to 0.420 % (x_sf_cold). No crossing misses a row. The guide Crossing corners of the primitives
+(doc/crossings.md), section mirror_1to4 and pair, holds every figure.

@@ -8,8 +8,9 @@ on b. You draw it with
 
     target/release/eisen-loom prim pair --dev pfet_01v8 --units 4 --w 4 --l 2 --pattern cc --dummies 1 --ring n
 
-which writes pair.spice, .gds and .lef into build/pair/. Guard rings, matched pairs and ratioed
-mirrors tells how the patterns, dummies and rings are drawn.
+which writes pair.spice, .gds and .lef into build/pair/. The guide Guard rings, matched pairs and
+ratioed mirrors (doc/matched.md), sections Patterns and Dummies and rings, tells you how the
+patterns, dummies and rings are drawn.
 
 | port | connects to | layer |
 |---|---|---|
@@ -25,10 +26,11 @@ the extracted netlist with parasitics "rc".
 ## Sizing
 
 The offset fixture sizing/pfet_01v8_offset.tsv holds sigma of Vsg at 5 uA for seven sizes, and
-Mismatch of nfet_01v8 at the unit current source, section Offset of a pfet_01v8 pair, tells how it is
-measured. At W/L 16 its fitted A of the pair's offset is
+the guide Mismatch of nfet_01v8 at the unit current source (doc/sizing.md), section Offset of a
+pfet_01v8 pair, tells you how it is measured. At W/L 16 its fitted A of the pair's offset is
 7.95 mV*um, so a pair of 32 x 2 um devices is predicted at 7.95 / sqrt(64) = 0.994 mV
-(`target/release/eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2`), half the 2 mV row.
+(`target/release/eisen-loom sizing pair --dev pfet_01v8 --units 4 --w 4 --l 2`), half the 2 mV
+row.
 
 ## Layout
 
@@ -42,7 +44,7 @@ measured. At W/L 16 its fitted A of the pair's offset is
 
 Each row has its own channel tracks for da, db and s between the rows, and the two tracks of a net
 meet at the side in met1. The gate tracks lie above the upper row and below the lower one and meet
-at the sides too. The dummies (MD, 8 fingers of 4 um) have gate, drain and source on s and bulk
+at the sides too. The dummies (MD, 4 fingers of 4 um) have gate, drain and source on s and bulk
 on b, so they are off.
 
 ## Rows
@@ -65,8 +67,8 @@ drains at 0 V, and moves gb until the drains carry 5 uA each.
 The samples carry threshold shifts, which the gates see one for one, so sigma hardly moves with
 the corner. The common source sits 1.03 to 1.28 V above the gates. With 1.62 V at ss_cold and
 about 0.2 V for a real tail, the inputs of an op-amp with this pair can rise to about 0.2 V only.
-The bias block's op-amp must choose its input device and tap voltage with this in view
-(Design review table, case M6).
+When you design the bias block's op-amp, you must choose its input device and tap voltage with
+this in view. That choice is open and lands with the bias and gain trim block.
 
 ## Mismatch against the prediction
 
@@ -76,10 +78,12 @@ The bias block's op-amp must choose its input device and tap voltage with this i
 | `signoff sim signoff/prims.toml pair_dc --corner tt --samples 300`, commit 5fe7aae | 1.066 mV | +7.2 % |
 | the same on the schematic (`--schematic`) | 1.081 mV | +8.8 % |
 
-The 40 samples sit 2.4 standard errors above the 300, so the miss is the draw of those seeds. It
-stays listed as `miss:sizing:pair_offset` in signoff/pending.
+A sigma from 40 samples has a standard error of about 11 % (1 / sqrt(78)), so the 40 samples sit
+(1.282 - 1.066) / (0.113 x 1.066) = 1.8 standard errors above the 300, and the miss is the draw of
+those seeds. It stays listed as `miss:sizing:pair_offset` in signoff/pending.
 
 ## Crossings
 
 At the eight crossing corners (`make crossings`, commit 5fe7aae, 2026-12-21) sigma over 40 samples
-lies from 1.27 to 1.29 mV. No crossing misses a row. Crossing corners of the primitives holds every figure.
+lies from 1.27 to 1.29 mV. No crossing misses a row. The guide Crossing corners of the primitives
+(doc/crossings.md), section mirror_1to4 and pair, holds every figure.

@@ -1,9 +1,9 @@
 # txdac8 switch interface
 
 txdac8_dig drives the 19 switch pairs of txdac8_core through the ports `sw18 ... sw0` and
-`swb18 ... swb0`. This table says which index carries which weight. Both cells are drawn to it, and
-every bench and comparison that sets a code takes it, so none of them keeps an order of its own.
-Neither cell is built yet.
+`swb18 ... swb0`. This table tells you which index carries which weight. Both cells are drawn to
+it, and every bench and comparison that sets a code takes it, so none of them keeps an order of its
+own. If you set a code in a new bench, you take it from this table too. Neither cell is built yet.
 
 | index | driven from | segment | weight (Iu) | unit transistors |
 |---|---|---|---|---|
@@ -13,10 +13,12 @@ Neither cell is built yet.
 | sw3 | d3 | binary bit 3 | 8 | 8 |
 | sw(3+k), k from 1 to 15 | thermometer t_k of d[7:4], high when d[7:4] >= k | unary segment k | 16 | 16 |
 
-The weights add up to 1 + 2 + 4 + 8 + 15 x 16 = 255 Iu. With `swk` high, segment k flows into
-`outp`, and with its complement `swbk` high into `outn`. Code 0xFF therefore puts all 255 Iu on
-`outp`, and Id(code) = (2 code - 255) Iu. The port order on txdac8_core is
-`sw18 ... sw0 swb18 ... swb0`.
+The weights add up to 1 + 2 + 4 + 8 + 15 x 16 = 255 Iu. With `swk` high, the segment of index k
+flows into `outp`, and with its complement `swbk` high into `outn`. Code 0xFF therefore puts all
+255 Iu on `outp`, and Id(code) = (2 code - 255) Iu. When you instance txdac8_core, you connect its
+switch ports in the order `sw18 ... sw0 swb18 ... swb0`. The outputs `u15 ... u1 b3 ... b0` of
+array16x16 come in the same order and meet `sw18 ... sw0` (the guide Unary current-source arrays,
+doc/tiler.md, section Ports).
 
 ## What the benches take from it
 

@@ -90,8 +90,11 @@ Review of the plan
        77 s under ``taskset -c 0,1`` (cargo test 42 s, signoff run 33 s), 2026-12-21. With the
        two arrays, their bench and the guard-ring rule, commit a79c0b1 ran in 52 s on 8 cores
        (cargo test and the rule's tests 19 s, make rules 0 s, signoff run 31 s) and commit
-       cbe2697 in 117 s under ``taskset -c 0,1`` (49 s, 1 s, 65 s), 2026-12-21. The cost model
-       of the txdac8 benches lands with them.
+       cbe2697 in 117 s under ``taskset -c 0,1`` (49 s, 1 s, 65 s), 2026-12-21. With the tests
+       of the guides and the crossings summary, commit f6eae93 ran in 60 s on 8 cores (cargo test
+       22 s, signoff run 35 s) and in 142 s under ``taskset -c 0,1`` (61 s, 78 s), both in
+       ``env -i PATH=/usr/bin:/bin`` with an empty HOME, 2026-12-22. The cost model of the txdac8
+       benches lands with them.
 
 Second review of the plan
 -------------------------

@@ -9,8 +9,11 @@ fn bin() -> Command {
     command
 }
 
+/// A path of its own for every call, since the tests run in parallel threads of one process
 fn scratch(tag: &str) -> PathBuf {
-    let path = std::env::temp_dir().join(format!("eisen-cli-{}-{}", tag, std::process::id()));
+    static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    let path = std::env::temp_dir().join(format!("eisen-cli-{}-{}-{}", tag, std::process::id(), call));
     let _ = std::fs::remove_dir_all(&path);
     path
 }

@@ -144,7 +144,8 @@ MIRROR_FROM ?= $(REPORT)
 PAIR_FROM ?= $(REPORT)
 ARRAY_FROM ?= $(REPORT)
 
-# A comparison listed as miss:sizing:NAME in signoff/pending is reported and does not fail.
+# A comparison listed as miss:sizing:NAME in signoff/pending is reported and does not fail; any
+# other error of it, such as a report without the figure, still fails.
 # On the signoff report, a listed one that now passes fails, so that its row is dropped; the
 # listed miss is about the report's 40 samples, so another run that passes only says so.
 compared = if output=$$($(2) 2>&1); then \
@@ -153,7 +154,7 @@ compared = if output=$$($(2) 2>&1); then \
 	    if [ "$(3)" = "$(REPORT)" ]; then echo "error: miss:sizing:$(1) passes now: drop its row" >&2; exit 1; fi; \
 	    echo "passes on $(3), listed as miss:sizing:$(1) for the signoff report"; \
 	  fi; \
-	elif grep -q '^miss:sizing:$(1) ' signoff/pending && ! grep -q '^error: .*: no number for figure' <<< "$$output"; then \
+	elif grep -q '^miss:sizing:$(1) ' signoff/pending && grep -q '^error: measured .*, beyond [0-9]* %$$' <<< "$$output"; then \
 	  sed 's/^error: /listed miss miss:sizing:$(1): /' <<< "$$output"; \
 	else echo "$$output" >&2; exit 1; fi
 

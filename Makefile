@@ -13,7 +13,7 @@ CARGO   ?= cargo
 BIN     := target/release/eisen-loom
 CONF    := signoff/prims.toml
 XCONF   := signoff/prims-crossings.toml
-BENCHES := isrc_dc isrc_rout mirror_dc pair_dc array_dc
+BENCHES := isrc_dc isrc_rout mirror_dc pair_dc array_dc string_dc gtrim_dc mim_ac mim_min_ac
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.toml)
 CORNER  ?= tt
@@ -22,7 +22,8 @@ N       ?= 40
 SRC := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 VIEWS := build/isrc_cas/isrc_cas.gds build/isrc_cas_2x2/isrc_cas_2x2.gds build/mos_nf4/mos_nf4.gds build/mos_min/mos_min.gds \
 	build/ring/ring.gds build/pair/pair.gds build/mirror_1to4/mirror_1to4.gds \
-	build/array4x4/array4x4.gds build/array16x16/array16x16.gds
+	build/array4x4/array4x4.gds build/array16x16/array16x16.gds \
+	build/string32/string32.gds build/string32_base234/string32_base234.gds build/mim/mim.gds build/mim_min/mim_min.gds
 
 # matched arrays that the library's guard-ring rule reads
 RULE_GDS := build/array4x4/array4x4.gds build/array16x16/array16x16.gds
@@ -32,7 +33,7 @@ PYTHON   := $(or $(PYTHON_EXE),python3)
 MIRROR_SIZE := --ratio 1:4 --w 3 --l 12
 PAIR_SIZE   := --dev pfet_01v8 --units 4 --w 4 --l 2
 
-.PHONY: all setup drc lvs pex corners bench crossings mc rules rules-test study check test signoff sizing-check sizing-compare clean
+.PHONY: all setup cases drc lvs pex corners bench crossings mc rules rules-test study check test signoff sizing-check sizing-compare clean
 
 all: $(VIEWS)
 
@@ -78,6 +79,22 @@ build/array4x4/array4x4.gds: $(BIN) sizing/nfet_01v8_mismatch.tsv
 
 build/array16x16/array16x16.gds: $(BIN) sizing/nfet_01v8_mismatch.tsv
 	$(BIN) array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas --out build/array16x16
+
+build/string32/string32.gds: $(BIN)
+	$(BIN) prim string --dev res_high_po --taps 32 --out build/string32
+
+build/string32_base234/string32_base234.gds: $(BIN)
+	$(BIN) prim string --dev res_high_po --taps 32 --base 234 --out build/string32_base234
+
+build/mim/mim.gds: $(BIN)
+	$(BIN) prim mim --c 2p --out build/mim
+
+build/mim_min/mim_min.gds: $(BIN)
+	$(BIN) prim mim --c 50f --name mim_min --out build/mim_min
+
+# the string's committed case, SPICE and LEF (git ignores its GDS)
+cases: $(BIN)
+	$(BIN) prim string --dev res_high_po --taps 32 --out tests/cases/gtrim
 
 # the library's own layout rules, on the written GDS
 rules: $(RULE_GDS)

@@ -45,11 +45,13 @@ pub struct Cell {
     pub netlist: Subckt,
     /// Command shown in view headers
     pub generator: String,
+    /// SPICE parameters that a bench reads, written beside the views
+    pub design: Option<String>,
 }
 
 impl Cell {
     pub fn new(name: &str, ports: &[&str], generator: &str) -> Cell {
-        Cell { name: name.to_string(), shapes: vec![], pins: vec![], notes: vec![], netlist: Subckt::new(name, ports), generator: generator.to_string() }
+        Cell { name: name.to_string(), shapes: vec![], pins: vec![], notes: vec![], netlist: Subckt::new(name, ports), generator: generator.to_string(), design: None }
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {

@@ -8,6 +8,7 @@ pub mod lef;
 pub mod lin;
 pub mod netlist;
 pub mod ngspice;
+pub mod passive;
 pub mod prim;
 pub mod sizing;
 pub mod tech;

@@ -10,14 +10,17 @@ use eisen_loom::error::{arg, Error, Result};
 use eisen_loom::geom::{nm, um, GRID_NM};
 use eisen_loom::prim::isrc::{self, IsrcSize};
 use eisen_loom::prim::matched;
+use eisen_loom::prim::mim::{self, MimSpec};
 use eisen_loom::prim::mirror::{self, Mirror};
 use eisen_loom::prim::mos;
 use eisen_loom::prim::pair::{self, Pair};
 use eisen_loom::prim::pattern::{self, Pattern};
 use eisen_loom::prim::ring::RingKind;
+use eisen_loom::prim::string::{self, StringSpec, Unit};
 use eisen_loom::tiler::array::unary_array;
 use eisen_loom::tiler::order::{self, Order};
 use eisen_loom::tiler::study::{self, GRADIENTS};
+use eisen_loom::passive::{Corner, Spread};
 use eisen_loom::{sizing, tech, views};
 
 // Takes numbers as text, so that each refusal names its argument and range, and lets a tile or
@@ -149,6 +152,54 @@ enum Primitive {
         l: String,
         /// Cell name
         #[arg(long, default_value = "pair")]
+        name: String,
+        /// Output folder (default build/NAME)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// A res_high_po string of equal units: taps one unit apart over a base (ports tN ... t0, bot, vss)
+    String {
+        /// Process kit
+        #[arg(long, default_value = "sky130")]
+        kit: String,
+        /// Device of the kit
+        #[arg(long, default_value = "res_high_po")]
+        dev: String,
+        /// Taps, one unit apart
+        #[arg(long, allow_negative_numbers = true)]
+        taps: String,
+        /// Units under the lowest tap
+        #[arg(long, default_value = "0", allow_negative_numbers = true)]
+        base: String,
+        /// Width of a unit, um: 0.35 or 0.69
+        #[arg(long, default_value = "0.35", allow_negative_numbers = true)]
+        w: String,
+        /// Body length of a unit, um
+        #[arg(long, default_value = "1", allow_negative_numbers = true)]
+        l: String,
+        /// Units in a row, odd (default: the tapped units, made odd)
+        #[arg(long, allow_negative_numbers = true)]
+        cols: Option<String>,
+        /// Cell name (default stringTAPS, or stringTAPS_baseBASE)
+        #[arg(long)]
+        name: Option<String>,
+        /// Output folder (default build/NAME)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// A cap_mim_m3_1 decoupling capacitor of square plates (ports top bot)
+    Mim {
+        /// Process kit
+        #[arg(long, default_value = "sky130")]
+        kit: String,
+        /// Device of the kit
+        #[arg(long, default_value = "cap_mim_m3_1")]
+        dev: String,
+        /// Capacitance at tt, with f or p: 500f, 2p
+        #[arg(long, allow_hyphen_values = true)]
+        c: String,
+        /// Cell name
+        #[arg(long, default_value = "mim")]
         name: String,
         /// Output folder (default build/NAME)
         #[arg(long)]
@@ -437,6 +488,85 @@ fn prim_pair(kit: KitArgs, units: String, rows: RowArgs, w: String, l: String, n
     write(&cell, out, &[format!("placement = {}", placement.text()), format!("centroid_offset_units = {} {}", dx, dy)])
 }
 
+/// Kit name, then the one device that a passive primitive draws
+fn check_passive(kit: &str, dev: &str, device: &str) -> Result<()> {
+    if !tech::KITS.contains(&kit) {
+        return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", kit, tech::KITS.join(", "))));
+    }
+    if dev != device {
+        return Err(arg("--dev", format!("unknown device '{}'; allowed: {}", dev, device)));
+    }
+    Ok(())
+}
+
+struct StringArgs {
+    taps: String,
+    base: String,
+    w: String,
+    l: String,
+    cols: Option<String>,
+}
+
+fn prim_string(kit: String, dev: String, asked: StringArgs, name: Option<String>, out: Option<PathBuf>) -> Result<()> {
+    check_passive(&kit, &dev, string::DEVICE)?;
+    let taps = whole("--taps", &asked.taps, string::MIN_TAPS, string::MAX_TAPS)?;
+    let base = whole("--base", &asked.base, 0, string::MAX_BASE)?;
+    let w_nm = asked.w.parse::<f64>().ok().filter(|w| w.is_finite()).map(nm).filter(|w| Unit::new(*w, eisen_loom::tech::rule::RES_L_MIN).is_ok());
+    let w_nm = w_nm.ok_or_else(|| arg("--w", format!("'{}' is not a width of the kit's res_high_po: {} um", asked.w, Unit::widths())))?;
+    let l_nm = length_nm("--l", &asked.l, eisen_loom::tech::rule::RES_L_MIN, string::MAX_L_NM)?;
+    let unit = Unit::new(w_nm, l_nm).map_err(|e| e.at_arg("--w/--l"))?;
+    let cols = asked.cols.as_deref().map(|text| whole("--cols", text, 1, string::MAX_COLUMNS)).transpose()?;
+    let spec = StringSpec::new(unit, taps, base, cols).map_err(|e| e.at_arg("--cols"))?;
+    let name = name.unwrap_or_else(|| spec.default_name());
+    check_name(&name)?;
+    let generator = format!("prim string --dev {} --taps {} --base {} --w {} --l {} --cols {}", dev, taps, base, asked.w, asked.l, spec.columns);
+    let mut cell = string::string(&name, &spec, &generator)?;
+    cell.design = Some(spec.design_text(&name, &generator));
+    let typical = Corner::TYPICAL;
+    write(&cell, out, &[
+        format!("units = {}", spec.units()),
+        format!("rows = {}", spec.rows()),
+        format!("columns = {}", spec.columns),
+        format!("unit_ohm_tt = {:.2}", unit.ohms(&typical)),
+        format!("total_ohm_tt = {:.1}", spec.total_ohms(&typical)),
+    ])
+}
+
+/// Farads from a value with f or p
+fn capacitance(text: &str) -> Result<f64> {
+    let wrong = || arg("--c", format!("'{}' is not a capacitance from 50f to 20p, written with f or p (500f, 2p)", text));
+    let body = text.strip_suffix('F').unwrap_or(text);
+    let (number, scale) = if let Some(number) = body.strip_suffix('f') {
+        (number, 1e-15)
+    } else if let Some(number) = body.strip_suffix('p') {
+        (number, 1e-12)
+    } else {
+        return Err(wrong());
+    };
+    let value = number.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(wrong)? * scale;
+    if !(mim::MIN_F * (1.0 - 1e-9)..=mim::MAX_F * (1.0 + 1e-9)).contains(&value) {
+        return Err(wrong());
+    }
+    Ok(value.clamp(mim::MIN_F, mim::MAX_F))
+}
+
+fn prim_mim(kit: String, dev: String, c: String, name: String, out: Option<PathBuf>) -> Result<()> {
+    check_passive(&kit, &dev, mim::DEVICE)?;
+    let farads = capacitance(&c)?;
+    check_name(&name)?;
+    let spec = MimSpec::for_farads(farads).map_err(|e| e.at_arg("--c"))?;
+    let generator = format!("prim mim --dev {} --c {}", dev, c);
+    let mut cell = mim::mim(&name, &spec, &generator)?;
+    cell.design = Some(spec.design_text(&name, &generator));
+    write(&cell, out, &[
+        format!("units = {}", spec.units),
+        format!("side_um = {}", um(spec.side_nm)),
+        format!("c_ff_cap_low = {:.2}", 1e15 * spec.farads(Spread::Low)),
+        format!("c_ff_cap_typical = {:.2}", 1e15 * spec.farads(Spread::Typical)),
+        format!("c_ff_cap_high = {:.2}", 1e15 * spec.farads(Spread::High)),
+    ])
+}
+
 /// Array rows, columns and unit
 fn array_unit(array: &ArrayArgs) -> Result<(u32, u32, Cell)> {
     let device = check_unit_kit(&array.kit)?;
@@ -568,6 +698,8 @@ fn run(cli: Cli) -> Result<()> {
             Primitive::Mos { kit, w, l, nf, name, ring, out } => prim_mos(kit, w, l, nf, name, ring, out),
             Primitive::Mirror { kit, ratio, rows, w, l, name, out } => prim_mirror(kit, ratio, rows, w, l, name, out),
             Primitive::Pair { kit, units, rows, w, l, name, out } => prim_pair(kit, units, rows, w, l, name, out),
+            Primitive::String { kit, dev, taps, base, w, l, cols, name, out } => prim_string(kit, dev, StringArgs { taps, base, w, l, cols }, name, out),
+            Primitive::Mim { kit, dev, c, name, out } => prim_mim(kit, dev, c, name, out),
         },
         Command::Array { command } => match command {
             ArrayCommand::Unary { array, order, name, out } => array_unary(array, order, name, out),

@@ -8,6 +8,10 @@ use crate::error::{Error, Result};
 pub enum Device {
     /// Kit transistor, W summed over `nf` fingers, `m` counted by LVS too
     Mos { name: String, model: String, drain: String, gate: String, source: String, bulk: String, w_nm: i64, l_nm: i64, nf: u32, m: u32 },
+    /// Kit resistor whose model names its width: two ends and the body
+    Res { name: String, model: String, ends: [String; 2], body: String, l_nm: i64 },
+    /// Kit MiM capacitor, top plate first
+    Cap { name: String, model: String, top: String, bottom: String, w_nm: i64, l_nm: i64 },
     /// Project subcircuit instance
     /// Repeat the instance rather than use `m=`, which ngspice can drop silently on a subcircuit.
     Instance { name: String, subckt: String, nets: Vec<String> },
@@ -16,13 +20,15 @@ pub enum Device {
 impl Device {
     pub fn name(&self) -> &str {
         match self {
-            Device::Mos { name, .. } | Device::Instance { name, .. } => name,
+            Device::Mos { name, .. } | Device::Res { name, .. } | Device::Cap { name, .. } | Device::Instance { name, .. } => name,
         }
     }
 
     pub fn nets(&self) -> Vec<&str> {
         match self {
             Device::Mos { drain, gate, source, bulk, .. } => vec![drain, gate, source, bulk],
+            Device::Res { ends, body, .. } => vec![&ends[0], &ends[1], body],
+            Device::Cap { top, bottom, .. } => vec![top, bottom],
             Device::Instance { nets, .. } => nets.iter().map(|net| net.as_str()).collect(),
         }
     }
@@ -94,6 +100,12 @@ impl Subckt {
             match device {
                 Device::Mos { name, model, drain, gate, source, bulk, w_nm, l_nm, nf, m } => {
                     writeln!(text, "X{} {} {} {} {} {} W={} L={} nf={} m={}", name, drain, gate, source, bulk, model, fmt_um(*w_nm), fmt_um(*l_nm), nf, m).unwrap();
+                }
+                Device::Res { name, model, ends, body, l_nm } => {
+                    writeln!(text, "X{} {} {} {} {} L={}", name, ends[0], ends[1], body, model, fmt_um(*l_nm)).unwrap();
+                }
+                Device::Cap { name, model, top, bottom, w_nm, l_nm } => {
+                    writeln!(text, "X{} {} {} {} W={} L={}", name, top, bottom, model, fmt_um(*w_nm), fmt_um(*l_nm)).unwrap();
                 }
                 Device::Instance { name, subckt, nets } => {
                     writeln!(text, "X{} {} {}", name, nets.join(" "), subckt).unwrap();

@@ -30,11 +30,20 @@ pub const MCON: Layer = Layer { name: "mcon", gds: (67, 44), pin: None, lef: Non
 pub const MET1: Layer = Layer { name: "met1", gds: (68, 20), pin: Some((68, 16)), lef: Some("met1") };
 pub const VIA1: Layer = Layer { name: "via1", gds: (68, 44), pin: None, lef: None };
 pub const MET2: Layer = Layer { name: "met2", gds: (69, 20), pin: Some((69, 16)), lef: Some("met2") };
+pub const MET3: Layer = Layer { name: "met3", gds: (70, 20), pin: Some((70, 16)), lef: Some("met3") };
+pub const VIA3: Layer = Layer { name: "via3", gds: (70, 44), pin: None, lef: None };
+pub const MET4: Layer = Layer { name: "met4", gds: (71, 20), pin: Some((71, 16)), lef: Some("met4") };
+
+// Precision poly resistor and MiM layers [MAG calma, KL polygons]
+pub const POLYRES: Layer = Layer { name: "polyres", gds: (66, 13), pin: None, lef: None };
+pub const RPM: Layer = Layer { name: "rpm", gds: (86, 20), pin: None, lef: None };
+pub const CAPM: Layer = Layer { name: "capm", gds: (89, 44), pin: None, lef: None };
 
 /// Matched-array marker of the tiler, read by neither deck [KL polygons(81, 79)]
 pub const AREAID_ANALOG: Layer = Layer { name: "areaid.analog", gds: (81, 79), pin: None, lef: None };
 
-pub const ALL_LAYERS: &[Layer] = &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, AREAID_ANALOG];
+pub const ALL_LAYERS: &[Layer] =
+    &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, MET3, VIA3, MET4, POLYRES, RPM, CAPM, AREAID_ANALOG];
 
 /// Matched-array marker text
 pub const MATCHED_ARRAY: &str = "matched_array";
@@ -149,6 +158,43 @@ pub mod rule {
     /// Drawn: cuts of a bar stand this far past the inner corner, so that the cuts of two bars
     /// keep licon.2 and ct.2 across the corner
     pub const RING_CUT_FROM_CORNER: i64 = 120;
+
+    // Precision poly resistor res_high_po
+    /// Head licon 0.19 x 2.0 (licon.1b, licon.1c [MAG]) with poly 0.08 around it: 2.16 of head
+    /// poly at each end (xpc extension [MAG])
+    pub const RES_LICON_W: i64 = 190;
+    pub const RES_LICON_L: i64 = 2000;
+    pub const RES_HEAD: i64 = RES_LICON_L + 2 * POLY_ENC_LICON;
+    /// Between precision resistors, poly.2 [MAG]
+    pub const RES_SPACE: i64 = 210;
+    /// rpm.3 around the resistor poly [MAG rpm_generate]; npc around it [MAG cifoutput NPC]
+    pub const RPM_ENC_POLY: i64 = 200;
+    pub const NPC_ENC_RES: i64 = 95;
+    /// Least body length, lmin of the kit's generator [MAG tcl]
+    pub const RES_L_MIN: i64 = 500;
+    /// Drawn: rows of strips this far apart, poly end to poly end
+    pub const RES_ROW_GAP: i64 = 300;
+    /// Drawn: ring this far outside the RPM, so that the two psdm stay 0.38 apart (psd.2)
+    pub const RES_RING_GAP: i64 = 600;
+
+    // MiM capacitor cap_mim_m3_1
+    /// capm.1 width 1.0 and capm.2a spacing 0.84 [KL]; drawn sides from 2 to 30 um and 1.2 apart,
+    /// the limits and spacing of the kit's generator [MAG tcl]
+    pub const CAPM_MIN_SIDE: i64 = 2000;
+    pub const CAPM_MAX_SIDE: i64 = 30_000;
+    pub const CAPM_SPACE: i64 = 1200;
+    /// Drawn: met3 0.2 around capm (capm.3 0.14 [KL])
+    pub const MET3_ENC_CAPM: i64 = 200;
+    /// Drawn: top-plate met4 0.195 inside capm, enclosing via3 by 0.105 (m4.3 0.065 [KL])
+    pub const MET4_IN_CAPM: i64 = 195;
+    pub const MET4_ENC_VIA3: i64 = 105;
+    /// via3.1 0.2, via3.2 0.2 [KL]; drawn 0.3 inside capm (capm.4 0.14 [KL])
+    pub const VIA3: i64 = 200;
+    pub const VIA3_PITCH: i64 = 400;
+    pub const VIA3_IN_CAPM: i64 = 300;
+    /// Drawn: top-plate bar, two via3 wide, and the bottom plate's pin strip
+    pub const MIM_BAR_W: i64 = 1000;
+    pub const MIM_PIN_STRIP: i64 = 1000;
 
     pub const GRID: i64 = crate::geom::GRID_NM;
 }

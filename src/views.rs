@@ -6,13 +6,16 @@ use std::path::{Path, PathBuf};
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 
-/// Writes the SPICE, GDS and LEF views, all three or none
+/// Writes the SPICE, GDS and LEF views and any design values, all or none
 pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
     // Views and file names
     let spice = cell.netlist.to_spice(&cell.generator)?;
     let gds = crate::gds::to_bytes(cell)?;
     let lef = crate::lef::to_string(cell)?;
-    let views: [(&str, Vec<u8>); 3] = [("spice", spice.into_bytes()), ("gds", gds), ("lef", lef.into_bytes())];
+    let mut views: Vec<(&str, Vec<u8>)> = vec![("spice", spice.into_bytes()), ("gds", gds), ("lef", lef.into_bytes())];
+    if let Some(design) = &cell.design {
+        views.push(("design.spice", design.clone().into_bytes()));
+    }
     let io_error = |path: &Path, e: std::io::Error| Error::File(path.display().to_string(), e.to_string());
     let targets: Vec<PathBuf> = views.iter().map(|(extension, _)| out.join(format!("{}.{}", cell.name, extension))).collect();
     let temporaries: Vec<PathBuf> = views.iter().map(|(extension, _)| out.join(format!(".{}.{}.tmp", cell.name, extension))).collect();

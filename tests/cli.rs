@@ -412,3 +412,56 @@ fn an_odd_pair_names_the_patterns_that_work() {
     let (_, errors) = run(&["prim", "mirror", "--ratio", "3:5", "--pattern", "cc"]);
     assert!(errors[0].contains("make one count even") || errors[0].contains("patterns that centre it"), "{}", errors[0]);
 }
+
+#[test]
+fn string_and_mim_refusals() {
+    println!("prim string");
+    refused(&["prim", "string", "--taps", "32", "--kit", "nokit"], "--kit");
+    refused(&["prim", "string", "--taps", "32", "--dev", "nfet_01v8"], "--dev");
+    refused(&["prim", "string"], "--taps");
+    for taps in ["1", "65", "0", "-3", "abc", "2.5", ""] {
+        refused(&["prim", "string", "--taps", taps], "--taps");
+    }
+    refused(&["prim", "string", "--taps", "32", "--base", "1001"], "--base");
+    refused(&["prim", "string", "--taps", "32", "--base", "-1"], "--base");
+    for w in ["0.5", "1.41", "0.345", "nan", "x"] {
+        refused(&["prim", "string", "--taps", "32", "--w", w], "--w");
+    }
+    for l in ["0.495", "100.005", "0.5025", "-1"] {
+        refused(&["prim", "string", "--taps", "32", "--l", l], "--l");
+    }
+    for cols in ["0", "4", "256", "257"] {
+        refused(&["prim", "string", "--taps", "32", "--cols", cols], "--cols");
+    }
+    refused(&["prim", "string", "--taps", "32", "--name", "bad-name"], "--name");
+
+    println!("prim mim");
+    refused(&["prim", "mim", "--c", "2p", "--kit", "nokit"], "--kit");
+    refused(&["prim", "mim", "--c", "2p", "--dev", "res_high_po"], "--dev");
+    refused(&["prim", "mim"], "--c");
+    for c in ["49f", "20.1p", "2", "2e-12", "p", "-2p", "nanp", "2n", ""] {
+        refused(&["prim", "mim", "--c", c], "--c");
+    }
+}
+
+#[test]
+fn string_and_mim_at_their_limits_are_drawn() {
+    drawn(&["prim", "string", "--taps", "2"]);
+    drawn(&["prim", "string", "--taps", "64", "--base", "1000", "--w", "0.69", "--l", "0.5", "--cols", "255"]);
+    drawn(&["prim", "string", "--taps", "33", "--l", "100", "--cols", "1"]);
+    drawn(&["prim", "mim", "--c", "50f"]);
+    drawn(&["prim", "mim", "--c", "20p"]);
+    drawn(&["prim", "mim", "--c", "20pF"]);
+}
+
+#[test]
+fn string_and_mim_write_their_design_values() {
+    let out = scratch("design");
+    let (code, errors) = run(&["prim", "string", "--taps", "4", "--base", "2", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{:?}", errors);
+    assert_eq!(files_in(&out), ["string4_base2.design.spice", "string4_base2.gds", "string4_base2.lef", "string4_base2.spice"]);
+    let design = std::fs::read_to_string(out.join("string4_base2.design.spice")).unwrap();
+    assert!(design.contains(".param design_units = 5\n"), "{}", design);
+    assert!(design.contains(".func design_unit_ohm(t) {"), "{}", design);
+    std::fs::remove_dir_all(&out).unwrap();
+}

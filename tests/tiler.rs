@@ -242,7 +242,7 @@ fn instances(cell: &eisen_loom::cell::Cell) -> Vec<(String, Vec<String>)> {
         .iter()
         .map(|device| match device {
             Device::Instance { name, nets, .. } => (name.clone(), nets.clone()),
-            Device::Mos { name, .. } => panic!("{} is a bare transistor in the array", name),
+            other => panic!("{} is a bare device in the array", other.name()),
         })
         .collect()
 }

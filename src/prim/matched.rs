@@ -365,7 +365,7 @@ fn merge(cell: &mut Cell, device: &NetDevice) -> Result<()> {
             *first_w += w_nm;
             *first_nf += nf;
         }
-        Some(NetDevice::Instance { .. }) => return Err(Error::Layout(format!("{} is an instance", name))),
+        Some(_) => return Err(Error::Layout(format!("{} is no transistor", name))),
     }
     Ok(())
 }

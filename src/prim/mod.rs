@@ -3,8 +3,10 @@
 pub mod contact;
 pub mod isrc;
 pub mod matched;
+pub mod mim;
 pub mod mirror;
 pub mod mos;
 pub mod pair;
 pub mod pattern;
 pub mod ring;
+pub mod string;

@@ -143,7 +143,7 @@ impl Stack {
                     *w_nm += self.w_nm;
                     *nf += 1;
                 }
-                Some(NetDevice::Instance { .. }) => unreachable!("a strip makes transistors only"),
+                Some(_) => unreachable!("a strip makes transistors only"),
             }
         }
         Ok(devices)

@@ -170,8 +170,9 @@ pub mod rule {
     /// rpm.3 around the resistor poly [MAG rpm_generate]; npc around it [MAG cifoutput NPC]
     pub const RPM_ENC_POLY: i64 = 200;
     pub const NPC_ENC_RES: i64 = 95;
-    /// Least body length, lmin of the kit's generator [MAG tcl]
-    pub const RES_L_MIN: i64 = 500;
+    /// Least body length: Magic takes 0.08 of it into each head's contact region and wants 0.35
+    /// of resistor left (P+ poly.1a [MAG])
+    pub const RES_L_MIN: i64 = 510;
     /// Drawn: rows of strips this far apart, poly end to poly end
     pub const RES_ROW_GAP: i64 = 300;
     /// Drawn: ring this far outside the RPM, so that the two psdm stay 0.38 apart (psd.2)

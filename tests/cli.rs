@@ -427,7 +427,7 @@ fn string_and_mim_refusals() {
     for w in ["0.5", "1.41", "0.345", "nan", "x"] {
         refused(&["prim", "string", "--taps", "32", "--w", w], "--w");
     }
-    for l in ["0.495", "100.005", "0.5025", "-1"] {
+    for l in ["0.505", "100.005", "0.5125", "-1"] {
         refused(&["prim", "string", "--taps", "32", "--l", l], "--l");
     }
     for cols in ["0", "4", "256", "257"] {
@@ -447,7 +447,7 @@ fn string_and_mim_refusals() {
 #[test]
 fn string_and_mim_at_their_limits_are_drawn() {
     drawn(&["prim", "string", "--taps", "2"]);
-    drawn(&["prim", "string", "--taps", "64", "--base", "1000", "--w", "0.69", "--l", "0.5", "--cols", "255"]);
+    drawn(&["prim", "string", "--taps", "64", "--base", "1000", "--w", "0.69", "--l", "0.51", "--cols", "255"]);
     drawn(&["prim", "string", "--taps", "33", "--l", "100", "--cols", "1"]);
     drawn(&["prim", "mim", "--c", "50f"]);
     drawn(&["prim", "mim", "--c", "20p"]);

@@ -118,8 +118,8 @@ fn string_values_are_refused_past_each_limit() {
     assert!(StringSpec::new(unit, 32, 1001, None).is_err());
     assert!(StringSpec::new(unit, 32, 0, Some(4)).is_err());
     assert!(StringSpec::new(unit, 32, 0, Some(257)).is_err());
-    assert!(Unit::new(690, 500).is_ok());
-    assert!(Unit::new(690, 495).is_err());
+    assert!(Unit::new(690, 510).is_ok());
+    assert!(Unit::new(690, 505).is_err());
     assert!(Unit::new(350, 100_005).is_err());
     assert!(Unit::new(500, 1000).is_err());
     assert!(Unit::new(1410, 1000).is_err());

@@ -39,7 +39,16 @@ Review of the plan
      - The gain-trim string gave 6.25 % steps and turned the DAC off at code 0.
      - high
      - A base of 234 units under a 32-tap string, R_set of 250 units.
-     - Open. Lands with the string primitive (string32) and the gain trim.
+     - The string's half holds. string32_base234, 234 units under 32 taps of the same drawn
+       res_high_po unit with its heads, read v(t0)/v(t16) = 0.9360 and v(t31)/v(t16) = 1.0600 at
+       all five corners, a largest step of 0.400 % of v(t16) and a least step of 1.000 of the mean
+       step, on the extracted cell (rows gtrim_gain_0, gtrim_gain_31, gtrim_step_max and
+       gtrim_string_step, ``signoff run signoff/prims.toml -v``, commit 4edbe2b, 2026-12-22).
+       t16 stands 250 units up, where R_set's voltage sits. Over 40 mismatch samples at tt
+       v(t0)/v(t16) ran from 0.93457 to 0.93746 and the largest step from 0.420 to 0.454 %
+       (``signoff sim signoff/prims.toml gtrim_dc --corner tt --samples 40``, commit 11d3091).
+       Open for the rest: the op-amp, R_set, the master current at codes 0, 16 and 31 and the
+       supply at code 31 land with txdac8_bias.
    * - R4
      - The settling meter's reference used the wrong LSB.
      - medium
@@ -496,3 +505,68 @@ random draw of accepted cells (seed 5521) and by a random draw of mutations of t
        long (five units each at L 12 um).
      - build/pair/pair.spice of commit 7131680 (``XMD s s s b ... W=16 L=2 nf=4``), and the hand
        calculations in the pair datasheet.
+
+
+Review of the string and MiM primitives
+---------------------------------------
+
+Found while the string and the MiM capacitor were drawn, run through signoff and swept over sizes.
+The part's issue asks for this record in docs/review.md; the project keeps its one review table
+here, with all documents in doc/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The tap-short fault as first drawn, met1 from tap 15 to tap 16 in the layout alone, caught
+       nothing: signoff refused to extract string32 ("the ports t16 and t15 are shorted"), so
+       string_step got no value in any run. A short between two ports cannot reach a simulated
+       row unless the netlist carries it too.
+     - medium
+     - The patch shorts the taps in both views: a piece of the met1 is marked as the kit's met1
+       resistor, which Magic extracts and the netlist holds as a device of a fraction of an ohm.
+     - ``signoff run signoff/prims.toml -v``, commit 4edbe2b, 2026-12-22: gtrim_tap_short caught
+       by string_step, 5.2e-5 at ff_cold against at least 0.5.
+   * - S2
+     - A met4 top plate over all of capm, as the kit's generator draws it, gave 86.6 fF of wiring
+       from top to bot on 2 pF (4.3 %): Magic counts met4 over met3 at 0.084 fF/um2 although the
+       capm plate lies between them. At cap low that is 1.7648 pF and 91 fF with the top's
+       capacitance to the substrate, +5.2 % against the 5 % row (from the extracted capacitances,
+       not simulated).
+     - medium
+     - The top plates are contacted by a met4 bar 1 um wide across each row. It leaves 10 fF.
+     - Row mim_c: +0.51 to +0.64 % at the five corners (same run).
+   * - S3
+     - Small capacitors read high, since the wiring hardly shrinks with the plate: 10 fF read
+       +6.60 % at cap low and 20 fF +4.75 %.
+     - medium
+     - ``prim mim`` takes 50 fF at least, which read +3.02 % at cap low.
+     - mim_min (50 fF) in signoff/prims.toml with row mim_min_c: +2.24 to +3.02 % (same run).
+       The sweep of 10 fF to 500 fF is in the guide Resistor strings and MiM capacitors.
+   * - S4
+     - A body of 0.5 um, the least of the kit's generator, failed Magic's P+ poly.1a at both
+       widths: with POLYRES over the body alone, Magic takes 0.08 um of it into each head's
+       contact region and leaves 0.34 um of resistor against 0.35.
+     - low
+     - The least body length is 0.51 um.
+     - tests/cli.rs refuses 0.505 um. W 0.35 and 0.69 um at L 0.51 um are clean in DRC and LVS in
+       a scratch run, with thirteen other sizes of string and capacitor (2026-12-22, commit
+       11d3091).
+   * - S5
+     - The plan bounds the highest tap, code 31, at ss_cold as the high resistor corner. The
+       res_high_po body's temperature coefficient is positive (0.514e-3 per K), so the unit is
+       highest hot: 2240 ohm at ss_hot against 2117 ohm at ss_cold (W 0.35 um, L 1 um), and
+       2378 ohm at the crossing x_ff_hot_rchigh, where ff's narrower poly adds to the high sheet.
+     - medium
+     - None here. The bias block checks the op-amp's input range at ss_cold with the tap voltage
+       of the highest unit over the corners and crossings: for this unit, iref x 265 x 2378 ohm
+       at most 0.5 V gives iref at most 0.79 uA.
+     - Open. string_dc at the five corners (same run as S1) and at the crossings (``make
+       crossings``, commit 4edbe2b, 2026-12-22, in Crossing corners of the primitives). Lands
+       with txdac8_bias.

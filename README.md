@@ -19,11 +19,16 @@ current-steering DAC that feeds a current-mode up-conversion mixer.
 | mirror_1to4 | `target/release/eisen-loom prim mirror --dev nfet_01v8 --ratio 1:4 --pattern abba --dummies 1 --ring p` | a 1:4 nfet_01v8 mirror in abba order inside a p+ guard ring |
 | array4x4 | `target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas` | 15 unary segments of one isrc_cas in q2-walk order, a ring of dummy units and a p+ guard ring |
 | array16x16 | `target/release/eisen-loom array unary --rows 16 --cols 16 --order q2-walk --cell isrc_cas` | the unit array of txdac8: 255 units in 15 unary segments of 16 and binary bits of 8, 4, 2 and 1 |
+| string32 | `target/release/eisen-loom prim string --dev res_high_po --taps 32` | a res_high_po string of 31 equal units with 32 taps, dummies at the row ends and a p+ ring |
+| string32_base234 | `target/release/eisen-loom prim string --dev res_high_po --taps 32 --base 234` | the gain trim's string: 234 units under the 32 taps |
+| mim | `target/release/eisen-loom prim mim --c 2p` | a 2 pF cap_mim_m3_1 decoupling capacitor of two plates |
+| mim_min | `target/release/eisen-loom prim mim --c 50f --name mim_min` | the smallest capacitor the generator draws |
 
-All nine pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
+All thirteen pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen),
 extraction and the LEF check in `make signoff`. The rows and their figures are in the datasheets of
-isrc_cas, pair, mirror_1to4 and array4x4 in doc/. The guides Guard rings, matched pairs and
-ratioed mirrors and Unary current-source arrays tell how they are drawn, and Gradient study of the
+isrc_cas, pair, mirror_1to4 and array4x4 in doc/, and in the guide Resistor strings and MiM
+capacitors for the strings and capacitors. The guides Guard rings, matched pairs and ratioed
+mirrors and Unary current-source arrays tell how the others are drawn, and Gradient study of the
 placement orders compares the orders of the tiler. Everything that is not built or not met yet
 stands as a row in signoff/pending, which CI prints.
 
@@ -77,6 +82,8 @@ serde_json (reading signoff's report.json strictly, a repeated key being an erro
     target/release/eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4
     target/release/eisen-loom prim mirror --ratio 1:4 --pattern abba --dummies 1 --ring p --w 3 --l 12
     target/release/eisen-loom prim pair --units 4 --pattern cc --dummies 1 --ring p --w 4 --l 2
+    target/release/eisen-loom prim string --dev res_high_po --taps 32 --base 234
+    target/release/eisen-loom prim mim --c 2p
     target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas
     target/release/eisen-loom array study --rows 16 --cols 16
     target/release/eisen-loom sizing unit
@@ -90,9 +97,9 @@ and the same after a command list every option with its default.
 | option | commands | default | allowed |
 |---|---|---|---|
 | `--kit` | all | sky130 | sky130 |
-| `--dev` | all | nfet_01v8 | nfet_01v8 or pfet_01v8; isrc_cas and its arrays take nfet_01v8 only |
+| `--dev` | all | nfet_01v8; prim string res_high_po, prim mim cap_mim_m3_1 | nfet_01v8 or pfet_01v8; isrc_cas and its arrays take nfet_01v8 only; prim string and prim mim their one device |
 | `--out` | prim, array unary | build/NAME | a folder that can be written |
-| `--name` | prim mos, pair, mirror, array unary | mos, pair, mirror_MtoN, arrayROWSxCOLS | letters, digits and _ |
+| `--name` | prim mos, pair, mirror, string, mim, array unary | mos, pair, mirror_MtoN, stringN or stringN_baseB, mim, arrayROWSxCOLS | letters, digits and _ |
 | `--w`, `--l` | prim mos, pair, mirror | pair 4 and 2, mirror 3 and 12 um | W 0.42 to 100 um, L 0.15 to 100 um, on the 0.005 um grid |
 | `--nf` | prim mos | 1 | 1 to 100 fingers |
 | `--l2` | prim isrc | 1.0 um | 0.33 to 100 um, the cascode |
@@ -105,11 +112,15 @@ and the same after a command list every option with its default.
 | `--ring` | prim mos, pair, mirror | none | p for nfet_01v8, n for pfet_01v8 |
 | `--rows`, `--cols` | array | none | 2, 4, 8 or 16, with at least 16 places |
 | `--order` | array unary | q2-walk | row, abab, abba, cc or q2-walk |
+| `--taps`, `--base` | prim string | none, 0 | 2 to 64 taps, 0 to 1000 units under them |
+| `--w`, `--l`, `--cols` | prim string | 0.35, 1 um, the tapped units made odd | W 0.35 or 0.69 um, L 0.51 to 100 um, an odd 1 to 255 units a row |
+| `--c` | prim mim | none | 50f to 20p, with f or p |
 
 A strip or row longer than its end taps reach under the kit's latch-up rule needs `--ring`. Bad
 input gets a one-line error that names the argument and what is allowed, exit status 2, and no
 file. A command writes all three views or none of them, and prints nothing when it cannot write
-them.
+them. prim string and prim mim also write NAME.design.spice, the value they designed for, which
+their benches read.
 
 | make target | what it runs |
 |---|---|
@@ -121,18 +132,19 @@ them.
 | `make study` | the gradient study of the placement orders on the 16 x 16 array |
 | `make crossings` | every bench at the eight crossing corners, outside CI, with a summary of the rows met and missed (doc/crossings.md) |
 | `make sizing-check` | the sizing's predictions against the mismatch rows of the last `make signoff` |
+| `make cases` | the committed case tests/cases/gtrim (string32's SPICE, LEF and design values) |
 | `make setup` | the checks and the install of cargo described above |
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (contact, mos, isrc, ring, pattern, matched, mirror, pair), tiler (order, array, study), lin, sizing, ngspice |
+| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (contact, mos, isrc, ring, pattern, matched, mirror, pair, string, mim), tiler (order, array, study), passive (the kit's resistor and MiM formulas), lin, sizing, ngspice |
 | rules/ | the library's own layout rule in KLayout Python, guard_ring.py, and its tests |
 | sizing/ | the two mismatch measurement scripts and their fixtures, which the sizing reads |
 | benches/ | the ngspice decks of the primitives' rows |
 | signoff/ | prims.toml, the crossing corners, their wrapper and the summary of their runs, the locked limits, the pending list |
-| tests/ | cargo tests, their fixtures and the planted faults |
+| tests/ | cargo tests, their fixtures, the committed case tests/cases/gtrim and the planted faults |
 | doc/ | the review table (doc/design_review.rst), the guides, the datasheets, the crossings and the txdac8 switch interface |
 
 Generated views (build/, GDS, extraction output, logs) are never committed.

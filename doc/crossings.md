@@ -37,18 +37,23 @@ This builds the views (`make all`), then runs at each crossing
 | mirror_dc | extracted, parasitics "rc" | `ratio`, `ratio_err_pct`, `iout_ua`, `vin_v`, `vout_v`, `rout_mohm`, and 40 mismatch samples |
 | pair_dc | extracted, parasitics "rc" | `vos_mv`, `ia_ua`, `ib_ua`, `vs_v`, over 40 mismatch samples |
 | array_dc | extracted, parasitics "rc" | `iu_ua`, `mean_ua`, `dev_max_pct`, `vbn_v`, `i1` to `i15`, and 40 mismatch samples |
+| string_dc | extracted, parasitics "c" | `step_min_rel`, `step_max_rel`, `r_total_kohm`, `r_design_kohm`, `r_err_pct`, `v_t1_mv`, `v_t16_mv`, `v_t31_mv` |
+| gtrim_dc | extracted, parasitics "c" | `step_min_rel`, `step_max_pct`, `gain_0`, `gain_31`, `r_total_kohm`, `r_design_kohm`, `r_err_pct` |
+| mim_ac, mim_min_ac | extracted, parasitics "c" | `c_pf`, `c_design_pf`, `c_err_pct` |
 
 It prints a line `== BENCH at CORNER` before each run and `== exit N` after it, and writes all of
 it to build/crossings.txt. signoff sim exits 1 when ngspice fails or a row of the cell is missed.
-The target runs all 48, then prints a summary (signoff/crossings-summary.awk, also kept in
+The target runs all 80, then prints a summary (signoff/crossings-summary.awk, also kept in
 build/crossings-summary.txt) that counts the runs and the rows met, names every failed run and
 every missed row, and fails if there is one.
 
 | run | summary |
 |---|---|
 | `make crossings`, commit 1638928, 2026-12-22, 8 cores shared with other work | crossings: 48 runs in 202 s, 0 failed; 64 rows, 64 met, 0 missed |
+| `make crossings`, commit 4edbe2b, 2026-12-22, 8 cores shared with other work | crossings: 80 runs in 212 s, 0 failed; 136 rows, 136 met, 0 missed |
 
-That run repeated every figure of the tables below to the digits printed there.
+Both runs repeated every figure of the isrc_cas, mirror, pair and array tables below to the
+digits printed there.
 
 For one bench at one corner, you run for example
 
@@ -216,3 +221,33 @@ bench.
 No crossing misses a row of array4x4. The deviation stays at a tenth of its limit or less, and
 the sigma of one unit is that of isrc_cas alone (the isrc_dc table above) at the same crossing
 within 0.002 points.
+
+## The strings and the MiM capacitors
+
+The strings' and capacitors' benches ran in `make crossings` at commit 4edbe2b, 2026-12-22. The
+rows are string_step and gtrim_string_step (at least 0.5), string_r_total and gtrim_string_r_total
+(within 5 % of the design value), gtrim_gain_0, gtrim_gain_31 and gtrim_step_max, and mim_c and
+mim_min_c (within 5 % of the kit's formula). The guide Resistor strings and MiM capacitors
+describes the cells and benches.
+
+| corner | string32, t31 to t0 (kohm) | string32_base234, t31 to bot (kohm) | mim (pF) | mim against the formula (%) | mim_min against the formula (%) |
+|---|---|---|---|---|---|
+| x_ff_hot_lowv | 55.929 | 478.10 | 1.7762 | +0.64 | +3.02 |
+| x_ss_cold_highv | 65.617 | 560.92 | 2.2602 | +0.51 | +2.24 |
+| x_ss_cold_rclow | 49.837 | 426.02 | 1.7762 | +0.64 | +3.02 |
+| x_ff_hot_rchigh | 73.710 | 630.10 | 2.2602 | +0.51 | +2.24 |
+| x_sf_cold | 67.563 | 577.56 | 2.2602 | +0.51 | +2.24 |
+| x_sf_hot | 71.503 | 611.24 | 2.2602 | +0.51 | +2.24 |
+| x_fs_cold | 51.310 | 438.62 | 1.7762 | +0.64 | +3.02 |
+| x_fs_hot | 54.260 | 463.83 | 1.7762 | +0.64 | +3.02 |
+
+At every crossing the extracted strings equal their design values (within 1e-9 %), every step is
+the mean step, v(t0)/v(t16) is 0.9360, v(t31)/v(t16) 1.0600 and the largest step 0.400 % of
+v(t16). No crossing misses a row.
+
+The passive crossings move the string most. x_ff_hot_rchigh puts the high sheet resistance with
+the ff process's narrower poly (-5.5 nm) and 125 C, and gives 2378 ohm a unit, 6 % above the
+2240 ohm of the locked ss_hot and 21 % above tt. x_ss_cold_rclow gives the least, 1608 ohm. The
+bias block's bound on the highest tap, iref x 265 x Ru at the high corner, should take 2378 ohm
+for this unit, not ss_hot's. The capacitors follow the cap setting alone: every crossing repeats
+ss_cold's or ff_cold's figures.

@@ -299,3 +299,15 @@ fn mim_ac_reads_capacitance_not_twice_or_half_of_it() {
         assert!((values["c_err_pct"] - 100.0 * (drawn / designed - 1.0)).abs() < 1e-4);
     }
 }
+
+#[test]
+fn a_bench_without_its_design_values_fails() {
+    for (deck, cells) in [("string_dc.sp", ideal_string("string32", &[1000.0; 31], None)), ("mim_ac.sp", ".subckt mim top bot\nC1 top bot 2e-12\n.ends\n".to_string())] {
+        println!("{} without design values", deck);
+        let dir = scratch("nodesign");
+        std::fs::write(dir.join("deck.sp"), stand_in(deck, "", &cells)).unwrap();
+        let names: &[&str] = if deck == "mim_ac.sp" { &["c_err_pct"] } else { &["r_err_pct"] };
+        assert!(eisen_loom::ngspice::run(&dir, "deck.sp", names).is_err(), "{} ran without its design values", deck);
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

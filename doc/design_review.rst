@@ -102,8 +102,10 @@ Review of the plan
        cbe2697 in 117 s under ``taskset -c 0,1`` (49 s, 1 s, 65 s), 2026-12-21. With the tests
        of the guides and the crossings summary, commit f6eae93 ran in 60 s on 8 cores (cargo test
        22 s, signoff run 35 s) and in 142 s under ``taskset -c 0,1`` (61 s, 78 s), both in
-       ``env -i PATH=/usr/bin:/bin`` with an empty HOME, 2026-12-22. The cost model of the txdac8
-       benches lands with them.
+       ``env -i PATH=/usr/bin:/bin`` with an empty HOME, 2026-12-22. With the strings, the MiM
+       capacitors, their benches and the tap-short fault, commit 20c0776 ran in 66 s on 8 cores
+       (cargo test 25 s, signoff run 37 s) and in 150 s under ``taskset -c 0,1`` (59 s, 88 s),
+       the same way, 2026-12-22. The cost model of the txdac8 benches lands with them.
 
 Second review of the plan
 -------------------------

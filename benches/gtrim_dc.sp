@@ -50,7 +50,7 @@ let step_min_rel = vecmin(steps)/step_mean
 let step_max_pct = 100*vecmax(steps)/v(t16)
 let gain_0 = v(t0)/v(t16)
 let gain_31 = v(t31)/v(t16)
-let r_total_kohm = v(t31)/1e-6/1e3
+let r_total_kohm = v(t31)/@iref[dc]/1e3
 let r_design_kohm = v(rdesign)/1e3
 let r_err_pct = 100*(r_total_kohm/r_design_kohm - 1)
 print step_min_rel step_max_pct gain_0 gain_31 r_total_kohm r_design_kohm r_err_pct

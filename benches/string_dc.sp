@@ -47,7 +47,7 @@ let steps = vt[1,31] - vt[0,30]
 let step_mean = mean(steps)
 let step_min_rel = vecmin(steps)/step_mean
 let step_max_rel = vecmax(steps)/step_mean
-let r_total_kohm = v(t31)/1e-6/1e3
+let r_total_kohm = v(t31)/@iref[dc]/1e3
 let r_design_kohm = v(rdesign)/1e3
 let r_err_pct = 100*(r_total_kohm/r_design_kohm - 1)
 let v_t1_mv = 1e3*v(t1)

@@ -511,10 +511,10 @@ fn prim_string(kit: String, dev: String, asked: StringArgs, name: Option<String>
     check_passive(&kit, &dev, string::DEVICE)?;
     let taps = whole("--taps", &asked.taps, string::MIN_TAPS, string::MAX_TAPS)?;
     let base = whole("--base", &asked.base, 0, string::MAX_BASE)?;
-    let w_nm = asked.w.parse::<f64>().ok().filter(|w| w.is_finite()).map(nm).filter(|w| Unit::new(*w, eisen_loom::tech::rule::RES_L_MIN).is_ok());
+    let w_nm = asked.w.parse::<f64>().ok().filter(|w| w.is_finite()).map(nm).filter(|w| Unit::is_width(*w));
     let w_nm = w_nm.ok_or_else(|| arg("--w", format!("'{}' is not a width of the kit's res_high_po: {} um", asked.w, Unit::widths())))?;
-    let l_nm = length_nm("--l", &asked.l, eisen_loom::tech::rule::RES_L_MIN, string::MAX_L_NM)?;
-    let unit = Unit::new(w_nm, l_nm).map_err(|e| e.at_arg("--w/--l"))?;
+    let l_nm = length_nm("--l", &asked.l, tech::rule::RES_L_MIN, string::MAX_L_NM)?;
+    let unit = Unit::new(w_nm, l_nm).map_err(|e| e.at_arg("--l"))?;
     let cols = asked.cols.as_deref().map(|text| whole("--cols", text, 1, string::MAX_COLUMNS)).transpose()?;
     let spec = StringSpec::new(unit, taps, base, cols).map_err(|e| e.at_arg("--cols"))?;
     let name = name.unwrap_or_else(|| spec.default_name());

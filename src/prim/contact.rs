@@ -98,16 +98,21 @@ pub fn via1(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
     Ok(via)
 }
 
-/// Via1 array `margin` inside `rect`
-pub fn via1_over(cell: &mut Cell, rect: &Rect, margin: i64) -> Result<()> {
-    let pitch = rule::VIA1 + rule::VIA1_SPACE;
-    let room = || Error::Layout(format!("no room for via1 in {:?}", rect));
-    let xs = cut_array(rect.x0 + margin, rect.x1 - margin, rule::VIA1, pitch).ok_or_else(room)?;
-    let ys = cut_array(rect.y0 + margin, rect.y1 - margin, rule::VIA1, pitch).ok_or_else(room)?;
+/// Grid of square cuts on `layer` inside `area`, returning the span of the cuts
+pub fn cut_grid(cell: &mut Cell, layer: tech::Layer, area: &Rect, size: i64, pitch: i64) -> Result<Rect> {
+    let room = || Error::Layout(format!("no {} fits in {:?}", layer.name, area));
+    let xs = cut_array(area.x0, area.x1, size, pitch).ok_or_else(room)?;
+    let ys = cut_array(area.y0, area.y1, size, pitch).ok_or_else(room)?;
     for x in &xs {
         for y in &ys {
-            cell.add(tech::VIA1, Rect::new(*x, *y, x + rule::VIA1, y + rule::VIA1)?);
+            cell.add(layer, Rect::new(*x, *y, x + size, y + size)?);
         }
     }
+    Rect::new(xs[0], ys[0], xs[xs.len() - 1] + size, ys[ys.len() - 1] + size)
+}
+
+/// Via1 array `margin` inside `rect`
+pub fn via1_over(cell: &mut Cell, rect: &Rect, margin: i64) -> Result<()> {
+    cut_grid(cell, tech::VIA1, &rect.grow(-margin), rule::VIA1, rule::VIA1 + rule::VIA1_SPACE)?;
     Ok(())
 }

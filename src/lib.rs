@@ -1,6 +1,7 @@
 //! eisen-loom layout compiler
 
 pub mod cell;
+pub mod dac;
 pub mod error;
 pub mod gds;
 pub mod geom;

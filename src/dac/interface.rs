@@ -1,0 +1,71 @@
+//! txdac8 switch interface
+
+/// What drives a switch pair
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Source {
+    /// Binary bit `d[bit]`
+    Bit(u8),
+    /// Thermometer output t_k of d[7:4], high when d[7:4] >= k
+    Thermometer(u8),
+}
+
+/// One switch pair: sw`index` steers `weight` units to outp
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Segment {
+    pub index: usize,
+    pub source: Source,
+    /// Unit currents of the segment
+    pub weight: u32,
+}
+
+/// Switch pairs, binary bits first
+pub const SEGMENTS: usize = 19;
+
+/// The index-to-weight table: sw0 to sw3 carry d0 to d3, sw(3+k) carries t_k
+pub fn segment(index: usize) -> Segment {
+    assert!(index < SEGMENTS, "sw{} is beyond sw{}", index, SEGMENTS - 1);
+    if index < 4 {
+        Segment { index, source: Source::Bit(index as u8), weight: 1 << index }
+    } else {
+        Segment { index, source: Source::Thermometer((index - 3) as u8), weight: 16 }
+    }
+}
+
+pub fn segments() -> Vec<Segment> {
+    (0..SEGMENTS).map(segment).collect()
+}
+
+/// Thermometer output t_k for nibble `msb`
+pub fn thermometer(msb: u8, k: u8) -> bool {
+    msb >= k
+}
+
+/// Level of each sw`index` for `code`; swb`index` is its complement
+pub fn switch_pattern(code: u8) -> [bool; SEGMENTS] {
+    let mut levels = [false; SEGMENTS];
+    for (index, level) in levels.iter_mut().enumerate() {
+        *level = match segment(index).source {
+            Source::Bit(bit) => code >> bit & 1 == 1,
+            Source::Thermometer(k) => thermometer(code >> 4, k),
+        };
+    }
+    levels
+}
+
+/// Unit currents on outp for `code`
+pub fn units_on_outp(code: u8) -> u32 {
+    switch_pattern(code).iter().zip(segments()).filter(|(on, _)| **on).map(|(_, segment)| segment.weight).sum()
+}
+
+/// Codes of bench dig, in order: the nibble climbs 0 to 15 and falls back, with the low nibble
+/// at 0 and 15 in turn going up and at 5 and 10 in turn coming down
+pub fn dig_codes() -> Vec<u8> {
+    let mut codes = Vec::new();
+    for step in 0..16u8 {
+        codes.push(step << 4 | if step % 2 == 0 { 0x0 } else { 0xF });
+    }
+    for step in 0..16u8 {
+        codes.push((15 - step) << 4 | if step % 2 == 0 { 0x5 } else { 0xA });
+    }
+    codes
+}

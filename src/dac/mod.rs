@@ -1,0 +1,3 @@
+//! txdac8 compiler
+
+pub mod interface;

@@ -9,6 +9,7 @@ use eisen_loom::cell::Cell;
 use eisen_loom::error::{arg, Error, Result};
 use eisen_loom::geom::{nm, um, GRID_NM};
 use eisen_loom::prim::isrc::{self, IsrcSize};
+use eisen_loom::prim::logic;
 use eisen_loom::prim::matched;
 use eisen_loom::prim::mim::{self, MimSpec};
 use eisen_loom::prim::mirror::{self, Mirror};
@@ -181,6 +182,21 @@ enum Primitive {
         #[arg(long, allow_negative_numbers = true)]
         cols: Option<String>,
         /// Cell name (default stringTAPS, or stringTAPS_baseBASE)
+        #[arg(long)]
+        name: Option<String>,
+        /// Output folder (default build/NAME)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// A logic cell on one row with vdd and vss rails: inv1, inv2, inv4, nand2, nor2, tg or dff
+    Logic {
+        /// Process kit
+        #[arg(long, default_value = "sky130")]
+        kit: String,
+        /// Cell kind
+        #[arg(long)]
+        kind: String,
+        /// Cell name (default logic_KIND)
         #[arg(long)]
         name: Option<String>,
         /// Output folder (default build/NAME)
@@ -567,6 +583,19 @@ fn prim_mim(kit: String, dev: String, c: String, name: String, out: Option<PathB
     ])
 }
 
+fn prim_logic(kit: String, kind: String, name: Option<String>, out: Option<PathBuf>) -> Result<()> {
+    if !tech::KITS.contains(&kit.as_str()) {
+        return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", kit, tech::KITS.join(", "))));
+    }
+    if !logic::KINDS.contains(&kind.as_str()) {
+        return Err(arg("--kind", format!("unknown kind '{}'; allowed: {}", kind, logic::KINDS.join(", "))));
+    }
+    let name = name.unwrap_or_else(|| format!("logic_{}", kind));
+    check_name(&name)?;
+    let cell = logic::logic_cell(&kind, &name)?;
+    write(&cell, out, &[format!("row_height_um = {}", um(logic::row_height(logic::WN, logic::WP)))])
+}
+
 /// Array rows, columns and unit
 fn array_unit(array: &ArrayArgs) -> Result<(u32, u32, Cell)> {
     let device = check_unit_kit(&array.kit)?;
@@ -700,6 +729,7 @@ fn run(cli: Cli) -> Result<()> {
             Primitive::Pair { kit, units, rows, w, l, name, out } => prim_pair(kit, units, rows, w, l, name, out),
             Primitive::String { kit, dev, taps, base, w, l, cols, name, out } => prim_string(kit, dev, StringArgs { taps, base, w, l, cols }, name, out),
             Primitive::Mim { kit, dev, c, name, out } => prim_mim(kit, dev, c, name, out),
+            Primitive::Logic { kit, kind, name, out } => prim_logic(kit, kind, name, out),
         },
         Command::Array { command } => match command {
             ArrayCommand::Unary { array, order, name, out } => array_unary(array, order, name, out),

@@ -30,6 +30,7 @@ pub const MCON: Layer = Layer { name: "mcon", gds: (67, 44), pin: None, lef: Non
 pub const MET1: Layer = Layer { name: "met1", gds: (68, 20), pin: Some((68, 16)), lef: Some("met1") };
 pub const VIA1: Layer = Layer { name: "via1", gds: (68, 44), pin: None, lef: None };
 pub const MET2: Layer = Layer { name: "met2", gds: (69, 20), pin: Some((69, 16)), lef: Some("met2") };
+pub const VIA2: Layer = Layer { name: "via2", gds: (69, 44), pin: None, lef: None };
 pub const MET3: Layer = Layer { name: "met3", gds: (70, 20), pin: Some((70, 16)), lef: Some("met3") };
 pub const VIA3: Layer = Layer { name: "via3", gds: (70, 44), pin: None, lef: None };
 pub const MET4: Layer = Layer { name: "met4", gds: (71, 20), pin: Some((71, 16)), lef: Some("met4") };
@@ -43,7 +44,7 @@ pub const CAPM: Layer = Layer { name: "capm", gds: (89, 44), pin: None, lef: Non
 pub const AREAID_ANALOG: Layer = Layer { name: "areaid.analog", gds: (81, 79), pin: None, lef: None };
 
 pub const ALL_LAYERS: &[Layer] =
-    &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, MET3, VIA3, MET4, POLYRES, RPM, CAPM, AREAID_ANALOG];
+    &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, POLYRES, RPM, CAPM, AREAID_ANALOG];
 
 /// Matched-array marker text
 pub const MATCHED_ARRAY: &str = "matched_array";
@@ -136,6 +137,20 @@ pub mod rule {
     /// Drawn: track as wide as a via1's met2 enclosure
     pub const TRACK_W: i64 = VIA1 + 2 * MET2_ENC_VIA1;
     pub const TRACK_PITCH: i64 = TRACK_W + MET2_SPACE;
+
+    // Via2 and met3
+    /// via2.1a 0.2 square, via2.2 spacing 0.2 [KL]
+    pub const VIA2: i64 = 200;
+    pub const VIA2_SPACE: i64 = 200;
+    /// via2.4 met2 enclosure 0.04, 0.085 in one direction [KL, MAG]
+    pub const MET2_ENC_VIA2: i64 = 40;
+    pub const MET2_ENC_VIA2_END: i64 = 85;
+    /// m3.4 met3 enclosure 0.065, via2.5 0.085 on two adjacent edges [KL]
+    pub const MET3_ENC_VIA2: i64 = 65;
+    pub const MET3_ENC_VIA2_END: i64 = 85;
+    /// m3.1 width, m3.2 spacing [KL]
+    pub const MET3_MIN: i64 = 300;
+    pub const MET3_SPACE: i64 = 300;
 
     // Wells and latch-up
     /// diff/tap.8 n-well enclosure of p-diffusion, diff/tap.10 of n-tap [MAG]

@@ -2,6 +2,7 @@
 
 pub mod contact;
 pub mod isrc;
+pub mod logic;
 pub mod matched;
 pub mod mim;
 pub mod mirror;

@@ -10,6 +10,7 @@ use eisen_loom::error::{arg, Error, Result};
 use eisen_loom::geom::{nm, um, GRID_NM};
 use eisen_loom::prim::isrc::{self, IsrcSize};
 use eisen_loom::prim::logic;
+use eisen_loom::dac::dig;
 use eisen_loom::prim::matched;
 use eisen_loom::prim::mim::{self, MimSpec};
 use eisen_loom::prim::mirror::{self, Mirror};
@@ -45,6 +46,11 @@ enum Command {
     Array {
         #[command(subcommand)]
         command: ArrayCommand,
+    },
+    /// Cells of txdac8
+    Dac {
+        #[command(subcommand)]
+        command: DacCommand,
     },
     /// Pelgrom sizing of the unit current source
     Sizing {
@@ -274,6 +280,16 @@ enum ArrayCommand {
     Study {
         #[command(flatten)]
         array: ArrayArgs,
+    },
+}
+
+#[derive(Subcommand)]
+enum DacCommand {
+    /// txdac8_dig: predecoder, 19 bit slices of decode, flip-flop and driver, on one clock
+    Dig {
+        /// Output folder (default build/txdac8_dig)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
 }
 
@@ -596,6 +612,11 @@ fn prim_logic(kit: String, kind: String, name: Option<String>, out: Option<PathB
     write(&cell, out, &[format!("row_height_um = {}", um(logic::row_height(logic::WN, logic::WP)))])
 }
 
+fn dac_dig(out: Option<PathBuf>) -> Result<()> {
+    let cell = dig::txdac8_dig("dac dig")?;
+    write(&cell, out, &[format!("slice_pitch_um = {}", um(dig::slice_pitch()))])
+}
+
 /// Array rows, columns and unit
 fn array_unit(array: &ArrayArgs) -> Result<(u32, u32, Cell)> {
     let device = check_unit_kit(&array.kit)?;
@@ -734,6 +755,9 @@ fn run(cli: Cli) -> Result<()> {
         Command::Array { command } => match command {
             ArrayCommand::Unary { array, order, name, out } => array_unary(array, order, name, out),
             ArrayCommand::Study { array } => array_study(array),
+        },
+        Command::Dac { command } => match command {
+            DacCommand::Dig { out } => dac_dig(out),
         },
         Command::Sizing { command } => match command {
             SizingCommand::Unit { kit, size } => sizing_unit(kit, size),

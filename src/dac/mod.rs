@@ -1,3 +1,4 @@
 //! txdac8 compiler
 
+pub mod dig;
 pub mod interface;

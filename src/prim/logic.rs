@@ -14,7 +14,7 @@ pub const VSS: &str = "vss";
 
 // Row frame, nm from the vss edge
 /// Rail met1 and li, tap strip and its implant
-const RAIL: i64 = 480;
+pub const RAIL: i64 = 480;
 const RAIL_LI: (i64, i64) = (130, 460);
 const TAP: (i64, i64) = (180, 410);
 const TAP_IMPLANT: i64 = 535;

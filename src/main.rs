@@ -50,6 +50,11 @@ enum Command {
         #[command(subcommand)]
         command: SizingCommand,
     },
+    /// Stimulus and post steps of the benches
+    Bench {
+        #[command(subcommand)]
+        command: BenchCommand,
+    },
 }
 
 #[derive(clap::Args)]
@@ -328,6 +333,26 @@ enum SizingCommand {
         #[arg(long, default_value = "pct")]
         unit: String,
     },
+}
+
+#[derive(Subcommand)]
+enum BenchCommand {
+    /// Figures of bench dig from the file that its deck writes with wrdata
+    ///
+    /// Prints code_errors, cross_min_v, skew_max_ps, delay_max_ns and cross_min_sw0_v to
+    /// cross_min_sw18_v as `name = value` lines and exits 0. Exits 2 with a one-line error on a bad
+    /// argument, and on a data file that is missing, does not parse, lacks a column or a sample, or
+    /// leaves a figure undecided.
+    Dig {
+        /// The deck's wrdata file, with v(clk), v(sw18) ... v(sw0) and v(swb18) ... v(swb0)
+        #[arg(long)]
+        data: PathBuf,
+        /// Supply of the run, V (default $SIGNOFF_VDD)
+        #[arg(long, allow_negative_numbers = true)]
+        vdd: Option<String>,
+    },
+    /// Prints the clock and code sources of bench dig, high at {vdd}, to include in its deck
+    DigStimulus,
 }
 
 // Argument parsing
@@ -691,6 +716,25 @@ fn sizing_compare(kit: KitArgs, size: SizeArgs, asked: Comparison) -> Result<()>
     Ok(())
 }
 
+fn bench_dig(data: PathBuf, vdd: Option<String>) -> Result<()> {
+    let positive = |value: f64| value > 0.0;
+    let vdd = match (vdd, std::env::var("SIGNOFF_VDD")) {
+        (Some(text), _) => real("--vdd", &text, positive, "a positive voltage")?,
+        (None, Ok(text)) => real("SIGNOFF_VDD", &text, positive, "a positive voltage")?,
+        (None, Err(_)) => return Err(arg("--vdd", "not given, and SIGNOFF_VDD is not set")),
+    };
+    let path = data.display().to_string();
+    let text = std::fs::read_to_string(&data).map_err(|e| Error::File(path.clone(), e.to_string()))?;
+    let figures = eisen_loom::dac::dig_bench::check(&text, vdd).map_err(|error| match error {
+        Error::Value(message) => Error::File(path.clone(), message),
+        other => other,
+    })?;
+    for line in figures.lines() {
+        println!("{}", line);
+    }
+    Ok(())
+}
+
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Prim { primitive } => match primitive {
@@ -711,6 +755,13 @@ fn run(cli: Cli) -> Result<()> {
             SizingCommand::Pair { kit, offset, units, w, l } => sizing_pair(kit, offset, units, w, l),
             SizingCommand::Compare { kit, size, from, row, replica, tol, predicted, unit } => {
                 sizing_compare(kit, size, Comparison { from, row, replica, tol, predicted, unit })
+            }
+        },
+        Command::Bench { command } => match command {
+            BenchCommand::Dig { data, vdd } => bench_dig(data, vdd),
+            BenchCommand::DigStimulus => {
+                print!("{}", eisen_loom::dac::dig_bench::stimulus_spice());
+                Ok(())
             }
         },
     }

@@ -1,3 +1,4 @@
 //! txdac8 compiler
 
+pub mod dig_bench;
 pub mod interface;

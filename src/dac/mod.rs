@@ -1,4 +1,5 @@
 //! txdac8 compiler
 
 pub mod dig;
+pub mod dig_bench;
 pub mod interface;

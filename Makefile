@@ -13,7 +13,11 @@ CARGO   ?= cargo
 BIN     := target/release/eisen-loom
 CONF    := signoff/prims.toml
 XCONF   := signoff/prims-crossings.toml
-BENCHES := isrc_dc isrc_rout mirror_dc pair_dc array_dc string_dc gtrim_dc mim_ac mim_min_ac
+TXCONF  := signoff/txdac8.toml
+TXXCONF := signoff/txdac8-crossings.toml
+BENCHES := isrc_dc isrc_rout mirror_dc pair_dc array_dc string_dc gtrim_dc mim_ac mim_min_ac dff_tran
+TXBENCHES := dig
+LOGIC   := inv1 inv2 inv4 nand2 nor2 tg cap1 dff
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.toml)
 CORNER  ?= tt
@@ -23,7 +27,8 @@ SRC := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 VIEWS := build/isrc_cas/isrc_cas.gds build/isrc_cas_2x2/isrc_cas_2x2.gds build/mos_nf4/mos_nf4.gds build/mos_min/mos_min.gds \
 	build/ring/ring.gds build/pair/pair.gds build/mirror_1to4/mirror_1to4.gds \
 	build/array4x4/array4x4.gds build/array16x16/array16x16.gds \
-	build/string32/string32.gds build/string32_base234/string32_base234.gds build/mim/mim.gds build/mim_min/mim_min.gds
+	build/string32/string32.gds build/string32_base234/string32_base234.gds build/mim/mim.gds build/mim_min/mim_min.gds \
+	$(foreach kind,$(LOGIC),build/logic_$(kind)/logic_$(kind).gds) build/txdac8_dig/txdac8_dig.gds
 
 # matched arrays that the library's guard-ring rule reads
 RULE_GDS := build/array4x4/array4x4.gds build/array16x16/array16x16.gds
@@ -33,7 +38,7 @@ PYTHON   := $(or $(PYTHON_EXE),python3)
 MIRROR_SIZE := --ratio 1:4 --w 3 --l 12
 PAIR_SIZE   := --dev pfet_01v8 --units 4 --w 4 --l 2
 
-.PHONY: all setup cases drc lvs pex corners bench crossings mc rules rules-test study check test signoff sizing-check sizing-compare clean
+.PHONY: all setup cases drc lvs pex corners bench crossings crossings-txdac8 mc rules rules-test study check test signoff signoff-txdac8 sizing-check sizing-compare clean
 
 all: $(VIEWS)
 
@@ -92,6 +97,15 @@ build/mim/mim.gds: $(BIN)
 build/mim_min/mim_min.gds: $(BIN)
 	$(BIN) prim mim --c 50f --name mim_min --out build/mim_min
 
+define logic_rule
+build/logic_$(1)/logic_$(1).gds: $$(BIN)
+	$$(BIN) prim logic --kind $(1) --out build/logic_$(1)
+endef
+$(foreach kind,$(LOGIC),$(eval $(call logic_rule,$(kind))))
+
+build/txdac8_dig/txdac8_dig.gds: $(BIN)
+	$(BIN) dac dig --out build/txdac8_dig
+
 # the string's committed case, SPICE and LEF (git ignores its GDS)
 cases: $(BIN)
 	$(BIN) prim string --dev res_high_po --taps 32 --out tests/cases/gtrim
@@ -109,6 +123,7 @@ study: $(BIN)
 
 drc lvs pex: all
 	signoff run $(CONF) --only $@
+	signoff run $(TXCONF) --only $@
 
 # A process name stands for both of its corners; any other word is an error.
 corners = $(strip $(if $(filter $(1),$(CORNERS)),$(1),$(if $(filter $(1),ss ff),$(1)_cold $(1)_hot,)))
@@ -124,6 +139,8 @@ bench: all
 	@$(corner-list); \
 	for corner in $$chosen; do for bench in $(BENCHES); do \
 	  echo "== $$bench at $$corner"; signoff sim $(CONF) $$bench --corner $$corner; \
+	done; for bench in $(TXBENCHES); do \
+	  echo "== $$bench at $$corner"; signoff sim $(TXCONF) $$bench --corner $$corner; \
 	done; done
 
 # crossing corners, outside check
@@ -140,6 +157,17 @@ crossings: all
 	echo "== time $$(( $$(date +%s) - start )) s" >> build/crossings.txt; \
 	awk -f signoff/crossings-summary.awk build/crossings.txt | tee build/crossings-summary.txt
 
+# bench dig at every crossing corner, one run a core
+JOBS ?= $(shell nproc)
+crossings-txdac8: all
+	@mkdir -p build/crossings-txdac8
+	@start=$$(date +%s); \
+	printf '%s\n' $(CROSSINGS) | xargs -P $(JOBS) -I{} sh -c \
+	  'for bench in $(TXBENCHES); do echo "== $$bench at {}"; status=0; signoff sim $(TXXCONF) $$bench --corner {} || status=$$?; echo "== exit $$status"; done > build/crossings-txdac8/{}.txt 2>&1'; \
+	for corner in $(CROSSINGS); do cat build/crossings-txdac8/$$corner.txt; done > build/crossings-txdac8.txt; \
+	echo "== time $$(( $$(date +%s) - start )) s" >> build/crossings-txdac8.txt; \
+	awk -f signoff/crossings-summary.awk build/crossings-txdac8.txt | tee build/crossings-txdac8-summary.txt
+
 mc: all
 	@case "$(N)" in ''|*[!0-9]*) echo "error: N=$(N): a whole number of samples" >&2; exit 2;; esac
 	@for bench in isrc_dc mirror_dc pair_dc array_dc; do \
@@ -153,6 +181,9 @@ test:
 
 signoff: all
 	signoff run $(CONF)
+
+signoff-txdac8: all
+	signoff run $(TXCONF)
 
 # sizing against the last signoff run's mismatch rows; a missing report fails
 REPORT := build/signoff/prims/report.json
@@ -196,6 +227,7 @@ check:
 	@$(call timed,views,$(MAKE) --no-print-directory all)
 	@$(call timed,rules,$(MAKE) --no-print-directory rules)
 	@$(call timed,signoff-prims,$(MAKE) --no-print-directory signoff)
+	@$(call timed,signoff-txdac8,$(MAKE) --no-print-directory signoff-txdac8)
 	@$(call timed,sizing-check,$(MAKE) --no-print-directory sizing-check)
 
 clean:

@@ -199,7 +199,7 @@ enum Primitive {
         #[arg(long)]
         out: Option<PathBuf>,
     },
-    /// A logic cell on one row with vdd and vss rails: inv1, inv2, inv4, nand2, nor2, tg or dff
+    /// A logic cell on one row with vdd and vss rails: inv1, inv2, inv4, nand2, nor2, tg, cap1 or dff
     Logic {
         /// Process kit
         #[arg(long, default_value = "sky130")]

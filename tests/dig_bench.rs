@@ -296,18 +296,18 @@ fn crossing_of_a_fast_rise_and_a_slow_fall() {
     }
 }
 
-// All outputs cross vdd/2 250 ps after the edge, except two: the late one (delay 230 ps) crosses
-// at 280 ps and the early one (delay 170 ps) at 220 ps. Both change at edge 1, so the skew is 60 ps.
-// The latest crossing is 280 ps after the edge and 230 ps after the clock's, at 50 ps.
+// All pairs cross 250 ps after the edge, except two: the late pair (delay 230 ps) crosses at
+// 280 ps and the early one (delay 170 ps) at 220 ps. Both change at edge 1, so the skew is 60 ps.
+// The latest output crosses vdd/2 280 ps after the edge and 230 ps after the clock, at 50 ps.
 #[test]
 fn skew_and_delay_of_two_outputs_in_both_orders() {
     let late = Drive { rise: Ramp { delay_ps: 230, length_ps: 100 }, fall: Ramp { delay_ps: 230, length_ps: 100 } };
     let early = Drive { rise: Ramp { delay_ps: 170, length_ps: 100 }, fall: Ramp { delay_ps: 170, length_ps: 100 } };
     for (first, second) in [(late, early), (early, late)] {
-        println!("sw0 delay {} ps, swb1 delay {} ps", first.rise.delay_ps, second.rise.delay_ps);
+        println!("pair 0 delay {} ps, pair 1 delay {} ps", first.rise.delay_ps, second.rise.delay_ps);
         let drive = |name: &str| match name {
-            "sw0" => first,
-            "swb1" => second,
+            "sw0" | "swb0" => first,
+            "sw1" | "swb1" => second,
             _ => EVEN,
         };
         let figures = check(&ideal(drive), VDD).unwrap();

@@ -1,6 +1,6 @@
 //! Bench dig stimulus and post step
 
-use crate::dac::interface::{dig_codes, switch_pattern, SEGMENTS};
+use crate::dac::interface::{dig_codes, segment, switch_pattern, SEGMENTS, UNIT_SWITCH_L_NM, UNIT_SWITCH_W_NM};
 use crate::error::{Error, Result};
 
 // Timing of bench dig, ps
@@ -69,6 +69,34 @@ pub fn stimulus_spice() -> String {
             }
         }
         text.push_str("+ )\n");
+    }
+    text
+}
+
+/// Wiring on each driver output, F: 100 um of met3 to the switch row at about 0.1 fF/um
+pub const WIRING_F: f64 = 10e-15;
+/// Common node and drain of the switch loads, V
+pub const LOAD_COMMON_V: f64 = 0.7;
+pub const LOAD_DRAIN_V: f64 = 1.75;
+
+/// Switch gates on every output: the segment's unit switches and the wiring
+pub fn loads_spice() -> String {
+    let mut text = String::from("* switch gates of each segment and wiring, from the index-to-weight table\n");
+    text.push_str(&format!("VLOADCN load_cn 0 {}\nVLOADOP load_op 0 {}\n", LOAD_COMMON_V, LOAD_DRAIN_V));
+    for index in 0..SEGMENTS {
+        let weight = segment(index).weight;
+        for (side, net) in [("P", format!("sw{}", index)), ("N", format!("swb{}", index))] {
+            text.push_str(&format!(
+                "XLOAD{}{} load_op {} load_cn 0 sky130_fd_pr__nfet_01v8 W={} L={} m={}\n",
+                side,
+                index,
+                net,
+                crate::netlist::fmt_um(UNIT_SWITCH_W_NM),
+                crate::netlist::fmt_um(UNIT_SWITCH_L_NM),
+                weight
+            ));
+            text.push_str(&format!("CWIRE{}{} {} 0 {}f\n", side, index, net, WIRING_F * 1e15));
+        }
     }
     text
 }
@@ -212,6 +240,7 @@ pub struct DigFigures {
     /// Codes, of the 32, with any output on the wrong side of vdd/2 at its sample
     pub code_errors: usize,
     pub cross_min_v: f64,
+    /// Spread of the pairs' crossing instants after one edge, the largest over the edges
     pub skew_max_ps: f64,
     pub delay_max_ns: f64,
     /// Least crossing of each pair, sw0 first
@@ -280,13 +309,15 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
         let changed: Vec<usize> = (0..SEGMENTS).filter(|pair| before[*pair] != after[*pair]).collect();
         let step = format!("edge {} ({}, code 0x{:02X} to 0x{:02X})", edge, ns(start), codes[edge - 1], codes[edge]);
 
-        // Pair crossings
+        // Pair crossings, the instants at which segments steer
+        let mut steer_times = Vec::new();
         for &pair in &changed {
             let found = crossings(time, sw[pair], |index| swb[pair][index], start, end);
             if found.is_empty() {
                 return Err(bad(format!("v(sw{}) and v(swb{}) should switch at {} and do not cross before {}", pair, pair, step, ns(end))));
             }
             for crossing in found {
+                steer_times.push(crossing.time);
                 let least = pair_least[pair].get_or_insert(crossing.volts);
                 *least = least.min(crossing.volts);
             }
@@ -316,9 +347,8 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
         if times.is_empty() {
             continue;
         }
-        let earliest = times.iter().cloned().fold(f64::INFINITY, f64::min);
         let latest = times.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-        let spread = latest - earliest;
+        let spread = steer_times.iter().cloned().fold(f64::NEG_INFINITY, f64::max) - steer_times.iter().cloned().fold(f64::INFINITY, f64::min);
         let delay = latest - clock_at;
         skew_max = Some(skew_max.map_or(spread, |most| most.max(spread)));
         delay_max = Some(delay_max.map_or(delay, |most| most.max(delay)));

@@ -21,6 +21,10 @@ pub struct Segment {
 /// Switch pairs, binary bits first
 pub const SEGMENTS: usize = 19;
 
+/// Unit switch of the core, nfet_01v8, one for each unit current of a segment
+pub const UNIT_SWITCH_W_NM: i64 = 1000;
+pub const UNIT_SWITCH_L_NM: i64 = 150;
+
 /// The index-to-weight table: sw0 to sw3 carry d0 to d3, sw(3+k) carries t_k
 pub fn segment(index: usize) -> Segment {
     assert!(index < SEGMENTS, "sw{} is beyond sw{}", index, SEGMENTS - 1);

@@ -151,40 +151,62 @@ pub fn tg(name: &str, a: &str, b: &str, c: &str, cb: &str) -> Fragment {
     Fragment { columns: vec![column(net(a), net(a)), column(net(b), net(b))], gates: vec![gate(name, c, cb)] }
 }
 
-/// Rising-edge master-slave flip-flop of transmission gates: its clock inverters, then one strip
-pub fn dff(name: &str, d: &str, clk: &str, q: &str) -> Vec<Fragment> {
+/// Rising-edge master-slave flip-flop of transmission gates: its clock inverters, the master and
+/// a slave for q, and a second slave for qb, fed from the other master node so that q and qb
+/// leave the clock edge through the same gates
+pub fn dff(name: &str, d: &str, clk: &str, q: &str, qb: &str) -> Vec<Fragment> {
     let local = |suffix: &str| format!("{}_{}", name, suffix);
     let (c, cb) = (local("c"), local("cb"));
-    let (m, mf, mb, s, sf) = (local("m"), local("mf"), local("mb"), local("s"), local("sf"));
+    let (m, mf, mb, s, sf, r, rf) = (local("m"), local("mf"), local("mb"), local("s"), local("sf"), local("r"), local("rf"));
     let clock = Fragment {
         columns: vec![column(net(&cb), net(&cb)), column(net(VSS), net(VDD)), column(net(&c), net(&c))],
         gates: vec![gate(&local("CK1"), clk, clk), gate(&local("CK2"), &cb, &cb)],
     };
-    // Master open while clk is low, slave while it is high
-    let latches = Fragment {
+    // Master open while clk is low, slaves while it is high
+    let slave = |from: &str, node: &str, feedback: &str, out: &str, tag: &str| Fragment {
+        columns: vec![
+            column(net(from), net(from)),
+            column(net(node), net(node)),
+            column(net(feedback), net(feedback)),
+            column(net(VSS), net(VDD)),
+            column(net(out), net(out)),
+        ],
+        gates: vec![
+            gate(&local(&format!("T3{}", tag)), &c, &cb),
+            gate(&local(&format!("T4{}", tag)), &cb, &c),
+            gate(&local(&format!("F2{}", tag)), out, out),
+            gate(&local(&format!("S1{}", tag)), node, node),
+        ],
+    };
+    let master = Fragment {
         columns: vec![
             column(net(d), net(d)),
             column(net(&m), net(&m)),
             column(net(&mf), net(&mf)),
             column(net(VSS), net(VDD)),
             column(net(&mb), net(&mb)),
-            column(net(&s), net(&s)),
-            column(net(&sf), net(&sf)),
-            column(net(VSS), net(VDD)),
-            column(net(q), net(q)),
         ],
-        gates: vec![
-            gate(&local("T1"), &cb, &c),
-            gate(&local("T2"), &c, &cb),
-            gate(&local("F1"), &mb, &mb),
-            gate(&local("M1"), &m, &m),
-            gate(&local("T3"), &c, &cb),
-            gate(&local("T4"), &cb, &c),
-            gate(&local("F2"), q, q),
-            gate(&local("S1"), &s, &s),
-        ],
+        gates: vec![gate(&local("T1"), &cb, &c), gate(&local("T2"), &c, &cb), gate(&local("F1"), &mb, &mb), gate(&local("M1"), &m, &m)],
     };
-    vec![clock, latches]
+    vec![clock, master, slave(&m, &r, &rf, qb, "B"), slave(&mb, &s, &sf, q, "")]
+}
+
+/// Gate capacitance on `net`: gates whose n and p ends sit on the rails
+pub fn mos_cap(name: &str, on: &str, gates: usize) -> Fragment {
+    let mut columns = vec![column(net(VSS), net(VDD))];
+    let mut list = Vec::new();
+    for _ in 0..gates {
+        list.push(gate(name, on, on));
+        columns.push(column(net(VSS), net(VDD)));
+    }
+    Fragment { columns, gates: list }
+}
+
+/// Inverter of longer gates
+pub fn inv_long(name: &str, a: &str, y: &str, l_nm: i64) -> Fragment {
+    let mut fragment = inv(name, a, y, 1);
+    fragment.gates[0].l_nm = l_nm;
+    fragment
 }
 
 /// Joins fragments, sharing an end column where both nets agree and turning a fragment round
@@ -677,7 +699,8 @@ pub fn logic_cell(kind: &str, name: &str) -> Result<Cell> {
         "nand2" => (vec![nand2("G1", "a", "b", "y")], vec!["a", "b", "y", VDD, VSS]),
         "nor2" => (vec![nor2("G1", "a", "b", "y")], vec!["a", "b", "y", VDD, VSS]),
         "tg" => (vec![tg("T1", "a", "b", "c", "cb")], vec!["a", "b", "c", "cb", VDD, VSS]),
-        "dff" => (dff("F1", "d", "clk", "q"), vec!["d", "clk", "q", VDD, VSS]),
+        "cap1" => (vec![mos_cap("C1", "a", 1)], vec!["a", VDD, VSS]),
+        "dff" => (dff("F1", "d", "clk", "q", "qb"), vec!["d", "clk", "q", "qb", VDD, VSS]),
         other => return Err(Error::Value(format!("logic cell {}: one of {}", other, KINDS.join(", ")))),
     };
     let spec = RowSpec { wn: WN, wp: WP, segments: compose(&fragments), left: 0, min_width: 0 };
@@ -688,7 +711,7 @@ pub fn logic_cell(kind: &str, name: &str) -> Result<Cell> {
 }
 
 /// Logic kinds of `prim logic`
-pub const KINDS: &[&str] = &["inv1", "inv2", "inv4", "nand2", "nor2", "tg", "dff"];
+pub const KINDS: &[&str] = &["inv1", "inv2", "inv4", "nand2", "nor2", "tg", "cap1", "dff"];
 
 /// Strip widths of every logic row
 pub const WN: i64 = 1000;

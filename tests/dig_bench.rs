@@ -206,9 +206,9 @@ fn ngspice_run_of_the_stimulus_and_ideal_outputs() {
         println!("  {}", line);
     }
     assert_eq!(figures.code_errors, 0);
-    assert!((figures.cross_min_v - VDD / 2.0).abs() < 0.01, "{}", figures.cross_min_v);
-    assert!(figures.skew_max_ps < 1.0, "{}", figures.skew_max_ps);
-    assert!((0.3..0.35).contains(&figures.delay_max_ns), "{}", figures.delay_max_ns);
+    assert!((figures.cross_min_v.unwrap() - VDD / 2.0).abs() < 0.01, "{}", figures.cross_min_v.unwrap());
+    assert!(figures.skew_max_ps.unwrap() < 1.0, "{}", figures.skew_max_ps.unwrap());
+    assert!((0.3..0.35).contains(&figures.delay_max_ns.unwrap()), "{}", figures.delay_max_ns.unwrap());
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
@@ -219,10 +219,10 @@ fn ideal_outputs_have_no_code_errors() {
     println!("ideal outputs");
     let figures = check(&ideal(|_| EVEN), VDD).unwrap();
     assert_eq!(figures.code_errors, 0);
-    assert!((figures.cross_min_v - VDD / 2.0).abs() < 1e-6, "{}", figures.cross_min_v);
-    assert!(figures.skew_max_ps.abs() < 1e-3, "{}", figures.skew_max_ps);
+    assert!((figures.cross_min_v.unwrap() - VDD / 2.0).abs() < 1e-6, "{}", figures.cross_min_v.unwrap());
+    assert!(figures.skew_max_ps.unwrap().abs() < 1e-3, "{}", figures.skew_max_ps.unwrap());
     // Ramp mid-points 250 ps after the edge, the clock's 50 ps after it
-    assert!((figures.delay_max_ns - 0.2).abs() < 1e-6, "{}", figures.delay_max_ns);
+    assert!((figures.delay_max_ns.unwrap() - 0.2).abs() < 1e-6, "{}", figures.delay_max_ns.unwrap());
     assert_eq!(figures.lines().len(), 4 + SEGMENTS);
 }
 
@@ -289,9 +289,10 @@ fn crossing_of_a_fast_rise_and_a_slow_fall() {
     println!("crossing by hand: 1.575 V");
     let drive = Drive { rise: Ramp { delay_ps: 200, length_ps: 100 }, fall: Ramp { delay_ps: 250, length_ps: 300 } };
     let figures = check(&ideal(|_| drive), VDD).unwrap();
-    println!("cross_min_v = {:.6}", figures.cross_min_v);
-    assert!((figures.cross_min_v - 1.575).abs() < 1e-3, "{}", figures.cross_min_v);
+    println!("cross_min_v = {:.6}", figures.cross_min_v.unwrap());
+    assert!((figures.cross_min_v.unwrap() - 1.575).abs() < 1e-3, "{}", figures.cross_min_v.unwrap());
     for (pair, volts) in figures.cross_min_pair_v.iter().enumerate() {
+        let volts = volts.unwrap();
         assert!((volts - 1.575).abs() < 1e-3, "sw{}: {}", pair, volts);
     }
 }
@@ -311,8 +312,8 @@ fn skew_and_delay_of_two_outputs_in_both_orders() {
             _ => EVEN,
         };
         let figures = check(&ideal(drive), VDD).unwrap();
-        assert!((figures.skew_max_ps - 60.0).abs() < 0.01, "{}", figures.skew_max_ps);
-        assert!((figures.delay_max_ns - 0.23).abs() < 1e-5, "{}", figures.delay_max_ns);
+        assert!((figures.skew_max_ps.unwrap() - 60.0).abs() < 0.01, "{}", figures.skew_max_ps.unwrap());
+        assert!((figures.delay_max_ns.unwrap() - 0.23).abs() < 1e-5, "{}", figures.delay_max_ns.unwrap());
         assert_eq!(figures.code_errors, 0);
     }
 }
@@ -338,10 +339,10 @@ fn least_crossing_of_two_pairs_in_both_orders() {
             }
         };
         let figures = check(&ideal(drive), VDD).unwrap();
-        assert!((figures.cross_min_v - 1.08).abs() < 1e-3, "{}", figures.cross_min_v);
-        assert!((figures.cross_min_pair_v[lowest_pair] - 1.08).abs() < 1e-3);
-        assert!((figures.cross_min_pair_v[lower_pair] - 1.17).abs() < 1e-3);
-        assert!((figures.cross_min_pair_v[0] - 1.35).abs() < 1e-3);
+        assert!((figures.cross_min_v.unwrap() - 1.08).abs() < 1e-3, "{}", figures.cross_min_v.unwrap());
+        assert!((figures.cross_min_pair_v[lowest_pair].unwrap() - 1.08).abs() < 1e-3);
+        assert!((figures.cross_min_pair_v[lower_pair].unwrap() - 1.17).abs() < 1e-3);
+        assert!((figures.cross_min_pair_v[0].unwrap() - 1.35).abs() < 1e-3);
     }
 }
 
@@ -360,7 +361,7 @@ fn least_crossing_of_one_pair_over_its_edges_in_both_orders() {
             _ => EVEN,
         };
         let figures = check(&ideal(drive), VDD).unwrap();
-        assert!((figures.cross_min_pair_v[3] - 1.08).abs() < 1e-3, "{}", figures.cross_min_pair_v[3]);
+        assert!((figures.cross_min_pair_v[3].unwrap() - 1.08).abs() < 1e-3, "{}", figures.cross_min_pair_v[3].unwrap());
     }
 }
 
@@ -443,7 +444,7 @@ fn missing_columns() {
 #[test]
 fn a_pair_that_never_switches() {
     for pair in [3usize, 18] {
-        println!("sw{} and swb{} held at code 0", pair, pair);
+        println!("sw{} and swb{} held at code 0: codes wrong, their edges left out of the timing", pair, pair);
         let levels = |name: &str| {
             let levels = ideal_levels(name);
             if name == format!("sw{}", pair) || name == format!("swb{}", pair) {
@@ -452,11 +453,16 @@ fn a_pair_that_never_switches() {
                 levels
             }
         };
-        let message = error_of(&synthetic(levels, |_| EVEN, STOP_PS));
-        assert!(message.contains(&format!("v(sw{}) and v(swb{}) should switch", pair, pair)), "{}", message);
+        let figures = check(&synthetic(levels, |_| EVEN, STOP_PS), VDD).unwrap();
+        assert!(figures.code_errors >= 1, "{}", figures.code_errors);
+        assert_eq!(figures.cross_min_pair_v[pair], None);
+        assert_eq!(figures.cross_min_v, None);
+        let lines = figures.lines();
+        assert!(lines[0].starts_with("code_errors = "));
+        assert!(!lines.iter().any(|line| line.starts_with("cross_min_v")), "{:?}", lines);
     }
 
-    println!("swb3 alone held, so the pair crosses but swb3 does not cross vdd/2");
+    println!("swb3 alone held high: codes wrong");
     let levels = |name: &str| {
         let levels = ideal_levels(name);
         if name == "swb3" {
@@ -465,8 +471,18 @@ fn a_pair_that_never_switches() {
             levels
         }
     };
-    let message = error_of(&synthetic(levels, |_| EVEN, STOP_PS));
-    assert!(message.contains("v(swb3) should change"), "{}", message);
+    assert!(check(&synthetic(levels, |_| EVEN, STOP_PS), VDD).unwrap().code_errors >= 1);
+}
+
+#[test]
+fn a_pair_that_switches_before_its_edge() {
+    // Right at every sample, but sw3 and swb3 move 0.15 ns before the edge that loads the code, so
+    // no crossing falls in the edge's window: undecided, so an error
+    println!("pair 3 switching 0.15 ns early");
+    let early = Drive { rise: Ramp { delay_ps: -150, length_ps: 100 }, fall: Ramp { delay_ps: -150, length_ps: 100 } };
+    let drive = |name: &str| if name == "sw3" || name == "swb3" { early } else { EVEN };
+    let message = error_of(&ideal(drive));
+    assert!(message.contains("v(sw3) and v(swb3) should switch"), "{}", message);
 }
 
 #[test]

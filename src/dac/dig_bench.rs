@@ -239,25 +239,32 @@ fn crossings(time: &[f64], wave: &[f64], other: impl Fn(usize) -> f64, start: f6
 pub struct DigFigures {
     /// Codes, of the 32, with any output on the wrong side of vdd/2 at its sample
     pub code_errors: usize,
-    pub cross_min_v: f64,
+    /// Timing figures, over the edges between two right codes; None only where codes are wrong
+    pub cross_min_v: Option<f64>,
     /// Spread of the pairs' crossing instants after one edge, the largest over the edges
-    pub skew_max_ps: f64,
-    pub delay_max_ns: f64,
+    pub skew_max_ps: Option<f64>,
+    pub delay_max_ns: Option<f64>,
     /// Least crossing of each pair, sw0 first
-    pub cross_min_pair_v: [f64; SEGMENTS],
+    pub cross_min_pair_v: [Option<f64>; SEGMENTS],
 }
 
 impl DigFigures {
     /// `name = value` lines
     pub fn lines(&self) -> Vec<String> {
-        let mut lines = vec![
-            format!("code_errors = {}", self.code_errors),
-            format!("cross_min_v = {:.4}", self.cross_min_v),
-            format!("skew_max_ps = {:.1}", self.skew_max_ps),
-            format!("delay_max_ns = {:.4}", self.delay_max_ns),
-        ];
+        let mut lines = vec![format!("code_errors = {}", self.code_errors)];
+        if let Some(volts) = self.cross_min_v {
+            lines.push(format!("cross_min_v = {:.4}", volts));
+        }
+        if let Some(ps) = self.skew_max_ps {
+            lines.push(format!("skew_max_ps = {:.1}", ps));
+        }
+        if let Some(ns) = self.delay_max_ns {
+            lines.push(format!("delay_max_ns = {:.4}", ns));
+        }
         for (index, volts) in self.cross_min_pair_v.iter().enumerate() {
-            lines.push(format!("cross_min_sw{}_v = {:.4}", index, volts));
+            if let Some(volts) = volts {
+                lines.push(format!("cross_min_sw{}_v = {:.4}", index, volts));
+            }
         }
         lines
     }
@@ -282,7 +289,7 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
     let time = waves.time();
 
     // Codes at their samples
-    let mut code_errors = 0;
+    let mut wrong_codes = vec![false; codes.len()];
     for (index, pattern) in patterns.iter().enumerate() {
         let at = seconds(sample_ps(index));
         let mut wrong = false;
@@ -293,15 +300,21 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
                 wrong |= if high { volts <= half } else { volts >= half };
             }
         }
-        code_errors += wrong as usize;
+        wrong_codes[index] = wrong;
     }
+    let code_errors = wrong_codes.iter().filter(|wrong| **wrong).count();
 
     // Leave edge 0 out of the timing figures: the flip-flops start from an unknown state, so
     // whether a pair switches there is not known.
     let mut pair_least: [Option<f64>; SEGMENTS] = [None; SEGMENTS];
     let mut skew_max: Option<f64> = None;
     let mut delay_max: Option<f64> = None;
+    // Leave out an edge from or to a wrong code, which the codes figure already counts: which
+    // pairs switch there is not known.
     for edge in 1..codes.len() {
+        if wrong_codes[edge - 1] || wrong_codes[edge] {
+            continue;
+        }
         let start = seconds(edge_ps(edge));
         let end = seconds(edge_ps(edge) + PERIOD_PS);
         let before = &patterns[edge - 1];
@@ -354,15 +367,27 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
         delay_max = Some(delay_max.map_or(delay, |most| most.max(delay)));
     }
 
-    // Figures, each decided
-    let mut cross_min_pair_v = [0.0; SEGMENTS];
-    for (pair, least) in pair_least.iter().enumerate() {
-        cross_min_pair_v[pair] = least.ok_or_else(|| bad(format!("sw{} never switches after edge 0, so its crossing is undecided", pair)))?;
+    // Figures, each decided where every code is right
+    if code_errors == 0 {
+        if let Some(pair) = pair_least.iter().position(|least| least.is_none()) {
+            return Err(bad(format!("sw{} never switches after edge 0, so its crossing is undecided", pair)));
+        }
+        if skew_max.is_none() || delay_max.is_none() {
+            return Err(bad("no output switches after edge 0, so the skew and delay are undecided".to_string()));
+        }
     }
-    let cross_min_v = cross_min_pair_v.iter().cloned().fold(f64::INFINITY, f64::min);
-    let skew_max = skew_max.ok_or_else(|| bad("no output switches after edge 0, so the skew is undecided".to_string()))?;
-    let delay_max = delay_max.ok_or_else(|| bad("no output switches after edge 0, so the delay is undecided".to_string()))?;
-    Ok(DigFigures { code_errors, cross_min_v, skew_max_ps: skew_max * 1e12, delay_max_ns: delay_max * 1e9, cross_min_pair_v })
+    let cross_min_v = if pair_least.iter().any(|least| least.is_none()) {
+        None
+    } else {
+        Some(pair_least.iter().flatten().cloned().fold(f64::INFINITY, f64::min))
+    };
+    Ok(DigFigures {
+        code_errors,
+        cross_min_v,
+        skew_max_ps: skew_max.map(|seconds| seconds * 1e12),
+        delay_max_ns: delay_max.map(|seconds| seconds * 1e9),
+        cross_min_pair_v: pair_least,
+    })
 }
 
 #[cfg(test)]

@@ -13,9 +13,9 @@ meet at the common node, where the drains of the segment's isrc_cas units sit.
 | least crossing voltage of the drivers | 1.50 V at every corner |
 
 Unless a line names another run, each figure here is from
-`signoff sim signoff/switch-study.toml switch_op --corner C` and
-`signoff sim signoff/switch-study.toml switch_cgg --corner C` for C = tt, ss_cold, ss_hot, ff_cold
-and ff_hot, with OMP_NUM_THREADS=1, at commit 526fea1 on 2026-12-22, on the extracted isrc_cas
+`signoff sim signoff/switch-study.toml switch_op --corner tt` and
+`signoff sim signoff/switch-study.toml switch_cgg --corner tt`, and the same at ss_cold, ss_hot,
+ff_cold and ff_hot, with OMP_NUM_THREADS=1, at commit 526fea1 on 2026-12-22, on the extracted isrc_cas
 (parasitics "rc"). sizing/switch_study.txt holds every figure these runs printed.
 
 ## The benches

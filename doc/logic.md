@@ -1,0 +1,84 @@
+# Logic cells
+
+The logic primitive draws static CMOS gates and a flip-flop from nfet_01v8 and pfet_01v8 strips
+on one row height, without any cell of the kit's standard-cell libraries. txdac8_dig is built
+from the same rows. Each command writes SPICE, GDS and LEF into the folder you give with `--out`
+(default build/logic_KIND).
+
+    target/release/eisen-loom prim logic --kind dff --out build/logic_dff
+    target/release/eisen-loom prim logic --kind nand2
+
+| kind | ports | what it is |
+|---|---|---|
+| inv1, inv2, inv4 | a y vdd vss | inverter of 1, 2 or 4 fingers |
+| nand2 | a b y vdd vss | two-input NAND, the nfets in series |
+| nor2 | a b y vdd vss | two-input NOR, the pfets in series |
+| tg | a b c cb vdd vss | transmission gate from a to b, on while c is high and cb low |
+| cap1 | a vdd vss | one gate whose n and p ends sit on the rails, a capacitance on a |
+| dff | d clk q qb vdd vss | rising-edge master-slave flip-flop of transmission gates |
+
+## The row
+
+Every cell is one row 5.18 um high. From the bottom:
+
+| y (um) | what |
+|---|---|
+| 0 to 0.48 | vss rail on met1 and li1, over a p+ tap strip |
+| 0.69 to 1.69 | the n strip, W 1 um |
+| 1.69 to 2.99 | gate pads, npc, and the n-well edge 0.18 below the p strip |
+| 2.99 to 4.49 | the p strip, W 1.5 um |
+| 4.70 to 5.18 | vdd rail on met1 and li1, over an n+ tap strip in the n-well |
+
+The taps run along both rails, so every diffusion is within 0.7 um of a tap (LU.2 and LU.3 want
+15 um). They stop 0.18 um short of the cell ends, so that the n-well encloses the n tap by
+0.18 um even in a cell drawn alone. The rails, implants and well reach the cell ends, so cells abut
+side by side, and a row turned over shares its rail with the next.
+
+Along the row, a gate's poly crosses both strips. A contacted column is 0.65 um of diffusion with
+one licon column in the middle, and an uncontacted series node is 0.3 um. Every contacted column
+and every gate carries a met1 stub 0.26 um wide that runs over both strips, and neighbouring
+stubs stand 0.14 um apart (m1.2). A column on vss or vdd has no stub: li1 takes it straight to
+its rail. Gates across a series node are 0.45 um apart, so their pads sit in turn 0.3 um below and
+above the middle of the band, and the generator refuses any two pads nearer than poly.2.
+
+A gate whose n and p halves take different nets, as in a transmission gate, is split in the
+middle of the band, with a pad at each half. Its stubs then reach only their own half.
+
+## Routing
+
+The generator joins every net of two or more stubs with met2 tracks over the row. The tracks are
+0.28 um wide on nine levels 0.42 um apart, between the strips' outer edges, with a via1 where a
+track crosses a stub of its net. A net whose stubs share a level gets one track. A net with stubs
+only in the lower half and others only in the upper half, such as a clock on split gates, gets one
+track in each half, both through a stub that spans the band. The most constrained nets are placed
+first. A row that needs more than nine levels at some place is refused with the net that did not
+fit, and a bus on met3 that crosses the row (as in txdac8_dig) lands on its net's track with a
+via2.
+
+## The flip-flop
+
+The flip-flop is a master latch open while clk is low and two slave latches open while it is
+high, each latch a transmission gate into a node held by an inverter and a second transmission
+gate. The clock is buffered inside the cell into c and cb. The slave of q takes the master's
+output node, and the slave of qb its input node, so that q and qb leave the clock edge through the
+same gates and reach the drivers of txdac8_dig together.
+
+| row | figure | limit | why |
+|---|---|---|---|
+| dff_capture | bits of 16 that q does not hold 0.2 ns before the next edge | 0 | d changes 10 ns before each rising edge, at 50 MHz |
+| dff_clk_q | delay from the rising clock to q, rising or falling | 1.0 ns | a twentieth of the 20 ns period. The settle row of txdac8 wants the output within 0.5 LSB 10 ns after the edge, and the flip-flop may take a tenth of that |
+
+Bench dff_tran (benches/dff_tran.sp) clocks logic_dff at 50 MHz through 16 data bits, q loaded
+by a logic_inv1, and prints capture_errors and clk_q_ns. You run it at one corner with
+
+    signoff sim signoff/prims.toml dff_tran --corner ss_cold
+
+RESULTS_DFF
+
+## Checks and their tests
+
+tests/dig.rs builds each kind and checks its devices and, by a switch-level evaluation of the
+netlist, the truth tables of inv1, nand2 and nor2. It also checks the refusals: vdd on the n
+strip, a segment that ends on an uncontacted column, a segment with a column too many, two gate
+pads at one height across a series node (while pads in turn pass), and a row of ten nets that all
+cross its middle, one more than its nine levels hold (eight pass).

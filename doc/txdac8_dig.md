@@ -1,0 +1,122 @@
+# txdac8_dig, the digital front end
+
+txdac8_dig takes the 8-bit code on d7 to d0, decodes it, retimes it on the rising edge of clk and
+drives the 19 switch pairs of txdac8_core. It is drawn by the compiler from its own logic rows (the
+guide Logic cells) and signed off in signoff/txdac8.toml.
+
+    target/release/eisen-loom dac dig --out build/txdac8_dig
+
+The command writes txdac8_dig's SPICE, GDS and LEF, and txdac8_dig.design.spice, the stimulus and
+switch loads of bench dig.
+
+| port | what it is |
+|---|---|
+| `clk` | clock; each rising edge loads the code on d7 to d0 |
+| `d7` ... `d0` | the code |
+| `sw18` ... `sw0` | high when segment k flows into outp |
+| `swb18` ... `swb0` | the complements, high when segment k flows into outn |
+| `vdd`, `vss` | supply and ground, on met3 straps at the left edge |
+
+Which index carries which weight is the guide txdac8 switch interface: sw0 to sw3 carry d0 to d3,
+and sw(3+k) carries the thermometer output t_k, high when d[7:4] >= k. That table is one table in
+the compiler (src/dac/interface.rs), which the netlist, the layout and bench dig all take.
+
+## The design
+
+| part | what it does |
+|---|---|
+| predecoder, 5 rows at the front | h1 to h3 (d[7:6] >= j), their complements hb1 to hb3, l1 to l3 (d[5:4] >= j), and e0 to e3, d0 to d3 through the same two gate levels |
+| 19 bit slices, one row each | two NAND2 levels of decode, a flip-flop, a driver |
+| 22 met3 buses | d7 to d0, the predecoder's outputs and clk, each a vertical line that lands with a via2 on its net's track in every row that uses it |
+
+A thermometer slice k, with k = 4a + b, computes t_k = NAND(hb_(a+1), NAND(h_a, l_b)) =
+h_(a+1) or (h_a and l_b), where h_0 and l_0 are tied high and hb_4 too. A binary slice computes
+NAND(vdd, NAND(e_i, vdd)), the same two gates with inputs tied, so that the data of every slice
+passes four gate levels from d7 to d0 to its flip-flop.
+
+The flip-flop is logic_dff's: one master and a slave for each of q and qb, so that both leave the
+clock edge through the same gates. The driver of each pair is two NAND2, sw = NAND(qb, swbd) and
+swb = NAND(q, swd), where swd and swbd are the outputs delayed by two inverters of L 0.4 um. A
+rising output therefore leads, and the falling one leaves vdd only once the other is near the top,
+so the pair crosses high and both switches of a segment are never off together. The driver is
+drawn as two mirror images about its middle, so that both feedback wires are as long.
+
+The drivers of the binary bits see fewer switch gates than those of the unary segments (1, 2, 4 or
+8 unit switches against 16). Gates of logic_cap1 on their outputs bring them near the load of 16:
+4, 3, 3 and 2 gates for bits 0 to 3, from the gate charges of bench gate_cap (a logic_cap1 gate
+3.72 fF, a unit switch 0.90 fF, at tt).
+
+The rows are 5.18 um high and stacked, every other one turned over, so that neighbours share a
+rail. The slices sit at a pitch of 5.18 um from the bottom of the predecoder, sw0 lowest, which is
+the pitch that the switch row of txdac8_core can take. The clock bus runs up the slices at one x,
+so every flip-flop's clock track is the same.
+
+| figure | value |
+|---|---|
+| size | 54.875 x 124.32 um, 6,822 um2 |
+| devices | 1,052 after LVS merges parallel fingers |
+| wiring | 1,752 fF extracted |
+
+The extraction is `parasitics = "c"`. Bench dig is a transient, and the one long net, the clock
+bus, is about 120 um of met3 (some 20 ohm), which against the edges' 100 ps adds about 1 ps.
+
+## The unit switch and the least crossing voltage
+
+The guide The unit switch and the drivers' crossing voltage sizes the unit switch of txdac8_core
+(nfet_01v8, W 1 um, L 0.15 um, one per unit current) and derives the least crossing voltage that
+the drivers must hold at every corner, 1.50 V. At ss_cold, with both gates of a 16-unit pair at
+1.451 V, the common node reaches the 0.6 V that isrc_cas needs. The 1.50 V leave 49 mV above that.
+
+## Bench dig
+
+benches/dig.sp clocks txdac8_dig at 50 MHz through the 32 codes of the switch interface: the
+nibble climbs from 0 to 15 with the low nibble at 0 and 15 in turn, then falls back with the low
+nibble at 5 and 10 in turn. Every MSB nibble appears, and every output rises and falls. Code j
+reaches d7 to d0 at 20 j ns, 10 ns before the rising edge j that loads it, and the outputs are
+sampled 0.2 ns before the next edge. Each output is loaded by its segment's unit switches (kit
+nfets with `m` equal to the weight, common node at 0.7 V, drain at 1.75 V) and 10 fF of wiring,
+100 um of met3 to the switch row at about 0.1 fF/um. The stimulus and loads come from the compiler
+in txdac8_dig.design.spice.
+
+The deck writes every output and clk with `wrdata` into dig.txt in its run folder. Its post step
+is the compiler's `bench dig` with `--data` on that file, the supply taken from signoff's
+SIGNOFF_VDD, and it prints:
+
+| figure | what it is |
+|---|---|
+| code_errors | codes of the 32 whose 38 outputs, on either side of vdd/2 at their sample, differ anywhere from the table's pattern |
+| cross_min_v | the least voltage at which sw and swb of a pair meet, over every pair that switches on the 31 edges after the first |
+| skew_max_ps | the largest spread, over one edge, of the instants at which the switching pairs cross, the instants at which their segments steer |
+| delay_max_ns | the largest delay from the clock's vdd/2 to an output's |
+| cross_min_swK_v | the least crossing of pair K |
+
+Edge 0 is left out of the timing figures, since the flip-flops start from an unknown state. A pair
+that should switch and never crosses, an output that should change and never crosses vdd/2, a
+file that ends before the last sample or holds a line that does not parse are errors, not passes.
+
+| row | figure | limit | why |
+|---|---|---|---|
+| codes | dig.code_errors | 0 | the specification's |
+| dig_crossing | dig.cross_min_v | at least 1.5 V | the least crossing derived above |
+| dig_skew | dig.skew_max_ps | at most 100 ps | at the mid-scale carry 127 LSB (1.016 mA) move. Steered 100 ps early or late, they carry 0.1 pC, 0.25 % of the charge of a full-scale sample (2.04 mA for 20 ns), 52 dB under it, below the 50 dBc of the SFDR row |
+
+You run the bench at one corner with
+
+    signoff sim signoff/txdac8.toml dig --corner ss_cold
+
+RESULTS_DIG
+
+## The time step
+
+The bench steps at most 50 ps (`tran 10p 650n 0 50p`). STEP_COMPARISON
+
+## Cost
+
+COST
+
+## The fault
+
+tests/faults/dig_swap_sw0_sw1.patch makes the slice of d0 drive sw1 and swb1 and the slice of d1
+drive sw0 and swb0, in the layout and the netlist alike. LVS still matches, because both views come
+from one description; bench dig compares the outputs with the table and must fail the row codes.
+FAULT

@@ -157,14 +157,20 @@ crossings: all
 	echo "== time $$(( $$(date +%s) - start )) s" >> build/crossings.txt; \
 	awk -f signoff/crossings-summary.awk build/crossings.txt | tee build/crossings-summary.txt
 
-# bench dig at every crossing corner, one run a core
+# bench dig at every crossing corner, the corners in parallel
 JOBS ?= $(shell nproc)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
 crossings-txdac8: all
-	@mkdir -p build/crossings-txdac8
+	@mkdir -p build
 	@start=$$(date +%s); \
-	printf '%s\n' $(CROSSINGS) | xargs -P $(JOBS) -I{} sh -c \
-	  'for bench in $(TXBENCHES); do echo "== $$bench at {}"; status=0; signoff sim $(TXXCONF) $$bench --corner {} || status=$$?; echo "== exit $$status"; done > build/crossings-txdac8/{}.txt 2>&1'; \
-	for corner in $(CROSSINGS); do cat build/crossings-txdac8/$$corner.txt; done > build/crossings-txdac8.txt; \
+	for bench in $(TXBENCHES); do \
+	  echo "== $$bench at $(CROSSING_LIST)"; \
+	  status=0; signoff sim $(TXXCONF) $$bench --corner $(CROSSING_LIST) -j $(JOBS) || status=$$?; \
+	  echo "== exit $$status"; \
+	done 2>&1 | tee build/crossings-txdac8.txt; \
 	echo "== time $$(( $$(date +%s) - start )) s" >> build/crossings-txdac8.txt; \
 	awk -f signoff/crossings-summary.awk build/crossings-txdac8.txt | tee build/crossings-txdac8-summary.txt
 

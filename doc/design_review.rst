@@ -23,7 +23,10 @@ Review of the plan
      - high
      - txdac8 is drawn as txdac8_core with its switch gates as ports, txdac8_dig and the whole.
        Static figures come from the core with its gates at the rails.
-     - Open. Lands with txdac8_core, bench dc and the split comparison.
+     - In part. The flip-flops live in txdac8_dig alone, and bench dig loads all 32 of its codes
+       through them in a transient, never at an operating point: code_errors 0 at the five corners
+       (``signoff run signoff/txdac8.toml -v``, commit cce0f4d, 2026-12-22). The core with its gates
+       at the rails, bench dc and the split comparison are open and land with txdac8_core.
    * - R2
      - The unit source was sized exactly at its 1.0 % rows, which fail on one seed set in two to
        four.
@@ -125,8 +128,12 @@ Second review of the plan
      - high
      - doc/txdac8-interface.md holds the one table, which both cells and every bench take. The
        split comparison holds 0x01, 0x02, 0x04, 0x08 and 0x10 to 0xF0.
-     - Open. Neither cell is built. The case stands in the reasons of txdac8:spec:inl and
-       txdac8:spec:dnl in signoff/pending. No simulation was run.
+     - In part. The table is one table in the compiler (src/dac/interface.rs): txdac8_dig's
+       netlist and layout, bench dig's stimulus, loads and expected patterns all take it, and
+       tests/dig.rs checks it against the guide for ten codes. The fault dig_swap_sw0_sw1 swaps
+       the drivers of sw0 and sw1 in both views, passes LVS and must fail codes (FAULT_RUN).
+       txdac8_core and the split comparison are open; the case stays in the reasons of
+       txdac8:spec:inl and txdac8:spec:dnl in signoff/pending.
 
 Review after the first landing
 ------------------------------
@@ -572,3 +579,95 @@ here, with all documents in doc/.
      - Open. string_dc at the five corners (same run as S1) and at the crossings (``make
        crossings``, commit 4edbe2b, 2026-12-22, in Crossing corners of the primitives). Lands
        with txdac8_bias.
+
+Review of the digital front end
+-------------------------------
+
+Found while the logic cells and txdac8_dig were drawn, benched in scratch runs of bench dig on
+the extracted netlist (``ngspice`` on signoff's header and netlist, one corner each, 2026-12-22)
+and run through signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The first driver, two cross-coupled NAND2 fed by q and an inverter of q, crossed at 1.491 V
+       at ss_cold against the least crossing of 1.50 V, and its pairs steered up to 290 ps apart:
+       a rising sw waited for one inverter more than a rising swb.
+     - high
+     - Each NAND2 waits for the other output through two inverters of L 0.4 um before it falls.
+       The flip-flop has a second slave, fed from the master's other node, so that q and qb leave
+       the edge through the same gates.
+     - Rows dig_crossing and dig_skew at the five corners: least crossing 1.597 V at ss_hot,
+       largest skew 55.7 ps (``signoff run signoff/txdac8.toml -v``, commit cce0f4d, 2026-12-22).
+   * - D2
+     - With that fixed, the pairs still steered 134 ps apart at ss_cold: a falling sw waited
+       52 ps longer than a rising one, since one feedback wire crossed the whole driver and the
+       other did not, and the binary bits, loaded by 1 to 8 unit switches against 16, were 50 to
+       80 ps off the unary segments.
+     - medium
+     - The driver is drawn as two mirror images about its middle. Gates of logic_cap1 bring the
+       binary outputs near the load of 16 unit switches (4, 3, 3 and 2 gates, from bench
+       gate_cap: 3.72 fF a gate, 0.90 fF a unit switch, at tt).
+     - Row dig_skew, same run. tests/dig.rs checks the gate counts by hand.
+   * - D3
+     - A skew taken over the vdd/2 crossings of all 38 outputs counts the lag that a driver
+       crossing high puts on purpose between the rising and the falling output of one pair,
+       about 200 ps at ss_cold.
+     - low
+     - The skew is the spread of the instants at which the pairs cross, the instants at which
+       their segments steer. delay_max_ns still follows the latest output.
+     - tests/dig_bench.rs: two pairs 60 ps apart give 60 ps, in both orders.
+   * - D4
+     - Under the fault dig_swap_sw0_sw1 the post step of bench dig stopped at the first pair that
+       the table said should switch and did not, so every run gave no value and signoff reported
+       the fault as not caught ("5 of 5 runs gave no value").
+     - high
+     - The post step counts the codes first and leaves out of the timing figures every edge from
+       or to a wrong code. With every code right, a pair that does not cross in its window is
+       still an error.
+     - tests/dig_bench.rs: a pair held still gives code errors and no crossing figure; a pair
+       that switches 0.15 ns before its edge is an error. The fault's run gives code_errors 16 at
+       tt (``target/release/eisen-loom bench dig`` on that run's dig.txt, 2026-12-22).
+   * - D5
+     - In an ngspice control block ``>`` redirects output: ``let got = qs > half`` wrote a file
+       named half and left qs in got, so dff_tran counted all 16 bits wrong on a flip-flop that
+       captured every one.
+     - medium
+     - The deck compares with ``gt``.
+     - Row dff_capture, 0 at the five corners (DFF_RUN).
+   * - D6
+     - A step limit of 200 ps read the least crossing 59 mV low at ss_cold (1.432 V against 1.491 V
+       at 50 ps, first driver), and 100 ps read the skew 33 ps high (86.3 ps against 53.0 ps).
+     - medium
+     - Bench dig steps at most 50 ps.
+     - STEP_RUN
+   * - D7
+     - The planning study's switch pair of W 8 um for 16 units (0.5 um a unit) leaves the common
+       node 50 mV above the 0.6 V of isrc_cas at ss_cold, and its crossing would have to stay
+       above 1.52 V of a 1.62 V supply.
+     - medium
+     - The unit switch is W 1 um, L 0.15 um: 114 mV above 0.6 V, and a least crossing of 1.50 V
+       (the guide The unit switch and the drivers' crossing voltage).
+     - ``signoff sim signoff/switch-study.toml switch_op --corner ss_cold``, commit 526fea1,
+       2026-12-22.
+   * - D8
+     - The model's cgg from an operating point reads the unit switch's gate load 62 to 137 % low,
+       since it leaves out the overlap capacitances.
+     - low
+     - Gate loads come from the gate charge of a 0 to vdd ramp; cgg plus the overlaps agrees
+       within 6 %.
+     - ``signoff sim signoff/switch-study.toml switch_cgg``, same commit, five corners.
+   * - D9
+     - txdac8_dig takes 6,822 um2, more than the 6,000 um2 that the plan's budget gives switches
+       and logic together, before a switch is drawn. Its gates stand 0.8 um apart so that every
+       stub takes a via1 from the met2 tracks above the row, about twice a standard cell's pitch.
+     - medium
+     - None yet. The core_area stretch row judges the whole txdac8, 30,000 um2, when it is drawn.
+     - Open: stretch row core_area, not measured until txdac8 has a layout.

@@ -144,7 +144,7 @@ their benches read.
 | `make rules` | the library's guard-ring rule on the GDS of array4x4 and array16x16 (`make rules-test` runs its tests) |
 | `make study` | the gradient study of the placement orders on the 16 x 16 array |
 | `make crossings` | every bench of the primitives at the eight crossing corners, outside CI, with a summary of the rows met and missed (doc/crossings.md) |
-| `make crossings-txdac8` | bench dig at the eight crossing corners, one run a core, outside CI, with the same summary |
+| `make crossings-txdac8` | bench dig at the eight crossing corners, in parallel on `JOBS` cores (all by default), outside CI, with the same summary |
 | `make sizing-check` | the sizing's predictions against the mismatch rows of the last `make signoff` |
 | `make cases` | the committed case tests/cases/gtrim (string32's SPICE, LEF and design values) |
 | `make setup` | the checks and the install of cargo described above |

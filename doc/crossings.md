@@ -251,3 +251,31 @@ the ff process's narrower poly (-5.5 nm) and 125 C, and gives 2378 ohm a unit, 6
 bias block's bound on the highest tap, iref x 265 x Ru at the high corner, should take 2378 ohm
 for this unit, not ss_hot's. The capacitors follow the cap setting alone: every crossing repeats
 ss_cold's or ff_cold's figures.
+
+## txdac8_dig
+
+Bench dig is the shortest bench of txdac8_dig. signoff/txdac8-crossings.toml includes
+signoff/txdac8.toml and signoff/crossings.toml, and
+
+    make crossings-txdac8
+
+runs bench dig at the eight crossing corners in one `signoff sim`, the corners in parallel on
+`JOBS` cores, and writes build/crossings-txdac8.txt and its summary. The run at commit 387444a,
+2026-12-22, took 711 s on 7 cores: 3 rows, 3 met, 0 missed.
+
+| corner | code_errors | cross_min_v (V) | skew_max_ps | delay_max_ns |
+|---|---|---|---|---|
+| x_ff_hot_lowv | 0 | 1.594 | 42.8 | 1.08 |
+| x_ss_cold_highv | 0 | 1.911 | 43.0 | 0.92 |
+| x_ss_cold_rclow | 0 | 1.599 | 53.0 | 1.47 |
+| x_ff_hot_rchigh | 0 | 1.912 | 28.2 | 0.81 |
+| x_sf_cold | 0 | 1.586 | 49.8 | 1.34 |
+| x_sf_hot | 0 | 1.588 | 48.1 | 1.23 |
+| x_fs_cold | 0 | 1.604 | 41.6 | 1.20 |
+| x_fs_hot | 0 | 1.601 | 45.8 | 1.25 |
+
+Every row holds at every crossing. The least crossing, 1.586 V at x_sf_cold, is 86 mV above its
+1.5 V, and the largest skew is 53.0 ps against 100. The corners at 1.62 V set the crossing, since a
+driver crosses a fixed part of vdd below the top. x_ss_cold_rclow and x_ff_hot_rchigh read exactly
+as ss_cold and ff_hot: txdac8_dig has no resistor or capacitor of the kit, and its wiring
+capacitance is extracted once, so the res and cap setting does not reach it.

@@ -104,7 +104,19 @@ You run the bench at one corner with
 
     signoff sim signoff/txdac8.toml dig --corner ss_cold
 
-RESULTS_DIG
+On the extracted netlist (`signoff run signoff/txdac8.toml -v`, commit cce0f4d, 2026-12-22):
+
+| corner | code_errors | cross_min_v (V) | skew_max_ps | delay_max_ns |
+|---|---|---|---|---|
+| tt | 0 | 1.759 | 43.6 | 1.00 |
+| ss_cold | 0 | 1.599 | 53.0 | 1.47 |
+| ss_hot | 0 | 1.597 | 55.7 | 1.43 |
+| ff_cold | 0 | 1.887 | 35.6 | 0.72 |
+| ff_hot | 0 | 1.912 | 28.2 | 0.81 |
+
+The crossing holds 97 mV above its 1.5 V at ss_hot, where the margin is least, and the skew is
+at most 55.7 ps against 100. The slowest output follows its clock edge by 1.47 ns at ss_cold, of
+the 10 ns that the settle row allows.
 
 ## The time step
 

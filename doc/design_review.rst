@@ -621,9 +621,13 @@ and run through signoff.
        crossing high puts on purpose between the rising and the falling output of one pair,
        about 200 ps at ss_cold.
      - low
-     - The skew is the spread of the instants at which the pairs cross, the instants at which
-       their segments steer. delay_max_ns still follows the latest output.
-     - tests/dig_bench.rs: two pairs 60 ps apart give 60 ps, in both orders.
+     - Row dig_skew takes the spread of the instants at which the pairs cross, the instants at
+       which their segments steer, at most 100 ps. The spread of all 38 outputs has its own row,
+       dig_output_skew, at most 1 ns, which bounds how long the last switch of an edge conducts.
+     - tests/dig_bench.rs: two pairs 60 ps apart give 60 ps, in both orders; a fast rise and a
+       slow fall give 0 ps between pairs and 150 ps between outputs. The outputs' spread is
+       391 to 843 ps at the five corners (CMT_OSKEW post step on the waveforms of the run of
+       commit cce0f4d).
    * - D4
      - Under the fault dig_swap_sw0_sw1 the post step of bench dig stopped at the first pair that
        the table said should switch and did not, so every run gave no value and signoff reported

@@ -223,7 +223,7 @@ fn ideal_outputs_have_no_code_errors() {
     assert!(figures.skew_max_ps.unwrap().abs() < 1e-3, "{}", figures.skew_max_ps.unwrap());
     // Ramp mid-points 250 ps after the edge, the clock's 50 ps after it
     assert!((figures.delay_max_ns.unwrap() - 0.2).abs() < 1e-6, "{}", figures.delay_max_ns.unwrap());
-    assert_eq!(figures.lines().len(), 4 + SEGMENTS);
+    assert_eq!(figures.lines().len(), 5 + SEGMENTS);
 }
 
 #[test]
@@ -295,6 +295,12 @@ fn crossing_of_a_fast_rise_and_a_slow_fall() {
         let volts = volts.unwrap();
         assert!((volts - 1.575).abs() < 1e-3, "sw{}: {}", pair, volts);
     }
+
+    // Every pair meets at 287.5 ps, so the pairs' skew is 0; rising outputs pass vdd/2 at 250 ps
+    // and falling ones at 250 + 150 = 400 ps, so the outputs' skew is 150 ps
+    println!("skew 0 ps between pairs, 150 ps between outputs");
+    assert!(figures.skew_max_ps.unwrap().abs() < 0.01, "{}", figures.skew_max_ps.unwrap());
+    assert!((figures.output_skew_max_ps.unwrap() - 150.0).abs() < 0.01, "{}", figures.output_skew_max_ps.unwrap());
 }
 
 // All pairs cross 250 ps after the edge, except two: the late pair (delay 230 ps) crosses at
@@ -313,6 +319,7 @@ fn skew_and_delay_of_two_outputs_in_both_orders() {
         };
         let figures = check(&ideal(drive), VDD).unwrap();
         assert!((figures.skew_max_ps.unwrap() - 60.0).abs() < 0.01, "{}", figures.skew_max_ps.unwrap());
+        assert!((figures.output_skew_max_ps.unwrap() - 60.0).abs() < 0.01, "{}", figures.output_skew_max_ps.unwrap());
         assert!((figures.delay_max_ns.unwrap() - 0.23).abs() < 1e-5, "{}", figures.delay_max_ns.unwrap());
         assert_eq!(figures.code_errors, 0);
     }
@@ -540,7 +547,7 @@ fn cli_prints_the_figures() {
         let (code, out, errors) = run(&mut command);
         assert_eq!(code, 0, "{:?}", errors);
         assert_eq!(out[0], "code_errors = 0");
-        assert_eq!(out.len(), 4 + SEGMENTS);
+        assert_eq!(out.len(), 5 + SEGMENTS);
         assert!(out.iter().all(|line| line.split_once(" = ").is_some_and(|(_, value)| value.parse::<f64>().is_ok())), "{:?}", out);
         assert!(out.contains(&"cross_min_sw18_v = 0.9000".to_string()), "{:?}", out);
     }

@@ -257,3 +257,37 @@ fn check_devices(cell: &Cell) -> Result<()> {
 pub fn slice_pitch() -> i64 {
     logic::row_height(logic::WN, logic::WP)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cell_with(gate: &str) -> Cell {
+        let mut cell = Cell::new("t", &["a", "y", VDD, VSS], "test");
+        for (name, model, drain, source, bulk) in [("N", "sky130_fd_pr__nfet_01v8", "y", VSS, VSS), ("P", "sky130_fd_pr__pfet_01v8", "y", VDD, VDD)] {
+            cell.netlist.devices.push(Device::Mos {
+                name: name.into(),
+                model: model.into(),
+                drain: drain.into(),
+                gate: gate.into(),
+                source: source.into(),
+                bulk: bulk.into(),
+                w_nm: 1000,
+                l_nm: 150,
+                nf: 1,
+                m: 1,
+            });
+        }
+        cell
+    }
+
+    #[test]
+    fn gates_must_be_driven() {
+        println!("a gate on a port, on vdd and on a driven net pass; one on a floating net fails");
+        assert!(check_devices(&cell_with("a")).is_ok());
+        assert!(check_devices(&cell_with(VDD)).is_ok());
+        assert!(check_devices(&cell_with("y")).is_ok());
+        let error = check_devices(&cell_with("floating")).unwrap_err().to_string();
+        assert!(error.contains("floating is not driven"), "{}", error);
+    }
+}

@@ -243,6 +243,8 @@ pub struct DigFigures {
     pub cross_min_v: Option<f64>,
     /// Spread of the pairs' crossing instants after one edge, the largest over the edges
     pub skew_max_ps: Option<f64>,
+    /// Spread of the vdd/2 crossings of all outputs that change on one edge, the largest
+    pub output_skew_max_ps: Option<f64>,
     pub delay_max_ns: Option<f64>,
     /// Least crossing of each pair, sw0 first
     pub cross_min_pair_v: [Option<f64>; SEGMENTS],
@@ -257,6 +259,9 @@ impl DigFigures {
         }
         if let Some(ps) = self.skew_max_ps {
             lines.push(format!("skew_max_ps = {:.1}", ps));
+        }
+        if let Some(ps) = self.output_skew_max_ps {
+            lines.push(format!("output_skew_max_ps = {:.1}", ps));
         }
         if let Some(ns) = self.delay_max_ns {
             lines.push(format!("delay_max_ns = {:.4}", ns));
@@ -308,6 +313,7 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
     // whether a pair switches there is not known.
     let mut pair_least: [Option<f64>; SEGMENTS] = [None; SEGMENTS];
     let mut skew_max: Option<f64> = None;
+    let mut output_skew_max: Option<f64> = None;
     let mut delay_max: Option<f64> = None;
     // Leave out an edge from or to a wrong code, which the codes figure already counts: which
     // pairs switch there is not known.
@@ -361,6 +367,8 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
             continue;
         }
         let latest = times.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        let output_spread = latest - times.iter().cloned().fold(f64::INFINITY, f64::min);
+        output_skew_max = Some(output_skew_max.map_or(output_spread, |most| most.max(output_spread)));
         let spread = steer_times.iter().cloned().fold(f64::NEG_INFINITY, f64::max) - steer_times.iter().cloned().fold(f64::INFINITY, f64::min);
         let delay = latest - clock_at;
         skew_max = Some(skew_max.map_or(spread, |most| most.max(spread)));
@@ -372,7 +380,7 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
         if let Some(pair) = pair_least.iter().position(|least| least.is_none()) {
             return Err(bad(format!("sw{} never switches after edge 0, so its crossing is undecided", pair)));
         }
-        if skew_max.is_none() || delay_max.is_none() {
+        if skew_max.is_none() || delay_max.is_none() || output_skew_max.is_none() {
             return Err(bad("no output switches after edge 0, so the skew and delay are undecided".to_string()));
         }
     }
@@ -385,6 +393,7 @@ pub fn check(data: &str, vdd: f64) -> Result<DigFigures> {
         code_errors,
         cross_min_v,
         skew_max_ps: skew_max.map(|seconds| seconds * 1e12),
+        output_skew_max_ps: output_skew_max.map(|seconds| seconds * 1e12),
         delay_max_ns: delay_max.map(|seconds| seconds * 1e9),
         cross_min_pair_v: pair_least,
     })

@@ -278,4 +278,7 @@ Every row holds at every crossing. The least crossing, 1.586 V at x_sf_cold, is 
 1.5 V, and the largest skew is 53.0 ps against 100. The corners at 1.62 V set the crossing, since a
 driver crosses a fixed part of vdd below the top. x_ss_cold_rclow and x_ff_hot_rchigh read exactly
 as ss_cold and ff_hot: txdac8_dig has no resistor or capacitor of the kit, and its wiring
-capacitance is extracted once, so the res and cap setting does not reach it.
+capacitance is extracted once, so the res and cap setting does not reach it. The spread of all 38
+outputs on one edge, row dig_output_skew, was computed afterwards from the same runs' waveforms by
+the post step of commit CMT_OSKEW: 471 to 818 ps, at most 817.5 ps at x_ss_cold_rclow, against
+1000.

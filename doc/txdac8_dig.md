@@ -87,6 +87,7 @@ SIGNOFF_VDD, and it prints:
 | code_errors | codes of the 32 whose 38 outputs, on either side of vdd/2 at their sample, differ anywhere from the table's pattern |
 | cross_min_v | the least voltage at which sw and swb of a pair meet, over every pair that switches on the 31 edges after the first |
 | skew_max_ps | the largest spread, over one edge, of the instants at which the switching pairs cross, the instants at which their segments steer |
+| output_skew_max_ps | the largest spread, over one edge, of the vdd/2 crossings of all 38 outputs that change, the falling output of each pair lagging its rising one by design |
 | delay_max_ns | the largest delay from the clock's vdd/2 to an output's |
 | cross_min_swK_v | the least crossing of pair K |
 
@@ -99,6 +100,7 @@ file that ends before the last sample or holds a line that does not parse are er
 | codes | dig.code_errors | 0 | the specification's |
 | dig_crossing | dig.cross_min_v | at least 1.5 V | the least crossing derived above |
 | dig_skew | dig.skew_max_ps | at most 100 ps | at the mid-scale carry 127 LSB (1.016 mA) move. Steered 100 ps early or late, they carry 0.1 pC, 0.25 % of the charge of a full-scale sample (2.04 mA for 20 ns), 52 dB under it, below the 50 dBc of the SFDR row |
+| dig_output_skew | dig.output_skew_max_ps | at most 1000 ps | within 1 ns, a tenth of the 10 ns that the settle row gives, the last switch of an edge has let go |
 
 You run the bench at one corner with
 
@@ -106,16 +108,18 @@ You run the bench at one corner with
 
 On the extracted netlist (`signoff run signoff/txdac8.toml -v`, commit cce0f4d, 2026-12-22):
 
-| corner | code_errors | cross_min_v (V) | skew_max_ps | delay_max_ns |
-|---|---|---|---|---|
-| tt | 0 | 1.759 | 43.6 | 1.00 |
-| ss_cold | 0 | 1.599 | 53.0 | 1.47 |
-| ss_hot | 0 | 1.597 | 55.7 | 1.43 |
-| ff_cold | 0 | 1.887 | 35.6 | 0.72 |
-| ff_hot | 0 | 1.912 | 28.2 | 0.81 |
+| corner | code_errors | cross_min_v (V) | skew_max_ps | output_skew_max_ps | delay_max_ns |
+|---|---|---|---|---|---|
+| tt | 0 | 1.759 | 43.6 | 571.8 | 1.00 |
+| ss_cold | 0 | 1.599 | 53.0 | 817.5 | 1.47 |
+| ss_hot | 0 | 1.597 | 55.7 | 843.3 | 1.43 |
+| ff_cold | 0 | 1.887 | 35.6 | 391.1 | 0.72 |
+| ff_hot | 0 | 1.912 | 28.2 | 471.4 | 0.81 |
 
-The crossing holds 97 mV above its 1.5 V at ss_hot, where the margin is least, and the skew is
-at most 55.7 ps against 100. The slowest output follows its clock edge by 1.47 ns at ss_cold, of
+The column output_skew_max_ps was computed afterwards, by the post step of commit CMT_OSKEW, from
+the waveforms of the same runs. The crossing holds 97 mV above its 1.5 V at ss_hot, where the
+margin is least, the pairs' skew is at most 55.7 ps against 100, and the outputs' at most
+843 ps against 1000. The slowest output follows its clock edge by 1.47 ns at ss_cold, of
 the 10 ns that the settle row allows.
 
 ## The time step

@@ -626,7 +626,7 @@ and run through signoff.
        dig_output_skew, at most 1 ns, which bounds how long the last switch of an edge conducts.
      - tests/dig_bench.rs: two pairs 60 ps apart give 60 ps, in both orders; a fast rise and a
        slow fall give 0 ps between pairs and 150 ps between outputs. The outputs' spread is
-       391 to 843 ps at the five corners (CMT_OSKEW post step on the waveforms of the run of
+       391 to 843 ps at the five corners (00af3ad post step on the waveforms of the run of
        commit cce0f4d).
    * - D4
      - Under the fault dig_swap_sw0_sw1 the post step of bench dig stopped at the first pair that

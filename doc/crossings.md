@@ -280,5 +280,5 @@ driver crosses a fixed part of vdd below the top. x_ss_cold_rclow and x_ff_hot_r
 as ss_cold and ff_hot: txdac8_dig has no resistor or capacitor of the kit, and its wiring
 capacitance is extracted once, so the res and cap setting does not reach it. The spread of all 38
 outputs on one edge, row dig_output_skew, was computed afterwards from the same runs' waveforms by
-the post step of commit CMT_OSKEW: 471 to 818 ps, at most 817.5 ps at x_ss_cold_rclow, against
+the post step of commit 00af3ad: 471 to 818 ps, at most 817.5 ps at x_ss_cold_rclow, against
 1000.

@@ -116,7 +116,7 @@ On the extracted netlist (`signoff run signoff/txdac8.toml -v`, commit cce0f4d, 
 | ff_cold | 0 | 1.887 | 35.6 | 391.1 | 0.72 |
 | ff_hot | 0 | 1.912 | 28.2 | 471.4 | 0.81 |
 
-The column output_skew_max_ps was computed afterwards, by the post step of commit CMT_OSKEW, from
+The column output_skew_max_ps was computed afterwards, by the post step of commit 00af3ad, from
 the waveforms of the same runs. The crossing holds 97 mV above its 1.5 V at ss_hot, where the
 margin is least, the pairs' skew is at most 55.7 ps against 100, and the outputs' at most
 843 ps against 1000. The slowest output follows its clock edge by 1.47 ns at ss_cold, of

@@ -645,7 +645,8 @@ and run through signoff.
        captured every one.
      - medium
      - The deck compares with ``gt``.
-     - Row dff_capture, 0 at the five corners (DFF_RUN).
+     - Row dff_capture, 0 at the five corners (``signoff sim signoff/prims.toml dff_tran`` at each
+       corner, commit 50f325c, 2026-12-22).
    * - D6
      - A step limit of 200 ps read the least crossing 59 mV low at ss_cold (1.432 V against 1.491 V
        at 50 ps, first driver), and 100 ps read the skew 33 ps high (86.3 ps against 53.0 ps).

@@ -65,15 +65,26 @@ same gates and reach the drivers of txdac8_dig together.
 
 | row | figure | limit | why |
 |---|---|---|---|
-| dff_capture | bits of 16 that q does not hold 0.2 ns before the next edge | 0 | d changes 10 ns before each rising edge, at 50 MHz |
-| dff_clk_q | delay from the rising clock to q, rising or falling | 1.0 ns | a twentieth of the 20 ns period. The settle row of txdac8 wants the output within 0.5 LSB 10 ns after the edge, and the flip-flop may take a tenth of that |
+| dff_capture | bits of 16 that q does not hold, or qb inverted, 0.2 ns before the next edge | 0 | d changes 10 ns before each rising edge, at 50 MHz |
+| dff_clk_q | delay from the rising clock to q or qb, rising or falling | 1.0 ns | a twentieth of the 20 ns period. The settle row of txdac8 wants the output within 0.5 LSB 10 ns after the edge, and the flip-flop may take a tenth of that |
 
-Bench dff_tran (benches/dff_tran.sp) clocks logic_dff at 50 MHz through 16 data bits, q loaded
-by a logic_inv1, and prints capture_errors and clk_q_ns. You run it at one corner with
+Bench dff_tran (benches/dff_tran.sp) clocks logic_dff at 50 MHz through 16 data bits, q and qb
+each loaded by a logic_inv1, and prints capture_errors and clk_q_ns. You run it at one corner with
 
     signoff sim signoff/prims.toml dff_tran --corner ss_cold
 
-RESULTS_DFF
+On the extracted logic_dff (`signoff sim signoff/prims.toml dff_tran --corner tt` and the same at
+the other four corners, commit 50f325c, 2026-12-22):
+
+| corner | capture_errors | clk_q_ns | rising | falling |
+|---|---|---|---|---|
+| tt | 0 | 0.426 | 0.426 | 0.264 |
+| ss_cold | 0 | 0.633 | 0.633 | 0.390 |
+| ss_hot | 0 | 0.591 | 0.591 | 0.372 |
+| ff_cold | 0 | 0.324 | 0.324 | 0.197 |
+| ff_hot | 0 | 0.334 | 0.334 | 0.212 |
+
+The rising output is the slower one, at most 0.633 ns at ss_cold against the 1.0 ns of the row.
 
 ## Checks and their tests
 

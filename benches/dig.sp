@@ -7,6 +7,9 @@ XDUT clk d7 d6 d5 d4 d3 d2 d1 d0
 + swb18 swb17 swb16 swb15 swb14 swb13 swb12 swb11 swb10 swb9 swb8 swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 + vdd 0 txdac8_dig
 
+* KLU solver: half the time of the default sparse one on this netlist, the same figures
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

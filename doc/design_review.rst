@@ -131,7 +131,8 @@ Second review of the plan
      - In part. The table is one table in the compiler (src/dac/interface.rs): txdac8_dig's
        netlist and layout, bench dig's stimulus, loads and expected patterns all take it, and
        tests/dig.rs checks it against the guide for ten codes. The fault dig_swap_sw0_sw1 swaps
-       the drivers of sw0 and sw1 in both views, passes LVS and must fail codes (FAULT_RUN).
+       the drivers of sw0 and sw1 in both views, passes LVS and fails codes with 16 wrong codes at each of the
+       five corners (.ci/run on a clean clone of commit 7bf19ed, 2026-12-22).
        txdac8_core and the split comparison are open; the case stays in the reasons of
        txdac8:spec:inl and txdac8:spec:dnl in signoff/pending.
 
@@ -652,7 +653,9 @@ and run through signoff.
        at 50 ps, first driver), and 100 ps read the skew 33 ps high (86.3 ps against 53.0 ps).
      - medium
      - Bench dig steps at most 50 ps.
-     - STEP_RUN
+     - Against a run at 12.5 ps at ss_cold (``signoff sim signoff/txdac8-step.toml dig_quarter
+       --corner ss_cold``, 2026-12-22), 50 ps moves the crossing by 1.2 mV, the skew by 0.6 ps and
+       the delay by 3 ps (the guide txdac8_dig, the digital front end).
    * - D7
      - The planning study's switch pair of W 8 um for 16 units (0.5 um a unit) leaves the common
        node 50 mV above the 0.6 V of isrc_cas at ss_cold, and its crossing would have to stay
@@ -676,3 +679,12 @@ and run through signoff.
      - medium
      - None yet. The core_area stretch row judges the whole txdac8, 30,000 um2, when it is drawn.
      - Open: stretch row core_area, not measured until txdac8 has a layout.
+   * - D10
+     - With ngspice's default sparse solver a run of bench dig took about 7 minutes at a corner
+       alone on a core, and CI's txdac8 stage, five corners and the fault's five again, came to
+       992 s on 8 cores (commit 7bf19ed); on 2 cores it would have left too little of the
+       60 minutes for the txdac8 benches still to come.
+     - high
+     - Bench dig asks for the KLU solver (``.options klu``).
+     - ``signoff sim signoff/txdac8.toml dig --corner ss_cold``, 2026-12-22: 3.5 minutes, and every
+       printed figure equal to the sparse solver's run of commit cce0f4d. CI times in R9.

@@ -124,7 +124,25 @@ the 10 ns that the settle row allows.
 
 ## The time step
 
-The bench steps at most 50 ps (`tran 10p 650n 0 50p`). STEP_COMPARISON
+The bench steps at most 50 ps (`tran 10p 650n 0 50p`). The step was chosen against a run at a
+quarter of it, bench dig_quarter (benches/dig_quarter.sp, the same deck at `tran 2.5p 650n 0 12.5p`),
+at ss_cold, where the crossing margin is least:
+
+    signoff sim signoff/txdac8-step.toml dig_quarter --corner ss_cold
+
+| figure | 50 ps | 12.5 ps | difference |
+|---|---|---|---|
+| code_errors | 0 | 0 | 0 |
+| cross_min_v | 1.5989 V | 1.6001 V | -1.2 mV |
+| skew_max_ps | 53.0 | 52.4 | +0.6 ps |
+| output_skew_max_ps | 817.5 | 818 | -0.5 ps |
+| delay_max_ns | 1.4691 | 1.4721 | -3.0 ps |
+
+The 50 ps column is the signed-off run of commit cce0f4d; the 12.5 ps run was started at commit
+387444a on the same netlist, 2026-12-22, and its post step ran the compiler of commit 00af3ad.
+Coarser steps do not hold: 100 ps read the skew 86.3 ps, 33 ps high, and 200 ps read the crossing
+59 mV low on an earlier driver (scratch runs, review case D6). A finer step costs more than it
+moves: the 12.5 ps run took 23 minutes against about 5.
 
 ## Cost
 
@@ -135,4 +153,5 @@ COST
 tests/faults/dig_swap_sw0_sw1.patch makes the slice of d0 drive sw1 and swb1 and the slice of d1
 drive sw0 and swb0, in the layout and the netlist alike. LVS still matches, because both views come
 from one description; bench dig compares the outputs with the table and must fail the row codes.
-FAULT
+In CI it does: 16 codes of the 32 wrong at each of the five corners (.ci/run on a clean clone of
+commit 7bf19ed, 2026-12-22).

@@ -465,3 +465,22 @@ fn string_and_mim_write_their_design_values() {
     assert!(design.contains(".func design_unit_ohm(t) {"), "{}", design);
     std::fs::remove_dir_all(&out).unwrap();
 }
+
+#[test]
+fn logic_and_dig_commands() {
+    println!("prim logic refusals");
+    refused(&["prim", "logic", "--kind", "dff", "--kit", "nokit"], "--kit");
+    refused(&["prim", "logic", "--kind", "nand3"], "--kind");
+    refused(&["prim", "logic"], "--kind");
+    refused(&["prim", "logic", "--kind", "inv1", "--name", "a b"], "--name");
+    for kind in ["inv1", "inv2", "inv4", "nand2", "nor2", "tg", "cap1", "dff"] {
+        drawn(&["prim", "logic", "--kind", kind]);
+    }
+
+    println!("dac dig writes its views and the bench's stimulus");
+    let out = scratch("dig");
+    let (code, errors) = run(&["dac", "dig", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{:?}", errors);
+    assert_eq!(files_in(&out), ["txdac8_dig.design.spice", "txdac8_dig.gds", "txdac8_dig.lef", "txdac8_dig.spice"]);
+    std::fs::remove_dir_all(&out).unwrap();
+}

@@ -14,16 +14,17 @@ fn settle(cell: &Cell, inputs: &BTreeMap<String, bool>) -> BTreeMap<String, bool
     let mut levels = inputs.clone();
     levels.insert(VDD.into(), true);
     levels.insert(VSS.into(), false);
-    let transistors: Vec<(bool, String, String, String)> = cell
-        .netlist
-        .devices
-        .iter()
-        .filter_map(|device| match device {
-            Device::Mos { model, drain, gate, source, .. } => Some((model.contains("pfet"), drain.clone(), gate.clone(), source.clone())),
-            _ => None,
-        })
-        .collect();
-    let nets: Vec<String> = transistors.iter().flat_map(|t| [t.1.clone(), t.3.clone()]).collect();
+
+    // Channels by net: kind, gate and the net at the other end
+    let mut channels: BTreeMap<String, Vec<(bool, String, String)>> = BTreeMap::new();
+    for device in &cell.netlist.devices {
+        if let Device::Mos { model, drain, gate, source, .. } = device {
+            let pfet = model.contains("pfet");
+            channels.entry(drain.clone()).or_default().push((pfet, gate.clone(), source.clone()));
+            channels.entry(source.clone()).or_default().push((pfet, gate.clone(), drain.clone()));
+        }
+    }
+    let nets: Vec<String> = channels.keys().cloned().collect();
     for _ in 0..64 {
         let mut changed = false;
         for net in &nets {
@@ -31,29 +32,22 @@ fn settle(cell: &Cell, inputs: &BTreeMap<String, bool>) -> BTreeMap<String, bool
                 continue;
             }
             let reaches = |rail: &str, pfet: bool| -> bool {
-                // Conducting devices of one kind, searched from the net
                 let mut seen = vec![net.clone()];
                 let mut frontier = vec![net.clone()];
                 while let Some(node) = frontier.pop() {
                     if node == rail {
                         return true;
                     }
-                    for (is_p, drain, gate, source) in &transistors {
-                        if *is_p != pfet || levels.get(gate) != Some(&!pfet) {
-                            continue;
-                        }
-                        for (from, to) in [(drain, source), (source, drain)] {
-                            if *from == node && !seen.contains(to) {
-                                seen.push(to.clone());
-                                frontier.push(to.clone());
-                            }
+                    for (is_p, gate, other) in channels.get(&node).into_iter().flatten() {
+                        if *is_p == pfet && levels.get(gate) == Some(&!pfet) && !seen.contains(other) {
+                            seen.push(other.clone());
+                            frontier.push(other.clone());
                         }
                     }
                 }
                 false
             };
-            let (up, down) = (reaches(VDD, true), reaches(VSS, false));
-            let level = match (up, down) {
+            let level = match (reaches(VDD, true), reaches(VSS, false)) {
                 (true, false) => Some(true),
                 (false, true) => Some(false),
                 _ => None,

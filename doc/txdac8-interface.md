@@ -3,7 +3,9 @@
 txdac8_dig drives the 19 switch pairs of txdac8_core through the ports `sw18 ... sw0` and
 `swb18 ... swb0`. This table tells you which index carries which weight. Both cells are drawn to
 it, and every bench and comparison that sets a code takes it, so none of them keeps an order of its
-own. If you set a code in a new bench, you take it from this table too. Neither cell is built yet.
+own. If you set a code in a new bench, you take it from this table too. In the compiler the table
+is src/dac/interface.rs, which txdac8_dig's netlist and layout and bench dig take. txdac8_dig is
+built; txdac8_core is not yet.
 
 | index | driven from | segment | weight (Iu) | unit transistors |
 |---|---|---|---|---|

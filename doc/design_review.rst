@@ -108,7 +108,11 @@ Review of the plan
        ``env -i PATH=/usr/bin:/bin`` with an empty HOME, 2026-12-22. With the strings, the MiM
        capacitors, their benches and the tap-short fault, commit 20c0776 ran in 66 s on 8 cores
        (cargo test 25 s, signoff run 37 s) and in 150 s under ``taskset -c 0,1`` (59 s, 88 s),
-       the same way, 2026-12-22. The cost model of the txdac8 benches lands with them.
+       the same way, 2026-12-22. With txdac8_dig, its bench dig at the five corners and its
+       fault, commit 6212d2b ran in 610 s on 8 cores (cargo test 49 s, prims 56 s, txdac8 503 s)
+       and in 1,579 s under ``taskset -c 0,1`` (cargo test 96 s, prims 152 s, txdac8 1,327 s), the
+       same way, 2026-12-22. The cost of bench dig is in the guide txdac8_dig, the digital front
+       end; that of the other txdac8 benches lands with them.
 
 Second review of the plan
 -------------------------

@@ -146,7 +146,20 @@ moves: the 12.5 ps run took 23 minutes against about 5.
 
 ## Cost
 
-COST
+A run of bench dig at one corner takes about 3.5 minutes of one core with the KLU solver that the
+deck asks for (`signoff sim signoff/txdac8.toml dig --corner ss_cold`, 2026-12-22), and about 7
+with ngspice's default sparse solver. `signoff run signoff/txdac8.toml` runs it at the five
+corners, and the fault runs the row codes at the five corners again, so CI's txdac8 stage holds ten
+runs. .ci/run on a clean clone of commit 6212d2b, empty HOME, 2026-12-22:
+
+| | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| stage signoff-txdac8 | 503 s (rows 248 s, fault 254 s) | 1,327 s (rows 651 s, fault 676 s) |
+| whole run | 610 s | 1,579 s |
+| of the budget | 8.4 of 45 minutes | 22.1 of 60 minutes |
+
+On 2 cores bench dig takes 37 % of the 60 minutes, and the whole run leaves 34 minutes for the
+benches of txdac8 still to come (dc, settle, supply and sfdr) and their faults.
 
 ## The fault
 

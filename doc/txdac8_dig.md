@@ -58,7 +58,7 @@ so every flip-flop's clock track is the same.
 | wiring | 1,752 fF extracted |
 
 The extraction is `parasitics = "c"`. Bench dig is a transient, and the one long net, the clock
-bus, is about 120 um of met3 (some 20 ohm), which against the edges' 100 ps adds about 1 ps.
+bus, is about 100 um of met3 (some 15 ohm), which against the edges' 100 ps adds about 1 ps.
 
 ## The unit switch and the least crossing voltage
 
@@ -142,7 +142,7 @@ The 50 ps column is the signed-off run of commit cce0f4d; the 12.5 ps run was st
 387444a on the same netlist, 2026-12-22, and its post step ran the compiler of commit 00af3ad.
 Coarser steps do not hold: 100 ps read the skew 86.3 ps, 33 ps high, and 200 ps read the crossing
 59 mV low on an earlier driver (scratch runs, review case D6). A finer step costs more than it
-moves: the 12.5 ps run took 23 minutes against about 5.
+moves: the 12.5 ps run took 23 minutes against about 5, both on the default sparse solver.
 
 ## Cost
 

@@ -32,9 +32,8 @@ pub fn met1_with_area(met1: Rect, outward: i64) -> Result<Rect> {
     Rect::new(met1.x0, met1.y0 - below, met1.x1, met1.y1 + above)
 }
 
-/// Contact column, returning li and met1
-pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rect, Rect)> {
-    // Licons and li
+/// Licon column under li1 in [ya, yb], returning the li
+pub fn licon_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<Rect> {
     let licons = cut_array(ya, yb, rule::LICON, rule::LICON_PITCH)
         .ok_or_else(|| Error::Layout(format!("no licon fits between y {} and {} nm", ya, yb)))?;
     for y in &licons {
@@ -42,14 +41,25 @@ pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rec
     }
     let li = Rect::new(x0, licons[0] - rule::LI_ENC_LICON, x0 + rule::LICON, licons[licons.len() - 1] + rule::LICON + rule::LI_ENC_LICON)?;
     cell.add(tech::LI, li);
+    Ok(li)
+}
 
-    // Mcons and met1
+/// Mcon column along an li column, returning the cut starts
+pub fn mcon_column(cell: &mut Cell, li: &Rect) -> Result<Vec<i64>> {
     let mcons = cut_array(li.y0 + rule::LI_ENC_MCON_END, li.y1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
         .ok_or_else(|| Error::Layout("no mcon fits on a contact column".into()))?;
-    let mcon_x0 = x0 + (rule::LICON - rule::MCON) / 2;
+    let mcon_x0 = li.x0 + (rule::LICON - rule::MCON) / 2;
     for y in &mcons {
         cell.add(tech::MCON, Rect::new(mcon_x0, *y, mcon_x0 + rule::MCON, y + rule::MCON)?);
     }
+    Ok(mcons)
+}
+
+/// Contact column, returning li and met1
+pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rect, Rect)> {
+    let li = licon_column(cell, x0, ya, yb)?;
+    let mcons = mcon_column(cell, &li)?;
+    let mcon_x0 = x0 + (rule::LICON - rule::MCON) / 2;
     let met1 = Rect::new(
         mcon_x0 - rule::MET1_ENC_MCON,
         mcons[0] - rule::MET1_ENC_MCON_END,

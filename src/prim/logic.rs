@@ -6,7 +6,8 @@ use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::netlist::Device as NetDevice;
-use crate::prim::contact::cut_array;
+use crate::prim::contact::{cut_array, licon_column, mcon_column};
+use crate::prim::mos::add_finger;
 use crate::tech::{self, rule, Device};
 
 pub const VDD: &str = "vdd";
@@ -309,20 +310,9 @@ fn rect(x0: i64, y0: i64, x1: i64, y1: i64) -> Result<Rect> {
 
 /// Licons, li and optionally mcons of a contacted column, returning the li
 fn contact(cell: &mut Cell, x: i64, y0: i64, y1: i64, mcons: bool) -> Result<Rect> {
-    let x0 = x - rule::LICON / 2;
-    let licons = cut_array(y0 + rule::DIFF_ENC_LICON_Y, y1 - rule::DIFF_ENC_LICON_Y, rule::LICON, rule::LICON_PITCH)
-        .ok_or_else(|| Error::Layout("no licon fits on a logic strip".into()))?;
-    for y in &licons {
-        cell.add(tech::LICON, rect(x0, *y, x0 + rule::LICON, y + rule::LICON)?);
-    }
-    let li = rect(x0, licons[0] - rule::LI_ENC_LICON, x0 + rule::LICON, licons[licons.len() - 1] + rule::LICON + rule::LI_ENC_LICON)?;
-    cell.add(tech::LI, li);
+    let li = licon_column(cell, x - rule::LICON / 2, y0 + rule::DIFF_ENC_LICON_Y, y1 - rule::DIFF_ENC_LICON_Y)?;
     if mcons {
-        let cuts = cut_array(li.y0 + rule::LI_ENC_MCON_END, li.y1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
-            .ok_or_else(|| Error::Layout("no mcon fits on a logic strip".into()))?;
-        for y in &cuts {
-            cell.add(tech::MCON, rect(x0, *y, x0 + rule::MCON, y + rule::MCON)?);
-        }
+        mcon_column(cell, &li)?;
     }
     Ok(li)
 }
@@ -552,29 +542,19 @@ fn devices(spec: &RowSpec) -> Result<Vec<NetDevice>> {
                 (Device::Nfet01v8, &g.n_device, &g.n_net, left.n.net(), right.n.net(), VSS, spec.wn),
                 (Device::Pfet01v8, &g.p_device, &g.p_net, left.p.net(), right.p.net(), VDD, spec.wp),
             ] {
-                match devices.iter_mut().find(|existing| existing.name() == name) {
-                    None => devices.push(NetDevice::Mos {
-                        name: name.clone(),
-                        model: device.model().into(),
-                        drain: drain.into(),
-                        gate: gate_net.clone(),
-                        source: source.into(),
-                        bulk: bulk.into(),
-                        w_nm: w,
-                        l_nm: g.l_nm,
-                        nf: 1,
-                        m: 1,
-                    }),
-                    Some(NetDevice::Mos { drain: d0, gate: g0, source: s0, w_nm, nf, l_nm, .. }) => {
-                        let same = (d0 == drain && s0 == source) || (d0 == source && s0 == drain);
-                        if !same || g0 != gate_net || *l_nm != g.l_nm {
-                            return Err(Error::Layout(format!("finger of {} differs from its first finger", name)));
-                        }
-                        *w_nm += w;
-                        *nf += 1;
-                    }
-                    Some(_) => unreachable!("rows hold transistors only"),
-                }
+                let finger = NetDevice::Mos {
+                    name: name.clone(),
+                    model: device.model().into(),
+                    drain: drain.into(),
+                    gate: gate_net.clone(),
+                    source: source.into(),
+                    bulk: bulk.into(),
+                    w_nm: w,
+                    l_nm: g.l_nm,
+                    nf: 1,
+                    m: 1,
+                };
+                add_finger(&mut devices, finger)?;
             }
         }
     }

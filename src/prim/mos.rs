@@ -121,30 +121,19 @@ impl Stack {
             Column::Contact(net) | Column::Shared(net) => net.clone(),
         };
         for (index, gate) in self.gates.iter().enumerate() {
-            let (source, drain) = (net_of(&self.columns[index]), net_of(&self.columns[index + 1]));
-            match devices.iter_mut().find(|device| device.name() == gate.device) {
-                None => devices.push(NetDevice::Mos {
-                    name: gate.device.clone(),
-                    model: self.device.model().to_string(),
-                    drain,
-                    gate: gate.net.clone(),
-                    source,
-                    bulk: self.bulk.clone(),
-                    w_nm: self.w_nm,
-                    l_nm: gate.l_nm,
-                    nf: 1,
-                    m: 1,
-                }),
-                Some(NetDevice::Mos { drain: first_drain, gate: first_gate, source: first_source, w_nm, l_nm, nf, .. }) => {
-                    let same_nets = (*first_drain == drain && *first_source == source) || (*first_drain == source && *first_source == drain);
-                    if !same_nets || *first_gate != gate.net || *l_nm != gate.l_nm {
-                        return Err(Error::Layout(format!("finger {} of {} differs from its first finger in nets or L", index, gate.device)));
-                    }
-                    *w_nm += self.w_nm;
-                    *nf += 1;
-                }
-                Some(_) => unreachable!("a strip makes transistors only"),
-            }
+            let finger = NetDevice::Mos {
+                name: gate.device.clone(),
+                model: self.device.model().to_string(),
+                drain: net_of(&self.columns[index + 1]),
+                gate: gate.net.clone(),
+                source: net_of(&self.columns[index]),
+                bulk: self.bulk.clone(),
+                w_nm: self.w_nm,
+                l_nm: gate.l_nm,
+                nf: 1,
+                m: 1,
+            };
+            add_finger(&mut devices, finger).map_err(|_| Error::Layout(format!("finger {} of {} differs from its first finger in nets or L", index, gate.device)))?;
         }
         Ok(devices)
     }
@@ -331,6 +320,27 @@ impl Stack {
         }
         Ok(Drawn { diff, column_met1, pads, tap_met1, straps })
     }
+}
+
+/// Adds one finger to `devices`: a new device, or W and nf onto the device of its name, whose nets
+/// (drain and source either way round) and L it must share
+pub fn add_finger(devices: &mut Vec<NetDevice>, finger: NetDevice) -> Result<()> {
+    let NetDevice::Mos { name, drain, gate, source, w_nm: w, l_nm: l, .. } = &finger else {
+        return Err(Error::Layout("a finger is a transistor".into()));
+    };
+    match devices.iter_mut().find(|device| device.name() == name) {
+        None => devices.push(finger),
+        Some(NetDevice::Mos { drain: first_drain, gate: first_gate, source: first_source, w_nm, l_nm, nf, .. }) => {
+            let same_nets = (first_drain == drain && first_source == source) || (first_drain == source && first_source == drain);
+            if !same_nets || first_gate != gate || l_nm != l {
+                return Err(Error::Layout(format!("a finger of {} differs from its first finger in nets or L", name)));
+            }
+            *w_nm += w;
+            *nf += 1;
+        }
+        Some(_) => return Err(Error::Layout(format!("{} names a device that is no transistor", name))),
+    }
+    Ok(())
 }
 
 /// Most fingers that `mos_cell` draws

@@ -619,7 +619,8 @@ and run through signoff.
      - medium
      - The driver is drawn as two mirror images about its middle. Gates of logic_cap1 bring the
        binary outputs near the load of 16 unit switches (4, 3, 3 and 2 gates, from bench
-       gate_cap: 3.72 fF a gate, 0.90 fF a unit switch, at tt).
+       gate_cap: 3.72 fF a gate, 0.90 fF a unit switch, ``signoff sim
+       signoff/switch-study.toml gate_cap --corner tt``, views of commit cce0f4d, 2026-12-22).
      - Row dig_skew, same run. tests/dig.rs checks the gate counts by hand.
    * - D3
      - A skew taken over the vdd/2 crossings of all 38 outputs counts the lag that a driver

@@ -44,12 +44,15 @@ drawn as two mirror images about its middle, so that both feedback wires are as 
 The drivers of the binary bits see fewer switch gates than those of the unary segments (1, 2, 4 or
 8 unit switches against 16). Gates of logic_cap1 on their outputs bring them near the load of 16:
 4, 3, 3 and 2 gates for bits 0 to 3, from the gate charges of bench gate_cap (a logic_cap1 gate
-3.72 fF, a unit switch 0.90 fF, at tt).
+3.72 fF, a unit switch 0.90 fF, `signoff sim signoff/switch-study.toml gate_cap --corner tt`,
+views of commit cce0f4d, 2026-12-22).
 
 The rows are 5.18 um high and stacked, every other one turned over, so that neighbours share a
 rail. The slices sit at a pitch of 5.18 um from the bottom of the predecoder, sw0 lowest, which is
 the pitch that the switch row of txdac8_core can take. The clock bus runs up the slices at one x,
 so every flip-flop's clock track is the same.
+
+From `signoff run signoff/txdac8.toml -v` (commit cce0f4d, 2026-12-22):
 
 | figure | value |
 |---|---|

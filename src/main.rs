@@ -455,9 +455,15 @@ fn parse_ring(text: Option<&str>) -> Result<Option<RingKind>> {
     text.map(|kind| RingKind::parse(kind).ok_or_else(|| arg("--ring", format!("unknown ring '{}'; allowed: {}", kind, RingKind::NAMES)))).transpose()
 }
 
+// Keep names within a GDSII structure name, 32 characters
+const MAX_NAME_CHARS: usize = 32;
+
 fn check_name(name: &str) -> Result<()> {
     if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
         return Err(arg("--name", format!("'{}': letters, digits and _ only", name)));
+    }
+    if name.len() > MAX_NAME_CHARS {
+        return Err(arg("--name", format!("{} characters: at most {}", name.len(), MAX_NAME_CHARS)));
     }
     Ok(())
 }

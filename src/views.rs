@@ -31,6 +31,7 @@ pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
             }
         }
     }
+    let created = created_folders(out);
     fs::create_dir_all(out).map_err(|e| io_error(out, e))?;
 
     // Temporary files
@@ -38,6 +39,7 @@ pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
         for path in paths {
             let _ = fs::remove_file(path);
         }
+        remove_folders(&created);
     };
     for ((_, bytes), temporary) in views.iter().zip(&temporaries) {
         if let Err(e) = fs::write(temporary, bytes) {
@@ -55,4 +57,16 @@ pub fn write_views(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>> {
         }
     }
     Ok(targets)
+}
+
+// Folders that create_dir_all would make, deepest first
+fn created_folders(out: &Path) -> Vec<PathBuf> {
+    out.ancestors().take_while(|folder| !folder.as_os_str().is_empty() && !folder.exists()).map(Path::to_path_buf).collect()
+}
+
+// Remove only folders left empty
+fn remove_folders(folders: &[PathBuf]) {
+    for folder in folders {
+        let _ = fs::remove_dir(folder);
+    }
 }

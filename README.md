@@ -109,7 +109,7 @@ and the same after a command list every option with its default.
 | `--kit` | all | sky130 | sky130 |
 | `--dev` | all | nfet_01v8; prim string res_high_po, prim mim cap_mim_m3_1 | nfet_01v8 or pfet_01v8; isrc_cas and its arrays take nfet_01v8 only; prim string and prim mim their one device |
 | `--out` | prim, array unary, dac dig | build/NAME | a folder that can be written |
-| `--name` | prim mos, pair, mirror, string, mim, logic, array unary | mos, pair, mirror_MtoN, stringN or stringN_baseB, mim, logic_KIND, arrayROWSxCOLS | letters, digits and _ |
+| `--name` | prim mos, pair, mirror, string, mim, logic, array unary | mos, pair, mirror_MtoN, stringN or stringN_baseB, mim, logic_KIND, arrayROWSxCOLS | letters, digits and _, at most 32 characters (a GDSII structure name) |
 | `--w`, `--l` | prim mos, pair, mirror | pair 4 and 2, mirror 3 and 12 um | W 0.42 to 100 um, L 0.15 to 100 um, on the 0.005 um grid |
 | `--nf` | prim mos | 1 | 1 to 100 fingers |
 | `--l2` | prim isrc | 1.0 um | 0.33 to 100 um, the cascode |

@@ -1,6 +1,6 @@
 //! Command lines of the guides
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -62,8 +62,8 @@ fn spans_and_blocks_are_found() {
 }
 
 /// A scratch working folder with the fixtures and a whole signoff report that the lines read
-fn scratch() -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("eisen-docs-{}", std::process::id()));
+fn scratch(tag: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("eisen-docs-{}-{}", tag, std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(folder.join("sizing")).unwrap();
     for fixture in ["nfet_01v8_mismatch.tsv", "pfet_01v8_offset.tsv"] {
@@ -77,7 +77,7 @@ fn scratch() -> PathBuf {
 
 #[test]
 fn every_compiler_line_of_the_guides_runs() {
-    let folder = scratch();
+    let folder = scratch("runs");
     let mut seen = BTreeSet::new();
     let mut failures = Vec::new();
     for guide in guides() {
@@ -101,6 +101,68 @@ fn every_compiler_line_of_the_guides_runs() {
     }
     let _ = std::fs::remove_dir_all(&folder);
     assert!(seen.len() >= 10, "only {} compiler lines found", seen.len());
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+// Compiler lines that make runs, by the folder each writes
+fn make_owned_folders() -> BTreeMap<String, String> {
+    let output = Command::new("make").args(["-Bn", "all", "cases"]).current_dir(root()).output().expect("make runs");
+    let mut owned = BTreeMap::new();
+    for line in String::from_utf8_lossy(&output.stdout).lines().filter(|line| line.starts_with(BINARY)) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let at = words.iter().position(|word| *word == "--out").unwrap_or_else(|| panic!("'{}' has no --out", line));
+        owned.insert(words[at + 1].trim_end_matches('/').to_string(), line.to_string());
+    }
+    assert!(owned.len() >= 20, "make -Bn gave only {} compiler lines", owned.len());
+    owned
+}
+
+// Files a compiler line wrote, from its "wrote PATH" lines
+fn run_line(line: &str, folder: &Path) -> Result<Vec<PathBuf>, String> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let output = Command::new(env!("CARGO_BIN_EXE_eisen-loom")).args(&words[1..]).current_dir(folder).output().unwrap();
+    if !output.status.success() {
+        return Err(format!("exited {:?}: {}", output.status.code(), String::from_utf8_lossy(&output.stderr).trim()));
+    }
+    Ok(String::from_utf8_lossy(&output.stdout).lines().filter_map(|text| text.strip_prefix("wrote ")).map(PathBuf::from).collect())
+}
+
+#[test]
+fn no_guide_line_changes_a_folder_that_make_owns() {
+    let owned = make_owned_folders();
+    let guide_folder = scratch("guide");
+    let make_folder = scratch("make");
+    let mut made = BTreeSet::new();
+    let mut failures = Vec::new();
+    let mut count = 0;
+    for guide in guides() {
+        let text = std::fs::read_to_string(&guide).unwrap();
+        let name = guide.strip_prefix(root()).unwrap().display().to_string();
+        for line in command_lines(&text).into_iter().filter(|line| line.starts_with(BINARY)) {
+            let written = match run_line(&line, &guide_folder) {
+                Ok(files) => files,
+                Err(error) => {
+                    failures.push(format!("{}: '{}' {}", name, line, error));
+                    continue;
+                }
+            };
+            for file in written {
+                let Some(parent) = file.parent().map(|parent| parent.display().to_string()) else { continue };
+                let Some(recipe) = owned.get(&parent) else { continue };
+                count += 1;
+                if made.insert(parent.clone()) {
+                    run_line(recipe, &make_folder).unwrap_or_else(|error| panic!("'{}' {}", recipe, error));
+                }
+                let ours = std::fs::read(guide_folder.join(&file)).unwrap();
+                if std::fs::read(make_folder.join(&file)).ok() != Some(ours) {
+                    failures.push(format!("{}: '{}' writes {}, which '{}' owns, with other contents", name, line, file.display(), recipe));
+                }
+            }
+        }
+    }
+    println!("{} files that guide lines write into folders of make", count);
+    let _ = std::fs::remove_dir_all(&guide_folder);
+    let _ = std::fs::remove_dir_all(&make_folder);
     assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 

@@ -85,7 +85,7 @@ serde_json (reading signoff's report.json strictly, a repeated key being an erro
     target/release/eisen-loom prim isrc --sigma-pct 0.7 --l2 1.0
     target/release/eisen-loom prim mos --w 2 --l 0.5 --nf 4 --name mos_nf4
     target/release/eisen-loom prim mirror --ratio 1:4 --pattern abba --dummies 1 --ring p --w 3 --l 12
-    target/release/eisen-loom prim pair --units 4 --pattern cc --dummies 1 --ring p --w 4 --l 2
+    target/release/eisen-loom prim pair --units 4 --pattern cc --dummies 1 --ring p --w 4 --l 2 --name pair_nfet
     target/release/eisen-loom prim string --dev res_high_po --taps 32 --base 234
     target/release/eisen-loom prim mim --c 2p
     target/release/eisen-loom prim logic --kind nand2

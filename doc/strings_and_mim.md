@@ -185,21 +185,27 @@ So the generator takes 50 fF at least, which keeps 2 % of margin to the 5 % row 
 
 Besides the four cells of signoff/prims.toml, these were drawn and run through DRC, LVS, extraction
 and the LEF check in a scratch configuration that holds only them (2026-12-22,
-commit 11d3091): all clean and matched.
+commit 11d3091): all clean and matched. That run drew them under their default names. Each line
+now carries a `--name`, which changes only the cell's name, so that it writes outside the folders
+of `make all` and leaves the signed-off cells as they are.
 
 | command | cell |
 |---|---|
-| `prim string --taps 2` | one unit |
-| `prim string --taps 64` | 63 units in one row |
-| `prim string --taps 8 --base 1000` | 1007 units in 144 rows of 7 |
-| `prim string --taps 32 --base 234 --w 0.69 --l 0.51` | the wide unit at its least length |
-| `prim string --taps 32 --w 0.35 --l 0.51` | the narrow unit at its least length |
-| `prim string --taps 5 --l 100` | the longest body |
-| `prim string --taps 4 --base 3 --cols 1` | one unit a row |
-| `prim string --taps 64 --base 300 --cols 255` | the widest row |
-| `prim string --taps 33 --base 7` | an even tapped count, 33 a row |
-| `prim mim --c 50f`, `500f`, `1.8p` | one plate |
-| `prim mim --c 1.9p`, `5p`, `20p` | 2, 3 and 12 plates |
+| `target/release/eisen-loom prim string --taps 2 --name size_taps2` | one unit |
+| `target/release/eisen-loom prim string --taps 64 --name size_taps64` | 63 units in one row |
+| `target/release/eisen-loom prim string --taps 8 --base 1000 --name size_base1000` | 1007 units in 144 rows of 7 |
+| `target/release/eisen-loom prim string --taps 32 --base 234 --w 0.69 --l 0.51 --name size_wide_short` | the wide unit at its least length |
+| `target/release/eisen-loom prim string --taps 32 --w 0.35 --l 0.51 --name size_narrow_short` | the narrow unit at its least length |
+| `target/release/eisen-loom prim string --taps 5 --l 100 --name size_long` | the longest body |
+| `target/release/eisen-loom prim string --taps 4 --base 3 --cols 1 --name size_cols1` | one unit a row |
+| `target/release/eisen-loom prim string --taps 64 --base 300 --cols 255 --name size_cols255` | the widest row |
+| `target/release/eisen-loom prim string --taps 33 --base 7 --name size_taps33` | an even tapped count, 33 a row |
+| `target/release/eisen-loom prim mim --c 50f --name size_mim_50f` | one plate |
+| `target/release/eisen-loom prim mim --c 500f --name size_mim_500f` | one plate |
+| `target/release/eisen-loom prim mim --c 1.8p --name size_mim_1p8p` | one plate |
+| `target/release/eisen-loom prim mim --c 1.9p --name size_mim_1p9p` | 2 plates |
+| `target/release/eisen-loom prim mim --c 5p --name size_mim_5p` | 3 plates |
+| `target/release/eisen-loom prim mim --c 20p --name size_mim_20p` | 12 plates |
 
 ## The tap-short fault
 

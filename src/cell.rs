@@ -47,11 +47,13 @@ pub struct Cell {
     pub generator: String,
     /// SPICE parameters that a bench reads, written beside the views
     pub design: Option<String>,
+    /// LEF obstructions that no drawn shape covers
+    pub blockages: Vec<Shape>,
 }
 
 impl Cell {
     pub fn new(name: &str, ports: &[&str], generator: &str) -> Cell {
-        Cell { name: name.to_string(), shapes: vec![], pins: vec![], notes: vec![], netlist: Subckt::new(name, ports), generator: generator.to_string(), design: None }
+        Cell { name: name.to_string(), shapes: vec![], pins: vec![], notes: vec![], netlist: Subckt::new(name, ports), generator: generator.to_string(), design: None, blockages: vec![] }
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
@@ -79,6 +81,9 @@ impl Cell {
         for note in &child.notes {
             self.notes.push(Note { layer: note.layer, at: transform.apply(note.at), text: note.text.clone() });
         }
+        for blockage in &child.blockages {
+            self.blockages.push(Shape { layer: blockage.layer, rect: transform.apply_rect(&blockage.rect) });
+        }
     }
 
     /// Bounding box, implants included
@@ -97,6 +102,9 @@ impl Cell {
             }
             for note in &mut self.notes {
                 note.at = Point::new(note.at.x - bound.x0, note.at.y - bound.y0);
+            }
+            for blockage in &mut self.blockages {
+                blockage.rect = blockage.rect.shift(-bound.x0, -bound.y0);
             }
         }
     }

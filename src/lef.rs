@@ -65,6 +65,10 @@ pub fn library(cell: &Cell) -> Result<LefLibrary> {
         }
         add_rect(&mut obstructions, layer_name, &shape.rect);
     }
+    for blockage in &cell.blockages {
+        let layer_name = blockage.layer.lef.ok_or_else(|| Error::Layout(format!("{}: layer {} has no LEF name", cell.name, blockage.layer.name)))?;
+        add_rect(&mut obstructions, layer_name, &blockage.rect);
+    }
     lef_macro.obs = obstructions;
 
     // LEF 5.8 library

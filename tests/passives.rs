@@ -311,3 +311,48 @@ fn a_bench_without_its_design_values_fails() {
         std::fs::remove_dir_all(&dir).unwrap();
     }
 }
+
+// Met4 rectangles of a LEF, under OBS or under PIN top
+fn lef_met4(lef: &str, section: &str) -> Vec<(f64, f64, f64, f64)> {
+    let mut found = Vec::new();
+    let (mut inside, mut met4) = (false, false);
+    for line in lef.lines().map(str::trim) {
+        if line.starts_with("PIN ") || line == "OBS" {
+            inside = line == section;
+        }
+        if line.starts_with("LAYER ") {
+            met4 = line.starts_with("LAYER met4 ");
+        }
+        if let (true, true, Some(numbers)) = (inside, met4, line.strip_prefix("RECT ")) {
+            let values: Vec<f64> = numbers.trim_end_matches(';').split_whitespace().map(|word| word.parse().unwrap()).collect();
+            found.push((values[0], values[1], values[2], values[3]));
+        }
+    }
+    found
+}
+
+#[test]
+fn mim_lef_closes_met4_over_every_plate_but_the_top_pin() {
+    for farads in [50e-15, 2e-12, 20e-12] {
+        println!("mim of {:e} F", farads);
+        let spec = MimSpec::for_farads(farads).unwrap();
+        let cell = mim::mim("mim", &spec, "test").unwrap();
+        let lef = eisen_loom::lef::to_string(&cell).unwrap();
+        let blocked = lef_met4(&lef, "OBS");
+        let pin = lef_met4(&lef, "PIN top");
+        assert!(!blocked.is_empty() && !pin.is_empty(), "no met4 in the LEF");
+        let covered = |x: f64, y: f64| blocked.iter().chain(&pin).any(|r| r.0 <= x && x <= r.2 && r.1 <= y && y <= r.3);
+        let plates: Vec<&Rect> = cell.shapes.iter().filter(|shape| shape.layer == tech::CAPM).map(|shape| &shape.rect).collect();
+        for plate in plates {
+            for step_x in 0..=20 {
+                for step_y in 0..=20 {
+                    let x = (plate.x0 + (plate.x1 - plate.x0) * step_x / 20) as f64 / 1000.0;
+                    let y = (plate.y0 + (plate.y1 - plate.y0) * step_y / 20) as f64 / 1000.0;
+                    assert!(covered(x, y), "{:e} F: met4 open at {} {} over a plate", farads, x, y);
+                }
+            }
+        }
+        let in_pin = |r: &(f64, f64, f64, f64)| pin.iter().any(|p| r.0 < p.2 && p.0 < r.2 && r.1 < p.3 && p.1 < r.3);
+        assert!(!blocked.iter().any(in_pin), "{:e} F: an obstruction overlaps the top pin", farads);
+    }
+}

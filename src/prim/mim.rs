@@ -1,6 +1,6 @@
 //! MiM capacitors
 
-use crate::cell::{Cell, PinUse};
+use crate::cell::{Cell, PinUse, Shape};
 use crate::error::{Error, Result};
 use crate::geom::{bbox, nm, snap_down, um, Rect};
 use crate::passive::{cap_mim, Spread};
@@ -103,7 +103,7 @@ pub fn mim(name: &str, spec: &MimSpec, generator: &str) -> Result<Cell> {
     }
     if bars.len() > 1 {
         let (low, high) = (bars[0], bars[bars.len() - 1]);
-        cell.add(tech::MET4, Rect::new(low.x0, low.y0, low.x0 + rule::MIM_BAR_W, high.y1)?);
+        cell.add(tech::MET4, Rect::new(low.x0, low.y1, low.x0 + rule::MIM_BAR_W, high.y1)?);
     }
 
     // Bottom plates on one sheet, with a strip for the pin
@@ -111,6 +111,20 @@ pub fn mim(name: &str, spec: &MimSpec, generator: &str) -> Result<Cell> {
     let strip = Rect::new(sheet.x0 - rule::MIM_PIN_STRIP, sheet.y0, sheet.x0, sheet.y1)?;
     cell.add(tech::MET3, sheet);
     cell.pin("bot", tech::MET3, strip, PinUse::Analog)?;
+
+    // Met4 closed to routers over the plates, but for the top pin
+    let pin_bar = bars[0];
+    let around_pin = [
+        (sheet.x0, sheet.y0, sheet.x1, pin_bar.y0),
+        (sheet.x0, pin_bar.y1, sheet.x1, sheet.y1),
+        (sheet.x0, pin_bar.y0, pin_bar.x0, pin_bar.y1),
+        (pin_bar.x1, pin_bar.y0, sheet.x1, pin_bar.y1),
+    ];
+    for (x0, y0, x1, y1) in around_pin {
+        if x1 > x0 && y1 > y0 {
+            cell.blockages.push(Shape { layer: tech::MET4, rect: Rect::new(x0, y0, x1, y1)? });
+        }
+    }
 
     cell.normalize();
     cell.check()?;

@@ -13,39 +13,32 @@ use crate::tech::{self, rule, Device};
 pub const VDD: &str = "vdd";
 pub const VSS: &str = "vss";
 
-// Row frame, nm from the vss edge
-/// Rail met1 and li, tap strip and its implant
+// Row frame, nm from vss
 pub const RAIL: i64 = 480;
 const RAIL_LI: (i64, i64) = (130, 460);
 const TAP: (i64, i64) = (180, 410);
 const TAP_IMPLANT: i64 = 535;
-/// n diffusion start: 0.28 from the tap strip (difftap.3 0.27 [KL, MAG])
 const NDIFF_Y0: i64 = 690;
-/// Between the strips: gate pads, npc and the n-well edge
 const BAND: i64 = 1300;
-/// Pads of split gates, licon this far from their own strip (licon.14 0.19, licon.9 0.235 [MAG])
 const SPLIT_PAD_FROM_DIFF: i64 = 250;
-/// Pads of whole gates, licon centre this far above or below the band centre, in turn
+/// Put whole gate pads this far above and below the band centre in turn, clear of poly.2
 const PAD_OFFSET: i64 = 300;
-/// Contacted column: stubs 0.26 wide, 0.40 apart (m1.2 0.14 [KL]); uncontacted series node
+
+// Widths along x
 const COLUMN_W: i64 = 650;
 const SHARED_W: i64 = 300;
-/// Diffusion breaks between segments, and the margin at each cell end
-const GAP: i64 = 300;
-const MARGIN: i64 = 200;
-/// Met1 stub width: a via1 with 0.055 each side (via.4a [KL])
-const STUB_W: i64 = 260;
-/// Stubs reach past the strips, so that they enclose the end mcons by 0.06 (m1.5 [KL])
-const STUB_PAST: i64 = 60;
-/// Tap strips stop short of the cell ends, for the n-well's 0.18 around the n tap (diff/tap.10 [MAG])
+const SEGMENT_GAP: i64 = 300;
+const END_MARGIN: i64 = 200;
+/// Stop the tap strips short of the cell ends, for the n-well's 0.18 around the n tap (diff/tap.10 [MAG])
 const TAP_INSET: i64 = 180;
-/// Track levels on met2, 0.28 wide (via2.4 0.04 around a via2), 0.42 apart
+
+// Stubs and tracks
+const STUB_W: i64 = 260;
+const STUB_PAST: i64 = 60;
 const TRACK_W: i64 = 280;
 const TRACK_PITCH: i64 = 420;
-/// Via1 half width plus the met1 end enclosure (via.5a 0.085 [MAG])
 const VIA1_REACH: i64 = rule::VIA1 / 2 + rule::MET1_ENC_VIA1_END;
 
-/// Uncontacted series node, or a contacted node of a net
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum Diff {
     Net(String),
@@ -70,7 +63,6 @@ pub struct Column {
     pub p: Diff,
 }
 
-/// One poly line over both strips: device names and gate nets
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Gate {
     pub n_device: String,
@@ -86,7 +78,6 @@ impl Gate {
     }
 }
 
-/// Columns and gates in turn, starting and ending with a column
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Fragment {
     pub columns: Vec<Column>,
@@ -119,8 +110,7 @@ fn gate(name: &str, n_net: &str, p_net: &str) -> Gate {
     Gate { n_device: format!("{}_N", name), n_net: n_net.into(), p_device: format!("{}_P", name), p_net: p_net.into(), l_nm: 150 }
 }
 
-// Gates
-/// Inverter of `fingers` fingers
+// Gate fragments
 pub fn inv(name: &str, a: &str, y: &str, fingers: usize) -> Fragment {
     let mut columns = vec![column(net(y), net(y))];
     let mut gates = Vec::new();
@@ -147,23 +137,24 @@ pub fn nor2(name: &str, a: &str, b: &str, y: &str) -> Fragment {
     }
 }
 
-/// Transmission gate from `a` to `b`, on while `c` is high and `cb` low
 pub fn tg(name: &str, a: &str, b: &str, c: &str, cb: &str) -> Fragment {
     Fragment { columns: vec![column(net(a), net(a)), column(net(b), net(b))], gates: vec![gate(name, c, cb)] }
 }
 
-/// Rising-edge master-slave flip-flop of transmission gates: its clock inverters, the master and
-/// a slave for q, and a second slave for qb, fed from the other master node so that q and qb
-/// leave the clock edge through the same gates
+/// Take qb from a second slave on the other master node, so that q and qb leave the clock edge
+/// through the same gates
 pub fn dff(name: &str, d: &str, clk: &str, q: &str, qb: &str) -> Vec<Fragment> {
     let local = |suffix: &str| format!("{}_{}", name, suffix);
     let (c, cb) = (local("c"), local("cb"));
     let (m, mf, mb, s, sf, r, rf) = (local("m"), local("mf"), local("mb"), local("s"), local("sf"), local("r"), local("rf"));
+
+    // Clock inverters
     let clock = Fragment {
         columns: vec![column(net(&cb), net(&cb)), column(net(VSS), net(VDD)), column(net(&c), net(&c))],
         gates: vec![gate(&local("CK1"), clk, clk), gate(&local("CK2"), &cb, &cb)],
     };
-    // Master open while clk is low, slaves while it is high
+
+    // Slaves open on clk high
     let slave = |from: &str, node: &str, feedback: &str, out: &str, tag: &str| Fragment {
         columns: vec![
             column(net(from), net(from)),
@@ -179,6 +170,8 @@ pub fn dff(name: &str, d: &str, clk: &str, q: &str, qb: &str) -> Vec<Fragment> {
             gate(&local(&format!("S1{}", tag)), node, node),
         ],
     };
+
+    // Master open on clk low
     let master = Fragment {
         columns: vec![
             column(net(d), net(d)),
@@ -192,7 +185,6 @@ pub fn dff(name: &str, d: &str, clk: &str, q: &str, qb: &str) -> Vec<Fragment> {
     vec![clock, master, slave(&m, &r, &rf, qb, "B"), slave(&mb, &s, &sf, q, "")]
 }
 
-/// Gate capacitance on `net`: gates whose n and p ends sit on the rails
 pub fn mos_cap(name: &str, on: &str, gates: usize) -> Fragment {
     let mut columns = vec![column(net(VSS), net(VDD))];
     let mut list = Vec::new();
@@ -203,15 +195,14 @@ pub fn mos_cap(name: &str, on: &str, gates: usize) -> Fragment {
     Fragment { columns, gates: list }
 }
 
-/// Inverter of longer gates
 pub fn inv_long(name: &str, a: &str, y: &str, l_nm: i64) -> Fragment {
     let mut fragment = inv(name, a, y, 1);
     fragment.gates[0].l_nm = l_nm;
     fragment
 }
 
-/// Joins fragments, sharing an end column where both nets agree and turning a fragment round
-/// when that lets it share; other ends get a diffusion break
+/// Share an end column where both nets agree, turning a fragment round when that lets it share,
+/// and break the diffusion elsewhere
 pub fn compose(fragments: &[Fragment]) -> Vec<Fragment> {
     let mut segments: Vec<Fragment> = Vec::new();
     for (index, fragment) in fragments.iter().enumerate() {
@@ -236,26 +227,22 @@ pub fn compose(fragments: &[Fragment]) -> Vec<Fragment> {
     segments
 }
 
-/// Row of fragments on one rail pair
 #[derive(Debug, Clone)]
 pub struct RowSpec {
     pub wn: i64,
     pub wp: i64,
     pub segments: Vec<Fragment>,
-    /// Room before the first segment, for straps and buses
+    /// Leave this room before the first segment for straps and buses
     pub left: i64,
-    /// Least width of the row
     pub min_width: i64,
 }
 
-/// Met1 stub that a track can reach
 #[derive(Debug, Clone, PartialEq)]
 pub struct Stub {
     pub net: String,
     pub rect: Rect,
 }
 
-/// A vertical met3 line crossing the row, joined by a via2 to the track of its net
 #[derive(Debug, Clone, PartialEq)]
 pub struct Bus {
     pub net: String,
@@ -270,7 +257,6 @@ pub struct Row {
     pub stubs: Vec<Stub>,
 }
 
-/// Frame of a row
 #[derive(Debug, Clone, Copy)]
 struct Frame {
     ndiff: (i64, i64),
@@ -287,6 +273,16 @@ impl Frame {
 
     fn centre(&self) -> i64 {
         (self.ndiff.1 + self.pdiff.0) / 2
+    }
+
+    fn stub_ends(&self) -> (i64, i64) {
+        (self.ndiff.0 - STUB_PAST, self.pdiff.1 + STUB_PAST)
+    }
+
+    /// Stop the gate poly an endcap past the stub ends, 0.19 past the diffusion
+    fn poly_ends(&self) -> (i64, i64) {
+        let (stub_bottom, stub_top) = self.stub_ends();
+        (stub_bottom - rule::POLY_ENDCAP, stub_top + rule::POLY_ENDCAP)
     }
 
     fn levels(&self) -> Vec<i64> {
@@ -308,7 +304,6 @@ fn rect(x0: i64, y0: i64, x1: i64, y1: i64) -> Result<Rect> {
     Rect::new(x0, y0, x1, y1)
 }
 
-/// Licons, li and optionally mcons of a contacted column, returning the li
 fn contact(cell: &mut Cell, x: i64, y0: i64, y1: i64, mcons: bool) -> Result<Rect> {
     let li = licon_column(cell, x - rule::LICON / 2, y0 + rule::DIFF_ENC_LICON_Y, y1 - rule::DIFF_ENC_LICON_Y)?;
     if mcons {
@@ -317,7 +312,6 @@ fn contact(cell: &mut Cell, x: i64, y0: i64, y1: i64, mcons: bool) -> Result<Rec
     Ok(li)
 }
 
-/// Gate pad centred on (x, licon y0), returning its poly and met1 extent in y
 fn pad(cell: &mut Cell, x: i64, licon_y0: i64) -> Result<(Rect, Rect)> {
     let licon = rect(x - rule::LICON / 2, licon_y0, x + rule::LICON / 2, licon_y0 + rule::LICON)?;
     cell.add(tech::LICON, licon);
@@ -333,186 +327,258 @@ fn is_rail(net: &str) -> bool {
     net == VDD || net == VSS
 }
 
-/// Draws the row, routes every net with two or more stubs or a bus on met2 tracks, and labels
-/// `ports` on a stub (rails on their met1)
 pub fn build_row(name: &str, spec: &RowSpec, buses: &[Bus], ports: &[&str], generator: &str) -> Result<Row> {
     let frame = Frame::new(spec.wn, spec.wp);
-    let (n0, n1) = frame.ndiff;
-    let (p0, p1) = frame.pdiff;
-    let height = frame.height;
-    let mut cell = Cell::new(name, ports, generator);
-    let mut stubs: Vec<Stub> = Vec::new();
-    let mut polys: Vec<(usize, Rect)> = Vec::new();
-    let mut pad_licons: Vec<Rect> = Vec::new();
+    let mut drawing = Drawing {
+        frame,
+        cell: Cell::new(name, ports, generator),
+        stubs: Vec::new(),
+        polys: Vec::new(),
+        pad_licons: Vec::new(),
+        gate_count: 0,
+    };
 
-    // Placement along x
-    let mut x = MARGIN + spec.left;
-    let mut gate_index = 0usize;
+    let mut x = END_MARGIN + spec.left;
     for (segment_index, segment) in spec.segments.iter().enumerate() {
-        if segment.columns.len() != segment.gates.len() + 1 || segment.gates.is_empty() {
-            return Err(Error::Layout(format!("{}: segment {} needs one column more than gates", name, segment_index)));
-        }
         if segment_index > 0 {
-            x += GAP;
+            x += SEGMENT_GAP;
         }
-        let start = x;
-        let mut column_x = Vec::new();
-        for (index, col) in segment.columns.iter().enumerate() {
-            let width = if col.n.contacted() || col.p.contacted() { COLUMN_W } else { SHARED_W };
-            if index == 0 || index == segment.columns.len() - 1 {
-                if !(col.n.contacted() && col.p.contacted()) {
-                    return Err(Error::Layout(format!("{}: a segment must end on contacted columns", name)));
-                }
-            }
-            column_x.push((x, x + width));
-            x += width;
-            if index < segment.gates.len() {
-                x += segment.gates[index].l_nm;
-            }
+        let spans = place_columns(name, segment_index, segment, x)?;
+        x = spans[spans.len() - 1].1;
+        drawing.diffusion(spans[0].0, x)?;
+        drawing.columns(segment, &spans)?;
+        drawing.gates(segment, &spans)?;
+    }
+    let width = (x + END_MARGIN).max(spec.min_width);
+    let width = width + (rule::GRID - width % rule::GRID) % rule::GRID;
+
+    drawing.check_poly_spacing()?;
+    drawing.rails_and_taps(width)?;
+    drawing.implants_and_well(width)?;
+    let Drawing { mut cell, stubs, .. } = drawing;
+    for stub in &stubs {
+        cell.add(tech::MET1, stub.rect);
+    }
+    route(&mut cell, &frame, &stubs, buses)?;
+    cell.netlist.devices.extend(devices(spec)?);
+    add_ports(&mut cell, ports, buses, &stubs, width, frame.height)?;
+    Ok(Row { cell, width, height: frame.height, stubs })
+}
+
+fn place_columns(name: &str, segment_index: usize, segment: &Fragment, mut x: i64) -> Result<Vec<(i64, i64)>> {
+    if segment.columns.len() != segment.gates.len() + 1 || segment.gates.is_empty() {
+        return Err(Error::Layout(format!("{}: segment {} needs one column more than gates", name, segment_index)));
+    }
+    let mut spans = Vec::new();
+    for (index, column) in segment.columns.iter().enumerate() {
+        let width = if column.n.contacted() || column.p.contacted() { COLUMN_W } else { SHARED_W };
+        let at_end = index == 0 || index == segment.columns.len() - 1;
+        if at_end && !(column.n.contacted() && column.p.contacted()) {
+            return Err(Error::Layout(format!("{}: a segment must end on contacted columns", name)));
         }
-        let end = x;
+        spans.push((x, x + width));
+        x += width;
+        if let Some(gate) = segment.gates.get(index) {
+            x += gate.l_nm;
+        }
+    }
+    Ok(spans)
+}
 
-        // Diffusion of the segment
-        cell.add(tech::DIFF, rect(start, n0, end, n1)?);
-        cell.add(tech::DIFF, rect(start, p0, end, p1)?);
+fn stub_rect(centre: i64, y0: i64, y1: i64) -> Result<Rect> {
+    rect(centre - STUB_W / 2, y0, centre + STUB_W / 2, y1)
+}
 
-        // Columns
-        for (index, col) in segment.columns.iter().enumerate() {
-            let centre = (column_x[index].0 + column_x[index].1) / 2;
-            let (n_net, p_net) = (col.n.net(), col.p.net());
+struct Drawing {
+    frame: Frame,
+    cell: Cell,
+    stubs: Vec<Stub>,
+    polys: Vec<(usize, Rect)>,
+    pad_licons: Vec<Rect>,
+    gate_count: usize,
+}
+
+impl Drawing {
+    fn diffusion(&mut self, x0: i64, x1: i64) -> Result<()> {
+        let (ndiff, pdiff) = (self.frame.ndiff, self.frame.pdiff);
+        self.cell.add(tech::DIFF, rect(x0, ndiff.0, x1, ndiff.1)?);
+        self.cell.add(tech::DIFF, rect(x0, pdiff.0, x1, pdiff.1)?);
+        Ok(())
+    }
+
+    fn columns(&mut self, segment: &Fragment, spans: &[(i64, i64)]) -> Result<()> {
+        let (ndiff, pdiff) = (self.frame.ndiff, self.frame.pdiff);
+        let (stub_bottom, stub_top) = self.frame.stub_ends();
+        let middle = self.frame.centre();
+        for (column, &(x0, x1)) in segment.columns.iter().zip(spans) {
+            let centre = (x0 + x1) / 2;
+            let (n_net, p_net) = (column.n.net(), column.p.net());
             if n_net == VDD || p_net == VSS {
-                return Err(Error::Layout(format!("{}: vdd on the n strip or vss on the p strip", name)));
+                return Err(Error::Layout(format!("{}: vdd on the n strip or vss on the p strip", self.cell.name)));
             }
-            let n_li = if col.n.contacted() { Some(contact(&mut cell, centre, n0, n1, !is_rail(n_net))?) } else { None };
-            let p_li = if col.p.contacted() { Some(contact(&mut cell, centre, p0, p1, !is_rail(p_net))?) } else { None };
+
+            // Contacts and rail li
+            let n_li = if column.n.contacted() { Some(contact(&mut self.cell, centre, ndiff.0, ndiff.1, !is_rail(n_net))?) } else { None };
+            let p_li = if column.p.contacted() { Some(contact(&mut self.cell, centre, pdiff.0, pdiff.1, !is_rail(p_net))?) } else { None };
             if let Some(li) = n_li {
                 if n_net == VSS {
-                    cell.add(tech::LI, rect(li.x0, RAIL_LI.0, li.x1, li.y1)?);
+                    self.cell.add(tech::LI, rect(li.x0, RAIL_LI.0, li.x1, li.y1)?);
                 }
             }
             if let Some(li) = p_li {
                 if p_net == VDD {
-                    cell.add(tech::LI, rect(li.x0, li.y0, li.x1, height - RAIL_LI.0)?);
+                    self.cell.add(tech::LI, rect(li.x0, li.y0, li.x1, self.frame.height - RAIL_LI.0)?);
                 }
             }
-            let n_routed = col.n.contacted() && !is_rail(n_net);
-            let p_routed = col.p.contacted() && !is_rail(p_net);
-            let stub = |y0: i64, y1: i64| rect(centre - STUB_W / 2, y0, centre + STUB_W / 2, y1);
-            let (n0, p1) = (n0 - STUB_PAST, p1 + STUB_PAST);
+
+            // Stubs of routed nets
+            let n_routed = column.n.contacted() && !is_rail(n_net);
+            let p_routed = column.p.contacted() && !is_rail(p_net);
+            let stub = |y0: i64, y1: i64| stub_rect(centre, y0, y1);
             match (n_routed, p_routed) {
-                (true, true) if n_net == p_net => stubs.push(Stub { net: n_net.into(), rect: stub(n0, p1)? }),
+                (true, true) if n_net == p_net => self.stubs.push(Stub { net: n_net.into(), rect: stub(stub_bottom, stub_top)? }),
                 (true, true) => {
-                    stubs.push(Stub { net: n_net.into(), rect: stub(n0, frame.centre() - rule::MET1_SPACE / 2)? });
-                    stubs.push(Stub { net: p_net.into(), rect: stub(frame.centre() + rule::MET1_SPACE / 2, p1)? });
+                    self.stubs.push(Stub { net: n_net.into(), rect: stub(stub_bottom, middle - rule::MET1_SPACE / 2)? });
+                    self.stubs.push(Stub { net: p_net.into(), rect: stub(middle + rule::MET1_SPACE / 2, stub_top)? });
                 }
-                (true, false) => stubs.push(Stub { net: n_net.into(), rect: stub(n0, p1)? }),
-                (false, true) => stubs.push(Stub { net: p_net.into(), rect: stub(n0, p1)? }),
+                (true, false) => self.stubs.push(Stub { net: n_net.into(), rect: stub(stub_bottom, stub_top)? }),
+                (false, true) => self.stubs.push(Stub { net: p_net.into(), rect: stub(stub_bottom, stub_top)? }),
                 (false, false) => {}
             }
         }
+        Ok(())
+    }
 
-        // Gates
-        for (index, g) in segment.gates.iter().enumerate() {
-            let (gx0, gx1) = (column_x[index].1, column_x[index + 1].0);
-            let centre = (gx0 + gx1) / 2;
-            if (gx1 - gx0) % 10 != 0 {
-                return Err(Error::Layout(format!("{}: L of {} must be a multiple of 10 nm", name, g.n_device)));
+    fn gates(&mut self, segment: &Fragment, spans: &[(i64, i64)]) -> Result<()> {
+        for (index, gate) in segment.gates.iter().enumerate() {
+            let (gate_left, gate_right) = (spans[index].1, spans[index + 1].0);
+            if (gate_right - gate_left) % 10 != 0 {
+                return Err(Error::Layout(format!("{}: L of {} must be a multiple of 10 nm", self.cell.name, gate.n_device)));
             }
-            let stub = |y0: i64, y1: i64| rect(centre - STUB_W / 2, y0, centre + STUB_W / 2, y1);
-            let (n0, p1) = (n0 - STUB_PAST, p1 + STUB_PAST);
-            if g.split() {
-                let (n_poly, n_met1) = pad(&mut cell, centre, n1 + SPLIT_PAD_FROM_DIFF)?;
-                let (p_poly, p_met1) = pad(&mut cell, centre, p0 - SPLIT_PAD_FROM_DIFF - rule::LICON)?;
-                pad_licons.push(n_poly.grow(-rule::POLY_ENC_LICON));
-                pad_licons.push(p_poly.grow(-rule::POLY_ENC_LICON));
-                let n_line = rect(gx0, n0 - rule::POLY_ENDCAP, gx1, n_poly.y1)?;
-                let p_line = rect(gx0, p_poly.y0, gx1, p1 + rule::POLY_ENDCAP)?;
-                cell.add(tech::POLY, n_line);
-                cell.add(tech::POLY, p_line);
-                polys.extend([(gate_index, n_line), (gate_index, n_poly), (gate_index, p_line), (gate_index, p_poly)]);
-                match g.n_net.as_str() {
-                    VSS => cell.add(tech::MET1, stub(0, n_met1.y1)?),
-                    VDD => return Err(Error::Layout(format!("{}: the n half of {} cannot reach vdd", name, g.n_device))),
-                    other => stubs.push(Stub { net: other.into(), rect: stub(n0, n_met1.y1)? }),
-                }
-                match g.p_net.as_str() {
-                    VDD => cell.add(tech::MET1, stub(p_met1.y0, height)?),
-                    VSS => return Err(Error::Layout(format!("{}: the p half of {} cannot reach vss", name, g.p_device))),
-                    other => stubs.push(Stub { net: other.into(), rect: stub(p_met1.y0, p1)? }),
-                }
+            if gate.split() {
+                self.split_gate(gate, gate_left, gate_right)?;
             } else {
-                let offset = match g.n_net.as_str() {
-                    VDD => PAD_OFFSET,
-                    VSS => -PAD_OFFSET,
-                    _ if gate_index % 2 == 0 => -PAD_OFFSET,
-                    _ => PAD_OFFSET,
-                };
-                let (poly, met1) = pad(&mut cell, centre, frame.centre() + offset - rule::LICON / 2)?;
-                pad_licons.push(poly.grow(-rule::POLY_ENC_LICON));
-                let line = rect(gx0, n0 - rule::POLY_ENDCAP, gx1, p1 + rule::POLY_ENDCAP)?;
-                cell.add(tech::POLY, line);
-                polys.extend([(gate_index, line), (gate_index, poly)]);
-                match g.n_net.as_str() {
-                    VDD => cell.add(tech::MET1, stub(met1.y0, height)?),
-                    VSS => cell.add(tech::MET1, stub(0, met1.y1)?),
-                    other => stubs.push(Stub { net: other.into(), rect: stub(n0, p1)? }),
+                self.whole_gate(gate, gate_left, gate_right)?;
+            }
+            self.gate_count += 1;
+        }
+        Ok(())
+    }
+
+    fn split_gate(&mut self, gate: &Gate, gate_left: i64, gate_right: i64) -> Result<()> {
+        let centre = (gate_left + gate_right) / 2;
+        let (stub_bottom, stub_top) = self.frame.stub_ends();
+        let (poly_bottom, poly_top) = self.frame.poly_ends();
+        let index = self.gate_count;
+
+        // Pads and poly
+        let (n_poly, n_met1) = pad(&mut self.cell, centre, self.frame.ndiff.1 + SPLIT_PAD_FROM_DIFF)?;
+        let (p_poly, p_met1) = pad(&mut self.cell, centre, self.frame.pdiff.0 - SPLIT_PAD_FROM_DIFF - rule::LICON)?;
+        self.pad_licons.push(n_poly.grow(-rule::POLY_ENC_LICON));
+        self.pad_licons.push(p_poly.grow(-rule::POLY_ENC_LICON));
+        let n_line = rect(gate_left, poly_bottom, gate_right, n_poly.y1)?;
+        let p_line = rect(gate_left, p_poly.y0, gate_right, poly_top)?;
+        self.cell.add(tech::POLY, n_line);
+        self.cell.add(tech::POLY, p_line);
+        self.polys.extend([(index, n_line), (index, n_poly), (index, p_line), (index, p_poly)]);
+
+        // Stubs or rail straps
+        match gate.n_net.as_str() {
+            VSS => self.cell.add(tech::MET1, stub_rect(centre, 0, n_met1.y1)?),
+            VDD => return Err(Error::Layout(format!("{}: the n half of {} cannot reach vdd", self.cell.name, gate.n_device))),
+            other => self.stubs.push(Stub { net: other.into(), rect: stub_rect(centre, stub_bottom, n_met1.y1)? }),
+        }
+        match gate.p_net.as_str() {
+            VDD => self.cell.add(tech::MET1, stub_rect(centre, p_met1.y0, self.frame.height)?),
+            VSS => return Err(Error::Layout(format!("{}: the p half of {} cannot reach vss", self.cell.name, gate.p_device))),
+            other => self.stubs.push(Stub { net: other.into(), rect: stub_rect(centre, p_met1.y0, stub_top)? }),
+        }
+        Ok(())
+    }
+
+    fn whole_gate(&mut self, gate: &Gate, gate_left: i64, gate_right: i64) -> Result<()> {
+        let centre = (gate_left + gate_right) / 2;
+        let (stub_bottom, stub_top) = self.frame.stub_ends();
+        let (poly_bottom, poly_top) = self.frame.poly_ends();
+        let index = self.gate_count;
+
+        // Pad and poly
+        let offset = match gate.n_net.as_str() {
+            VDD => PAD_OFFSET,
+            VSS => -PAD_OFFSET,
+            _ if index % 2 == 0 => -PAD_OFFSET,
+            _ => PAD_OFFSET,
+        };
+        let (poly, met1) = pad(&mut self.cell, centre, self.frame.centre() + offset - rule::LICON / 2)?;
+        self.pad_licons.push(poly.grow(-rule::POLY_ENC_LICON));
+        let line = rect(gate_left, poly_bottom, gate_right, poly_top)?;
+        self.cell.add(tech::POLY, line);
+        self.polys.extend([(index, line), (index, poly)]);
+
+        // Stub or rail strap
+        match gate.n_net.as_str() {
+            VDD => self.cell.add(tech::MET1, stub_rect(centre, met1.y0, self.frame.height)?),
+            VSS => self.cell.add(tech::MET1, stub_rect(centre, 0, met1.y1)?),
+            other => self.stubs.push(Stub { net: other.into(), rect: stub_rect(centre, stub_bottom, stub_top)? }),
+        }
+        Ok(())
+    }
+
+    fn check_poly_spacing(&self) -> Result<()> {
+        for (a, (gate_a, rect_a)) in self.polys.iter().enumerate() {
+            for (gate_b, rect_b) in self.polys.iter().skip(a + 1) {
+                if gate_a != gate_b && rect_a.distance_squared(rect_b) < (rule::POLY_SPACE as i128).pow(2) {
+                    return Err(Error::Layout(format!(
+                        "{}: gate pads {} and {} come within {} nm",
+                        self.cell.name,
+                        gate_a,
+                        gate_b,
+                        rule::POLY_SPACE
+                    )));
                 }
             }
-            gate_index += 1;
         }
+        Ok(())
     }
-    let width = (x + MARGIN).max(spec.min_width);
-    let width = width + (rule::GRID - width % rule::GRID) % rule::GRID;
 
-    // Poly spacing between gates (poly.2)
-    for (a, (ga, ra)) in polys.iter().enumerate() {
-        for (gb, rb) in polys.iter().skip(a + 1) {
-            if ga != gb && ra.distance_squared(rb) < (rule::POLY_SPACE as i128).pow(2) {
-                return Err(Error::Layout(format!("{}: gate pads {} and {} come within {} nm", name, ga, gb, rule::POLY_SPACE)));
+    fn rails_and_taps(&mut self, width: i64) -> Result<()> {
+        let height = self.frame.height;
+        for (y_rail, y_tap, flip) in [(0, TAP, false), (height - RAIL, (height - TAP.1, height - TAP.0), true)] {
+            self.cell.add(tech::MET1, rect(0, y_rail, width, y_rail + RAIL)?);
+            let li = if flip { (height - RAIL_LI.1, height - RAIL_LI.0) } else { RAIL_LI };
+            self.cell.add(tech::LI, rect(0, li.0, width, li.1)?);
+            self.cell.add(tech::TAP, rect(TAP_INSET, y_tap.0, width - TAP_INSET, y_tap.1)?);
+            let inset = rule::LICON_PITCH / 2;
+            let tap_cut_inset = TAP_INSET + rule::RING_CUT_FROM_CORNER;
+            for cx in cut_array(tap_cut_inset, width - tap_cut_inset, rule::LICON, rule::LICON_PITCH).unwrap_or_default() {
+                let licon_y = (y_tap.0 + y_tap.1 - rule::LICON) / 2;
+                self.cell.add(tech::LICON, rect(cx, licon_y, cx + rule::LICON, licon_y + rule::LICON)?);
+            }
+            for cx in cut_array(inset, width - inset, rule::MCON, rule::MCON_PITCH).unwrap_or_default() {
+                let mcon_y = (li.0 + li.1 - rule::MCON) / 2;
+                self.cell.add(tech::MCON, rect(cx, mcon_y, cx + rule::MCON, mcon_y + rule::MCON)?);
             }
         }
+        Ok(())
     }
 
-    // Rails, taps, implants and well
-    for (y_rail, y_tap, flip) in [(0, TAP, false), (height - RAIL, (height - TAP.1, height - TAP.0), true)] {
-        cell.add(tech::MET1, rect(0, y_rail, width, y_rail + RAIL)?);
-        let li = if flip { (height - RAIL_LI.1, height - RAIL_LI.0) } else { RAIL_LI };
-        cell.add(tech::LI, rect(0, li.0, width, li.1)?);
-        cell.add(tech::TAP, rect(TAP_INSET, y_tap.0, width - TAP_INSET, y_tap.1)?);
-        let inset = rule::LICON_PITCH / 2;
-        let tap_cut_inset = TAP_INSET + rule::RING_CUT_FROM_CORNER;
-        for cx in cut_array(tap_cut_inset, width - tap_cut_inset, rule::LICON, rule::LICON_PITCH).unwrap_or_default() {
-            let licon_y = (y_tap.0 + y_tap.1 - rule::LICON) / 2;
-            cell.add(tech::LICON, rect(cx, licon_y, cx + rule::LICON, licon_y + rule::LICON)?);
+    fn implants_and_well(&mut self, width: i64) -> Result<()> {
+        let (ndiff, pdiff, height) = (self.frame.ndiff, self.frame.pdiff, self.frame.height);
+        self.cell.add(tech::PSDM, rect(0, 0, width, TAP_IMPLANT)?);
+        self.cell.add(tech::NSDM, rect(0, height - TAP_IMPLANT, width, height)?);
+        self.cell.add(tech::NSDM, rect(0, ndiff.0 - rule::IMPLANT_ENC, width, ndiff.1 + rule::IMPLANT_ENC)?);
+        self.cell.add(tech::PSDM, rect(0, pdiff.0 - rule::IMPLANT_ENC, width, pdiff.1 + rule::IMPLANT_ENC)?);
+        self.cell.add(tech::NWELL, rect(0, pdiff.0 - rule::NWELL_ENC, width, height)?);
+        let low = self.pad_licons.iter().map(|licon| licon.y0).min();
+        let high = self.pad_licons.iter().map(|licon| licon.y1).max();
+        if let (Some(low), Some(high)) = (low, high) {
+            self.cell.add(tech::NPC, rect(0, low - rule::NPC_ENC_LICON, width, high + rule::NPC_ENC_LICON)?);
         }
-        for cx in cut_array(inset, width - inset, rule::MCON, rule::MCON_PITCH).unwrap_or_default() {
-            let mcon_y = (li.0 + li.1 - rule::MCON) / 2;
-            cell.add(tech::MCON, rect(cx, mcon_y, cx + rule::MCON, mcon_y + rule::MCON)?);
-        }
+        Ok(())
     }
-    cell.add(tech::PSDM, rect(0, 0, width, TAP_IMPLANT)?);
-    cell.add(tech::NSDM, rect(0, height - TAP_IMPLANT, width, height)?);
-    cell.add(tech::NSDM, rect(0, n0 - rule::IMPLANT_ENC, width, n1 + rule::IMPLANT_ENC)?);
-    cell.add(tech::PSDM, rect(0, p0 - rule::IMPLANT_ENC, width, p1 + rule::IMPLANT_ENC)?);
-    cell.add(tech::NWELL, rect(0, p0 - rule::NWELL_ENC, width, height)?);
-    if let (Some(low), Some(high)) = (pad_licons.iter().map(|r| r.y0).min(), pad_licons.iter().map(|r| r.y1).max()) {
-        cell.add(tech::NPC, rect(0, low - rule::NPC_ENC_LICON, width, high + rule::NPC_ENC_LICON)?);
-    }
+}
 
-    // Stubs
-    for stub in &stubs {
-        cell.add(tech::MET1, stub.rect);
-    }
-
-    // Routing
-    route(&mut cell, &frame, &stubs, buses)?;
-
-    // Devices
-    for device in devices(spec)? {
-        cell.netlist.devices.push(device);
-    }
-
-    // Ports
+fn add_ports(cell: &mut Cell, ports: &[&str], buses: &[Bus], stubs: &[Stub], width: i64, height: i64) -> Result<()> {
     for port in ports {
         match *port {
             VDD => cell.pin(VDD, tech::MET1, rect(0, height - RAIL, width, height)?, PinUse::Power)?,
@@ -524,15 +590,14 @@ pub fn build_row(name: &str, spec: &RowSpec, buses: &[Bus], ports: &[&str], gene
                 let stub = stubs
                     .iter()
                     .find(|stub| stub.net == other)
-                    .ok_or_else(|| Error::Layout(format!("{}: port {} has no stub", name, other)))?;
+                    .ok_or_else(|| Error::Layout(format!("{}: port {} has no stub", cell.name, other)))?;
                 cell.pin(other, tech::MET1, stub.rect, PinUse::Signal)?;
             }
         }
     }
-    Ok(Row { cell, width, height, stubs })
+    Ok(())
 }
 
-/// Transistors of the row, fingers of one name summed
 fn devices(spec: &RowSpec) -> Result<Vec<NetDevice>> {
     let mut devices: Vec<NetDevice> = Vec::new();
     for segment in &spec.segments {
@@ -561,7 +626,6 @@ fn devices(spec: &RowSpec) -> Result<Vec<NetDevice>> {
     Ok(devices)
 }
 
-/// One met2 track of a net
 #[derive(Debug, Clone)]
 struct Track {
     x0: i64,
@@ -569,8 +633,8 @@ struct Track {
     level: i64,
 }
 
-/// Every net of two or more stubs, or with a bus, on met2 tracks: one track where a level fits
-/// all its stubs, else one track below and one above, both through a stub that reaches the two
+/// Give a net one track where a level fits all its stubs, else one track below and one above the
+/// band centre, both through a stub that reaches the two
 fn route(cell: &mut Cell, frame: &Frame, stubs: &[Stub], buses: &[Bus]) -> Result<()> {
     let levels = frame.levels();
     let allowed = |rect: &Rect| -> Vec<usize> {
@@ -605,7 +669,7 @@ fn route(cell: &mut Cell, frame: &Frame, stubs: &[Stub], buses: &[Bus]) -> Resul
             continue;
         }
 
-        // Split below and above the band centre
+        // Split at the band centre
         let centre = frame.centre();
         let low: Vec<&Stub> = net_stubs.iter().copied().filter(|stub| stub.rect.y1 < centre).collect();
         let high: Vec<&Stub> = net_stubs.iter().copied().filter(|stub| stub.rect.y0 > centre).collect();
@@ -670,7 +734,6 @@ fn route(cell: &mut Cell, frame: &Frame, stubs: &[Stub], buses: &[Bus]) -> Resul
     Ok(())
 }
 
-/// A standalone logic cell of the library
 pub fn logic_cell(kind: &str, name: &str) -> Result<Cell> {
     let (fragments, ports): (Vec<Fragment>, Vec<&str>) = match kind {
         "inv1" => (vec![inv("I1", "a", "y", 1)], vec!["a", "y", VDD, VSS]),
@@ -690,9 +753,8 @@ pub fn logic_cell(kind: &str, name: &str) -> Result<Cell> {
     Ok(row.cell)
 }
 
-/// Logic kinds of `prim logic`
 pub const KINDS: &[&str] = &["inv1", "inv2", "inv4", "nand2", "nor2", "tg", "cap1", "dff"];
 
-/// Strip widths of every logic row
+// Strip widths of every row
 pub const WN: i64 = 1000;
 pub const WP: i64 = 1500;

@@ -12,14 +12,14 @@ use super::interface::{segment, Source, SEGMENTS};
 
 pub const NAME: &str = "txdac8_dig";
 
-/// Met3 buses, 0.33 wide (0.065 around a via2) and 0.63 apart
+// Met3 buses
 const BUS_W: i64 = 330;
 const BUS_PITCH: i64 = 630;
-/// Straps on vss and vdd, left of the buses
+
+// Rail straps, left of buses
 const STRAP_W: i64 = 1000;
 const STRAP_GAP: i64 = 600;
 
-/// Ports in order: clk, d7 to d0, sw18 to sw0, swb18 to swb0, vdd, vss
 pub fn ports() -> Vec<String> {
     let mut ports = vec!["clk".to_string()];
     ports.extend((0..8).rev().map(|bit| format!("d{}", bit)));
@@ -29,7 +29,6 @@ pub fn ports() -> Vec<String> {
     ports
 }
 
-/// Buses from left to right
 fn bus_nets() -> Vec<String> {
     let mut nets: Vec<String> = (0..8).rev().map(|bit| format!("d{}", bit)).collect();
     for group in ["h", "hb", "l"] {
@@ -40,8 +39,8 @@ fn bus_nets() -> Vec<String> {
     nets
 }
 
-/// Predecoder: h_j = d[7:6] >= j with complements hb_j, l_j = d[5:4] >= j, and e0 to e3
-/// buffered from d0 to d3 through the same two gate levels
+/// Decode h_j = d[7:6] >= j with complements hb_j and l_j = d[5:4] >= j, and buffer d0 to d3 to
+/// e0 to e3 through the same two gate levels
 fn predecoder() -> Vec<Vec<Fragment>> {
     vec![
         vec![nor2("P0N", "d7", "d6", "hb1"), inv("P0I", "hb1", "h1", 1), nand2("P0A", "d7", "d6", "hb3"), inv("P0J", "hb3", "h3", 1)],
@@ -52,8 +51,8 @@ fn predecoder() -> Vec<Vec<Fragment>> {
     ]
 }
 
-/// Inputs of a slice's two NAND levels: t = NAND(a2, NAND(a1, b1))
-/// With k = 4a + b, t_k = h_(a+1) or (h_a and l_b), where h_0 = l_0 = 1 and h_4 = 0.
+/// Feed t = NAND(a2, NAND(a1, b1)), so that t_k = h_(a+1) or (h_a and l_b) for k = 4a + b, where
+/// h_0 = l_0 = 1 and h_4 = 0
 pub fn slice_inputs(index: usize) -> (String, String, String) {
     let level = |prefix: &str, j: u8, one_at: u8| if j == one_at { VDD.to_string() } else { format!("{}{}", prefix, j) };
     match segment(index).source {
@@ -65,18 +64,20 @@ pub fn slice_inputs(index: usize) -> (String, String, String) {
     }
 }
 
-/// One bit slice: decode, flip-flop and a driver of two NAND2 that each wait for the other output,
-/// through two inverters, before they fall, so that the pair crosses high
 fn slice(index: usize) -> Vec<Fragment> {
     let prefix = format!("S{}", index);
     let local = |suffix: &str| format!("{}_{}", prefix, suffix);
     let (a1, b1, a2) = slice_inputs(index);
     let (x, t, q, qb) = (local("x"), local("t"), local("q"), local("qb"));
     let (sw, swb) = (format!("sw{}", index), format!("swb{}", index));
+
+    // Decode and flip-flop
     let mut fragments = vec![nand2(&local("D1"), &a1, &b1, &x), nand2(&local("D2"), &a2, &x, &t)];
     fragments.extend(dff(&local("F"), &t, "clk", &q, &qb));
+
+    // Driver crossing high
+    // Mirror the halves about the middle, so that both feedback wires are as long.
     let (swn, swd, swbn, swbd) = (local("swn"), local("swd"), local("swbn"), local("swbd"));
-    // Mirror images about the middle, so that both feedback wires are as long
     fragments.push(inv_long(&local("W2"), &swn, &swd, FEEDBACK_L_NM));
     fragments.push(inv_long(&local("W1"), &sw, &swn, FEEDBACK_L_NM));
     fragments.push(nand2(&local("W"), &qb, &swbd, &sw));
@@ -84,7 +85,7 @@ fn slice(index: usize) -> Vec<Fragment> {
     fragments.push(inv_long(&local("B1"), &swb, &swbn, FEEDBACK_L_NM));
     fragments.push(inv_long(&local("B2"), &swbn, &swbd, FEEDBACK_L_NM));
 
-    // Lighter segments get gate capacitance up to the load of 16 unit switches
+    // Dummy load to 16 units
     let extra = load_columns(segment(index).weight);
     if extra > 0 {
         fragments.push(mos_cap(&local("CW"), &sw, extra));
@@ -93,7 +94,7 @@ fn slice(index: usize) -> Vec<Fragment> {
     fragments
 }
 
-/// Gates of the feedback inverters, long so that a falling output waits for the rising one
+/// Lengthen the feedback inverters' gates, so that a falling output waits for the rising one
 pub const FEEDBACK_L_NM: i64 = 400;
 
 /// Gate charge over vdd at tt (bench gate_cap): a unit switch (W 1, L 0.15 um, source at 0.7 V,
@@ -101,13 +102,11 @@ pub const FEEDBACK_L_NM: i64 = 400;
 pub const UNIT_SWITCH_GATE_FF: f64 = 0.90;
 pub const LOGIC_GATE_FF: f64 = 3.72;
 
-/// Gates of capacitance that bring a segment of `weight` units to the load of 16
 pub fn load_columns(weight: u32) -> usize {
     let missing = (16 - weight.min(16)) as f64 * UNIT_SWITCH_GATE_FF;
     (missing / LOGIC_GATE_FF).round() as usize
 }
 
-/// Rows from the front: predecoder, then slices sw0 to sw18
 fn row_fragments() -> Vec<(String, Vec<Fragment>, Vec<String>)> {
     let mut rows = Vec::new();
     for (index, fragments) in predecoder().into_iter().enumerate() {
@@ -123,7 +122,6 @@ fn rect(x0: i64, y0: i64, x1: i64, y1: i64) -> Result<Rect> {
     Rect::new(x0, y0, x1, y1)
 }
 
-/// Via1, met2, via2 and met3 at a strap over a rail
 fn strap_stack(cell: &mut Cell, x0: i64, rail: (i64, i64)) -> Result<()> {
     let area = rect(x0, rail.0, x0 + STRAP_W, rail.1)?;
     cut_grid(cell, tech::VIA1, &area.grow(-rule::MET1_ENC_VIA1_END - 15), rule::VIA1, rule::VIA1 + rule::VIA1_SPACE)?;
@@ -140,19 +138,11 @@ pub fn txdac8_dig(generator: &str) -> Result<Cell> {
     let bus_x = |index: usize| bus_x0 + index as i64 * BUS_PITCH;
     let left = bus_x(buses.len()) + STRAP_GAP;
 
-    // Rows twice: widths, then every row at the widest
+    // Row widths
     let specs: Vec<RowSpec> = rows
         .iter()
         .map(|(_, fragments, _)| RowSpec { wn: logic::WN, wp: logic::WP, segments: compose(fragments), left, min_width: 0 })
         .collect();
-    let row_buses = |row: &Row| -> Vec<Bus> {
-        buses
-            .iter()
-            .enumerate()
-            .filter(|(_, net)| row.stubs.iter().any(|stub| &stub.net == *net))
-            .map(|(index, net)| Bus { net: net.clone(), x: bus_x(index) })
-            .collect()
-    };
     let mut width = 0;
     let mut first: Vec<Row> = Vec::new();
     for ((name, _, outputs), spec) in rows.iter().zip(&specs) {
@@ -161,6 +151,16 @@ pub fn txdac8_dig(generator: &str) -> Result<Cell> {
         width = width.max(row.width);
         first.push(row);
     }
+
+    // Rows at the widest
+    let row_buses = |row: &Row| -> Vec<Bus> {
+        buses
+            .iter()
+            .enumerate()
+            .filter(|(_, net)| row.stubs.iter().any(|stub| &stub.net == *net))
+            .map(|(index, net)| Bus { net: net.clone(), x: bus_x(index) })
+            .collect()
+    };
     let mut built: Vec<Row> = Vec::new();
     for (((name, _, outputs), spec), draft) in rows.iter().zip(&specs).zip(&first) {
         let ports: Vec<&str> = outputs.iter().map(|port| port.as_str()).collect();
@@ -168,7 +168,7 @@ pub fn txdac8_dig(generator: &str) -> Result<Cell> {
         built.push(build_row(name, &spec, &row_buses(draft), &ports, generator)?);
     }
 
-    // Stacked rows, every other one turned over so that rails are shared
+    // Rows stacked, sharing rails
     let port_names = ports();
     let port_refs: Vec<&str> = port_names.iter().map(|port| port.as_str()).collect();
     let mut cell = Cell::new(NAME, &port_refs, generator);
@@ -206,7 +206,7 @@ pub fn txdac8_dig(generator: &str) -> Result<Cell> {
     cell.add(tech::MET3, vss_strap);
     cell.add(tech::MET3, vdd_strap);
 
-    // Buses over the rows that use them
+    // Buses over their rows
     for (index, net) in buses.iter().enumerate() {
         let (Some(low), Some(high)) = (bus_rows[index].first(), bus_rows[index].last()) else {
             return Err(Error::Layout(format!("{}: bus {} reaches no row", NAME, net)));
@@ -222,7 +222,9 @@ pub fn txdac8_dig(generator: &str) -> Result<Cell> {
     cell.pin(VSS, tech::MET3, vss_strap, PinUse::Ground)?;
     cell.pin(VDD, tech::MET3, vdd_strap, PinUse::Power)?;
 
-    check_devices(&cell)?;
+    check_gates_driven(&cell)?;
+
+    // Bench stimulus and loads
     let stimulus = super::dig_bench::stimulus_spice();
     let body = stimulus.split_once('\n').map(|(_, rest)| rest).unwrap_or("");
     cell.design = Some(format!(
@@ -238,8 +240,7 @@ pub fn txdac8_dig(generator: &str) -> Result<Cell> {
     Ok(cell)
 }
 
-/// Every gate net is driven or a port
-fn check_devices(cell: &Cell) -> Result<()> {
+fn check_gates_driven(cell: &Cell) -> Result<()> {
     for device in &cell.netlist.devices {
         if let Device::Mos { name, gate, .. } = device {
             let driven = cell.netlist.ports.contains(gate)
@@ -253,7 +254,6 @@ fn check_devices(cell: &Cell) -> Result<()> {
     Ok(())
 }
 
-/// Slice pitch, the row height
 pub fn slice_pitch() -> i64 {
     logic::row_height(logic::WN, logic::WP)
 }
@@ -284,10 +284,10 @@ mod tests {
     #[test]
     fn gates_must_be_driven() {
         println!("a gate on a port, on vdd and on a driven net pass; one on a floating net fails");
-        assert!(check_devices(&cell_with("a")).is_ok());
-        assert!(check_devices(&cell_with(VDD)).is_ok());
-        assert!(check_devices(&cell_with("y")).is_ok());
-        let error = check_devices(&cell_with("floating")).unwrap_err().to_string();
+        assert!(check_gates_driven(&cell_with("a")).is_ok());
+        assert!(check_gates_driven(&cell_with(VDD)).is_ok());
+        assert!(check_gates_driven(&cell_with("y")).is_ok());
+        let error = check_gates_driven(&cell_with("floating")).unwrap_err().to_string();
         assert!(error.contains("floating is not driven"), "{}", error);
     }
 }

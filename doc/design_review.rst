@@ -693,3 +693,50 @@ and run through signoff.
      - Bench dig asks for the KLU solver (``.options klu``).
      - ``signoff sim signoff/txdac8.toml dig --corner ss_cold``, 2026-12-22: 3.5 minutes, and every
        printed figure equal to the sparse solver's run of commit cce0f4d. CI times in R9.
+
+Review of main 8c5e506
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V13
+     - Bench dig and its fault take about 35 CPU-minutes against an allowance of 8.
+     - high
+     - None yet.
+     - Open: ``miss:ci:dig_budget`` in signoff/pending.
+   * - V14
+     - Wide fingers inside a guard ring pass the compiler and fail LU.2 or LU.3 in DRC.
+     - high
+     - None yet.
+     - Open: ``miss:lu:ring_wide_fingers`` in signoff/pending.
+   * - V15
+     - The largest sizes that prim mos and prim string accept do not finish DRC in 20 minutes.
+     - medium
+     - None yet.
+     - Open: ``miss:size:unbounded`` in signoff/pending.
+   * - V16
+     - A README line wrote build/pair over the signed-off pair, and the string and MiM size lines
+       would overwrite build/string32_base234 and build/mim.
+     - medium
+     - The lines carry a ``--name`` of their own.
+     - tests/docs.rs compares every file that a guide line writes into a folder of ``make all``
+       with the file that make writes there.
+   * - V17
+     - mim.lef left met4 open over the plates beside the 1 um bar.
+     - medium
+     - The LEF obstructs met4 over the bottom plate sheet, but for the top pin. The row strap of a
+       capacitor of several rows starts above the pin bar, so no obstruction overlaps the pin.
+     - tests/passives.rs, at 50 fF, 2 pF and 20 pF. A scratch run of mim, mim_min, 5 pF and 20 pF
+       through ``signoff run --only drc,lvs,lef`` passed (2026-12-22, before commit 2afbfdf).
+   * - V18
+     - A ``--name`` of 300 characters failed as a file error and left an empty folder.
+     - low
+     - A name has at most 32 characters, and a failed write removes the folders it made.
+     - tests/names.rs.

@@ -17,7 +17,7 @@ use eisen_loom::prim::mirror::{self, Mirror};
 use eisen_loom::prim::mos;
 use eisen_loom::prim::pair::{self, Pair};
 use eisen_loom::prim::pattern::{self, Pattern};
-use eisen_loom::prim::ring::RingKind;
+use eisen_loom::prim::ring::{self, RingKind};
 use eisen_loom::prim::string::{self, StringSpec, Unit};
 use eisen_loom::tiler::array::unary_array;
 use eisen_loom::tiler::order::{self, Order};
@@ -500,7 +500,11 @@ fn prim_isrc(kit: KitArgs, size: SizeArgs, l2: String, tile: Option<String>, out
     let l2_nm = length_nm("--l2", &l2, isrc::L2_MIN_NM, device.max_l_nm())?;
     let tile = tile.as_deref().map(|text| two_counts("--tile", text, 'x', "ROWSxCOLUMNS", isrc::MAX_TILE)).transpose()?;
     let (_, unit) = sized(&size)?;
-    let mut cell = isrc::isrc_cas(device, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm })?;
+    let draw = |l2_nm: i64| isrc::isrc_cas(device, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm });
+    let mut cell = draw(l2_nm).map_err(|error| match (error, ring::largest(isrc::L2_MIN_NM, l2_nm, |l2_nm| draw(l2_nm).is_ok())) {
+        (Error::Value(message), Some(most)) => arg("--l2", format!("{}; L2 at most {} um with this unit", message, um(most))),
+        (error, _) => error.at_arg("--l2"),
+    })?;
     if let Some((rows, columns)) = tile {
         cell = isrc::abutment(&cell, rows, columns).map_err(|e| e.at_arg("--tile"))?;
     }

@@ -160,8 +160,15 @@ pub mod rule {
     /// nwell.2a spacing 1.27 [KL]: wells nearer than this are drawn as one
     pub const NWELL_SPACE: i64 = 1270;
 
-    /// LU.2 n-diffusion within 15 um of a p-tap, LU.3 p-diffusion of an n-tap [MAG]; drawn 14.5
+    /// LU.2 n-diffusion within 15 um of a p-tap, LU.3 p-diffusion of an n-tap [MAG drc, full
+    /// variant, ptap_missing and ntap_missing]. Magic grows the reach 14.915 um from the tap
+    /// contacts (ptap_reach 17 x 0.84 + 0.635, ntap_reach 11 x 1.27 + 0.945), not 15; drawn 14.5
+    /// from the contacts
     pub const LU_TAP_REACH: i64 = 14_500;
+    /// Drawn: a strip's tap contacts stand this far outside its diffusion
+    pub const TAP_CUT_FROM_DIFF: i64 = TAP_TO_DIFF + (TAP_W - LICON) / 2;
+    /// Diffusion that one strip tap reaches
+    pub const STRIP_TAP_REACH: i64 = LU_TAP_REACH - TAP_CUT_FROM_DIFF;
 
     // Guard ring
     /// Drawn tap ring width; licon.7 0.12 in one direction [MAG] holds along the ring
@@ -240,6 +247,11 @@ impl Device {
     /// p-channel, in an n-well
     pub fn in_nwell(&self) -> bool {
         matches!(self, Device::Pfet01v8)
+    }
+
+    /// Latch-up rule of its diffusion
+    pub fn latch_up_rule(&self) -> &'static str {
+        if self.in_nwell() { "LU.3" } else { "LU.2" }
     }
 
     /// Source and drain implant

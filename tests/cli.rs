@@ -128,10 +128,56 @@ fn sizes_at_the_limits_are_drawn() {
     ] {
         drawn(&[&["prim", "mos"][..], &args[..], &["--ring", "p", "--name", "edge"][..]].concat());
     }
-    // One tap reaches 14.5 um: 2 x 0.29 + 14 x 0.8 + 13 x 0.28 = 15.42 um refused, 13 fingers 14.34 um drawn
-    refused(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "14"], "needs a ring");
-    drawn(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "13", "--name", "lu"]);
+    // One tap's contacts reach 14.5 um, 14.05 um of the strip: 2 x 0.29 + 13 x 0.8 + 12 x 0.28 = 14.34 um
+    // refused, 12 fingers 13.26 um drawn, and one finger of 13.47 um drawn, 13.475 um refused
+    refused(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "13"], "needs a ring");
+    drawn(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "12", "--name", "lu"]);
+    drawn(&["prim", "mos", "--w", "0.42", "--l", "13.47", "--nf", "1", "--name", "lu"]);
+    refused(&["prim", "mos", "--w", "0.42", "--l", "13.475", "--nf", "1"], "LU.2");
+    refused(&["prim", "mos", "--dev", "pfet_01v8", "--w", "0.42", "--l", "13.475", "--nf", "1"], "LU.3");
     drawn(&["prim", "isrc", "--l2", "0.33"]);
+}
+
+#[test]
+fn widths_inside_a_ring_stop_at_the_latch_up_reach() {
+    // Largest W drawn, 0.005 um more refused with the argument, the rule and the largest W
+    let cases: [(&[&str], &str, &str, &str); 3] = [
+        (&["prim", "mos", "--l", "1", "--nf", "40", "--ring", "p"], "27.57", "27.575", "LU.2"),
+        (&["prim", "pair", "--dev", "pfet_01v8", "--ring", "n"], "26.33", "26.335", "LU.3"),
+        (&["prim", "mirror", "--ratio", "1:4", "--ring", "p"], "26.91", "26.915", "LU.2"),
+    ];
+    for (args, most, past, rule) in cases {
+        println!("{} at --w {} and {}", args[1], most, past);
+        drawn(&[args, &["--w", most][..]].concat());
+        let past_args = [args, &["--w", past][..]].concat();
+        refused(&past_args, "--w");
+        refused(&past_args, rule);
+        refused(&past_args, &format!("at most {} um", most));
+    }
+
+    // The cases of the issue
+    for args in [
+        &["prim", "mirror", "--ratio", "1:4", "--ring", "p", "--w", "28"][..],
+        &["prim", "pair", "--dev", "pfet_01v8", "--ring", "n", "--w", "40"][..],
+        &["prim", "mos", "--w", "40", "--l", "1", "--nf", "40", "--ring", "p"][..],
+        &["prim", "mirror", "--dev", "nfet_01v8", "--ratio", "11:8", "--pattern", "abba", "--dummies", "3", "--ring", "p", "--w", "94.9", "--l", "2.565"][..],
+    ] {
+        println!("{}", args.join(" "));
+        refused(args, "--w");
+        refused(args, "LU.");
+    }
+
+    // A short strip reaches the ring across its length at any W
+    drawn(&["prim", "mos", "--w", "100", "--l", "1", "--nf", "4", "--ring", "p"]);
+}
+
+#[test]
+fn the_cascode_stops_at_the_latch_up_reach() {
+    println!("prim isrc --l2 7.26 and 7.265");
+    drawn(&["prim", "isrc", "--l2", "7.26"]);
+    refused(&["prim", "isrc", "--l2", "7.265"], "--l2");
+    refused(&["prim", "isrc", "--l2", "7.265"], "LU.2");
+    refused(&["prim", "isrc", "--l2", "100"], "at most 7.26 um");
 }
 
 #[test]

@@ -246,3 +246,53 @@ fn clm_error_against_a_schematic_run() {
     assert!(mirror::clm_error_pct(0.8, 10.8, 1e6, 1e-5).is_err());
     assert!(mirror::clm_error_pct(0.8, 10.79, 1e6, 1e-5).unwrap() > 1e4);
 }
+
+#[test]
+fn the_ring_reach_is_the_farthest_diffusion_from_the_nearest_bar() {
+    println!("reach of one diffusion box, near the left bar and near the top bar");
+    let inset = (rule::RING_TAP_W - rule::LICON) / 2;
+    let mut cell = Cell::new("r", &[], "test");
+    cell.add(tech::DIFF, Rect::new(0, 0, 40_000, 20_000).unwrap());
+    let drawn = ring::wrap(&mut cell, RingKind::P).unwrap();
+    let inner = drawn.inner;
+    let half_height = (inner.y1 - inner.y0) / 2;
+    assert_eq!(ring::farthest(&cell, &drawn), half_height + inset);
+
+    // Tall box: the sides are nearer
+    let mut tall = Cell::new("t", &[], "test");
+    tall.add(tech::DIFF, Rect::new(0, 0, 20_000, 40_000).unwrap());
+    let drawn = ring::wrap(&mut tall, RingKind::P).unwrap();
+    assert_eq!(ring::farthest(&tall, &drawn), (drawn.inner.x1 - drawn.inner.x0) / 2 + inset);
+
+    // Two boxes: the farther one counts, in either order
+    for order in [[(0, 2_000), (0, 30_000)], [(0, 30_000), (0, 2_000)]] {
+        let mut two = Cell::new("two", &[], "test");
+        for (y0, y1) in order {
+            two.add(tech::DIFF, Rect::new(0, y0, 60_000, y1).unwrap());
+        }
+        let drawn = ring::wrap(&mut two, RingKind::P).unwrap();
+        assert_eq!(ring::farthest(&two, &drawn), (drawn.inner.y1 - drawn.inner.y0) / 2 + inset);
+    }
+}
+
+#[test]
+fn the_largest_width_search_stops_on_the_grid() {
+    assert_eq!(ring::largest(420, 30_000, |w| w <= 26_910), Some(26_910));
+    assert_eq!(ring::largest(420, 30_000, |w| w <= 423), Some(420));
+    assert_eq!(ring::largest(420, 30_000, |_| false), None);
+}
+
+#[test]
+fn wide_fingers_inside_a_ring_are_refused_by_rule() {
+    println!("mirror and pair one grid step past the reach, and at it");
+    let past = Mirror { w_finger_nm: 26_915, l_nm: 12_000, ..mirror_spec(Pattern::Abba, (1, 4)) };
+    let error = mirror::mirror("m", &past, "test").err().map(|error| error.to_string()).unwrap_or_default();
+    assert!(error.contains("--w") && error.contains("LU.2") && error.contains("at most 26.91 um"), "{}", error);
+    assert!(mirror::mirror("m", &Mirror { w_finger_nm: 26_910, ..past }, "test").is_ok());
+    let spec = Pair { device: Device::Pfet01v8, w_finger_nm: 26_335, l_nm: 2000, units: 4, pattern: Pattern::Abba, dummies: 1, ring: Some(RingKind::N) };
+    let error = pair::pair("p", &spec, "test").err().map(|error| error.to_string()).unwrap_or_default();
+    assert!(error.contains("LU.3") && error.contains("at most 26.33 um"), "{}", error);
+    assert!(pair::pair("p", &Pair { w_finger_nm: 26_330, ..spec }, "test").is_ok());
+    let error = mos_cell("m", Device::Pfet01v8, 30_000, 1000, 40, Some(RingKind::N)).err().map(|error| error.to_string()).unwrap_or_default();
+    assert!(error.contains("LU.3"), "{}", error);
+}

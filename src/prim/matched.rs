@@ -123,6 +123,15 @@ impl Rows {
             tap: if self.ring.is_some() { None } else { Some(TapSide::Both) },
             strap: false,
         };
+        let length = stack.length();
+        if self.ring.is_none() && length > 2 * rule::STRIP_TAP_REACH {
+            return Err(Error::Value(format!(
+                "a row {} um long: the taps at its ends reach {} um ({}), so it needs a ring",
+                crate::geom::um(length),
+                crate::geom::um(rule::STRIP_TAP_REACH),
+                self.device.latch_up_rule()
+            )));
+        }
         let drawn = stack.draw(&mut cell)?;
         let nets: Vec<String> = columns.iter().map(|column| match column {
             Column::Contact(net) | Column::Shared(net) => net.clone(),
@@ -177,23 +186,32 @@ impl Rows {
 
     /// Placement, tracks and pins
     pub fn draw(&self, cell: &mut Cell, placement: &Placement) -> Result<Drawn> {
+        let blank = cell.clone();
+        let (drawn, farthest) = self.draw_rows(cell, placement)?;
+
+        // Ring reach, LU.2 or LU.3
+        if let Some(kind) = self.ring {
+            if farthest > rule::LU_TAP_REACH {
+                let fits = |w_nm: i64| {
+                    let trial = Rows { w_finger_nm: w_nm, ..self.clone() };
+                    trial.draw_rows(&mut blank.clone(), placement).map(|(_, farthest)| farthest <= rule::LU_TAP_REACH).unwrap_or(false)
+                };
+                let most = ring::largest(self.device.min_w_nm(), self.w_finger_nm, fits);
+                return Err(ring::reach_refusal(self.device, kind, self.w_finger_nm, farthest, most));
+            }
+        }
+        Ok(drawn)
+    }
+
+    /// Drawn rows and the farthest reach of their ring
+    fn draw_rows(&self, cell: &mut Cell, placement: &Placement) -> Result<(Drawn, i64)> {
         self.validate()?;
         if placement.rows.is_empty() || placement.rows.len() > 2 {
             return Err(Error::Layout(format!("{} rows: a matched placement takes one or two", placement.rows.len())));
         }
 
-        // Row cells, LU.2 check
+        // Row cells
         let rows: Vec<RowDrawn> = placement.rows.iter().map(|slots| self.draw_row(slots)).collect::<Result<_>>()?;
-        if self.ring.is_none() {
-            let length = rows[0].cell.shapes.iter().filter(|shape| shape.layer == tech::DIFF).map(|shape| shape.rect.width()).max().unwrap_or(0);
-            if length > 2 * rule::LU_TAP_REACH {
-                return Err(Error::Value(format!(
-                    "a row {} um long: the taps at its ends reach {} um (LU.2), so it needs a ring",
-                    crate::geom::um(length),
-                    crate::geom::um(rule::LU_TAP_REACH)
-                )));
-            }
-        }
 
         // Channel tracks, drains first
         let mut channel: Vec<String> = Vec::new();
@@ -327,6 +345,7 @@ impl Rows {
 
         // Ring on the bulk track
         let mut drawn_ring = None;
+        let mut farthest = 0;
         if let Some(kind) = self.ring {
             let ring = ring::wrap(cell, kind)?;
             for (_, track) in drawn_tracks.iter().filter(|(net, _)| net == &self.bulk) {
@@ -338,6 +357,7 @@ impl Rows {
             }
             pins.retain(|(net, _, _)| net != &self.bulk);
             pins.push((self.bulk.clone(), tech::MET1, ring.met1[0]));
+            farthest = ring::farthest(cell, &ring);
             drawn_ring = Some(ring);
         }
 
@@ -346,7 +366,7 @@ impl Rows {
         for (net, layer, rect) in &pins {
             cell.pin(net, *layer, *rect, if net == &self.bulk { bulk_use } else { PinUse::Analog })?;
         }
-        Ok(Drawn { ring: drawn_ring })
+        Ok((Drawn { ring: drawn_ring }, farthest))
     }
 }
 

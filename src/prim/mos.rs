@@ -138,6 +138,17 @@ impl Stack {
         Ok(devices)
     }
 
+    /// Diffusion length along x
+    pub fn length(&self) -> i64 {
+        let last = self.columns.len().saturating_sub(1);
+        let columns: i64 = self.columns.iter().enumerate().map(|(index, column)| match column {
+            Column::Contact(_) if index == 0 || index == last => rule::DIFF_END,
+            Column::Contact(_) => rule::COL_INNER,
+            Column::Shared(_) => rule::POLY_SPACE,
+        }).sum();
+        columns + self.gates.iter().map(|gate| gate.l_nm).sum::<i64>()
+    }
+
     /// Strip and its netlist devices
     pub fn draw(&self, cell: &mut Cell) -> Result<Drawn> {
         self.validate()?;
@@ -159,6 +170,19 @@ impl Stack {
             if index < self.gates.len() {
                 gate_x.push((x, x + self.gates[index].l_nm));
                 x += self.gates[index].l_nm;
+            }
+        }
+
+        // Tap reach, LU.2 or LU.3
+        if let Some(side) = self.tap {
+            let reach = if side == TapSide::Both { 2 * rule::STRIP_TAP_REACH } else { rule::STRIP_TAP_REACH };
+            if self.length() > reach {
+                return Err(Error::Value(format!(
+                    "a strip {} um long: its taps reach {} um of it ({})",
+                    crate::geom::um(self.length()),
+                    crate::geom::um(reach),
+                    self.device.latch_up_rule()
+                )));
             }
         }
 
@@ -348,6 +372,21 @@ pub const MAX_FINGERS: u32 = 100;
 
 /// Multi-finger transistor
 pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u32, ring: Option<RingKind>) -> Result<Cell> {
+    let (cell, farthest) = mos_drawn(name, device, w_finger_nm, l_nm, fingers, ring)?;
+
+    // Ring reach, LU.2 or LU.3
+    if let Some(kind) = ring {
+        if farthest > rule::LU_TAP_REACH {
+            let fits = |w_nm: i64| mos_drawn(name, device, w_nm, l_nm, fingers, ring).map(|(_, farthest)| farthest <= rule::LU_TAP_REACH).unwrap_or(false);
+            let most = ring::largest(device.min_w_nm(), w_finger_nm, fits);
+            return Err(ring::reach_refusal(device, kind, w_finger_nm, farthest, most));
+        }
+    }
+    Ok(cell)
+}
+
+/// Transistor and the farthest reach of its ring
+fn mos_drawn(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u32, ring: Option<RingKind>) -> Result<(Cell, i64)> {
     if fingers == 0 || fingers > MAX_FINGERS {
         return Err(Error::Value(format!("{} fingers: from 1 to {}", fingers, MAX_FINGERS)));
     }
@@ -364,11 +403,12 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
     }
     let tap = if ring.is_some() { None } else { Some(TapSide::Left) };
     let length = 2 * rule::DIFF_END + fingers as i64 * l_nm + (fingers as i64 - 1) * rule::COL_INNER;
-    if tap.is_some() && length > rule::LU_TAP_REACH {
+    if tap.is_some() && length > rule::STRIP_TAP_REACH {
         return Err(Error::Value(format!(
-            "a strip {} um long: its one tap reaches {} um (LU.2), so it needs a ring",
+            "a strip {} um long: its one tap reaches {} um ({}), so it needs a ring",
             crate::geom::um(length),
-            crate::geom::um(rule::LU_TAP_REACH)
+            crate::geom::um(rule::STRIP_TAP_REACH),
+            device.latch_up_rule()
         )));
     }
 
@@ -386,9 +426,11 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
 
     // Bulk on ring or tap
     let bulk_use = if device.in_nwell() { PinUse::Power } else { PinUse::Ground };
+    let mut farthest = 0;
     match ring {
         Some(kind) => {
             let drawn_ring = ring::wrap(&mut cell, kind)?;
+            farthest = ring::farthest(&cell, &drawn_ring);
             cell.pin("b", tech::MET1, drawn_ring.met1[0], bulk_use)?;
         }
         None => {
@@ -401,5 +443,5 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
     }
     cell.normalize();
     cell.check()?;
-    Ok(cell)
+    Ok((cell, farthest))
 }

@@ -4,7 +4,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::{bbox, Rect};
 use crate::prim::contact::cut_array;
-use crate::tech::{self, rule, Layer};
+use crate::tech::{self, rule, Device, Layer};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum RingKind {
@@ -152,6 +152,66 @@ pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
         cell.add(tech::NWELL, inner.grow(width + rule::NWELL_ENC));
     }
     Ok(Ring { inner, met1 })
+}
+
+/// Farthest diffusion inside `ring` from the ring's contacts, nm
+/// Measures square distance, as Magic's grown tap reach does, to the nearest bar.
+pub fn farthest(cell: &Cell, ring: &Ring) -> i64 {
+    let inner = ring.inner;
+    let cut_inset = (rule::RING_TAP_W - rule::LICON) / 2;
+    let reach = |low: i64, high: i64, edge_low: i64, edge_high: i64| {
+        let middle = ((edge_low + edge_high) / 2).clamp(low, high);
+        (middle - edge_low).min(edge_high - middle)
+    };
+    cell.shapes
+        .iter()
+        .filter(|shape| shape.layer == tech::DIFF && inner.contains(&shape.rect))
+        .map(|shape| {
+            let rect = shape.rect;
+            reach(rect.x0, rect.x1, inner.x0, inner.x1).min(reach(rect.y0, rect.y1, inner.y0, inner.y1)) + cut_inset
+        })
+        .max()
+        .unwrap_or(0)
+}
+
+/// Largest value from `least` below `asked` on the grid that `fits`, which grows no easier as
+/// the value grows
+pub fn largest(least: i64, asked: i64, mut fits: impl FnMut(i64) -> bool) -> Option<i64> {
+    if !fits(least) {
+        return None;
+    }
+    let (mut low, mut high) = (least, asked);
+    while high - low > rule::GRID {
+        let middle = crate::geom::snap_down((low + high) / 2);
+        if fits(middle) {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Some(low)
+}
+
+/// Refusal of a finger width whose diffusion lies past the ring's reach
+pub fn reach_refusal(device: Device, kind: RingKind, w_nm: i64, farthest: i64, most: Option<i64>) -> Error {
+    let um = crate::geom::um;
+    let allowed = match most {
+        Some(most) => format!("at most {} um with these fingers", um(most)),
+        None => format!("no W from {} um is, so take fewer or shorter fingers", um(device.min_w_nm())),
+    };
+    crate::error::arg(
+        "--w",
+        format!(
+            "W {} um puts {} diffusion {} um from the contacts of the {} ring, past the {} um drawn for {}; {}",
+            um(w_nm),
+            device.short(),
+            um(farthest),
+            kind.name(),
+            um(rule::LU_TAP_REACH),
+            device.latch_up_rule(),
+            allowed
+        ),
+    )
 }
 
 /// Ring around all of `cell`

@@ -110,9 +110,9 @@ and the same after a command list every option with its default.
 | `--dev` | all | nfet_01v8; prim string res_high_po, prim mim cap_mim_m3_1 | nfet_01v8 or pfet_01v8; isrc_cas and its arrays take nfet_01v8 only; prim string and prim mim their one device |
 | `--out` | prim, array unary, dac dig | build/NAME | a folder that can be written |
 | `--name` | prim mos, pair, mirror, string, mim, logic, array unary | mos, pair, mirror_MtoN, stringN or stringN_baseB, mim, logic_KIND, arrayROWSxCOLS | letters, digits and _ |
-| `--w`, `--l` | prim mos, pair, mirror | pair 4 and 2, mirror 3 and 12 um | W 0.42 to 100 um, L 0.15 to 100 um, on the 0.005 um grid |
+| `--w`, `--l` | prim mos, pair, mirror | pair 4 and 2, mirror 3 and 12 um | W 0.42 to 100 um, L 0.15 to 100 um, on the 0.005 um grid; inside a ring, a W whose diffusion lies within 14.5 um of the ring's contacts (LU.2, LU.3), which the refusal names |
 | `--nf` | prim mos | 1 | 1 to 100 fingers |
-| `--l2` | prim isrc | 1.0 um | 0.33 to 100 um, the cascode |
+| `--l2` | prim isrc | 1.0 um | 0.33 to 100 um, the cascode, while the tap reaches the strip (LU.2): 7.26 um for the default unit |
 | `--tile` | prim isrc | none | ROWSxCOLUMNS, each 1 to 18 |
 | `--sigma-pct` | prim isrc, array, sizing | 0.7 | a target from 0.1 to 5 % that the sizing can reach |
 | `--ratio` | prim mirror, sizing mirror | none | M:N, each 1 to 64 units |

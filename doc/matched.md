@@ -56,8 +56,23 @@ the kit's rules (0.31 um to diffusion, 0.25 um to poly, 0.14 um to met1). The bu
 reaches the ring's left and right sides through via1.
 
 Without a ring each row has a tap at both ends. The kit's latch-up rules LU.2 and LU.3 want every
-diffusion within 15 um of a tap, so a row whose diffusion runs longer than 29 um is refused with a
+diffusion within 15 um of a tap, and Magic's full rules grow that reach 14.915 um from the tap's
+contacts. The compiler keeps every diffusion within 14.5 um of a contact. A row's end contacts stand
+0.45 um outside its diffusion, so a row whose diffusion runs longer than 28.1 um is refused with a
 message that it needs a ring.
+
+Inside a ring the reach runs from the ring's nearest side, so long rows of wide fingers leave their
+middle too far from it. Such a W is refused with the rule's name and the largest W that fits those
+fingers. The largest widths below passed the drc check of signoff (the kit's KLayout deck and
+Magic's full rules) in a scratch configuration on 2026-12-22 at commit 35cd588, and 0.005 um more
+is refused.
+
+| command | largest W (um) | rule |
+|---|---|---|
+| `target/release/eisen-loom prim mos --w 27.57 --l 1 --nf 40 --ring p` | 27.57 | LU.2 |
+| `target/release/eisen-loom prim pair --dev pfet_01v8 --ring n --w 26.33` | 26.33 | LU.3 |
+| `target/release/eisen-loom prim mirror --ratio 1:4 --ring p --w 26.91` | 26.91 | LU.2 |
+| `target/release/eisen-loom prim mirror --ratio 11:8 --dummies 3 --ring p --w 26.91 --l 2.565` | 26.91 | LU.2 |
 
 ## Sizing
 

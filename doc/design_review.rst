@@ -712,15 +712,20 @@ Review of main 8c5e506
      - None yet.
      - Open: ``miss:ci:dig_budget`` in signoff/pending.
    * - V14
-     - Wide fingers inside a guard ring pass the compiler and fail LU.2 or LU.3 in DRC.
+     - Wide fingers inside a guard ring pass the compiler and fail LU.2 or LU.3 in DRC. Without a
+       ring the check measured 14.5 um from the tap's diffusion edge, but Magic measures from the
+       tap's contacts and reaches 14.915 um, so ``prim isrc --l2 7.71`` gave one LU.2 marker.
      - high
-     - None yet.
-     - Open: ``miss:lu:ring_wide_fingers`` in signoff/pending.
+     - The distance is measured from the contacts of the tap or ring, at most 14.5 um. A width
+       past it is refused with the rule's name and the largest width that fits.
+     - tests/cli.rs and tests/matched.rs, at each largest width and 0.005 um past it. A scratch
+       ``signoff run --only drc`` of the largest widths of mos, pair, mirror and the issue's
+       11:8 mirror, and of ``prim isrc --l2 7.26``, was clean (2026-12-22, commit 35cd588).
    * - V15
      - The largest sizes that prim mos and prim string accept do not finish DRC in 20 minutes.
      - medium
      - None yet.
-     - Open: ``miss:size:unbounded`` in signoff/pending.
+     - Open: ``miss:size:mos``, ``pair``, ``mirror`` and ``string`` in signoff/pending.
    * - V16
      - A README line wrote build/pair over the signed-off pair, and the string and MiM size lines
        would overwrite build/string32_base234 and build/mim.

@@ -1,4 +1,4 @@
-dig_quarter: bench dig at a quarter of its time step, for the choice of the step
+dig_quarter: bench dig at a quarter of its step and step limit
 .include $ROOT/build/txdac8_dig/txdac8_dig.design.spice
 
 VDD vdd 0 {vdd}
@@ -7,13 +7,14 @@ XDUT clk d7 d6 d5 d4 d3 d2 d1 d0
 + swb18 swb17 swb16 swb15 swb14 swb13 swb12 swb11 swb10 swb9 swb8 swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 + vdd 0 txdac8_dig
 
-* KLU solver: half the time of the default sparse one on this netlist, the same figures
-.options klu
+* KLU solver: half the time of the default sparse one, the same figures
+* trtol=1: lets the error control resolve the edges; the default 7 reads the crossing 40 mV low
+.options klu trtol=1
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2.5p 650n 0 12.5p
+tran 50p 370n 0 500p
 wrdata dig.txt v(clk) v(sw18) v(sw17) v(sw16) v(sw15) v(sw14) v(sw13) v(sw12) v(sw11) v(sw10) v(sw9) v(sw8) v(sw7) v(sw6) v(sw5) v(sw4) v(sw3) v(sw2) v(sw1) v(sw0) v(swb18) v(swb17) v(swb16) v(swb15) v(swb14) v(swb13) v(swb12) v(swb11) v(swb10) v(swb9) v(swb8) v(swb7) v(swb6) v(swb5) v(swb4) v(swb3) v(swb2) v(swb1) v(swb0)
 .endc
 .end

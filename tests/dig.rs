@@ -146,7 +146,8 @@ fn expected_patterns_against_the_interface_table() {
 #[test]
 fn bench_codes_hold_every_nibble_and_bit_both_ways() {
     let codes = dig_codes();
-    assert_eq!(codes.len(), 32);
+    println!("{} codes, every nibble, every output rising and falling", codes.len());
+    assert_eq!(codes.len(), 18);
     for nibble in 0..16u8 {
         assert!(codes.iter().any(|code| code >> 4 == nibble), "nibble {}", nibble);
     }
@@ -156,7 +157,15 @@ fn bench_codes_hold_every_nibble_and_bit_both_ways() {
         let falls = levels.windows(2).filter(|pair| pair[0] && !pair[1]).count();
         assert!(rises >= 1 && falls >= 1, "sw{} rises {} and falls {} times", index, rises, falls);
     }
-    println!("32 codes, every nibble, every output rising and falling");
+
+    println!("an edge where unary outputs fall while sw0 rises");
+    let unary: Vec<usize> = (0..SEGMENTS).filter(|index| matches!(segment(*index).source, Source::Thermometer(_))).collect();
+    let found = codes.windows(2).any(|pair| {
+        let (before, after) = (switch_pattern(pair[0]), switch_pattern(pair[1]));
+        !before[0] && after[0] && unary.iter().any(|index| before[*index] && !after[*index])
+    });
+    assert!(found, "no such edge");
+    assert!(codes.windows(2).any(|pair| pair == [0xFE, 0x41]));
 }
 
 #[test]

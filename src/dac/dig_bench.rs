@@ -1,6 +1,6 @@
 //! Bench dig stimulus and post step
 
-use crate::dac::interface::{dig_codes, segment, switch_pattern, SEGMENTS, UNIT_SWITCH_L_NM, UNIT_SWITCH_W_NM};
+use crate::dac::interface::{dig_codes, DIG_CODES, segment, switch_pattern, SEGMENTS, UNIT_SWITCH_L_NM, UNIT_SWITCH_W_NM};
 use crate::error::{Error, Result};
 
 // Timing of bench dig, ps
@@ -8,7 +8,7 @@ pub const PERIOD_PS: i64 = 20_000;
 pub const FIRST_EDGE_PS: i64 = 10_000;
 pub const EDGE_PS: i64 = 100;
 pub const SAMPLE_LEAD_PS: i64 = 200;
-pub const STOP_PS: i64 = 650_000;
+pub const STOP_PS: i64 = FIRST_EDGE_PS + DIG_CODES.len() as i64 * PERIOD_PS;
 
 /// Slack on times read back from a file, whose numbers carry nine digits
 const TIME_SLACK_S: f64 = 1e-15;
@@ -408,10 +408,10 @@ mod tests {
         println!("edges, samples and stop");
         assert_eq!(edge_ps(0), 10_000);
         assert_eq!(sample_ps(0), 29_800);
-        assert_eq!(sample_ps(dig_codes().len() - 1), 649_800);
+        assert_eq!(sample_ps(dig_codes().len() - 1), 369_800);
         assert_eq!(edge_ps(dig_codes().len()), STOP_PS);
         assert_eq!(spice_time(20_100), "20.1n");
-        assert_eq!(spice_time(650_000), "650n");
+        assert_eq!(spice_time(370_000), "370n");
         assert_eq!(spice_time(9_900), "9.9n");
         assert_eq!(spice_time(100), "0.1n");
     }

@@ -61,15 +61,10 @@ pub fn units_on_outp(code: u8) -> u32 {
     switch_pattern(code).iter().zip(segments()).filter(|(on, _)| **on).map(|(_, segment)| segment.weight).sum()
 }
 
-/// Codes of bench dig, in order: the nibble climbs 0 to 15 and falls back, with the low nibble
-/// at 0 and 15 in turn going up and at 5 and 10 in turn coming down
+/// Codes of bench dig, in order: the nibble climbs 0 to 14 with the low nibble at 15 and 0 in turn,
+/// then 0xFE, 0x41 (unary outputs fall while sw0 rises) and 0x00
+pub const DIG_CODES: [u8; 18] = [0x0F, 0x10, 0x2F, 0x30, 0x4F, 0x50, 0x6F, 0x70, 0x8F, 0x90, 0xAF, 0xB0, 0xCF, 0xD0, 0xEF, 0xFE, 0x41, 0x00];
+
 pub fn dig_codes() -> Vec<u8> {
-    let mut codes = Vec::new();
-    for step in 0..16u8 {
-        codes.push(step << 4 | if step % 2 == 0 { 0x0 } else { 0xF });
-    }
-    for step in 0..16u8 {
-        codes.push((15 - step) << 4 | if step % 2 == 0 { 0x5 } else { 0xA });
-    }
-    codes
+    DIG_CODES.to_vec()
 }

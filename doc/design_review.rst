@@ -707,10 +707,15 @@ Review of main 8c5e506
      - fix
      - test or run
    * - V13
-     - Bench dig and its fault take about 35 CPU-minutes against an allowance of 8.
+     - Bench dig and its fault took about 35 CPU-minutes against an allowance of 8: ten runs of a
+       650 ns transient capped at a 50 ps step.
      - high
-     - None yet.
-     - Open: ``miss:ci:dig_budget`` in signoff/pending.
+     - 18 codes in 370 ns, the step left to the error control at ``trtol=1`` under a 2 ns limit.
+       The default ``trtol=7`` read the crossing 39 mV low and the skew 57 ps high, so it was not
+       taken.
+     - The step comparison of the guide txdac8_dig, section The time step: every figure at every
+       corner within a tenth of its margin of a run at a fixed 12.5 ps limit. CPU-minutes in the
+       guide Benches, section Cost of the CI benches.
    * - V14
      - Wide fingers inside a guard ring pass the compiler and fail LU.2 or LU.3 in DRC. Without a
        ring the check measured 14.5 um from the tap's diffusion edge, but Magic measures from the
@@ -745,3 +750,68 @@ Review of main 8c5e506
      - low
      - A name has at most 32 characters, and a failed write removes the folders it made.
      - tests/names.rs.
+   * - V19
+     - The 32 codes of bench dig held no edge where a unary output falls while sw0 rises. A held-out
+       code sequence found the largest skew there, 7 ps above the bench's.
+     - medium
+     - The 18 codes hold the edge from 0xFE to 0x41.
+     - tests/dig.rs asks for such an edge. At ss_cold the skew reads 59.5 ps against 53.0 on the
+       32 codes (``signoff sim signoff/txdac8.toml dig``, commit 3eda389, 2026-12-22).
+
+Review of the CI budget
+-----------------------
+
+The testbench budget of eisen-loom architecture and plan, section 5 (CI and budgets), was
+recomputed from the measured costs. Each case stays open until the testbench that covers it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - Bench dc cannot be bounded before it is measured. Five corners, 40 samples and 10 fault runs
+       make 55 processes, 15.6 to 18.3 CPU-minutes of loading alone, and 153 to 385 with 100
+       operating points each.
+     - high
+     - A sample run computes only what the sampled rows read. Gain codes and trim ends run at the
+       five corners without mismatch. Codes are set by ``alter`` without ``reset``.
+     - Open until bench dc exists: its first issue times one warm run and writes it into the
+       guide Benches, section Cost of the CI benches.
+   * - B2
+     - The transient allowances were below the measured rate: supply 5.6 to 5.8, settle 9.8 to 11.0
+       and sfdr 19.1 to 19.4 CPU-minutes against 4, 8 and 15. Without a tmax, ngspice caps the step
+       at min(tstep, span/50).
+     - medium
+     - Allowances of 6, 11 and 20. A deck that wants a coarse step gives an explicit tmax, as bench
+       dig now does.
+     - Open until benches supply, settle and sfdr exist: each first issue times a warm run against
+       its allowance.
+   * - B3
+     - An uncapped step can pass a failing settle. The 0.5 LSB band is 0.1 mV on each output and the
+       error control allows 1.75 mV, so a 4 LSB tail crossed by one 2.7 ns step reads 9.8 ns where
+       the true figure is 10.4 ns.
+     - high
+     - Bench settle keeps a fixed 0.2 ns limit over its whole length. Only bench dig, whose figures
+       come from full-swing edges, leaves the step to the error control.
+     - Open until bench settle exists: its quarter-step comparison and a second run of an ideal
+       step into 50 ohm and 20 pF.
+   * - B4
+     - A 16-sample FFT cannot resolve 50 dBc alone. An ideal 8-bit quantiser on a coherent
+       16-sample sine reads 49.8 to 66 dBc with phase and M.
+     - medium
+     - N, M, amplitude and phase are chosen so that the ideal record of the same codes reads at
+       least 60 dBc.
+     - Open until bench sfdr exists: the ideal-record test of ``eisen-loom sfdr``.
+   * - B5
+     - The rule that a fault fails the cheapest row that sees it would move lsb1_finger_drop off
+       DNL, the row that the specification names.
+     - low
+     - A fault fails the cheapest row that sees it, except where the specification names the row.
+       dig_swap_sw0_sw1 fails the row codes, the only row of bench dig that the specification
+       names.
+     - Open until bench dc exists: the entry of lsb1_finger_drop in signoff/txdac8.toml.

@@ -260,25 +260,24 @@ signoff/txdac8.toml and signoff/crossings.toml, and
     make crossings-txdac8
 
 runs bench dig at the eight crossing corners in one `signoff sim`, the corners in parallel on
-`JOBS` cores, and writes build/crossings-txdac8.txt and its summary. The run at commit 387444a,
-2026-12-22, took 711 s on 7 cores: 3 rows, 3 met, 0 missed.
+`JOBS` cores, and writes build/crossings-txdac8.txt and its summary. The run of the bench of 18
+codes (`make crossings-txdac8 JOBS=3`, commit 3eda389, 2026-12-22) took 123 s on 3 cores: 4 rows,
+4 met, 0 missed.
 
-| corner | code_errors | cross_min_v (V) | skew_max_ps | delay_max_ns |
-|---|---|---|---|---|
-| x_ff_hot_lowv | 0 | 1.594 | 42.8 | 1.08 |
-| x_ss_cold_highv | 0 | 1.911 | 43.0 | 0.92 |
-| x_ss_cold_rclow | 0 | 1.599 | 53.0 | 1.47 |
-| x_ff_hot_rchigh | 0 | 1.912 | 28.2 | 0.81 |
-| x_sf_cold | 0 | 1.586 | 49.8 | 1.34 |
-| x_sf_hot | 0 | 1.588 | 48.1 | 1.23 |
-| x_fs_cold | 0 | 1.604 | 41.6 | 1.20 |
-| x_fs_hot | 0 | 1.601 | 45.8 | 1.25 |
+| corner | code_errors | cross_min_v (V) | skew_max_ps | output_skew_max_ps | delay_max_ns |
+|---|---|---|---|---|---|
+| x_ff_hot_lowv | 0 | 1.592 | 47.0 | 649.8 | 1.08 |
+| x_ss_cold_highv | 0 | 1.909 | 37.9 | 496.6 | 0.92 |
+| x_ss_cold_rclow | 0 | 1.598 | 59.5 | 828.0 | 1.47 |
+| x_ff_hot_rchigh | 0 | 1.916 | 26.4 | 470.6 | 0.80 |
+| x_sf_cold | 0 | 1.584 | 49.0 | 754.5 | 1.34 |
+| x_sf_hot | 0 | 1.586 | 49.7 | 734.6 | 1.23 |
+| x_fs_cold | 0 | 1.602 | 42.7 | 693.0 | 1.21 |
+| x_fs_hot | 0 | 1.599 | 43.5 | 756.2 | 1.25 |
 
-Every row holds at every crossing. The least crossing, 1.586 V at x_sf_cold, is 86 mV above its
-1.5 V, and the largest skew is 53.0 ps against 100. The corners at 1.62 V set the crossing, since a
-driver crosses a fixed part of vdd below the top. x_ss_cold_rclow and x_ff_hot_rchigh read exactly
-as ss_cold and ff_hot: txdac8_dig has no resistor or capacitor of the kit, and its wiring
-capacitance is extracted once, so the res and cap setting does not reach it. The spread of all 38
-outputs on one edge, row dig_output_skew, was computed afterwards from the same runs' waveforms by
-the post step of commit 00af3ad: 471 to 818 ps, at most 817.5 ps at x_ss_cold_rclow, against
-1000.
+Every row holds at every crossing. The least crossing, 1.584 V at x_sf_cold, is 84 mV above its
+1.5 V, the largest skew is 59.5 ps against 100, and the outputs' largest spread is 828 ps against
+1000. The corners at 1.62 V set the crossing, since a driver crosses a fixed part of vdd below the
+top. x_ss_cold_rclow and x_ff_hot_rchigh read exactly as ss_cold and ff_hot: txdac8_dig has no
+resistor or capacitor of the kit, and its wiring capacitance is extracted once, so the res and cap
+setting does not reach it.

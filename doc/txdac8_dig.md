@@ -72,9 +72,10 @@ the drivers must hold at every corner, 1.50 V. At ss_cold, with both gates of a 
 
 ## Bench dig
 
-benches/dig.sp clocks txdac8_dig at 50 MHz through the 32 codes of the switch interface: the
-nibble climbs from 0 to 15 with the low nibble at 0 and 15 in turn, then falls back with the low
-nibble at 5 and 10 in turn. Every MSB nibble appears, and every output rises and falls. Code j
+benches/dig.sp clocks txdac8_dig at 50 MHz through 18 codes: 0x0F, 0x10, 0x2F, 0x30 and so on
+up to 0xEF, each MSB nibble from 0 to 14 once with the low nibble at 15 and 0 in turn, then 0xFE,
+0x41 and 0x00. Every MSB nibble appears, and every output rises and falls. The edge from 0xFE to
+0x41 drops eleven unary outputs while sw0 rises, the pairing with the largest skew. Code j
 reaches d7 to d0 at 20 j ns, 10 ns before the rising edge j that loads it, and the outputs are
 sampled 0.2 ns before the next edge. Each output is loaded by its segment's unit switches (kit
 nfets with `m` equal to the weight, common node at 0.7 V, drain at 1.75 V) and 10 fF of wiring,
@@ -87,8 +88,8 @@ SIGNOFF_VDD, and it prints:
 
 | figure | what it is |
 |---|---|
-| code_errors | codes of the 32 whose 38 outputs, on either side of vdd/2 at their sample, differ anywhere from the table's pattern |
-| cross_min_v | the least voltage at which sw and swb of a pair meet, over every pair that switches on the 31 edges after the first |
+| code_errors | codes of the 18 whose 38 outputs, on either side of vdd/2 at their sample, differ anywhere from the table's pattern |
+| cross_min_v | the least voltage at which sw and swb of a pair meet, over every pair that switches on the 17 edges after the first |
 | skew_max_ps | the largest spread, over one edge, of the instants at which the switching pairs cross, the instants at which their segments steer |
 | output_skew_max_ps | the largest spread, over one edge, of the vdd/2 crossings of all 38 outputs that change, the falling output of each pair lagging its rising one by design |
 | delay_max_ns | the largest delay from the clock's vdd/2 to an output's |
@@ -109,65 +110,80 @@ You run the bench at one corner with
 
     signoff sim signoff/txdac8.toml dig --corner ss_cold
 
-On the extracted netlist (`signoff run signoff/txdac8.toml -v`, commit cce0f4d, 2026-12-22):
+On the extracted netlist (`signoff sim signoff/txdac8.toml dig --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`,
+commit 3eda389, 2026-12-22):
 
 | corner | code_errors | cross_min_v (V) | skew_max_ps | output_skew_max_ps | delay_max_ns |
 |---|---|---|---|---|---|
-| tt | 0 | 1.759 | 43.6 | 571.8 | 1.00 |
-| ss_cold | 0 | 1.599 | 53.0 | 817.5 | 1.47 |
-| ss_hot | 0 | 1.597 | 55.7 | 843.3 | 1.43 |
-| ff_cold | 0 | 1.887 | 35.6 | 391.1 | 0.72 |
-| ff_hot | 0 | 1.912 | 28.2 | 471.4 | 0.81 |
+| tt | 0 | 1.756 | 37.2 | 571.0 | 0.99 |
+| ss_cold | 0 | 1.598 | 59.5 | 828.0 | 1.47 |
+| ss_hot | 0 | 1.597 | 59.7 | 848.5 | 1.43 |
+| ff_cold | 0 | 1.892 | 30.4 | 391.9 | 0.72 |
+| ff_hot | 0 | 1.916 | 26.4 | 470.6 | 0.80 |
 
-The column output_skew_max_ps was computed afterwards, by the post step of commit 00af3ad, from
-the waveforms of the same runs. The crossing holds 97 mV above its 1.5 V at ss_hot, where the
-margin is least, the pairs' skew is at most 55.7 ps against 100, and the outputs' at most
-843 ps against 1000. The slowest output follows its clock edge by 1.47 ns at ss_cold, of
-the 10 ns that the settle row allows.
+The crossing holds 97 mV above its 1.5 V at ss_hot, where the margin is least, the pairs' skew is
+at most 59.7 ps against 100, and the outputs' at most 849 ps against 1000. The slowest output
+follows its clock edge by 1.47 ns at ss_cold, of the 10 ns that the settle row allows. The skew is
+6.5 ps above what the earlier list of 32 codes read at ss_cold (53.0 ps), all of it on the edge
+from 0xFE to 0x41, which that list did not hold.
 
 ## The time step
 
-The bench steps at most 50 ps (`tran 10p 650n 0 50p`). The step was chosen against a run at a
-quarter of it, bench dig_quarter (benches/dig_quarter.sp, the same deck at `tran 2.5p 650n 0 12.5p`),
-at ss_cold, where the crossing margin is least:
+The deck leaves the step to ngspice's error control, with `trtol=1` and a 2 ns limit
+(`tran 200p 370n 0 2n`). The clock and data sources put breakpoints at every edge, and at
+`trtol=1` the error control takes steps of a few picoseconds through each full-swing edge and up to
+nanoseconds between them. ngspice's default `trtol=7` does not hold: it read the crossing 39 mV low
+and the skew 57 ps high at ss_cold (scratch run at commit 3eda389, 2026-12-22). Without the explicit
+limit ngspice would cap the step at min(tstep, span/50), 200 ps.
+
+You compare the step with two runs outside CI:
 
     signoff sim signoff/txdac8-step.toml dig_quarter --corner ss_cold
+    signoff sim signoff/txdac8-step.toml dig_fine --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 
-| figure | 50 ps | 12.5 ps | difference |
-|---|---|---|---|
-| code_errors | 0 | 0 | 0 |
-| cross_min_v | 1.5989 V | 1.6001 V | -1.2 mV |
-| skew_max_ps | 53.0 | 52.4 | +0.6 ps |
-| output_skew_max_ps | 817.5 | 818 | -0.5 ps |
-| delay_max_ns | 1.4691 | 1.4721 | -3.0 ps |
+dig_quarter is the same deck at a quarter of the step and limit (`tran 50p 370n 0 500p`). dig_fine
+is the deck with the default error control and a fixed 12.5 ps limit (`tran 2.5p 370n 0 12.5p`), a
+quarter of the 50 ps that the bench held before. A figure holds if it moves by less than a tenth of
+its margin to the limit at that corner.
 
-The 50 ps column is the signed-off run of commit cce0f4d; the 12.5 ps run was started at commit
-387444a on the same netlist, 2026-12-22, and its post step ran the compiler of commit 00af3ad.
-Coarser steps do not hold: 100 ps read the skew 86.3 ps, 33 ps high, and 200 ps read the crossing
-59 mV low on an earlier driver (scratch runs, review case D6). A finer step costs more than it
-moves: the 12.5 ps run took 23 minutes against about 5, both on the default sparse solver.
+| corner | figure | bench dig | dig_quarter | dig_fine | largest move | a tenth of the margin |
+|---|---|---|---|---|---|---|
+| ss_cold | cross_min_v | 1.5975 V | 1.5978 V | 1.6001 V | 2.6 mV | 10.0 mV |
+| ss_cold | skew_max_ps | 59.5 | 61.4 | 57.1 | 2.4 ps | 4.3 ps |
+| ss_cold | output_skew_max_ps | 828.0 | 824.0 | 820.3 | 7.7 ps | 18.0 ps |
+| ss_cold | delay_max_ns | 1.4749 | 1.4754 | 1.4721 | 2.8 ps | no limit |
+| tt | cross_min_v | 1.7562 V | | 1.7601 V | 3.9 mV | 26.0 mV |
+| tt | skew_max_ps | 37.2 | | 41.6 | 4.4 ps | 5.8 ps |
+| ss_hot | cross_min_v | 1.5965 V | | 1.5986 V | 2.1 mV | 9.9 mV |
+| ss_hot | skew_max_ps | 59.7 | | 59.1 | 0.6 ps | 4.1 ps |
+| ss_hot | output_skew_max_ps | 848.5 | | 845.0 | 3.5 ps | 15.5 ps |
+| ff_cold | cross_min_v | 1.8922 V | | 1.8974 V | 5.2 mV | 39.7 mV |
+| ff_hot | skew_max_ps | 26.4 | | 31.2 | 4.8 ps | 6.9 ps |
+
+The table gives, at each corner, the figures that moved most. Every figure of every corner holds,
+and code_errors is 0 in every run. The runs are scratch runs of commit 3eda389 on the same
+extracted netlist, 2026-12-22; dig_quarter and dig_fine ran from scratch configurations that hold
+the same decks as signoff/txdac8-step.toml. The crossing reads 2 to 5 mV low, the safe side of a
+least-value row. The skew reads up to 4.8 ps low at ff_hot, where it has 69 ps of margin.
+
+At a fixed 50 ps limit (`tran 10p 370n 0 50p`, the bench's earlier step) the same codes read
+1.5996 V, 58.9 ps, 819.7 ps and 1.4691 ns at ss_cold. One `signoff sim` at ss_cold took 91
+CPU-seconds there against 30 with the bench's deck, the extraction included in both.
 
 ## Cost
 
-A run of bench dig at one corner takes about 3.5 minutes of one core with the KLU solver that the
-deck asks for (`signoff sim signoff/txdac8.toml dig --corner ss_cold`, 2026-12-22), and about 7
-with ngspice's default sparse solver. `signoff run signoff/txdac8.toml` runs it at the five
-corners, and the fault runs the row codes at the five corners again, so CI's txdac8 stage holds ten
-runs. .ci/run on a clean clone of commit 6212d2b, empty HOME, 2026-12-22:
-
-| | 8 cores | 2 cores (`taskset -c 0,1`) |
-|---|---|---|
-| stage signoff-txdac8 | 503 s (rows 248 s, fault 254 s) | 1,327 s (rows 651 s, fault 676 s) |
-| whole run | 610 s | 1,579 s |
-| of the budget | 8.4 of 45 minutes | 22.1 of 60 minutes |
-
-On 2 cores bench dig takes 37 % of the 60 minutes, and the whole run leaves 34 minutes for the
-benches of txdac8 still to come (dc, settle, supply and sfdr) and their faults.
+A run of bench dig at one corner takes about half a minute of one core, extraction included
+(`signoff sim signoff/txdac8.toml dig --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, commit
+3eda389, 2026-12-22: 150 CPU-seconds for the five corners). `signoff run signoff/txdac8.toml`
+runs it at the five corners, and the fault builds the compiler again in a copy and runs the row
+codes at the five corners. The guide Benches, section Cost of the CI benches, gives each CI bench's
+CPU-minutes against its allowance and .ci/run's times on 8 and 2 cores.
 
 ## The fault
 
 tests/faults/dig_swap_sw0_sw1.patch makes the slice of d0 drive sw1 and swb1 and the slice of d1
 drive sw0 and swb0, in the layout and the netlist alike. LVS still matches, because both views come
 from one description; bench dig compares the outputs with the table and must fail the row codes.
-In CI it does: 16 codes of the 32 wrong at each of the five corners (.ci/run on a clean clone of
-commit 7bf19ed, 2026-12-22).
+It does: 2 codes of the 18 wrong, 0xFE and 0x41, at each of the five corners
+(`signoff run signoff/txdac8.toml --only faults -j 3`, commit 3eda389, 2026-12-22). The fault
+fails the row codes, since the specification names it, and every dig row comes from the one bench.

@@ -715,7 +715,7 @@ Review of main 8c5e506
        taken.
      - The step comparison of the guide txdac8_dig, section The time step: every figure at every
        corner within a tenth of its margin of a run at a fixed 12.5 ps limit. CPU-minutes in the
-       guide Benches, section Cost of the CI benches.
+       guide Benches of isrc_cas, section Cost of the CI benches.
    * - V14
      - Wide fingers inside a guard ring pass the compiler and fail LU.2 or LU.3 in DRC. Without a
        ring the check measured 14.5 um from the tap's diffusion edge, but Magic measures from the
@@ -775,13 +775,13 @@ recomputed from the measured costs. Each case stays open until the testbench tha
      - test or run
    * - B1
      - Bench dc cannot be bounded before it is measured. Five corners, 40 samples and 10 fault runs
-       make 55 processes, 15.6 to 18.3 CPU-minutes of loading alone, and 153 to 385 with 100
+       come to 55 processes, 15.6 to 18.3 CPU-minutes of loading alone, and 153 to 385 with 100
        operating points each.
      - high
      - A sample run computes only what the sampled rows read. Gain codes and trim ends run at the
        five corners without mismatch. Codes are set by ``alter`` without ``reset``.
      - Open until bench dc exists: its first issue times one warm run and writes it into the
-       guide Benches, section Cost of the CI benches.
+       guide Benches of isrc_cas, section Cost of the CI benches.
    * - B2
      - The transient allowances were below the measured rate: supply 5.6 to 5.8, settle 9.8 to 11.0
        and sfdr 19.1 to 19.4 CPU-minutes against 4, 8 and 15. Without a tmax, ngspice caps the step

@@ -240,9 +240,11 @@ fn every_signoff_line_of_the_guides_names_its_configuration_bench_and_corner() {
                 failures.push(format!("{}: '{}': no bench {:?}", name, line, words.get(3)));
             }
             if let Some(at) = words.iter().position(|word| *word == "--corner") {
-                let corner = words.get(at + 1).copied().unwrap_or("");
-                if !names.contains(corner) {
-                    failures.push(format!("{}: '{}': no corner {}", name, line, corner));
+                let list = words.get(at + 1).copied().unwrap_or("");
+                for corner in list.split(',') {
+                    if !names.contains(corner) {
+                        failures.push(format!("{}: '{}': no corner '{}'", name, line, corner));
+                    }
                 }
             }
         }

@@ -176,8 +176,8 @@ A run of bench dig at one corner takes about half a minute of one core, extracti
 (`signoff sim signoff/txdac8.toml dig --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, commit
 3eda389, 2026-12-22: 150 CPU-seconds for the five corners). `signoff run signoff/txdac8.toml`
 runs it at the five corners, and the fault builds the compiler again in a copy and runs the row
-codes at the five corners. The guide Benches, section Cost of the CI benches, gives each CI bench's
-CPU-minutes against its allowance and .ci/run's times on 8 and 2 cores.
+codes at the five corners. The guide Benches of isrc_cas, section Cost of the CI benches, gives
+each CI bench's CPU-minutes against its allowance and .ci/run's times on 8 and 2 cores.
 
 ## The fault
 

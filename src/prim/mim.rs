@@ -12,7 +12,6 @@ pub const DEVICE: &str = "cap_mim_m3_1";
 pub const MIN_F: f64 = 50e-15;
 pub const MAX_F: f64 = 20e-12;
 
-/// Equal square plates in rows, top plates joined on met4 and bottom plates on one met3 sheet
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct MimSpec {
     pub units: u32,
@@ -21,7 +20,7 @@ pub struct MimSpec {
 }
 
 impl MimSpec {
-    /// As few plates as the largest side allows, sized for `farads` at the typical corner
+    /// Size at the typical corner, with as few plates as the largest side allows
     pub fn for_farads(farads: f64) -> Result<MimSpec> {
         if !(MIN_F..=MAX_F).contains(&farads) {
             return Err(Error::Value(format!("{:.4e} F lies outside {:.0e} to {:.0e} F", farads, MIN_F, MAX_F)));
@@ -29,8 +28,8 @@ impl MimSpec {
         let largest = cap_mim::farads(um(rule::CAPM_MAX_SIDE), um(rule::CAPM_MAX_SIDE), Spread::Typical);
         let units = (farads / largest).ceil().max(1.0) as u32;
         let side_um = (farads / units as f64 / cap_mim::area_f_per_um2(Spread::Typical)).sqrt() - cap_mim::dw_um(Spread::Typical);
-        let side_nm = (nm(side_um) + rule::GRID / 2).div_euclid(rule::GRID) * rule::GRID;
-        let side_nm = side_nm.clamp(rule::CAPM_MIN_SIDE, rule::CAPM_MAX_SIDE);
+        let on_grid_nm = (nm(side_um) + rule::GRID / 2).div_euclid(rule::GRID) * rule::GRID;
+        let side_nm = on_grid_nm.clamp(rule::CAPM_MIN_SIDE, rule::CAPM_MAX_SIDE);
         let columns = (units as f64).sqrt().ceil() as u32;
         Ok(MimSpec { units, side_nm, columns })
     }
@@ -39,12 +38,10 @@ impl MimSpec {
         self.units.div_ceil(self.columns)
     }
 
-    /// Kit formula at a corner's cap setting
     pub fn farads(&self, cap: Spread) -> f64 {
         self.units as f64 * cap_mim::farads(um(self.side_nm), um(self.side_nm), cap)
     }
 
-    /// SPICE parameter for a bench: the kit's capacitance of all plates at the run's corner
     pub fn design_text(&self, name: &str, generator: &str) -> String {
         let side = um(self.side_nm);
         format!(
@@ -59,13 +56,12 @@ impl MimSpec {
     }
 }
 
-/// The capacitor, ports top and bot
 pub fn mim(name: &str, spec: &MimSpec, generator: &str) -> Result<Cell> {
     let mut cell = Cell::new(name, &["top", "bot"], generator);
     let side = spec.side_nm;
     let pitch = side + rule::CAPM_SPACE;
 
-    // Plates
+    // Plates in rows
     let mut plates: Vec<Rect> = Vec::new();
     for index in 0..spec.units {
         let (row, column) = ((index / spec.columns) as i64, (index % spec.columns) as i64);
@@ -82,21 +78,23 @@ pub fn mim(name: &str, spec: &MimSpec, generator: &str) -> Result<Cell> {
         plates.push(capm);
     }
 
-    // Top plates contacted by one met4 bar through the middle of each row
+    // Met4 bar per row
     // Keep the met4 narrow: extraction counts met4 over the bottom plate as wiring, though the
     // top plate lies between them.
-    let half = rule::MIM_BAR_W / 2;
+    let half_width = rule::MIM_BAR_W / 2;
     let mut bars: Vec<Rect> = Vec::new();
     for row in plates.chunks(spec.columns as usize) {
         let (first, last) = (row[0], row[row.len() - 1]);
         let middle = first.y0 + snap_down(side / 2);
-        let bar = Rect::new(first.x0 + rule::MET4_IN_CAPM, middle - half, last.x1 - rule::MET4_IN_CAPM, middle + half)?;
+        let bar = Rect::new(first.x0 + rule::MET4_IN_CAPM, middle - half_width, last.x1 - rule::MET4_IN_CAPM, middle + half_width)?;
         for capm in row {
             let area = Rect::new(capm.x0 + rule::VIA3_IN_CAPM, bar.y0 + rule::MET4_ENC_VIA3, capm.x1 - rule::VIA3_IN_CAPM, bar.y1 - rule::MET4_ENC_VIA3)?;
             cut_grid(&mut cell, tech::VIA3, &area, rule::VIA3, rule::VIA3_PITCH)?;
         }
         bars.push(bar);
     }
+
+    // Top pin and row strap
     cell.pin("top", tech::MET4, bars[0], PinUse::Analog)?;
     for bar in &bars[1..] {
         cell.add(tech::MET4, *bar);
@@ -106,13 +104,13 @@ pub fn mim(name: &str, spec: &MimSpec, generator: &str) -> Result<Cell> {
         cell.add(tech::MET4, Rect::new(low.x0, low.y1, low.x0 + rule::MIM_BAR_W, high.y1)?);
     }
 
-    // Bottom plates on one sheet, with a strip for the pin
+    // Bottom sheet and pin
     let sheet = bbox(plates.iter()).expect("a plate was drawn").grow(rule::MET3_ENC_CAPM);
     let strip = Rect::new(sheet.x0 - rule::MIM_PIN_STRIP, sheet.y0, sheet.x0, sheet.y1)?;
     cell.add(tech::MET3, sheet);
     cell.pin("bot", tech::MET3, strip, PinUse::Analog)?;
 
-    // Met4 closed to routers over the plates, but for the top pin
+    // Met4 blockage around pin
     let pin_bar = bars[0];
     let around_pin = [
         (sheet.x0, sheet.y0, sheet.x1, pin_bar.y0),

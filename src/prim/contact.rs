@@ -5,7 +5,6 @@ use crate::error::{Error, Result};
 use crate::geom::{snap_down, snap_up, Rect};
 use crate::tech::{self, rule};
 
-/// Centred cut starts in [a, b]
 pub fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
     let room = b - a;
     if room < size {
@@ -17,7 +16,7 @@ pub fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
     Some((0..count).map(|index| start + index * pitch).collect())
 }
 
-/// Met1 lengthened in y to least area; `outward` +1 grows up, -1 down, 0 both
+/// Lengthen in y only; `outward` +1 grows up, -1 down, 0 both ways
 pub fn met1_with_area(met1: Rect, outward: i64) -> Result<Rect> {
     let needed = snap_up((rule::MET1_MIN_AREA + met1.width() - 1) / met1.width());
     if met1.height() >= needed {
@@ -32,7 +31,6 @@ pub fn met1_with_area(met1: Rect, outward: i64) -> Result<Rect> {
     Rect::new(met1.x0, met1.y0 - below, met1.x1, met1.y1 + above)
 }
 
-/// Licon column under li1 in [ya, yb], returning the li
 pub fn licon_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<Rect> {
     let licons = cut_array(ya, yb, rule::LICON, rule::LICON_PITCH)
         .ok_or_else(|| Error::Layout(format!("no licon fits between y {} and {} nm", ya, yb)))?;
@@ -44,7 +42,6 @@ pub fn licon_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<Rect> 
     Ok(li)
 }
 
-/// Mcon column along an li column, returning the cut starts
 pub fn mcon_column(cell: &mut Cell, li: &Rect) -> Result<Vec<i64>> {
     let mcons = cut_array(li.y0 + rule::LI_ENC_MCON_END, li.y1 - rule::LI_ENC_MCON_END, rule::MCON, rule::MCON_PITCH)
         .ok_or_else(|| Error::Layout("no mcon fits on a contact column".into()))?;
@@ -55,7 +52,6 @@ pub fn mcon_column(cell: &mut Cell, li: &Rect) -> Result<Vec<i64>> {
     Ok(mcons)
 }
 
-/// Contact column, returning li and met1
 pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rect, Rect)> {
     let li = licon_column(cell, x0, ya, yb)?;
     let mcons = mcon_column(cell, &li)?;
@@ -71,7 +67,7 @@ pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rec
     Ok((li, met1))
 }
 
-/// Contact row, returning licon span, li and met1
+/// Return the licon span, the li and the met1
 pub fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> Result<(Rect, Rect, Rect)> {
     // Licons and li
     let licons = cut_array(xa, xb, rule::LICON, rule::LICON_PITCH)
@@ -100,7 +96,7 @@ pub fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> 
     Ok((span, li, met1))
 }
 
-/// Via1 centred on (x, y)
+/// Centre the via on (x, y), not at a corner
 pub fn via1(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
     let half = rule::VIA1 / 2;
     let via = Rect::new(x - half, y - half, x + half, y + half)?;
@@ -108,7 +104,7 @@ pub fn via1(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
     Ok(via)
 }
 
-/// Grid of square cuts on `layer` inside `area`, returning the span of the cuts
+/// Return the span of the cuts, not `area`
 pub fn cut_grid(cell: &mut Cell, layer: tech::Layer, area: &Rect, size: i64, pitch: i64) -> Result<Rect> {
     let room = || Error::Layout(format!("no {} fits in {:?}", layer.name, area));
     let xs = cut_array(area.x0, area.x1, size, pitch).ok_or_else(room)?;
@@ -121,7 +117,6 @@ pub fn cut_grid(cell: &mut Cell, layer: tech::Layer, area: &Rect, size: i64, pit
     Rect::new(xs[0], ys[0], xs[xs.len() - 1] + size, ys[ys.len() - 1] + size)
 }
 
-/// Via1 array `margin` inside `rect`
 pub fn via1_over(cell: &mut Cell, rect: &Rect, margin: i64) -> Result<()> {
     cut_grid(cell, tech::VIA1, &rect.grow(-margin), rule::VIA1, rule::VIA1 + rule::VIA1_SPACE)?;
     Ok(())

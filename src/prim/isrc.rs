@@ -13,10 +13,8 @@ pub const PORTS: [&str; 4] = ["out", "vbn", "vcn", "vss"];
 /// Shortest L2 holding a licon
 pub const L2_MIN_NM: i64 = rule::PAD_MIN;
 
-/// Most abutment rows or columns
 pub const MAX_TILE: u32 = 18;
 
-/// M1 and M2 share W
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct IsrcSize {
     pub w_nm: i64,
@@ -24,7 +22,6 @@ pub struct IsrcSize {
     pub l2_nm: i64,
 }
 
-/// nfet_01v8 only
 pub fn check_device(device: Device) -> Result<()> {
     if device != Device::Nfet01v8 {
         return Err(Error::Value(format!("{}: isrc_cas is drawn in nfet_01v8 only, with its p+ tap on vss and its size from the nfet_01v8 mismatch fixture; allowed: nfet_01v8", device.short())));
@@ -39,7 +36,7 @@ pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
     }
     let mut cell = Cell::new(NAME, &PORTS, "prim isrc");
 
-    // tap | vss | M1 | x | M2 | out
+    // Stack from tap to out
     let stack = Stack {
         device,
         w_nm: size.w_nm,
@@ -68,13 +65,13 @@ pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
     cell.pin("vbn", tech::MET1, vbn, PinUse::Analog)?;
     cell.pin("vcn", tech::MET1, vcn, PinUse::Analog)?;
     cell.pin("vss", tech::MET1, vss, PinUse::Ground)?;
+
     cell.normalize();
     cell.check()?;
     Ok(cell)
 }
 
-/// Abutted copies of `unit`, row 0 at the bottom
-/// Labels vbn, vcn and vss on every copy and leaves joining them to the level above.
+/// Label vbn, vcn and vss on every copy and leave joining them to the level above
 pub fn abutment(unit: &Cell, rows: u32, columns: u32) -> Result<Cell> {
     for (what, count) in [("rows", rows), ("columns", columns)] {
         if count == 0 || count > MAX_TILE {
@@ -99,6 +96,7 @@ pub fn abutment(unit: &Cell, rows: u32, columns: u32) -> Result<Cell> {
             cell.netlist.devices.push(NetDevice::Instance { name: format!("U{}_{}", row, column), subckt: unit.name.clone(), nets });
         }
     }
+
     cell.normalize();
     cell.check()?;
     Ok(cell)

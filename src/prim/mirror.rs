@@ -20,7 +20,6 @@ pub struct Mirror {
 }
 
 impl Mirror {
-    /// Shared source and bulk rail
     pub fn rail(&self) -> &'static str {
         if self.device.in_nwell() { "vdd" } else { "vss" }
     }
@@ -30,7 +29,6 @@ impl Mirror {
     }
 }
 
-/// M1 diode on in, M2 on out, two-finger units
 pub fn mirror(name: &str, spec: &Mirror, generator: &str) -> Result<Cell> {
     let placement = spec.placement()?;
     let rail = spec.rail();
@@ -52,7 +50,6 @@ pub fn mirror(name: &str, spec: &Mirror, generator: &str) -> Result<Cell> {
     Ok(cell)
 }
 
-/// CLM ratio error in percent
 pub fn clm_error_pct(vin_v: f64, vout_v: f64, rout_ohm: f64, iout_a: f64) -> Result<f64> {
     if !(rout_ohm.is_finite() && rout_ohm > 0.0 && iout_a.is_finite() && iout_a > 0.0 && vin_v.is_finite() && vout_v.is_finite()) {
         return Err(Error::Value(format!("rout {} ohm and iout {} A must be positive, the voltages finite", rout_ohm, iout_a)));

@@ -43,7 +43,6 @@ pub struct Gate {
 /// Diffusion beside a gate
 #[derive(Debug, Clone, PartialEq)]
 pub enum Column {
-    /// Contacted to li1 and met1
     Contact(String),
     /// Uncontacted series node, 0.21 um
     Shared(String),
@@ -57,13 +56,11 @@ pub struct Stack {
     pub bulk: String,
     pub columns: Vec<Column>,
     pub gates: Vec<Gate>,
-    /// Contacted tap on `bulk`
     pub tap: Option<TapSide>,
     /// Same-net columns joined below
     pub strap: bool,
 }
 
-/// Conductors for the caller's wiring
 #[derive(Debug, Clone, PartialEq)]
 pub struct Drawn {
     pub diff: Rect,
@@ -138,7 +135,6 @@ impl Stack {
         Ok(devices)
     }
 
-    /// Diffusion length along x
     pub fn length(&self) -> i64 {
         let last = self.columns.len().saturating_sub(1);
         let columns: i64 = self.columns.iter().enumerate().map(|(index, column)| match column {
@@ -149,29 +145,12 @@ impl Stack {
         columns + self.gates.iter().map(|gate| gate.l_nm).sum::<i64>()
     }
 
-    /// Strip and its netlist devices
     pub fn draw(&self, cell: &mut Cell) -> Result<Drawn> {
         self.validate()?;
         let w = self.w_nm;
-        let last = self.columns.len() - 1;
 
         // Extents along x
-        let mut x = 0;
-        let mut column_x = Vec::new();
-        let mut gate_x = Vec::new();
-        for (index, column) in self.columns.iter().enumerate() {
-            let width = match column {
-                Column::Contact(_) if index == 0 || index == last => rule::DIFF_END,
-                Column::Contact(_) => rule::COL_INNER,
-                Column::Shared(_) => rule::POLY_SPACE,
-            };
-            column_x.push((x, x + width));
-            x += width;
-            if index < self.gates.len() {
-                gate_x.push((x, x + self.gates[index].l_nm));
-                x += self.gates[index].l_nm;
-            }
-        }
+        let (column_x, gate_x, length) = self.extents();
 
         // Tap reach, LU.2 or LU.3
         if let Some(side) = self.tap {
@@ -187,15 +166,15 @@ impl Stack {
         }
 
         // Diffusion and implant
-        let diff = Rect::new(0, 0, x, w)?;
+        let diff = Rect::new(0, 0, length, w)?;
         cell.add(tech::DIFF, diff);
-        let tapped = |left: bool| self.tap.map(|side| if left { side.left() } else { side.right() }).unwrap_or(false);
         let inset = |tap: bool| if tap { rule::IMPLANT_ENC } else { rule::EDGE_INSET };
-        let (left, right) = (inset(tapped(true)), inset(tapped(false)));
+        let (left, right) = (inset(self.tapped(true)), inset(self.tapped(false)));
         cell.add(self.device.diff_implant(), Rect::new(diff.x0 - left, diff.y0 - rule::IMPLANT_ENC, diff.x1 + right, diff.y1 + rule::IMPLANT_ENC)?);
 
         // Contacted columns
         let (ya, yb) = (rule::DIFF_ENC_LICON_Y, w - rule::DIFF_ENC_LICON_Y);
+        let last = self.columns.len() - 1;
         let mut column_met1 = Vec::new();
         let mut column_li = Vec::new();
         for (index, column) in self.columns.iter().enumerate() {
@@ -227,6 +206,63 @@ impl Stack {
         }
 
         // Pads shared by neighbouring gates
+        let pads = self.draw_pads(cell, &gate_x, &gate_poly)?;
+
+        // Straps below the strip
+        let straps = self.draw_straps(cell, &column_li, &column_met1)?;
+
+        // Taps beside the strip
+        let mut tap_met1 = Vec::new();
+        for left in [true, false] {
+            if !self.tapped(left) {
+                continue;
+            }
+            let tap_x0 = if left { -rule::TAP_TO_DIFF - rule::TAP_W } else { diff.x1 + rule::TAP_TO_DIFF };
+            let tap = Rect::new(tap_x0, 0, tap_x0 + rule::TAP_W, w)?;
+            cell.add(tech::TAP, tap);
+            let (outer_left, outer_right) = if left { (rule::EDGE_INSET, rule::IMPLANT_ENC) } else { (rule::IMPLANT_ENC, rule::EDGE_INSET) };
+            cell.add(self.device.tap_implant(), Rect::new(tap.x0 - outer_left, tap.y0 - rule::IMPLANT_ENC, tap.x1 + outer_right, tap.y1 + rule::IMPLANT_ENC)?);
+            let (_li, met1) = contact_column(cell, tap_x0 + (rule::TAP_W - rule::LICON) / 2, ya, yb)?;
+            tap_met1.push(met1);
+        }
+
+        // Netlist devices
+        for device in self.devices()? {
+            cell.netlist.devices.push(device);
+        }
+        Ok(Drawn { diff, column_met1, pads, tap_met1, straps })
+    }
+
+    fn tapped(&self, left: bool) -> bool {
+        self.tap.map(|side| if left { side.left() } else { side.right() }).unwrap_or(false)
+    }
+
+    /// Return the x spans of the columns and of the gates, and the diffusion length
+    fn extents(&self) -> (Vec<(i64, i64)>, Vec<(i64, i64)>, i64) {
+        let last = self.columns.len() - 1;
+        let mut x = 0;
+        let mut column_x = Vec::new();
+        let mut gate_x = Vec::new();
+        for (index, column) in self.columns.iter().enumerate() {
+            let width = match column {
+                Column::Contact(_) if index == 0 || index == last => rule::DIFF_END,
+                Column::Contact(_) => rule::COL_INNER,
+                Column::Shared(_) => rule::POLY_SPACE,
+            };
+            column_x.push((x, x + width));
+            x += width;
+            if index < self.gates.len() {
+                gate_x.push((x, x + self.gates[index].l_nm));
+                x += self.gates[index].l_nm;
+            }
+        }
+        (column_x, gate_x, x)
+    }
+
+    /// Draw one poly bar and contact row for each run of gates on one net and side, and one npc
+    /// box a side over all of them (npc.2 spacing 0.27)
+    fn draw_pads(&self, cell: &mut Cell, gate_x: &[(i64, i64)], gate_poly: &[Rect]) -> Result<Vec<(String, Side, Rect)>> {
+        let w = self.w_nm;
         let mut pads = Vec::new();
         let mut npc: [Option<Rect>; 2] = [None, None];
         let mut first = 0;
@@ -236,6 +272,8 @@ impl Stack {
             while end + 1 < self.gates.len() && self.gates[end + 1].net == gate.net && self.gates[end + 1].pad == gate.pad {
                 end += 1;
             }
+
+            // Bar over the run
             let (mut bar_x0, mut bar_x1) = (gate_x[first].0, gate_x[end].1);
             if bar_x1 - bar_x0 < rule::PAD_MIN {
                 // Widen to hold a licon
@@ -260,6 +298,8 @@ impl Stack {
                 }
             }
             cell.add(tech::POLY, bar);
+
+            // Contacts and npc cover
             let (span, _li, met1) = contact_row(cell, bar_x0 + rule::POLY_ENC_LICON, bar_x1 - rule::POLY_ENC_LICON, licon_y0, outward)?;
             let cover = span.grow(rule::NPC_ENC_LICON);
             npc[side_index] = Some(match npc[side_index] {
@@ -270,13 +310,15 @@ impl Stack {
             first = end + 1;
         }
 
-        // One npc box a side (npc.2 spacing 0.27)
         for cover in npc.iter().flatten() {
             debug_assert!(cover.width() >= rule::NPC_MIN && cover.height() >= rule::NPC_MIN);
             cell.add(tech::NPC, *cover);
         }
+        Ok(pads)
+    }
 
-        // Straps below the strip
+    /// Join the columns of the first net that owns several on met1, and of the second on li1
+    fn draw_straps(&self, cell: &mut Cell, column_li: &[Option<Rect>], column_met1: &[Option<Rect>]) -> Result<Vec<(String, Rect)>> {
         let mut straps = Vec::new();
         let mut strapped: Vec<String> = Vec::new();
         for column in &self.columns {
@@ -287,67 +329,52 @@ impl Stack {
                 }
             }
         }
-        if self.strap && !strapped.is_empty() {
-            if self.gates.iter().any(|gate| gate.pad == Side::Bottom) {
-                return Err(Error::Layout("columns of one net are joined below the strip: every gate pad must be on top".into()));
-            }
-            if strapped.len() > 2 {
-                return Err(Error::Layout("at most two nets may own several columns".into()));
-            }
-            let li_bottom = column_li.iter().flatten().map(|li| li.y0).min().expect("a contacted column");
-            let met1_bottom = column_met1.iter().flatten().map(|met1| met1.y0).min().expect("a contacted column");
-            let li_bar_top = li_bottom - rule::LI_MIN;
-            let li_bar = (li_bar_top - rule::LI_MIN, li_bar_top);
-            let met1_bar_top = met1_bottom - rule::MET1_SPACE - rule::LI_MIN;
-            let met1_bar = (met1_bar_top - rule::MET1_STRAP_W, met1_bar_top);
-            for (order, net) in strapped.iter().enumerate() {
-                let owned: Vec<usize> = (0..self.columns.len()).filter(|&index| matches!(&self.columns[index], Column::Contact(name) if name == net)).collect();
-                let (first_column, last_column) = (owned[0], owned[owned.len() - 1]);
-                if order == 0 {
-                    for &index in &owned {
-                        let met1 = column_met1[index].expect("contacted");
-                        cell.add(tech::MET1, Rect::new(met1.x0, met1_bar.0, met1.x1, met1.y0 + rule::MET1_MIN)?);
-                    }
-                    let (a, b) = (column_met1[first_column].expect("contacted"), column_met1[last_column].expect("contacted"));
-                    let bar = Rect::new(a.x0, met1_bar.0, b.x1, met1_bar.1)?;
-                    cell.add(tech::MET1, bar);
-                    straps.push((net.clone(), bar));
-                } else {
-                    for &index in &owned {
-                        let li = column_li[index].expect("contacted");
-                        cell.add(tech::LI, Rect::new(li.x0, li_bar.0, li.x1, li.y0 + rule::LI_MIN)?);
-                    }
-                    let (a, b) = (column_li[first_column].expect("contacted"), column_li[last_column].expect("contacted"));
-                    cell.add(tech::LI, Rect::new(a.x0, li_bar.0, b.x1, li_bar.1)?);
+        if !self.strap || strapped.is_empty() {
+            return Ok(straps);
+        }
+        if self.gates.iter().any(|gate| gate.pad == Side::Bottom) {
+            return Err(Error::Layout("columns of one net are joined below the strip: every gate pad must be on top".into()));
+        }
+        if strapped.len() > 2 {
+            return Err(Error::Layout("at most two nets may own several columns".into()));
+        }
+
+        // Bar heights
+        let li_bottom = column_li.iter().flatten().map(|li| li.y0).min().expect("a contacted column");
+        let met1_bottom = column_met1.iter().flatten().map(|met1| met1.y0).min().expect("a contacted column");
+        let li_bar_top = li_bottom - rule::LI_MIN;
+        let li_bar = (li_bar_top - rule::LI_MIN, li_bar_top);
+        let met1_bar_top = met1_bottom - rule::MET1_SPACE - rule::LI_MIN;
+        let met1_bar = (met1_bar_top - rule::MET1_STRAP_W, met1_bar_top);
+
+        // Risers and bars
+        for (order, net) in strapped.iter().enumerate() {
+            let owned: Vec<usize> = (0..self.columns.len()).filter(|&index| matches!(&self.columns[index], Column::Contact(name) if name == net)).collect();
+            let (first_column, last_column) = (owned[0], owned[owned.len() - 1]);
+            if order == 0 {
+                for &index in &owned {
+                    let met1 = column_met1[index].expect("contacted");
+                    cell.add(tech::MET1, Rect::new(met1.x0, met1_bar.0, met1.x1, met1.y0 + rule::MET1_MIN)?);
                 }
+                let (first_met1, last_met1) = (column_met1[first_column].expect("contacted"), column_met1[last_column].expect("contacted"));
+                let bar = Rect::new(first_met1.x0, met1_bar.0, last_met1.x1, met1_bar.1)?;
+                cell.add(tech::MET1, bar);
+                straps.push((net.clone(), bar));
+            } else {
+                for &index in &owned {
+                    let li = column_li[index].expect("contacted");
+                    cell.add(tech::LI, Rect::new(li.x0, li_bar.0, li.x1, li.y0 + rule::LI_MIN)?);
+                }
+                let (first_li, last_li) = (column_li[first_column].expect("contacted"), column_li[last_column].expect("contacted"));
+                cell.add(tech::LI, Rect::new(first_li.x0, li_bar.0, last_li.x1, li_bar.1)?);
             }
         }
-
-        // Taps beside the strip
-        let mut tap_met1 = Vec::new();
-        for left in [true, false] {
-            if !tapped(left) {
-                continue;
-            }
-            let tap_x0 = if left { -rule::TAP_TO_DIFF - rule::TAP_W } else { diff.x1 + rule::TAP_TO_DIFF };
-            let tap = Rect::new(tap_x0, 0, tap_x0 + rule::TAP_W, w)?;
-            cell.add(tech::TAP, tap);
-            let (outer_left, outer_right) = if left { (rule::EDGE_INSET, rule::IMPLANT_ENC) } else { (rule::IMPLANT_ENC, rule::EDGE_INSET) };
-            cell.add(self.device.tap_implant(), Rect::new(tap.x0 - outer_left, tap.y0 - rule::IMPLANT_ENC, tap.x1 + outer_right, tap.y1 + rule::IMPLANT_ENC)?);
-            let (_li, met1) = contact_column(cell, tap_x0 + (rule::TAP_W - rule::LICON) / 2, ya, yb)?;
-            tap_met1.push(met1);
-        }
-
-        // Netlist devices
-        for device in self.devices()? {
-            cell.netlist.devices.push(device);
-        }
-        Ok(Drawn { diff, column_met1, pads, tap_met1, straps })
+        Ok(straps)
     }
 }
 
-/// Adds one finger to `devices`: a new device, or W and nf onto the device of its name, whose nets
-/// (drain and source either way round) and L it must share
+/// Add W and nf to the device of the finger's name, which must share its nets (drain and source
+/// either way round) and L, or push the finger as a new device
 pub fn add_finger(devices: &mut Vec<NetDevice>, finger: NetDevice) -> Result<()> {
     let NetDevice::Mos { name, drain, gate, source, w_nm: w, l_nm: l, .. } = &finger else {
         return Err(Error::Layout("a finger is a transistor".into()));
@@ -367,10 +394,8 @@ pub fn add_finger(devices: &mut Vec<NetDevice>, finger: NetDevice) -> Result<()>
     Ok(())
 }
 
-/// Most fingers that `mos_cell` draws
 pub const MAX_FINGERS: u32 = 100;
 
-/// Multi-finger transistor
 pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u32, ring: Option<RingKind>) -> Result<Cell> {
     let (cell, farthest) = mos_drawn(name, device, w_finger_nm, l_nm, fingers, ring)?;
 
@@ -416,7 +441,8 @@ fn mos_drawn(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u
     let stack = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), columns, gates, tap, strap: true };
     let drawn = stack.draw(&mut cell)?;
 
-    // Pins; li1 joins the other drain columns
+    // Met1 pins
+    // Pin the first drain column only: li1 joins the others to it.
     let strap = |net: &str| drawn.straps.iter().find(|strap| strap.0 == net).map(|strap| strap.1);
     let source_pin = strap("s").unwrap_or(drawn.column_met1[0].expect("contacted"));
     let drain_pin = drawn.column_met1[1].expect("contacted");
@@ -441,6 +467,7 @@ fn mos_drawn(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u
             }
         }
     }
+
     cell.normalize();
     cell.check()?;
     Ok((cell, farthest))

@@ -22,7 +22,7 @@ pub struct Pair {
 }
 
 impl Pair {
-    /// abab a unit off centre, the others centred
+    /// Leave abab a unit off centre and centre the others
     pub fn placement(&self) -> Result<Placement> {
         if self.pattern == Pattern::Abab {
             return pattern::place(self.pattern, self.units, self.units);
@@ -40,7 +40,6 @@ impl Pair {
     }
 }
 
-/// Pair on common source s
 pub fn pair(name: &str, spec: &Pair, generator: &str) -> Result<Cell> {
     let placement = spec.placement()?;
     let mut cell = Cell::new(name, &PORTS, generator);

@@ -12,9 +12,7 @@ pub enum Slot {
 pub enum Pattern {
     /// Even-count device at both ends
     Row,
-    /// One row, alternating
     Abab,
-    /// Alternating half and its mirror
     Abba,
     /// Two rows, second half-turned
     Cc,
@@ -22,7 +20,6 @@ pub enum Pattern {
 
 pub const PATTERNS: [Pattern; 4] = [Pattern::Row, Pattern::Abab, Pattern::Abba, Pattern::Cc];
 
-/// Most units of one device
 pub const MAX_UNITS: u32 = 64;
 
 impl Pattern {
@@ -50,7 +47,7 @@ pub struct Placement {
     pub rows: Vec<Vec<Slot>>,
 }
 
-/// Smaller group at the centres of equal shares of the row
+/// Place the smaller group at the centres of equal shares of the row
 fn spread(first: Slot, second: Slot, first_count: u32, second_count: u32) -> Vec<Slot> {
     let total = (first_count + second_count) as u64;
     if first_count == second_count {
@@ -69,7 +66,6 @@ fn repeat(slot: Slot, count: u32) -> Vec<Slot> {
     vec![slot; count as usize]
 }
 
-/// Placement, centred or not
 pub fn place(pattern: Pattern, a: u32, b: u32) -> Result<Placement> {
     if a == 0 || b == 0 || a > MAX_UNITS || b > MAX_UNITS {
         return Err(Error::Value(format!("{}:{}: each device from 1 to {} units", a, b, MAX_UNITS)));
@@ -117,7 +113,6 @@ impl Placement {
         self.rows.iter().flatten().filter(|&&other| other == slot).count() as u32
     }
 
-    /// Column and row index sums
     fn sums(&self, slot: Slot) -> (u64, u64) {
         let mut sums = (0, 0);
         for (row, slots) in self.rows.iter().enumerate() {
@@ -161,12 +156,10 @@ impl Placement {
     }
 }
 
-/// Patterns that centre `a`:`b`
 pub fn centring(a: u32, b: u32) -> Vec<Pattern> {
     PATTERNS.iter().copied().filter(|&pattern| place(pattern, a, b).map(|placement| placement.centred()).unwrap_or(false)).collect()
 }
 
-/// Placement that must centre
 pub fn place_centred(pattern: Pattern, a: u32, b: u32) -> Result<Placement> {
     let placement = place(pattern, a, b);
     if let Ok(placement) = &placement {
@@ -174,11 +167,15 @@ pub fn place_centred(pattern: Pattern, a: u32, b: u32) -> Result<Placement> {
             return Ok(placement.clone());
         }
     }
+
+    // Counts out of range
     if let Err(Error::Value(message)) = &placement {
         if a == 0 || b == 0 || a > MAX_UNITS || b > MAX_UNITS {
             return Err(Error::Value(message.clone()));
         }
     }
+
+    // Patterns that centre it
     let others: Vec<&str> = centring(a, b).iter().map(|pattern| pattern.name()).collect();
     let allowed = if others.is_empty() { "no pattern centres it; make one count even".to_string() } else { format!("patterns that centre it: {}", others.join(", ")) };
     Err(Error::Value(format!("{} does not centre {}:{}; {}", pattern.name(), a, b, allowed)))

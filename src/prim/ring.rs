@@ -8,7 +8,6 @@ use crate::tech::{self, rule, Device, Layer};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum RingKind {
-    /// p+ tap on ground
     P,
     /// n+ tap on supply, one n-well over the ring and all inside
     N,
@@ -40,7 +39,6 @@ impl RingKind {
     }
 }
 
-/// Where a ring was drawn
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Ring {
     /// Inner edge of the tap
@@ -49,7 +47,6 @@ pub struct Ring {
     pub met1: [Rect; 4],
 }
 
-/// Inner-edge clearance by layer
 fn clearance(layer: Layer) -> Option<i64> {
     let value = match layer.name {
         "diff" | "tap" => rule::TAP_TO_DIFF,
@@ -63,7 +60,7 @@ fn clearance(layer: Layer) -> Option<i64> {
     Some(value)
 }
 
-/// Four bars around `inner`
+/// Return bottom, top, left and right, outside `inner`
 fn bars(inner: &Rect, width: i64) -> Result<[Rect; 4]> {
     Ok([
         Rect::new(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y0)?,
@@ -73,7 +70,6 @@ fn bars(inner: &Rect, width: i64) -> Result<[Rect; 4]> {
     ])
 }
 
-/// Inner tap edge clearing `cell`
 pub fn inner_edge(cell: &Cell, kind: RingKind) -> Result<Rect> {
     let mut edges = Vec::new();
     for shape in &cell.shapes {
@@ -87,7 +83,6 @@ pub fn inner_edge(cell: &Cell, kind: RingKind) -> Result<Rect> {
     bbox(edges.iter()).ok_or_else(|| Error::Layout(format!("{}: nothing to put a ring around", cell.name)))
 }
 
-/// Closed ring at `inner`
 pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
     // Tap bars
     let width = rule::RING_TAP_W;
@@ -151,11 +146,11 @@ pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
     if kind == RingKind::N {
         cell.add(tech::NWELL, inner.grow(width + rule::NWELL_ENC));
     }
+
     Ok(Ring { inner, met1 })
 }
 
-/// Farthest diffusion inside `ring` from the ring's contacts, nm
-/// Measures square distance, as Magic's grown tap reach does, to the nearest bar.
+/// Measure in nm the square distance to the nearest bar, as Magic grows a tap's reach
 pub fn farthest(cell: &Cell, ring: &Ring) -> i64 {
     let inner = ring.inner;
     let cut_inset = (rule::RING_TAP_W - rule::LICON) / 2;
@@ -174,8 +169,7 @@ pub fn farthest(cell: &Cell, ring: &Ring) -> i64 {
         .unwrap_or(0)
 }
 
-/// Largest value from `least` below `asked` on the grid that `fits`, which grows no easier as
-/// the value grows
+/// Bisect on the grid from `least` to `asked`; `fits` must grow no easier as the value grows
 pub fn largest(least: i64, asked: i64, mut fits: impl FnMut(i64) -> bool) -> Option<i64> {
     if !fits(least) {
         return None;
@@ -192,7 +186,6 @@ pub fn largest(least: i64, asked: i64, mut fits: impl FnMut(i64) -> bool) -> Opt
     Some(low)
 }
 
-/// Refusal of a finger width whose diffusion lies past the ring's reach
 pub fn reach_refusal(device: Device, kind: RingKind, w_nm: i64, farthest: i64, most: Option<i64>) -> Error {
     let um = crate::geom::um;
     let allowed = match most {
@@ -214,8 +207,8 @@ pub fn reach_refusal(device: Device, kind: RingKind, w_nm: i64, farthest: i64, m
     )
 }
 
-/// Ring around all of `cell`
 pub fn wrap(cell: &mut Cell, kind: RingKind) -> Result<Ring> {
+    // N ring, p-channel only
     if kind == RingKind::N {
         let n_diffusion = cell.shapes.iter().any(|shape| {
             shape.layer == tech::DIFF && cell.shapes.iter().any(|other| other.layer == tech::NSDM && other.rect.overlaps(&shape.rect))
@@ -224,6 +217,7 @@ pub fn wrap(cell: &mut Cell, kind: RingKind) -> Result<Ring> {
             return Err(Error::Value(format!("{}: an n ring puts all inside it in one n-well, so it can hold p-channel devices only", cell.name)));
         }
     }
+
     let inner = inner_edge(cell, kind)?;
     draw(cell, kind, inner)
 }

@@ -10,7 +10,7 @@ use crate::prim::pattern::{Placement, Slot};
 use crate::prim::ring::{self, Ring, RingKind};
 use crate::tech::{self, rule, Device, Layer};
 
-/// Device of a unit
+/// Names of a unit's device and its nets
 #[derive(Debug, Clone, PartialEq)]
 pub struct Role {
     pub device: String,
@@ -36,10 +36,8 @@ pub struct Rows {
 
 pub const DUMMY: &str = "MD";
 
-/// Most dummies per row end
 pub const MAX_DUMMIES: u32 = 4;
 
-/// Extras beside the devices
 #[derive(Debug, Clone, PartialEq)]
 pub struct Drawn {
     pub ring: Option<Ring>,
@@ -63,7 +61,6 @@ fn via_at(cell: &mut Cell, center: Point) -> Result<Rect> {
     Ok(via)
 }
 
-/// Via x, on the grid
 fn middle(rect: &Rect) -> i64 {
     snap_down((rect.x0 + rect.x1) / 2)
 }
@@ -89,10 +86,8 @@ impl Rows {
         }
     }
 
-    fn draw_row(&self, slots: &[Slot]) -> Result<RowDrawn> {
-        let mut cell = Cell::new("row", &[], "");
-
-        // Fingers of the row
+    /// Return the columns and gates of a row: dummies, two fingers a slot, dummies
+    fn fingers(&self, slots: &[Slot]) -> (Vec<Column>, Vec<Gate>) {
         let source = || Column::Contact(self.source.clone());
         let dummy = || Gate { device: DUMMY.into(), l_nm: self.l_nm, net: self.source.clone(), pad: Side::Top };
         let mut columns = vec![source()];
@@ -112,6 +107,14 @@ impl Rows {
             gates.push(dummy());
             columns.push(source());
         }
+        (columns, gates)
+    }
+
+    fn draw_row(&self, slots: &[Slot]) -> Result<RowDrawn> {
+        let mut cell = Cell::new("row", &[], "");
+
+        // Fingers of the row
+        let (columns, gates) = self.fingers(slots);
 
         // Strip of the row
         let stack = Stack {
@@ -139,8 +142,23 @@ impl Rows {
         let column_met1: Vec<Rect> = drawn.column_met1.iter().map(|met1| met1.ok_or_else(|| Error::Layout("an uncontacted column in a matched row".into()))).collect::<Result<_>>()?;
 
         // Column-to-pad ties
+        let up = self.tie_pads(&mut cell, &drawn.pads, &nets, &column_met1)?;
+
+        // Met1 to the tracks below
+        let mut down: Vec<(String, Rect)> = nets.iter().cloned().zip(column_met1.iter().copied()).collect();
+        for tap in &drawn.tap_met1 {
+            down.push((self.bulk.clone(), *tap));
+        }
+        let met1 = cell.shapes.iter().filter(|shape| shape.layer == tech::MET1).map(|shape| shape.rect).collect::<Vec<_>>();
+        let bound = bbox(met1.iter()).expect("a row has met1");
+        Ok(RowDrawn { cell, down, up, bottom: bound.y0, top: bound.y1 })
+    }
+
+    /// Tie each pad on met1 to a column of its net under it or beside it, and return the pads
+    /// that none reaches, for a track above
+    fn tie_pads(&self, cell: &mut Cell, pads: &[(String, Side, Rect)], nets: &[String], column_met1: &[Rect]) -> Result<Vec<(String, Rect)>> {
         let mut up = Vec::new();
-        for (net, _side, pad) in &drawn.pads {
+        for (net, _side, pad) in pads {
             let mut tied = false;
             for (index, met1) in column_met1.iter().enumerate() {
                 if &nets[index] == net && met1.x0 >= pad.x0 && met1.x1 <= pad.x1 {
@@ -150,7 +168,7 @@ impl Rows {
             }
             if !tied {
                 // Tie beside the pad
-                let others: Vec<Rect> = drawn.pads.iter().filter(|other| &other.0 != net).map(|other| other.2).collect();
+                let others: Vec<Rect> = pads.iter().filter(|other| &other.0 != net).map(|other| other.2).collect();
                 let mut beside: Vec<usize> = (0..column_met1.len()).filter(|&index| &nets[index] == net).collect();
                 beside.sort_by_key(|&index| pad.distance_squared(&column_met1[index]));
                 for index in beside {
@@ -173,18 +191,9 @@ impl Rows {
                 up.push((net.clone(), *pad));
             }
         }
-
-        // Met1 to the tracks below
-        let mut down: Vec<(String, Rect)> = nets.iter().cloned().zip(column_met1.iter().copied()).collect();
-        for tap in &drawn.tap_met1 {
-            down.push((self.bulk.clone(), *tap));
-        }
-        let met1 = cell.shapes.iter().filter(|shape| shape.layer == tech::MET1).map(|shape| shape.rect).collect::<Vec<_>>();
-        let bound = bbox(met1.iter()).expect("a row has met1");
-        Ok(RowDrawn { cell, down, up, bottom: bound.y0, top: bound.y1 })
+        Ok(up)
     }
 
-    /// Placement, tracks and pins
     pub fn draw(&self, cell: &mut Cell, placement: &Placement) -> Result<Drawn> {
         let blank = cell.clone();
         let (drawn, farthest) = self.draw_rows(cell, placement)?;
@@ -203,7 +212,7 @@ impl Rows {
         Ok(drawn)
     }
 
-    /// Drawn rows and the farthest reach of their ring
+    /// Return the rows and the farthest diffusion from their ring's contacts
     fn draw_rows(&self, cell: &mut Cell, placement: &Placement) -> Result<(Drawn, i64)> {
         self.validate()?;
         if placement.rows.is_empty() || placement.rows.len() > 2 {
@@ -225,104 +234,21 @@ impl Rows {
         }
 
         // Gate tracks above
-        let mut above: Vec<String> = Vec::new();
-        for row in &rows {
-            for (net, _) in &row.up {
-                if !above.contains(net) {
-                    above.push(net.clone());
-                }
-            }
-        }
-        if rows.len() == 2 && above.len() > 2 {
-            return Err(Error::Layout(format!("{} gate nets above two rows: at most two can be joined at the sides", above.len())));
-        }
+        let above = gate_nets(&rows)?;
 
         // Row placement, lower mirrored
-        let count = channel.len() as i64;
-        let track_center = |bottom: i64, depth: i64| bottom - rule::MET1_SPACE - rule::TRACK_W / 2 - depth * rule::TRACK_PITCH;
-        let gate_center = |top: i64, depth: i64| top + rule::MET1_SPACE + rule::TRACK_W / 2 + depth * rule::TRACK_PITCH;
-        let mut placed: Vec<(Transform, usize)> = Vec::new();
-        if rows.len() == 1 {
-            placed.push((Transform::identity(), 0));
-        } else {
-            let bottom = rows[1].bottom;
-            // Keep the via landings of both rows' deepest tracks apart: their stubs end at one x
-            let landing = rule::VIA1 + 2 * rule::MET1_ENC_VIA1_END + rule::MET1_SPACE;
-            let shift = 2 * (rule::MET1_SPACE + rule::TRACK_W / 2 - bottom) + 2 * (count - 1) * rule::TRACK_PITCH + landing.max(rule::TRACK_PITCH);
-            placed.push((Transform { mirror_x: true, rot90: 0, offset: Point::new(0, 0) }, 0));
-            placed.push((Transform::translate(0, shift), 1));
-        }
+        let placed = row_transforms(&rows, channel.len() as i64);
 
         // Stubs and vias, row frame
-        let mut vias: Vec<(usize, String, Rect)> = Vec::new();
-        for (order, (transform, index)) in placed.iter().enumerate() {
-            let row = &rows[*index];
-            let mut local = row.cell.clone();
-            for (net, met1) in &row.down {
-                let depth = channel.iter().position(|name| name == net).expect("every column net has a track") as i64;
-                let y = track_center(row.bottom, depth);
-                local.add(tech::MET1, Rect::new(met1.x0, y, met1.x1, met1.y0 + rule::MET1_MIN)?);
-                let via = via_at(&mut local, Point::new(middle(met1), y))?;
-                vias.push((order, net.clone(), transform.apply_rect(&via)));
-            }
-            for (net, pad) in &row.up {
-                let depth = above.iter().position(|name| name == net).expect("every pad net has a track") as i64;
-                let y = gate_center(row.top, depth);
-                let x = middle(pad);
-                let half = rule::VIA1 / 2 + rule::MET1_ENC_VIA1;
-                local.add(tech::MET1, Rect::new(x - half, pad.y1 - rule::MET1_MIN, x + half, y)?);
-                let via = via_at(&mut local, Point::new(x, y))?;
-                vias.push((order, net.clone(), transform.apply_rect(&via)));
-            }
-            cell.place(&local, transform, |name| name.to_string());
-            for device in &local.netlist.devices {
-                merge(cell, device)?;
-            }
-        }
-
+        let vias = place_rows(cell, &rows, &placed, &channel, &above)?;
         cell.netlist.devices.sort_by(|a, b| a.name().cmp(b.name()));
 
         // Tracks per row and net
-        let mut tracks: Vec<(usize, String, Rect)> = Vec::new();
-        for net in channel.iter().chain(above.iter()) {
-            for order in 0..placed.len() {
-                let own: Vec<&Rect> = vias.iter().filter(|(row, name, _)| *row == order && name == net).map(|(_, _, via)| via).collect();
-                if own.is_empty() {
-                    continue;
-                }
-                let y = own[0].center().y;
-                if own.iter().any(|via| via.center().y != y) {
-                    return Err(Error::Layout(format!("the vias of {} are not on one track", net)));
-                }
-                let x0 = own.iter().map(|via| via.x0).min().expect("vias");
-                let x1 = own.iter().map(|via| via.x1).max().expect("vias");
-                tracks.push((order, net.clone(), Rect::new(x0, y - rule::VIA1 / 2, x1, y + rule::VIA1 / 2)?));
-            }
-        }
+        let mut tracks = track_spans(&vias, &channel, &above, placed.len())?;
 
         // Side joins of two rows
         if placed.len() == 2 {
-            let met1_bound = bbox(cell.shapes.iter().filter(|shape| shape.layer == tech::MET1).map(|shape| &shape.rect)).expect("rows have met1");
-            let side_width = rule::VIA1 + 2 * rule::MET1_ENC_VIA1;
-            let step = side_width + rule::MET1_SPACE;
-            let joined: Vec<String> = channel.iter().chain(above.iter()).filter(|net| tracks.iter().filter(|(_, name, _)| name == *net).count() == 2).cloned().collect();
-            for (position, net) in joined.iter().enumerate() {
-                let depth = (position / 2) as i64;
-                let x = if position % 2 == 0 {
-                    snap_down(met1_bound.x0 - rule::MET1_SPACE - side_width / 2 - depth * step)
-                } else {
-                    snap_down(met1_bound.x1 + rule::MET1_SPACE + side_width / 2 + depth * step + rule::GRID)
-                };
-                let mut ends = Vec::new();
-                for (_, name, reach) in tracks.iter_mut().filter(|(_, name, _)| name == net) {
-                    let y = reach.center().y;
-                    let via = via_at(cell, Point::new(x, y))?;
-                    *reach = reach.union(&via);
-                    ends.push(y);
-                    debug_assert!(name == net);
-                }
-                cell.add(tech::MET1, Rect::new(x - side_width / 2, ends[0].min(ends[1]), x + side_width / 2, ends[0].max(ends[1]))?);
-            }
+            join_sides(cell, &mut tracks, &channel, &above)?;
         }
 
         // Met2 tracks and pins
@@ -370,7 +296,127 @@ impl Rows {
     }
 }
 
-/// Device merged by name
+fn track_center(bottom: i64, depth: i64) -> i64 {
+    bottom - rule::MET1_SPACE - rule::TRACK_W / 2 - depth * rule::TRACK_PITCH
+}
+
+fn gate_center(top: i64, depth: i64) -> i64 {
+    top + rule::MET1_SPACE + rule::TRACK_W / 2 + depth * rule::TRACK_PITCH
+}
+
+fn gate_nets(rows: &[RowDrawn]) -> Result<Vec<String>> {
+    let mut above: Vec<String> = Vec::new();
+    for row in rows {
+        for (net, _) in &row.up {
+            if !above.contains(net) {
+                above.push(net.clone());
+            }
+        }
+    }
+    if rows.len() == 2 && above.len() > 2 {
+        return Err(Error::Layout(format!("{} gate nets above two rows: at most two can be joined at the sides", above.len())));
+    }
+    Ok(above)
+}
+
+fn row_transforms(rows: &[RowDrawn], channel_tracks: i64) -> Vec<(Transform, usize)> {
+    let mut placed: Vec<(Transform, usize)> = Vec::new();
+    if rows.len() == 1 {
+        placed.push((Transform::identity(), 0));
+    } else {
+        let bottom = rows[1].bottom;
+        // Keep the via landings of both rows' deepest tracks apart: their stubs end at one x
+        let landing = rule::VIA1 + 2 * rule::MET1_ENC_VIA1_END + rule::MET1_SPACE;
+        let shift = 2 * (rule::MET1_SPACE + rule::TRACK_W / 2 - bottom) + 2 * (channel_tracks - 1) * rule::TRACK_PITCH + landing.max(rule::TRACK_PITCH);
+        placed.push((Transform { mirror_x: true, rot90: 0, offset: Point::new(0, 0) }, 0));
+        placed.push((Transform::translate(0, shift), 1));
+    }
+    placed
+}
+
+/// Return each via with the order of its placed row and its net
+fn place_rows(cell: &mut Cell, rows: &[RowDrawn], placed: &[(Transform, usize)], channel: &[String], above: &[String]) -> Result<Vec<(usize, String, Rect)>> {
+    let mut vias: Vec<(usize, String, Rect)> = Vec::new();
+    for (order, (transform, index)) in placed.iter().enumerate() {
+        let row = &rows[*index];
+        let mut local = row.cell.clone();
+
+        // Stubs down to the channel
+        for (net, met1) in &row.down {
+            let depth = channel.iter().position(|name| name == net).expect("every column net has a track") as i64;
+            let y = track_center(row.bottom, depth);
+            local.add(tech::MET1, Rect::new(met1.x0, y, met1.x1, met1.y0 + rule::MET1_MIN)?);
+            let via = via_at(&mut local, Point::new(middle(met1), y))?;
+            vias.push((order, net.clone(), transform.apply_rect(&via)));
+        }
+
+        // Stubs up to the gate tracks
+        for (net, pad) in &row.up {
+            let depth = above.iter().position(|name| name == net).expect("every pad net has a track") as i64;
+            let y = gate_center(row.top, depth);
+            let x = middle(pad);
+            let half = rule::VIA1 / 2 + rule::MET1_ENC_VIA1;
+            local.add(tech::MET1, Rect::new(x - half, pad.y1 - rule::MET1_MIN, x + half, y)?);
+            let via = via_at(&mut local, Point::new(x, y))?;
+            vias.push((order, net.clone(), transform.apply_rect(&via)));
+        }
+
+        cell.place(&local, transform, |name| name.to_string());
+        for device in &local.netlist.devices {
+            merge(cell, device)?;
+        }
+    }
+    Ok(vias)
+}
+
+/// Return the span of each row's vias on each net, which must lie on one track
+fn track_spans(vias: &[(usize, String, Rect)], channel: &[String], above: &[String], placed_rows: usize) -> Result<Vec<(usize, String, Rect)>> {
+    let mut tracks: Vec<(usize, String, Rect)> = Vec::new();
+    for net in channel.iter().chain(above.iter()) {
+        for order in 0..placed_rows {
+            let row_vias: Vec<&Rect> = vias.iter().filter(|(row, name, _)| *row == order && name == net).map(|(_, _, via)| via).collect();
+            if row_vias.is_empty() {
+                continue;
+            }
+            let y = row_vias[0].center().y;
+            if row_vias.iter().any(|via| via.center().y != y) {
+                return Err(Error::Layout(format!("the vias of {} are not on one track", net)));
+            }
+            let x0 = row_vias.iter().map(|via| via.x0).min().expect("vias");
+            let x1 = row_vias.iter().map(|via| via.x1).max().expect("vias");
+            tracks.push((order, net.clone(), Rect::new(x0, y - rule::VIA1 / 2, x1, y + rule::VIA1 / 2)?));
+        }
+    }
+    Ok(tracks)
+}
+
+/// Join each net that has a track in both rows by met1 outside the rows, left and right in turn
+fn join_sides(cell: &mut Cell, tracks: &mut [(usize, String, Rect)], channel: &[String], above: &[String]) -> Result<()> {
+    let met1_bound = bbox(cell.shapes.iter().filter(|shape| shape.layer == tech::MET1).map(|shape| &shape.rect)).expect("rows have met1");
+    let side_width = rule::VIA1 + 2 * rule::MET1_ENC_VIA1;
+    let step = side_width + rule::MET1_SPACE;
+    let joined: Vec<String> = channel.iter().chain(above.iter()).filter(|net| tracks.iter().filter(|(_, name, _)| name == *net).count() == 2).cloned().collect();
+    for (position, net) in joined.iter().enumerate() {
+        let depth = (position / 2) as i64;
+        let x = if position % 2 == 0 {
+            snap_down(met1_bound.x0 - rule::MET1_SPACE - side_width / 2 - depth * step)
+        } else {
+            snap_down(met1_bound.x1 + rule::MET1_SPACE + side_width / 2 + depth * step + rule::GRID)
+        };
+        let mut ends = Vec::new();
+        for (_, name, reach) in tracks.iter_mut().filter(|(_, name, _)| name == net) {
+            let y = reach.center().y;
+            let via = via_at(cell, Point::new(x, y))?;
+            *reach = reach.union(&via);
+            ends.push(y);
+            debug_assert!(name == net);
+        }
+        cell.add(tech::MET1, Rect::new(x - side_width / 2, ends[0].min(ends[1]), x + side_width / 2, ends[0].max(ends[1]))?);
+    }
+    Ok(())
+}
+
+/// Add W and nf to the device of the same name, or push a new device
 fn merge(cell: &mut Cell, device: &NetDevice) -> Result<()> {
     let NetDevice::Mos { name, drain, gate, source, l_nm, w_nm, nf, .. } = device else {
         return Err(Error::Layout("a matched row holds transistors only".into()));

@@ -212,6 +212,21 @@ impl Stack {
         let straps = self.draw_straps(cell, &column_li, &column_met1)?;
 
         // Taps beside the strip
+        let tap_met1 = self.draw_taps(cell, diff, ya, yb)?;
+
+        // Netlist devices
+        for device in self.devices()? {
+            cell.netlist.devices.push(device);
+        }
+        Ok(Drawn { diff, column_met1, pads, tap_met1, straps })
+    }
+
+    fn tapped(&self, left: bool) -> bool {
+        self.tap.map(|side| if left { side.left() } else { side.right() }).unwrap_or(false)
+    }
+
+    fn draw_taps(&self, cell: &mut Cell, diff: Rect, ya: i64, yb: i64) -> Result<Vec<Rect>> {
+        let w = self.w_nm;
         let mut tap_met1 = Vec::new();
         for left in [true, false] {
             if !self.tapped(left) {
@@ -225,16 +240,7 @@ impl Stack {
             let (_li, met1) = contact_column(cell, tap_x0 + (rule::TAP_W - rule::LICON) / 2, ya, yb)?;
             tap_met1.push(met1);
         }
-
-        // Netlist devices
-        for device in self.devices()? {
-            cell.netlist.devices.push(device);
-        }
-        Ok(Drawn { diff, column_met1, pads, tap_met1, straps })
-    }
-
-    fn tapped(&self, left: bool) -> bool {
-        self.tap.map(|side| if left { side.left() } else { side.right() }).unwrap_or(false)
+        Ok(tap_met1)
     }
 
     /// Return the x spans of the columns and of the gates, and the diffusion length

@@ -714,8 +714,9 @@ Review of main 8c5e506
        The default ``trtol=7`` read the crossing 39 mV low and the skew 57 ps high, so it was not
        taken.
      - The step comparison of the guide txdac8_dig, section The time step: every figure at every
-       corner within a tenth of its margin of a run at a fixed 12.5 ps limit. CPU-minutes in the
-       guide Benches of isrc_cas, section Cost of the CI benches.
+       corner within a tenth of its margin of a run at a fixed 12.5 ps limit. .ci/run on a clean
+       clone of commit 1833e4a, 2026-12-22: dig with its fault 6.57 CPU-minutes on 8 cores and 5.86
+       on 2 (the guide Benches of isrc_cas, section Cost of the CI benches).
    * - V14
      - Wide fingers inside a guard ring pass the compiler and fail LU.2 or LU.3 in DRC. Without a
        ring the check measured 14.5 um from the tap's diffusion edge, but Magic measures from the

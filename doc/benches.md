@@ -166,3 +166,44 @@ You run array16_dc with
 It took about 30 s a corner on the extracted 16 x 16 array with parasitics "rc" (commit 743ce14,
 2026-12-21). The array4x4 and
 array16x16 datasheet holds the figures of both.
+
+# Cost of the CI benches
+
+Each txdac8 bench has an allowance of CPU-minutes, counted over all its corners, samples and
+fault runs, so that .ci/run ends within 60 minutes on 2 cores. The table gives what each bench of
+CI took in the run of .ci/run on a clean clone of commit 1833e4a (8 cores, empty HOME, 2026-12-22):
+the sum over a bench's runs of the time from the run's deck being written to its last file, each
+run one ngspice thread. Other work shared the machine during that run, so the figures are upper
+bounds.
+
+| bench | runs | CPU-minutes | allowance |
+|---|---|---|---|
+| dig | 5 | 3.45 | 8 with its fault |
+| dig, fault dig_swap_sw0_sw1 | 5, and a build of 7 s | 3.12 | counted with dig |
+| dig with its fault | 10 | 6.57 | 8 |
+| dff_tran | 5 | 1.83 | none, a primitive bench |
+| array_dc | 45 | 0.56 | none |
+| isrc_dc | 45 | 0.37 | none |
+| pair_dc | 40 | 0.30 | none |
+| mirror_dc | 45 | 0.22 | none |
+| isrc_short_m1, its fault | 40 | 0.20 | none |
+| isrc_rout, gtrim_dc, string_dc, mim_ac, mim_min_ac, gtrim_tap_short | 5 each | 0.19 together | none |
+
+The allowances of the other txdac8 benches (bias, otrim_dc, seg, dc, settle, supply and sfdr) are
+set when each is built, from one timed warm run.
+
+.ci/run's stage times on a clean clone of commit 1833e4a, 2026-12-22:
+
+| stage | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| install | 2 s | 2 s |
+| cargo-test | 24 s | 70 s |
+| views and rules | 1 s | 1 s |
+| signoff-prims | 61 s | 150 s |
+| signoff-txdac8 | 103 s | 211 s |
+| whole run | 191 s | 435 s |
+
+On 2 cores bench dig took 2.81 CPU-minutes and its fault 3.05, 5.86 with its fault against the
+allowance of 8, and the whole run 7.3 of its 60 minutes. Before the bench's 18 codes and its step
+left to the error control, dig with its fault took about 35 CPU-minutes and the whole run on 2
+cores 1,579 s (commit 6212d2b).

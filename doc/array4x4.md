@@ -13,12 +13,42 @@ which write the views into build/array4x4/ and build/array16x16/. The guide Unar
 arrays (doc/tiler.md), sections Placement orders and Layout, tells you how the orders, the routing
 and the guard ring are drawn.
 
-| port | connects to | layer |
+| port | connects to | layer and side |
 |---|---|---|
-| `u15` ... `u1` | the drains of the units of unary segment k | met2, bottom edge |
-| `b3` ... `b0` (array16x16) | the drains of the units of each binary bit | met2, bottom edge |
-| `vbn`, `vcn` | the gates of every unit's M1 and M2 | met2, top edge |
-| `vss` | sources, taps, the dummies and the guard ring | met2, top edge |
+| `u15` ... `u1` | the drains of the units of unary segment k | met2, bottom edge, y 0 to 0.5 um |
+| `b3` ... `b0` (array16x16) | the drains of the units of each binary bit | met2, bottom edge, y 0 to 0.5 um |
+| `vbn`, `vcn` | the gates of every unit's M1 and M2 | met2, top edge, y 38.2 to 38.7 um in array4x4, 88.28 to 88.78 um in array16x16 |
+| `vss` | sources, taps, the dummies and the guard ring | met2, top edge, as vbn |
+
+Each pin is a met2 rectangle 0.5 um high that touches its edge, 0.26 um wide (vss 0.915 um). The
+table below gives its x in um from the cell's lower left corner, its origin, in array4x4 of
+54.3 x 38.7 um and array16x16 of 160.62 x 88.78 um. It is read from the LEF that `make all` wrote
+at commit f502b7c on 2026-12-22 (build/array4x4/array4x4.lef and build/array16x16/array16x16.lef).
+
+| port | x in array4x4 | x in array16x16 |
+|---|---|---|
+| `u15` | 2.72 to 2.98 | 5.12 to 5.38 |
+| `u14` | 6.32 to 6.58 | 10.22 to 10.48 |
+| `u13` | 9.82 to 10.08 | 19.08 to 19.34 |
+| `u12` | 10.22 to 10.48 | 27.94 to 28.2 |
+| `u11` | 18.68 to 18.94 | 36.8 to 37.06 |
+| `u10` | 19.08 to 19.34 | 45.66 to 45.92 |
+| `u9` | 27.54 to 27.8 | 54.52 to 54.78 |
+| `u8` | 27.94 to 28.2 | 63.38 to 63.64 |
+| `u7` | 36.4 to 36.66 | 71.84 to 72.1 |
+| `u6` | 36.8 to 37.06 | 80.7 to 80.96 |
+| `u5` | 45.26 to 45.52 | 89.56 to 89.82 |
+| `u4` | 45.66 to 45.92 | 98.42 to 98.68 |
+| `u3` | 46.22 to 46.48 | 107.28 to 107.54 |
+| `u2` | 48.22 to 48.48 | 116.14 to 116.4 |
+| `u1` | 51.82 to 52.08 | 125 to 125.26 |
+| `b3` | no pin | 133.86 to 134.12 |
+| `b2` | no pin | 142.72 to 142.98 |
+| `b1` | no pin | 143.12 to 143.38 |
+| `b0` | no pin | 155.74 to 156 |
+| `vbn` | 17.98 to 18.24 | 17.98 to 18.24 |
+| `vcn` | 17.58 to 17.84 | 17.58 to 17.84 |
+| `vss` | 27.415 to 28.33 | 80.575 to 81.49 |
 
 You connect the outputs in the order of the guide txdac8 switch interface
 (doc/txdac8-interface.md), so that `u15 ... u1 b3 ... b0` of array16x16 meet `sw18 ... sw0`.

@@ -6,12 +6,16 @@ strip, with a contacted p+ tap on vss inside the cell, so that every unit of an 
 own tap. You draw it with `target/release/eisen-loom prim isrc`, which writes isrc_cas.spice, .gds
 and .lef into build/isrc_cas/.
 
-| port | connects to | layer |
-|---|---|---|
-| `out` | drain of M2 | met1 |
-| `vbn` | gate of M1 | met1 |
-| `vcn` | gate of M2 | met1 |
-| `vss` | source and bulk of M1, bulk of M2, the tap | met1 |
+| port | connects to | layer | place in the 8.86 x 4.04 um cell (um) |
+|---|---|---|---|
+| `out` | drain of M2 | met1 | right edge, 0.19 in, x 8.44 to 8.67, y 0.795 to 3.245 |
+| `vbn` | gate of M1 | met1 | top edge, 0.07 in, x 1.36 to 7.05, y 3.74 to 3.97 |
+| `vcn` | gate of M2 | met1 | bottom right, 0.07 above the bottom edge, x 7.59 to 8.24, y 0.07 to 0.30 |
+| `vss` | source and bulk of M1, bulk of M2, the tap | met1 | left edge, 0.265 in, x 0.265 to 1.18, y 0.795 to 3.245 |
+
+The places are from the LEF that `make all` wrote at commit f502b7c on 2026-12-22
+(build/isrc_cas/isrc_cas.lef), with x and y from the cell's lower left corner, its origin. No pin
+reaches the cell edge.
 
 Unless a line names another run, each figure here is from `signoff run signoff/prims.toml -v`
 (SIGNOFF PASS), `make bench CORNER=tt`, `CORNER=ss` and `CORNER=ff`, `target/release/eisen-loom sizing unit` and
@@ -46,6 +50,9 @@ The diffusion and the tap stand 0.155 um inside the cell's left and right edges,
 isrc_cas_2x2 with `target/release/eisen-loom prim isrc --tile 2x2`. It holds four copies at that
 pitch, 17.72 x 8.08 um, is clean in both DRC decks, and LVS matches its 8 devices and 7 ports, with
 out of each copy its own port (`out_ROW_COLUMN`) and vbn, vcn and vss joined by the level above.
+Each copy keeps the pins of the first table at its own place, so the pins of the copy in row r
+and column c lie r x 4.04 um higher and c x 8.86 um further right (its LEF from the same `make
+all`).
 Abutment joins no net, since every pin sits inside the cell edge, so the tiler routes every net.
 
 Extraction puts 91 ohm in series with M1's source, from the vss label through the source column.

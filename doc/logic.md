@@ -17,6 +17,23 @@ from the same rows. Each command writes SPICE, GDS and LEF into the folder you g
 | cap1 | a vdd vss | one gate whose n and p ends sit on the rails, a capacitance on a |
 | dff | d clk q qb vdd vss | rising-edge master-slave flip-flop of transmission gates |
 
+Every pin is on met1. vss is the rail along the bottom edge (y 0 to 0.48 um) and vdd the rail
+along the top edge (y 4.70 to 5.18 um), each the whole width of the cell. Every other pin is a stub
+0.26 um wide from y 0.63 to 4.55 um, inside the cell, except c and cb of tg, which take its lower
+and upper half. The table gives the x of each stub in um from the cell's left edge, from the LEF
+that `make all` wrote at commit f502b7c on 2026-12-22.
+
+| cell | size (um) | stubs, x (um) |
+|---|---|---|
+| logic_inv1 | 1.85 x 5.18 | y 0.395 to 0.655, a 0.795 to 1.055 |
+| logic_inv2 | 2.65 x 5.18 | as logic_inv1 |
+| logic_inv4 | 4.25 x 5.18 | as logic_inv1 |
+| logic_nand2 | 2.65 x 5.18 | a 0.795 to 1.055, y 1.195 to 1.455, b 1.595 to 1.855 |
+| logic_nor2 | 2.65 x 5.18 | as logic_nand2 |
+| logic_tg | 1.85 x 5.18 | a 0.395 to 0.655, b 1.195 to 1.455, c and cb 0.795 to 1.055 (c y 0.63 to 2.17, cb y 2.51 to 4.55) |
+| logic_cap1 | 1.85 x 5.18 | a 0.795 to 1.055 |
+| logic_dff | 15.1 x 5.18 | clk 0.795 to 1.055, d 2.945 to 3.205, qb 10.295 to 10.555, q 14.445 to 14.705 |
+
 ## The row
 
 Every cell is one row 5.18 um high. From the bottom:

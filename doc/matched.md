@@ -15,16 +15,27 @@ into the folder you give with `--out` (default build/NAME), all three or none.
 
 ## Ports
 
-| cell | ports | devices |
-|---|---|---|
-| mirror, nfet_01v8 | `in out vss` | M1, the diode on in (gate and drain on in), and M2, the output (gate in, drain out), sources and bulk on vss |
-| mirror, pfet_01v8 | `in out vdd` | as above with sources and bulk on vdd |
-| pair | `da db ga gb s b` | M1 (gate ga, drain da) and M2 (gate gb, drain db) on the common source s, bulk b |
-| mos | `d g s b` | M1 |
+| cell | ports | devices | pins |
+|---|---|---|---|
+| mirror, nfet_01v8 | `in out vss` | M1, the diode on in (gate and drain on in), and M2, the output (gate in, drain out), sources and bulk on vss | in and out on met2 tracks, vss on met1 along the ring's lower side, or on a met2 track without a ring |
+| mirror, pfet_01v8 | `in out vdd` | as above with sources and bulk on vdd | as above, vdd in place of vss |
+| pair | `da db ga gb s b` | M1 (gate ga, drain da) and M2 (gate gb, drain db) on the common source s, bulk b | da, db, ga, gb and s on met2 tracks, b as a mirror's vss |
+| mos | `d g s b` | M1 | all on met1, for ring in the table below |
 
 Drains and sources leave on met2 tracks, gates on met2 tracks where they are not tied to a drain
 (a mirror's gate is tied to each input drain), and the bulk on the ring's met1, or on a met2 track
-when there is no ring. You find each port's pin on the track of the upper row.
+when there is no ring. You find each port's pin on the track of the upper row: in a pair in cc,
+the drain and source tracks between the two rows and the gate tracks above the upper row. The
+places of the pins of mirror_1to4 and pair are in their datasheets. Those of ring, a cell of
+3.42 x 4.255 um, are from the LEF that `make all` wrote at commit f502b7c on 2026-12-22, in um
+from its lower left corner:
+
+| port | layer | place |
+|---|---|---|
+| `d` | met1 | middle, x 1.595 to 1.825, y 1.15 to 2.88 |
+| `g` | met1 | above the device, x 1.205 to 2.215, y 3.235 to 3.465 |
+| `s` | met1 | below the device, x 0.815 to 2.605, y 0.61 to 0.84 |
+| `b` | met1 | the ring's lower side, 0.18 in from the bottom edge, x 0.18 to 3.24, y 0.18 to 0.47 |
 
 ## Patterns
 

@@ -12,11 +12,15 @@ matched pairs and ratioed mirrors (doc/matched.md), sections Patterns and Dummie
 you how the patterns, dummies and rings are drawn. You feed the reference current into `in` and
 take four times it from `out`.
 
-| port | connects to | layer |
-|---|---|---|
-| `in` | drain and gate of M1, gate of M2 | met2 |
-| `out` | drain of M2 | met2 |
-| `vss` | sources and bulk, the ring | met1 |
+| port | connects to | layer | place in the 149.11 x 5.695 um cell (um) |
+|---|---|---|---|
+| `in` | drain and gate of M1, gate of M2 | met2 | a piece of track at the middle, x 74.395 to 74.715, y 1.385 to 1.645 |
+| `out` | drain of M2 | met2 | track over the row, x 25.275 to 123.835, y 0.985 to 1.245 |
+| `vss` | sources and bulk, the ring | met1 | the ring's lower side, 0.125 in from the bottom edge, x 0.125 to 148.985, y 0.125 to 0.415 |
+
+The places are from the LEF that `make all` wrote at commit f502b7c on 2026-12-22
+(build/mirror_1to4/mirror_1to4.lef), with x and y from the cell's lower left corner, its origin.
+No pin reaches the cell edge.
 
 Unless a line names another run, each figure is from `signoff run signoff/prims.toml -v` (SIGNOFF
 PASS) and `make bench CORNER=tt`, `CORNER=ss` and `CORNER=ff` at commit 5fe7aae on 2026-12-21, on

@@ -12,12 +12,16 @@ which writes pair.spice, .gds and .lef into build/pair/. The guide Guard rings, 
 ratioed mirrors (doc/matched.md), sections Patterns and Dummies and rings, tells you how the
 patterns, dummies and rings are drawn.
 
-| port | connects to | layer |
-|---|---|---|
-| `da`, `db` | drains of M1 and M2 | met2 |
-| `ga`, `gb` | gates of M1 and M2 | met2 |
-| `s` | both sources and the dummies | met2 |
-| `b` | the bulk, the n-well and the ring | met1 |
+| port | connects to | layer | place in the 26.285 x 13.91 um cell (um) |
+|---|---|---|---|
+| `da`, `db` | drains of M1 and M2 | met2 | tracks between the rows, da x 1.38 to 20.34, y 7.855 to 8.115, db x 6.34 to 25.305, y 7.455 to 7.715 |
+| `ga`, `gb` | gates of M1 and M2 | met2 | tracks above the upper row, ga x 10.9 to 25.705, y 12.61 to 12.87, gb x 0.58 to 15.78, y 13.01 to 13.27 |
+| `s` | both sources and the dummies | met2 | track between the rows, x 0.98 to 24.9, y 7.055 to 7.315 |
+| `b` | the bulk, the n-well and the ring | met1 | the ring's lower side, 0.18 in from the bottom edge, x 0.18 to 26.105, y 0.18 to 0.47 |
+
+The places are from the LEF that `make all` wrote at commit f502b7c on 2026-12-22
+(build/pair/pair.lef), with x and y from the cell's lower left corner, its origin. No pin reaches
+the cell edge.
 
 Unless a line names another run, each figure is from `signoff run signoff/prims.toml -v` (SIGNOFF
 PASS) and `make bench CORNER=tt`, `CORNER=ss` and `CORNER=ff` at commit 5fe7aae on 2026-12-21, on

@@ -30,11 +30,26 @@ XD.
 The nodes are counted from the bottom. The base takes the first `--base` units, and tap k sits
 `base + k` units up. A tap or bot has a met1 pad over its heads, which is its pin.
 
-| port | what it is |
-|---|---|
-| `t(N-1)` ... `t0` | the taps, highest first; N is `--taps` |
-| `bot` | the bottom of the base, only with `--base` above 0 |
-| `vss` | the ring, the dummies and the bodies of all units |
+| port | what it is | layer and place |
+|---|---|---|
+| `t(N-1)` ... `t0` | the taps, highest first; N is `--taps` | met1 pads 2.09 um high over their heads, inside the ring |
+| `bot` | the bottom of the base, only with `--base` above 0 | met1 pad over the first unit's lower head |
+| `vss` | the ring, the dummies and the bodies of all units | met1, the ring's lower side |
+
+The places in the two cells of `make all`, in um from the lower left corner, are from the LEF
+that `make all` wrote at commit f502b7c on 2026-12-22. A pad is 0.65 um wide, but 0.29 um for t0
+and t31 of string32 and for t14, t31 and bot of string32_base234.
+
+| port | string32, 20.7 x 7.75 um | string32_base234, 20.7 x 52.71 um |
+|---|---|---|
+| `t0` | x 1.805 to 2.095 | x 9.185 to 9.835 |
+| `t1` ... `t13` | t1 at x 1.905 to 2.555, each next tap 0.56 um further right | each tap 0.56 um further left than the one before, up to t13 at x 1.905 to 2.555 |
+| `t14` | as t1 ... t13 | the row's end, x 1.805 to 2.095, y 43.72 to 48.33 |
+| `t15` ... `t30` | as t1 ... t13, up to t30 at x 18.145 to 18.795 | t15 at x 1.905 to 2.555, each next tap 0.56 um further right, up to t30 at x 10.305 to 10.955 |
+| `t31` | x 18.605 to 18.895 | x 10.765 to 11.055 |
+| y of the taps | the even taps 1.25 to 3.34, the odd taps 4.41 to 6.5 | t0 to t13 even 43.75 to 45.84 and odd 40.59 to 42.68, t15 to t31 even 46.21 to 48.3 and odd 49.37 to 51.46 |
+| `bot` | no pin | x 1.805 to 2.095, y 1.25 to 3.34 |
+| `vss` | x 0.125 to 20.575, y 0.125 to 0.415 | x 0.125 to 20.575, y 0.125 to 0.415 |
 
 | option | takes | default |
 |---|---|---|
@@ -79,6 +94,12 @@ PASS) at commit 4edbe2b on 2026-12-22, on the extracted netlists with parasitics
 feed 1 uA into t31 with the bottom grounded: benches/string_dc.sp on string32 and
 benches/gtrim_dc.sp on string32_base234. t16 of string32_base234 sits 250 units up, so v(tk) over
 v(t16) is the gain of code k once R_set is 250 units.
+
+Every figure of this guide holds for the kit's models in libs.tech/combined, which signoff loads.
+The kit's other set, libs.tech/ngspice, gives other values: there res_high_po_0p35 is a model of
+one fixed width, and string32 reads +8.7 % against its design value at tt (the review of main
+8c5e506 for issue 24, not run again here). If you simulate these cells outside signoff, load
+libs.tech/combined.
 
 | cell | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|---|---|
@@ -131,10 +152,13 @@ with ca 2.00 fF/um2 and dw 0.15 um at the typical cap setting, 2.23 fF/um2 and 0
 cap high and 1.76480 pF at cap low. The command prints the plates, their side and these three
 values, and NAME.design.spice gives the same formula over the kit's parameters as `design_c`.
 
-| port | what it is | layer |
-|---|---|---|
-| `top` | the top plates (capm), first in every device line | met4 |
-| `bot` | the bottom plates, one met3 sheet 0.2 um around all plates | met3 |
+| port | what it is | layer | place in mim, 47.02 x 22.61 um | place in mim_min, 6.25 x 5.25 um |
+|---|---|---|---|---|
+| `top` | the top plates (capm), first in every device line | met4 | the bar across the row, x 1.395 to 46.625, y 10.805 to 11.805 | the bar, x 1.395 to 5.855, y 2.125 to 3.125 |
+| `bot` | the bottom plates, one met3 sheet 0.2 um around all plates | met3 | the left edge, x 0 to 1, the whole height | the left edge, x 0 to 1, the whole height |
+
+The places are in um from the lower left corner, from the LEF that `make all` wrote at commit
+f502b7c on 2026-12-22.
 
 The top plates are contacted through via3 under one met4 bar, 1 um wide, across the middle of each
 row, and the bars of all rows are joined at the left. The bar is narrow on purpose: Magic counts

@@ -126,6 +126,13 @@ Over the 0 to vdd ramp the source is held at the segment's static common node an
 corners), as it does in the segment. The charge over the first 5 % of the ramp gives the off-state
 capacitance, and the charge over the last 5 % the on-state one.
 
+The guide txdac8_dig, the digital front end, sizes its dummy loads with 0.90 fF for the unit
+switch, from bench gate_cap. That bench holds the source at 0.7 V, the common node of bench dig's
+loads, where this bench holds it at the static common node, 0.954 V at tt. With the lower source
+the switch turns on earlier in the edge and takes more charge. A copy of bench gate_cap with the
+source at 0.9539 V and the drain at 1.749 V reads 0.822 fF, as here, and at 0.7 V 0.897 fF
+(scratch runs of signoff sim at tt, commit f502b7c, 2026-12-22).
+
 | corner | off, from charge (fF) | off, model cgg plus overlaps (fF) | on, from charge (fF) | on, model cgg plus overlaps (fF) | model cgg alone, off and on (fF) |
 |---|---|---|---|---|---|
 | tt | 0.865 | 0.874 | 1.067 | 1.118 | 0.381 and 0.626 |
@@ -153,7 +160,7 @@ segment current, and the common node falls with Vx. For the 1 um unit switch:
 | 1.4 | 0.640 | 0.556 | 0.652 | 0.647 | 0.727 |
 | 1.3 | 0.553 | 0.470 | 0.566 | 0.558 | 0.639 |
 | 1.2 | 0.466 | 0.384 | 0.480 | 0.470 | 0.552 |
-| 1.1 | 0.380 | 0.300 | 0.396 | 0.382 | 0.465 |
+| 1.1 | 0.380 | 0.299 | 0.396 | 0.382 | 0.465 |
 | 1.0 | 0.295 | 0.216 | 0.313 | 0.295 | 0.379 |
 
 At ss_cold the common node reaches 0.6 V at Vx = 1.451 V. The segment current falls 1 % below its

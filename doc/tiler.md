@@ -34,17 +34,19 @@ other value, you get a one-line error that names the argument, exit status 2, an
 
 ## Ports
 
-| port | what it carries |
-|---|---|
-| `u15` ... `u1` | the output of unary segment k, which is on from code k x 2^(b-4) |
-| `b3` ... `b0` (16 x 16) | the output of each binary bit |
-| `vbn`, `vcn` | the gates of every unit's current source and cascode |
-| `vss` | sources, taps, dummies and guard ring |
+| port | what it carries | layer and side |
+|---|---|---|
+| `u15` ... `u1` | the output of unary segment k, which is on from code k x 2^(b-4) | met2, bottom edge |
+| `b3` ... `b0` (16 x 16) | the output of each binary bit | met2, bottom edge |
+| `vbn`, `vcn` | the gates of every unit's current source and cascode | met2, top edge |
+| `vss` | sources, taps, dummies and guard ring | met2, top edge |
 
 The outputs come in the order of the switch interface of txdac8 (the guide txdac8 switch interface,
-first table), so that `u15 ... u1 b3 ... b0` of array16x16 meet `sw18 ... sw0`. You find their pins
-on met2 along the bottom edge, left to right in port order, and the pins of vbn, vcn and vss on met2
-at the top edge.
+first table), so that `u15 ... u1 b3 ... b0` of array16x16 meet `sw18 ... sw0`. Each pin is a met2
+rectangle 0.5 um high that touches its edge, 0.26 um wide (vss 0.915 um). The outputs stand left to
+right in port order. In both arrays of the library vcn, vbn and vss stand in that order from the
+left at the top. The guide array4x4 and array16x16 datasheet, first tables, gives the x of every
+pin of both, read from the LEF that `make all` wrote at commit f502b7c on 2026-12-22.
 
 ## Placement orders
 

@@ -9,13 +9,24 @@ guide Logic cells) and signed off in signoff/txdac8.toml.
 The command writes txdac8_dig's SPICE, GDS and LEF, and txdac8_dig.design.spice, the stimulus and
 switch loads of bench dig.
 
-| port | what it is |
-|---|---|
-| `clk` | clock; each rising edge loads the code on d7 to d0 |
-| `d7` ... `d0` | the code |
-| `sw18` ... `sw0` | high when segment k flows into outp |
-| `swb18` ... `swb0` | the complements, high when segment k flows into outn |
-| `vdd`, `vss` | supply and ground, on met3 straps at the left edge |
+| port | what it is | layer | place in the 54.875 x 124.32 um cell (um) |
+|---|---|---|---|
+| `clk` | clock; each rising edge loads the code on d7 to d0 | met3 | on the clock bus, x 16.63 to 16.96, y 74.78 to 75.44 |
+| `d7` ... `d0` | the code | met3 | on their buses near the left edge, see below |
+| `sw18` ... `sw0` | high when segment k flows into outp | met1 | 15.47 in from the right edge, x 39.145 to 39.405, y 26.53 + 5.18 k to 30.45 + 5.18 k for swk |
+| `swb18` ... `swb0` | the complements, high when segment k flows into outn | met1 | 11.595 in from the right edge, x 43.02 to 43.28, y as swk |
+| `vdd`, `vss` | supply and ground | met3 | straps 1 um wide from the bottom edge to the top, vdd x 1.8 to 2.8, vss x 0.2 to 1.2 |
+
+The places are in um from the cell's lower left corner, its origin, from the LEF that `make all`
+wrote at commit f502b7c on 2026-12-22. Only vdd and vss reach the cell's edges. sw and swb are
+the output stubs of each slice's driver, 0.26 um wide and 3.92 um high inside the slice's row, so
+the switch row of txdac8_core reaches them 11.6 and 15.5 um inside the right edge. Each pin of d7
+to d0, like clk's, is a piece 0.33 x 0.66 um of its met3 bus, with its lower left corner at:
+
+| pin | d7 | d6 | d5 | d4 | d3 | d2 | d1 | d0 |
+|---|---|---|---|---|---|---|---|---|
+| x | 3.40 | 4.03 | 4.66 | 5.29 | 5.92 | 6.55 | 7.18 | 7.81 |
+| y | 4.85 | 2.26 | 10.03 | 10.03 | 17.80 | 17.80 | 22.98 | 22.98 |
 
 Which index carries which weight is the guide txdac8 switch interface: sw0 to sw3 carry d0 to d3,
 and sw(3+k) carries the thermometer output t_k, high when d[7:4] >= k. That table is one table in
@@ -46,6 +57,16 @@ The drivers of the binary bits see fewer switch gates than those of the unary se
 4, 3, 3 and 2 gates for bits 0 to 3, from the gate charges of bench gate_cap (a logic_cap1 gate
 3.72 fF, a unit switch 0.90 fF, `signoff sim signoff/switch-study.toml gate_cap --corner tt`,
 views of commit cce0f4d, 2026-12-22).
+
+The 0.90 fF of the unit switch hold with its source at 0.7 V, where bench gate_cap and bench dig's
+loads hold the common node. The guide The unit switch and the drivers' crossing voltage, section
+Gate load on the drivers, gives 0.82 fF for the same switch with its source at the static common
+node of a 16-unit segment, 0.954 V at tt. The higher source leaves the switch off over more of the
+0 to vdd edge, where its gate takes less charge. A copy of bench gate_cap with the source at
+0.9539 V and the drain at 1.749 V, as in that guide, reads 0.822 fF, and the same copy at 0.7 V
+reads 0.897 fF (scratch runs of signoff sim at tt, commit f502b7c, 2026-12-22). At 0.82 fF bit
+0 would take 3 gates, not 4. Which of the two loads a driver sees in txdac8 depends on the common
+node of txdac8_core, which is not drawn yet.
 
 The rows are 5.18 um high and stacked, every other one turned over, so that neighbours share a
 rail. The slices sit at a pitch of 5.18 um from the bottom of the predecoder, sw0 lowest, which is
@@ -80,6 +101,11 @@ sampled 0.2 ns before the next edge. Each output is loaded by its segment's unit
 nfets with `m` equal to the weight, common node at 0.7 V, drain at 1.75 V) and 10 fF of wiring,
 100 um of met3 to the switch row at about 0.1 fF/um. The stimulus and loads come from the compiler
 in txdac8_dig.design.spice.
+
+Every figure of bench dig here holds for the kit's models in libs.tech/combined, which signoff
+loads. With the kit's other set, libs.tech/ngspice, the slowest output comes 185 ps later at
+ss_cold (the review of main 8c5e506 for issue 24, not run again here). If you simulate the cell
+outside signoff, load libs.tech/combined.
 
 The deck writes every output and clk with `wrdata` into dig.txt in its run folder. Its post step
 is the compiler's `bench dig` with `--data` on that file, the supply taken from signoff's

@@ -537,7 +537,7 @@ here, with all documents in doc/.
      - severity
      - fix
      - test or run
-   * - S1
+   * - S6
      - The tap-short fault as first drawn, met1 from tap 15 to tap 16 in the layout alone, caught
        nothing: signoff refused to extract string32 ("the ports t16 and t15 are shorted"), so
        string_step got no value in any run. A short between two ports cannot reach a simulated
@@ -581,7 +581,7 @@ here, with all documents in doc/.
      - None here. The bias block checks the op-amp's input range at ss_cold with the tap voltage
        of the highest unit over the corners and crossings: for this unit, iref x 265 x 2378 ohm
        at most 0.5 V gives iref at most 0.79 uA.
-     - Open. string_dc at the five corners (same run as S1) and at the crossings (``make
+     - Open. string_dc at the five corners (same run as S6) and at the crossings (``make
        crossings``, commit 4edbe2b, 2026-12-22, in Crossing corners of the primitives). Lands
        with txdac8_bias.
 

@@ -224,8 +224,11 @@ sizing-compare: $(BIN)
 	@pair=$(call predicted,pair $(PAIR_SIZE),predicted_offset_sigma_mv); \
 	$(call compared,pair_offset,$(BIN) sizing compare --from $(PAIR_FROM) --row pair_offset --unit mv --predicted $$pair,$(PAIR_FROM))
 
-# stage times into build/stage-times.txt
-timed = start=$$(date +%s); $(2); echo "stage $(1): $$(( $$(date +%s) - start )) s" | tee -a build/stage-times.txt
+# stage times into build/stage-times.txt, with the clock at each stage's start and end
+timed = start=$$(date +%s); echo "=== stage $(1) started $$(date +%T)"; \
+	status=0; $(2) || status=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s, ended $$(date +%T), exit $$status" | tee -a build/stage-times.txt; \
+	exit $$status
 
 check:
 	@mkdir -p build; : > build/stage-times.txt

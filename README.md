@@ -46,7 +46,12 @@ and an empty HOME:
 
 `make all` builds the compiler and writes every cell's SPICE, GDS and LEF under build/. `make
 check` runs the tests (cargo test and the rule's tests), `make all`, `make rules`, `make signoff`,
-the sizing check and `make signoff-txdac8`. `.ci/run` runs `make check` with an empty HOME.
+`make signoff-txdac8` and the sizing check, in that order. It prints the clock as each stage starts
+and ends, and writes each stage's time and exit status to build/stage-times.txt. Within a stage,
+signoff prints a line as each of its checks ends. Its check spec runs all benches of a
+configuration before it prints, so the stage signoff-txdac8 stays silent while bench dig runs (the
+guide txdac8_dig, the digital front end, section Cost, gives how long). `.ci/run` runs `make check`
+with an empty HOME and prints its own stages' times the same way.
 
 The Makefile finds what it needs on this kind of machine by itself.
 

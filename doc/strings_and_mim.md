@@ -97,9 +97,13 @@ v(t16) is the gain of code k once R_set is 250 units.
 
 Every figure of this guide holds for the kit's models in libs.tech/combined, which signoff loads.
 The kit's other set, libs.tech/ngspice, gives other values: there res_high_po_0p35 is a model of
-one fixed width, and string32 reads +8.7 % against its design value at tt (the review of main
-8c5e506 for issue 24, not run again here). If you simulate these cells outside signoff, load
-libs.tech/combined.
+one fixed width with its own sheet and contact resistance, and string32 reads +8.68 % against its
+design value at tt. That is a scratch run of the deck and extracted string32 that `signoff sim
+signoff/prims.toml string_dc --corner tt` wrote, with section tt of
+libs.tech/ngspice/sky130.lib.spice in place of signoff's models, and the design value held at
+60.706 kohm, since its formula reads parameters that only libs.tech/combined defines (commit
+f502b7c, 2026-12-22). The review of main 8c5e506 for issue 24 read +8.7 %. If
+you simulate these cells outside signoff, load libs.tech/combined.
 
 | cell | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|---|---|

@@ -480,6 +480,29 @@ fn ring_flag(ring: Option<RingKind>) -> String {
     ring.map(|kind| format!(" --ring {}", kind.name())).unwrap_or_default()
 }
 
+// Area bound
+
+// Refuse a cell whose bounding box passes this area: DRC time grows faster than the area, and the
+// largest cell of each command at it passed signoff's DRC and LVS in minutes.
+const MAX_AREA_UM2: f64 = 20_000.0;
+
+/// Cell within MAX_AREA_UM2, or a refusal that names the largest L `draw` keeps within it
+fn within_area(cell: &Cell, l_nm: i64, least_nm: i64, with: &str, fewer: &str, draw: impl Fn(i64) -> Result<Cell>) -> Result<()> {
+    let area = cell.area_um2();
+    if area <= MAX_AREA_UM2 {
+        return Ok(());
+    }
+
+    // Refusals other than the area's only come at short L, so they count as fitting
+    let fits = |l_nm: i64| draw(l_nm).map(|cell| cell.area_um2() <= MAX_AREA_UM2).unwrap_or(true);
+    let most = ring::largest(least_nm, l_nm, fits).filter(|most| draw(*most).is_ok());
+    let allowed = match most {
+        Some(most) => format!("at most {} um {}", um(most), with),
+        None => format!("no L from {} um is, so take {}", um(least_nm), fewer),
+    };
+    Err(arg("--l", format!("L {} um draws {:.0} um2, past the area bound of {:.0} um2 that DRC and LVS were run to; {}", um(l_nm), area, MAX_AREA_UM2, allowed)))
+}
+
 // View writing
 
 /// Views, then the printed report
@@ -523,7 +546,9 @@ fn prim_mos(kit: KitArgs, w: String, l: String, nf: String, name: String, ring: 
     let fingers = whole("--nf", &nf, 1, mos::MAX_FINGERS)?;
     check_name(&name)?;
     let ring = parse_ring(ring.as_deref())?;
-    let cell = mos::mos_cell(&name, device, w_nm, l_nm, fingers, ring).map_err(|e| e.at_arg("--w/--l/--nf/--ring"))?;
+    let draw = |l_nm: i64| mos::mos_cell(&name, device, w_nm, l_nm, fingers, ring);
+    let cell = draw(l_nm).map_err(|e| e.at_arg("--w/--l/--nf/--ring"))?;
+    within_area(&cell, l_nm, device.min_l_nm(), "with these fingers", "fewer fingers", draw)?;
     write(&cell, out, &[])
 }
 
@@ -538,6 +563,7 @@ fn prim_mirror(kit: KitArgs, ratio: String, rows: RowArgs, w: String, l: String,
     let placement = spec.placement().map_err(|e| e.at_arg("--ratio/--pattern"))?;
     let generator = format!("prim mirror --dev {} --ratio {}:{} --pattern {} --dummies {}{}", device.short(), ratio.0, ratio.1, pattern.name(), dummies, ring_flag(ring));
     let cell = mirror::mirror(&name, &spec, &generator).map_err(|e| e.at_arg("--ring/--w/--l"))?;
+    within_area(&cell, l_nm, device.min_l_nm(), "with this ratio", "fewer units", |l_nm| mirror::mirror(&name, &Mirror { l_nm, ..spec.clone() }, &generator))?;
     write(&cell, out, &[format!("placement = {}", placement.text())])
 }
 
@@ -551,6 +577,7 @@ fn prim_pair(kit: KitArgs, units: String, rows: RowArgs, w: String, l: String, n
     let placement = spec.placement().map_err(|e| e.at_arg("--units/--pattern"))?;
     let generator = format!("prim pair --dev {} --units {} --pattern {} --dummies {}{}", device.short(), units, pattern.name(), dummies, ring_flag(ring));
     let cell = pair::pair(&name, &spec, &generator).map_err(|e| e.at_arg("--ring/--w/--l"))?;
+    within_area(&cell, l_nm, device.min_l_nm(), "with these units", "fewer units", |l_nm| pair::pair(&name, &Pair { l_nm, ..spec.clone() }, &generator))?;
     let (dx, dy) = placement.offset();
     write(&cell, out, &[format!("placement = {}", placement.text()), format!("centroid_offset_units = {} {}", dx, dy)])
 }
@@ -588,6 +615,8 @@ fn prim_string(kit: String, dev: String, asked: StringArgs, name: Option<String>
     check_name(&name)?;
     let generator = format!("prim string --dev {} --taps {} --base {} --w {} --l {} --cols {}", dev, taps, base, asked.w, asked.l, spec.columns);
     let mut cell = string::string(&name, &spec, &generator)?;
+    let draw = |l_nm: i64| string::string(&name, &StringSpec { unit: Unit::new(w_nm, l_nm)?, ..spec.clone() }, &generator);
+    within_area(&cell, l_nm, tech::rule::RES_L_MIN, "with these units and rows", "fewer units or more of them a row", draw)?;
     cell.design = Some(spec.design_text(&name, &generator));
     let typical = Corner::TYPICAL;
     write(&cell, out, &[

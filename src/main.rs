@@ -500,7 +500,7 @@ fn within_area(cell: &Cell, l_nm: i64, least_nm: i64, with: &str, fewer: &str, d
         Some(most) => format!("at most {} um {}", um(most), with),
         None => format!("no L from {} um is, so take {}", um(least_nm), fewer),
     };
-    Err(arg("--l", format!("L {} um draws {:.0} um2, past the area bound of {:.0} um2 that DRC and LVS were run to; {}", um(l_nm), area, MAX_AREA_UM2, allowed)))
+    Err(arg("--l", format!("L {} um draws {:.3} um2, past the area bound of {:.0} um2 that DRC and LVS were run to; {}", um(l_nm), area, MAX_AREA_UM2, allowed)))
 }
 
 // View writing

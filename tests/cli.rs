@@ -171,6 +171,97 @@ fn widths_inside_a_ring_stop_at_the_latch_up_reach() {
     drawn(&["prim", "mos", "--w", "100", "--l", "1", "--nf", "4", "--ring", "p"]);
 }
 
+/// The one-line refusal of `args`, with nothing written
+fn refusal(args: &[&str]) -> String {
+    let out = scratch("refusal");
+    let (code, errors) = run(&[args, &["--out", out.to_str().unwrap()]].concat());
+    assert_eq!(code, 2, "{:?} exited {}: {:?}", args, code, errors);
+    assert!(!out.exists(), "{:?} left {}", args, out.display());
+    errors.join("\n")
+}
+
+/// L 0.005 um past the grid value `most`
+fn past(most: &str) -> String {
+    let nm = (most.parse::<f64>().unwrap() * 1000.0).round() as i64 + 5;
+    format!("{}", nm as f64 / 1000.0)
+}
+
+#[test]
+fn cells_stop_at_the_area_bound() {
+    // Largest L drawn, 0.005 um more refused with the bound and the largest L
+    let cases: [(&[&str], &str); 4] = [
+        (&["prim", "mos", "--w", "10", "--nf", "100", "--ring", "p"], "16.22"),
+        (&["prim", "pair", "--units", "64", "--pattern", "abba", "--ring", "p", "--w", "4"], "10.21"),
+        (&["prim", "mirror", "--ratio", "64:64", "--pattern", "abba", "--ring", "p", "--w", "3"], "13.325"),
+        (&["prim", "string", "--taps", "64", "--base", "1000", "--w", "0.69"], "14.63"),
+    ];
+    for (args, most) in cases {
+        println!("{} at --l {} and {}", args[1], most, past(most));
+        drawn(&[args, &["--l", most][..]].concat());
+        let message = refusal(&[args, &["--l", &past(most)][..]].concat());
+        assert!(message.starts_with("error: --l: "), "{}", message);
+        assert!(message.contains("area bound of 20000 um2"), "{}", message);
+        assert!(message.ends_with(&format!("at most {} um {}", most, ["with these fingers", "with these units", "with this ratio", "with these units and rows"][["mos", "pair", "mirror", "string"].iter().position(|name| *name == args[1]).unwrap()])), "{}", message);
+    }
+
+    // A string of one unit a row at its least L: 728 units under the taps drawn, 729 refused
+    println!("prim string --cols 1 --l 0.51 at --base 728 and 729");
+    let one_a_row = ["prim", "string", "--taps", "64", "--w", "0.69", "--l", "0.51", "--cols", "1", "--base"];
+    drawn(&[&one_a_row[..], &["728"][..]].concat());
+    let message = refusal(&[&one_a_row[..], &["729"][..]].concat());
+    assert!(message.contains("draws 20000.243 um2, past the area bound of 20000 um2"), "{}", message);
+    assert!(message.ends_with("no L from 0.51 um is, so take fewer units or more of them a row"), "{}", message);
+
+    // The cases of the issue
+    for (args, argument, named) in [
+        (&["prim", "mos", "--w", "100", "--l", "100", "--nf", "100", "--ring", "p"][..], "--w", "LU.2"),
+        (&["prim", "mos", "--w", "10", "--l", "100", "--nf", "100", "--ring", "p"][..], "--l", "at most 16.22 um"),
+        (&["prim", "string", "--taps", "64", "--base", "1000", "--w", "0.69", "--l", "100", "--cols", "1"][..], "--l", "no L from 0.51 um"),
+    ] {
+        println!("{}", args.join(" "));
+        let message = refusal(args);
+        assert!(message.starts_with(&format!("error: {}: ", argument)) && message.contains(named), "{}", message);
+    }
+}
+
+#[test]
+fn the_area_bound_holds_in_both_orders() {
+    // Each order of a ratio or a tile names its own largest L, which is drawn, and 0.005 um more is not
+    for ratio in ["64:16", "16:64", "63:2", "2:63"] {
+        let args = ["prim", "mirror", "--ratio", ratio, "--pattern", "abba", "--ring", "p", "--w", "3"];
+        let message = refusal(&[&args[..], &["--l", "100"][..]].concat());
+        let most = message.rsplit("at most ").next().unwrap().split(' ').next().unwrap().to_string();
+        println!("prim mirror --ratio {}: L at most {} um", ratio, most);
+        assert!(message.contains("area bound of 20000 um2") && message.ends_with("um with this ratio"), "{}", message);
+        drawn(&[&args[..], &["--l", &most][..]].concat());
+        let message = refusal(&[&args[..], &["--l", &past(&most)][..]].concat());
+        assert!(message.ends_with(&format!("at most {} um with this ratio", most)), "{}", message);
+    }
+
+    // The largest tile and array, bounded by their counts, are drawn in either order
+    println!("prim isrc --tile 18x18 and array unary 16 x 16 at the largest unit");
+    drawn(&["prim", "isrc", "--tile", "18x18", "--sigma-pct", "0.47", "--l2", "5.26"]);
+    drawn(&["array", "unary", "--rows", "16", "--cols", "16", "--sigma-pct", "0.47"]);
+    refused(&["prim", "isrc", "--tile", "19x18"], "--tile");
+    refused(&["prim", "isrc", "--tile", "18x19"], "--tile");
+}
+
+#[test]
+fn garbled_sizes_fail_before_the_area_bound() {
+    println!("garbled --l, --nf, --units, --ratio and --base on cells past the bound");
+    for (args, argument) in [
+        (&["prim", "mos", "--w", "10", "--nf", "100", "--ring", "p", "--l", "16.22x"][..], "--l"),
+        (&["prim", "mos", "--w", "10", "--l", "100", "--ring", "p", "--nf", "1e2"][..], "--nf"),
+        (&["prim", "pair", "--units", "64x", "--pattern", "abba", "--ring", "p", "--l", "100"][..], "--units"),
+        (&["prim", "mirror", "--ratio", "64;64", "--pattern", "abba", "--ring", "p", "--l", "100"][..], "--ratio"),
+        (&["prim", "string", "--taps", "64", "--base", "1000.0", "--l", "100"][..], "--base"),
+        (&["prim", "string", "--taps", "64", "--base", "1000", "--l", ""][..], "--l"),
+    ] {
+        let message = refusal(args);
+        assert!(message.starts_with(&format!("error: {}: ", argument)) && !message.contains("area bound"), "{:?}: {}", args, message);
+    }
+}
+
 #[test]
 fn the_cascode_stops_at_the_latch_up_reach() {
     println!("prim isrc --l2 7.26 and 7.265");

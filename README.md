@@ -110,24 +110,29 @@ and the same after a command list every option with its default.
 | `--dev` | all | nfet_01v8; prim string res_high_po, prim mim cap_mim_m3_1 | nfet_01v8 or pfet_01v8; isrc_cas and its arrays take nfet_01v8 only; prim string and prim mim their one device |
 | `--out` | prim, array unary, dac dig | build/NAME | a folder that can be written |
 | `--name` | prim mos, pair, mirror, string, mim, logic, array unary | mos, pair, mirror_MtoN, stringN or stringN_baseB, mim, logic_KIND, arrayROWSxCOLS | letters, digits and _, at most 32 characters (a GDSII structure name) |
-| `--nf` | prim mos | 1 | 1 to 100 fingers |
+| `--nf` | prim mos | 1 | 1 to 100 fingers, within the area bound |
 | `--l2` | prim isrc | 1.0 um | 0.33 to 100 um, the cascode, while the tap reaches the strip (LU.2): 7.26 um for the default unit |
 | `--tile` | prim isrc | none | ROWSxCOLUMNS, each 1 to 18 |
 | `--sigma-pct` | prim isrc, array, sizing | 0.7 | a target from 0.1 to 5 % that the sizing can reach |
-| `--ratio` | prim mirror, sizing mirror | none | M:N, each 1 to 64 units |
-| `--units` | prim pair, sizing pair | 4 | 1 to 64 units of each device |
+| `--ratio` | prim mirror, sizing mirror | none | M:N, each 1 to 64 units, within the area bound |
+| `--units` | prim pair, sizing pair | 4 | 1 to 64 units of each device, within the area bound |
 | `--pattern` | prim pair, mirror | cc, abba | row, abab, abba or cc, one that centres the devices |
 | `--dummies` | prim pair, mirror | 1 | 0 to 4 at each row end |
 | `--ring` | prim mos, pair, mirror | none | p for nfet_01v8, n for pfet_01v8 |
 | `--rows`, `--cols` | array | none | 2, 4, 8 or 16, with at least 16 places |
 | `--order` | array unary | q2-walk | row, abab, abba, cc or q2-walk |
-| `--taps`, `--base` | prim string | none, 0 | 2 to 64 taps, 0 to 1000 units under them |
-| `--w`, `--l`, `--cols` | prim string | 0.35, 1 um, the tapped units made odd | W 0.35 or 0.69 um, L 0.51 to 100 um, an odd 1 to 255 units a row |
+| `--taps`, `--base` | prim string | none, 0 | 2 to 64 taps, 0 to 1000 units under them, within the area bound |
+| `--w`, `--l` | prim mos, pair, mirror | none for mos; 4, 2 um for pair; 3, 12 um for mirror | W 0.42 to 100 um, L 0.15 to 100 um, on the 5 nm grid, within the area bound |
+| `--w`, `--l`, `--cols` | prim string | 0.35, 1 um, the tapped units made odd | W 0.35 or 0.69 um, L 0.51 to 100 um, an odd 1 to 255 units a row, within the area bound |
 | `--c` | prim mim | none | 50f to 20p, with f or p |
 | `--kind` | prim logic | none | inv1, inv2, inv4, nand2, nor2, tg, cap1 or dff |
 | `--data`, `--vdd` | bench dig | none, then `$SIGNOFF_VDD` | the file that bench dig's deck wrote, and the corner's supply |
 
-A strip or row longer than its end taps reach under the kit's latch-up rule needs `--ring`. Bad
+A strip or row longer than its end taps reach under the kit's latch-up rule needs `--ring`. The
+area bound is 20,000 um2 of bounding box for prim mos, pair, mirror and string: a larger cell is
+refused on `--l` with its area and the largest L that keeps the other options within the bound.
+The largest cells at the bound pass DRC and LVS in under 4 minutes each (the guides Guard rings,
+matched pairs and ratioed mirrors and Resistor strings and MiM capacitors). Bad
 input gets a one-line error that names the argument and what is allowed, exit status 2, and no
 file. A command writes all three views or none of them, and prints nothing when it cannot write
 them. prim string and prim mim also write NAME.design.spice, the value they designed for, which

@@ -48,6 +48,13 @@ pitch, 17.72 x 8.08 um, is clean in both DRC decks, and LVS matches its 8 device
 out of each copy its own port (`out_ROW_COLUMN`) and vbn, vcn and vss joined by the level above.
 Abutment joins no net, since every pin sits inside the cell edge, so the tiler routes every net.
 
+`--tile` takes 1 to 18 rows and columns, which bounds the cell with the unit's sizing. Its largest
+form, 18 x 18 copies of the largest unit (`--sigma-pct 0.47`) with the longest cascode that unit
+allows, `target/release/eisen-loom prim isrc --tile 18x18 --sigma-pct 0.47 --l2 5.26`, covers 37,917
+um2 in 4.5 MB of GDS. On a scratch configuration that holds it alone, with vbn, vcn and vss joined,
+signoff's drc and lvs checks (`--only drc,lvs -j 2`) found DRC clean in 11 s and matched its 648
+devices and 327 ports in 6 s (commit de54a83, 2026-12-22).
+
 Extraction puts 91 ohm in series with M1's source, from the vss label through the source column.
 At 4 uA and gm/Id near 10 /V that lowers the current by under 0.5 %. The bench's replica is the
 same extracted cell, so the rows see it on both sides. In txdac8 every unit carries the same

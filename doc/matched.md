@@ -75,6 +75,37 @@ changes only the cell's name, so that it writes outside the folders of `make all
 | `target/release/eisen-loom prim mirror --ratio 1:4 --ring p --w 26.91 --name widest_mirror` | 26.91 | LU.2 |
 | `target/release/eisen-loom prim mirror --ratio 11:8 --dummies 3 --ring p --w 26.91 --l 2.565 --name widest_mirror_11to8` | 26.91 | LU.2 |
 
+## Area bound
+
+A long row of long fingers is legal but slow to check: DRC time grows faster than the area. The
+compiler refuses a cell of prim mos, pair or mirror whose bounding box passes 20,000 um2, before it
+writes anything. The refusal names `--l`, the cell's area and the bound, and the largest L that
+keeps your other options within it, such as
+
+    error: --l: L 100 um draws 121410.124 um2, past the area bound of 20000 um2 that DRC and LVS were run to; at most 16.22 um with these fingers
+
+for `prim mos --w 10 --l 100 --nf 100 --ring p`. Where no L from the least one fits, it says so and
+asks for fewer fingers or units.
+
+The largest cells below passed signoff's drc and lvs checks (`--only drc,lvs -j 2`) on a scratch
+configuration that holds the one cell, at commit de54a83 on 2026-12-22, and 0.005 um more L is
+refused. DRC is the kit's KLayout deck and Magic's full rules, LVS Magic's extraction and netgen.
+signoff gives these tools 90 minutes (KLayout), 60 minutes (Magic) and 20 minutes (netgen) before a
+time-out. That run named the cells mos_max, pair_max and mirror_max, and the name changes nothing
+else.
+
+| command | area (um2) | GDS (MB) | DRC | LVS |
+|---|---|---|---|---|
+| `target/release/eisen-loom prim mos --w 10 --l 16.22 --nf 100 --ring p --name largest_mos` | 19,994 | 2.2 | clean, 51 s | 1 device and 4 ports match, 10 s |
+| `target/release/eisen-loom prim pair --units 64 --pattern abba --ring p --w 4 --l 10.21 --name largest_pair` | 20,000 | 3.4 | clean, 95 s | 3 devices and 6 ports match, 34 s |
+| `target/release/eisen-loom prim mirror --ratio 64:64 --pattern abba --ring p --w 3 --l 13.325 --name largest_mirror` | 20,000 | 4.2 | clean, 210 s | 3 devices and 3 ports match, 51 s |
+
+Larger cells, run the same way and drawn by the generator of commit f502b7c, which the bound leaves
+as it was, set the bound. `prim mos --w 10 --l 100 --ring p` took 64 s of DRC at 20 fingers (24,299
+um2), 147 s at 30 (36,438 um2) and 346 s at 50 (60,716 um2), where Magic 8.3 revision 629 also
+crashed (signal 11) extracting the one device of 50 fingers, so LVS failed. At 100 fingers, 121,410
+um2, DRC ran past 20 minutes (issue 24).
+
 ## Sizing
 
 You predict the mismatch of the two cells with
@@ -104,7 +135,8 @@ You find the figures of the two cells in the mirror_1to4 datasheet and the pair 
 | argument | allowed |
 |---|---|
 | `--w`, `--l` | a finger 0.42 to 100 um wide and 0.15 to 100 um long, on the 5 nm grid |
-| `--ratio`, `--units` | 1 to 64 units of each device |
+| `--ratio`, `--units`, `--nf` | 1 to 64 units of each device, 1 to 100 fingers |
+| all | a bounding box of at most 20,000 um2 |
 | `--dummies` | 0 to 4 at each row end |
 | `--pattern` | row, abab, abba, cc |
 | `--ring` | p, n |

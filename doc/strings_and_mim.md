@@ -38,10 +38,10 @@ The nodes are counted from the bottom. The base takes the first `--base` units, 
 
 | option | takes | default |
 |---|---|---|
-| `--taps` | 2 to 64 | required |
-| `--base` | 0 to 1000 units under t0 | 0 |
+| `--taps` | 2 to 64, within the area bound | required |
+| `--base` | 0 to 1000 units under t0, within the area bound | 0 |
 | `--w` | 0.35 or 0.69 um, the kit's res_high_po_0p35 and res_high_po_0p69 | 0.35 |
-| `--l` | body length, 0.51 to 100 um on the 5 nm grid | 1 |
+| `--l` | body length, 0.51 to 100 um on the 5 nm grid, within the area bound | 1 |
 | `--cols` | units a row, odd, 1 to 255 | the tapped units, N - 1, or N when that is even |
 | `--name` | cell name | stringN, or stringN_baseB |
 
@@ -206,6 +206,35 @@ of `make all` and leaves the signed-off cells as they are.
 | `target/release/eisen-loom prim mim --c 1.9p --name size_mim_1p9p` | 2 plates |
 | `target/release/eisen-loom prim mim --c 5p --name size_mim_5p` | 3 plates |
 | `target/release/eisen-loom prim mim --c 20p --name size_mim_20p` | 12 plates |
+
+## Area bound
+
+A string of many long units in few columns is legal but slow to check. The compiler refuses a
+string whose bounding box passes 20,000 um2, before it writes anything, on `--l`, with its area,
+the bound and the largest L that keeps your taps, base and columns within it:
+
+    error: --l: L 100 um draws 108122.282 um2, past the area bound of 20000 um2 that DRC and LVS were run to; at most 14.63 um with these units and rows
+
+for `prim string --taps 64 --base 1000 --w 0.69 --l 100`. When even the least L of 0.51 um passes
+the bound, it asks for fewer units or more of them a row. So the string of issue 24, `--taps 64
+--base 1000 --w 0.69 --l 100 --cols 1` (547,169 um2 and 87 MB of GDS), is refused at any L. prim mim
+needs no bound of its own: 20 pF, its largest value, draws 12 plates on 10,665 um2.
+
+These cells passed signoff's drc and lvs checks (`--only drc,lvs -j 2`) on a scratch configuration
+that holds the one cell, at commit de54a83 on 2026-12-22. In the first two, 0.005 um more L or one
+more unit of base is refused. That run named the cells str_max, str_c1_max and largest_mim, and the
+name changes nothing else. signoff gives its tools 90 minutes (KLayout), 60 minutes (Magic) and 20
+minutes (netgen) before a time-out.
+
+| command | area (um2) | GDS (MB) | DRC | LVS |
+|---|---|---|---|---|
+| `target/release/eisen-loom prim string --taps 64 --base 1000 --w 0.69 --l 14.63 --name largest_string` | 20,000 | 0.97 | clean, 4 s | 1105 devices and 66 ports match, 3 s |
+| `target/release/eisen-loom prim string --taps 64 --base 728 --w 0.69 --l 0.51 --cols 1 --name largest_string_column` | 19,975 | 7.1 | clean, 210 s | 2373 devices and 66 ports match, 234 s |
+| `target/release/eisen-loom prim mim --c 20p --name largest_mim` | 10,665 | 0.11 | clean, 3 s | 12 devices and 2 ports match, 0.5 s |
+
+A string of one unit a row is the slowest form at a given area: its ring runs round a column 4 mm
+tall. The same string with `--base 1000`, 26,840 um2 and 9.5 MB of GDS, took 443 s of DRC and 487 s
+of LVS, both clean (generator of commit f502b7c, the same run).
 
 ## The tap-short fault
 

@@ -32,6 +32,14 @@ with `--out` (default build/NAME), all three or none.
 The command prints the placement, upper row first, before it writes the views. If you give any
 other value, you get a one-line error that names the argument, exit status 2, and no file.
 
+The counts and the unit's sizing bound the array, so it needs no area bound of its own. Its largest
+form, 16 x 16 of the largest unit that the sizing reaches (W 6.7 um and L 8 um at `--sigma-pct
+0.47`), passed signoff's drc and lvs checks (`--only drc,lvs -j 2`) on a scratch configuration that
+holds it alone, at commit de54a83 on 2026-12-22: 30,551 um2 and 5.0 MB of GDS, DRC clean in 10 s,
+LVS with 648 devices and 22 ports matched in 14 s.
+
+    target/release/eisen-loom array unary --rows 16 --cols 16 --sigma-pct 0.47 --name largest_array
+
 ## Ports
 
 | port | what it carries |

@@ -189,19 +189,19 @@ fn past(most: &str) -> String {
 #[test]
 fn cells_stop_at_the_area_bound() {
     // Largest L drawn, 0.005 um more refused with the bound and the largest L
-    let cases: [(&[&str], &str); 4] = [
-        (&["prim", "mos", "--w", "10", "--nf", "100", "--ring", "p"], "16.22"),
-        (&["prim", "pair", "--units", "64", "--pattern", "abba", "--ring", "p", "--w", "4"], "10.21"),
-        (&["prim", "mirror", "--ratio", "64:64", "--pattern", "abba", "--ring", "p", "--w", "3"], "13.325"),
-        (&["prim", "string", "--taps", "64", "--base", "1000", "--w", "0.69"], "14.63"),
+    let cases: [(&[&str], &str, &str); 4] = [
+        (&["prim", "mos", "--w", "10", "--nf", "100", "--ring", "p"], "16.22", "with these fingers"),
+        (&["prim", "pair", "--units", "64", "--pattern", "abba", "--ring", "p", "--w", "4"], "10.21", "with these units"),
+        (&["prim", "mirror", "--ratio", "64:64", "--pattern", "abba", "--ring", "p", "--w", "3"], "13.325", "with this ratio"),
+        (&["prim", "string", "--taps", "64", "--base", "1000", "--w", "0.69"], "14.63", "with these units and rows"),
     ];
-    for (args, most) in cases {
+    for (args, most, with) in cases {
         println!("{} at --l {} and {}", args[1], most, past(most));
         drawn(&[args, &["--l", most][..]].concat());
         let message = refusal(&[args, &["--l", &past(most)][..]].concat());
         assert!(message.starts_with("error: --l: "), "{}", message);
         assert!(message.contains("area bound of 20000 um2"), "{}", message);
-        assert!(message.ends_with(&format!("at most {} um {}", most, ["with these fingers", "with these units", "with this ratio", "with these units and rows"][["mos", "pair", "mirror", "string"].iter().position(|name| *name == args[1]).unwrap()])), "{}", message);
+        assert!(message.ends_with(&format!("at most {} um {}", most, with)), "{}", message);
     }
 
     // A string of one unit a row at its least L: 728 units under the taps drawn, 729 refused

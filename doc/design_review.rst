@@ -730,8 +730,14 @@ Review of main 8c5e506
    * - V15
      - The largest sizes that prim mos and prim string accept do not finish DRC in 20 minutes.
      - medium
-     - None yet.
-     - Open: ``miss:size:mos``, ``pair``, ``mirror`` and ``string`` in signoff/pending.
+     - prim mos, pair, mirror and string refuse a cell past 20,000 um2 before they write a file,
+       naming the bound and the largest L that fits. DRC time grows faster than area: ``prim mos
+       --w 10 --l 100 --ring p`` took 64 s at 20 fingers and 346 s at 50, where Magic crashed
+       extracting it (``miss:size:magic_extract_crash``).
+     - tests/cli.rs, at each largest L and 0.005 um past it, both orders of a ratio. The largest
+       cell of each command passed ``signoff run --only drc,lvs`` in at most 210 s of DRC and 234 s
+       of LVS (commit de54a83, 2026-12-22; the guides Guard rings, matched pairs and ratioed
+       mirrors and Resistor strings and MiM capacitors give each run).
    * - V16
      - A README line wrote build/pair over the signed-off pair, and the string and MiM size lines
        would overwrite build/string32_base234 and build/mim.
@@ -758,6 +764,16 @@ Review of main 8c5e506
      - The 18 codes hold the edge from 0xFE to 0x41.
      - tests/dig.rs asks for such an edge. At ss_cold the skew reads 59.5 ps against 53.0 on the
        32 codes (``signoff sim signoff/txdac8.toml dig``, commit 3eda389, 2026-12-22).
+   * - V20
+     - The unit switch's gate load is 0.90 fF in the guide txdac8_dig and 0.82 fF in the guide The
+       unit switch and the drivers' crossing voltage. The first holds the source at 0.7 V, the
+       second at the static common node, 0.954 V at tt. At 0.82 fF bit 0's dummy load would be 3
+       logic_cap1 gates, not the 4 drawn.
+     - low
+     - Both guides say which bias each figure holds for. The load stays at 0.90 fF until
+       txdac8_core fixes the common node.
+     - Scratch runs of bench gate_cap at tt with the source at 0.7 V and at 0.9539 V read 0.897 and
+       0.822 fF (commit f502b7c, 2026-12-22). Open until txdac8_core is drawn.
 
 Review of the CI budget
 -----------------------

@@ -115,7 +115,7 @@ Larger cells, run the same way and drawn by the generator of commit f502b7c, whi
 as it was, set the bound. `prim mos --w 10 --l 100 --ring p` took 64 s of DRC at 20 fingers (24,299
 um2), 147 s at 30 (36,438 um2) and 346 s at 50 (60,716 um2), where Magic 8.3 revision 629 also
 crashed (signal 11) extracting the one device of 50 fingers, so LVS failed. At 100 fingers, 121,410
-um2, DRC ran past 20 minutes (issue 24).
+um2, DRC ran past 20 minutes (the review of main 8c5e506).
 
 ## Sizing
 

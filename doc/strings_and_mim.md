@@ -102,7 +102,7 @@ design value at tt. That is a scratch run of the deck and extracted string32 tha
 signoff/prims.toml string_dc --corner tt` wrote, with section tt of
 libs.tech/ngspice/sky130.lib.spice in place of signoff's models, and the design value held at
 60.706 kohm, since its formula reads parameters that only libs.tech/combined defines (commit
-f502b7c, 2026-12-22). The review of main 8c5e506 for issue 24 read +8.7 %. If
+f502b7c, 2026-12-22). The review of main 8c5e506 read +8.7 %. If
 you simulate these cells outside signoff, load libs.tech/combined.
 
 | cell | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
@@ -244,8 +244,9 @@ the bound and the largest L that keeps your taps, base and columns within it:
     error: --l: L 100 um draws 108122.282 um2, past the area bound of 20000 um2 that DRC and LVS were run to; at most 14.63 um with these units and rows
 
 for `prim string --taps 64 --base 1000 --w 0.69 --l 100`. When even the least L of 0.51 um passes
-the bound, it asks for fewer units or more of them a row. So the string of issue 24, `--taps 64
---base 1000 --w 0.69 --l 100 --cols 1` (547,169 um2 and 87 MB of GDS), is refused at any L. prim mim
+the bound, it asks for fewer units or more of them a row. So the string of the review of main
+8c5e506, `--taps 64 --base 1000 --w 0.69 --l 100 --cols 1` (547,169 um2 and 87 MB of GDS), is
+refused at any L. prim mim
 needs no bound of its own: 20 pF, its largest value, draws 12 plates on 10,665 um2.
 
 These cells passed signoff's drc and lvs checks (`--only drc,lvs -j 2`) on a scratch configuration

@@ -108,10 +108,10 @@ loads. With the kit's other set, libs.tech/ngspice, the slowest output comes 185
 ss_cold, 1.654 ns against 1.469 ns. That is a scratch run of the deck and extracted txdac8_dig that
 `signoff sim signoff/txdac8.toml dig --corner ss_cold` wrote, with section ss of
 libs.tech/ngspice/sky130.lib.spice in place of signoff's models, and the post step on its
-waveforms with SIGNOFF_VDD=1.62 (commit f502b7c, 2026-12-22). There every code is right, the
-pairs cross at 1.600 V at least, and the skews are 57.4 ps between pairs and 905.1 ps between
-outputs. The review of main 8c5e506 for issue 24 read the same 185 ps. If you simulate the cell
-outside signoff, load libs.tech/combined.
+waveforms with SIGNOFF_VDD=1.62 (commit f502b7c, the earlier bench of 32 codes, 2026-12-22).
+There every code is right, the pairs cross at 1.600 V at least, and the skews are 57.4 ps between
+pairs and 905.1 ps between outputs. The review of main 8c5e506 read the same 185 ps. If you
+simulate the cell outside signoff, load libs.tech/combined.
 
 The deck writes every output and clk with `wrdata` into dig.txt in its run folder. Its post step
 is the compiler's `bench dig` with `--data` on that file, the supply taken from signoff's

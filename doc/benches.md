@@ -12,6 +12,8 @@ output resistance.
 | `vcn` | gate of M2 |
 | `vss` | source and bulk of M1, bulk of M2 |
 
+The isrc_cas datasheet gives each pin's layer and place in the cell.
+
 | deck | prints | unit | judged by the rows |
 |---|---|---|---|
 | `isrc_dc.sp` | `iu_ua`, the current into out | uA | `iu_mean` at every corner, `iu_sigma` over 40 mismatch samples at tt |

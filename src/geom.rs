@@ -17,6 +17,23 @@ pub fn snap_down(value: i64) -> i64 {
     value.div_euclid(GRID_NM) * GRID_NM
 }
 
+/// Bisect on the grid from `least` to `asked`; `fits` must grow no easier as the value grows
+pub fn largest(least: i64, asked: i64, mut fits: impl FnMut(i64) -> bool) -> Option<i64> {
+    if !fits(least) {
+        return None;
+    }
+    let (mut low, mut high) = (least, asked);
+    while high - low > GRID_NM {
+        let middle = snap_down((low + high) / 2);
+        if fits(middle) {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Some(low)
+}
+
 pub fn snap_up(value: i64) -> i64 {
     -snap_down(-value)
 }

@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 
 use eisen_loom::cell::Cell;
 use eisen_loom::error::{arg, Error, Result};
-use eisen_loom::geom::{nm, um, GRID_NM};
+use eisen_loom::geom::{self, nm, um, GRID_NM};
 use eisen_loom::prim::isrc::{self, IsrcSize};
 use eisen_loom::prim::logic;
 use eisen_loom::dac::dig;
@@ -17,7 +17,7 @@ use eisen_loom::prim::mirror::{self, Mirror};
 use eisen_loom::prim::mos;
 use eisen_loom::prim::pair::{self, Pair};
 use eisen_loom::prim::pattern::{self, Pattern};
-use eisen_loom::prim::ring::{self, RingKind};
+use eisen_loom::prim::ring::RingKind;
 use eisen_loom::prim::string::{self, StringSpec, Unit};
 use eisen_loom::tiler::array::unary_array;
 use eisen_loom::tiler::order::{self, Order};
@@ -495,7 +495,7 @@ fn within_area(cell: &Cell, l_nm: i64, least_nm: i64, with: &str, fewer: &str, d
 
     // Refusals other than the area's only come at short L, so they count as fitting
     let fits = |l_nm: i64| draw(l_nm).map(|cell| cell.area_um2() <= MAX_AREA_UM2).unwrap_or(true);
-    let most = ring::largest(least_nm, l_nm, fits).filter(|most| draw(*most).is_ok());
+    let most = geom::largest(least_nm, l_nm, fits).filter(|most| draw(*most).is_ok());
     let allowed = match most {
         Some(most) => format!("at most {} um {}", um(most), with),
         None => format!("no L from {} um is, so take {}", um(least_nm), fewer),
@@ -530,7 +530,7 @@ fn prim_isrc(kit: KitArgs, size: SizeArgs, l2: String, tile: Option<String>, out
     let tile = tile.as_deref().map(|text| two_counts("--tile", text, 'x', "ROWSxCOLUMNS", isrc::MAX_TILE)).transpose()?;
     let (_, unit) = sized(&size)?;
     let draw = |l2_nm: i64| isrc::isrc_cas(device, IsrcSize { w_nm: unit.w_nm, l1_nm: unit.l_nm, l2_nm });
-    let mut cell = draw(l2_nm).map_err(|error| match (error, ring::largest(isrc::L2_MIN_NM, l2_nm, |l2_nm| draw(l2_nm).is_ok())) {
+    let mut cell = draw(l2_nm).map_err(|error| match (error, geom::largest(isrc::L2_MIN_NM, l2_nm, |l2_nm| draw(l2_nm).is_ok())) {
         (Error::Value(message), Some(most)) => arg("--l2", format!("{}; L2 at most {} um with this unit", message, um(most))),
         (error, _) => error.at_arg("--l2"),
     })?;

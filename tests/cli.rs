@@ -155,7 +155,7 @@ fn widths_inside_a_ring_stop_at_the_latch_up_reach() {
         refused(&past_args, &format!("at most {} um", most));
     }
 
-    // The cases of the issue
+    // Wide fingers that failed LU.2 or LU.3
     for args in [
         &["prim", "mirror", "--ratio", "1:4", "--ring", "p", "--w", "28"][..],
         &["prim", "pair", "--dev", "pfet_01v8", "--ring", "n", "--w", "40"][..],
@@ -212,7 +212,7 @@ fn cells_stop_at_the_area_bound() {
     assert!(message.contains("draws 20000.243 um2, past the area bound of 20000 um2"), "{}", message);
     assert!(message.ends_with("no L from 0.51 um is, so take fewer units or more of them a row"), "{}", message);
 
-    // The cases of the issue
+    // Cells whose DRC ran past 20 minutes
     for (args, argument, named) in [
         (&["prim", "mos", "--w", "100", "--l", "100", "--nf", "100", "--ring", "p"][..], "--w", "LU.2"),
         (&["prim", "mos", "--w", "10", "--l", "100", "--nf", "100", "--ring", "p"][..], "--l", "at most 16.22 um"),

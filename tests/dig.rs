@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use eisen_loom::cell::Cell;
 use eisen_loom::dac::dig::{self, load_columns, slice_inputs};
-use eisen_loom::dac::interface::{dig_codes, segment, switch_pattern, units_on_outp, Source, SEGMENTS};
+use eisen_loom::dac::interface::{segment, switch_pattern, DIG_CODES, units_on_outp, Source, SEGMENTS};
 use eisen_loom::netlist::Device;
 use eisen_loom::prim::logic::{self, build_row, compose, inv, nand2, Diff, Fragment, RowSpec, VDD, VSS};
 
@@ -145,7 +145,7 @@ fn expected_patterns_against_the_interface_table() {
 
 #[test]
 fn bench_codes_hold_every_nibble_and_bit_both_ways() {
-    let codes = dig_codes();
+    let codes = DIG_CODES;
     println!("{} codes, every nibble, every output rising and falling", codes.len());
     assert_eq!(codes.len(), 18);
     for nibble in 0..16u8 {

@@ -5,7 +5,7 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use eisen_loom::dac::dig_bench::{self, check, edge_ps, sample_ps, stimulus_spice, Waves, EDGE_PS, PERIOD_PS, STOP_PS};
-use eisen_loom::dac::interface::{dig_codes, switch_pattern, SEGMENTS};
+use eisen_loom::dac::interface::{switch_pattern, DIG_CODES, SEGMENTS};
 
 const VDD: f64 = 1.8;
 
@@ -38,7 +38,7 @@ fn ideal_levels(name: &str) -> Vec<bool> {
         None => (false, &name[2..]),
     };
     let index: usize = index.parse().unwrap();
-    dig_codes().iter().map(|code| switch_pattern(*code)[index] != complement).collect()
+    DIG_CODES.iter().map(|code| switch_pattern(*code)[index] != complement).collect()
 }
 
 /// Ramps of one wave: start, length, from and to volts
@@ -192,7 +192,7 @@ fn ngspice_run_of_the_stimulus_and_ideal_outputs() {
     println!("the codes on d7 to d0 at each clock edge");
     let waves = Waves::parse(&data).unwrap();
     let data_columns: Vec<&[f64]> = (0..8).map(|bit| waves.column(&format!("v(d{})", bit)).unwrap()).collect();
-    for (index, code) in dig_codes().iter().enumerate() {
+    for (index, code) in DIG_CODES.iter().enumerate() {
         let edge = edge_ps(index) as f64 * 1e-12;
         for at in [edge - 9.8e-9, edge, edge + 9.8e-9] {
             let read: u8 = (0..8).map(|bit| ((waves.at(data_columns[bit], at).unwrap() > VDD / 2.0) as u8) << bit).sum();
@@ -376,7 +376,7 @@ fn least_crossing_of_one_pair_over_its_edges_in_both_orders() {
 
 #[test]
 fn file_cut_before_the_last_sample() {
-    let last = sample_ps(dig_codes().len() - 1);
+    let last = sample_ps(DIG_CODES.len() - 1);
     println!("file ending at the last sample, {} ps", last);
     assert!(check(&synthetic(ideal_levels, |_| EVEN, last), VDD).is_ok());
     for end in [last - 1, last - 100, sample_ps(10)] {
@@ -507,7 +507,7 @@ fn wrdata_numbers_are_written_as_ngspice_writes_them() {
     assert_eq!(wrdata_number(0.0), " 0.00000000e+00");
     assert_eq!(wrdata_number(6.498e-7), " 6.49800000e-07");
     assert_eq!(wrdata_number(-0.2905292204), "-2.90529220e-01");
-    assert_eq!(dig_bench::FIRST_EDGE_PS + dig_codes().len() as i64 * PERIOD_PS, STOP_PS);
+    assert_eq!(dig_bench::FIRST_EDGE_PS + DIG_CODES.len() as i64 * PERIOD_PS, STOP_PS);
 }
 
 // Command line

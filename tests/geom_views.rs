@@ -1,7 +1,7 @@
 //! Geometry, views and netlists
 
 use eisen_loom::cell::Cell;
-use eisen_loom::geom::{Point, Rect, Transform};
+use eisen_loom::geom::{largest, Point, Rect, Transform};
 use eisen_loom::netlist::{Device as NetDevice, Subckt};
 use eisen_loom::prim::isrc::{abutment, isrc_cas, IsrcSize};
 use eisen_loom::prim::mos::mos_cell;
@@ -350,4 +350,14 @@ fn abutment_bounds_and_names() {
     assert_eq!(tile.name, "isrc_cas_1x3");
     assert_eq!(tile.netlist.ports, ["out_0_0", "out_0_1", "out_0_2", "vbn", "vcn", "vss"]);
     assert_eq!(tile.pins.iter().filter(|pin| pin.name == "vss").count(), 3);
+}
+
+#[test]
+fn the_largest_search_stops_on_the_grid() {
+    println!("largest value on the grid that fits, from the least");
+    assert_eq!(largest(420, 30_000, |w| w <= 26_910), Some(26_910));
+    assert_eq!(largest(420, 30_000, |w| w <= 26_914), Some(26_910));
+    assert_eq!(largest(420, 30_000, |w| w <= 423), Some(420));
+    assert_eq!(largest(420, 30_000, |w| w < 420), None);
+    assert_eq!(largest(420, 30_000, |_| false), None);
 }

@@ -276,13 +276,6 @@ fn the_ring_reach_is_the_farthest_diffusion_from_the_nearest_bar() {
 }
 
 #[test]
-fn the_largest_width_search_stops_on_the_grid() {
-    assert_eq!(ring::largest(420, 30_000, |w| w <= 26_910), Some(26_910));
-    assert_eq!(ring::largest(420, 30_000, |w| w <= 423), Some(420));
-    assert_eq!(ring::largest(420, 30_000, |_| false), None);
-}
-
-#[test]
 fn wide_fingers_inside_a_ring_are_refused_by_rule() {
     println!("mirror and pair one grid step past the reach, and at it");
     let past = Mirror { w_finger_nm: 26_915, l_nm: 12_000, ..mirror_spec(Pattern::Abba, (1, 4)) };

@@ -64,7 +64,3 @@ pub fn units_on_outp(code: u8) -> u32 {
 /// Codes of bench dig, in order: the nibble climbs 0 to 14 with the low nibble at 15 and 0 in turn,
 /// then 0xFE, 0x41 (unary outputs fall while sw0 rises) and 0x00
 pub const DIG_CODES: [u8; 18] = [0x0F, 0x10, 0x2F, 0x30, 0x4F, 0x50, 0x6F, 0x70, 0x8F, 0x90, 0xAF, 0xB0, 0xCF, 0xD0, 0xEF, 0xFE, 0x41, 0x00];
-
-pub fn dig_codes() -> Vec<u8> {
-    DIG_CODES.to_vec()
-}

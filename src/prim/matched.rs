@@ -2,7 +2,7 @@
 
 use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
-use crate::geom::{bbox, snap_down, Point, Rect, Transform};
+use crate::geom::{self, bbox, snap_down, Point, Rect, Transform};
 use crate::netlist::Device as NetDevice;
 use crate::prim::contact::via1;
 use crate::prim::mos::{Column, Gate, Side, Stack, TapSide};
@@ -205,7 +205,7 @@ impl Rows {
                     let trial = Rows { w_finger_nm: w_nm, ..self.clone() };
                     trial.draw_rows(&mut blank.clone(), placement).map(|(_, farthest)| farthest <= rule::LU_TAP_REACH).unwrap_or(false)
                 };
-                let most = ring::largest(self.device.min_w_nm(), self.w_finger_nm, fits);
+                let most = geom::largest(self.device.min_w_nm(), self.w_finger_nm, fits);
                 return Err(ring::reach_refusal(self.device, kind, self.w_finger_nm, farthest, most));
             }
         }

@@ -110,7 +110,7 @@ pub fn mim(name: &str, spec: &MimSpec, generator: &str) -> Result<Cell> {
     cell.add(tech::MET3, sheet);
     cell.pin("bot", tech::MET3, strip, PinUse::Analog)?;
 
-    // Met4 blockage around pin
+    // Met4 blockage over the plates
     let pin_bar = bars[0];
     let around_pin = [
         (sheet.x0, sheet.y0, sheet.x1, pin_bar.y0),

@@ -2,7 +2,7 @@
 
 use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
-use crate::geom::{bbox, snap_up, Rect};
+use crate::geom::{self, bbox, snap_up, Rect};
 use crate::netlist::Device as NetDevice;
 use crate::prim::contact::{contact_column, contact_row};
 use crate::prim::ring::{self, RingKind};
@@ -136,13 +136,7 @@ impl Stack {
     }
 
     pub fn length(&self) -> i64 {
-        let last = self.columns.len().saturating_sub(1);
-        let columns: i64 = self.columns.iter().enumerate().map(|(index, column)| match column {
-            Column::Contact(_) if index == 0 || index == last => rule::DIFF_END,
-            Column::Contact(_) => rule::COL_INNER,
-            Column::Shared(_) => rule::POLY_SPACE,
-        }).sum();
-        columns + self.gates.iter().map(|gate| gate.l_nm).sum::<i64>()
+        self.extents().2
     }
 
     pub fn draw(&self, cell: &mut Cell) -> Result<Drawn> {
@@ -155,10 +149,10 @@ impl Stack {
         // Tap reach, LU.2 or LU.3
         if let Some(side) = self.tap {
             let reach = if side == TapSide::Both { 2 * rule::STRIP_TAP_REACH } else { rule::STRIP_TAP_REACH };
-            if self.length() > reach {
+            if length > reach {
                 return Err(Error::Value(format!(
                     "a strip {} um long: its taps reach {} um of it ({})",
-                    crate::geom::um(self.length()),
+                    crate::geom::um(length),
                     crate::geom::um(reach),
                     self.device.latch_up_rule()
                 )));
@@ -409,7 +403,7 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
     if let Some(kind) = ring {
         if farthest > rule::LU_TAP_REACH {
             let fits = |w_nm: i64| mos_drawn(name, device, w_nm, l_nm, fingers, ring).map(|(_, farthest)| farthest <= rule::LU_TAP_REACH).unwrap_or(false);
-            let most = ring::largest(device.min_w_nm(), w_finger_nm, fits);
+            let most = geom::largest(device.min_w_nm(), w_finger_nm, fits);
             return Err(ring::reach_refusal(device, kind, w_finger_nm, farthest, most));
         }
     }
@@ -433,18 +427,17 @@ fn mos_drawn(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u
         }
     }
     let tap = if ring.is_some() { None } else { Some(TapSide::Left) };
-    let length = 2 * rule::DIFF_END + fingers as i64 * l_nm + (fingers as i64 - 1) * rule::COL_INNER;
-    if tap.is_some() && length > rule::STRIP_TAP_REACH {
+    let stack = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), columns, gates, tap, strap: true };
+    if tap.is_some() && stack.length() > rule::STRIP_TAP_REACH {
         return Err(Error::Value(format!(
             "a strip {} um long: its one tap reaches {} um ({}), so it needs a ring",
-            crate::geom::um(length),
+            crate::geom::um(stack.length()),
             crate::geom::um(rule::STRIP_TAP_REACH),
             device.latch_up_rule()
         )));
     }
 
     // Strip and devices
-    let stack = Stack { device, w_nm: w_finger_nm, bulk: "b".into(), columns, gates, tap, strap: true };
     let drawn = stack.draw(&mut cell)?;
 
     // Met1 pins

@@ -169,23 +169,6 @@ pub fn farthest(cell: &Cell, ring: &Ring) -> i64 {
         .unwrap_or(0)
 }
 
-/// Bisect on the grid from `least` to `asked`; `fits` must grow no easier as the value grows
-pub fn largest(least: i64, asked: i64, mut fits: impl FnMut(i64) -> bool) -> Option<i64> {
-    if !fits(least) {
-        return None;
-    }
-    let (mut low, mut high) = (least, asked);
-    while high - low > rule::GRID {
-        let middle = crate::geom::snap_down((low + high) / 2);
-        if fits(middle) {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
-    Some(low)
-}
-
 pub fn reach_refusal(device: Device, kind: RingKind, w_nm: i64, farthest: i64, most: Option<i64>) -> Error {
     let um = crate::geom::um;
     let allowed = match most {

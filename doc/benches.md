@@ -207,5 +207,6 @@ set when each is built, from one timed warm run.
 
 On 2 cores bench dig took 2.81 CPU-minutes and its fault 3.05, 5.86 with its fault against the
 allowance of 8, and the whole run 7.3 of its 60 minutes. Before the bench's 18 codes and its step
-left to the error control, dig with its fault took about 35 CPU-minutes and the whole run on 2
-cores 1,579 s (commit 6212d2b).
+left to the error control, dig with its fault took about 35 CPU-minutes (main 8c5e506, the
+figure of eisen-loom architecture and plan, section 5) and the whole run on 2 cores 1,579 s
+(.ci/run at commit 6212d2b).

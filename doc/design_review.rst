@@ -773,7 +773,7 @@ Review of main 8c5e506
      - Both guides say which bias each figure holds for. The load stays at 0.90 fF until
        txdac8_core fixes the common node.
      - Scratch runs of bench gate_cap at tt with the source at 0.7 V and at 0.9539 V read 0.897 and
-       0.822 fF (commit f502b7c, 2026-12-22). Open until txdac8_core is drawn.
+       0.822 fF (commit f502b7c, 2026-12-22). Open: ``miss:dig:unit_gate_load``.
 
 Review of the CI budget
 -----------------------

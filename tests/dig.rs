@@ -6,7 +6,9 @@ use eisen_loom::cell::Cell;
 use eisen_loom::dac::dig::{self, load_columns, slice_inputs};
 use eisen_loom::dac::interface::{segment, switch_pattern, DIG_CODES, units_on_outp, Source, SEGMENTS};
 use eisen_loom::netlist::Device;
-use eisen_loom::prim::logic::{self, build_row, compose, inv, nand2, Diff, Fragment, RowSpec, VDD, VSS};
+use eisen_loom::prim::logic::{self, build_row, compose, inv, nand2, nor2, Diff, Fragment, RowSpec, VDD, VSS};
+use eisen_loom::geom::Rect;
+use eisen_loom::tech;
 
 /// Levels of every net that static CMOS settles to, by conduction paths from the rails
 /// Nets that no path decides, or that both rails reach, stay out of the map.
@@ -259,6 +261,29 @@ fn rows_refuse_what_they_cannot_draw() {
     let error = build_row("uneven", &RowSpec { segments: vec![uneven], ..spec(&[]) }, &[], &[], "test").unwrap_err().to_string();
     assert!(error.contains("one column more"), "{}", error);
     println!("refusals: vdd on n, open end, uneven segment");
+}
+
+#[test]
+fn rails_reach_their_columns_in_li_alone() {
+    // An inverter into a NOR2: vss and vdd columns get no mcon, stub, via1 or met2 track
+    let fragments = [inv("I1", "a", "x", 1), nor2("G1", "x", "b", "y")];
+    let row = build_row("inv_nor", &spec(&fragments), &[], &["a", "b", "y", VDD, VSS], "test").unwrap();
+    let mut nets: Vec<&str> = row.stubs.iter().map(|stub| stub.net.as_str()).collect();
+    nets.sort();
+    nets.dedup();
+    println!("stub nets: {:?}, {} stubs", nets, row.stubs.len());
+    assert_eq!(nets, ["a", "b", "x", "y"]);
+    let signal_stubs: Vec<_> = row.stubs.iter().filter(|stub| stub.net != VDD && stub.net != VSS).collect();
+    let shapes = |layer: tech::Layer| row.cell.shapes.iter().filter(move |shape| shape.layer == layer).map(|shape| shape.rect).collect::<Vec<_>>();
+    let (mcons, vias) = (shapes(tech::MCON), shapes(tech::VIA1));
+    println!("{} mcon, {} via1, {} met2", mcons.len(), vias.len(), shapes(tech::MET2).len());
+    let between_rails = |cut: &&Rect| cut.y0 >= logic::RAIL && cut.y1 <= row.height - logic::RAIL;
+    for cut in mcons.iter().chain(&vias).filter(between_rails) {
+        assert!(signal_stubs.iter().any(|stub| stub.rect.contains(cut)), "a cut at {:?} lies on no signal stub", cut);
+    }
+    // One track for each net of two stubs or more: x and y
+    let routed = nets.iter().filter(|net| row.stubs.iter().filter(|stub| stub.net == **net).count() >= 2).count();
+    assert_eq!((routed, shapes(tech::MET2).len()), (2, 2));
 }
 
 #[test]

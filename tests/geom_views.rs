@@ -4,6 +4,7 @@ use eisen_loom::cell::Cell;
 use eisen_loom::geom::{largest, Point, Rect, Transform};
 use eisen_loom::netlist::{Device as NetDevice, Subckt};
 use eisen_loom::prim::isrc::{abutment, isrc_cas, IsrcSize};
+use eisen_loom::prim::contact::cut_array;
 use eisen_loom::prim::mos::mos_cell;
 use eisen_loom::tech::{self, rule, Device};
 
@@ -236,6 +237,45 @@ fn contact_columns_hold_every_mcon_that_fits() {
         let met1 = shapes(&cell, tech::MET1).into_iter().find(|met1| met1.contains(&mcons[0]) && met1.width() == 230).unwrap();
         assert_eq!((met1.y0 - diff.y0, met1.y1 - diff.y0), (195, 4805));
     }
+}
+
+#[test]
+fn cut_arrays_stay_inside_their_span_at_every_room() {
+    // Rooms from 10 nm short of one cut to 10 nm past four pitches, on the grid, at four offsets
+    let kinds = [
+        (rule::LICON, rule::LICON_PITCH),
+        (rule::MCON, rule::MCON_PITCH),
+        (rule::VIA1, rule::VIA1 + rule::VIA1_SPACE),
+        (rule::VIA2, rule::VIA2 + rule::VIA2_SPACE),
+        (rule::VIA3, rule::VIA3_PITCH),
+    ];
+    let mut spans = 0;
+    for (size, pitch) in kinds {
+        for a in [0, 5, -245, 1235] {
+            let mut room = size - 10;
+            while room <= size + 4 * pitch + 10 {
+                let b = a + room;
+                let cuts = cut_array(a, b, size, pitch);
+                if room < size {
+                    assert_eq!(cuts, None, "room {} under one cut of {}", room, size);
+                } else {
+                    let cuts = cuts.unwrap();
+                    assert_eq!(cuts.len() as i64, (room - size) / pitch + 1, "every cut that fits in {} to {}", a, b);
+                    for cut in &cuts {
+                        assert!(*cut >= a && cut + size <= b, "cut {} to {} outside {} to {}", cut, cut + size, a, b);
+                        assert_eq!(cut.rem_euclid(rule::GRID), 0, "cut {} off the grid", cut);
+                    }
+                    assert!(cuts.windows(2).all(|pair| pair[1] - pair[0] == pitch));
+                }
+                spans += 1;
+                room += rule::GRID;
+            }
+        }
+    }
+    println!("{} spans", spans);
+    // 5 nm short of a second cut
+    assert_eq!(cut_array(0, 505, 170, 340), Some(vec![165]));
+    assert_eq!(cut_array(0, 510, 170, 340), Some(vec![0, 340]));
 }
 
 /// Largest piece of each touching group, a lower bound of its area

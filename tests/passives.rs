@@ -63,6 +63,31 @@ fn the_unit_matches_the_hand_calculation_at_three_corners() {
     assert!(close(res_high_po::head_ohm(0.35, &Corner::TYPICAL), 717.5636, 1e-6));
 }
 
+// The benches take a unit's resistance from spice_ohms, the compiler's printed figures from ohms
+#[test]
+fn the_spice_expression_matches_ohms_at_three_corners() {
+    let ss_hot = Corner { process: Process::Ss, res: Spread::High, cap: Spread::High, temp_c: 125.0 };
+    let ff_cold = Corner { process: Process::Ff, res: Spread::Low, cap: Spread::Low, temp_c: -40.0 };
+    for (w_um, l_um) in [(0.35, 1.0), (0.69, 5.73)] {
+        for (corner, name) in [(Corner::TYPICAL, "tt"), (ss_hot, "ss_hot"), (ff_cold, "ff_cold")] {
+            let deck = format!(
+                "* spice_ohms at {}\n.param sw_polycd = {:e}\n.param sw_poly_head_res = {}\n.param sw_sky130_fd_pr__res_high_po_rs = {}\n\
+                 .func unit_ohm(t) {{{}}}\nI1 0 r 1\nR1 r 0 {{unit_ohm({})}}\n.control\nop\nprint v(r)\n.endc\n.end\n",
+                name,
+                corner.process.polycd_m(),
+                res_high_po::head_factor(corner.res),
+                res_high_po::sheet_ohm(corner.res),
+                res_high_po::spice_ohms(w_um, l_um),
+                corner.temp_c
+            );
+            let spice = run_deck("spice_ohms", &deck, &["v(r)"])["v(r)"];
+            let ohms = res_high_po::ohms(w_um, l_um, &corner);
+            println!("W {} L {} at {}: ngspice {:.3} ohm, ohms {:.3}", w_um, l_um, name, spice, ohms);
+            assert!(close(spice, ohms, 2e-6), "{}: {} against {}", name, spice, ohms);
+        }
+    }
+}
+
 #[test]
 fn tap_voltages_match_the_hand_calculation_at_tt() {
     // signoff sim of string_dc at tt on the extracted string32, 1 uA from t31 to t0

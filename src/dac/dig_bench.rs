@@ -426,5 +426,8 @@ mod tests {
         assert!(at_half(3.1, 5.0).is_empty());
         assert!(at_half(0.0, 0.4).is_empty());
         assert_eq!(at_half(0.0, 0.6), [0.5]);
+        // Between two points, exactly at the end: the next window takes it, so it counts once
+        assert!(at_half(0.0, 0.5).is_empty());
+        assert_eq!(at_half(0.5, 1.0), [0.5]);
     }
 }

@@ -774,6 +774,54 @@ Review of main 8c5e506
        txdac8_core fixes the common node.
      - Scratch runs of bench gate_cap at tt with the source at 0.7 V and at 0.9539 V read 0.897 and
        0.822 fF (commit f502b7c, 2026-12-22). Open: ``miss:dig:unit_gate_load``.
+   * - V21
+     - A random draw of eight mutations of the compiler (a score, seed 8821) left three survivors.
+       In the first, ``is_rail`` in src/prim/logic.rs tested ``net == VDD`` twice, so the vss
+       columns of every logic row got mcons, met1 stubs and met2 tracks. LVS still matched, since li
+       already joins vss, and every row was met. In the draw, txdac8_dig's wiring rose from 1,752 to
+       1,977 fF, dig_skew from 55.7 to 68.2 ps and dig_output_skew from 843.3 to 880.2 ps.
+     - medium
+     - No change to the product: the test below holds the rails to their li.
+     - tests/dig.rs, ``rails_reach_their_columns_in_li_alone``: a row of an inverter into a NOR2
+       has stubs on a, b, x and y alone, every mcon and via1 between the rails lies on a signal
+       stub, and only x and y get a met2 track. On a scratch copy of commit 0c17bef with the mutation
+       the test fails, and without it the test passes (cargo test of that test, 2026-12-22).
+   * - V22
+     - The second survivor set ``room = b - a + 5`` in ``cut_array``. Cuts moved by 5 nm in
+       array4x4, array16x16, mirror_1to4, pair, ring and txdac8_dig, and ``cut_array(0, 505, 170,
+       340)`` gave [0, 340], whose second cut ends at 510, outside its span. No cell drawn today has
+       a span where the extra cut appears, so the fault was latent.
+     - medium
+     - No change to the product: the test below sweeps the spans.
+     - tests/geom_views.rs, ``cut_arrays_stay_inside_their_span_at_every_room``: licon, mcon, via1,
+       via2 and via3 at four offsets, with rooms from 10 nm short of one cut to 10 nm past four
+       pitches in 5 nm steps. That makes 5,924 spans, and in each the cuts lie inside the span, on
+       the grid and at their pitch, as many as fit. ``cut_array(0, 505, 170, 340)`` gives [165]. On
+       a scratch copy of commit 0c17bef with the mutation the test fails, and without it the test
+       passes (cargo test of that test, 2026-12-22).
+   * - V23
+     - The third survivor took ``meeting.time <= end`` for ``< end`` in the crossing window of bench
+       dig's post step. It changed no figure at any corner: it differs only for a crossing exactly
+       at the window's end. The earlier test ended a window on a sample point, where the loop
+       stops before the comparison, so it did not tell the two apart.
+     - low
+     - No change to the product: the test below adds the case.
+     - src/dac/dig_bench.rs, ``crossings_in_a_half_open_window``: a crossing between two points
+       that falls exactly on a window's end is left out of that window and found by the next one.
+       On a scratch copy of commit 0c17bef with the mutation the test fails, and without it the
+       test passes (cargo test of that test, 2026-12-22).
+   * - V24
+     - ``res_high_po::ohms`` at a corner other than typical feeds no view, so the hand
+       calculation in tests/passives.rs was its only guard.
+     - low
+     - Both functions stay, one for each use. ``spice_ohms`` writes ``design_unit_ohm(t)`` into a
+       string's design values, which the benches string_dc and gtrim_dc read at every corner.
+       ``ohms`` gives the compiler's printed unit_ohm_tt and total_ohm_tt, and any sizing by hand
+       at a corner.
+     - tests/passives.rs, ``the_spice_expression_matches_ohms_at_three_corners``: ngspice evaluates
+       ``spice_ohms`` with each corner's parameters for W 0.35, L 1 um and W 0.69, L 5.73 um at tt,
+       ss_hot and ff_cold. Each value is within 2 ppm of ``ohms``, which the hand calculation holds
+       at the same corners (commit 0c17bef, cargo test, 2026-12-22).
 
 Review of the CI budget
 -----------------------

@@ -37,8 +37,8 @@ fn run(args: &[&str]) -> (i32, Vec<String>) {
     (output.status.code().unwrap_or(-1), errors)
 }
 
-/// Refusal naming `argument`
-fn refused(args: &[&str], argument: &str) {
+/// The one-line refusal of `args`, with nothing written
+fn refusal(args: &[&str]) -> String {
     let out = scratch("refused");
     let mut all: Vec<&str> = args.to_vec();
     if args[0] == "prim" || args[..2] == ["array", "unary"] {
@@ -47,8 +47,14 @@ fn refused(args: &[&str], argument: &str) {
     let (code, errors) = run(&all);
     assert_eq!(code, 2, "{:?} exited {}: {:?}", args, code, errors);
     assert_eq!(errors.len(), 1, "{:?}: {:?}", args, errors);
-    assert!(errors[0].contains(argument), "{:?}: '{}' does not name {}", args, errors[0], argument);
     assert!(!out.exists(), "{:?} left {}", args, out.display());
+    errors[0].clone()
+}
+
+/// Refusal naming `argument`
+fn refused(args: &[&str], argument: &str) {
+    let message = refusal(args);
+    assert!(message.contains(argument), "{:?}: '{}' does not name {}", args, message, argument);
 }
 
 /// Exit 0 with `--out` in a scratch folder, which is then removed
@@ -169,15 +175,6 @@ fn widths_inside_a_ring_stop_at_the_latch_up_reach() {
 
     // A short strip reaches the ring across its length at any W
     drawn(&["prim", "mos", "--w", "100", "--l", "1", "--nf", "4", "--ring", "p"]);
-}
-
-/// The one-line refusal of `args`, with nothing written
-fn refusal(args: &[&str]) -> String {
-    let out = scratch("refusal");
-    let (code, errors) = run(&[args, &["--out", out.to_str().unwrap()]].concat());
-    assert_eq!(code, 2, "{:?} exited {}: {:?}", args, code, errors);
-    assert!(!out.exists(), "{:?} left {}", args, out.display());
-    errors.join("\n")
 }
 
 /// L 0.005 um past the grid value `most`

@@ -2,7 +2,7 @@
 
 use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
-use crate::geom::{self, bbox, snap_down, Point, Rect, Transform};
+use crate::geom::{bbox, snap_down, Point, Rect, Transform};
 use crate::netlist::Device as NetDevice;
 use crate::prim::contact::via1;
 use crate::prim::mos::{Column, Gate, Side, Stack, TapSide};
@@ -200,14 +200,8 @@ impl Rows {
 
         // Ring reach, LU.2 or LU.3
         if let Some(kind) = self.ring {
-            if farthest > rule::LU_TAP_REACH {
-                let fits = |w_nm: i64| {
-                    let trial = Rows { w_finger_nm: w_nm, ..self.clone() };
-                    trial.draw_rows(&mut blank.clone(), placement).map(|(_, farthest)| farthest <= rule::LU_TAP_REACH).unwrap_or(false)
-                };
-                let most = geom::largest(self.device.min_w_nm(), self.w_finger_nm, fits);
-                return Err(ring::reach_refusal(self.device, kind, self.w_finger_nm, farthest, most));
-            }
+            let redraw = |w_nm: i64| Rows { w_finger_nm: w_nm, ..self.clone() }.draw_rows(&mut blank.clone(), placement).map(|(_, farthest)| farthest);
+            ring::within_reach(self.device, kind, self.w_finger_nm, farthest, redraw)?;
         }
         Ok(drawn)
     }

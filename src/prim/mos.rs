@@ -2,7 +2,7 @@
 
 use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
-use crate::geom::{self, bbox, snap_up, Rect};
+use crate::geom::{bbox, snap_up, Rect};
 use crate::netlist::Device as NetDevice;
 use crate::prim::contact::{contact_column, contact_row};
 use crate::prim::ring::{self, RingKind};
@@ -401,11 +401,7 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
 
     // Ring reach, LU.2 or LU.3
     if let Some(kind) = ring {
-        if farthest > rule::LU_TAP_REACH {
-            let fits = |w_nm: i64| mos_drawn(name, device, w_nm, l_nm, fingers, ring).map(|(_, farthest)| farthest <= rule::LU_TAP_REACH).unwrap_or(false);
-            let most = geom::largest(device.min_w_nm(), w_finger_nm, fits);
-            return Err(ring::reach_refusal(device, kind, w_finger_nm, farthest, most));
-        }
+        ring::within_reach(device, kind, w_finger_nm, farthest, |w_nm| mos_drawn(name, device, w_nm, l_nm, fingers, ring).map(|(_, farthest)| farthest))?;
     }
     Ok(cell)
 }

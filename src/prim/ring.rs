@@ -169,7 +169,17 @@ pub fn farthest(cell: &Cell, ring: &Ring) -> i64 {
         .unwrap_or(0)
 }
 
-pub fn reach_refusal(device: Device, kind: RingKind, w_nm: i64, farthest: i64, most: Option<i64>) -> Error {
+/// Refuse a farthest reach past LU_TAP_REACH; `redraw` gives the farthest at another finger W
+pub fn within_reach(device: Device, kind: RingKind, w_nm: i64, farthest: i64, redraw: impl Fn(i64) -> Result<i64>) -> Result<()> {
+    if farthest <= rule::LU_TAP_REACH {
+        return Ok(());
+    }
+    let fits = |w_nm: i64| redraw(w_nm).map(|farthest| farthest <= rule::LU_TAP_REACH).unwrap_or(false);
+    let most = crate::geom::largest(device.min_w_nm(), w_nm, fits);
+    Err(reach_refusal(device, kind, w_nm, farthest, most))
+}
+
+fn reach_refusal(device: Device, kind: RingKind, w_nm: i64, farthest: i64, most: Option<i64>) -> Error {
     let um = crate::geom::um;
     let allowed = match most {
         Some(most) => format!("at most {} um with these fingers", um(most)),

@@ -17,7 +17,7 @@ pub fn snap_down(value: i64) -> i64 {
     value.div_euclid(GRID_NM) * GRID_NM
 }
 
-/// Bisect on the grid from `least` to `asked`; `fits` must grow no easier as the value grows
+/// Bisect on the grid; `fits` must not get easier as the value grows
 pub fn largest(least: i64, asked: i64, mut fits: impl FnMut(i64) -> bool) -> Option<i64> {
     if !fits(least) {
         return None;
@@ -50,7 +50,7 @@ impl Point {
     }
 }
 
-/// Axis-aligned, with x0 < x1 and y0 < y1
+/// Corners ordered, never empty
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Rect {
     pub x0: i64,
@@ -140,7 +140,7 @@ impl Rect {
     }
 }
 
-/// Mirror about x first, then quarter turns counter-clockwise, then offset, as in a GDS STRANS
+/// Mirror, rotate, offset, as STRANS
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Transform {
     pub mirror_x: bool,

@@ -25,8 +25,7 @@ use eisen_loom::tiler::study::{self, GRADIENTS};
 use eisen_loom::passive::{Corner, Spread};
 use eisen_loom::{sizing, tech, views};
 
-// Takes numbers as text, so that each refusal names its argument and range, and lets a tile or
-// ratio start with a minus, which clap would otherwise take for a flag.
+// Take numbers as text, so a refusal names its range and a leading minus is no flag
 
 #[derive(Parser)]
 #[command(name = "eisen-loom", version, about = "Layout compiler for the SKY130 open kit")]
@@ -455,7 +454,7 @@ fn parse_ring(text: Option<&str>) -> Result<Option<RingKind>> {
     text.map(|kind| RingKind::parse(kind).ok_or_else(|| arg("--ring", format!("unknown ring '{}'; allowed: {}", kind, RingKind::NAMES)))).transpose()
 }
 
-// Keep names within a GDSII structure name, 32 characters
+// GDSII structure name limit
 const MAX_NAME_CHARS: usize = 32;
 
 fn check_name(name: &str) -> Result<()> {
@@ -482,18 +481,17 @@ fn ring_flag(ring: Option<RingKind>) -> String {
 
 // Area bound
 
-// Refuse a cell whose bounding box passes this area: DRC time grows faster than the area, and the
-// largest cell of each command at it passed signoff's DRC and LVS in minutes.
+// Refuse larger cells: DRC time grows faster than area, and this size signs off in minutes
 const MAX_AREA_UM2: f64 = 20_000.0;
 
-/// Cell within MAX_AREA_UM2, or a refusal that names the largest L `draw` keeps within it
+/// Area check, naming largest L
 fn within_area(cell: &Cell, l_nm: i64, least_nm: i64, with: &str, fewer: &str, draw: impl Fn(i64) -> Result<Cell>) -> Result<()> {
     let area = cell.area_um2();
     if area <= MAX_AREA_UM2 {
         return Ok(());
     }
 
-    // Refusals other than the area's only come at short L, so they count as fitting
+    // Count other refusals as fitting: they only come at short L
     let fits = |l_nm: i64| draw(l_nm).map(|cell| cell.area_um2() <= MAX_AREA_UM2).unwrap_or(true);
     let most = geom::largest(least_nm, l_nm, fits).filter(|most| draw(*most).is_ok());
     let allowed = match most {
@@ -582,7 +580,7 @@ fn prim_pair(kit: KitArgs, units: String, rows: RowArgs, w: String, l: String, n
     write(&cell, out, &[format!("placement = {}", placement.text()), format!("centroid_offset_units = {} {}", dx, dy)])
 }
 
-/// Kit name, then the one device that a passive primitive draws
+/// Kit and passive device
 fn check_passive(kit: &str, dev: &str, device: &str) -> Result<()> {
     if !tech::KITS.contains(&kit) {
         return Err(arg("--kit", format!("unknown kit '{}'; allowed: {}", kit, tech::KITS.join(", "))));
@@ -628,7 +626,7 @@ fn prim_string(kit: String, dev: String, asked: StringArgs, name: Option<String>
     ])
 }
 
-/// Farads from a value with f or p
+/// Farads from f or p
 fn capacitance(text: &str) -> Result<f64> {
     let wrong = || arg("--c", format!("'{}' is not a capacitance from 50f to 20p, written with f or p (500f, 2p)", text));
     let body = text.strip_suffix('F').unwrap_or(text);

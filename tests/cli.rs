@@ -9,7 +9,7 @@ fn bin() -> Command {
     command
 }
 
-/// A path of its own for every call, since the tests run in parallel threads of one process
+/// Unique path per call
 fn scratch(tag: &str) -> PathBuf {
     static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
     let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
@@ -37,7 +37,7 @@ fn run(args: &[&str]) -> (i32, Vec<String>) {
     (output.status.code().unwrap_or(-1), errors)
 }
 
-/// The one-line refusal of `args`, with nothing written
+/// One-line refusal, nothing written
 fn refusal(args: &[&str]) -> String {
     let out = scratch("refused");
     let mut all: Vec<&str> = args.to_vec();
@@ -57,7 +57,7 @@ fn refused(args: &[&str], argument: &str) {
     assert!(message.contains(argument), "{:?}: '{}' does not name {}", args, message, argument);
 }
 
-/// Exit 0 with `--out` in a scratch folder, which is then removed
+/// Exit 0 in scratch folder
 fn drawn(args: &[&str]) {
     let out = scratch("drawn");
     let (code, errors) = run(&[args, &["--out", out.to_str().unwrap()]].concat());
@@ -134,8 +134,7 @@ fn sizes_at_the_limits_are_drawn() {
     ] {
         drawn(&[&["prim", "mos"][..], &args[..], &["--ring", "p", "--name", "edge"][..]].concat());
     }
-    // One tap's contacts reach 14.5 um, 14.05 um of the strip: 2 x 0.29 + 13 x 0.8 + 12 x 0.28 = 14.34 um
-    // refused, 12 fingers 13.26 um drawn, and one finger of 13.47 um drawn, 13.475 um refused
+    // One tap reaches 14.5 um, 14.05 of strip: 2 x 0.29 + 13 x 0.8 + 12 x 0.28 = 14.34 um refused, 12 fingers 13.26 and one of 13.47 drawn
     refused(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "13"], "needs a ring");
     drawn(&["prim", "mos", "--w", "0.42", "--l", "0.8", "--nf", "12", "--name", "lu"]);
     drawn(&["prim", "mos", "--w", "0.42", "--l", "13.47", "--nf", "1", "--name", "lu"]);
@@ -146,7 +145,7 @@ fn sizes_at_the_limits_are_drawn() {
 
 #[test]
 fn widths_inside_a_ring_stop_at_the_latch_up_reach() {
-    // Largest W drawn, 0.005 um more refused with the argument, the rule and the largest W
+    // Largest W drawn, next refused
     let cases: [(&[&str], &str, &str, &str); 3] = [
         (&["prim", "mos", "--l", "1", "--nf", "40", "--ring", "p"], "27.57", "27.575", "LU.2"),
         (&["prim", "pair", "--dev", "pfet_01v8", "--ring", "n"], "26.33", "26.335", "LU.3"),
@@ -161,7 +160,7 @@ fn widths_inside_a_ring_stop_at_the_latch_up_reach() {
         refused(&past_args, &format!("at most {} um", most));
     }
 
-    // Wide fingers that failed LU.2 or LU.3
+    // Fingers past LU.2 or LU.3
     for args in [
         &["prim", "mirror", "--ratio", "1:4", "--ring", "p", "--w", "28"][..],
         &["prim", "pair", "--dev", "pfet_01v8", "--ring", "n", "--w", "40"][..],
@@ -173,11 +172,11 @@ fn widths_inside_a_ring_stop_at_the_latch_up_reach() {
         refused(args, "LU.");
     }
 
-    // A short strip reaches the ring across its length at any W
+    // Short strip, any W
     drawn(&["prim", "mos", "--w", "100", "--l", "1", "--nf", "4", "--ring", "p"]);
 }
 
-/// L 0.005 um past the grid value `most`
+/// 5 nm past `most`
 fn past(most: &str) -> String {
     let nm = (most.parse::<f64>().unwrap() * 1000.0).round() as i64 + 5;
     format!("{}", nm as f64 / 1000.0)
@@ -185,7 +184,7 @@ fn past(most: &str) -> String {
 
 #[test]
 fn cells_stop_at_the_area_bound() {
-    // Largest L drawn, 0.005 um more refused with the bound and the largest L
+    // Largest L drawn, next refused
     let cases: [(&[&str], &str, &str); 4] = [
         (&["prim", "mos", "--w", "10", "--nf", "100", "--ring", "p"], "16.22", "with these fingers"),
         (&["prim", "pair", "--units", "64", "--pattern", "abba", "--ring", "p", "--w", "4"], "10.21", "with these units"),
@@ -201,7 +200,7 @@ fn cells_stop_at_the_area_bound() {
         assert!(message.ends_with(&format!("at most {} um {}", most, with)), "{}", message);
     }
 
-    // A string of one unit a row at its least L: 728 units under the taps drawn, 729 refused
+    // One unit a row
     println!("prim string --cols 1 --l 0.51 at --base 728 and 729");
     let one_a_row = ["prim", "string", "--taps", "64", "--w", "0.69", "--l", "0.51", "--cols", "1", "--base"];
     drawn(&[&one_a_row[..], &["728"][..]].concat());
@@ -209,7 +208,7 @@ fn cells_stop_at_the_area_bound() {
     assert!(message.contains("draws 20000.243 um2, past the area bound of 20000 um2"), "{}", message);
     assert!(message.ends_with("no L from 0.51 um is, so take fewer units or more of them a row"), "{}", message);
 
-    // Cells whose DRC ran past 20 minutes
+    // DRC runs past 20 minutes
     for (args, argument, named) in [
         (&["prim", "mos", "--w", "100", "--l", "100", "--nf", "100", "--ring", "p"][..], "--w", "LU.2"),
         (&["prim", "mos", "--w", "10", "--l", "100", "--nf", "100", "--ring", "p"][..], "--l", "at most 16.22 um"),
@@ -223,7 +222,7 @@ fn cells_stop_at_the_area_bound() {
 
 #[test]
 fn the_area_bound_holds_in_both_orders() {
-    // Each order of a ratio or a tile names its own largest L, which is drawn, and 0.005 um more is not
+    // Own largest L per order
     for ratio in ["64:16", "16:64", "63:2", "2:63"] {
         let args = ["prim", "mirror", "--ratio", ratio, "--pattern", "abba", "--ring", "p", "--w", "3"];
         let message = refusal(&[&args[..], &["--l", "100"][..]].concat());
@@ -235,7 +234,7 @@ fn the_area_bound_holds_in_both_orders() {
         assert!(message.ends_with(&format!("at most {} um with this ratio", most)), "{}", message);
     }
 
-    // The largest tile and array, bounded by their counts, are drawn in either order
+    // Largest tile and array
     println!("prim isrc --tile 18x18 and array unary 16 x 16 at the largest unit");
     drawn(&["prim", "isrc", "--tile", "18x18", "--sigma-pct", "0.47", "--l2", "5.26"]);
     drawn(&["array", "unary", "--rows", "16", "--cols", "16", "--sigma-pct", "0.47"]);
@@ -505,7 +504,7 @@ fn an_unwritable_out_is_named_and_nothing_is_printed() {
         &["array", "unary", "--rows", "4", "--cols", "4"],
         &["prim", "isrc"],
     ];
-    // /proc takes no new file, even for root
+    // /proc refuses even root
     for out in [file.to_str().unwrap(), blocked.to_str().unwrap(), "/proc"] {
         for command in commands {
             let args = [command, &["--out", out]].concat();
@@ -542,7 +541,7 @@ fn an_odd_pair_names_the_patterns_that_work() {
     let (_, errors) = run(&["prim", "pair", "--units", "51", "--pattern", "row"]);
     assert!(errors[0].contains("abab") && errors[0].contains("even count"), "{}", errors[0]);
     assert!(!errors[0].contains("make one count even"), "{}", errors[0]);
-    // A mirror of two odd counts can make one even
+    // Mirror with odd counts
     let (_, errors) = run(&["prim", "mirror", "--ratio", "3:5", "--pattern", "cc"]);
     assert!(errors[0].contains("make one count even") || errors[0].contains("patterns that centre it"), "{}", errors[0]);
 }

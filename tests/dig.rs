@@ -10,14 +10,13 @@ use eisen_loom::prim::logic::{self, build_row, compose, inv, nand2, nor2, Diff, 
 use eisen_loom::geom::Rect;
 use eisen_loom::tech;
 
-/// Levels of every net that static CMOS settles to, by conduction paths from the rails
-/// Nets that no path decides, or that both rails reach, stay out of the map.
+/// Static levels from rail paths
 fn settle(cell: &Cell, inputs: &BTreeMap<String, bool>) -> BTreeMap<String, bool> {
     let mut levels = inputs.clone();
     levels.insert(VDD.into(), true);
     levels.insert(VSS.into(), false);
 
-    // Channels by net: kind, gate and the net at the other end
+    // Channels by net
     let mut channels: BTreeMap<String, Vec<(bool, String, String)>> = BTreeMap::new();
     for device in &cell.netlist.devices {
         if let Device::Mos { model, drain, gate, source, .. } = device {
@@ -122,7 +121,7 @@ fn slice_inputs_form_the_thermometer() {
 
 #[test]
 fn expected_patterns_against_the_interface_table() {
-    // sw0 first: four binary bits, then t1 to t15
+    // Four bits, then t1-t15
     let cases: [(u8, &str); 10] = [
         (0x00, "0000 000000000000000"),
         (0x01, "1000 000000000000000"),
@@ -196,8 +195,7 @@ fn dig_ports_pins_and_devices() {
     println!("{} devices, {} ports", cell.netlist.devices.len(), ports.len());
 }
 
-// Unit switch 0.90 fF, logic gate 3.72 fF: 15 units missing are 13.5 fF, 3.63 gates, so 4; 14 units
-// 3.39, so 3; 12 units 2.90, so 3; 8 units 1.94, so 2; 16 units none.
+// Unit 0.90 fF, gate 3.72 fF: 15 units missing 13.5 fF, 3.63 gates, so 4; 14 units 3.39, so 3; 12 units 2.90, so 3; 8 units 1.94, so 2; 16 none
 #[test]
 fn load_columns_by_hand() {
     assert_eq!(load_columns(1), 4);
@@ -248,14 +246,14 @@ fn rows_refuse_what_they_cannot_draw() {
     let error = build_row("bad", &spec(&[bad]), &[], &["a", "y"], "test").unwrap_err().to_string();
     assert!(error.contains("vdd on the n strip"), "{}", error);
 
-    // a segment ending on an uncontacted column
+    // Segment ending uncontacted
     let mut open = nand2("G1", "a", "b", "y");
     open.columns.pop();
     open.gates.pop();
     let error = build_row("open", &spec(&[open]), &[], &["a", "y"], "test").unwrap_err().to_string();
     assert!(error.contains("contacted"), "{}", error);
 
-    // one gate less than needed leaves a column over
+    // One gate short
     let mut uneven = inv("I1", "a", "y", 2);
     uneven.gates.pop();
     let error = build_row("uneven", &RowSpec { segments: vec![uneven], ..spec(&[]) }, &[], &[], "test").unwrap_err().to_string();
@@ -265,7 +263,7 @@ fn rows_refuse_what_they_cannot_draw() {
 
 #[test]
 fn rails_reach_their_columns_in_li_alone() {
-    // An inverter into a NOR2: vss and vdd columns get no mcon, stub, via1 or met2 track
+    // Inverter into NOR2
     let fragments = [inv("I1", "a", "x", 1), nor2("G1", "x", "b", "y")];
     let row = build_row("inv_nor", &spec(&fragments), &[], &["a", "b", "y", VDD, VSS], "test").unwrap();
     let mut nets: Vec<&str> = row.stubs.iter().map(|stub| stub.net.as_str()).collect();
@@ -281,14 +279,14 @@ fn rails_reach_their_columns_in_li_alone() {
     for cut in mcons.iter().chain(&vias).filter(between_rails) {
         assert!(signal_stubs.iter().any(|stub| stub.rect.contains(cut)), "a cut at {:?} lies on no signal stub", cut);
     }
-    // One track for each net of two stubs or more: x and y
+    // Tracks for x and y
     let routed = nets.iter().filter(|net| row.stubs.iter().filter(|stub| stub.net == **net).count() >= 2).count();
     assert_eq!((routed, shapes(tech::MET2).len()), (2, 2));
 }
 
 #[test]
 fn pads_of_neighbours_across_a_series_node() {
-    // Series gates 0.45 um apart: pads in turn low and high clear poly.2; two pads at one height do not
+    // Gates 0.45 um apart: staggered pads clear poly.2, level ones do not
     let mut good = nand2("G1", "a", "b", "y");
     good.columns[1] = logic::Column { n: Diff::Shared("s".into()), p: Diff::Shared("s2".into()) };
     assert!(build_row("ok", &spec(&[good]), &[], &[], "test").is_ok());
@@ -305,7 +303,7 @@ fn pads_of_neighbours_across_a_series_node() {
 
 #[test]
 fn a_row_too_dense_to_route_fails() {
-    // Ten nets that all cross the middle of the row need more than its nine levels
+    // Ten nets over nine levels
     let mut fragments = Vec::new();
     for index in 0..5 {
         fragments.push(inv(&format!("A{}", index), &format!("n{}", index), &format!("o{}", index), 1));

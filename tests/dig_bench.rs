@@ -15,7 +15,7 @@ struct Ramp {
     length_ps: i64,
 }
 
-/// Ramps of one output after a clock edge
+/// Rise and fall ramps
 #[derive(Clone, Copy)]
 struct Drive {
     rise: Ramp,
@@ -24,14 +24,14 @@ struct Drive {
 
 const EVEN: Drive = Drive { rise: Ramp { delay_ps: 200, length_ps: 100 }, fall: Ramp { delay_ps: 200, length_ps: 100 } };
 
-/// Output names in the order of the deck's wrdata line, without v()
+/// Outputs in wrdata order
 fn output_names() -> Vec<String> {
     let sw = (0..SEGMENTS).rev().map(|index| format!("sw{}", index));
     let swb = (0..SEGMENTS).rev().map(|index| format!("swb{}", index));
     sw.chain(swb).collect()
 }
 
-/// Level of output `name` at each code, from switch_pattern
+/// Ideal level per code
 fn ideal_levels(name: &str) -> Vec<bool> {
     let (complement, index) = match name.strip_prefix("swb") {
         Some(index) => (true, index),
@@ -41,7 +41,7 @@ fn ideal_levels(name: &str) -> Vec<bool> {
     DIG_CODES.iter().map(|code| switch_pattern(*code)[index] != complement).collect()
 }
 
-/// Ramps of one wave: start, length, from and to volts
+/// Start, length, from, to
 struct Wave {
     initial: f64,
     steps: Vec<(i64, i64, f64, f64)>,
@@ -87,7 +87,7 @@ fn clock_wave(end_ps: i64) -> Wave {
     Wave { initial: 0.0, steps }
 }
 
-/// A number as wrdata writes it: a space or a minus, then eight decimals and a two-digit exponent
+/// Number in wrdata format
 fn wrdata_number(value: f64) -> String {
     let text = format!("{:.8e}", value.abs());
     let (mantissa, exponent) = text.split_once('e').unwrap();
@@ -96,7 +96,7 @@ fn wrdata_number(value: f64) -> String {
     format!("{}{}e{}{:02}", sign, mantissa, if exponent < 0 { '-' } else { '+' }, exponent.abs())
 }
 
-/// wrdata text of named waves up to `end_ps`, with a point at every corner of every ramp
+/// Points at every ramp corner
 fn wrdata(waves: &[(String, Wave)], end_ps: i64) -> String {
     let mut times = BTreeSet::from([0, end_ps]);
     for (_, wave) in waves {
@@ -116,7 +116,7 @@ fn wrdata(waves: &[(String, Wave)], end_ps: i64) -> String {
     text
 }
 
-/// File of ideal outputs, with levels and drive chosen per output
+/// Levels and drive per output
 fn synthetic(levels: impl Fn(&str) -> Vec<bool>, drive: impl Fn(&str) -> Drive, end_ps: i64) -> String {
     let mut waves = vec![("v(clk)".to_string(), clock_wave(end_ps))];
     for name in output_names() {
@@ -145,7 +145,7 @@ fn scratch(tag: &str) -> PathBuf {
     path
 }
 
-// Stimulus
+// Stimulus deck
 
 #[test]
 fn stimulus_text() {
@@ -162,7 +162,6 @@ fn stimulus_text() {
     assert!(lines[4..].iter().all(|line| line.starts_with("VD") || line.starts_with("+ ")), "a line that is neither a source nor a continuation");
 }
 
-/// Runs the stimulus and 38 ideal outputs through RC loads in ngspice, then reads its real file
 #[test]
 fn ngspice_run_of_the_stimulus_and_ideal_outputs() {
     println!("ngspice: stimulus and 38 ideal outputs through 1 kohm and 20 fF");
@@ -221,14 +220,14 @@ fn ideal_outputs_have_no_code_errors() {
     assert_eq!(figures.code_errors, 0);
     assert!((figures.cross_min_v.unwrap() - VDD / 2.0).abs() < 1e-6, "{}", figures.cross_min_v.unwrap());
     assert!(figures.skew_max_ps.unwrap().abs() < 1e-3, "{}", figures.skew_max_ps.unwrap());
-    // Ramp mid-points 250 ps after the edge, the clock's 50 ps after it
+    // Output 250, clock 50 ps
     assert!((figures.delay_max_ns.unwrap() - 0.2).abs() < 1e-6, "{}", figures.delay_max_ns.unwrap());
     assert_eq!(figures.lines().len(), 5 + SEGMENTS);
 }
 
 #[test]
 fn one_wrong_output_in_one_code() {
-    // sw18 (t15) is low and swb18 high in every code but 0xFE (index 15), so a flip elsewhere asks for no crossing
+    // sw18 moves only at 0xFE
     for output in ["sw18", "swb18"] {
         for (codes, expected) in [(vec![5], 1), (vec![0], 1), (vec![17], 1), (vec![0, 17], 2)] {
             println!("{} flipped in codes {:?}", output, codes);
@@ -247,7 +246,7 @@ fn one_wrong_output_in_one_code() {
     }
 }
 
-/// The ideal file with one output replaced
+/// One output replaced
 fn with_wave(output: &str, wave: Wave) -> String {
     let mut waves = vec![("v(clk)".to_string(), clock_wave(STOP_PS))];
     let mut replacement = Some(wave);
@@ -260,7 +259,7 @@ fn with_wave(output: &str, wave: Wave) -> String {
 
 #[test]
 fn an_output_at_half_vdd_is_wrong() {
-    // Hold sw18 or swb18 flat at `level` around the sample of code 5, then return it before edge 15
+    // Hold level at code 5
     let away = |from: f64, level: f64| Wave {
         initial: from,
         steps: vec![(edge_ps(5) + 19_000, 100, from, level), (edge_ps(6) + 200, 100, level, from)],
@@ -281,9 +280,7 @@ fn an_output_at_half_vdd_is_wrong() {
     }
 }
 
-// Hand calculation: sw rises 0 to vdd in 100 ps from t1 and swb falls vdd to 0 in 300 ps from
-// t2 = t1 + 50 ps. With x = t - t1, x / 100 = 1 - (x - 50) / 300 gives 3x = 350 - x, so x = 87.5 ps,
-// within both ramps, and the two meet at 0.875 vdd = 1.575 V.
+// Rise 100 ps at t1, fall 300 ps at t1 + 50: x / 100 = 1 - (x - 50) / 300, x = 87.5 ps, 0.875 vdd = 1.575 V
 #[test]
 fn crossing_of_a_fast_rise_and_a_slow_fall() {
     println!("crossing by hand: 1.575 V");
@@ -296,16 +293,13 @@ fn crossing_of_a_fast_rise_and_a_slow_fall() {
         assert!((volts - 1.575).abs() < 1e-3, "sw{}: {}", pair, volts);
     }
 
-    // Every pair meets at 287.5 ps, so the pairs' skew is 0; rising outputs pass vdd/2 at 250 ps
-    // and falling ones at 250 + 150 = 400 ps, so the outputs' skew is 150 ps
+    // Pairs all meet at 287.5 ps; rises pass vdd/2 at 250 ps, falls at 250 + 150 = 400 ps
     println!("skew 0 ps between pairs, 150 ps between outputs");
     assert!(figures.skew_max_ps.unwrap().abs() < 0.01, "{}", figures.skew_max_ps.unwrap());
     assert!((figures.output_skew_max_ps.unwrap() - 150.0).abs() < 0.01, "{}", figures.output_skew_max_ps.unwrap());
 }
 
-// All pairs cross 250 ps after the edge, except two: the late pair (delay 230 ps) crosses at
-// 280 ps and the early one (delay 170 ps) at 220 ps. Both change at edge 1, so the skew is 60 ps.
-// The latest output crosses vdd/2 280 ps after the edge and 230 ps after the clock, at 50 ps.
+// Pairs at 250 ps, late 280, early 220, both at edge 1: skew 60 ps; delay 280 - 50 = 230 ps
 #[test]
 fn skew_and_delay_of_two_outputs_in_both_orders() {
     let late = Drive { rise: Ramp { delay_ps: 230, length_ps: 100 }, fall: Ramp { delay_ps: 230, length_ps: 100 } };
@@ -325,9 +319,7 @@ fn skew_and_delay_of_two_outputs_in_both_orders() {
     }
 }
 
-// With every ramp 100 ps long and the fall 50 ps after the rise, x / 100 = 1 - (x - 50) / 100 gives
-// x = 75 ps and 0.75 vdd = 1.35 V. A fall 20 ps after the rise gives x = 60 ps and 1.08 V, one 30 ps
-// after it x = 65 ps and 1.17 V.
+// Fall d = 50, 20, 30 ps after a 100 ps rise: x = (100 + d) / 2 = 75, 60, 65 ps, so 1.35, 1.08, 1.17 V
 #[test]
 fn least_crossing_of_two_pairs_in_both_orders() {
     let high = Drive { rise: Ramp { delay_ps: 200, length_ps: 100 }, fall: Ramp { delay_ps: 250, length_ps: 100 } };
@@ -353,8 +345,7 @@ fn least_crossing_of_two_pairs_in_both_orders() {
     }
 }
 
-// sw3 and swb3 meet at 1.35 V where sw3 rises (its rise 50 ps before swb3's fall) and at 1.08 V
-// where it falls (its fall 20 ps after swb3's rise), as in the case above
+// sw3 meets swb3 at 1.35 V rising (d = 50 ps), 1.08 V falling (d = 20 ps)
 #[test]
 fn least_crossing_of_one_pair_over_its_edges_in_both_orders() {
     let rise = Ramp { delay_ps: 200, length_ps: 100 };
@@ -386,7 +377,7 @@ fn file_cut_before_the_last_sample() {
     }
 }
 
-/// The ideal file with line `number` (1 is the header) changed by `change`
+/// One line changed, header 1
 fn with_line(number: usize, change: impl Fn(&str) -> String) -> String {
     let text = ideal(|_| EVEN);
     let lines: Vec<String> = text.lines().enumerate().map(|(index, line)| if index + 1 == number { change(line) } else { line.to_string() }).collect();
@@ -483,8 +474,7 @@ fn a_pair_that_never_switches() {
 
 #[test]
 fn a_pair_that_switches_before_its_edge() {
-    // Right at every sample, but sw3 and swb3 move 0.15 ns before the edge that loads the code, so
-    // no crossing falls in the edge's window: undecided, so an error
+    // Codes right, crossings undecided
     println!("pair 3 switching 0.15 ns early");
     let early = Drive { rise: Ramp { delay_ps: -150, length_ps: 100 }, fall: Ramp { delay_ps: -150, length_ps: 100 } };
     let drive = |name: &str| if name == "sw3" || name == "swb3" { early } else { EVEN };
@@ -518,7 +508,7 @@ fn bin() -> Command {
     command
 }
 
-/// Exit code, stdout and stderr lines
+/// Exit code, stdout, stderr
 fn run(command: &mut Command) -> (i32, Vec<String>, Vec<String>) {
     let output = command.output().unwrap();
     let lines = |bytes: &[u8]| String::from_utf8_lossy(bytes).lines().map(|line| line.to_string()).collect();

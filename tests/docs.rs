@@ -10,7 +10,7 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// README.md and every guide in doc/
+/// README and doc guides
 fn guides() -> Vec<PathBuf> {
     let mut files = vec![root().join("README.md")];
     let mut docs: Vec<PathBuf> = std::fs::read_dir(root().join("doc")).unwrap().map(|entry| entry.unwrap().path()).filter(|path| matches!(path.extension().and_then(|e| e.to_str()), Some("md") | Some("rst"))).collect();
@@ -19,7 +19,7 @@ fn guides() -> Vec<PathBuf> {
     files
 }
 
-/// Inline code spans and code-block lines of a guide; a span may wrap within its paragraph
+/// Code spans and block lines
 fn code(text: &str) -> Vec<String> {
     let mut found = Vec::new();
     let mut fenced = false;
@@ -42,13 +42,13 @@ fn code(text: &str) -> Vec<String> {
     found
 }
 
-/// ``span`` in reStructuredText, `span` in Markdown
+/// Spans of rst or Markdown
 fn spans(paragraph: &str) -> Vec<String> {
     let marks = if paragraph.contains("``") { "``" } else { "`" };
     paragraph.split(marks).skip(1).step_by(2).map(|span| span.trim().to_string()).collect()
 }
 
-/// Command lines that start with the compiler, bare or by its path
+/// Compiler command lines
 fn command_lines(text: &str) -> Vec<String> {
     code(text).into_iter().filter(|line| line.starts_with("eisen-loom ") || line.starts_with(BINARY)).collect()
 }
@@ -61,7 +61,7 @@ fn spans_and_blocks_are_found() {
     assert_eq!(command_lines(text), ["target/release/eisen-loom sizing unit", "target/release/eisen-loom prim isrc"]);
 }
 
-/// A scratch working folder with the fixtures and a whole signoff report that the lines read
+/// Folder with fixtures and report
 fn scratch(tag: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("eisen-docs-{}-{}", tag, std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
@@ -104,7 +104,7 @@ fn every_compiler_line_of_the_guides_runs() {
     assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
-// Compiler lines that make runs, by the folder each writes
+// Make's compiler lines by folder
 fn make_owned_folders() -> BTreeMap<String, String> {
     let output = Command::new("make").args(["-Bn", "all", "cases"]).current_dir(root()).output().expect("make runs");
     let mut owned = BTreeMap::new();
@@ -117,7 +117,7 @@ fn make_owned_folders() -> BTreeMap<String, String> {
     owned
 }
 
-// Files a compiler line wrote, from its "wrote PATH" lines
+// Files a line wrote
 fn run_line(line: &str, folder: &Path) -> Result<Vec<PathBuf>, String> {
     let words: Vec<&str> = line.split_whitespace().collect();
     let output = Command::new(env!("CARGO_BIN_EXE_eisen-loom")).args(&words[1..]).current_dir(folder).output().unwrap();
@@ -166,7 +166,7 @@ fn no_guide_line_changes_a_folder_that_make_owns() {
     assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
-/// Targets of the Makefile, from make's own database
+/// Makefile targets from make
 fn make_targets() -> BTreeSet<String> {
     let output = Command::new("make").args(["-pRrq", "-f", "Makefile", ":"]).current_dir(root()).output().expect("make runs");
     let text = String::from_utf8_lossy(&output.stdout);
@@ -202,7 +202,7 @@ fn every_make_line_of_the_guides_names_a_target() {
     assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
-/// Corners and benches a signoff configuration declares, its includes too
+/// Corners and benches, includes too
 fn declared(config: &Path) -> BTreeSet<String> {
     let text = std::fs::read_to_string(config).unwrap_or_else(|e| panic!("{}: {}", config.display(), e));
     let mut names = BTreeSet::new();

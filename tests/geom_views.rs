@@ -8,7 +8,7 @@ use eisen_loom::prim::contact::cut_array;
 use eisen_loom::prim::mos::mos_cell;
 use eisen_loom::tech::{self, rule, Device};
 
-/// Fixed size for a stable netlist
+/// Fixed size, stable netlist
 fn fixed_isrc() -> Cell {
     isrc_cas(Device::Nfet01v8, IsrcSize { w_nm: 5000, l1_nm: 4000, l2_nm: 1000 }).unwrap()
 }
@@ -35,7 +35,7 @@ fn rect_refuses_off_grid_and_empty() {
     let rect = Rect::new(10, 20, 0, 0).unwrap();
     assert_eq!((rect.x0, rect.y0, rect.x1, rect.y1), (0, 0, 10, 20));
     assert_eq!(Rect::new(0, 0, 5, 15).unwrap().label_point(), Point::new(0, 5));
-    // 30 and 40 apart give 50 squared in either order, touching gives 0
+    // 30-40-50 triangle, either order
     let (a, b) = (Rect::new(0, 0, 10, 10).unwrap(), Rect::new(40, 50, 60, 60).unwrap());
     assert_eq!((a.distance_squared(&b), b.distance_squared(&a)), (2500, 2500));
     assert_eq!(a.distance_squared(&Rect::new(10, 0, 20, 10).unwrap()), 0);
@@ -217,8 +217,7 @@ fn isrc_geometry_keeps_its_rules() {
     assert!(vbn.y0 > diff.y1 && vcn.y1 < diff.y0);
 }
 
-/// W 5 um: licons in y 0.06 to 4.94 at 0.34 pitch give 14, centred from 0.205, li 0.125 to 4.875;
-/// mcons in 0.185 to 4.815 at 0.36 pitch give 13, centred from 0.255 to 4.745; met1 0.06 past them.
+/// W 5 um: 14 licons at 0.34 pitch in y 0.06 to 4.94 from 0.205, li 0.125 to 4.875; 13 mcons at 0.36 pitch in 0.185 to 4.815, 0.255 to 4.745; met1 0.06 past
 #[test]
 fn contact_columns_hold_every_mcon_that_fits() {
     let cell = fixed_isrc();
@@ -241,7 +240,7 @@ fn contact_columns_hold_every_mcon_that_fits() {
 
 #[test]
 fn cut_arrays_stay_inside_their_span_at_every_room() {
-    // Rooms from 10 nm short of one cut to 10 nm past four pitches, on the grid, at four offsets
+    // Every room, four offsets
     let kinds = [
         (rule::LICON, rule::LICON_PITCH),
         (rule::MCON, rule::MCON_PITCH),
@@ -273,12 +272,12 @@ fn cut_arrays_stay_inside_their_span_at_every_room() {
         }
     }
     println!("{} spans", spans);
-    // 5 nm short of a second cut
+    // Just short of two cuts
     assert_eq!(cut_array(0, 505, 170, 340), Some(vec![165]));
     assert_eq!(cut_array(0, 510, 170, 340), Some(vec![0, 340]));
 }
 
-/// Largest piece of each touching group, a lower bound of its area
+/// Area lower bound per group
 fn largest_piece_of_each_group(rects: &[Rect]) -> Vec<i128> {
     let mut group: Vec<usize> = (0..rects.len()).collect();
     fn root(group: &mut Vec<usize>, index: usize) -> usize {

@@ -77,7 +77,7 @@ fn unequal_counts_in_both_orders_centre_alike() {
 
 #[test]
 fn a_unit_one_place_off_is_not_centred() {
-    // ABBA centres; BABA, an A one place off, does not in x; rows unequal in y do not
+    // ABBA centred, BABA not, nor unequal rows
     let centred = Placement { rows: vec![vec![Slot::A, Slot::B, Slot::B, Slot::A]] };
     assert!(centred.centred());
     let moved = Placement { rows: vec![vec![Slot::B, Slot::A, Slot::B, Slot::A]] };
@@ -134,7 +134,7 @@ fn dummies_are_shorted_to_the_source() {
     match cell.netlist.devices.iter().find(|device| device.name() == "MD") {
         Some(NetDevice::Mos { drain, gate, source, bulk, nf, .. }) => {
             assert_eq!((drain.as_str(), gate.as_str(), source.as_str(), bulk.as_str()), ("s", "s", "s", "b"));
-            // Two rows, two ends, two fingers
+            // Two rows, ends and fingers
             assert_eq!(*nf, 8);
         }
         other => panic!("{:?}", other),
@@ -168,7 +168,7 @@ fn ring_kind_follows_the_bulk() {
 
 #[test]
 fn a_long_row_without_a_ring_is_refused() {
-    // 2 x 2 units of two 10 um fingers and a dummy at each end is about 103 um of diffusion
+    // 2 x 2 units of two 10 um fingers plus end dummies: about 103 um of diffusion
     let long = Mirror { ring: None, l_nm: 10_000, ..mirror_spec(Pattern::Abba, (2, 2)) };
     let error = mirror::mirror("m", &long, "test").unwrap_err().to_string();
     assert!(error.contains("needs a ring") && error.contains("LU.2"), "{}", error);
@@ -227,7 +227,7 @@ fn an_n_ring_refuses_n_diffusion() {
 
 #[test]
 fn clm_error_against_a_schematic_run() {
-    // run.log of signoff sim signoff/prims.toml mirror_dc --corner tt --schematic
+    // Schematic mirror_dc run, tt
     let text = include_str!("fixtures/mirror_dc_tt_schematic.txt");
     let names = ["ratio_err_pct", "iout_ua", "vin_v", "vout_v", "rout_mohm"];
     let values = eisen_loom::ngspice::parse_values(text, &names).unwrap();
@@ -236,13 +236,13 @@ fn clm_error_against_a_schematic_run() {
     println!("hand {:.4} %, bench {:.4} %", hand, bench);
     assert!((hand / bench - 1.0).abs() < 0.05, "hand {} against bench {}", hand, bench);
 
-    // Out above in raises the output current
+    // Vout above vin: more current
     assert!(mirror::clm_error_pct(0.8, 0.9, 1e6, 1e-5).unwrap() > 0.0);
     assert!(mirror::clm_error_pct(0.9, 0.8, 1e6, 1e-5).unwrap() < 0.0);
     assert!(mirror::clm_error_pct(0.8, 0.9, 0.0, 1e-5).is_err());
     assert!(mirror::clm_error_pct(0.8, f64::NAN, 1e6, 1e-5).is_err());
 
-    // a drop that takes the whole current, and one just short of it
+    // Whole-current drop and just short
     assert!(mirror::clm_error_pct(0.8, 10.8, 1e6, 1e-5).is_err());
     assert!(mirror::clm_error_pct(0.8, 10.79, 1e6, 1e-5).unwrap() > 1e4);
 }
@@ -258,13 +258,13 @@ fn the_ring_reach_is_the_farthest_diffusion_from_the_nearest_bar() {
     let half_height = (inner.y1 - inner.y0) / 2;
     assert_eq!(ring::farthest(&cell, &drawn), half_height + inset);
 
-    // Tall box: the sides are nearer
+    // Tall box, sides nearer
     let mut tall = Cell::new("t", &[], "test");
     tall.add(tech::DIFF, Rect::new(0, 0, 20_000, 40_000).unwrap());
     let drawn = ring::wrap(&mut tall, RingKind::P).unwrap();
     assert_eq!(ring::farthest(&tall, &drawn), (drawn.inner.x1 - drawn.inner.x0) / 2 + inset);
 
-    // Two boxes: the farther one counts, in either order
+    // Farther of two boxes
     for order in [[(0, 2_000), (0, 30_000)], [(0, 30_000), (0, 2_000)]] {
         let mut two = Cell::new("two", &[], "test");
         for (y0, y1) in order {

@@ -26,7 +26,7 @@ fn scratch(tag: &str) -> PathBuf {
     path
 }
 
-/// Printed `name = value` lines of a fixture
+/// Fixture figure by name
 fn figure(text: &str, name: &str) -> f64 {
     let line = text.lines().find(|line| line.starts_with(&format!("{} = ", name))).unwrap_or_else(|| panic!("{} is not in the fixture", name));
     line.split_once(" = ").unwrap().1.trim().parse().unwrap()
@@ -36,16 +36,11 @@ fn brief_string() -> StringSpec {
     StringSpec::new(Unit::new(350, 1000).unwrap(), 32, 0, None).unwrap()
 }
 
-// One unit of W 0.35 and L 1 um by hand, from the kit's model and parameter files:
-// weff = 0.35 - 0.001 - 0.0672 x (0.69 - 0.35) = 0.326152 um
-// tt, 27 C: heads 345.8312 / (0.326152 + 0.1558) = 717.5636 ohm; body 325 x (1 + 0.514e-3 x (-3)
-// + 0.122e-5 x 9) x (1 + 0.247) / 0.326152 = 1240.6930 ohm; unit 1958.2566 ohm
-// ss, res high, 125 C: weff = 0.326152 + 5.5e-9 x 2e6 + 1.1e-8 = 0.337152; heads 345.8312 x 1.125
-// / 0.492952 = 789.2454 ohm; body 370 x (1 + 0.514e-3 x 95 + 0.122e-5 x 9025) x 1.247 / 0.337152
-// = 1450.3838 ohm; unit 2239.6292 ohm
-// ff, res low, -40 C: weff = 0.326152 - 0.011 - 1.1e-8 = 0.315152; heads 345.8312 x 0.875 / 0.470952
-// = 642.5332 ohm; body 277 x (1 - 0.514e-3 x 70 + 0.122e-5 x 4900) x 1.247 / 0.315152 = 1063.1560
-// ohm; unit 1705.6893 ohm
+// Unit W 0.35, L 1 um by hand from the kit's files, dT = T - 30 C: weff = 0.35 - 0.001 - 0.0672 x (0.69 - 0.35) = 0.326152 um,
+// heads 345.8312 x factor / (weff + 0.1558), body sheet x (1 + 0.514e-3 x dT + 0.122e-5 x dT^2) x 1.247 / weff
+// tt, 27 C: sheet 325, factor 1; heads 717.5636, body 1240.6930, unit 1958.2566 ohm
+// ss, res high, 125 C: sheet 370, factor 1.125, weff + 5.5e-9 x 2e6 + 1.1e-8 = 0.337152; heads 789.2454, body 1450.3838, unit 2239.6292 ohm
+// ff, res low, -40 C: sheet 277, factor 0.875, weff - 0.011 - 1.1e-8 = 0.315152; heads 642.5332, body 1063.1560, unit 1705.6893 ohm
 const UNIT_TT_OHM: f64 = 1958.2566;
 const UNIT_SS_HOT_OHM: f64 = 2239.6292;
 const UNIT_FF_COLD_OHM: f64 = 1705.6893;
@@ -63,7 +58,7 @@ fn the_unit_matches_the_hand_calculation_at_three_corners() {
     assert!(close(res_high_po::head_ohm(0.35, &Corner::TYPICAL), 717.5636, 1e-6));
 }
 
-// The benches take a unit's resistance from spice_ohms, the compiler's printed figures from ohms
+// Benches against compiler figures
 #[test]
 fn the_spice_expression_matches_ohms_at_three_corners() {
     let ss_hot = Corner { process: Process::Ss, res: Spread::High, cap: Spread::High, temp_c: 125.0 };
@@ -90,7 +85,7 @@ fn the_spice_expression_matches_ohms_at_three_corners() {
 
 #[test]
 fn tap_voltages_match_the_hand_calculation_at_tt() {
-    // signoff sim of string_dc at tt on the extracted string32, 1 uA from t31 to t0
+    // Extracted string_dc at tt
     let text = include_str!("fixtures/string_dc_tt.txt");
     for (name, taps) in [("v_t1_mv", 1.0), ("v_t16_mv", 16.0), ("v_t31_mv", 31.0)] {
         let expected = taps * UNIT_TT_OHM * 1e-6 * 1e3;
@@ -150,10 +145,8 @@ fn string_values_are_refused_past_each_limit() {
     assert!(Unit::new(1410, 1000).is_err());
 }
 
-// 2 pF by hand: 2 plates, since one of 30 um gives 2e-15 x 30.15^2 = 1.818 pF;
-// side sqrt(2e-12 / 2 / 2e-15) - 0.15 = 22.2107 um, drawn 22.21
-// tt: 2 x 2e-15 x 22.36^2 = 1.99988 pF; cap high: 2 x 2.23e-15 x 22.455^2 = 2.24885 pF;
-// cap low: 2 x 1.78e-15 x 22.265^2 = 1.76480 pF
+// 2 pF: 2 plates as one of 30 um gives 2e-15 x 30.15^2 = 1.818 pF; side sqrt(2e-12 / 2 / 2e-15) - 0.15 = 22.2107 um, drawn 22.21
+// tt 2 x 2e-15 x 22.36^2 = 1.99988 pF, cap high 2 x 2.23e-15 x 22.455^2 = 2.24885 pF, cap low 2 x 1.78e-15 x 22.265^2 = 1.76480 pF
 #[test]
 fn the_mim_matches_the_formula_by_hand() {
     let spec = MimSpec::for_farads(2e-12).unwrap();
@@ -224,9 +217,9 @@ fn the_brief_command_writes_the_committed_case() {
     std::fs::remove_dir_all(&out).unwrap();
 }
 
-// Bench decks on ideal stand-ins: the figures' sense, scale and least or greatest pick
+// Benches on ideal stand-ins
 
-/// Deck `name` with its design include replaced by `design` and `cells` added
+/// Deck with stand-in design
 fn stand_in(deck: &str, design: &str, cells: &str) -> String {
     let text = std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("benches").join(deck)).unwrap();
     let mut out = String::new();
@@ -243,7 +236,7 @@ fn stand_in(deck: &str, design: &str, cells: &str) -> String {
     out
 }
 
-/// A 32-tap string of ideal resistors, unit k of `ohms[k]`, under `base` ohms
+/// String of ideal resistors
 fn ideal_string(name: &str, ohms: &[f64], base: Option<f64>) -> String {
     let mut ports: Vec<String> = (0..=ohms.len()).rev().map(|tap| format!("t{}", tap)).collect();
     let mut text = String::new();
@@ -337,7 +330,7 @@ fn a_bench_without_its_design_values_fails() {
     }
 }
 
-// Met4 rectangles of a LEF, under OBS or under PIN top
+// Met4 rectangles of a section
 fn lef_met4(lef: &str, section: &str) -> Vec<(f64, f64, f64, f64)> {
     let mut found = Vec::new();
     let (mut inside, mut met4) = (false, false);

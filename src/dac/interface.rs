@@ -5,11 +5,11 @@
 pub enum Source {
     /// Binary bit `d[bit]`
     Bit(u8),
-    /// Thermometer output t_k of d[7:4], high when d[7:4] >= k
+    /// High when d[7:4] >= k
     Thermometer(u8),
 }
 
-/// One switch pair: sw`index` steers `weight` units to outp
+/// sw`index` steering `weight` units
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Segment {
     pub index: usize,
@@ -21,11 +21,11 @@ pub struct Segment {
 /// Switch pairs, binary bits first
 pub const SEGMENTS: usize = 19;
 
-/// Unit switch of the core, nfet_01v8, one for each unit current of a segment
+/// Core unit switch, nfet_01v8
 pub const UNIT_SWITCH_W_NM: i64 = 1000;
 pub const UNIT_SWITCH_L_NM: i64 = 150;
 
-/// The index-to-weight table: sw0 to sw3 carry d0 to d3, sw(3+k) carries t_k
+/// Index-to-weight table
 pub fn segment(index: usize) -> Segment {
     assert!(index < SEGMENTS, "sw{} is beyond sw{}", index, SEGMENTS - 1);
     if index < 4 {
@@ -39,12 +39,12 @@ pub fn segments() -> Vec<Segment> {
     (0..SEGMENTS).map(segment).collect()
 }
 
-/// Thermometer output t_k for nibble `msb`
+/// t_k of nibble `msb`
 pub fn thermometer(msb: u8, k: u8) -> bool {
     msb >= k
 }
 
-/// Level of each sw`index` for `code`; swb`index` is its complement
+/// sw levels, swb their complement
 pub fn switch_pattern(code: u8) -> [bool; SEGMENTS] {
     let mut levels = [false; SEGMENTS];
     for (index, level) in levels.iter_mut().enumerate() {
@@ -56,11 +56,10 @@ pub fn switch_pattern(code: u8) -> [bool; SEGMENTS] {
     levels
 }
 
-/// Unit currents on outp for `code`
+/// Unit currents on outp
 pub fn units_on_outp(code: u8) -> u32 {
     switch_pattern(code).iter().zip(segments()).filter(|(on, _)| **on).map(|(_, segment)| segment.weight).sum()
 }
 
-/// Codes of bench dig, in order: the nibble climbs 0 to 14 with the low nibble at 15 and 0 in turn,
-/// then 0xFE, 0x41 (unary outputs fall while sw0 rises) and 0x00
+/// Bench dig codes; 0x41 makes the unary outputs fall as sw0 rises
 pub const DIG_CODES: [u8; 18] = [0x0F, 0x10, 0x2F, 0x30, 0x4F, 0x50, 0x6F, 0x70, 0x8F, 0x90, 0xAF, 0xB0, 0xCF, 0xD0, 0xEF, 0xFE, 0x41, 0x00];

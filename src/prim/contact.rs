@@ -16,7 +16,7 @@ pub fn cut_array(a: i64, b: i64, size: i64, pitch: i64) -> Option<Vec<i64>> {
     Some((0..count).map(|index| start + index * pitch).collect())
 }
 
-/// Lengthen in y only; `outward` +1 grows up, -1 down, 0 both ways
+/// Lengthen in y: +1 up, -1 down, 0 both
 pub fn met1_with_area(met1: Rect, outward: i64) -> Result<Rect> {
     let needed = snap_up((rule::MET1_MIN_AREA + met1.width() - 1) / met1.width());
     if met1.height() >= needed {
@@ -67,7 +67,7 @@ pub fn contact_column(cell: &mut Cell, x0: i64, ya: i64, yb: i64) -> Result<(Rec
     Ok((li, met1))
 }
 
-/// Return the licon span, the li and the met1
+/// Licon span, li and met1
 pub fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> Result<(Rect, Rect, Rect)> {
     // Licons and li
     let licons = cut_array(xa, xb, rule::LICON, rule::LICON_PITCH)
@@ -96,7 +96,7 @@ pub fn contact_row(cell: &mut Cell, xa: i64, xb: i64, y0: i64, outward: i64) -> 
     Ok((span, li, met1))
 }
 
-/// Centre the via on (x, y), not at a corner
+/// Via centred on (x, y)
 pub fn via1(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
     let half = rule::VIA1 / 2;
     let via = Rect::new(x - half, y - half, x + half, y + half)?;
@@ -104,7 +104,7 @@ pub fn via1(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
     Ok(via)
 }
 
-/// Return the span of the cuts, not `area`
+/// Cut span, not `area`
 pub fn cut_grid(cell: &mut Cell, layer: tech::Layer, area: &Rect, size: i64, pitch: i64) -> Result<Rect> {
     let room = || Error::Layout(format!("no {} fits in {:?}", layer.name, area));
     let xs = cut_array(area.x0, area.x1, size, pitch).ok_or_else(room)?;

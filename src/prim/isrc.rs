@@ -71,7 +71,7 @@ pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
     Ok(cell)
 }
 
-/// Label vbn, vcn and vss on every copy and leave joining them to the level above
+/// vbn, vcn, vss joined above
 pub fn abutment(unit: &Cell, rows: u32, columns: u32) -> Result<Cell> {
     for (what, count) in [("rows", rows), ("columns", columns)] {
         if count == 0 || count > MAX_TILE {

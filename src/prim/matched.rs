@@ -10,7 +10,7 @@ use crate::prim::pattern::{Placement, Slot};
 use crate::prim::ring::{self, Ring, RingKind};
 use crate::tech::{self, rule, Device, Layer};
 
-/// Names of a unit's device and its nets
+/// Unit device and net names
 #[derive(Debug, Clone, PartialEq)]
 pub struct Role {
     pub device: String,
@@ -86,7 +86,7 @@ impl Rows {
         }
     }
 
-    /// Return the columns and gates of a row: dummies, two fingers a slot, dummies
+    /// Dummies, two fingers a slot
     fn fingers(&self, slots: &[Slot]) -> (Vec<Column>, Vec<Gate>) {
         let source = || Column::Contact(self.source.clone());
         let dummy = || Gate { device: DUMMY.into(), l_nm: self.l_nm, net: self.source.clone(), pad: Side::Top };
@@ -154,8 +154,7 @@ impl Rows {
         Ok(RowDrawn { cell, down, up, bottom: bound.y0, top: bound.y1 })
     }
 
-    /// Tie each pad on met1 to a column of its net under it or beside it, and return the pads
-    /// that none reaches, for a track above
+    /// Tie pads, return untied ones
     fn tie_pads(&self, cell: &mut Cell, pads: &[(String, Side, Rect)], nets: &[String], column_met1: &[Rect]) -> Result<Vec<(String, Rect)>> {
         let mut up = Vec::new();
         for (net, _side, pad) in pads {
@@ -206,7 +205,7 @@ impl Rows {
         Ok(drawn)
     }
 
-    /// Return the rows and the farthest diffusion from their ring's contacts
+    /// Rows and farthest ring reach
     fn draw_rows(&self, cell: &mut Cell, placement: &Placement) -> Result<(Drawn, i64)> {
         self.validate()?;
         if placement.rows.is_empty() || placement.rows.len() > 2 {
@@ -319,7 +318,7 @@ fn row_transforms(rows: &[RowDrawn], channel_tracks: i64) -> Vec<(Transform, usi
         placed.push((Transform::identity(), 0));
     } else {
         let bottom = rows[1].bottom;
-        // Keep the via landings of both rows' deepest tracks apart: their stubs end at one x
+        // Keep the deepest tracks' landings apart: their stubs share one x
         let landing = rule::VIA1 + 2 * rule::MET1_ENC_VIA1_END + rule::MET1_SPACE;
         let shift = 2 * (rule::MET1_SPACE + rule::TRACK_W / 2 - bottom) + 2 * (channel_tracks - 1) * rule::TRACK_PITCH + landing.max(rule::TRACK_PITCH);
         placed.push((Transform { mirror_x: true, rot90: 0, offset: Point::new(0, 0) }, 0));
@@ -328,7 +327,7 @@ fn row_transforms(rows: &[RowDrawn], channel_tracks: i64) -> Vec<(Transform, usi
     placed
 }
 
-/// Return each via with the order of its placed row and its net
+/// Vias with row and net
 fn place_rows(cell: &mut Cell, rows: &[RowDrawn], placed: &[(Transform, usize)], channel: &[String], above: &[String]) -> Result<Vec<(usize, String, Rect)>> {
     let mut vias: Vec<(usize, String, Rect)> = Vec::new();
     for (order, (transform, index)) in placed.iter().enumerate() {
@@ -363,7 +362,7 @@ fn place_rows(cell: &mut Cell, rows: &[RowDrawn], placed: &[(Transform, usize)],
     Ok(vias)
 }
 
-/// Return the span of each row's vias on each net, which must lie on one track
+/// Via spans by row, net
 fn track_spans(vias: &[(usize, String, Rect)], channel: &[String], above: &[String], placed_rows: usize) -> Result<Vec<(usize, String, Rect)>> {
     let mut tracks: Vec<(usize, String, Rect)> = Vec::new();
     for net in channel.iter().chain(above.iter()) {
@@ -384,7 +383,7 @@ fn track_spans(vias: &[(usize, String, Rect)], channel: &[String], above: &[Stri
     Ok(tracks)
 }
 
-/// Join each net that has a track in both rows by met1 outside the rows, left and right in turn
+/// Side joins, left then right
 fn join_sides(cell: &mut Cell, tracks: &mut [(usize, String, Rect)], channel: &[String], above: &[String]) -> Result<()> {
     let met1_bound = bbox(cell.shapes.iter().filter(|shape| shape.layer == tech::MET1).map(|shape| &shape.rect)).expect("rows have met1");
     let side_width = rule::VIA1 + 2 * rule::MET1_ENC_VIA1;
@@ -410,7 +409,7 @@ fn join_sides(cell: &mut Cell, tracks: &mut [(usize, String, Rect)], channel: &[
     Ok(())
 }
 
-/// Add W and nf to the device of the same name, or push a new device
+/// Merge a device by name
 fn merge(cell: &mut Cell, device: &NetDevice) -> Result<()> {
     let NetDevice::Mos { name, drain, gate, source, l_nm, w_nm, nf, .. } = device else {
         return Err(Error::Layout("a matched row holds transistors only".into()));

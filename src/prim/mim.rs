@@ -20,7 +20,7 @@ pub struct MimSpec {
 }
 
 impl MimSpec {
-    /// Size at the typical corner, with as few plates as the largest side allows
+    /// Typical corner, fewest plates
     pub fn for_farads(farads: f64) -> Result<MimSpec> {
         if !(MIN_F..=MAX_F).contains(&farads) {
             return Err(Error::Value(format!("{:.4e} F lies outside {:.0e} to {:.0e} F", farads, MIN_F, MAX_F)));
@@ -79,8 +79,7 @@ pub fn mim(name: &str, spec: &MimSpec, generator: &str) -> Result<Cell> {
     }
 
     // Met4 bar per row
-    // Keep the met4 narrow: extraction counts met4 over the bottom plate as wiring, though the
-    // top plate lies between them.
+    // Keep met4 narrow: extraction counts met4 over the bottom plate as wiring
     let half_width = rule::MIM_BAR_W / 2;
     let mut bars: Vec<Rect> = Vec::new();
     for row in plates.chunks(spec.columns as usize) {

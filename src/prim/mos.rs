@@ -237,7 +237,7 @@ impl Stack {
         Ok(tap_met1)
     }
 
-    /// Return the x spans of the columns and of the gates, and the diffusion length
+    /// Column and gate spans, length
     fn extents(&self) -> (Vec<(i64, i64)>, Vec<(i64, i64)>, i64) {
         let last = self.columns.len() - 1;
         let mut x = 0;
@@ -259,8 +259,8 @@ impl Stack {
         (column_x, gate_x, x)
     }
 
-    /// Draw one poly bar and contact row for each run of gates on one net and side, and one npc
-    /// box a side over all of them (npc.2 spacing 0.27)
+    /// Pad bars by same-net run
+    /// One npc a side (npc.2)
     fn draw_pads(&self, cell: &mut Cell, gate_x: &[(i64, i64)], gate_poly: &[Rect]) -> Result<Vec<(String, Side, Rect)>> {
         let w = self.w_nm;
         let mut pads = Vec::new();
@@ -317,7 +317,7 @@ impl Stack {
         Ok(pads)
     }
 
-    /// Join the columns of the first net that owns several on met1, and of the second on li1
+    /// Straps, met1 then li1
     fn draw_straps(&self, cell: &mut Cell, column_li: &[Option<Rect>], column_met1: &[Option<Rect>]) -> Result<Vec<(String, Rect)>> {
         let mut straps = Vec::new();
         let mut strapped: Vec<String> = Vec::new();
@@ -373,8 +373,7 @@ impl Stack {
     }
 }
 
-/// Add W and nf to the device of the finger's name, which must share its nets (drain and source
-/// either way round) and L, or push the finger as a new device
+/// Merge a finger by name
 pub fn add_finger(devices: &mut Vec<NetDevice>, finger: NetDevice) -> Result<()> {
     let NetDevice::Mos { name, drain, gate, source, w_nm: w, l_nm: l, .. } = &finger else {
         return Err(Error::Layout("a finger is a transistor".into()));
@@ -406,7 +405,7 @@ pub fn mos_cell(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers
     Ok(cell)
 }
 
-/// Transistor and the farthest reach of its ring
+/// Cell and farthest ring reach
 fn mos_drawn(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u32, ring: Option<RingKind>) -> Result<(Cell, i64)> {
     if fingers == 0 || fingers > MAX_FINGERS {
         return Err(Error::Value(format!("{} fingers: from 1 to {}", fingers, MAX_FINGERS)));
@@ -437,7 +436,7 @@ fn mos_drawn(name: &str, device: Device, w_finger_nm: i64, l_nm: i64, fingers: u
     let drawn = stack.draw(&mut cell)?;
 
     // Met1 pins
-    // Pin the first drain column only: li1 joins the others to it.
+    // Pin one drain, li1 joins the rest
     let strap = |net: &str| drawn.straps.iter().find(|strap| strap.0 == net).map(|strap| strap.1);
     let source_pin = strap("s").unwrap_or(drawn.column_met1[0].expect("contacted"));
     let drain_pin = drawn.column_met1[1].expect("contacted");

@@ -22,14 +22,14 @@ pub struct Pair {
 }
 
 impl Pair {
-    /// Leave abab a unit off centre and centre the others
+    /// Abab a unit off centre
     pub fn placement(&self) -> Result<Placement> {
         if self.pattern == Pattern::Abab {
             return pattern::place(self.pattern, self.units, self.units);
         }
         let placement = pattern::place_centred(self.pattern, self.units, self.units);
         if placement.is_err() && self.units % 2 == 1 && pattern::centring(self.units, self.units).is_empty() {
-            // Equal counts, so one even count cannot help
+            // Both counts odd, no pattern
             return Err(Error::Value(format!(
                 "{} does not centre {} units of each device, nor does any pattern; take an even count of units, or abab, which interdigitates them a unit apart",
                 self.pattern.name(),

@@ -47,7 +47,7 @@ pub struct Placement {
     pub rows: Vec<Vec<Slot>>,
 }
 
-/// Place the smaller group at the centres of equal shares of the row
+/// Smaller group at share centres
 fn spread(first: Slot, second: Slot, first_count: u32, second_count: u32) -> Vec<Slot> {
     let total = (first_count + second_count) as u64;
     if first_count == second_count {

@@ -9,7 +9,7 @@ use crate::tech::{self, rule, Device, Layer};
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum RingKind {
     P,
-    /// n+ tap on supply, one n-well over the ring and all inside
+    /// n+ tap, n-well over all
     N,
 }
 
@@ -60,7 +60,7 @@ fn clearance(layer: Layer) -> Option<i64> {
     Some(value)
 }
 
-/// Return bottom, top, left and right, outside `inner`
+/// Bottom, top, left, right bars
 fn bars(inner: &Rect, width: i64) -> Result<[Rect; 4]> {
     Ok([
         Rect::new(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y0)?,
@@ -150,7 +150,7 @@ pub fn draw(cell: &mut Cell, kind: RingKind, inner: Rect) -> Result<Ring> {
     Ok(Ring { inner, met1 })
 }
 
-/// Measure in nm the square distance to the nearest bar, as Magic grows a tap's reach
+/// Square reach, as Magic grows
 pub fn farthest(cell: &Cell, ring: &Ring) -> i64 {
     let inner = ring.inner;
     let cut_inset = (rule::RING_TAP_W - rule::LICON) / 2;
@@ -169,7 +169,7 @@ pub fn farthest(cell: &Cell, ring: &Ring) -> i64 {
         .unwrap_or(0)
 }
 
-/// Refuse a farthest reach past LU_TAP_REACH; `redraw` gives the farthest at another finger W
+/// Refuse reach past LU_TAP_REACH
 pub fn within_reach(device: Device, kind: RingKind, w_nm: i64, farthest: i64, redraw: impl Fn(i64) -> Result<i64>) -> Result<()> {
     if farthest <= rule::LU_TAP_REACH {
         return Ok(());

@@ -64,7 +64,7 @@ pub struct StringSpec {
     pub taps: u32,
     /// Units below the lowest tap
     pub base: u32,
-    /// Units in a row, odd so that every row ends at its top
+    /// Units a row, always odd
     pub columns: u32,
 }
 
@@ -123,7 +123,7 @@ impl StringSpec {
         self.units() as f64 * self.unit.ohms(corner)
     }
 
-    /// Leave column 0 to the left dummies
+    /// Serpentine, column 0 for dummies
     fn place(&self, index: u32) -> (u32, u32) {
         let (row, slot) = (index / self.columns, index % self.columns);
         let column = if row % 2 == 0 { slot } else { self.columns - 1 - slot };
@@ -168,7 +168,7 @@ fn draw_strip(cell: &mut Cell, unit: &Unit, x0: i64, y0: i64) -> Result<Strip> {
     Ok(Strip { bottom, top })
 }
 
-/// Draw the mcons only; the caller draws the met1 returned, as a pin or a shape
+/// Draw mcons only; the caller draws the met1
 fn mcon_pad(cell: &mut Cell, li: &Rect) -> Result<Rect> {
     let cuts = cut_grid(cell, tech::MCON, &li.grow(-rule::LI_ENC_MCON_END), rule::MCON, rule::MCON_PITCH)?;
     Ok(cuts.grow(rule::MET1_ENC_MCON_END))

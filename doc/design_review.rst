@@ -778,8 +778,9 @@ Review of main 8c5e506
      - A random draw of eight mutations of the compiler (a score, seed 8821) left three survivors.
        In the first, ``is_rail`` in src/prim/logic.rs tested ``net == VDD`` twice, so the vss
        columns of every logic row got mcons, met1 stubs and met2 tracks. LVS still matched, since li
-       already joins vss, and every row was met. In the draw, txdac8_dig's wiring rose from 1,752 to
-       1,977 fF, dig_skew from 55.7 to 68.2 ps and dig_output_skew from 843.3 to 880.2 ps.
+       already joins vss, and every row was met. In the draw (main 8c5e506, its signoff run of
+       txdac8), txdac8_dig's wiring rose from 1,752 to 1,977 fF, dig_skew from 55.7 to 68.2 ps and
+       dig_output_skew from 843.3 to 880.2 ps.
      - medium
      - No change to the product: the test below holds the rails to their li.
      - tests/dig.rs, ``rails_reach_their_columns_in_li_alone``: a row of an inverter into a NOR2

@@ -506,7 +506,7 @@ random draw of accepted cells (seed 5521) and by a random draw of mutations of t
      - low
      - Open. Every check that can fail runs before the first rename, and no test can make a rename
        fail between them.
-     - Open.
+     - Open: ``miss:views:rename_all_or_none``.
    * - V12
      - Three figures of the guides that the views and runs do not bear out. The pair's dummies
        were "8 fingers of 4 um", and its netlist holds MD with W 16 um in 4 fingers. The pair's 40

@@ -10,7 +10,7 @@ use eisen_loom::error::{arg, Error, Result};
 use eisen_loom::geom::{self, nm, um, GRID_NM};
 use eisen_loom::prim::isrc::{self, IsrcSize};
 use eisen_loom::prim::logic;
-use eisen_loom::dac::dig;
+use eisen_loom::dac::{dig, otrim};
 use eisen_loom::prim::matched;
 use eisen_loom::prim::mim::{self, MimSpec};
 use eisen_loom::prim::mirror::{self, Mirror};
@@ -292,6 +292,12 @@ enum DacCommand {
     /// txdac8_dig: predecoder, 19 bit slices of decode, flip-flop and driver, on one clock
     Dig {
         /// Output folder (default build/txdac8_dig)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// txdac8_otrim: 6-bit binary-weighted trim DAC of 1 uA units from vbn and vcn, each bit switched on and off
+    Otrim {
+        /// Output folder (default build/txdac8_otrim)
         #[arg(long)]
         out: Option<PathBuf>,
     },
@@ -674,6 +680,11 @@ fn prim_logic(kit: String, kind: String, name: Option<String>, out: Option<PathB
     write(&cell, out, &[format!("row_height_um = {}", um(logic::row_height(logic::WN, logic::WP)))])
 }
 
+fn dac_otrim(out: Option<PathBuf>) -> Result<()> {
+    let cell = otrim::txdac8_otrim("dac otrim")?;
+    write(&cell, out, &[])
+}
+
 fn dac_dig(out: Option<PathBuf>) -> Result<()> {
     let cell = dig::txdac8_dig("dac dig")?;
     write(&cell, out, &[format!("slice_pitch_um = {}", um(dig::slice_pitch()))])
@@ -839,6 +850,7 @@ fn run(cli: Cli) -> Result<()> {
         },
         Command::Dac { command } => match command {
             DacCommand::Dig { out } => dac_dig(out),
+            DacCommand::Otrim { out } => dac_otrim(out),
         },
         Command::Sizing { command } => match command {
             SizingCommand::Unit { kit, size } => sizing_unit(kit, size),

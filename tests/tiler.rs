@@ -43,7 +43,7 @@ fn every_order_gives_each_segment_its_units() {
         for order in ORDERS {
             println!("{} on {} x {}", order.name(), rows, cols);
             let placement = place(order, rows, cols, PITCH).unwrap();
-            let wanted: BTreeMap<Segment, u32> = segments(&placement.dac).into_iter().collect();
+            let wanted: BTreeMap<Segment, u32> = segments(placement.dac.as_ref().unwrap()).into_iter().collect();
             assert_eq!(counts(&placement), wanted, "{} {}x{}", order.name(), rows, cols);
         }
     }
@@ -264,7 +264,7 @@ fn array_netlist_holds_every_unit_and_dummy() {
                 *per_output.entry(nets[0].clone()).or_insert(0) += 1;
             }
         }
-        for (segment, units) in segments(&placement.dac) {
+        for (segment, units) in segments(placement.dac.as_ref().unwrap()) {
             if segment != Segment::Spare {
                 assert_eq!(per_output.get(&segment.name()), Some(&units), "{}", segment.name());
             }

@@ -3,3 +3,4 @@
 pub mod dig;
 pub mod dig_bench;
 pub mod interface;
+pub mod otrim;

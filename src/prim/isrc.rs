@@ -30,11 +30,16 @@ pub fn check_device(device: Device) -> Result<()> {
 }
 
 pub fn isrc_cas(device: Device, size: IsrcSize) -> Result<Cell> {
+    unit_source(NAME, "prim isrc", device, size)
+}
+
+/// Cascoded source of another size
+pub fn unit_source(name: &str, generator: &str, device: Device, size: IsrcSize) -> Result<Cell> {
     check_device(device)?;
     if size.l2_nm < L2_MIN_NM {
         return Err(Error::Value(format!("cascode L {} um: at least {} um, so that its pad holds a contact", crate::geom::um(size.l2_nm), crate::geom::um(L2_MIN_NM))));
     }
-    let mut cell = Cell::new(NAME, &PORTS, "prim isrc");
+    let mut cell = Cell::new(name, &PORTS, generator);
 
     // Stack from tap to out
     let stack = Stack {

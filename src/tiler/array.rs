@@ -9,7 +9,7 @@ use crate::netlist::Device as NetDevice;
 use crate::prim::contact::{via1, via1_over};
 use crate::prim::ring::{self, RingKind};
 use crate::tech::{self, rule};
-use crate::tiler::order::{outputs, Placement, Segment};
+use crate::tiler::order::{Placement, Segment};
 
 /// Width of via-carrying wires
 const WIRE: i64 = rule::TRACK_W;
@@ -76,7 +76,7 @@ impl Lanes {
             tracks: 0,
         };
         let track0 = snap_up((vss.x1 + rule::MET2_SPACE + WIRE / 2).max(vss.x1 + rule::MET1_SPACE + VIA_END));
-        let last = lanes.width + vss.x0 - rule::MET2_SPACE - WIRE / 2;
+        let last = (lanes.width + vss.x0 - rule::MET2_SPACE - WIRE / 2).min(lanes.width + vss.x0 - rule::MET1_SPACE - VIA_END);
         // End columns give two tracks to the bias trunks
         if last < track0 + 2 * PITCH {
             return Err(Error::Layout(format!("unit {}: room for fewer than 3 met2 tracks beside vss", unit.name)));
@@ -194,7 +194,7 @@ impl<'a> Tiling<'a> {
         }
 
         // Array ports
-        let outs = outputs(&placement.dac);
+        let outs = placement.outs.clone();
         let mut ports: Vec<String> = outs.iter().map(|segment| segment.name()).collect();
         ports.extend(["vbn", "vcn", "vss"].map(String::from));
         let port_names: Vec<&str> = ports.iter().map(|port| port.as_str()).collect();
@@ -322,8 +322,9 @@ impl<'a> Tiling<'a> {
                 }
                 let (x0, x1) = ((start as i64 + 1) * w, (col as i64 + 1) * w);
                 for (rail, trunks) in [(self.lanes.vbn_rail, &self.vbn_trunks), (self.lanes.vcn_rail, &self.vcn_trunks)] {
-                    self.cell.add(tech::MET1, Rect::new(x0, oy + rail.0, x1, oy + rail.1)?);
                     let fed: Vec<i64> = trunks.iter().copied().filter(|x| *x > x0 && *x < x1).collect();
+                    let end = fed.iter().map(|x| x + VIA_END).max().unwrap_or(x1).max(x1);
+                    self.cell.add(tech::MET1, Rect::new(x0, oy + rail.0, end, oy + rail.1)?);
                     if fed.is_empty() {
                         return Err(Error::Layout(format!("row {}: the rail over columns {} to {} reaches no bias trunk", row, start, col - 1)));
                     }

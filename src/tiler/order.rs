@@ -17,6 +17,8 @@ pub enum Order {
     Cc,
     /// Quadrant groups of four, ordered to cancel the bowl
     Q2Walk,
+    /// Binary weights on quadrant groups
+    Centroid,
 }
 
 pub const ORDERS: [Order; 5] = [Order::Row, Order::Abab, Order::Abba, Order::Cc, Order::Q2Walk];
@@ -36,6 +38,7 @@ impl Order {
             Order::Abba => "abba",
             Order::Cc => "cc",
             Order::Q2Walk => "q2-walk",
+            Order::Centroid => "centroid",
         }
     }
 
@@ -89,7 +92,10 @@ pub struct Placement {
     pub cols: u32,
     /// Place pitch, nm
     pub pitch: (i64, i64),
-    pub dac: Segmented,
+    /// Segmented DAC, None if binary
+    pub dac: Option<Segmented>,
+    /// Outputs in port order
+    pub outs: Vec<Segment>,
     pub grid: Vec<Vec<Segment>>,
 }
 
@@ -122,7 +128,7 @@ impl Placement {
     /// Column segments in port order
     pub fn column_segments(&self, col: u32) -> Vec<Segment> {
         let present: BTreeSet<Segment> = (0..self.rows).map(|row| self.at(row, col)).filter(|segment| *segment != Segment::Spare).collect();
-        outputs(&self.dac).into_iter().filter(|segment| present.contains(segment)).collect()
+        self.outs.iter().copied().filter(|segment| present.contains(segment)).collect()
     }
 
     /// Grid text, upper row first
@@ -280,6 +286,7 @@ pub fn place(order: Order, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Pl
             (half.iter().flat_map(|place| [*place, mirror(rows, cols, *place)]).collect(), blocked(&list))
         }
         Order::Q2Walk => (q2_walk(&dac, rows, cols, pitch), blocked(&list)),
+        Order::Centroid => return Err(Error::Value("centroid places binary-weighted DACs only".into())),
     };
     debug_assert_eq!(walk.len(), labels.len());
 
@@ -295,5 +302,82 @@ pub fn place(order: Order, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Pl
     if seen.len() != places as usize {
         return Err(Error::Layout(format!("{} leaves {} places out", order.name(), places as usize - seen.len())));
     }
-    Ok(Placement { order, rows, cols, pitch, dac, grid })
+    let outs = outputs(&dac);
+    Ok(Placement { order, rows, cols, pitch, dac: Some(dac), outs, grid })
+}
+
+/// Greatest binary-weighted DAC
+pub const MAX_BINARY_BITS: u32 = 6;
+
+/// Binary-weighted DAC placement, spare included
+/// Bits 1, 0 and the spare share the centre group, bit 1 on its diagonal. Each higher bit takes
+/// whole quadrant groups, chosen from the smallest bit up so that its bowl sum is nearest the mean.
+pub fn place_binary(bits: u32, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Placement> {
+    if !(2..=MAX_BINARY_BITS).contains(&bits) {
+        return Err(Error::Value(format!("{} bits: from 2 to {}", bits, MAX_BINARY_BITS)));
+    }
+    if rows % 2 != 0 || cols % 2 != 0 || rows * cols != 1 << bits {
+        return Err(Error::Value(format!("{} x {}: even rows and columns, {} places in all", rows, cols, 1u32 << bits)));
+    }
+    if pitch.0 <= 0 || pitch.1 <= 0 {
+        return Err(Error::Value(format!("pitch {} x {} nm: both above zero", pitch.0, pitch.1)));
+    }
+
+    // Groups by bowl
+    let groups: Vec<(u32, u32)> = (0..rows / 2).flat_map(|i| (0..cols / 2).map(move |j| (i, j))).collect();
+    let bowl: Vec<f64> = groups
+        .iter()
+        .map(|(i, j)| {
+            let dx = (*j as f64 + 0.5) * pitch.0 as f64;
+            let dy = (*i as f64 + 0.5) * pitch.1 as f64;
+            dx * dx + dy * dy
+        })
+        .collect();
+    let centre = (0..groups.len()).min_by(|a, b| bowl[*a].total_cmp(&bowl[*b]).then(a.cmp(b))).expect("one group");
+    let mean = bowl.iter().sum::<f64>() / bowl.len() as f64;
+
+    // Whole groups, smallest bit first
+    let mut left: Vec<usize> = (0..groups.len()).filter(|index| *index != centre).collect();
+    let mut grid = vec![vec![Segment::Spare; cols as usize]; rows as usize];
+    for bit in 2..bits {
+        let count = 1usize << (bit - 2);
+        let chosen = if bit == bits - 1 { left.clone() } else { nearest_subset(&left, count, &bowl, mean * count as f64) };
+        for index in &chosen {
+            for place in group(rows, cols, groups[*index].0, groups[*index].1) {
+                grid[place.0 as usize][place.1 as usize] = Segment::Binary(bit);
+            }
+        }
+        left.retain(|index| !chosen.contains(index));
+    }
+
+    // Centre group split
+    let [upper_right, lower_left, upper_left, _lower_right] = group(rows, cols, groups[centre].0, groups[centre].1);
+    for place in [upper_right, lower_left] {
+        grid[place.0 as usize][place.1 as usize] = Segment::Binary(1);
+    }
+    grid[upper_left.0 as usize][upper_left.1 as usize] = Segment::Binary(0);
+    let outs = (0..bits).rev().map(Segment::Binary).collect();
+    Ok(Placement { order: Order::Centroid, rows, cols, pitch, dac: None, outs, grid })
+}
+
+/// Subset of `count` whose sum is nearest `target`, first in order on ties
+fn nearest_subset(from: &[usize], count: usize, values: &[f64], target: f64) -> Vec<usize> {
+    let mut best: Option<(f64, Vec<usize>)> = None;
+    let mut chosen: Vec<usize> = Vec::new();
+    fn walk(from: &[usize], start: usize, count: usize, values: &[f64], target: f64, chosen: &mut Vec<usize>, best: &mut Option<(f64, Vec<usize>)>) {
+        if chosen.len() == count {
+            let miss = (chosen.iter().map(|index| values[*index]).sum::<f64>() - target).abs();
+            if best.as_ref().map_or(true, |(least, _)| miss < least - 1e-9 * target.abs().max(1.0)) {
+                *best = Some((miss, chosen.clone()));
+            }
+            return;
+        }
+        for position in start..from.len() {
+            chosen.push(from[position]);
+            walk(from, position + 1, count, values, target, chosen, best);
+            chosen.pop();
+        }
+    }
+    walk(from, 0, count, values, target, &mut chosen, &mut best);
+    best.map(|(_, subset)| subset).unwrap_or_default()
 }

@@ -72,12 +72,14 @@ pub fn unit_currents(placement: &Placement, gradient: Gradient, span: f64) -> Re
 pub fn segment_currents(placement: &Placement, units: &[Vec<f64>]) -> (Vec<f64>, Vec<f64>) {
     let sum = |segment: Segment| placement.places(segment).iter().map(|(row, col)| units[*row as usize][*col as usize]).sum::<f64>();
     let unary = (1..=UNARY_SEGMENTS as u32).map(|k| sum(Segment::Unary(k))).collect();
-    let binary = (0..placement.dac.binary_bits()).map(|bit| sum(Segment::Binary(bit))).collect();
+    let bits = placement.outs.iter().filter(|segment| matches!(segment, Segment::Binary(_))).count() as u32;
+    let binary = (0..bits).map(|bit| sum(Segment::Binary(bit))).collect();
     (unary, binary)
 }
 
 pub fn linearity_under(placement: &Placement, gradient: Gradient, span: f64) -> Result<Linearity> {
     let units = unit_currents(placement, gradient, span)?;
     let (unary, binary) = segment_currents(placement, &units);
-    linearity(&placement.dac.levels(&unary, &binary)?)
+    let dac = placement.dac.as_ref().ok_or_else(|| Error::Value("the study reads segmented placements only".into()))?;
+    linearity(&dac.levels(&unary, &binary)?)
 }

@@ -390,6 +390,17 @@ enum BenchCommand {
     },
     /// Prints the clock and code sources of bench dig, high at {vdd}, to include in its deck
     DigStimulus,
+    /// Figures of bench otrim_dc from the file that its deck writes with wrdata
+    ///
+    /// Prints code0_max_na, code1_min_ua, code1_max_ua, code63_min_ua, mean_step_ua, step_min_rel,
+    /// step_max_rel and step_mid_rel as `name = value` lines and exits 0. Exits 2 with a one-line
+    /// error on a data file that is missing or does not parse, lacks or repeats a code, lacks a
+    /// voltage or holds a third, or has a mean step that is not positive.
+    Otrim {
+        /// The deck's wrdata file, with the code, v(out) and iout of codes 0 to 63 at 1.75 V and 1.8 V
+        #[arg(long)]
+        data: PathBuf,
+    },
 }
 
 // Argument parsing
@@ -833,6 +844,19 @@ fn bench_dig(data: PathBuf, vdd: Option<String>) -> Result<()> {
     Ok(())
 }
 
+fn bench_otrim(data: PathBuf) -> Result<()> {
+    let path = data.display().to_string();
+    let text = std::fs::read_to_string(&data).map_err(|e| Error::File(path.clone(), e.to_string()))?;
+    let lines = eisen_loom::dac::otrim_bench::check(&text).map_err(|error| match error {
+        Error::Value(message) => Error::File(path.clone(), message),
+        other => other,
+    })?;
+    for line in lines {
+        println!("{}", line);
+    }
+    Ok(())
+}
+
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Prim { primitive } => match primitive {
@@ -866,6 +890,7 @@ fn run(cli: Cli) -> Result<()> {
                 print!("{}", eisen_loom::dac::dig_bench::stimulus_spice());
                 Ok(())
             }
+            BenchCommand::Otrim { data } => bench_otrim(data),
         },
     }
 }

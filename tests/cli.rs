@@ -617,3 +617,24 @@ fn logic_and_dig_commands() {
     assert_eq!(files_in(&out), ["txdac8_dig.design.spice", "txdac8_dig.gds", "txdac8_dig.lef", "txdac8_dig.spice"]);
     std::fs::remove_dir_all(&out).unwrap();
 }
+
+#[test]
+fn bench_otrim_prints_its_figures_or_refuses() {
+    println!("bench otrim on a missing file");
+    refused(&["bench", "otrim", "--data", "no/such/otrim.txt"], "no/such/otrim.txt");
+
+    println!("bench otrim on ideal 1 uA steps");
+    let mut text = String::new();
+    for volts in ["1.75", "1.8"] {
+        for code in 0..64 {
+            text.push_str(&format!(" {} {} {:e}\n", code, volts, code as f64 * 1e-6));
+        }
+    }
+    let data = fixture_file("otrim", &text);
+    let (code, stdout, stderr) = run_all(&["bench", "otrim", "--data", data.to_str().unwrap()]);
+    assert_eq!(code, 0, "{}", stderr);
+    let names: Vec<&str> = stdout.lines().map(|line| line.split(" = ").next().unwrap()).collect();
+    assert_eq!(names, ["code0_max_na", "code1_min_ua", "code1_max_ua", "code63_min_ua", "mean_step_ua", "step_min_rel", "step_max_rel", "step_mid_rel"]);
+    assert!(stdout.contains("step_mid_rel = 1.000000"), "{}", stdout);
+    std::fs::remove_file(&data).unwrap();
+}

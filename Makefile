@@ -16,7 +16,7 @@ XCONF   := signoff/prims-crossings.toml
 TXCONF  := signoff/txdac8.toml
 TXXCONF := signoff/txdac8-crossings.toml
 BENCHES := isrc_dc isrc_rout mirror_dc pair_dc array_dc string_dc gtrim_dc mim_ac mim_min_ac dff_tran
-TXBENCHES := dig
+TXBENCHES := dig otrim_dc otrim_step
 LOGIC   := inv1 inv2 inv4 nand2 nor2 tg cap1 dff
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.toml)
@@ -28,10 +28,11 @@ VIEWS := build/isrc_cas/isrc_cas.gds build/isrc_cas_2x2/isrc_cas_2x2.gds build/m
 	build/ring/ring.gds build/pair/pair.gds build/mirror_1to4/mirror_1to4.gds \
 	build/array4x4/array4x4.gds build/array16x16/array16x16.gds \
 	build/string32/string32.gds build/string32_base234/string32_base234.gds build/mim/mim.gds build/mim_min/mim_min.gds \
-	$(foreach kind,$(LOGIC),build/logic_$(kind)/logic_$(kind).gds) build/txdac8_dig/txdac8_dig.gds
+	$(foreach kind,$(LOGIC),build/logic_$(kind)/logic_$(kind).gds) build/txdac8_dig/txdac8_dig.gds \
+	build/txdac8_otrim/txdac8_otrim.gds
 
 # matched arrays that the library's guard-ring rule reads
-RULE_GDS := build/array4x4/array4x4.gds build/array16x16/array16x16.gds
+RULE_GDS := build/array4x4/array4x4.gds build/array16x16/array16x16.gds build/txdac8_otrim/txdac8_otrim.gds
 PYTHON   := $(or $(PYTHON_EXE),python3)
 
 # sizes of the matched cells, shared with the sizing predictions
@@ -106,6 +107,9 @@ $(foreach kind,$(LOGIC),$(eval $(call logic_rule,$(kind))))
 build/txdac8_dig/txdac8_dig.gds: $(BIN)
 	$(BIN) dac dig --out build/txdac8_dig
 
+build/txdac8_otrim/txdac8_otrim.gds: $(BIN)
+	$(BIN) dac otrim --out build/txdac8_otrim
+
 # the string's committed case, SPICE and LEF (git ignores its GDS)
 cases: $(BIN)
 	$(BIN) prim string --dev res_high_po --taps 32 --out tests/cases/gtrim
@@ -163,10 +167,11 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
+TXCROSS ?= dig otrim_dc
 crossings-txdac8: all
 	@mkdir -p build
 	@start=$$(date +%s); \
-	for bench in $(TXBENCHES); do \
+	for bench in $(TXCROSS); do \
 	  echo "== $$bench at $(CROSSING_LIST)"; \
 	  status=0; signoff sim $(TXXCONF) $$bench --corner $(CROSSING_LIST) -j $(JOBS) || status=$$?; \
 	  echo "== exit $$status"; \
@@ -179,6 +184,7 @@ mc: all
 	@for bench in isrc_dc mirror_dc pair_dc array_dc; do \
 	  signoff sim $(CONF) $$bench --corner tt --samples $(N) | tee build/mc_$$bench.txt; \
 	done
+	@signoff sim $(TXCONF) otrim_step --corner tt --samples $(N) | tee build/mc_otrim_step.txt
 	@$(MAKE) --no-print-directory sizing-compare UNIT_FROM=build/mc_isrc_dc.txt MIRROR_FROM=build/mc_mirror_dc.txt PAIR_FROM=build/mc_pair_dc.txt ARRAY_FROM=build/mc_array_dc.txt
 
 test:

@@ -381,3 +381,18 @@ fn nearest_subset(from: &[usize], count: usize, values: &[f64], target: f64) -> 
     walk(from, 0, count, values, target, &mut chosen, &mut best);
     best.map(|(_, subset)| subset).unwrap_or_default()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::nearest_subset;
+
+    #[test]
+    fn nearest_subset_in_both_orders() {
+        let values = [1.0, 5.0, 3.0, 7.0, 2.0];
+        assert_eq!(nearest_subset(&[0, 1, 2, 3, 4], 2, &values, 10.0), vec![2, 3]);
+        assert_eq!(nearest_subset(&[4, 3, 2, 1, 0], 2, &values, 10.0), vec![3, 2]);
+        assert_eq!(nearest_subset(&[0, 1, 2, 3, 4], 2, &values, 6.1), vec![0, 1]);
+        assert_eq!(nearest_subset(&[4, 3, 2, 1, 0], 2, &values, 6.1), vec![1, 0]);
+        assert_eq!(nearest_subset(&[0, 1], 3, &values, 6.0), Vec::<usize>::new());
+    }
+}

@@ -881,3 +881,83 @@ recomputed from the measured costs. Each case stays open until the testbench tha
        dig_swap_sw0_sw1 fails the row codes, the only row of bench dig that the specification
        names.
      - Open until bench dc exists: the entry of lsb1_finger_drop in signoff/txdac8.toml.
+
+Review of the offset-trim DAC
+-----------------------------
+
+Found while txdac8_otrim was sized, drawn, benched and signed off. Unless a case names another
+run, its figures are from ``signoff run signoff/txdac8.toml --only spec -j 6`` at commit 4087976
+(2026-12-22) and the study runs of the guide txdac8_otrim, the offset-trim DAC, section Choosing
+the unit (commit fc237d9, same day).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - O1
+     - R7's trim-unit mismatch: with 1 to 2 % unit mismatch the trims' steps are too coarse for the
+       1 uA residual, and a one-sided search loses to the brute force.
+     - medium
+     - The unit is sized for the step with the most units against it: W 1.2 um, L 8.75 um,
+       sigma/mean 0.894 % over 320 units, which predicts a 3-sigma error of the 0x1F to 0x20 step
+       of 3 x sqrt(63) x 0.894 % = 0.213 step. The search over (p, n) stays with the calibration.
+     - Row otrim_step_mid: mean - 3 sigma and mean + 3 sigma of the step error over 40 samples at
+       tt read -0.230 and +0.193 against -0.3 and 0.3. The calibration's side of R7 stays open
+       until the calibration search exists.
+   * - O2
+     - The core's raw offset (Id(0x7F) + Id(0x80)) / 2 does not cancel unit mismatch: sigma
+       0.60 uA, 2.9 uA the largest of 100,000 samples, so the bare DAC needs the trims, and the
+       mixer's offset adds up to 20 uA of either sign.
+     - high
+     - Each trim reaches at least 50 uA at code 63, twice the 25 uA range of otrim_pos and
+       otrim_neg, with a step of 0.8 to 1.25 uA.
+     - Rows otrim_code63 (60.09 uA at ss_cold, the least) and otrim_code1_low and _high (0.9545
+       to 1.0491 uA) at every corner, and at the eight crossings (the guide Crossing corners of
+       the primitives, section txdac8_otrim). otrim_pos, otrim_neg and residual_offset stay open
+       until bench dc calibrates the core.
+   * - O3
+     - The plan's area for the trims, 1,500 um2 for both (126 units of about 8 um2 of gate), does
+       not hold. One txdac8_otrim is 70.8 x 59.795 um, 4,233 um2, and two take 8,467 um2, which
+       puts the core's planned 26,800 um2 near 33,800 against the 30,000 um2 stretch row.
+     - medium
+     - None yet. The dummies take 45 places for 63 units, the switch strip and its ring sit below
+       the array, and the unit holds 10.5 um2 of gate for its sigma. A smaller cell would share
+       the dummy ring or the guard ring with the unit array in txdac8_output.
+     - Stretch row otrim_area prints 4,233 um2 against 750 on every run; core_area measures the
+       whole once txdac8_core exists.
+   * - O4
+     - The plan's example unit, W 1 um and L 8 um, gives 0.876 uA at tt, not 1 uA. The unit of
+       W 1 um that gives 1 uA (L 6.93 um, 6.9 um2) has sigma/mean 1.18 %, 6 % under the 1.26 % it
+       may have, which 40 samples cannot tell apart.
+     - low
+     - W 1.2 um and L 8.75 um, 1.003 uA at tt and 0.955 to 1.048 uA over the corners.
+     - ``signoff sim signoff/otrim-study.toml otrim_unit`` at the five corners and
+       ``otrim_unit_mc --samples 40`` at tt.
+   * - O5
+     - The tiler's bias rails ended at the edge of the last active column. With the otrim unit the
+       last met2 track lies 0.16 um from that edge, so the trunk's via1 had 0.055 um of met1 at
+       the rail's end: 16 via.5a errors in KLayout's deck and 104 in Magic's.
+     - medium
+     - The last track keeps the met1 space and a via end from the next unit, and a rail runs past
+       its trunks by a via end. The views of isrc_cas's arrays are byte-identical to those before.
+     - txdac8_otrim passes DRC in every ``signoff run signoff/txdac8.toml``. The 71 views of
+       ``make all`` were compared with cmp against a worktree of main 3339bfa.
+   * - O6
+     - signoff's statistic "3sigma" judges the mean minus and plus 3 sigma of the figure, so a row on
+       the step over the mean step (near 1) read 1.19 against a maximum of 0.3.
+     - low
+     - Bench otrim_step prints the step's error, the step over the mean step minus 1, and the row
+       holds it within -0.3 and 0.3.
+     - Row otrim_step_mid on every run.
+   * - O7
+     - Bench otrim_dc took 50 s a corner with ngspice's default solver on the extracted cell with
+       parasitics "rc" (7,303 resistors), 0.37 s a point of the 128.
+     - medium
+     - Both trim decks set ``.option klu``: 4.2 s a sweep of 64 codes, the same 128 currents within
+       1e-13 A at tt.
+     - Bench otrim_dc and otrim_step took 1.38 and 1.18 CPU-minutes against an allowance of 5.

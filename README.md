@@ -25,13 +25,14 @@ current-steering DAC that feeds a current-mode up-conversion mixer.
 | mim_min | `target/release/eisen-loom prim mim --c 50f --name mim_min` | the smallest capacitor the generator draws |
 | logic_inv1, logic_inv2, logic_inv4, logic_nand2, logic_nor2, logic_tg, logic_cap1, logic_dff | `target/release/eisen-loom prim logic --kind dff` | logic cells on one row height with vdd and vss rails, drawn from nfet_01v8 and pfet_01v8 strips |
 | txdac8_dig | `target/release/eisen-loom dac dig` | txdac8's digital front end: predecoder, 19 bit slices of decode, flip-flop and driver on one clock |
+| txdac8_otrim | `target/release/eisen-loom dac otrim` | one offset-trim DAC: 63 units of 1 uA in centroid order, each of the 6 bits switched on and off |
 
 The first twenty-one pass DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and
-netgen), extraction and the LEF check in `make signoff`, and txdac8_dig passes them in `make
-signoff-txdac8`, with its bench dig at every corner. The rows and their figures are in the datasheets of
+netgen), extraction and the LEF check in `make signoff`, and txdac8_dig and txdac8_otrim pass them
+in `make signoff-txdac8`, with their benches dig, otrim_dc and otrim_step. The rows and their figures are in the datasheets of
 isrc_cas, pair, mirror_1to4 and array4x4 in doc/, in the guide Resistor strings and MiM
 capacitors for the strings and capacitors, in the guide Logic cells for the logic rows, and in the
-guides txdac8_dig, the digital front end, and The unit switch and the drivers' crossing voltage. The guides Guard rings, matched pairs and ratioed
+guides txdac8_dig, the digital front end, txdac8_otrim, the offset-trim DAC, and The unit switch and the drivers' crossing voltage. The guides Guard rings, matched pairs and ratioed
 mirrors and Unary current-source arrays tell how the others are drawn, and Gradient study of the
 placement orders compares the orders of the tiler. Everything that is not built or not met yet
 stands as a row in signoff/pending, which CI prints.
@@ -95,6 +96,7 @@ serde_json (reading signoff's report.json strictly, a repeated key being an erro
     target/release/eisen-loom prim mim --c 2p
     target/release/eisen-loom prim logic --kind nand2
     target/release/eisen-loom dac dig
+    target/release/eisen-loom dac otrim
     target/release/eisen-loom bench dig-stimulus
     target/release/eisen-loom array unary --rows 4 --cols 4 --order q2-walk --cell isrc_cas
     target/release/eisen-loom array study --rows 16 --cols 16
@@ -105,7 +107,8 @@ serde_json (reading signoff's report.json strictly, a repeated key being an erro
 
 `bench dig-stimulus` prints the clock and code sources of bench dig, and `bench dig --data
 FILE` is that bench's post step, which reads the waveforms the deck wrote and prints its figures
-(the guide txdac8_dig, the digital front end). The last line reads the report of a whole `make
+(the guide txdac8_dig, the digital front end). `bench otrim --data FILE` is the post step of
+bench otrim_dc (the guide txdac8_otrim, the offset-trim DAC). The last line reads the report of a whole `make
 signoff` run. `target/release/eisen-loom --help`
 and the same after a command list every option with its default.
 
@@ -113,7 +116,7 @@ and the same after a command list every option with its default.
 |---|---|---|---|
 | `--kit` | all | sky130 | sky130 |
 | `--dev` | all | nfet_01v8; prim string res_high_po, prim mim cap_mim_m3_1 | nfet_01v8 or pfet_01v8; isrc_cas and its arrays take nfet_01v8 only; prim string and prim mim their one device |
-| `--out` | prim, array unary, dac dig | build/NAME | a folder that can be written |
+| `--out` | prim, array unary, dac dig, dac otrim | build/NAME | a folder that can be written |
 | `--name` | prim mos, pair, mirror, string, mim, logic, array unary | mos, pair, mirror_MtoN, stringN or stringN_baseB, mim, logic_KIND, arrayROWSxCOLS | letters, digits and _, at most 32 characters (a GDSII structure name) |
 | `--nf` | prim mos | 1 | 1 to 100 fingers, within the area bound |
 | `--l2` | prim isrc | 1.0 um | 0.33 to 100 um, the cascode, while the tap reaches the strip (LU.2): 7.26 um for the default unit |
@@ -132,6 +135,7 @@ and the same after a command list every option with its default.
 | `--c` | prim mim | none | 50f to 20p, with f or p |
 | `--kind` | prim logic | none | inv1, inv2, inv4, nand2, nor2, tg, cap1 or dff |
 | `--data`, `--vdd` | bench dig | none, then `$SIGNOFF_VDD` | the file that bench dig's deck wrote, and the corner's supply |
+| `--data` | bench otrim | none | the file that bench otrim_dc's deck wrote |
 
 A strip or row longer than its end taps reach under the kit's latch-up rule needs `--ring`. The
 area bound is 20,000 um2 of bounding box for prim mos, pair, mirror and string: a larger cell is
@@ -149,11 +153,11 @@ their benches read.
 | `make signoff-txdac8` | `signoff run signoff/txdac8.toml`, every check, row and fault of txdac8's cells |
 | `make drc`, `make lvs`, `make pex` | that one check of `signoff run`, on both configurations |
 | `make bench CORNER=ff` | every bench at ff_cold and ff_hot (tt, ss, ff or one corner's name) |
-| `make mc N=40` | the unit current, the mirror's ratio, the pair's offset and the array's unit current over N mismatch samples, against the sizing |
-| `make rules` | the library's guard-ring rule on the GDS of array4x4 and array16x16 (`make rules-test` runs its tests) |
+| `make mc N=40` | the unit current, the mirror's ratio, the pair's offset and the array's unit current over N mismatch samples, against the sizing, and bench otrim_step over N samples |
+| `make rules` | the library's guard-ring rule on the GDS of array4x4, array16x16 and txdac8_otrim (`make rules-test` runs its tests) |
 | `make study` | the gradient study of the placement orders on the 16 x 16 array |
 | `make crossings` | every bench of the primitives at the eight crossing corners, outside CI, with a summary of the rows met and missed (doc/crossings.md) |
-| `make crossings-txdac8` | bench dig at the eight crossing corners, in parallel on `JOBS` cores (all by default), outside CI, with the same summary |
+| `make crossings-txdac8` | benches dig and otrim_dc at the eight crossing corners, in parallel on `JOBS` cores (all by default), outside CI, with the same summary; `TXCROSS=otrim_dc` runs one of them |
 | `make sizing-check` | the sizing's predictions against the mismatch rows of the last `make signoff` |
 | `make cases` | the committed case tests/cases/gtrim (string32's SPICE, LEF and design values) |
 | `make setup` | the checks and the install of cargo described above |
@@ -162,11 +166,11 @@ their benches read.
 
 | path | holds |
 |---|---|
-| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (contact, mos, isrc, ring, pattern, matched, mirror, pair, string, mim, logic), tiler (order, array, study), dac (the switch interface, txdac8_dig, bench dig's stimulus and post step), passive (the kit's resistor and MiM formulas), lin, sizing, ngspice |
+| src/ | the crate, one module a primitive: tech, geom, cell, netlist, gds, lef, views, prim (contact, mos, isrc, ring, pattern, matched, mirror, pair, string, mim, logic), tiler (order, array, study), dac (the switch interface, txdac8_dig, bench dig's stimulus and post step, txdac8_otrim, bench otrim_dc's post step), passive (the kit's resistor and MiM formulas), lin, sizing, ngspice |
 | rules/ | the library's own layout rule in KLayout Python, guard_ring.py, and its tests |
 | sizing/ | the two mismatch measurement scripts and their fixtures, which the sizing reads |
-| benches/ | the ngspice decks of the primitives' rows, of bench dig and of the unit switch study |
-| signoff/ | prims.toml, txdac8.toml, the crossing corners, their wrappers and the summary of their runs, the switch study's wrapper, the locked limits, the pending list |
+| benches/ | the ngspice decks of the primitives' rows, of benches dig, otrim_dc and otrim_step, and of the unit switch and trim unit studies |
+| signoff/ | prims.toml, txdac8.toml, the crossing corners, their wrappers and the summary of their runs, the wrappers of the switch and trim unit studies, the locked limits, the pending list |
 | tests/ | cargo tests, their fixtures, the committed case tests/cases/gtrim and the planted faults |
 | doc/ | the review table (doc/design_review.rst), the guides, the datasheets, the crossings and the txdac8 switch interface |
 

@@ -191,8 +191,11 @@ bounds.
 | isrc_short_m1, its fault | 40 | 0.20 | none |
 | isrc_rout, gtrim_dc, string_dc, mim_ac, mim_min_ac, gtrim_tap_short | 5 each | 0.19 together | none |
 
-The allowances of the other txdac8 benches (bias, otrim_dc, seg, dc, settle, supply and sfdr) are
-set when each is built, from one timed warm run.
+Benches otrim_dc and otrim_step of txdac8_otrim (its datasheet, section Cost) took 1.38 and 1.18
+CPU-minutes, 2.56 together against the allowance of 5 for otrim_dc, in a run of `signoff run
+signoff/txdac8.toml --only spec -j 6` at commit 4087976 (2026-12-22): otrim_dc 5 runs of about
+17 s, otrim_step 40 sampled runs of under 2 s. The allowances of the other txdac8 benches (bias,
+seg, dc, settle, supply and sfdr) are set when each is built, from one timed warm run.
 
 .ci/run's stage times on a clean clone of commit 1833e4a, 2026-12-22:
 

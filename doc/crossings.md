@@ -259,8 +259,8 @@ signoff/txdac8.toml and signoff/crossings.toml, and
 
     make crossings-txdac8
 
-runs bench dig at the eight crossing corners in one `signoff sim`, the corners in parallel on
-`JOBS` cores, and writes build/crossings-txdac8.txt and its summary. The run of the bench of 18
+runs bench dig and bench otrim_dc at the eight crossing corners, each in one `signoff sim`, the
+corners in parallel on `JOBS` cores, and writes build/crossings-txdac8.txt and its summary. The run of the bench of 18
 codes (`make crossings-txdac8 JOBS=3`, commit 3eda389, 2026-12-22) took 123 s on 3 cores: 4 rows,
 4 met, 0 missed.
 
@@ -281,3 +281,29 @@ Every row holds at every crossing. The least crossing, 1.584 V at x_sf_cold, is 
 top. x_ss_cold_rclow and x_ff_hot_rchigh read exactly as ss_cold and ff_hot: txdac8_dig has no
 resistor or capacitor of the kit, and its wiring capacitance is extracted once, so the res and cap
 setting does not reach it.
+
+## txdac8_otrim
+
+Bench otrim_dc is the shortest bench of txdac8_otrim. You run it alone at the crossings with
+
+    make crossings-txdac8 TXCROSS=otrim_dc JOBS=4
+
+The run at commit 4087976 (2026-12-22) took 30 s on 4 cores: 5 rows, 5 met, 0 missed.
+
+| corner | code 1 (uA) | code 63 (uA) | least step over the mean | code 0 (nA) |
+|---|---|---|---|---|
+| x_ff_hot_lowv | 1.0489 | 65.946 | 0.99925 | 1.725 |
+| x_ss_cold_highv | 0.95464 | 60.101 | 0.99904 | 0.113 |
+| x_ss_cold_rclow | 0.95453 | 60.094 | 0.99904 | 0.113 |
+| x_ff_hot_rchigh | 1.0491 | 65.955 | 0.99925 | 1.725 |
+| x_sf_cold | 1.0242 | 64.479 | 0.99897 | 0.114 |
+| x_sf_hot | 1.0338 | 64.920 | 0.99927 | 2.988 |
+| x_fs_cold | 0.97028 | 61.085 | 0.99901 | 0.113 |
+| x_fs_hot | 0.98640 | 62.082 | 0.99929 | 0.576 |
+
+Code 1 is the lesser of its two figures at 1.75 and 1.8 V, which differ by at most 0.0001 uA.
+Every row holds at every crossing. Code 1 stays within 0.954 to 1.049 uA against its 0.8 to
+1.25 uA, code 63 at least 60.09 uA against 50, and the largest leakage, 2.99 nA at x_sf_hot, is
+under a third of the 10 nA. The passive crossings move nothing: x_ss_cold_rclow reads as ss_cold
+and x_ff_hot_rchigh as ff_hot, since the trim has no resistor of the kit and its current is set
+by vbn, which the bench's replica holds at the unit's own current density.

@@ -134,8 +134,10 @@ default solver and gave the same 128 currents within 1e-13 A at tt.
 
 The figures are from `signoff run signoff/txdac8.toml --only spec -j 6` at commit 4087976 on
 2026-12-22, on the extracted netlist with parasitics "rc" (SIGNOFF PARTIAL, every otrim row met,
-the rows of the blocks not built yet open). The whole `signoff run signoff/txdac8.toml` of the same
-views passed DRC, LVS, PEX and LEF for txdac8_otrim.
+the rows of the blocks not built yet open). The whole `signoff run signoff/txdac8.toml -j 6` at
+commit 716e236 (same views, same day) ended SIGNOFF OPEN: txdac8_otrim passed DRC, LVS, PEX and
+LEF, every otrim row held with the same figures, and fault guard_ring_missing, the tiler without
+its guard ring, made `make rules` report "guard ring" on txdac8_otrim.
 
 How the limits follow from the locked rows:
 

@@ -197,16 +197,22 @@ signoff/txdac8.toml --only spec -j 6` at commit 4087976 (2026-12-22): otrim_dc 5
 17 s, otrim_step 40 sampled runs of under 2 s. The allowances of the other txdac8 benches (bias,
 seg, dc, settle, supply and sfdr) are set when each is built, from one timed warm run.
 
-.ci/run's stage times on a clean clone of commit 1833e4a, 2026-12-22:
+.ci/run's stage times on a clean clone of commit 43fb106, 2026-12-22, with those of commit 1833e4a,
+before txdac8_otrim, in brackets:
 
 | stage | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| install | 2 s | 2 s |
-| cargo-test | 24 s | 70 s |
-| views and rules | 1 s | 1 s |
-| signoff-prims | 61 s | 150 s |
-| signoff-txdac8 | 103 s | 211 s |
-| whole run | 191 s | 435 s |
+| install | 1 s (2) | 2 s (2) |
+| cargo-test | 32 s (24) | 70 s (70) |
+| views and rules | 2 s (1) | 0 s (1) |
+| signoff-prims | 57 s (61) | 149 s (150) |
+| signoff-txdac8 | 149 s (103) | 380 s (211) |
+| whole run | 241 s (191) | 602 s (435) |
+
+txdac8_otrim adds its drawn checks, benches otrim_dc and otrim_step and the fault
+guard_ring_missing to the stage signoff-txdac8. In the run on 2 cores its benches took 1.39 and
+1.11 CPU-minutes and the fault 22 s; on 8 cores 1.61 and 1.30 CPU-minutes and 11 s, the benches
+sharing the cores with bench dig.
 
 On 2 cores bench dig took 2.81 CPU-minutes and its fault 3.05, 5.86 with its fault against the
 allowance of 8, and the whole run 7.3 of its 60 minutes. Before the bench's 18 codes and its step

@@ -139,6 +139,14 @@ commit 716e236 (same views, same day) ended SIGNOFF OPEN: txdac8_otrim passed DR
 LEF, every otrim row held with the same figures, and fault guard_ring_missing, the tiler without
 its guard ring, made `make rules` report "guard ring" on txdac8_otrim.
 
+The step tracks the array's unit current only to a few percent. Over the five corners code 63
+over 63 reads 0.954 to 1.047 uA, while isrc_cas in its own bench, on the same kind of replica,
+reads 4.0002 to 4.0008 uA (rows otrim_code63 and iu_mean in the run of .ci/run at commit 43fb106),
+so the step moves by -4.6 % to +4.7 % against a quarter of the unit. The unit's W and L differ
+from isrc_cas's, so the kit's width and length terms move it differently at each corner. The
+calibration measures the trim bits of each part, so this moves only the trim's reach, which the
+code-63 row holds with 10 uA of margin.
+
 How the limits follow from the locked rows:
 
 - The calibration leaves at most half a step of quantisation plus the step error, which must stay
@@ -166,9 +174,13 @@ corners of the primitives, section txdac8_otrim).
 
 | bench | runs | CPU-minutes | allowance |
 |---|---|---|---|
-| otrim_dc | 5 | 1.38 | 5 with otrim_step |
-| otrim_step | 40 | 1.18 | counted with otrim_dc |
+| otrim_dc | 5 | 1.39 | 5 with otrim_step |
+| otrim_step | 40 | 1.11 | counted with otrim_dc |
 
 The CPU-minutes are the sum over the runs of the time from a run's deck being written to its last
-file, in the run of `signoff run signoff/txdac8.toml --only spec -j 6` named above, with bench dig
-running beside them.
+file, in the run of .ci/run on a clean clone of commit 43fb106 on 2 cores (`taskset -c 0,1`, empty
+HOME, 2026-12-22), 2.50 together against the allowance of 5. On 8 cores the same commit's run gave
+1.61 and 1.30, the benches sharing the cores with bench dig. The stage signoff-txdac8, which also
+holds txdac8_otrim's drawn checks and its fault guard_ring_missing (22 s on 2 cores, 11 s on 8),
+took 380 s on 2 cores and 149 s on 8, against 211 and 103 s at commit 1833e4a before
+txdac8_otrim (the guide Benches of isrc_cas, section Cost of the CI benches).

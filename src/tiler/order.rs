@@ -309,9 +309,7 @@ pub fn place(order: Order, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Pl
 /// Greatest binary-weighted DAC
 pub const MAX_BINARY_BITS: u32 = 6;
 
-/// Binary-weighted DAC placement, spare included
-/// Bits 1, 0 and the spare share the centre group, bit 1 on its diagonal. Each higher bit takes
-/// whole quadrant groups, chosen from the smallest bit up so that its bowl sum is nearest the mean.
+/// Binary-weighted placement, centre group split
 pub fn place_binary(bits: u32, rows: u32, cols: u32, pitch: (i64, i64)) -> Result<Placement> {
     if !(2..=MAX_BINARY_BITS).contains(&bits) {
         return Err(Error::Value(format!("{} bits: from 2 to {}", bits, MAX_BINARY_BITS)));

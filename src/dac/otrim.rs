@@ -4,7 +4,7 @@ use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
 use crate::geom::{snap_down, Rect, Transform};
 use crate::netlist::Device as NetDevice;
-use crate::prim::contact::via1;
+use crate::prim::contact::{via1, via2};
 use crate::prim::isrc::{unit_source, IsrcSize};
 use crate::prim::mos::{Column, Gate, Side, Stack};
 use crate::prim::ring::{self, RingKind};
@@ -66,20 +66,8 @@ pub fn switch_stack() -> Stack {
     Stack { device: Device::Nfet01v8, w_nm: SWITCH_W_NM, bulk: "vss".into(), columns, gates, tap: None, strap: false }
 }
 
-fn net_of(column: &Column) -> &str {
-    match column {
-        Column::Contact(net) | Column::Shared(net) => net,
-    }
-}
-
 fn wire_x(x: i64, y0: i64, y1: i64, width: i64) -> Result<Rect> {
     Rect::new(x - width / 2, y0.min(y1), x + width / 2, y0.max(y1))
-}
-
-fn via2(cell: &mut Cell, x: i64, y: i64) -> Result<()> {
-    let half = rule::VIA2 / 2;
-    cell.add(tech::VIA2, Rect::new(x - half, y - half, x + half, y + half)?);
-    Ok(())
 }
 
 /// Switch strip, its joins and ring
@@ -109,7 +97,7 @@ fn bank(generator: &str) -> Result<Bank> {
         let x = snap_down((met1.x0 + met1.x1) / 2);
         let y = snap_down((met1.y0 + met1.y1) / 2);
         let landing = Rect::new(x - VIA1_LAND / 2, y - VIA1_LAND_LONG / 2, x + VIA1_LAND / 2, y + VIA1_LAND_LONG / 2)?;
-        match net_of(column) {
+        match column.net() {
             "out" => {
                 cell.add(tech::MET1, landing.union(&met1));
                 via1(&mut cell, x, y)?;

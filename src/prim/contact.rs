@@ -104,6 +104,14 @@ pub fn via1(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
     Ok(via)
 }
 
+/// Via2 centred on (x, y)
+pub fn via2(cell: &mut Cell, x: i64, y: i64) -> Result<Rect> {
+    let half = rule::VIA2 / 2;
+    let via = Rect::new(x - half, y - half, x + half, y + half)?;
+    cell.add(tech::VIA2, via);
+    Ok(via)
+}
+
 /// Cut span, not `area`
 pub fn cut_grid(cell: &mut Cell, layer: tech::Layer, area: &Rect, size: i64, pitch: i64) -> Result<Rect> {
     let room = || Error::Layout(format!("no {} fits in {:?}", layer.name, area));

@@ -136,9 +136,7 @@ impl Rows {
             )));
         }
         let drawn = stack.draw(&mut cell)?;
-        let nets: Vec<String> = columns.iter().map(|column| match column {
-            Column::Contact(net) | Column::Shared(net) => net.clone(),
-        }).collect();
+        let nets: Vec<String> = columns.iter().map(|column| column.net().to_string()).collect();
         let column_met1: Vec<Rect> = drawn.column_met1.iter().map(|met1| met1.ok_or_else(|| Error::Layout("an uncontacted column in a matched row".into()))).collect::<Result<_>>()?;
 
         // Column-to-pad ties

@@ -48,6 +48,14 @@ pub enum Column {
     Shared(String),
 }
 
+impl Column {
+    pub fn net(&self) -> &str {
+        match self {
+            Column::Contact(net) | Column::Shared(net) => net,
+        }
+    }
+}
+
 /// Diffusion strip, W along y
 #[derive(Debug, Clone, PartialEq)]
 pub struct Stack {
@@ -114,16 +122,13 @@ impl Stack {
     /// Devices, W summed over fingers
     pub fn devices(&self) -> Result<Vec<NetDevice>> {
         let mut devices: Vec<NetDevice> = Vec::new();
-        let net_of = |column: &Column| match column {
-            Column::Contact(net) | Column::Shared(net) => net.clone(),
-        };
         for (index, gate) in self.gates.iter().enumerate() {
             let finger = NetDevice::Mos {
                 name: gate.device.clone(),
                 model: self.device.model().to_string(),
-                drain: net_of(&self.columns[index + 1]),
+                drain: self.columns[index + 1].net().to_string(),
                 gate: gate.net.clone(),
-                source: net_of(&self.columns[index]),
+                source: self.columns[index].net().to_string(),
                 bulk: self.bulk.clone(),
                 w_nm: self.w_nm,
                 l_nm: gate.l_nm,

@@ -203,10 +203,10 @@ fn balanced_sequence(values: &[f64]) -> Vec<usize> {
     sequence
 }
 
-/// Q2-walk group sequence
-fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Place> {
+/// Quadrant groups and bowl
+fn quadrant_groups(rows: u32, cols: u32, pitch: (i64, i64)) -> (Vec<(u32, u32)>, Vec<f64>) {
     let groups: Vec<(u32, u32)> = (0..rows / 2).flat_map(|i| (0..cols / 2).map(move |j| (i, j))).collect();
-    let bowl: Vec<f64> = groups
+    let bowl = groups
         .iter()
         .map(|(i, j)| {
             let dx = (*j as f64 + 0.5) * pitch.0 as f64;
@@ -214,6 +214,12 @@ fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Plac
             dx * dx + dy * dy
         })
         .collect();
+    (groups, bowl)
+}
+
+/// Q2-walk group sequence
+fn q2_walk(dac: &Segmented, rows: u32, cols: u32, pitch: (i64, i64)) -> Vec<Place> {
+    let (groups, bowl) = quadrant_groups(rows, cols, pitch);
     let units = dac.unary_units() as usize;
     let order: Vec<usize> = if units < 4 {
         balanced_sequence(&bowl)
@@ -322,15 +328,7 @@ pub fn place_binary(bits: u32, rows: u32, cols: u32, pitch: (i64, i64)) -> Resul
     }
 
     // Groups by bowl
-    let groups: Vec<(u32, u32)> = (0..rows / 2).flat_map(|i| (0..cols / 2).map(move |j| (i, j))).collect();
-    let bowl: Vec<f64> = groups
-        .iter()
-        .map(|(i, j)| {
-            let dx = (*j as f64 + 0.5) * pitch.0 as f64;
-            let dy = (*i as f64 + 0.5) * pitch.1 as f64;
-            dx * dx + dy * dy
-        })
-        .collect();
+    let (groups, bowl) = quadrant_groups(rows, cols, pitch);
     let centre = (0..groups.len()).min_by(|a, b| bowl[*a].total_cmp(&bowl[*b]).then(a.cmp(b))).expect("one group");
     let mean = bowl.iter().sum::<f64>() / bowl.len() as f64;
 

@@ -928,8 +928,9 @@ the unit (commit fc237d9, same day).
      - None yet. The dummies take 45 places for 63 units, the switch strip and its ring sit below
        the array, and the unit holds 10.5 um2 of gate for its sigma. A smaller cell would share
        the dummy ring or the guard ring with the unit array in txdac8_output.
-     - Stretch row otrim_area prints 4,233 um2 against 750 on every run; core_area measures the
-       whole once txdac8_core exists.
+     - Stretch row otrim_area prints 4,233 um2 against 750 on every run, and the pending row
+       miss:area:otrim_budget holds the case open; core_area measures the whole once txdac8_core
+       exists.
    * - O4
      - The plan's example unit, W 1 um and L 8 um, gives 0.876 uA at tt, not 1 uA. The unit of
        W 1 um that gives 1 uA (L 6.93 um, 6.9 um2) has sigma/mean 1.18 %, 6 % under the 1.26 % it
@@ -941,7 +942,9 @@ the unit (commit fc237d9, same day).
    * - O5
      - The tiler's bias rails ended at the edge of the last active column. With the otrim unit the
        last met2 track lies 0.16 um from that edge, so the trunk's via1 had 0.055 um of met1 at
-       the rail's end: 16 via.5a errors in KLayout's deck and 104 in Magic's.
+       the rail's end: 16 via.5a errors in KLayout's deck and 104 in Magic's (``signoff run`` with
+       ``--only drc,lvs,lef`` on a scratch configuration of the cell, before commit 773de99,
+       2026-12-22).
      - medium
      - The last track keeps the met1 space and a via end from the next unit, and a rail runs past
        its trunks by a via end. The views of isrc_cas's arrays are byte-identical to those before.
@@ -949,15 +952,19 @@ the unit (commit fc237d9, same day).
        ``make all`` were compared with cmp against a worktree of main 3339bfa.
    * - O6
      - signoff's statistic "3sigma" judges the mean minus and plus 3 sigma of the figure, so a row on
-       the step over the mean step (near 1) read 1.19 against a maximum of 0.3.
+       the step over the mean step (near 1) read 1.19 against a maximum of 0.3 (``signoff run
+       signoff/txdac8.toml -j 4`` on the views of commit e23ce71 with the row's first form,
+       2026-12-22).
      - low
      - Bench otrim_step prints the step's error, the step over the mean step minus 1, and the row
        holds it within -0.3 and 0.3.
      - Row otrim_step_mid on every run.
    * - O7
      - Bench otrim_dc took 50 s a corner with ngspice's default solver on the extracted cell with
-       parasitics "rc" (7,303 resistors), 0.37 s a point of the 128.
+       parasitics "rc" (7,303 resistors), 0.37 s a point of the 128 (a scratch ``signoff sim`` of
+       otrim_dc at tt and ngspice on its deck, views of commit 773de99, 2026-12-22).
      - medium
      - Both trim decks set ``.option klu``: 4.2 s a sweep of 64 codes, the same 128 currents within
        1e-13 A at tt.
-     - Bench otrim_dc and otrim_step took 1.38 and 1.18 CPU-minutes against an allowance of 5.
+     - Bench otrim_dc and otrim_step took 1.38 and 1.18 CPU-minutes against an allowance of 5, in
+       the run named at the head of this table.

@@ -99,7 +99,8 @@ the output buses below and the p+ guard ring. Below the array's ring, six met3 t
 s0 to the switch strip, and a met3 bus 0.6 um wide carries out to the right edge. The switch strip is
 one diffusion of 63 fingers, bit 5 on the left, whose out columns lie between the bits so that
 neighbouring bits share them. It sits in a p+ ring of its own, joined to the array's ring on met1.
-The gate pads lie below the strip and reach the bit pins on met2.
+The gate pads lie below the strip and reach the bit pins on met2. The pitch above and the sizes
+below are from the GDS and LEF that `make all` wrote at commit 4087976 (2026-12-22).
 
 | figure | value |
 |---|---|
@@ -120,7 +121,8 @@ isrc_cas. The deck writes the 128 currents with wrdata, and the compiler's `benc
 reads them strictly and prints the figures. Bench otrim_step is the sampled row's
 short deck: codes 0, 63, 31 and 32 at 1.75 V, which print the error of the 0x1F to 0x20 step. Both
 decks use ngspice's KLU solver (`.option klu`), which ran the sweep 6 times faster than the
-default solver and gave the same 128 currents within 1e-13 A at tt.
+default solver and gave the same 128 currents within 1e-13 A at tt (ngspice on the deck and
+netlist of a scratch `signoff sim` of otrim_dc at tt, views of commit 773de99, 2026-12-22).
 
 | row | figure | limit | worst figure | at | margin |
 |---|---|---|---|---|---|
@@ -161,7 +163,7 @@ How the limits follow from the locked rows:
 | figure | second opinion | agreement |
 |---|---|---|
 | the post step's arithmetic | tests of src/dac/otrim_bench.rs, among them a sweep of 128 currents written out by hand whose eight figures were computed by hand | exact to the printed digits |
-| step_mid_rel of the post step | otrim_step's own arithmetic on the same netlist at tt: 0.00048 error against 1.000482 | equal |
+| step_mid_rel of the post step | otrim_step's own arithmetic on the same netlist at tt: an error of 0.00048225 (`signoff sim signoff/txdac8.toml otrim_step --corner tt --samples 0`) against 1.000482 (`signoff sim signoff/txdac8.toml otrim_dc --corner tt`), both at commit fa74a6a, 2026-12-22 | equal |
 | code 63 | 63 x code 1 at tt: 63 x 1.002366 = 63.149 uA against 63.110 uA | 0.06 % |
 | 3 sigma of the step error | 3 x sqrt(63) x 0.894 % = 0.213 from the unit's sigma, against (0.193 + 0.230) / 2 = 0.211 | 1 % |
 

@@ -693,6 +693,12 @@ and run through signoff.
      - Bench dig asks for the KLU solver (``.options klu``).
      - ``signoff sim signoff/txdac8.toml dig --corner ss_cold``, 2026-12-22: 3.5 minutes, and every
        printed figure equal to the sparse solver's run of commit cce0f4d. CI times in R9.
+   * - D11
+     - The falling clock edge couples through the drivers onto the outputs, which bench dig never
+       reads.
+     - high
+     - None yet: the settle row stays open.
+     - Open: lands with the settle bench.
 
 Review of main 8c5e506
 ----------------------

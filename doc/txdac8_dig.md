@@ -154,9 +154,11 @@ commit 3eda389, 2026-12-22):
 
 The crossing holds 97 mV above its 1.5 V at ss_hot, where the margin is least, the pairs' skew is
 at most 59.7 ps against 100, and the outputs' at most 849 ps against 1000. The slowest output
-follows its clock edge by 1.47 ns at ss_cold, of the 10 ns that the settle row allows. The skew is
-6.5 ps above what the earlier list of 32 codes read at ss_cold (53.0 ps), all of it on the edge
-from 0xFE to 0x41, which that list did not hold.
+follows its clock edge by 1.47 ns at ss_cold, of the 10 ns that the settle row allows. The falling
+clock edge also reaches the outputs. With the unit switches and 50 ohm loads it takes a full-scale
+output more than 0.5 LSB from its final value just after 10 ns at tt and ff, so with a clock of
+50 % duty the settle row fails there. The skew is 6.5 ps above what the earlier list of 32 codes
+read at ss_cold (53.0 ps), all of it on the edge from 0xFE to 0x41, which that list did not hold.
 
 ## The time step
 
